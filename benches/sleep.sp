@@ -1,0 +1,327 @@
+* Buscam power-down current with contents kept, clock running then stopped (typed out by scripts/gen_macro_benches.py; edit the script, not this file)
+
+.include $ROOT/spice/tcam_word.sp
+.include $ROOT/spice/ml_slice.sp
+.include $ROOT/spice/buscam_core.sp
+.include $ROOT/spice/buscam_seq_cosim.sp
+
+.csparam vhalf={vdd/2}
+.csparam vsupply={vdd}
+
+* supply through 1 Ohm
+Vsupply vdd_src 0 {vdd}
+Rsupply vdd_src vdd 1
+
+* clock through 50 Ohm, 200 ps edges
+Vclk clk_src 0 pwl(0.0000n {0} 9.9000n {0} 10.1000n {vdd} 14.9000n {vdd} 15.1000n {0} 19.9000n {0}
++ 20.1000n {vdd} 24.9000n {vdd} 25.1000n {0} 29.9000n {0} 30.1000n {vdd} 34.9000n {vdd} 35.1000n {0}
++ 39.9000n {0} 40.1000n {vdd} 44.9000n {vdd} 45.1000n {0} 49.9000n {0} 50.1000n {vdd} 54.9000n {vdd}
++ 55.1000n {0} 59.9000n {0} 60.1000n {vdd} 64.9000n {vdd} 65.1000n {0} 69.9000n {0} 70.1000n {vdd}
++ 74.9000n {vdd} 75.1000n {0} 79.9000n {0} 80.1000n {vdd} 84.9000n {vdd} 85.1000n {0} 89.9000n {0}
++ 90.1000n {vdd} 94.9000n {vdd} 95.1000n {0} 99.9000n {0} 100.1000n {vdd} 104.9000n {vdd} 105.1000n
++ {0} 109.9000n {0} 110.1000n {vdd} 114.9000n {vdd} 115.1000n {0} 119.9000n {0} 120.1000n {vdd}
++ 124.9000n {vdd} 125.1000n {0} 129.9000n {0} 130.1000n {vdd} 134.9000n {vdd} 135.1000n {0}
++ 139.9000n {0} 140.1000n {vdd} 144.9000n {vdd} 145.1000n {0} 149.9000n {0} 150.1000n {vdd}
++ 154.9000n {vdd} 155.1000n {0} 159.9000n {0} 160.1000n {vdd} 164.9000n {vdd} 165.1000n {0}
++ 169.9000n {0} 170.1000n {vdd} 174.9000n {vdd} 175.1000n {0} 179.9000n {0} 180.1000n {vdd}
++ 184.9000n {vdd} 185.1000n {0} 189.9000n {0} 190.1000n {vdd} 194.9000n {vdd} 195.1000n {0}
++ 199.9000n {0} 200.1000n {vdd} 204.9000n {vdd} 205.1000n {0} 209.9000n {0} 210.1000n {vdd}
++ 214.9000n {vdd} 215.1000n {0} 219.9000n {0} 220.1000n {vdd} 224.9000n {vdd} 225.1000n {0}
++ 229.9000n {0} 230.1000n {vdd} 234.9000n {vdd} 235.1000n {0} 239.9000n {0} 240.1000n {vdd}
++ 244.9000n {vdd} 245.1000n {0} 249.9000n {0} 250.1000n {vdd} 254.9000n {vdd} 255.1000n {0}
++ 259.9000n {0} 260.1000n {vdd} 264.9000n {vdd} 265.1000n {0})
+Rclk clk_src clk_pin 50
+
+* input pins through 50 Ohm
+Vrst_n rst_n_src 0 pwl(0.000n {0} 3.000n {0} 3.200n {vdd})
+Rrst_n rst_n_src rst_n 50
+Vsleep sleep_src 0 pwl(0.000n {vdd} 11.000n {vdd} 11.200n {0} 141.000n {0} 141.200n {vdd})
+Rsleep sleep_src sleep 50
+Vop0 op0_src 0 pwl(0.000n {0} 121.000n {0} 121.200n {vdd} 131.000n {vdd} 131.200n {0})
+Rop0 op0_src op0 50
+Vop1 op1_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 121.000n {vdd} 121.200n {0})
+Rop1 op1_src op1 50
+Vaddr0 addr0_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd} 61.000n {vdd} 61.200n {0} 71.000n {0}
++ 71.200n {vdd} 81.000n {vdd} 81.200n {0} 91.000n {0} 91.200n {vdd} 101.000n {vdd} 101.200n {0}
++ 111.000n {0} 111.200n {vdd})
+Raddr0 addr0_src addr0 50
+Vaddr1 addr1_src 0 pwl(0.000n {0} 61.000n {0} 61.200n {vdd} 81.000n {vdd} 81.200n {0} 101.000n {0}
++ 101.200n {vdd})
+Raddr1 addr1_src addr1 50
+Vaddr2 addr2_src 0 pwl(0.000n {0} 81.000n {0} 81.200n {vdd})
+Raddr2 addr2_src addr2 50
+Vdata0 data0_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 71.000n {0}
++ 71.200n {vdd} 91.000n {vdd} 91.200n {0} 101.000n {0} 101.200n {vdd} 111.000n {vdd} 111.200n {0})
+Rdata0 data0_src data0 50
+Vdata1 data1_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 71.000n {0}
++ 71.200n {vdd} 91.000n {vdd} 91.200n {0} 111.000n {0} 111.200n {vdd})
+Rdata1 data1_src data1 50
+Vdata2 data2_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd} 71.000n {vdd} 71.200n {0} 81.000n {0}
++ 81.200n {vdd} 91.000n {vdd} 91.200n {0} 111.000n {0} 111.200n {vdd})
+Rdata2 data2_src data2 50
+Vdata3 data3_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd} 61.000n {vdd} 61.200n {0} 71.000n {0}
++ 71.200n {vdd} 91.000n {vdd} 91.200n {0} 111.000n {0} 111.200n {vdd})
+Rdata3 data3_src data3 50
+Vdata4 data4_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd} 71.000n {vdd} 71.200n {0} 81.000n {0}
++ 81.200n {vdd} 91.000n {vdd} 91.200n {0} 111.000n {0} 111.200n {vdd})
+Rdata4 data4_src data4 50
+Vdata5 data5_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd} 71.000n {vdd} 71.200n {0} 81.000n {0}
++ 81.200n {vdd} 91.000n {vdd} 91.200n {0} 111.000n {0} 111.200n {vdd})
+Rdata5 data5_src data5 50
+Vdata6 data6_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 71.000n {0}
++ 71.200n {vdd} 91.000n {vdd} 91.200n {0} 111.000n {0} 111.200n {vdd})
+Rdata6 data6_src data6 50
+Vdata7 data7_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 71.000n {0}
++ 71.200n {vdd} 91.000n {vdd} 91.200n {0} 111.000n {0} 111.200n {vdd})
+Rdata7 data7_src data7 50
+Vdata8 data8_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 71.000n {0}
++ 71.200n {vdd} 81.000n {vdd} 81.200n {0} 91.000n {0} 91.200n {vdd} 101.000n {vdd} 101.200n {0}
++ 111.000n {0} 111.200n {vdd})
+Rdata8 data8_src data8 50
+Vdata9 data9_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd} 71.000n {vdd} 71.200n {0} 91.000n {0}
++ 91.200n {vdd} 101.000n {vdd} 101.200n {0} 111.000n {0} 111.200n {vdd})
+Rdata9 data9_src data9 50
+Vdata10 data10_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 71.000n {0}
++ 71.200n {vdd} 81.000n {vdd} 81.200n {0} 91.000n {0} 91.200n {vdd} 101.000n {vdd} 101.200n {0}
++ 111.000n {0} 111.200n {vdd})
+Rdata10 data10_src data10 50
+Vdata11 data11_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd} 61.000n {vdd} 61.200n {0} 71.000n {0}
++ 71.200n {vdd} 81.000n {vdd} 81.200n {0} 91.000n {0} 91.200n {vdd} 101.000n {vdd} 101.200n {0}
++ 111.000n {0} 111.200n {vdd})
+Rdata11 data11_src data11 50
+Vdata12 data12_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd} 71.000n {vdd} 71.200n {0} 91.000n {0}
++ 91.200n {vdd} 101.000n {vdd} 101.200n {0} 111.000n {0} 111.200n {vdd})
+Rdata12 data12_src data12 50
+Vdata13 data13_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 71.000n {0}
++ 71.200n {vdd} 81.000n {vdd} 81.200n {0} 91.000n {0} 91.200n {vdd} 101.000n {vdd} 101.200n {0}
++ 111.000n {0} 111.200n {vdd})
+Rdata13 data13_src data13 50
+Vdata14 data14_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd} 61.000n {vdd} 61.200n {0} 71.000n {0}
++ 71.200n {vdd} 81.000n {vdd} 81.200n {0} 91.000n {0} 91.200n {vdd} 101.000n {vdd} 101.200n {0}
++ 111.000n {0} 111.200n {vdd})
+Rdata14 data14_src data14 50
+Vdata15 data15_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 71.000n {0}
++ 71.200n {vdd} 81.000n {vdd} 81.200n {0} 91.000n {0} 91.200n {vdd} 111.000n {vdd} 111.200n {0})
+Rdata15 data15_src data15 50
+Vcare0 care0_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 81.000n {vdd} 81.200n {0} 101.000n {0}
++ 101.200n {vdd})
+Rcare0 care0_src care0 50
+Vcare1 care1_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 81.000n {vdd} 81.200n {0} 101.000n {0}
++ 101.200n {vdd})
+Rcare1 care1_src care1 50
+Vcare2 care2_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 81.000n {vdd} 81.200n {0} 101.000n {0}
++ 101.200n {vdd})
+Rcare2 care2_src care2 50
+Vcare3 care3_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 81.000n {vdd} 81.200n {0} 101.000n {0}
++ 101.200n {vdd})
+Rcare3 care3_src care3 50
+Vcare4 care4_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 61.000n {vdd} 61.200n {0} 81.000n {0}
++ 81.200n {vdd})
+Rcare4 care4_src care4 50
+Vcare5 care5_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 61.000n {vdd} 61.200n {0} 81.000n {0}
++ 81.200n {vdd})
+Rcare5 care5_src care5 50
+Vcare6 care6_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 61.000n {vdd} 61.200n {0} 81.000n {0}
++ 81.200n {vdd})
+Rcare6 care6_src care6 50
+Vcare7 care7_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 61.000n {vdd} 61.200n {0} 81.000n {0}
++ 81.200n {vdd})
+Rcare7 care7_src care7 50
+Vcare8 care8_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd})
+Rcare8 care8_src care8 50
+Vcare9 care9_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd})
+Rcare9 care9_src care9 50
+Vcare10 care10_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd})
+Rcare10 care10_src care10 50
+Vcare11 care11_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd})
+Rcare11 care11_src care11 50
+Vcare12 care12_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 81.000n {vdd} 81.200n {0} 101.000n {0}
++ 101.200n {vdd})
+Rcare12 care12_src care12 50
+Vcare13 care13_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 81.000n {vdd} 81.200n {0} 101.000n {0}
++ 101.200n {vdd})
+Rcare13 care13_src care13 50
+Vcare14 care14_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 81.000n {vdd} 81.200n {0} 101.000n {0}
++ 101.200n {vdd})
+Rcare14 care14_src care14 50
+Vcare15 care15_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 81.000n {vdd} 81.200n {0} 101.000n {0}
++ 101.200n {vdd})
+Rcare15 care15_src care15 50
+Vkey0 key0_src 0 pwl(0.000n {0} 121.000n {0} 121.200n {vdd})
+Rkey0 key0_src key0 50
+Vkey1 key1_src 0 pwl(0.000n {0} 121.000n {0} 121.200n {vdd})
+Rkey1 key1_src key1 50
+Vkey2 key2_src 0 pwl(0.000n {0})
+Rkey2 key2_src key2 50
+Vkey3 key3_src 0 pwl(0.000n {0})
+Rkey3 key3_src key3 50
+Vkey4 key4_src 0 pwl(0.000n {0})
+Rkey4 key4_src key4 50
+Vkey5 key5_src 0 pwl(0.000n {0})
+Rkey5 key5_src key5 50
+Vkey6 key6_src 0 pwl(0.000n {0} 121.000n {0} 121.200n {vdd})
+Rkey6 key6_src key6 50
+Vkey7 key7_src 0 pwl(0.000n {0} 121.000n {0} 121.200n {vdd})
+Rkey7 key7_src key7 50
+Vkey8 key8_src 0 pwl(0.000n {0} 121.000n {0} 121.200n {vdd})
+Rkey8 key8_src key8 50
+Vkey9 key9_src 0 pwl(0.000n {0})
+Rkey9 key9_src key9 50
+Vkey10 key10_src 0 pwl(0.000n {0} 121.000n {0} 121.200n {vdd})
+Rkey10 key10_src key10 50
+Vkey11 key11_src 0 pwl(0.000n {0})
+Rkey11 key11_src key11 50
+Vkey12 key12_src 0 pwl(0.000n {0})
+Rkey12 key12_src key12 50
+Vkey13 key13_src 0 pwl(0.000n {0} 121.000n {0} 121.200n {vdd})
+Rkey13 key13_src key13 50
+Vkey14 key14_src 0 pwl(0.000n {0})
+Rkey14 key14_src key14 50
+Vkey15 key15_src 0 pwl(0.000n {0} 121.000n {0} 121.200n {vdd})
+Rkey15 key15_src key15 50
+Vkcare0 kcare0_src 0 pwl(0.000n {0} 121.000n {0} 121.200n {vdd})
+Rkcare0 kcare0_src kcare0 50
+Vkcare1 kcare1_src 0 pwl(0.000n {0} 121.000n {0} 121.200n {vdd})
+Rkcare1 kcare1_src kcare1 50
+Vkcare2 kcare2_src 0 pwl(0.000n {0} 121.000n {0} 121.200n {vdd})
+Rkcare2 kcare2_src kcare2 50
+Vkcare3 kcare3_src 0 pwl(0.000n {0} 121.000n {0} 121.200n {vdd})
+Rkcare3 kcare3_src kcare3 50
+Vkcare4 kcare4_src 0 pwl(0.000n {0} 121.000n {0} 121.200n {vdd})
+Rkcare4 kcare4_src kcare4 50
+Vkcare5 kcare5_src 0 pwl(0.000n {0} 121.000n {0} 121.200n {vdd})
+Rkcare5 kcare5_src kcare5 50
+Vkcare6 kcare6_src 0 pwl(0.000n {0} 121.000n {0} 121.200n {vdd})
+Rkcare6 kcare6_src kcare6 50
+Vkcare7 kcare7_src 0 pwl(0.000n {0} 121.000n {0} 121.200n {vdd})
+Rkcare7 kcare7_src kcare7 50
+Vkcare8 kcare8_src 0 pwl(0.000n {0} 121.000n {0} 121.200n {vdd})
+Rkcare8 kcare8_src kcare8 50
+Vkcare9 kcare9_src 0 pwl(0.000n {0} 121.000n {0} 121.200n {vdd})
+Rkcare9 kcare9_src kcare9 50
+Vkcare10 kcare10_src 0 pwl(0.000n {0} 121.000n {0} 121.200n {vdd})
+Rkcare10 kcare10_src kcare10 50
+Vkcare11 kcare11_src 0 pwl(0.000n {0} 121.000n {0} 121.200n {vdd})
+Rkcare11 kcare11_src kcare11 50
+Vkcare12 kcare12_src 0 pwl(0.000n {0} 121.000n {0} 121.200n {vdd})
+Rkcare12 kcare12_src kcare12 50
+Vkcare13 kcare13_src 0 pwl(0.000n {0} 121.000n {0} 121.200n {vdd})
+Rkcare13 kcare13_src kcare13 50
+Vkcare14 kcare14_src 0 pwl(0.000n {0} 121.000n {0} 121.200n {vdd})
+Rkcare14 kcare14_src kcare14 50
+Vkcare15 kcare15_src 0 pwl(0.000n {0} 121.000n {0} 121.200n {vdd})
+Rkcare15 kcare15_src kcare15 50
+
+* sequencer and macro
+Xseq clk rst_n sleep op0 op1 addr0 addr1 addr2 data0 data1 data2 data3 data4 data5 data6 data7 data8
++ data9 data10 data11 data12 data13 data14 data15 care0 care1 care2 care3 care4 care5 care6 care7
++ care8 care9 care10 care11 care12 care13 care14 care15 key0 key1 key2 key3 key4 key5 key6 key7 key8
++ key9 key10 key11 key12 key13 key14 key15 kcare0 kcare1 kcare2 kcare3 kcare4 kcare5 kcare6 kcare7
++ kcare8 kcare9 kcare10 kcare11 kcare12 kcare13 kcare14 kcare15 eval wen key_q0 key_q1 key_q2 key_q3
++ key_q4 key_q5 key_q6 key_q7 key_q8 key_q9 key_q10 key_q11 key_q12 key_q13 key_q14 key_q15 kcare_q0
++ kcare_q1 kcare_q2 kcare_q3 kcare_q4 kcare_q5 kcare_q6 kcare_q7 kcare_q8 kcare_q9 kcare_q10
++ kcare_q11 kcare_q12 kcare_q13 kcare_q14 kcare_q15 data_q0 data_q1 data_q2 data_q3 data_q4 data_q5
++ data_q6 data_q7 data_q8 data_q9 data_q10 data_q11 data_q12 data_q13 data_q14 data_q15 care_q0
++ care_q1 care_q2 care_q3 care_q4 care_q5 care_q6 care_q7 care_q8 care_q9 care_q10 care_q11 care_q12
++ care_q13 care_q14 care_q15 wl_req0 wl_req1 wl_req2 wl_req3 wl_req4 wl_req5 wl_req6 wl_req7 wake1
++ wake2 awake ready run vdd 0 buscam_seq_cosim
+Xcore clk_pin sleep run clk eval wen key_q0 key_q1 key_q2 key_q3 key_q4 key_q5 key_q6 key_q7 key_q8
++ key_q9 key_q10 key_q11 key_q12 key_q13 key_q14 key_q15 kcare_q0 kcare_q1 kcare_q2 kcare_q3
++ kcare_q4 kcare_q5 kcare_q6 kcare_q7 kcare_q8 kcare_q9 kcare_q10 kcare_q11 kcare_q12 kcare_q13
++ kcare_q14 kcare_q15 data_q0 data_q1 data_q2 data_q3 data_q4 data_q5 data_q6 data_q7 data_q8
++ data_q9 data_q10 data_q11 data_q12 data_q13 data_q14 data_q15 care_q0 care_q1 care_q2 care_q3
++ care_q4 care_q5 care_q6 care_q7 care_q8 care_q9 care_q10 care_q11 care_q12 care_q13 care_q14
++ care_q15 wl_req0 wl_req1 wl_req2 wl_req3 wl_req4 wl_req5 wl_req6 wl_req7 wake1 wake2 awake match0
++ match1 match2 match3 match4 match5 match6 match7 vdd 0 buscam_core
+
+* output pin loads
+Cmatch0 match0 0 10f
+Cmatch1 match1 0 10f
+Cmatch2 match2 0 10f
+Cmatch3 match3 0 10f
+Cmatch4 match4 0 10f
+Cmatch5 match5 0 10f
+Cmatch6 match6 0 10f
+Cmatch7 match7 0 10f
+
+.control
+set num_threads=1
+save v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(xcore.lat) i(Vsupply)
+tran 20p 352.000n
+meas tran q_run integ i(Vsupply) from=210.000n to=260.000n
+meas tran q_stop integ i(Vsupply) from=300.000n to=350.000n
+let idd_run_ua = -q_run / 5.0000e-08 * 1e6
+let idd_stop_ua = -q_stop / 5.0000e-08 * 1e6
+let idd_ua = max([idd_run_ua, idd_stop_ua])
+let nonzero_matches = 0
+meas tran p0w0 find v(match0) at=210.000n
+let nonzero_matches = nonzero_matches + (p0w0 > vhalf)
+meas tran p0w1 find v(match1) at=210.000n
+let nonzero_matches = nonzero_matches + (p0w1 > vhalf)
+meas tran p0w2 find v(match2) at=210.000n
+let nonzero_matches = nonzero_matches + (p0w2 > vhalf)
+meas tran p0w3 find v(match3) at=210.000n
+let nonzero_matches = nonzero_matches + (p0w3 > vhalf)
+meas tran p0w4 find v(match4) at=210.000n
+let nonzero_matches = nonzero_matches + (p0w4 > vhalf)
+meas tran p0w5 find v(match5) at=210.000n
+let nonzero_matches = nonzero_matches + (p0w5 > vhalf)
+meas tran p0w6 find v(match6) at=210.000n
+let nonzero_matches = nonzero_matches + (p0w6 > vhalf)
+meas tran p0w7 find v(match7) at=210.000n
+let nonzero_matches = nonzero_matches + (p0w7 > vhalf)
+meas tran p1w0 find v(match0) at=260.000n
+let nonzero_matches = nonzero_matches + (p1w0 > vhalf)
+meas tran p1w1 find v(match1) at=260.000n
+let nonzero_matches = nonzero_matches + (p1w1 > vhalf)
+meas tran p1w2 find v(match2) at=260.000n
+let nonzero_matches = nonzero_matches + (p1w2 > vhalf)
+meas tran p1w3 find v(match3) at=260.000n
+let nonzero_matches = nonzero_matches + (p1w3 > vhalf)
+meas tran p1w4 find v(match4) at=260.000n
+let nonzero_matches = nonzero_matches + (p1w4 > vhalf)
+meas tran p1w5 find v(match5) at=260.000n
+let nonzero_matches = nonzero_matches + (p1w5 > vhalf)
+meas tran p1w6 find v(match6) at=260.000n
+let nonzero_matches = nonzero_matches + (p1w6 > vhalf)
+meas tran p1w7 find v(match7) at=260.000n
+let nonzero_matches = nonzero_matches + (p1w7 > vhalf)
+meas tran p2w0 find v(match0) at=300.000n
+let nonzero_matches = nonzero_matches + (p2w0 > vhalf)
+meas tran p2w1 find v(match1) at=300.000n
+let nonzero_matches = nonzero_matches + (p2w1 > vhalf)
+meas tran p2w2 find v(match2) at=300.000n
+let nonzero_matches = nonzero_matches + (p2w2 > vhalf)
+meas tran p2w3 find v(match3) at=300.000n
+let nonzero_matches = nonzero_matches + (p2w3 > vhalf)
+meas tran p2w4 find v(match4) at=300.000n
+let nonzero_matches = nonzero_matches + (p2w4 > vhalf)
+meas tran p2w5 find v(match5) at=300.000n
+let nonzero_matches = nonzero_matches + (p2w5 > vhalf)
+meas tran p2w6 find v(match6) at=300.000n
+let nonzero_matches = nonzero_matches + (p2w6 > vhalf)
+meas tran p2w7 find v(match7) at=300.000n
+let nonzero_matches = nonzero_matches + (p2w7 > vhalf)
+meas tran p3w0 find v(match0) at=350.000n
+let nonzero_matches = nonzero_matches + (p3w0 > vhalf)
+meas tran p3w1 find v(match1) at=350.000n
+let nonzero_matches = nonzero_matches + (p3w1 > vhalf)
+meas tran p3w2 find v(match2) at=350.000n
+let nonzero_matches = nonzero_matches + (p3w2 > vhalf)
+meas tran p3w3 find v(match3) at=350.000n
+let nonzero_matches = nonzero_matches + (p3w3 > vhalf)
+meas tran p3w4 find v(match4) at=350.000n
+let nonzero_matches = nonzero_matches + (p3w4 > vhalf)
+meas tran p3w5 find v(match5) at=350.000n
+let nonzero_matches = nonzero_matches + (p3w5 > vhalf)
+meas tran p3w6 find v(match6) at=350.000n
+let nonzero_matches = nonzero_matches + (p3w6 > vhalf)
+meas tran p3w7 find v(match7) at=350.000n
+let nonzero_matches = nonzero_matches + (p3w7 > vhalf)
+echo "idd_run_ua = $&idd_run_ua"
+echo "idd_stop_ua = $&idd_stop_ua"
+* the sequencer runs in d_cosim and draws no supply current, so this is the core's share alone
+echo "idd_core_ua = $&idd_ua"
+echo "nonzero_matches = $&nonzero_matches"
+.endc
+.end

@@ -1,0 +1,346 @@
+* Buscam wake-up: power-down release to the first correct search (typed out by scripts/gen_macro_benches.py; edit the script, not this file)
+
+.include $ROOT/spice/tcam_word.sp
+.include $ROOT/spice/ml_slice.sp
+.include $ROOT/spice/buscam_core.sp
+.include $ROOT/spice/buscam_seq_cosim.sp
+
+.csparam vhalf={vdd/2}
+.csparam vsupply={vdd}
+
+* supply through 1 Ohm
+Vsupply vdd_src 0 {vdd}
+Rsupply vdd_src vdd 1
+
+* clock through 50 Ohm, 200 ps edges
+Vclk clk_src 0 pulse(0 {vdd} 9.9000n 0.2n 0.2n 4.8000n 10.0000n)
+Rclk clk_src clk_pin 50
+
+* input pins through 50 Ohm
+Vrst_n rst_n_src 0 pwl(0.000n {0} 3.000n {0} 3.200n {vdd})
+Rrst_n rst_n_src rst_n 50
+Vsleep sleep_src 0 pwl(0.000n {vdd} 11.000n {vdd} 11.200n {0} 121.000n {0} 121.200n {vdd} 191.000n
++ {vdd} 191.200n {0})
+Rsleep sleep_src sleep 50
+Vop0 op0_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd} 241.000n {vdd} 241.200n {0})
+Rop0 op0_src op0 50
+Vop1 op1_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 121.000n {vdd} 121.200n {0})
+Rop1 op1_src op1 50
+Vaddr0 addr0_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd} 61.000n {vdd} 61.200n {0} 71.000n {0}
++ 71.200n {vdd} 81.000n {vdd} 81.200n {0} 91.000n {0} 91.200n {vdd} 101.000n {vdd} 101.200n {0}
++ 111.000n {0} 111.200n {vdd})
+Raddr0 addr0_src addr0 50
+Vaddr1 addr1_src 0 pwl(0.000n {0} 61.000n {0} 61.200n {vdd} 81.000n {vdd} 81.200n {0} 101.000n {0}
++ 101.200n {vdd})
+Raddr1 addr1_src addr1 50
+Vaddr2 addr2_src 0 pwl(0.000n {0} 81.000n {0} 81.200n {vdd})
+Raddr2 addr2_src addr2 50
+Vdata0 data0_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 71.000n {0}
++ 71.200n {vdd} 91.000n {vdd} 91.200n {0} 101.000n {0} 101.200n {vdd} 111.000n {vdd} 111.200n {0})
+Rdata0 data0_src data0 50
+Vdata1 data1_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 71.000n {0}
++ 71.200n {vdd} 91.000n {vdd} 91.200n {0} 111.000n {0} 111.200n {vdd})
+Rdata1 data1_src data1 50
+Vdata2 data2_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd} 71.000n {vdd} 71.200n {0} 81.000n {0}
++ 81.200n {vdd} 91.000n {vdd} 91.200n {0} 111.000n {0} 111.200n {vdd})
+Rdata2 data2_src data2 50
+Vdata3 data3_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd} 61.000n {vdd} 61.200n {0} 71.000n {0}
++ 71.200n {vdd} 91.000n {vdd} 91.200n {0} 111.000n {0} 111.200n {vdd})
+Rdata3 data3_src data3 50
+Vdata4 data4_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd} 71.000n {vdd} 71.200n {0} 81.000n {0}
++ 81.200n {vdd} 91.000n {vdd} 91.200n {0} 111.000n {0} 111.200n {vdd})
+Rdata4 data4_src data4 50
+Vdata5 data5_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd} 71.000n {vdd} 71.200n {0} 81.000n {0}
++ 81.200n {vdd} 91.000n {vdd} 91.200n {0} 111.000n {0} 111.200n {vdd})
+Rdata5 data5_src data5 50
+Vdata6 data6_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 71.000n {0}
++ 71.200n {vdd} 91.000n {vdd} 91.200n {0} 111.000n {0} 111.200n {vdd})
+Rdata6 data6_src data6 50
+Vdata7 data7_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 71.000n {0}
++ 71.200n {vdd} 91.000n {vdd} 91.200n {0} 111.000n {0} 111.200n {vdd})
+Rdata7 data7_src data7 50
+Vdata8 data8_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 71.000n {0}
++ 71.200n {vdd} 81.000n {vdd} 81.200n {0} 91.000n {0} 91.200n {vdd} 101.000n {vdd} 101.200n {0}
++ 111.000n {0} 111.200n {vdd})
+Rdata8 data8_src data8 50
+Vdata9 data9_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd} 71.000n {vdd} 71.200n {0} 91.000n {0}
++ 91.200n {vdd} 101.000n {vdd} 101.200n {0} 111.000n {0} 111.200n {vdd})
+Rdata9 data9_src data9 50
+Vdata10 data10_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 71.000n {0}
++ 71.200n {vdd} 81.000n {vdd} 81.200n {0} 91.000n {0} 91.200n {vdd} 101.000n {vdd} 101.200n {0}
++ 111.000n {0} 111.200n {vdd})
+Rdata10 data10_src data10 50
+Vdata11 data11_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd} 61.000n {vdd} 61.200n {0} 71.000n {0}
++ 71.200n {vdd} 81.000n {vdd} 81.200n {0} 91.000n {0} 91.200n {vdd} 101.000n {vdd} 101.200n {0}
++ 111.000n {0} 111.200n {vdd})
+Rdata11 data11_src data11 50
+Vdata12 data12_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd} 71.000n {vdd} 71.200n {0} 91.000n {0}
++ 91.200n {vdd} 101.000n {vdd} 101.200n {0} 111.000n {0} 111.200n {vdd})
+Rdata12 data12_src data12 50
+Vdata13 data13_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 71.000n {0}
++ 71.200n {vdd} 81.000n {vdd} 81.200n {0} 91.000n {0} 91.200n {vdd} 101.000n {vdd} 101.200n {0}
++ 111.000n {0} 111.200n {vdd})
+Rdata13 data13_src data13 50
+Vdata14 data14_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd} 61.000n {vdd} 61.200n {0} 71.000n {0}
++ 71.200n {vdd} 81.000n {vdd} 81.200n {0} 91.000n {0} 91.200n {vdd} 101.000n {vdd} 101.200n {0}
++ 111.000n {0} 111.200n {vdd})
+Rdata14 data14_src data14 50
+Vdata15 data15_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 71.000n {0}
++ 71.200n {vdd} 81.000n {vdd} 81.200n {0} 91.000n {0} 91.200n {vdd} 111.000n {vdd} 111.200n {0})
+Rdata15 data15_src data15 50
+Vcare0 care0_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 81.000n {vdd} 81.200n {0} 101.000n {0}
++ 101.200n {vdd})
+Rcare0 care0_src care0 50
+Vcare1 care1_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 81.000n {vdd} 81.200n {0} 101.000n {0}
++ 101.200n {vdd})
+Rcare1 care1_src care1 50
+Vcare2 care2_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 81.000n {vdd} 81.200n {0} 101.000n {0}
++ 101.200n {vdd})
+Rcare2 care2_src care2 50
+Vcare3 care3_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 81.000n {vdd} 81.200n {0} 101.000n {0}
++ 101.200n {vdd})
+Rcare3 care3_src care3 50
+Vcare4 care4_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 61.000n {vdd} 61.200n {0} 81.000n {0}
++ 81.200n {vdd})
+Rcare4 care4_src care4 50
+Vcare5 care5_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 61.000n {vdd} 61.200n {0} 81.000n {0}
++ 81.200n {vdd})
+Rcare5 care5_src care5 50
+Vcare6 care6_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 61.000n {vdd} 61.200n {0} 81.000n {0}
++ 81.200n {vdd})
+Rcare6 care6_src care6 50
+Vcare7 care7_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 61.000n {vdd} 61.200n {0} 81.000n {0}
++ 81.200n {vdd})
+Rcare7 care7_src care7 50
+Vcare8 care8_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd})
+Rcare8 care8_src care8 50
+Vcare9 care9_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd})
+Rcare9 care9_src care9 50
+Vcare10 care10_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd})
+Rcare10 care10_src care10 50
+Vcare11 care11_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd})
+Rcare11 care11_src care11 50
+Vcare12 care12_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 81.000n {vdd} 81.200n {0} 101.000n {0}
++ 101.200n {vdd})
+Rcare12 care12_src care12 50
+Vcare13 care13_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 81.000n {vdd} 81.200n {0} 101.000n {0}
++ 101.200n {vdd})
+Rcare13 care13_src care13 50
+Vcare14 care14_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 81.000n {vdd} 81.200n {0} 101.000n {0}
++ 101.200n {vdd})
+Rcare14 care14_src care14 50
+Vcare15 care15_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 81.000n {vdd} 81.200n {0} 101.000n {0}
++ 101.200n {vdd})
+Rcare15 care15_src care15 50
+Vkey0 key0_src 0 pwl(0.000n {0} 231.000n {0} 231.200n {vdd})
+Rkey0 key0_src key0 50
+Vkey1 key1_src 0 pwl(0.000n {0} 231.000n {0} 231.200n {vdd})
+Rkey1 key1_src key1 50
+Vkey2 key2_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd} 231.000n {vdd} 231.200n {0})
+Rkey2 key2_src key2 50
+Vkey3 key3_src 0 pwl(0.000n {0})
+Rkey3 key3_src key3 50
+Vkey4 key4_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd} 231.000n {vdd} 231.200n {0})
+Rkey4 key4_src key4 50
+Vkey5 key5_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd} 231.000n {vdd} 231.200n {0})
+Rkey5 key5_src key5 50
+Vkey6 key6_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd})
+Rkey6 key6_src key6 50
+Vkey7 key7_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd})
+Rkey7 key7_src key7 50
+Vkey8 key8_src 0 pwl(0.000n {0} 231.000n {0} 231.200n {vdd})
+Rkey8 key8_src key8 50
+Vkey9 key9_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd} 231.000n {vdd} 231.200n {0})
+Rkey9 key9_src key9 50
+Vkey10 key10_src 0 pwl(0.000n {0} 231.000n {0} 231.200n {vdd})
+Rkey10 key10_src key10 50
+Vkey11 key11_src 0 pwl(0.000n {0})
+Rkey11 key11_src key11 50
+Vkey12 key12_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd} 231.000n {vdd} 231.200n {0})
+Rkey12 key12_src key12 50
+Vkey13 key13_src 0 pwl(0.000n {0} 231.000n {0} 231.200n {vdd})
+Rkey13 key13_src key13 50
+Vkey14 key14_src 0 pwl(0.000n {0})
+Rkey14 key14_src key14 50
+Vkey15 key15_src 0 pwl(0.000n {0} 231.000n {0} 231.200n {vdd})
+Rkey15 key15_src key15 50
+Vkcare0 kcare0_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd})
+Rkcare0 kcare0_src kcare0 50
+Vkcare1 kcare1_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd})
+Rkcare1 kcare1_src kcare1 50
+Vkcare2 kcare2_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd})
+Rkcare2 kcare2_src kcare2 50
+Vkcare3 kcare3_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd})
+Rkcare3 kcare3_src kcare3 50
+Vkcare4 kcare4_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd})
+Rkcare4 kcare4_src kcare4 50
+Vkcare5 kcare5_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd})
+Rkcare5 kcare5_src kcare5 50
+Vkcare6 kcare6_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd})
+Rkcare6 kcare6_src kcare6 50
+Vkcare7 kcare7_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd})
+Rkcare7 kcare7_src kcare7 50
+Vkcare8 kcare8_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd})
+Rkcare8 kcare8_src kcare8 50
+Vkcare9 kcare9_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd})
+Rkcare9 kcare9_src kcare9 50
+Vkcare10 kcare10_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd})
+Rkcare10 kcare10_src kcare10 50
+Vkcare11 kcare11_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd})
+Rkcare11 kcare11_src kcare11 50
+Vkcare12 kcare12_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd})
+Rkcare12 kcare12_src kcare12 50
+Vkcare13 kcare13_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd})
+Rkcare13 kcare13_src kcare13 50
+Vkcare14 kcare14_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd})
+Rkcare14 kcare14_src kcare14 50
+Vkcare15 kcare15_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd})
+Rkcare15 kcare15_src kcare15 50
+
+* sequencer and macro
+Xseq clk rst_n sleep op0 op1 addr0 addr1 addr2 data0 data1 data2 data3 data4 data5 data6 data7 data8
++ data9 data10 data11 data12 data13 data14 data15 care0 care1 care2 care3 care4 care5 care6 care7
++ care8 care9 care10 care11 care12 care13 care14 care15 key0 key1 key2 key3 key4 key5 key6 key7 key8
++ key9 key10 key11 key12 key13 key14 key15 kcare0 kcare1 kcare2 kcare3 kcare4 kcare5 kcare6 kcare7
++ kcare8 kcare9 kcare10 kcare11 kcare12 kcare13 kcare14 kcare15 eval wen key_q0 key_q1 key_q2 key_q3
++ key_q4 key_q5 key_q6 key_q7 key_q8 key_q9 key_q10 key_q11 key_q12 key_q13 key_q14 key_q15 kcare_q0
++ kcare_q1 kcare_q2 kcare_q3 kcare_q4 kcare_q5 kcare_q6 kcare_q7 kcare_q8 kcare_q9 kcare_q10
++ kcare_q11 kcare_q12 kcare_q13 kcare_q14 kcare_q15 data_q0 data_q1 data_q2 data_q3 data_q4 data_q5
++ data_q6 data_q7 data_q8 data_q9 data_q10 data_q11 data_q12 data_q13 data_q14 data_q15 care_q0
++ care_q1 care_q2 care_q3 care_q4 care_q5 care_q6 care_q7 care_q8 care_q9 care_q10 care_q11 care_q12
++ care_q13 care_q14 care_q15 wl_req0 wl_req1 wl_req2 wl_req3 wl_req4 wl_req5 wl_req6 wl_req7 wake1
++ wake2 awake ready run vdd 0 buscam_seq_cosim
+Xcore clk_pin sleep run clk eval wen key_q0 key_q1 key_q2 key_q3 key_q4 key_q5 key_q6 key_q7 key_q8
++ key_q9 key_q10 key_q11 key_q12 key_q13 key_q14 key_q15 kcare_q0 kcare_q1 kcare_q2 kcare_q3
++ kcare_q4 kcare_q5 kcare_q6 kcare_q7 kcare_q8 kcare_q9 kcare_q10 kcare_q11 kcare_q12 kcare_q13
++ kcare_q14 kcare_q15 data_q0 data_q1 data_q2 data_q3 data_q4 data_q5 data_q6 data_q7 data_q8
++ data_q9 data_q10 data_q11 data_q12 data_q13 data_q14 data_q15 care_q0 care_q1 care_q2 care_q3
++ care_q4 care_q5 care_q6 care_q7 care_q8 care_q9 care_q10 care_q11 care_q12 care_q13 care_q14
++ care_q15 wl_req0 wl_req1 wl_req2 wl_req3 wl_req4 wl_req5 wl_req6 wl_req7 wake1 wake2 awake match0
++ match1 match2 match3 match4 match5 match6 match7 vdd 0 buscam_core
+
+* output pin loads
+Cmatch0 match0 0 10f
+Cmatch1 match1 0 10f
+Cmatch2 match2 0 10f
+Cmatch3 match3 0 10f
+Cmatch4 match4 0 10f
+Cmatch5 match5 0 10f
+Cmatch6 match6 0 10f
+Cmatch7 match7 0 10f
+
+* bench switch that empties vddp in power-down
+Vdump dump 0 pwl(0 0 162.000n 0 162.200n 1 174.000n 1 174.200n 0)
+Sdump xcore.vddp 0 dump 0 dumpswitch
+.model dumpswitch sw vt=0.5 vh=0.1 ron=10 roff=1e12
+
+.control
+set num_threads=1
+save v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(xcore.lat) v(xcore.vddp) i(Vsupply)
+tran 20p 275.000n
+meas tran vddp_low find v(xcore.vddp) at=174.000n
+meas tran inrush max i(Vsupply) from=191.100n to=221.100n
+let inrush_ma = -inrush * 1e3
+let wake_errors = 0
+let last = 0
+meas tran hi0 max v(match0) from=191.100n to=243.000n
+let wake_errors = wake_errors + (hi0 > vhalf)
+meas tran hi1 max v(match1) from=191.100n to=243.000n
+let wake_errors = wake_errors + (hi1 > vhalf)
+meas tran up2 when v(match2)=vhalf rise=last from=191.100n to=243.000n
+let last = max([last, up2])
+meas tran at2 find v(match2) at=243.000n
+let wake_errors = wake_errors + (at2 < vhalf)
+meas tran hi3 max v(match3) from=191.100n to=243.000n
+let wake_errors = wake_errors + (hi3 > vhalf)
+meas tran hi4 max v(match4) from=191.100n to=243.000n
+let wake_errors = wake_errors + (hi4 > vhalf)
+meas tran hi5 max v(match5) from=191.100n to=243.000n
+let wake_errors = wake_errors + (hi5 > vhalf)
+meas tran hi6 max v(match6) from=191.100n to=243.000n
+let wake_errors = wake_errors + (hi6 > vhalf)
+meas tran hi7 max v(match7) from=191.100n to=243.000n
+let wake_errors = wake_errors + (hi7 > vhalf)
+let bit_errors = 0
+meas tran lat0 max v(xcore.lat) from=235.000n to=240.000n
+let open0 = lat0 > vhalf
+meas tran k0w0 find v(match0) at=243.000n
+let g0w0 = k0w0 > vhalf
+let wrong = abs(g0w0 - 0)
+let bit_errors = bit_errors + max([wrong, 1 - open0])
+meas tran k0w1 find v(match1) at=243.000n
+let g0w1 = k0w1 > vhalf
+let wrong = abs(g0w1 - 0)
+let bit_errors = bit_errors + max([wrong, 1 - open0])
+meas tran k0w2 find v(match2) at=243.000n
+let g0w2 = k0w2 > vhalf
+let wrong = abs(g0w2 - 1)
+let bit_errors = bit_errors + max([wrong, 1 - open0])
+meas tran k0w3 find v(match3) at=243.000n
+let g0w3 = k0w3 > vhalf
+let wrong = abs(g0w3 - 0)
+let bit_errors = bit_errors + max([wrong, 1 - open0])
+meas tran k0w4 find v(match4) at=243.000n
+let g0w4 = k0w4 > vhalf
+let wrong = abs(g0w4 - 0)
+let bit_errors = bit_errors + max([wrong, 1 - open0])
+meas tran k0w5 find v(match5) at=243.000n
+let g0w5 = k0w5 > vhalf
+let wrong = abs(g0w5 - 0)
+let bit_errors = bit_errors + max([wrong, 1 - open0])
+meas tran k0w6 find v(match6) at=243.000n
+let g0w6 = k0w6 > vhalf
+let wrong = abs(g0w6 - 0)
+let bit_errors = bit_errors + max([wrong, 1 - open0])
+meas tran k0w7 find v(match7) at=243.000n
+let g0w7 = k0w7 > vhalf
+let wrong = abs(g0w7 - 0)
+let bit_errors = bit_errors + max([wrong, 1 - open0])
+echo "key 0: 12f4/ffff expected 00100000 latched $&g0w0 $&g0w1 $&g0w2 $&g0w3 $&g0w4 $&g0w5 $&g0w6 $&g0w7"
+meas tran lat1 max v(xcore.lat) from=245.000n to=250.000n
+let open1 = lat1 > vhalf
+meas tran k1w0 find v(match0) at=253.000n
+let g1w0 = k1w0 > vhalf
+let wrong = abs(g1w0 - 1)
+let bit_errors = bit_errors + max([wrong, 1 - open1])
+meas tran k1w1 find v(match1) at=253.000n
+let g1w1 = k1w1 > vhalf
+let wrong = abs(g1w1 - 0)
+let bit_errors = bit_errors + max([wrong, 1 - open1])
+meas tran k1w2 find v(match2) at=253.000n
+let g1w2 = k1w2 > vhalf
+let wrong = abs(g1w2 - 0)
+let bit_errors = bit_errors + max([wrong, 1 - open1])
+meas tran k1w3 find v(match3) at=253.000n
+let g1w3 = k1w3 > vhalf
+let wrong = abs(g1w3 - 0)
+let bit_errors = bit_errors + max([wrong, 1 - open1])
+meas tran k1w4 find v(match4) at=253.000n
+let g1w4 = k1w4 > vhalf
+let wrong = abs(g1w4 - 0)
+let bit_errors = bit_errors + max([wrong, 1 - open1])
+meas tran k1w5 find v(match5) at=253.000n
+let g1w5 = k1w5 > vhalf
+let wrong = abs(g1w5 - 0)
+let bit_errors = bit_errors + max([wrong, 1 - open1])
+meas tran k1w6 find v(match6) at=253.000n
+let g1w6 = k1w6 > vhalf
+let wrong = abs(g1w6 - 0)
+let bit_errors = bit_errors + max([wrong, 1 - open1])
+meas tran k1w7 find v(match7) at=253.000n
+let g1w7 = k1w7 > vhalf
+let wrong = abs(g1w7 - 0)
+let bit_errors = bit_errors + max([wrong, 1 - open1])
+echo "key 1: a5c3/ffff expected 10000000 latched $&g1w0 $&g1w1 $&g1w2 $&g1w3 $&g1w4 $&g1w5 $&g1w6 $&g1w7"
+let wake_ns = (last - 1.911000e-07) * 1e9
+echo "vddp_before_wake_mv = $&vddp_low"
+echo "inrush_ma = $&inrush_ma"
+echo "wake_errors = $&wake_errors"
+echo "bit_errors = $&bit_errors"
+if wake_errors = 0
+  echo "wake_ns = $&wake_ns"
+else
+  echo "wake: the first search after wake-up is wrong"
+end
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Buscam measurement code and sense-path model."""

@@ -1,0 +1,520 @@
+#!/usr/bin/env python3
+"""Types out the whole-macro benches: search, search150, energy, sleep and wake.
+
+Usage: python3 scripts/gen_macro_benches.py benches/
+Each bench runs the analog macro (buscam_core) with the sequencer through d_cosim. Inputs change
+exactly one input hold time after the clk pin's rising edge, through 50 Ohm with 200 ps edges.
+"""
+
+import sys
+from pathlib import Path
+
+WORDS = 8
+COLUMNS = 16
+HOLD_NS = 1.0
+EDGE_NS = 0.2
+FIRST_EDGE_NS = 10.0
+MASK = (1 << COLUMNS) - 1
+
+# Stored words: adjacent words complementary, written back to back.
+WORD_SET = [
+    (0xA5C3, 0xFFFF),
+    (0x5A3C, 0xFFFF),
+    (0x1234, 0xFF0F),
+    (0xEDCB, 0xFF0F),
+    (0x00FF, 0x0FF0),
+    (0xFF00, 0x0FF0),
+    (0x8001, 0xFFFF),
+    (0x7FFE, 0xFFFF),
+]
+
+# Search keys: exact match, single-bit miss, match with stored X, masked column, multiple miss.
+KEY_SET = [
+    (0xA5C3, 0xFFFF),  # word 0 exactly
+    (0xA5C2, 0xFFFF),  # single-bit miss on word 0 at column 0
+    (0x5A3C, 0xFFFF),  # word 1 exactly
+    (0x12F4, 0xFFFF),  # word 2 through its stored X columns 4 to 7
+    (0x8000, 0xFFFE),  # word 6 through the masked column 0
+    (0x0000, 0xFFFF),  # multiple-bit miss on every word
+    (0x6DCB, 0xFFFF),  # single-bit miss on word 3 at column 15
+    (0xF0F0, 0x0000),  # every column masked: every word hits
+]
+
+# Keys that miss every stored word, for the energy bench; every search line flips between them.
+ALL_MISS_KEYS = [(0x0000, 0xFFFF), (0xFFFF, 0xFFFF)]
+
+
+def hits(key, kcare, words=WORD_SET):
+    return [int(((key ^ data) & care & kcare) == 0) for data, care in words]
+
+
+assert all(not any(hits(key, kcare)) for key, kcare in ALL_MISS_KEYS)
+assert all(WORD_SET[index][0] ^ WORD_SET[index + 1][0] == MASK for index in range(0, WORDS, 2))
+
+
+def wrap(text, width=100):
+    words = text.split()
+    out, line = [], words[0]
+    for word in words[1:]:
+        if len(line) + 1 + len(word) > width:
+            out.append(line)
+            line = "+ " + word
+        else:
+            line += " " + word
+    out.append(line)
+    return out
+
+
+class Program:
+    """Cycle-by-cycle values of the macro's input pins, sampled at rising edges 0, 1, 2, ..."""
+
+    def __init__(self, period_ns):
+        self.period = period_ns
+        self.cycles = []  # values that the edge of each cycle samples
+        self.pins = {"rst_n": 1, "sleep": 1, "op": 0, "addr": 0, "data": 0, "care": 0, "key": 0, "kcare": 0}
+        self.searches = []  # (edge, key, kcare)
+        self.reset_until_ns = 3.0
+        self.clock_stop_ns = None
+
+    def edge(self, index):
+        return FIRST_EDGE_NS + index * self.period
+
+    def cycle(self, **changes):
+        values = dict(self.pins, op=0)
+        values.update(changes)
+        self.pins.update({name: value for name, value in changes.items() if name != "op"})
+        self.cycles.append(values)
+        return len(self.cycles) - 1
+
+    def idle(self, count=1, **changes):
+        for _ in range(count):
+            self.cycle(**changes)
+
+    def write(self, addr, data, care):
+        return self.cycle(op=2, addr=addr, data=data, care=care)
+
+    def search(self, key, kcare):
+        edge = self.cycle(op=1, key=key, kcare=kcare)
+        self.searches.append((edge, key, kcare))
+        return edge
+
+    def wake(self):
+        """Sleep falls after edge 0; edge 1 trickle, edge 2 main header and ready, edge 3 first op."""
+        self.cycle(sleep=1)
+        self.idle(3, sleep=0)
+
+    def pin_bits(self):
+        """Each analog input pin's value at every cycle."""
+        bits = {"rst_n": [], "sleep": [], "op0": [], "op1": []}
+        for name, width in (("addr", 3), ("data", COLUMNS), ("care", COLUMNS), ("key", COLUMNS), ("kcare", COLUMNS)):
+            for index in range(width):
+                bits[f"{name}{index}"] = []
+        for values in self.cycles:
+            bits["rst_n"].append(values["rst_n"])
+            bits["sleep"].append(values["sleep"])
+            bits["op0"].append(values["op"] & 1)
+            bits["op1"].append(values["op"] >> 1 & 1)
+            for name, width in (("addr", 3), ("data", COLUMNS), ("care", COLUMNS), ("key", COLUMNS), ("kcare", COLUMNS)):
+                for index in range(width):
+                    bits[f"{name}{index}"].append(values[name] >> index & 1)
+        return bits
+
+    def pwl(self, values, first_change_ns=None):
+        """Points of a PWL source: the value for edge n is set one hold time after edge n-1."""
+        points = [(0.0, values[0])]
+        for index in range(1, len(values)):
+            if values[index] != values[index - 1]:
+                start = self.edge(index - 1) + HOLD_NS
+                points.append((start, values[index - 1]))
+                points.append((start + EDGE_NS, values[index]))
+        return points
+
+    def sources(self):
+        out = ["* input pins through 50 Ohm"]
+        for pin, values in self.pin_bits().items():
+            if pin == "rst_n":
+                points = [(0.0, 0), (self.reset_until_ns, 0), (self.reset_until_ns + EDGE_NS, 1)]
+            else:
+                points = self.pwl(values)
+            text = " ".join(f"{t:.3f}n {{{'vdd' if v else '0'}}}" for t, v in points)
+            out += wrap(f"V{pin} {pin}_src 0 pwl({text})")
+            out.append(f"R{pin} {pin}_src {pin} 50")
+        return out
+
+    def clock(self):
+        period = self.period
+        start = FIRST_EDGE_NS - EDGE_NS / 2
+        high = period / 2 - EDGE_NS
+        if self.clock_stop_ns is None:
+            line = f"Vclk clk_src 0 pulse(0 {{vdd}} {start:.4f}n {EDGE_NS}n {EDGE_NS}n {high:.4f}n {period:.4f}n)"
+            return [line, "Rclk clk_src clk_pin 50"]
+        points = [(0.0, 0)]
+        edge = 0
+        while self.edge(edge) < self.clock_stop_ns:
+            rise = self.edge(edge) - EDGE_NS / 2
+            points += [(rise, 0), (rise + EDGE_NS, 1), (rise + period / 2, 1), (rise + period / 2 + EDGE_NS, 0)]
+            edge += 1
+        text = " ".join(f"{t:.4f}n {{{'vdd' if v else '0'}}}" for t, v in points)
+        return wrap(f"Vclk clk_src 0 pwl({text})") + ["Rclk clk_src clk_pin 50"]
+
+    def stop_ns(self, extra_cycles=1.5):
+        return self.edge(len(self.cycles) - 1) + extra_cycles * self.period
+
+
+def header(title, program):
+    out = [f"* {title} (typed out by scripts/gen_macro_benches.py; edit the script, not this file)", ""]
+    out += [".include $ROOT/spice/tcam_word.sp", ".include $ROOT/spice/ml_slice.sp",
+            ".include $ROOT/spice/buscam_core.sp", ".include $ROOT/spice/buscam_seq_cosim.sp", ""]
+    out += [".csparam vhalf={vdd/2}", ".csparam vsupply={vdd}", "", "* supply through 1 Ohm",
+            "Vsupply vdd_src 0 {vdd}", "Rsupply vdd_src vdd 1", "", "* clock through 50 Ohm, 200 ps edges"]
+    out += program.clock()
+    out.append("")
+    out += program.sources()
+    out.append("")
+
+    seq = (["clk", "rst_n", "sleep", "op0", "op1"] + [f"addr{i}" for i in range(3)]
+           + [f"data{i}" for i in range(COLUMNS)] + [f"care{i}" for i in range(COLUMNS)]
+           + [f"key{i}" for i in range(COLUMNS)] + [f"kcare{i}" for i in range(COLUMNS)]
+           + ["eval", "wen"] + [f"key_q{i}" for i in range(COLUMNS)] + [f"kcare_q{i}" for i in range(COLUMNS)]
+           + [f"data_q{i}" for i in range(COLUMNS)] + [f"care_q{i}" for i in range(COLUMNS)]
+           + [f"wl_req{i}" for i in range(WORDS)] + ["wake1", "wake2", "awake", "ready", "run", "vdd", "0"])
+    core = (["clk_pin", "sleep", "run", "clk", "eval", "wen"] + [f"key_q{i}" for i in range(COLUMNS)]
+            + [f"kcare_q{i}" for i in range(COLUMNS)] + [f"data_q{i}" for i in range(COLUMNS)]
+            + [f"care_q{i}" for i in range(COLUMNS)] + [f"wl_req{i}" for i in range(WORDS)]
+            + ["wake1", "wake2", "awake"] + [f"match{i}" for i in range(WORDS)] + ["vdd", "0"])
+    out.append("* sequencer and macro")
+    out += wrap("Xseq " + " ".join(seq) + " buscam_seq_cosim")
+    out += wrap("Xcore " + " ".join(core) + " buscam_core")
+    out.append("")
+    out.append("* output pin loads")
+    out += [f"Cmatch{i} match{i} 0 10f" for i in range(WORDS)]
+    out.append("")
+    return out
+
+
+def control_start(program, saves):
+    return [".control", "set num_threads=1",
+            "save " + " ".join(saves),
+            f"tran 20p {program.stop_ns():.3f}n"]
+
+
+def search_checks(program, label="key"):
+    """Reads every search's eight match pins in the next cycle's P and counts wrong bits."""
+    out = ["let bit_errors = 0"]
+    for number, (edge, key, kcare) in enumerate(program.searches):
+        expected = hits(key, kcare)
+        evaluate = program.edge(edge) + program.period / 2
+        sample = program.edge(edge + 1) + program.period * 0.3
+        out.append(f"meas tran lat{number} max v(xcore.lat) from={evaluate:.3f}n to={program.edge(edge + 1):.3f}n")
+        out.append(f"let open{number} = lat{number} > vhalf")
+        got = []
+        for word in range(WORDS):
+            name = f"k{number}w{word}"
+            out.append(f"meas tran {name} find v(match{word}) at={sample:.3f}n")
+            out.append(f"let g{number}w{word} = {name} > vhalf")
+            out.append(f"let wrong = abs(g{number}w{word} - {expected[word]})")
+            out.append(f"let bit_errors = bit_errors + max([wrong, 1 - open{number}])")
+            got.append(f"$&g{number}w{word}")
+        text = "".join(str(bit) for bit in expected)
+        out.append(f'echo "{label} {number}: {key:04x}/{kcare:04x} expected {text} latched {" ".join(got)}"')
+    return out
+
+
+def search_bench(period_ns, title):
+    program = Program(period_ns)
+    program.wake()
+    for addr, (data, care) in enumerate(WORD_SET):
+        program.write(addr, data, care)
+    for key, kcare in KEY_SET:
+        program.search(key, kcare)
+    program.idle(2)
+    saves = [f"v(match{i})" for i in range(WORDS)] + ["v(xcore.lat)"]
+    out = header(title, program) + control_start(program, saves)
+    out += search_checks(program)
+    out += ['echo "bit_errors = $&bit_errors"', ".endc", ".end"]
+    return out
+
+
+def energy_bench():
+    program = Program(10.0)
+    program.wake()
+    for addr, (data, care) in enumerate(WORD_SET):
+        program.write(addr, data, care)
+    for _ in range(2):
+        for key, kcare in ALL_MISS_KEYS:
+            program.search(key, kcare)
+    program.idle(1)
+    # steady state: the last two all-miss searches, from the first one's edge to the edge after the second
+    first = program.searches[-2][0]
+    start, end = program.edge(first), program.edge(first + 2)
+    saves = [f"v(match{i})" for i in range(WORDS)] + ["v(xcore.lat)", "i(Vsupply)"]
+    out = header("Buscam search energy, every word missing, 100 MHz", program) + control_start(program, saves)
+    out += search_checks(program)
+    out += [f"meas tran charge integ i(Vsupply) from={start:.3f}n to={end:.3f}n",
+            "let energy_pj = -charge * vsupply / 2 * 1e12",
+            'echo "bit_errors = $&bit_errors"',
+            "* the sequencer runs in d_cosim and draws no supply current, so this is the core's share alone",
+            'echo "search_core_pj = $&energy_pj"', ".endc", ".end"]
+    return out
+
+
+def power_down(program):
+    """Sleep is sampled high at the next edge; three more clock cycles complete the entry."""
+    program.idle(1, sleep=1)
+    program.idle(3)
+    return program.edge(len(program.cycles) - 1)
+
+
+def sleep_bench():
+    program = Program(10.0)
+    program.wake()
+    for addr, (data, care) in enumerate(WORD_SET):
+        program.write(addr, data, care)
+    key, kcare = KEY_SET[0]
+    program.search(key, kcare)
+    program.idle(1)
+    entry_done = power_down(program)
+    program.idle(10)
+    running = (entry_done + 30.0, entry_done + 80.0)
+    program.clock_stop_ns = entry_done + 90.0
+    stopped = (program.clock_stop_ns + 30.0, program.clock_stop_ns + 80.0)
+    end = stopped[1] + 2.0
+    saves = [f"v(match{i})" for i in range(WORDS)] + ["v(xcore.lat)", "i(Vsupply)"]
+    out = header("Buscam power-down current with contents kept, clock running then stopped", program)
+    out += [".control", "set num_threads=1", "save " + " ".join(saves), f"tran 20p {end:.3f}n"]
+    out += [f"meas tran q_run integ i(Vsupply) from={running[0]:.3f}n to={running[1]:.3f}n",
+            f"meas tran q_stop integ i(Vsupply) from={stopped[0]:.3f}n to={stopped[1]:.3f}n",
+            f"let idd_run_ua = -q_run / {(running[1] - running[0]) * 1e-9:.4e} * 1e6",
+            f"let idd_stop_ua = -q_stop / {(stopped[1] - stopped[0]) * 1e-9:.4e} * 1e6",
+            "let idd_ua = max([idd_run_ua, idd_stop_ua])",
+            "let nonzero_matches = 0"]
+    for number, at in enumerate([running[0], running[1], stopped[0], stopped[1]]):
+        for word in range(WORDS):
+            out.append(f"meas tran p{number}w{word} find v(match{word}) at={at:.3f}n")
+            out.append(f"let nonzero_matches = nonzero_matches + (p{number}w{word} > vhalf)")
+    out += ['echo "idd_run_ua = $&idd_run_ua"', 'echo "idd_stop_ua = $&idd_stop_ua"',
+            "* the sequencer runs in d_cosim and draws no supply current, so this is the core's share alone",
+            'echo "idd_core_ua = $&idd_ua"', 'echo "nonzero_matches = $&nonzero_matches"', ".endc", ".end"]
+    return out
+
+
+def wake_bench():
+    program = Program(10.0)
+    program.wake()
+    for addr, (data, care) in enumerate(WORD_SET):
+        program.write(addr, data, care)
+    entry_done = power_down(program)
+    program.idle(2)
+    # vddp is pulled to 0 V by a bench switch, which opens again before sleep falls
+    discharge = (entry_done + 2.0, entry_done + 14.0)
+    sleep_edge = len(program.cycles)
+    program.cycle(sleep=1)
+    program.idle(3, sleep=0)
+    first_key = KEY_SET[3]
+    first = program.search(*first_key)
+    program.search(*KEY_SET[0])
+    program.idle(2)
+    sleep_fall = program.edge(sleep_edge) + HOLD_NS + EDGE_NS / 2
+    expected = hits(*first_key)
+    sample = program.edge(first + 1) + program.period * 0.3
+
+    out = header("Buscam wake-up: power-down release to the first correct search", program)
+    out += ["* bench switch that empties vddp in power-down",
+            f"Vdump dump 0 pwl(0 0 {discharge[0]:.3f}n 0 {discharge[0] + 0.2:.3f}n 1 {discharge[1]:.3f}n 1"
+            f" {discharge[1] + 0.2:.3f}n 0)",
+            "Sdump xcore.vddp 0 dump 0 dumpswitch",
+            ".model dumpswitch sw vt=0.5 vh=0.1 ron=10 roff=1e12", ""]
+    saves = [f"v(match{i})" for i in range(WORDS)] + ["v(xcore.lat)", "v(xcore.vddp)", "i(Vsupply)"]
+    out += control_start(program, saves)
+    out += [f"meas tran vddp_low find v(xcore.vddp) at={discharge[1]:.3f}n",
+            f"meas tran inrush max i(Vsupply) from={sleep_fall:.3f}n to={sleep_fall + 30:.3f}n",
+            "let inrush_ma = -inrush * 1e3", "let wake_errors = 0", "let last = 0"]
+    for word in range(WORDS):
+        if expected[word]:
+            out.append(f"meas tran up{word} when v(match{word})=vhalf rise=last from={sleep_fall:.3f}n to={sample:.3f}n")
+            out.append(f"let last = max([last, up{word}])")
+            out.append(f"meas tran at{word} find v(match{word}) at={sample:.3f}n")
+            out.append(f"let wake_errors = wake_errors + (at{word} < vhalf)")
+        else:
+            out.append(f"meas tran hi{word} max v(match{word}) from={sleep_fall:.3f}n to={sample:.3f}n")
+            out.append(f"let wake_errors = wake_errors + (hi{word} > vhalf)")
+    out += search_checks(program)
+    out += [f"let wake_ns = (last - {sleep_fall * 1e-9:.6e}) * 1e9",
+            'echo "vddp_before_wake_mv = $&vddp_low"',
+            'echo "inrush_ma = $&inrush_ma"', 'echo "wake_errors = $&wake_errors"', 'echo "bit_errors = $&bit_errors"',
+            "if wake_errors = 0", '  echo "wake_ns = $&wake_ns"', "else",
+            '  echo "wake: the first search after wake-up is wrong"', "end", ".endc", ".end"]
+    return out
+
+
+class CorePins:
+    """The sequencer's outputs as bench sources into buscam_core, through 2 kOhm with 150 ps edges."""
+
+    BRIDGE_NS = 0.15
+
+    def __init__(self, period_ns):
+        self.period = period_ns
+        self.levels = {}
+
+    def set(self, pin, at_ns, value):
+        self.levels.setdefault(pin, [(0.0, 0)])
+        self.levels[pin].append((at_ns, value))
+
+    def bus(self, name, width, at_ns, value):
+        for index in range(width):
+            self.set(f"{name}{index}", at_ns, value >> index & 1)
+
+    def evaluate(self, cycle, write=False):
+        """eval (and wen for a write) high in the low half of the cycle."""
+        start = cycle * self.period + self.period / 2
+        end = (cycle + 1) * self.period
+        pins = ["eval", "wen"] if write else ["eval"]
+        for pin in pins:
+            self.set(pin, start, 1)
+            self.set(pin, end, 0)
+
+    def sources(self, pins):
+        out = ["* sequencer outputs as sources, 2 kOhm and 150 ps edges like its dac bridges"]
+        for pin in pins:
+            points = []
+            level = 0
+            for at, value in sorted(self.levels.get(pin, [(0.0, 0)])):
+                if not points:
+                    points.append((0.0, value))
+                    level = value
+                elif value != level:
+                    points += [(at, level), (at + self.BRIDGE_NS, value)]
+                    level = value
+            text = " ".join(f"{t:.3f}n {{{'vdd' if v else '0'}}}" for t, v in points)
+            out += wrap(f"V{pin} {pin}_src 0 pwl({text})")
+            out.append(f"R{pin} {pin}_src {pin} 2k")
+        return out
+
+
+CORE_DRIVEN = (["eval", "wen"] + [f"key_q{i}" for i in range(COLUMNS)] + [f"kcare_q{i}" for i in range(COLUMNS)]
+               + [f"data_q{i}" for i in range(COLUMNS)] + [f"care_q{i}" for i in range(COLUMNS)]
+               + [f"wl_req{i}" for i in range(WORDS)])
+CORE_PINS = (["clk_pin", "sleep", "run", "clk"] + CORE_DRIVEN + ["wake1", "wake2", "awake"]
+             + [f"match{i}" for i in range(WORDS)] + ["vdd", "0"])
+MISS_WORD = (0xA5C3, 0xFFFF)
+
+
+def core_header(title, pins, supply):
+    out = [f"* {title} (typed out by scripts/gen_macro_benches.py; edit the script, not this file)", ""]
+    out += [".include $ROOT/spice/tcam_word.sp", ".include $ROOT/spice/ml_slice.sp",
+            ".include $ROOT/spice/buscam_core.sp", ""]
+    out += [".csparam vhalf={vdd/2}", ""]
+    out += ["* supply through 1 Ohm"] + supply + ["Rsupply vdd_src vdd 1", ""]
+    out += ["* clock gate idle, header on and outputs released from the start",
+            "Vclk clk_src 0 0", "Rclk clk_src clk_pin 50", "Vsleep sleep_src 0 0", "Rsleep sleep_src sleep 50",
+            "Vrun run_src 0 {vdd}", "Rrun run_src run 2k"]
+    for pin in ("wake1", "wake2", "awake"):
+        out += [f"V{pin} {pin}_src 0 {{vdd}}", f"R{pin} {pin}_src {pin} 2k"]
+    out.append("")
+    out += pins.sources(CORE_DRIVEN)
+    out.append("")
+    out += wrap("Xcore " + " ".join(CORE_PINS) + " buscam_core")
+    out += ["* output pin loads"] + [f"Cmatch{i} match{i} 0 10f" for i in range(WORDS)] + [""]
+    return out
+
+
+def write_every_word(pins, cycle, data, care):
+    """One write cycle into all eight words at once, so every cell is set by a real write."""
+    at = cycle * pins.period
+    pins.bus("data_q", COLUMNS, at, data)
+    pins.bus("care_q", COLUMNS, at, care)
+    pins.bus("wl_req", WORDS, at, MASK)
+    pins.bus("wl_req", WORDS, at + pins.period, 0)
+    pins.evaluate(cycle, write=True)
+
+
+def core_search(pins, cycle, key, kcare=MASK):
+    """key_q changes at the cycle's rising edge, as eval falls, as the sequencer drives it."""
+    at = cycle * pins.period
+    pins.bus("key_q", COLUMNS, at, key)
+    pins.bus("kcare_q", COLUMNS, at, kcare)
+    pins.evaluate(cycle)
+
+
+def miss_bench():
+    period = 10.0
+    pins = CorePins(period)
+    data, care = MISS_WORD
+    write_every_word(pins, 0, data, care)
+    schedule = [(2, data), (3, data ^ 0x0001), (4, data), (5, data ^ 0x8000)]
+    for cycle, key in schedule:
+        core_search(pins, cycle, key)
+    stop = 6.5 * period
+    supply = ["Vsupply vdd_src 0 {vdd}"]
+    out = core_header("Buscam miss delay: single-bit miss at columns 0 and 15, all words alike", pins, supply)
+    names = {"vdd": "v(vdd)", "eval": "v(eval)", "match": "v(match0)", "az": "v(xcore.az)",
+             "kick": "v(xcore.kick)", "pre_n": "v(xcore.pre_n)", "sl_en": "v(xcore.sl_en)", "lat": "v(xcore.lat)"}
+    out += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+            "save " + " ".join(sorted(set(names.values()))), f"tran 5p {stop:.1f}n"]
+    out += [f"let {name} = {vector}" for name, vector in names.items()]
+    out += ["wrdata miss.txt " + " ".join(names), ".endc", ".end"]
+    return out
+
+
+def step_bench():
+    period = 10.0
+    pins = CorePins(period)
+    data, care = MISS_WORD
+    write_every_word(pins, 0, data, care)
+    # each case: a search whose step lands in P, at the AZ-open edge or in E, then an idle cycle
+    # in whose P the supply steps back
+    landing = {"precharge": 2.0, "az_open": period / 2, "evaluate": period / 2 + 1.5}
+    cases = []
+    cycle = 2
+    for phase, offset in landing.items():
+        for direction in (1, -1):
+            for kind in ("match", "miss"):
+                key = data if kind == "match" else data ^ 0x0001
+                core_search(pins, cycle, key)
+                cases.append((cycle, phase, direction, kind, cycle * period + offset))
+                cycle += 2
+    stop = cycle * period + 1.0
+
+    points = [(0.0, 0)]
+    for number, (cycle_at, _, direction, _, at) in enumerate(cases):
+        back = (cycle_at + 1) * period + 2.0
+        points += [(at, 0), (at + 0.5, direction), (back, direction), (back + 0.5, 0)]
+    level = {0: "{vdd}", 1: "{vdd+astep}", -1: "{vdd-astep}"}
+    text = " ".join(f"{t:.3f}n {level[d]}" for t, d in points)
+    supply = [".param astep=0.1", "* supply steps of astep with 0.5 ns edges"] + wrap(f"Vsupply vdd_src 0 pwl({text})")
+    out = core_header("Buscam supply steps in precharge, at the AZ-open edge and in evaluate", pins, supply)
+    out += [".control", "set num_threads=1", "save v(match0) v(xcore.lat)"]
+    for run, (label, amplitude) in enumerate((("errors", 0.1), ("errors_150mv", 0.15))):
+        if run:
+            out += [f"alterparam astep={amplitude}", "reset"]
+        out += [f"tran 10p {stop:.1f}n", f"let {label} = 0"]
+        for number, (cycle_at, phase, direction, kind, _) in enumerate(cases):
+            sample = (cycle_at + 1) * period + 3.0
+            expected = 1 if kind == "match" else 0
+            out.append(f"meas tran r{run}c{number} find v(match0) at={sample:.3f}n")
+            out.append(f"let got = r{run}c{number} > vhalf")
+            out.append(f"let {label} = {label} + abs(got - {expected})")
+            sign = "+" if direction > 0 else "-"
+            out.append(f'echo "step {sign}{amplitude * 1000:.0f} mV in {phase} on a {kind}: latched $&got"')
+        out.append(f'echo "{label} = ${"&"}{label}"')
+    out += [".endc", ".end"]
+    return out
+
+
+def main(folder):
+    folder = Path(folder)
+    benches = {
+        "search.sp": search_bench(10.0, "Buscam search: wake, 8 writes, 8 keys at 100 MHz"),
+        "search150.sp": search_bench(20.0 / 3.0, "Buscam search: wake, 8 writes, 8 keys at 150 MHz"),
+        "energy.sp": energy_bench(),
+        "sleep.sp": sleep_bench(),
+        "wake.sp": wake_bench(),
+        "miss.sp": miss_bench(),
+        "step.sp": step_bench(),
+    }
+    for name, lines in benches.items():
+        (folder / name).write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "benches")

@@ -1,0 +1,61 @@
+* Match-line slice core: precharge, auto-zeroed inverter sense amplifier, latch, output isolation
+.subckt ml_slice_core ml az az_n kick pre_n lat lat_n awake match vddp vdd vss
+
+* precharge, restores a fully discharged 60 fF line inside P at ss
+XMPRE ml pre_n vddp vddp sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* coupling capacitor Cc, seven units, top plates on the sense input
+XCC1 sense ml sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+XCC2 sense ml sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+XCC3 sense ml sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+XCC4 sense ml sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+XCC5 sense ml sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+XCC6 sense ml sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+XCC7 sense ml sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+
+* kick capacitor Ck, one unit
+XCK sense plate sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+
+* non-inverting plate driver, plate rises with kick
+XMKN1 kick_b kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKP1 kick_b kick vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMKN2 plate kick_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKP2 plate kick_b vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* auto-zero transmission gate, closed while az is high
+* lvt NMOS keeps it on at ss with the sense input near 0.7 V
+XMAZN sense az sense_out vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMAZP sense az_n sense_out vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* sense inverter, lvt for trip current at ss, short L for AZ speed
+XMSP sense_out sense vddp vddp sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMSN sense_out sense vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* latch input stage, clocked inverter, transparent while lat is high
+* clocked so that a sense output at VM in P draws no current
+XMLP1 lp1 sense_out vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLP2 hit lat_n lp1 vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLN2 hit lat ln1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLN1 ln1 sense_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* latch forward inverter
+XMFP hit_b hit vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFN hit_b hit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* latch feedback, clocked inverter, holds while lat is low
+XMBP1 bp1 hit_b vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBP2 hit lat bp1 vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBN2 hit lat_n bn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBN1 bn1 hit_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* isolation NAND2 on vdd, awake controlling
+XMIP1 iso awake vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIP2 iso hit vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIN2 iso hit in1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMIN1 in1 awake vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* output inverter on vdd, drives the macro pin
+XMOP match iso vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMON match iso vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+.ends ml_slice_core

@@ -1,0 +1,78 @@
+import numpy as np
+import pytest
+
+from buscam import droop
+from buscam.waveform import WaveformError, read_wrdata
+from conftest import ramp, write_wave
+
+VDD = 1.8
+STEP_AT, SAMPLE_AT, AZ_END = 10e-9, 16e-9, 8e-9
+
+
+def probe(path, size, threshold=0.24, sense=0.8):
+    """One probe: ML steps down by size at STEP_AT; a miss is latched when size exceeds threshold."""
+    time = np.arange(0, 18e-9, 2e-12)
+    ml = VDD - ramp(time, STEP_AT, 0.1e-9, 0, size)
+    missed = size > threshold
+    match = np.full_like(time, 0.0 if missed else VDD)
+    return write_wave(path, time, {"vdd": np.full_like(time, VDD), "ml": ml,
+                                   "match": match, "sense": np.full_like(time, sense)})
+
+
+def results(paths):
+    return [droop.probe_result(read_wrdata(p), STEP_AT, SAMPLE_AT, AZ_END) for p in paths]
+
+
+def test_known_threshold(tmp_path):
+    paths = [probe(tmp_path / f"probe_{i}.txt", size) for i, size in enumerate([0.1, 0.2, 0.25, 0.3])]
+    miss, hit = droop.threshold(results(paths))
+    assert miss == pytest.approx(0.25, abs=0.5e-3)
+    assert hit == pytest.approx(0.20, abs=0.5e-3)
+
+
+@pytest.mark.parametrize("sizes", [[0.1, 0.3, 0.26, 0.23], [0.23, 0.26, 0.3, 0.1]])
+def test_both_orders(tmp_path, sizes):
+    paths = [probe(tmp_path / f"probe_{i}.txt", size) for i, size in enumerate(sizes)]
+    miss, hit = droop.threshold(results(paths))
+    assert (miss, hit) == (pytest.approx(0.26, abs=0.5e-3), pytest.approx(0.23, abs=0.5e-3))
+
+
+def test_rising_line_fails(tmp_path):
+    # a step of the wrong sign lifts the ML; a miss latched then is no droop threshold
+    paths = [probe(tmp_path / "probe_0.txt", 0.1), probe(tmp_path / "probe_1.txt", -0.3, threshold=-1)]
+    with pytest.raises(WaveformError):
+        droop.threshold(results(paths))
+
+
+def test_non_monotonic_fails(tmp_path):
+    paths = [probe(tmp_path / "probe_0.txt", 0.3, threshold=0.35), probe(tmp_path / "probe_1.txt", 0.25, threshold=0.2)]
+    with pytest.raises(WaveformError):
+        droop.threshold(results(paths))
+
+
+def test_no_miss_fails(tmp_path):
+    paths = [probe(tmp_path / f"probe_{i}.txt", size) for i, size in enumerate([0.1, 0.2])]
+    with pytest.raises(WaveformError):
+        droop.threshold(results(paths))
+
+
+def test_main_prints_threshold_and_spread(tmp_path, monkeypatch, capsys):
+    for i, (size, sense) in enumerate([(0.2, 0.80), (0.3, 0.803)]):
+        probe(tmp_path / f"probe_{i}.txt", size, sense=sense)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert droop.main(["--step-ns", "10", "--sample-ns", "16", "--az-end-ns", "8"]) == 0
+    out = capsys.readouterr().out
+    assert "droop_mv = 300.00" in out
+    assert "vm_spread_mv = 3.000" in out
+
+
+def test_main_fails_without_probes(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert droop.main(["--step-ns", "10", "--sample-ns", "16", "--az-end-ns", "8"]) == 1
+
+
+def test_main_fails_on_garbled_probe(tmp_path, monkeypatch, cases):
+    probe(tmp_path / "probe_0.txt", 0.1)
+    (tmp_path / "probe_1.txt").write_text((cases / "not_a_number.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert droop.main(["--step-ns", "10", "--sample-ns", "16", "--az-end-ns", "8"]) == 1
