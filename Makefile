@@ -6,7 +6,7 @@ CONFIG := signoff/buscam.toml
 RTL := rtl/buscam_seq.sv rtl/buscam_seq_cosim.sv
 MACRO_BENCHES := benches/search.sp benches/search150.sp benches/energy.sp benches/sleep.sp benches/wake.sp
 
-.PHONY: all netlists rtl search test pytest signoff pending clean
+.PHONY: all netlists rtl seq search test pytest signoff pending clean
 
 all: netlists rtl
 
@@ -28,6 +28,26 @@ rtl: build/rtl/buscam_seq_cosim.vvp
 build/rtl/buscam_seq_cosim.vvp: $(RTL)
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ $(RTL)
+
+# sequencer benches: self-check against the model, then the reset test
+VVP ?= vvp
+SEQ_IMAGES := build/rtl/buscam_seq_tb.vvp build/rtl/buscam_seq_reset_tb.vvp
+
+seq: $(SEQ_IMAGES)
+	@$(call seq_run,buscam_seq_tb,failures)
+	@$(call seq_run,buscam_seq_reset_tb,unknown_outputs)
+
+$(SEQ_IMAGES): build/rtl/%.vvp: rtl/tb/%.sv rtl/buscam_seq.sv
+	mkdir -p build/rtl
+	$(IVERILOG) -g2012 -o $@ rtl/buscam_seq.sv $<
+
+# run one image, keep its log, print only its figure line
+# The log stays out of the output: its FAIL lines also hold " = ".
+define seq_run
+log=build/rtl/$(1).log; \
+$(VVP) -n build/rtl/$(1).vvp > $$log 2>&1 || { cat $$log; echo "$(1): run failed"; exit 1; }; \
+grep -E '^$(2) = [0-9]+$$' $$log || { cat $$log; echo "$(1): no $(2) line"; exit 1; }
+endef
 
 # main job: the whole-macro search at the typical corner
 search: all

@@ -250,144 +250,144 @@ save v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(mat
 tran 20p 185.000n
 let bit_errors = 0
 meas tran lat0 max v(xcore.lat) from=135.000n to=140.000n
-let open0 = lat0 > vhalf
+let open0 = lat0 gt vhalf
 meas tran k0w0 find v(match0) at=143.000n
-let g0w0 = k0w0 > vhalf
+let g0w0 = k0w0 gt vhalf
 let wrong = abs(g0w0 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open0])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open0
 meas tran k0w1 find v(match1) at=143.000n
-let g0w1 = k0w1 > vhalf
+let g0w1 = k0w1 gt vhalf
 let wrong = abs(g0w1 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open0])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open0
 meas tran k0w2 find v(match2) at=143.000n
-let g0w2 = k0w2 > vhalf
+let g0w2 = k0w2 gt vhalf
 let wrong = abs(g0w2 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open0])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open0
 meas tran k0w3 find v(match3) at=143.000n
-let g0w3 = k0w3 > vhalf
+let g0w3 = k0w3 gt vhalf
 let wrong = abs(g0w3 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open0])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open0
 meas tran k0w4 find v(match4) at=143.000n
-let g0w4 = k0w4 > vhalf
+let g0w4 = k0w4 gt vhalf
 let wrong = abs(g0w4 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open0])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open0
 meas tran k0w5 find v(match5) at=143.000n
-let g0w5 = k0w5 > vhalf
+let g0w5 = k0w5 gt vhalf
 let wrong = abs(g0w5 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open0])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open0
 meas tran k0w6 find v(match6) at=143.000n
-let g0w6 = k0w6 > vhalf
+let g0w6 = k0w6 gt vhalf
 let wrong = abs(g0w6 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open0])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open0
 meas tran k0w7 find v(match7) at=143.000n
-let g0w7 = k0w7 > vhalf
+let g0w7 = k0w7 gt vhalf
 let wrong = abs(g0w7 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open0])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open0
 echo "key 0: 0000/ffff expected 00000000 latched $&g0w0 $&g0w1 $&g0w2 $&g0w3 $&g0w4 $&g0w5 $&g0w6 $&g0w7"
 meas tran lat1 max v(xcore.lat) from=145.000n to=150.000n
-let open1 = lat1 > vhalf
+let open1 = lat1 gt vhalf
 meas tran k1w0 find v(match0) at=153.000n
-let g1w0 = k1w0 > vhalf
+let g1w0 = k1w0 gt vhalf
 let wrong = abs(g1w0 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open1])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open1
 meas tran k1w1 find v(match1) at=153.000n
-let g1w1 = k1w1 > vhalf
+let g1w1 = k1w1 gt vhalf
 let wrong = abs(g1w1 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open1])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open1
 meas tran k1w2 find v(match2) at=153.000n
-let g1w2 = k1w2 > vhalf
+let g1w2 = k1w2 gt vhalf
 let wrong = abs(g1w2 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open1])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open1
 meas tran k1w3 find v(match3) at=153.000n
-let g1w3 = k1w3 > vhalf
+let g1w3 = k1w3 gt vhalf
 let wrong = abs(g1w3 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open1])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open1
 meas tran k1w4 find v(match4) at=153.000n
-let g1w4 = k1w4 > vhalf
+let g1w4 = k1w4 gt vhalf
 let wrong = abs(g1w4 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open1])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open1
 meas tran k1w5 find v(match5) at=153.000n
-let g1w5 = k1w5 > vhalf
+let g1w5 = k1w5 gt vhalf
 let wrong = abs(g1w5 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open1])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open1
 meas tran k1w6 find v(match6) at=153.000n
-let g1w6 = k1w6 > vhalf
+let g1w6 = k1w6 gt vhalf
 let wrong = abs(g1w6 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open1])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open1
 meas tran k1w7 find v(match7) at=153.000n
-let g1w7 = k1w7 > vhalf
+let g1w7 = k1w7 gt vhalf
 let wrong = abs(g1w7 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open1])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open1
 echo "key 1: ffff/ffff expected 00000000 latched $&g1w0 $&g1w1 $&g1w2 $&g1w3 $&g1w4 $&g1w5 $&g1w6 $&g1w7"
 meas tran lat2 max v(xcore.lat) from=155.000n to=160.000n
-let open2 = lat2 > vhalf
+let open2 = lat2 gt vhalf
 meas tran k2w0 find v(match0) at=163.000n
-let g2w0 = k2w0 > vhalf
+let g2w0 = k2w0 gt vhalf
 let wrong = abs(g2w0 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open2])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open2
 meas tran k2w1 find v(match1) at=163.000n
-let g2w1 = k2w1 > vhalf
+let g2w1 = k2w1 gt vhalf
 let wrong = abs(g2w1 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open2])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open2
 meas tran k2w2 find v(match2) at=163.000n
-let g2w2 = k2w2 > vhalf
+let g2w2 = k2w2 gt vhalf
 let wrong = abs(g2w2 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open2])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open2
 meas tran k2w3 find v(match3) at=163.000n
-let g2w3 = k2w3 > vhalf
+let g2w3 = k2w3 gt vhalf
 let wrong = abs(g2w3 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open2])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open2
 meas tran k2w4 find v(match4) at=163.000n
-let g2w4 = k2w4 > vhalf
+let g2w4 = k2w4 gt vhalf
 let wrong = abs(g2w4 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open2])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open2
 meas tran k2w5 find v(match5) at=163.000n
-let g2w5 = k2w5 > vhalf
+let g2w5 = k2w5 gt vhalf
 let wrong = abs(g2w5 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open2])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open2
 meas tran k2w6 find v(match6) at=163.000n
-let g2w6 = k2w6 > vhalf
+let g2w6 = k2w6 gt vhalf
 let wrong = abs(g2w6 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open2])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open2
 meas tran k2w7 find v(match7) at=163.000n
-let g2w7 = k2w7 > vhalf
+let g2w7 = k2w7 gt vhalf
 let wrong = abs(g2w7 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open2])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open2
 echo "key 2: 0000/ffff expected 00000000 latched $&g2w0 $&g2w1 $&g2w2 $&g2w3 $&g2w4 $&g2w5 $&g2w6 $&g2w7"
 meas tran lat3 max v(xcore.lat) from=165.000n to=170.000n
-let open3 = lat3 > vhalf
+let open3 = lat3 gt vhalf
 meas tran k3w0 find v(match0) at=173.000n
-let g3w0 = k3w0 > vhalf
+let g3w0 = k3w0 gt vhalf
 let wrong = abs(g3w0 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open3])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open3
 meas tran k3w1 find v(match1) at=173.000n
-let g3w1 = k3w1 > vhalf
+let g3w1 = k3w1 gt vhalf
 let wrong = abs(g3w1 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open3])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open3
 meas tran k3w2 find v(match2) at=173.000n
-let g3w2 = k3w2 > vhalf
+let g3w2 = k3w2 gt vhalf
 let wrong = abs(g3w2 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open3])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open3
 meas tran k3w3 find v(match3) at=173.000n
-let g3w3 = k3w3 > vhalf
+let g3w3 = k3w3 gt vhalf
 let wrong = abs(g3w3 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open3])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open3
 meas tran k3w4 find v(match4) at=173.000n
-let g3w4 = k3w4 > vhalf
+let g3w4 = k3w4 gt vhalf
 let wrong = abs(g3w4 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open3])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open3
 meas tran k3w5 find v(match5) at=173.000n
-let g3w5 = k3w5 > vhalf
+let g3w5 = k3w5 gt vhalf
 let wrong = abs(g3w5 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open3])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open3
 meas tran k3w6 find v(match6) at=173.000n
-let g3w6 = k3w6 > vhalf
+let g3w6 = k3w6 gt vhalf
 let wrong = abs(g3w6 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open3])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open3
 meas tran k3w7 find v(match7) at=173.000n
-let g3w7 = k3w7 > vhalf
+let g3w7 = k3w7 gt vhalf
 let wrong = abs(g3w7 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open3])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open3
 echo "key 3: ffff/ffff expected 00000000 latched $&g3w0 $&g3w1 $&g3w2 $&g3w3 $&g3w4 $&g3w5 $&g3w6 $&g3w7"
 meas tran charge integ i(Vsupply) from=150.000n to=170.000n
 let energy_pj = -charge * vsupply / 2 * 1e12

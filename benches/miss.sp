@@ -28,40 +28,46 @@ Rawake awake_src awake 2k
 Veval eval_src 0 pwl(0.000n {0} 5.000n {0} 5.150n {vdd} 10.000n {vdd} 10.150n {0} 25.000n {0}
 + 25.150n {vdd} 30.000n {vdd} 30.150n {0} 35.000n {0} 35.150n {vdd} 40.000n {vdd} 40.150n {0}
 + 45.000n {0} 45.150n {vdd} 50.000n {vdd} 50.150n {0} 55.000n {0} 55.150n {vdd} 60.000n {vdd}
-+ 60.150n {0})
++ 60.150n {0} 65.000n {0} 65.150n {vdd} 70.000n {vdd} 70.150n {0})
 Reval eval_src eval 2k
 Vwen wen_src 0 pwl(0.000n {0} 5.000n {0} 5.150n {vdd} 10.000n {vdd} 10.150n {0})
 Rwen wen_src wen 2k
 Vkey_q0 key_q0_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd} 30.000n {vdd} 30.150n {0} 40.000n {0}
-+ 40.150n {vdd})
++ 40.150n {vdd} 50.000n {vdd} 50.150n {0} 60.000n {0} 60.150n {vdd})
 Rkey_q0 key_q0_src key_q0 2k
-Vkey_q1 key_q1_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd})
+Vkey_q1 key_q1_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd} 50.000n {vdd} 50.150n {0} 60.000n {0}
++ 60.150n {vdd})
 Rkey_q1 key_q1_src key_q1 2k
-Vkey_q2 key_q2_src 0 pwl(0.000n {0})
+Vkey_q2 key_q2_src 0 pwl(0.000n {0} 50.000n {0} 50.150n {vdd} 60.000n {vdd} 60.150n {0})
 Rkey_q2 key_q2_src key_q2 2k
-Vkey_q3 key_q3_src 0 pwl(0.000n {0})
+Vkey_q3 key_q3_src 0 pwl(0.000n {0} 50.000n {0} 50.150n {vdd} 60.000n {vdd} 60.150n {0})
 Rkey_q3 key_q3_src key_q3 2k
-Vkey_q4 key_q4_src 0 pwl(0.000n {0})
+Vkey_q4 key_q4_src 0 pwl(0.000n {0} 50.000n {0} 50.150n {vdd} 60.000n {vdd} 60.150n {0})
 Rkey_q4 key_q4_src key_q4 2k
-Vkey_q5 key_q5_src 0 pwl(0.000n {0})
+Vkey_q5 key_q5_src 0 pwl(0.000n {0} 50.000n {0} 50.150n {vdd} 60.000n {vdd} 60.150n {0})
 Rkey_q5 key_q5_src key_q5 2k
-Vkey_q6 key_q6_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd})
+Vkey_q6 key_q6_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd} 50.000n {vdd} 50.150n {0} 60.000n {0}
++ 60.150n {vdd})
 Rkey_q6 key_q6_src key_q6 2k
-Vkey_q7 key_q7_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd})
+Vkey_q7 key_q7_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd} 50.000n {vdd} 50.150n {0} 60.000n {0}
++ 60.150n {vdd})
 Rkey_q7 key_q7_src key_q7 2k
-Vkey_q8 key_q8_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd})
+Vkey_q8 key_q8_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd} 50.000n {vdd} 50.150n {0} 60.000n {0}
++ 60.150n {vdd})
 Rkey_q8 key_q8_src key_q8 2k
-Vkey_q9 key_q9_src 0 pwl(0.000n {0})
+Vkey_q9 key_q9_src 0 pwl(0.000n {0} 50.000n {0} 50.150n {vdd} 60.000n {vdd} 60.150n {0})
 Rkey_q9 key_q9_src key_q9 2k
-Vkey_q10 key_q10_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd})
+Vkey_q10 key_q10_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd} 50.000n {vdd} 50.150n {0} 60.000n
++ {0} 60.150n {vdd})
 Rkey_q10 key_q10_src key_q10 2k
-Vkey_q11 key_q11_src 0 pwl(0.000n {0})
+Vkey_q11 key_q11_src 0 pwl(0.000n {0} 50.000n {0} 50.150n {vdd} 60.000n {vdd} 60.150n {0})
 Rkey_q11 key_q11_src key_q11 2k
-Vkey_q12 key_q12_src 0 pwl(0.000n {0})
+Vkey_q12 key_q12_src 0 pwl(0.000n {0} 50.000n {0} 50.150n {vdd} 60.000n {vdd} 60.150n {0})
 Rkey_q12 key_q12_src key_q12 2k
-Vkey_q13 key_q13_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd})
+Vkey_q13 key_q13_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd} 50.000n {vdd} 50.150n {0} 60.000n
++ {0} 60.150n {vdd})
 Rkey_q13 key_q13_src key_q13 2k
-Vkey_q14 key_q14_src 0 pwl(0.000n {0})
+Vkey_q14 key_q14_src 0 pwl(0.000n {0} 50.000n {0} 50.150n {vdd} 60.000n {vdd} 60.150n {0})
 Rkey_q14 key_q14_src key_q14 2k
 Vkey_q15 key_q15_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd} 50.000n {vdd} 50.150n {0})
 Rkey_q15 key_q15_src key_q15 2k
@@ -202,7 +208,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(eval) v(match0) v(vdd) v(xcore.az) v(xcore.kick) v(xcore.lat) v(xcore.pre_n) v(xcore.sl_en)
-tran 5p 65.0n
+tran 5p 75.0n
 let vdd = v(vdd)
 let eval = v(eval)
 let match = v(match0)
@@ -212,5 +218,11 @@ let pre_n = v(xcore.pre_n)
 let sl_en = v(xcore.sl_en)
 let lat = v(xcore.lat)
 wrdata miss.txt vdd eval match az kick pre_n sl_en lat
+let held_errors = 0
+meas tran held0 find v(match0) at=33.000n
+let held_errors = held_errors + (held0 lt vhalf)
+meas tran held1 find v(match0) at=53.000n
+let held_errors = held_errors + (held1 lt vhalf)
+echo "held_errors = $&held_errors"
 .endc
 .end

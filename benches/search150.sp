@@ -134,48 +134,51 @@ Rcare15 care15_src care15 50
 Vkey0 key0_src 0 pwl(0.000n {0} 84.333n {0} 84.533n {vdd} 91.000n {vdd} 91.200n {0} 124.333n {0}
 + 124.533n {vdd} 131.000n {vdd} 131.200n {0})
 Rkey0 key0_src key0 50
-Vkey1 key1_src 0 pwl(0.000n {0} 84.333n {0} 84.533n {vdd} 97.667n {vdd} 97.867n {0} 124.333n {0}
-+ 124.533n {vdd} 131.000n {vdd} 131.200n {0})
+Vkey1 key1_src 0 pwl(0.000n {0} 84.333n {0} 84.533n {vdd} 91.000n {vdd} 91.200n {0} 97.667n {0}
++ 97.867n {vdd} 104.333n {vdd} 104.533n {0} 124.333n {0} 124.533n {vdd} 131.000n {vdd} 131.200n {0})
 Rkey1 key1_src key1 50
-Vkey2 key2_src 0 pwl(0.000n {0} 97.667n {0} 97.867n {vdd} 111.000n {vdd} 111.200n {0})
+Vkey2 key2_src 0 pwl(0.000n {0} 91.000n {0} 91.200n {vdd} 97.667n {vdd} 97.867n {0} 104.333n {0}
++ 104.533n {vdd} 111.000n {vdd} 111.200n {0})
 Rkey2 key2_src key2 50
-Vkey3 key3_src 0 pwl(0.000n {0} 97.667n {0} 97.867n {vdd} 104.333n {vdd} 104.533n {0} 124.333n {0}
+Vkey3 key3_src 0 pwl(0.000n {0} 91.000n {0} 91.200n {vdd} 97.667n {vdd} 97.867n {0} 124.333n {0}
 + 124.533n {vdd} 131.000n {vdd} 131.200n {0})
 Rkey3 key3_src key3 50
-Vkey4 key4_src 0 pwl(0.000n {0} 97.667n {0} 97.867n {vdd} 111.000n {vdd} 111.200n {0} 131.000n {0}
-+ 131.200n {vdd})
+Vkey4 key4_src 0 pwl(0.000n {0} 91.000n {0} 91.200n {vdd} 97.667n {vdd} 97.867n {0} 104.333n {0}
++ 104.533n {vdd} 111.000n {vdd} 111.200n {0} 131.000n {0} 131.200n {vdd})
 Rkey4 key4_src key4 50
-Vkey5 key5_src 0 pwl(0.000n {0} 97.667n {0} 97.867n {vdd} 111.000n {vdd} 111.200n {0} 131.000n {0}
-+ 131.200n {vdd})
+Vkey5 key5_src 0 pwl(0.000n {0} 91.000n {0} 91.200n {vdd} 97.667n {vdd} 97.867n {0} 104.333n {0}
++ 104.533n {vdd} 111.000n {vdd} 111.200n {0} 131.000n {0} 131.200n {vdd})
 Rkey5 key5_src key5 50
-Vkey6 key6_src 0 pwl(0.000n {0} 84.333n {0} 84.533n {vdd} 97.667n {vdd} 97.867n {0} 104.333n {0}
-+ 104.533n {vdd} 111.000n {vdd} 111.200n {0} 124.333n {0} 124.533n {vdd})
+Vkey6 key6_src 0 pwl(0.000n {0} 84.333n {0} 84.533n {vdd} 91.000n {vdd} 91.200n {0} 97.667n {0}
++ 97.867n {vdd} 111.000n {vdd} 111.200n {0} 124.333n {0} 124.533n {vdd})
 Rkey6 key6_src key6 50
-Vkey7 key7_src 0 pwl(0.000n {0} 84.333n {0} 84.533n {vdd} 97.667n {vdd} 97.867n {0} 104.333n {0}
-+ 104.533n {vdd} 111.000n {vdd} 111.200n {0} 124.333n {0} 124.533n {vdd})
+Vkey7 key7_src 0 pwl(0.000n {0} 84.333n {0} 84.533n {vdd} 91.000n {vdd} 91.200n {0} 97.667n {0}
++ 97.867n {vdd} 111.000n {vdd} 111.200n {0} 124.333n {0} 124.533n {vdd})
 Rkey7 key7_src key7 50
-Vkey8 key8_src 0 pwl(0.000n {0} 84.333n {0} 84.533n {vdd} 97.667n {vdd} 97.867n {0} 124.333n {0}
-+ 124.533n {vdd} 131.000n {vdd} 131.200n {0})
+Vkey8 key8_src 0 pwl(0.000n {0} 84.333n {0} 84.533n {vdd} 91.000n {vdd} 91.200n {0} 97.667n {0}
++ 97.867n {vdd} 104.333n {vdd} 104.533n {0} 124.333n {0} 124.533n {vdd} 131.000n {vdd} 131.200n {0})
 Rkey8 key8_src key8 50
-Vkey9 key9_src 0 pwl(0.000n {0} 97.667n {0} 97.867n {vdd} 111.000n {vdd} 111.200n {0})
+Vkey9 key9_src 0 pwl(0.000n {0} 91.000n {0} 91.200n {vdd} 97.667n {vdd} 97.867n {0} 104.333n {0}
++ 104.533n {vdd} 111.000n {vdd} 111.200n {0})
 Rkey9 key9_src key9 50
-Vkey10 key10_src 0 pwl(0.000n {0} 84.333n {0} 84.533n {vdd} 97.667n {vdd} 97.867n {0} 124.333n {0}
-+ 124.533n {vdd} 131.000n {vdd} 131.200n {0})
+Vkey10 key10_src 0 pwl(0.000n {0} 84.333n {0} 84.533n {vdd} 91.000n {vdd} 91.200n {0} 97.667n {0}
++ 97.867n {vdd} 104.333n {vdd} 104.533n {0} 124.333n {0} 124.533n {vdd} 131.000n {vdd} 131.200n {0})
 Rkey10 key10_src key10 50
-Vkey11 key11_src 0 pwl(0.000n {0} 97.667n {0} 97.867n {vdd} 104.333n {vdd} 104.533n {0} 124.333n {0}
+Vkey11 key11_src 0 pwl(0.000n {0} 91.000n {0} 91.200n {vdd} 97.667n {vdd} 97.867n {0} 124.333n {0}
 + 124.533n {vdd} 131.000n {vdd} 131.200n {0})
 Rkey11 key11_src key11 50
-Vkey12 key12_src 0 pwl(0.000n {0} 97.667n {0} 97.867n {vdd} 111.000n {vdd} 111.200n {0} 131.000n {0}
-+ 131.200n {vdd})
+Vkey12 key12_src 0 pwl(0.000n {0} 91.000n {0} 91.200n {vdd} 97.667n {vdd} 97.867n {0} 104.333n {0}
++ 104.533n {vdd} 111.000n {vdd} 111.200n {0} 131.000n {0} 131.200n {vdd})
 Rkey12 key12_src key12 50
-Vkey13 key13_src 0 pwl(0.000n {0} 84.333n {0} 84.533n {vdd} 97.667n {vdd} 97.867n {0} 124.333n {0}
-+ 124.533n {vdd})
+Vkey13 key13_src 0 pwl(0.000n {0} 84.333n {0} 84.533n {vdd} 91.000n {vdd} 91.200n {0} 97.667n {0}
++ 97.867n {vdd} 104.333n {vdd} 104.533n {0} 124.333n {0} 124.533n {vdd})
 Rkey13 key13_src key13 50
-Vkey14 key14_src 0 pwl(0.000n {0} 97.667n {0} 97.867n {vdd} 104.333n {vdd} 104.533n {0} 124.333n {0}
+Vkey14 key14_src 0 pwl(0.000n {0} 91.000n {0} 91.200n {vdd} 97.667n {vdd} 97.867n {0} 124.333n {0}
 + 124.533n {vdd})
 Rkey14 key14_src key14 50
-Vkey15 key15_src 0 pwl(0.000n {0} 84.333n {0} 84.533n {vdd} 97.667n {vdd} 97.867n {0} 111.000n {0}
-+ 111.200n {vdd} 117.667n {vdd} 117.867n {0} 131.000n {0} 131.200n {vdd})
+Vkey15 key15_src 0 pwl(0.000n {0} 84.333n {0} 84.533n {vdd} 91.000n {vdd} 91.200n {0} 97.667n {0}
++ 97.867n {vdd} 104.333n {vdd} 104.533n {0} 111.000n {0} 111.200n {vdd} 117.667n {vdd} 117.867n {0}
++ 131.000n {0} 131.200n {vdd})
 Rkey15 key15_src key15 50
 Vkcare0 kcare0_src 0 pwl(0.000n {0} 84.333n {0} 84.533n {vdd} 111.000n {vdd} 111.200n {0} 117.667n
 + {0} 117.867n {vdd} 131.000n {vdd} 131.200n {0})
@@ -249,284 +252,284 @@ save v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(mat
 tran 20p 160.000n
 let bit_errors = 0
 meas tran lat0 max v(xcore.lat) from=93.333n to=96.667n
-let open0 = lat0 > vhalf
+let open0 = lat0 gt vhalf
 meas tran k0w0 find v(match0) at=98.667n
-let g0w0 = k0w0 > vhalf
+let g0w0 = k0w0 gt vhalf
 let wrong = abs(g0w0 - 1)
-let bit_errors = bit_errors + max([wrong, 1 - open0])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open0
 meas tran k0w1 find v(match1) at=98.667n
-let g0w1 = k0w1 > vhalf
+let g0w1 = k0w1 gt vhalf
 let wrong = abs(g0w1 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open0])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open0
 meas tran k0w2 find v(match2) at=98.667n
-let g0w2 = k0w2 > vhalf
+let g0w2 = k0w2 gt vhalf
 let wrong = abs(g0w2 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open0])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open0
 meas tran k0w3 find v(match3) at=98.667n
-let g0w3 = k0w3 > vhalf
+let g0w3 = k0w3 gt vhalf
 let wrong = abs(g0w3 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open0])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open0
 meas tran k0w4 find v(match4) at=98.667n
-let g0w4 = k0w4 > vhalf
+let g0w4 = k0w4 gt vhalf
 let wrong = abs(g0w4 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open0])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open0
 meas tran k0w5 find v(match5) at=98.667n
-let g0w5 = k0w5 > vhalf
+let g0w5 = k0w5 gt vhalf
 let wrong = abs(g0w5 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open0])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open0
 meas tran k0w6 find v(match6) at=98.667n
-let g0w6 = k0w6 > vhalf
+let g0w6 = k0w6 gt vhalf
 let wrong = abs(g0w6 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open0])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open0
 meas tran k0w7 find v(match7) at=98.667n
-let g0w7 = k0w7 > vhalf
+let g0w7 = k0w7 gt vhalf
 let wrong = abs(g0w7 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open0])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open0
 echo "key 0: a5c3/ffff expected 10000000 latched $&g0w0 $&g0w1 $&g0w2 $&g0w3 $&g0w4 $&g0w5 $&g0w6 $&g0w7"
 meas tran lat1 max v(xcore.lat) from=100.000n to=103.333n
-let open1 = lat1 > vhalf
+let open1 = lat1 gt vhalf
 meas tran k1w0 find v(match0) at=105.333n
-let g1w0 = k1w0 > vhalf
+let g1w0 = k1w0 gt vhalf
 let wrong = abs(g1w0 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open1])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open1
 meas tran k1w1 find v(match1) at=105.333n
-let g1w1 = k1w1 > vhalf
-let wrong = abs(g1w1 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open1])
+let g1w1 = k1w1 gt vhalf
+let wrong = abs(g1w1 - 1)
+let bit_errors = bit_errors + 1 - (1 - wrong) * open1
 meas tran k1w2 find v(match2) at=105.333n
-let g1w2 = k1w2 > vhalf
+let g1w2 = k1w2 gt vhalf
 let wrong = abs(g1w2 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open1])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open1
 meas tran k1w3 find v(match3) at=105.333n
-let g1w3 = k1w3 > vhalf
+let g1w3 = k1w3 gt vhalf
 let wrong = abs(g1w3 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open1])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open1
 meas tran k1w4 find v(match4) at=105.333n
-let g1w4 = k1w4 > vhalf
+let g1w4 = k1w4 gt vhalf
 let wrong = abs(g1w4 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open1])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open1
 meas tran k1w5 find v(match5) at=105.333n
-let g1w5 = k1w5 > vhalf
+let g1w5 = k1w5 gt vhalf
 let wrong = abs(g1w5 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open1])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open1
 meas tran k1w6 find v(match6) at=105.333n
-let g1w6 = k1w6 > vhalf
+let g1w6 = k1w6 gt vhalf
 let wrong = abs(g1w6 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open1])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open1
 meas tran k1w7 find v(match7) at=105.333n
-let g1w7 = k1w7 > vhalf
+let g1w7 = k1w7 gt vhalf
 let wrong = abs(g1w7 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open1])
-echo "key 1: a5c2/ffff expected 00000000 latched $&g1w0 $&g1w1 $&g1w2 $&g1w3 $&g1w4 $&g1w5 $&g1w6 $&g1w7"
+let bit_errors = bit_errors + 1 - (1 - wrong) * open1
+echo "key 1: 5a3c/ffff expected 01000000 latched $&g1w0 $&g1w1 $&g1w2 $&g1w3 $&g1w4 $&g1w5 $&g1w6 $&g1w7"
 meas tran lat2 max v(xcore.lat) from=106.667n to=110.000n
-let open2 = lat2 > vhalf
+let open2 = lat2 gt vhalf
 meas tran k2w0 find v(match0) at=112.000n
-let g2w0 = k2w0 > vhalf
+let g2w0 = k2w0 gt vhalf
 let wrong = abs(g2w0 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open2])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open2
 meas tran k2w1 find v(match1) at=112.000n
-let g2w1 = k2w1 > vhalf
-let wrong = abs(g2w1 - 1)
-let bit_errors = bit_errors + max([wrong, 1 - open2])
+let g2w1 = k2w1 gt vhalf
+let wrong = abs(g2w1 - 0)
+let bit_errors = bit_errors + 1 - (1 - wrong) * open2
 meas tran k2w2 find v(match2) at=112.000n
-let g2w2 = k2w2 > vhalf
+let g2w2 = k2w2 gt vhalf
 let wrong = abs(g2w2 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open2])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open2
 meas tran k2w3 find v(match3) at=112.000n
-let g2w3 = k2w3 > vhalf
+let g2w3 = k2w3 gt vhalf
 let wrong = abs(g2w3 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open2])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open2
 meas tran k2w4 find v(match4) at=112.000n
-let g2w4 = k2w4 > vhalf
+let g2w4 = k2w4 gt vhalf
 let wrong = abs(g2w4 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open2])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open2
 meas tran k2w5 find v(match5) at=112.000n
-let g2w5 = k2w5 > vhalf
+let g2w5 = k2w5 gt vhalf
 let wrong = abs(g2w5 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open2])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open2
 meas tran k2w6 find v(match6) at=112.000n
-let g2w6 = k2w6 > vhalf
+let g2w6 = k2w6 gt vhalf
 let wrong = abs(g2w6 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open2])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open2
 meas tran k2w7 find v(match7) at=112.000n
-let g2w7 = k2w7 > vhalf
+let g2w7 = k2w7 gt vhalf
 let wrong = abs(g2w7 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open2])
-echo "key 2: 5a3c/ffff expected 01000000 latched $&g2w0 $&g2w1 $&g2w2 $&g2w3 $&g2w4 $&g2w5 $&g2w6 $&g2w7"
+let bit_errors = bit_errors + 1 - (1 - wrong) * open2
+echo "key 2: a5c2/ffff expected 00000000 latched $&g2w0 $&g2w1 $&g2w2 $&g2w3 $&g2w4 $&g2w5 $&g2w6 $&g2w7"
 meas tran lat3 max v(xcore.lat) from=113.333n to=116.667n
-let open3 = lat3 > vhalf
+let open3 = lat3 gt vhalf
 meas tran k3w0 find v(match0) at=118.667n
-let g3w0 = k3w0 > vhalf
+let g3w0 = k3w0 gt vhalf
 let wrong = abs(g3w0 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open3])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open3
 meas tran k3w1 find v(match1) at=118.667n
-let g3w1 = k3w1 > vhalf
+let g3w1 = k3w1 gt vhalf
 let wrong = abs(g3w1 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open3])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open3
 meas tran k3w2 find v(match2) at=118.667n
-let g3w2 = k3w2 > vhalf
+let g3w2 = k3w2 gt vhalf
 let wrong = abs(g3w2 - 1)
-let bit_errors = bit_errors + max([wrong, 1 - open3])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open3
 meas tran k3w3 find v(match3) at=118.667n
-let g3w3 = k3w3 > vhalf
+let g3w3 = k3w3 gt vhalf
 let wrong = abs(g3w3 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open3])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open3
 meas tran k3w4 find v(match4) at=118.667n
-let g3w4 = k3w4 > vhalf
+let g3w4 = k3w4 gt vhalf
 let wrong = abs(g3w4 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open3])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open3
 meas tran k3w5 find v(match5) at=118.667n
-let g3w5 = k3w5 > vhalf
+let g3w5 = k3w5 gt vhalf
 let wrong = abs(g3w5 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open3])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open3
 meas tran k3w6 find v(match6) at=118.667n
-let g3w6 = k3w6 > vhalf
+let g3w6 = k3w6 gt vhalf
 let wrong = abs(g3w6 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open3])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open3
 meas tran k3w7 find v(match7) at=118.667n
-let g3w7 = k3w7 > vhalf
+let g3w7 = k3w7 gt vhalf
 let wrong = abs(g3w7 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open3])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open3
 echo "key 3: 12f4/ffff expected 00100000 latched $&g3w0 $&g3w1 $&g3w2 $&g3w3 $&g3w4 $&g3w5 $&g3w6 $&g3w7"
 meas tran lat4 max v(xcore.lat) from=120.000n to=123.333n
-let open4 = lat4 > vhalf
+let open4 = lat4 gt vhalf
 meas tran k4w0 find v(match0) at=125.333n
-let g4w0 = k4w0 > vhalf
+let g4w0 = k4w0 gt vhalf
 let wrong = abs(g4w0 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open4])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open4
 meas tran k4w1 find v(match1) at=125.333n
-let g4w1 = k4w1 > vhalf
+let g4w1 = k4w1 gt vhalf
 let wrong = abs(g4w1 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open4])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open4
 meas tran k4w2 find v(match2) at=125.333n
-let g4w2 = k4w2 > vhalf
+let g4w2 = k4w2 gt vhalf
 let wrong = abs(g4w2 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open4])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open4
 meas tran k4w3 find v(match3) at=125.333n
-let g4w3 = k4w3 > vhalf
+let g4w3 = k4w3 gt vhalf
 let wrong = abs(g4w3 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open4])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open4
 meas tran k4w4 find v(match4) at=125.333n
-let g4w4 = k4w4 > vhalf
+let g4w4 = k4w4 gt vhalf
 let wrong = abs(g4w4 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open4])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open4
 meas tran k4w5 find v(match5) at=125.333n
-let g4w5 = k4w5 > vhalf
+let g4w5 = k4w5 gt vhalf
 let wrong = abs(g4w5 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open4])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open4
 meas tran k4w6 find v(match6) at=125.333n
-let g4w6 = k4w6 > vhalf
+let g4w6 = k4w6 gt vhalf
 let wrong = abs(g4w6 - 1)
-let bit_errors = bit_errors + max([wrong, 1 - open4])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open4
 meas tran k4w7 find v(match7) at=125.333n
-let g4w7 = k4w7 > vhalf
+let g4w7 = k4w7 gt vhalf
 let wrong = abs(g4w7 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open4])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open4
 echo "key 4: 8000/fffe expected 00000010 latched $&g4w0 $&g4w1 $&g4w2 $&g4w3 $&g4w4 $&g4w5 $&g4w6 $&g4w7"
 meas tran lat5 max v(xcore.lat) from=126.667n to=130.000n
-let open5 = lat5 > vhalf
+let open5 = lat5 gt vhalf
 meas tran k5w0 find v(match0) at=132.000n
-let g5w0 = k5w0 > vhalf
+let g5w0 = k5w0 gt vhalf
 let wrong = abs(g5w0 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open5])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open5
 meas tran k5w1 find v(match1) at=132.000n
-let g5w1 = k5w1 > vhalf
+let g5w1 = k5w1 gt vhalf
 let wrong = abs(g5w1 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open5])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open5
 meas tran k5w2 find v(match2) at=132.000n
-let g5w2 = k5w2 > vhalf
+let g5w2 = k5w2 gt vhalf
 let wrong = abs(g5w2 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open5])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open5
 meas tran k5w3 find v(match3) at=132.000n
-let g5w3 = k5w3 > vhalf
+let g5w3 = k5w3 gt vhalf
 let wrong = abs(g5w3 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open5])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open5
 meas tran k5w4 find v(match4) at=132.000n
-let g5w4 = k5w4 > vhalf
+let g5w4 = k5w4 gt vhalf
 let wrong = abs(g5w4 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open5])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open5
 meas tran k5w5 find v(match5) at=132.000n
-let g5w5 = k5w5 > vhalf
+let g5w5 = k5w5 gt vhalf
 let wrong = abs(g5w5 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open5])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open5
 meas tran k5w6 find v(match6) at=132.000n
-let g5w6 = k5w6 > vhalf
+let g5w6 = k5w6 gt vhalf
 let wrong = abs(g5w6 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open5])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open5
 meas tran k5w7 find v(match7) at=132.000n
-let g5w7 = k5w7 > vhalf
+let g5w7 = k5w7 gt vhalf
 let wrong = abs(g5w7 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open5])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open5
 echo "key 5: 0000/ffff expected 00000000 latched $&g5w0 $&g5w1 $&g5w2 $&g5w3 $&g5w4 $&g5w5 $&g5w6 $&g5w7"
 meas tran lat6 max v(xcore.lat) from=133.333n to=136.667n
-let open6 = lat6 > vhalf
+let open6 = lat6 gt vhalf
 meas tran k6w0 find v(match0) at=138.667n
-let g6w0 = k6w0 > vhalf
+let g6w0 = k6w0 gt vhalf
 let wrong = abs(g6w0 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open6])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open6
 meas tran k6w1 find v(match1) at=138.667n
-let g6w1 = k6w1 > vhalf
+let g6w1 = k6w1 gt vhalf
 let wrong = abs(g6w1 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open6])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open6
 meas tran k6w2 find v(match2) at=138.667n
-let g6w2 = k6w2 > vhalf
+let g6w2 = k6w2 gt vhalf
 let wrong = abs(g6w2 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open6])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open6
 meas tran k6w3 find v(match3) at=138.667n
-let g6w3 = k6w3 > vhalf
+let g6w3 = k6w3 gt vhalf
 let wrong = abs(g6w3 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open6])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open6
 meas tran k6w4 find v(match4) at=138.667n
-let g6w4 = k6w4 > vhalf
+let g6w4 = k6w4 gt vhalf
 let wrong = abs(g6w4 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open6])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open6
 meas tran k6w5 find v(match5) at=138.667n
-let g6w5 = k6w5 > vhalf
+let g6w5 = k6w5 gt vhalf
 let wrong = abs(g6w5 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open6])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open6
 meas tran k6w6 find v(match6) at=138.667n
-let g6w6 = k6w6 > vhalf
+let g6w6 = k6w6 gt vhalf
 let wrong = abs(g6w6 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open6])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open6
 meas tran k6w7 find v(match7) at=138.667n
-let g6w7 = k6w7 > vhalf
+let g6w7 = k6w7 gt vhalf
 let wrong = abs(g6w7 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open6])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open6
 echo "key 6: 6dcb/ffff expected 00000000 latched $&g6w0 $&g6w1 $&g6w2 $&g6w3 $&g6w4 $&g6w5 $&g6w6 $&g6w7"
 meas tran lat7 max v(xcore.lat) from=140.000n to=143.333n
-let open7 = lat7 > vhalf
+let open7 = lat7 gt vhalf
 meas tran k7w0 find v(match0) at=145.333n
-let g7w0 = k7w0 > vhalf
+let g7w0 = k7w0 gt vhalf
 let wrong = abs(g7w0 - 1)
-let bit_errors = bit_errors + max([wrong, 1 - open7])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open7
 meas tran k7w1 find v(match1) at=145.333n
-let g7w1 = k7w1 > vhalf
+let g7w1 = k7w1 gt vhalf
 let wrong = abs(g7w1 - 1)
-let bit_errors = bit_errors + max([wrong, 1 - open7])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open7
 meas tran k7w2 find v(match2) at=145.333n
-let g7w2 = k7w2 > vhalf
+let g7w2 = k7w2 gt vhalf
 let wrong = abs(g7w2 - 1)
-let bit_errors = bit_errors + max([wrong, 1 - open7])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open7
 meas tran k7w3 find v(match3) at=145.333n
-let g7w3 = k7w3 > vhalf
+let g7w3 = k7w3 gt vhalf
 let wrong = abs(g7w3 - 1)
-let bit_errors = bit_errors + max([wrong, 1 - open7])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open7
 meas tran k7w4 find v(match4) at=145.333n
-let g7w4 = k7w4 > vhalf
+let g7w4 = k7w4 gt vhalf
 let wrong = abs(g7w4 - 1)
-let bit_errors = bit_errors + max([wrong, 1 - open7])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open7
 meas tran k7w5 find v(match5) at=145.333n
-let g7w5 = k7w5 > vhalf
+let g7w5 = k7w5 gt vhalf
 let wrong = abs(g7w5 - 1)
-let bit_errors = bit_errors + max([wrong, 1 - open7])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open7
 meas tran k7w6 find v(match6) at=145.333n
-let g7w6 = k7w6 > vhalf
+let g7w6 = k7w6 gt vhalf
 let wrong = abs(g7w6 - 1)
-let bit_errors = bit_errors + max([wrong, 1 - open7])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open7
 meas tran k7w7 find v(match7) at=145.333n
-let g7w7 = k7w7 > vhalf
+let g7w7 = k7w7 gt vhalf
 let wrong = abs(g7w7 - 1)
-let bit_errors = bit_errors + max([wrong, 1 - open7])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open7
 echo "key 7: f0f0/0000 expected 11111111 latched $&g7w0 $&g7w1 $&g7w2 $&g7w3 $&g7w4 $&g7w5 $&g7w6 $&g7w7"
 echo "bit_errors = $&bit_errors"
 .endc

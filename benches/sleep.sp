@@ -252,72 +252,75 @@ meas tran q_run integ i(Vsupply) from=210.000n to=260.000n
 meas tran q_stop integ i(Vsupply) from=300.000n to=350.000n
 let idd_run_ua = -q_run / 5.0000e-08 * 1e6
 let idd_stop_ua = -q_stop / 5.0000e-08 * 1e6
-let idd_ua = max([idd_run_ua, idd_stop_ua])
+let idd_ua = idd_run_ua
+if idd_stop_ua gt idd_run_ua
+  let idd_ua = idd_stop_ua
+end
 let nonzero_matches = 0
 meas tran p0w0 find v(match0) at=210.000n
-let nonzero_matches = nonzero_matches + (p0w0 > vhalf)
+let nonzero_matches = nonzero_matches + (p0w0 gt vhalf)
 meas tran p0w1 find v(match1) at=210.000n
-let nonzero_matches = nonzero_matches + (p0w1 > vhalf)
+let nonzero_matches = nonzero_matches + (p0w1 gt vhalf)
 meas tran p0w2 find v(match2) at=210.000n
-let nonzero_matches = nonzero_matches + (p0w2 > vhalf)
+let nonzero_matches = nonzero_matches + (p0w2 gt vhalf)
 meas tran p0w3 find v(match3) at=210.000n
-let nonzero_matches = nonzero_matches + (p0w3 > vhalf)
+let nonzero_matches = nonzero_matches + (p0w3 gt vhalf)
 meas tran p0w4 find v(match4) at=210.000n
-let nonzero_matches = nonzero_matches + (p0w4 > vhalf)
+let nonzero_matches = nonzero_matches + (p0w4 gt vhalf)
 meas tran p0w5 find v(match5) at=210.000n
-let nonzero_matches = nonzero_matches + (p0w5 > vhalf)
+let nonzero_matches = nonzero_matches + (p0w5 gt vhalf)
 meas tran p0w6 find v(match6) at=210.000n
-let nonzero_matches = nonzero_matches + (p0w6 > vhalf)
+let nonzero_matches = nonzero_matches + (p0w6 gt vhalf)
 meas tran p0w7 find v(match7) at=210.000n
-let nonzero_matches = nonzero_matches + (p0w7 > vhalf)
+let nonzero_matches = nonzero_matches + (p0w7 gt vhalf)
 meas tran p1w0 find v(match0) at=260.000n
-let nonzero_matches = nonzero_matches + (p1w0 > vhalf)
+let nonzero_matches = nonzero_matches + (p1w0 gt vhalf)
 meas tran p1w1 find v(match1) at=260.000n
-let nonzero_matches = nonzero_matches + (p1w1 > vhalf)
+let nonzero_matches = nonzero_matches + (p1w1 gt vhalf)
 meas tran p1w2 find v(match2) at=260.000n
-let nonzero_matches = nonzero_matches + (p1w2 > vhalf)
+let nonzero_matches = nonzero_matches + (p1w2 gt vhalf)
 meas tran p1w3 find v(match3) at=260.000n
-let nonzero_matches = nonzero_matches + (p1w3 > vhalf)
+let nonzero_matches = nonzero_matches + (p1w3 gt vhalf)
 meas tran p1w4 find v(match4) at=260.000n
-let nonzero_matches = nonzero_matches + (p1w4 > vhalf)
+let nonzero_matches = nonzero_matches + (p1w4 gt vhalf)
 meas tran p1w5 find v(match5) at=260.000n
-let nonzero_matches = nonzero_matches + (p1w5 > vhalf)
+let nonzero_matches = nonzero_matches + (p1w5 gt vhalf)
 meas tran p1w6 find v(match6) at=260.000n
-let nonzero_matches = nonzero_matches + (p1w6 > vhalf)
+let nonzero_matches = nonzero_matches + (p1w6 gt vhalf)
 meas tran p1w7 find v(match7) at=260.000n
-let nonzero_matches = nonzero_matches + (p1w7 > vhalf)
+let nonzero_matches = nonzero_matches + (p1w7 gt vhalf)
 meas tran p2w0 find v(match0) at=300.000n
-let nonzero_matches = nonzero_matches + (p2w0 > vhalf)
+let nonzero_matches = nonzero_matches + (p2w0 gt vhalf)
 meas tran p2w1 find v(match1) at=300.000n
-let nonzero_matches = nonzero_matches + (p2w1 > vhalf)
+let nonzero_matches = nonzero_matches + (p2w1 gt vhalf)
 meas tran p2w2 find v(match2) at=300.000n
-let nonzero_matches = nonzero_matches + (p2w2 > vhalf)
+let nonzero_matches = nonzero_matches + (p2w2 gt vhalf)
 meas tran p2w3 find v(match3) at=300.000n
-let nonzero_matches = nonzero_matches + (p2w3 > vhalf)
+let nonzero_matches = nonzero_matches + (p2w3 gt vhalf)
 meas tran p2w4 find v(match4) at=300.000n
-let nonzero_matches = nonzero_matches + (p2w4 > vhalf)
+let nonzero_matches = nonzero_matches + (p2w4 gt vhalf)
 meas tran p2w5 find v(match5) at=300.000n
-let nonzero_matches = nonzero_matches + (p2w5 > vhalf)
+let nonzero_matches = nonzero_matches + (p2w5 gt vhalf)
 meas tran p2w6 find v(match6) at=300.000n
-let nonzero_matches = nonzero_matches + (p2w6 > vhalf)
+let nonzero_matches = nonzero_matches + (p2w6 gt vhalf)
 meas tran p2w7 find v(match7) at=300.000n
-let nonzero_matches = nonzero_matches + (p2w7 > vhalf)
+let nonzero_matches = nonzero_matches + (p2w7 gt vhalf)
 meas tran p3w0 find v(match0) at=350.000n
-let nonzero_matches = nonzero_matches + (p3w0 > vhalf)
+let nonzero_matches = nonzero_matches + (p3w0 gt vhalf)
 meas tran p3w1 find v(match1) at=350.000n
-let nonzero_matches = nonzero_matches + (p3w1 > vhalf)
+let nonzero_matches = nonzero_matches + (p3w1 gt vhalf)
 meas tran p3w2 find v(match2) at=350.000n
-let nonzero_matches = nonzero_matches + (p3w2 > vhalf)
+let nonzero_matches = nonzero_matches + (p3w2 gt vhalf)
 meas tran p3w3 find v(match3) at=350.000n
-let nonzero_matches = nonzero_matches + (p3w3 > vhalf)
+let nonzero_matches = nonzero_matches + (p3w3 gt vhalf)
 meas tran p3w4 find v(match4) at=350.000n
-let nonzero_matches = nonzero_matches + (p3w4 > vhalf)
+let nonzero_matches = nonzero_matches + (p3w4 gt vhalf)
 meas tran p3w5 find v(match5) at=350.000n
-let nonzero_matches = nonzero_matches + (p3w5 > vhalf)
+let nonzero_matches = nonzero_matches + (p3w5 gt vhalf)
 meas tran p3w6 find v(match6) at=350.000n
-let nonzero_matches = nonzero_matches + (p3w6 > vhalf)
+let nonzero_matches = nonzero_matches + (p3w6 gt vhalf)
 meas tran p3w7 find v(match7) at=350.000n
-let nonzero_matches = nonzero_matches + (p3w7 > vhalf)
+let nonzero_matches = nonzero_matches + (p3w7 gt vhalf)
 echo "idd_run_ua = $&idd_run_ua"
 echo "idd_stop_ua = $&idd_stop_ua"
 * the sequencer runs in d_cosim and draws no supply current, so this is the core's share alone

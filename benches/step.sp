@@ -219,51 +219,51 @@ save v(match0) v(xcore.lat)
 tran 10p 261.0n
 let errors = 0
 meas tran r0c0 find v(match0) at=33.000n
-let got = r0c0 > vhalf
+let got = r0c0 gt vhalf
 let errors = errors + abs(got - 1)
 echo "step +100 mV in precharge on a match: latched $&got"
 meas tran r0c1 find v(match0) at=53.000n
-let got = r0c1 > vhalf
+let got = r0c1 gt vhalf
 let errors = errors + abs(got - 0)
 echo "step +100 mV in precharge on a miss: latched $&got"
 meas tran r0c2 find v(match0) at=73.000n
-let got = r0c2 > vhalf
+let got = r0c2 gt vhalf
 let errors = errors + abs(got - 1)
 echo "step -100 mV in precharge on a match: latched $&got"
 meas tran r0c3 find v(match0) at=93.000n
-let got = r0c3 > vhalf
+let got = r0c3 gt vhalf
 let errors = errors + abs(got - 0)
 echo "step -100 mV in precharge on a miss: latched $&got"
 meas tran r0c4 find v(match0) at=113.000n
-let got = r0c4 > vhalf
+let got = r0c4 gt vhalf
 let errors = errors + abs(got - 1)
 echo "step +100 mV in az_open on a match: latched $&got"
 meas tran r0c5 find v(match0) at=133.000n
-let got = r0c5 > vhalf
+let got = r0c5 gt vhalf
 let errors = errors + abs(got - 0)
 echo "step +100 mV in az_open on a miss: latched $&got"
 meas tran r0c6 find v(match0) at=153.000n
-let got = r0c6 > vhalf
+let got = r0c6 gt vhalf
 let errors = errors + abs(got - 1)
 echo "step -100 mV in az_open on a match: latched $&got"
 meas tran r0c7 find v(match0) at=173.000n
-let got = r0c7 > vhalf
+let got = r0c7 gt vhalf
 let errors = errors + abs(got - 0)
 echo "step -100 mV in az_open on a miss: latched $&got"
 meas tran r0c8 find v(match0) at=193.000n
-let got = r0c8 > vhalf
+let got = r0c8 gt vhalf
 let errors = errors + abs(got - 1)
 echo "step +100 mV in evaluate on a match: latched $&got"
 meas tran r0c9 find v(match0) at=213.000n
-let got = r0c9 > vhalf
+let got = r0c9 gt vhalf
 let errors = errors + abs(got - 0)
 echo "step +100 mV in evaluate on a miss: latched $&got"
 meas tran r0c10 find v(match0) at=233.000n
-let got = r0c10 > vhalf
+let got = r0c10 gt vhalf
 let errors = errors + abs(got - 1)
 echo "step -100 mV in evaluate on a match: latched $&got"
 meas tran r0c11 find v(match0) at=253.000n
-let got = r0c11 > vhalf
+let got = r0c11 gt vhalf
 let errors = errors + abs(got - 0)
 echo "step -100 mV in evaluate on a miss: latched $&got"
 echo "errors = $&errors"
@@ -272,51 +272,51 @@ reset
 tran 10p 261.0n
 let errors_150mv = 0
 meas tran r1c0 find v(match0) at=33.000n
-let got = r1c0 > vhalf
+let got = r1c0 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 1)
 echo "step +150 mV in precharge on a match: latched $&got"
 meas tran r1c1 find v(match0) at=53.000n
-let got = r1c1 > vhalf
+let got = r1c1 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 0)
 echo "step +150 mV in precharge on a miss: latched $&got"
 meas tran r1c2 find v(match0) at=73.000n
-let got = r1c2 > vhalf
+let got = r1c2 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 1)
 echo "step -150 mV in precharge on a match: latched $&got"
 meas tran r1c3 find v(match0) at=93.000n
-let got = r1c3 > vhalf
+let got = r1c3 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 0)
 echo "step -150 mV in precharge on a miss: latched $&got"
 meas tran r1c4 find v(match0) at=113.000n
-let got = r1c4 > vhalf
+let got = r1c4 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 1)
 echo "step +150 mV in az_open on a match: latched $&got"
 meas tran r1c5 find v(match0) at=133.000n
-let got = r1c5 > vhalf
+let got = r1c5 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 0)
 echo "step +150 mV in az_open on a miss: latched $&got"
 meas tran r1c6 find v(match0) at=153.000n
-let got = r1c6 > vhalf
+let got = r1c6 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 1)
 echo "step -150 mV in az_open on a match: latched $&got"
 meas tran r1c7 find v(match0) at=173.000n
-let got = r1c7 > vhalf
+let got = r1c7 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 0)
 echo "step -150 mV in az_open on a miss: latched $&got"
 meas tran r1c8 find v(match0) at=193.000n
-let got = r1c8 > vhalf
+let got = r1c8 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 1)
 echo "step +150 mV in evaluate on a match: latched $&got"
 meas tran r1c9 find v(match0) at=213.000n
-let got = r1c9 > vhalf
+let got = r1c9 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 0)
 echo "step +150 mV in evaluate on a miss: latched $&got"
 meas tran r1c10 find v(match0) at=233.000n
-let got = r1c10 > vhalf
+let got = r1c10 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 1)
 echo "step -150 mV in evaluate on a match: latched $&got"
 meas tran r1c11 find v(match0) at=253.000n
-let got = r1c11 > vhalf
+let got = r1c11 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 0)
 echo "step -150 mV in evaluate on a miss: latched $&got"
 echo "errors_150mv = $&errors_150mv"

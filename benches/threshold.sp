@@ -68,8 +68,8 @@ Xword wl ml sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl1
 Xslice ml az az_n kick pre_n lat lat_n awake match vddp vdd 0 ml_slice
 Cmatch match 0 10f
 
-* bench step: 20 fF from a source that falls by vstep at 26 ns, after the kick and the end of precharge
-Vstep step_src 0 pwl(0 0 26n 0 26.1n {-vstep})
+* bench step: 20 fF from a source that falls by vstep at 27 ns, after the kick and the end of precharge at every corner
+Vstep step_src 0 pwl(0 0 27n 0 27.1n {-vstep})
 Cstep step_src ml 20f
 
 .control
@@ -83,7 +83,7 @@ save v(vdd) v(ml) v(match) v(xslice.x1.sense)
 let lo = 0.3
 let hi = 2.6
 let probe = 0
-while probe < 10
+while probe lt 10
   let mid = (lo + hi) / 2
   if probe = 0
     let mid = hi
@@ -101,8 +101,8 @@ while probe < 10
   let sense = v(xslice.x1.sense)
   set index = "$&probe"
   wrdata probe_$index vdd ml match sense
-  if probe > 1
-    if latched < vhalf
+  if probe gt 1
+    if latched lt vhalf
       let hi = mid
     else
       let lo = mid

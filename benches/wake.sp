@@ -244,93 +244,95 @@ let inrush_ma = -inrush * 1e3
 let wake_errors = 0
 let last = 0
 meas tran hi0 max v(match0) from=191.100n to=243.000n
-let wake_errors = wake_errors + (hi0 > vhalf)
+let wake_errors = wake_errors + (hi0 gt vhalf)
 meas tran hi1 max v(match1) from=191.100n to=243.000n
-let wake_errors = wake_errors + (hi1 > vhalf)
+let wake_errors = wake_errors + (hi1 gt vhalf)
 meas tran up2 when v(match2)=vhalf rise=last from=191.100n to=243.000n
-let last = max([last, up2])
+if up2 gt last
+  let last = up2
+end
 meas tran at2 find v(match2) at=243.000n
-let wake_errors = wake_errors + (at2 < vhalf)
+let wake_errors = wake_errors + (at2 lt vhalf)
 meas tran hi3 max v(match3) from=191.100n to=243.000n
-let wake_errors = wake_errors + (hi3 > vhalf)
+let wake_errors = wake_errors + (hi3 gt vhalf)
 meas tran hi4 max v(match4) from=191.100n to=243.000n
-let wake_errors = wake_errors + (hi4 > vhalf)
+let wake_errors = wake_errors + (hi4 gt vhalf)
 meas tran hi5 max v(match5) from=191.100n to=243.000n
-let wake_errors = wake_errors + (hi5 > vhalf)
+let wake_errors = wake_errors + (hi5 gt vhalf)
 meas tran hi6 max v(match6) from=191.100n to=243.000n
-let wake_errors = wake_errors + (hi6 > vhalf)
+let wake_errors = wake_errors + (hi6 gt vhalf)
 meas tran hi7 max v(match7) from=191.100n to=243.000n
-let wake_errors = wake_errors + (hi7 > vhalf)
+let wake_errors = wake_errors + (hi7 gt vhalf)
 let bit_errors = 0
 meas tran lat0 max v(xcore.lat) from=235.000n to=240.000n
-let open0 = lat0 > vhalf
+let open0 = lat0 gt vhalf
 meas tran k0w0 find v(match0) at=243.000n
-let g0w0 = k0w0 > vhalf
+let g0w0 = k0w0 gt vhalf
 let wrong = abs(g0w0 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open0])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open0
 meas tran k0w1 find v(match1) at=243.000n
-let g0w1 = k0w1 > vhalf
+let g0w1 = k0w1 gt vhalf
 let wrong = abs(g0w1 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open0])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open0
 meas tran k0w2 find v(match2) at=243.000n
-let g0w2 = k0w2 > vhalf
+let g0w2 = k0w2 gt vhalf
 let wrong = abs(g0w2 - 1)
-let bit_errors = bit_errors + max([wrong, 1 - open0])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open0
 meas tran k0w3 find v(match3) at=243.000n
-let g0w3 = k0w3 > vhalf
+let g0w3 = k0w3 gt vhalf
 let wrong = abs(g0w3 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open0])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open0
 meas tran k0w4 find v(match4) at=243.000n
-let g0w4 = k0w4 > vhalf
+let g0w4 = k0w4 gt vhalf
 let wrong = abs(g0w4 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open0])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open0
 meas tran k0w5 find v(match5) at=243.000n
-let g0w5 = k0w5 > vhalf
+let g0w5 = k0w5 gt vhalf
 let wrong = abs(g0w5 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open0])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open0
 meas tran k0w6 find v(match6) at=243.000n
-let g0w6 = k0w6 > vhalf
+let g0w6 = k0w6 gt vhalf
 let wrong = abs(g0w6 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open0])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open0
 meas tran k0w7 find v(match7) at=243.000n
-let g0w7 = k0w7 > vhalf
+let g0w7 = k0w7 gt vhalf
 let wrong = abs(g0w7 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open0])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open0
 echo "key 0: 12f4/ffff expected 00100000 latched $&g0w0 $&g0w1 $&g0w2 $&g0w3 $&g0w4 $&g0w5 $&g0w6 $&g0w7"
 meas tran lat1 max v(xcore.lat) from=245.000n to=250.000n
-let open1 = lat1 > vhalf
+let open1 = lat1 gt vhalf
 meas tran k1w0 find v(match0) at=253.000n
-let g1w0 = k1w0 > vhalf
+let g1w0 = k1w0 gt vhalf
 let wrong = abs(g1w0 - 1)
-let bit_errors = bit_errors + max([wrong, 1 - open1])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open1
 meas tran k1w1 find v(match1) at=253.000n
-let g1w1 = k1w1 > vhalf
+let g1w1 = k1w1 gt vhalf
 let wrong = abs(g1w1 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open1])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open1
 meas tran k1w2 find v(match2) at=253.000n
-let g1w2 = k1w2 > vhalf
+let g1w2 = k1w2 gt vhalf
 let wrong = abs(g1w2 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open1])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open1
 meas tran k1w3 find v(match3) at=253.000n
-let g1w3 = k1w3 > vhalf
+let g1w3 = k1w3 gt vhalf
 let wrong = abs(g1w3 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open1])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open1
 meas tran k1w4 find v(match4) at=253.000n
-let g1w4 = k1w4 > vhalf
+let g1w4 = k1w4 gt vhalf
 let wrong = abs(g1w4 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open1])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open1
 meas tran k1w5 find v(match5) at=253.000n
-let g1w5 = k1w5 > vhalf
+let g1w5 = k1w5 gt vhalf
 let wrong = abs(g1w5 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open1])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open1
 meas tran k1w6 find v(match6) at=253.000n
-let g1w6 = k1w6 > vhalf
+let g1w6 = k1w6 gt vhalf
 let wrong = abs(g1w6 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open1])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open1
 meas tran k1w7 find v(match7) at=253.000n
-let g1w7 = k1w7 > vhalf
+let g1w7 = k1w7 gt vhalf
 let wrong = abs(g1w7 - 0)
-let bit_errors = bit_errors + max([wrong, 1 - open1])
+let bit_errors = bit_errors + 1 - (1 - wrong) * open1
 echo "key 1: a5c3/ffff expected 10000000 latched $&g1w0 $&g1w1 $&g1w2 $&g1w3 $&g1w4 $&g1w5 $&g1w6 $&g1w7"
 let wake_ns = (last - 1.911000e-07) * 1e9
 echo "vddp_before_wake_mv = $&vddp_low"

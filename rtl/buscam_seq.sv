@@ -7,6 +7,11 @@
 // power-down and wake-up and lowers run once power-down is complete, which
 // lets clk_buf stop its clock; the operand registers sit behind their own
 // latch clock gates so that idle cycles clock only the control flops.
+//
+// run rises with wake1 at the first edge that samples sleep low, and falls
+// only after both headers are off. clk_buf's gate enable is run OR NOT sleep,
+// so a falling sleep pin restarts the clock by itself, and a low on sleep that
+// no edge samples leaves the macro powered down.
 
 `timescale 1ns/1ps
 

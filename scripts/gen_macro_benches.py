@@ -29,10 +29,12 @@ WORD_SET = [
 ]
 
 # Search keys: exact match, single-bit miss, match with stored X, masked column, multiple miss.
+# The second key differs from word 0 in all 16 bits, so word 0's latched match must hold while
+# the new key_q arrives with eval falling.
 KEY_SET = [
     (0xA5C3, 0xFFFF),  # word 0 exactly
+    (0x5A3C, 0xFFFF),  # word 1 exactly, every bit of word 0 missing
     (0xA5C2, 0xFFFF),  # single-bit miss on word 0 at column 0
-    (0x5A3C, 0xFFFF),  # word 1 exactly
     (0x12F4, 0xFFFF),  # word 2 through its stored X columns 4 to 7
     (0x8000, 0xFFFE),  # word 6 through the masked column 0
     (0x0000, 0xFFFF),  # multiple-bit miss on every word
@@ -206,14 +208,14 @@ def search_checks(program, label="key"):
         evaluate = program.edge(edge) + program.period / 2
         sample = program.edge(edge + 1) + program.period * 0.3
         out.append(f"meas tran lat{number} max v(xcore.lat) from={evaluate:.3f}n to={program.edge(edge + 1):.3f}n")
-        out.append(f"let open{number} = lat{number} > vhalf")
+        out.append(f"let open{number} = lat{number} gt vhalf")
         got = []
         for word in range(WORDS):
             name = f"k{number}w{word}"
             out.append(f"meas tran {name} find v(match{word}) at={sample:.3f}n")
-            out.append(f"let g{number}w{word} = {name} > vhalf")
+            out.append(f"let g{number}w{word} = {name} gt vhalf")
             out.append(f"let wrong = abs(g{number}w{word} - {expected[word]})")
-            out.append(f"let bit_errors = bit_errors + max([wrong, 1 - open{number}])")
+            out.append(f"let bit_errors = bit_errors + 1 - (1 - wrong) * open{number}")
             got.append(f"$&g{number}w{word}")
         text = "".join(str(bit) for bit in expected)
         out.append(f'echo "{label} {number}: {key:04x}/{kcare:04x} expected {text} latched {" ".join(got)}"')
@@ -286,12 +288,12 @@ def sleep_bench():
             f"meas tran q_stop integ i(Vsupply) from={stopped[0]:.3f}n to={stopped[1]:.3f}n",
             f"let idd_run_ua = -q_run / {(running[1] - running[0]) * 1e-9:.4e} * 1e6",
             f"let idd_stop_ua = -q_stop / {(stopped[1] - stopped[0]) * 1e-9:.4e} * 1e6",
-            "let idd_ua = max([idd_run_ua, idd_stop_ua])",
+            "let idd_ua = idd_run_ua", "if idd_stop_ua gt idd_run_ua", "  let idd_ua = idd_stop_ua", "end",
             "let nonzero_matches = 0"]
     for number, at in enumerate([running[0], running[1], stopped[0], stopped[1]]):
         for word in range(WORDS):
             out.append(f"meas tran p{number}w{word} find v(match{word}) at={at:.3f}n")
-            out.append(f"let nonzero_matches = nonzero_matches + (p{number}w{word} > vhalf)")
+            out.append(f"let nonzero_matches = nonzero_matches + (p{number}w{word} gt vhalf)")
     out += ['echo "idd_run_ua = $&idd_run_ua"', 'echo "idd_stop_ua = $&idd_stop_ua"',
             "* the sequencer runs in d_cosim and draws no supply current, so this is the core's share alone",
             'echo "idd_core_ua = $&idd_ua"', 'echo "nonzero_matches = $&nonzero_matches"', ".endc", ".end"]
@@ -332,12 +334,12 @@ def wake_bench():
     for word in range(WORDS):
         if expected[word]:
             out.append(f"meas tran up{word} when v(match{word})=vhalf rise=last from={sleep_fall:.3f}n to={sample:.3f}n")
-            out.append(f"let last = max([last, up{word}])")
+            out += [f"if up{word} gt last", f"  let last = up{word}", "end"]
             out.append(f"meas tran at{word} find v(match{word}) at={sample:.3f}n")
-            out.append(f"let wake_errors = wake_errors + (at{word} < vhalf)")
+            out.append(f"let wake_errors = wake_errors + (at{word} lt vhalf)")
         else:
             out.append(f"meas tran hi{word} max v(match{word}) from={sleep_fall:.3f}n to={sample:.3f}n")
-            out.append(f"let wake_errors = wake_errors + (hi{word} > vhalf)")
+            out.append(f"let wake_errors = wake_errors + (hi{word} gt vhalf)")
     out += search_checks(program)
     out += [f"let wake_ns = (last - {sleep_fall * 1e-9:.6e}) * 1e9",
             'echo "vddp_before_wake_mv = $&vddp_low"',
@@ -441,10 +443,13 @@ def miss_bench():
     pins = CorePins(period)
     data, care = MISS_WORD
     write_every_word(pins, 0, data, care)
-    schedule = [(2, data), (3, data ^ 0x0001), (4, data), (5, data ^ 0x8000)]
+    # a match, a miss at column 0, a match, every bit missing, a miss at column 15;
+    # after each match the next key arrives as eval falls and the latched match must hold
+    schedule = [(2, data), (3, data ^ 0x0001), (4, data), (5, data ^ MASK), (6, data ^ 0x8000)]
     for cycle, key in schedule:
         core_search(pins, cycle, key)
-    stop = 6.5 * period
+    held = [(cycle + 1) * period + 3.0 for cycle, key in schedule if key == data]
+    stop = 7.5 * period
     supply = ["Vsupply vdd_src 0 {vdd}"]
     out = core_header("Buscam miss delay: single-bit miss at columns 0 and 15, all words alike", pins, supply)
     names = {"vdd": "v(vdd)", "eval": "v(eval)", "match": "v(match0)", "az": "v(xcore.az)",
@@ -452,7 +457,11 @@ def miss_bench():
     out += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
             "save " + " ".join(sorted(set(names.values()))), f"tran 5p {stop:.1f}n"]
     out += [f"let {name} = {vector}" for name, vector in names.items()]
-    out += ["wrdata miss.txt " + " ".join(names), ".endc", ".end"]
+    out += ["wrdata miss.txt " + " ".join(names), "let held_errors = 0"]
+    for number, at in enumerate(held):
+        out += [f"meas tran held{number} find v(match0) at={at:.3f}n",
+                f"let held_errors = held_errors + (held{number} lt vhalf)"]
+    out += ['echo "held_errors = $&held_errors"', ".endc", ".end"]
     return out
 
 
@@ -492,7 +501,7 @@ def step_bench():
             sample = (cycle_at + 1) * period + 3.0
             expected = 1 if kind == "match" else 0
             out.append(f"meas tran r{run}c{number} find v(match0) at={sample:.3f}n")
-            out.append(f"let got = r{run}c{number} > vhalf")
+            out.append(f"let got = r{run}c{number} gt vhalf")
             out.append(f"let {label} = {label} + abs(got - {expected})")
             sign = "+" if direction > 0 else "-"
             out.append(f'echo "step {sign}{amplitude * 1000:.0f} mV in {phase} on a {kind}: latched $&got"')

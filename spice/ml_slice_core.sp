@@ -1,8 +1,16 @@
 * Match-line slice core: precharge, auto-zeroed inverter sense amplifier, latch, output isolation
 .subckt ml_slice_core ml az az_n kick pre_n lat lat_n awake match vddp vdd vss
 
-* precharge, restores a fully discharged 60 fF line inside P at ss
-XMPRE ml pre_n vddp vddp sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* precharge, about 1 kOhm: it must pull the ML back from the kick's lift
+* (about 110 mV) in the stages between the kick and the end of precharge
+XMPRE ml pre_n vddp vddp sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* precharge turn-off compensation: the precharge channel and overlap charge lift the floating ML
+* by about 25 mV as pre_n rises, which adds to the threshold, so a half-width dummy with source and
+* drain on the ML draws the same charge back on the inverted edge
+XMPDP pre_d pre_n vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPDN pre_d pre_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDUM ml pre_d ml vddp sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * coupling capacitor Cc, seven units, top plates on the sense input
 XCC1 sense ml sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
@@ -23,7 +31,8 @@ XMKN2 plate kick_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 XMKP2 plate kick_b vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * auto-zero transmission gate, closed while az is high
-* lvt NMOS keeps it on at ss with the sense input near 0.7 V
+* At VM and cold the body effect holds even the lvt NMOS near threshold, so the
+* PMOS carries the gate there; lvt keeps R_sw low at ff, where gm is largest.
 XMAZN sense az sense_out vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMAZP sense az_n sense_out vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -174,6 +174,7 @@ module buscam_seq_tb;
         edge_mark = edges;
         idle(4, 1'b1);
         expect_directed("no clock while powered down after reset", edges == edge_mark);
+        expect_directed("reset leaves run and the headers off", !run && !wake1 && !wake2 && !ready);
 
         // Wake: sleep falls just after rising edge 0
         cycle(1'b0);
@@ -183,6 +184,7 @@ module buscam_seq_tb;
         expect_directed("search before ready is ignored", key_q == 16'h0);
         cycle(1'b0, 2'd1, 3'd0, 16'h0, 16'h0, 16'hbeef, 16'hff0f);  // sampled at edge 3
         expect_directed("first search at edge 3", key_q == 16'hbeef && kcare_q == 16'hff0f);
+        expect_directed("awake waits for the first eval", !awake && !eval);
         #(PERIOD / 2 + 1);
         expect_directed("awake rises with the first eval", awake && eval);
         @(posedge clk_in);
@@ -211,6 +213,21 @@ module buscam_seq_tb;
         edge_mark = edges;
         idle(5, 1'b1);
         expect_directed("clock stops after entry", edges == edge_mark);
+
+        // Wake, then sleep again after edge 2 with a search pending
+        cycle(1'b0);
+        cycle(1'b0);
+        expect_directed("edge 2 of the second wake", wake1 && wake2 && ready && run);
+        cycle(1'b1, 2'd1, 3'd0, 16'h0, 16'h0, 16'h4321, 16'hffff);
+        expect_directed("search at edge A after wake ignored", key_q == 16'h0f0f && !ready);
+        #(PERIOD / 2 + 1);
+        expect_directed("no eval and no awake at edge A", !eval && !awake);
+        @(posedge clk_in);                 // edge B, sleep still high
+        #1;
+        expect_directed("headers off after a short wake", !wake1 && !wake2 && run);
+        cycle(1'b1);
+        expect_directed("run off after a short wake", !run);
+        idle(3, 1'b1);
 
         // Wake, then sleep again after edge 1
         cycle(1'b0);
@@ -242,8 +259,17 @@ module buscam_seq_tb;
         cycle(1'b0);
         expect_directed("then wake2 and ready", wake2 && ready);
 
+        // Power-down entry with a write pending: sleep wins
+        cycle(1'b1, 2'd2, 3'd4, 16'hdead, 16'hbeef, 16'h0, 16'h0);  // sampled at edge A
+        #(PERIOD / 2 + 1);
+        expect_directed("write under sleep: no wen, no word line", !wen && !eval && wl_req == 8'd0);
+        expect_directed("write under sleep: operands hold", data_q == 16'hffff && care_q == 16'h0);
+        @(posedge clk_in);
+        #1;
+        idle(2, 1'b1);
+        expect_directed("powered down after the write under sleep", !run && !wake1 && !wake2);
+
         // Full power-down, then a one-cycle low on sleep
-        idle(3, 1'b1);
         idle(3, 1'b1);
         sleep = 1'b0;
         @(posedge clk_in);
@@ -255,6 +281,23 @@ module buscam_seq_tb;
         edge_mark = edges;
         idle(4, 1'b1);
         expect_directed("one-cycle low: clock stopped", edges == edge_mark);
+
+        // Power-down, a low on sleep inside one clk_in cycle: no edge may pass
+        // Falls after a rising edge, rises after the falling edge.
+        sleep = 1'b0;
+        @(negedge clk_in);
+        #1 sleep = 1'b1;
+        @(posedge clk_in);
+        #1;
+        // Falls after the falling edge, rises just before the rising edge.
+        @(negedge clk_in);
+        #1 sleep = 1'b0;
+        #(PERIOD / 2 - 2) sleep = 1'b1;
+        @(posedge clk_in);
+        #1;
+        idle(3, 1'b1);
+        expect_directed("short low: clock stays stopped", edges == edge_mark);
+        expect_directed("short low: stays powered down", !wake1 && !wake2 && !run && !ready);
 
         // Random ops and sleep toggles against the model
         seed = 32'h5eed;

@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan was reviewed once before any circuit existed, against the specification, by working
+concrete cases through it at the worst corner. A second reading of the plan and the
+specification added cases 15 to 19. Each finding below has its fix, or the reason for none, and
+the bench, row or test that covers it. "State" is the state of the covering check in the last
+sign-off run named in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - R1
+     - Kick plate driven through an inverter falls at the start of E, so every match reads as a
+       miss at every corner.
+     - serious
+     - Non-inverting plate driver in ml_slice_core; the plate is low in P and rises with kick.
+     - search_tt (any wrong match bit fails) and the threshold row, whose droop must be
+       positive. STATE_R1
+   * - R2
+     - Kick lands on a floating match line, lifts it and moves the threshold to about 440 mV.
+     - serious
+     - Ordered edge train from eval in phase_gen: AZ opens, kick, precharge ends, search lines
+       rise, latch opens. The first cut still lifted the line (design notes, threshold), so
+       precharge now ends three stages after the kick.
+     - threshold row at tt and ss; the miss bench prints the gaps of the train
+       (gap_*_ps). STATE_R2
+   * - R3
+     - Word line falls after the next write's bitlines change at ss and sf, so a word takes the
+       next word's data.
+     - serious
+     - Self-timed word-line pulse from wen in phase_gen, ending inside E.
+     - search and search150 at every corner (adjacent words complementary, back to back).
+       STATE_R3
+   * - R4
+     - Sense inverter too weak at ss and -40 C; auto-zero leaves about 29 mV after P.
+     - serious
+     - Low-threshold sense devices, trip current at least 2 uA at ss and at most 30 uA at tt.
+     - sa_startup at every corner; startup prints trip_ua at every corner. STATE_R4
+   * - R5
+     - Threshold measured from a fresh operating point ignores the residual a miss leaves.
+     - moderate
+     - The threshold bench searches a full miss in the cycle before each probe.
+     - threshold row. STATE_R5
+   * - R6
+     - Sequencer clocked in power-down draws about 200 uA at ff.
+     - serious
+     - Latch clock gate in clk_buf with enable run OR NOT sleep; run falls once power-down is
+       complete.
+     - sleep bench with the clock running; the sleep_current row needs the synthesised
+       sequencer and is pending. STATE_R6
+   * - R7
+     - All-miss search near 14 pJ with 60 uA sense inverters and an ungated sequencer.
+     - serious
+     - Trip-current ceiling, operand registers clocked only for their op, sequencer netlist in
+       the energy bench.
+     - energy bench prints the core's energy; search_energy is pending until the flow exists.
+       STATE_R7
+   * - R8
+     - ready a cycle after awake puts the first result at about 48 ns of 50 ns.
+     - serious
+     - ready rises with wake2, first search sampled at edge 3, AZ closed from vddp up.
+     - wake_time at every corner; sequencer testbench checks the edges. STATE_R8
+   * - R9
+     - Header leakage at ff and a trickle device that is too weak at ss or gives 20 mA at ff.
+     - moderate
+     - Header at L = 0.18 (the 0.15 bin leaks about 200 times more at ff and 100 C), trickle
+       of 40 um.
+     - wake bench prints inrush_ma at every corner; sleep bench prints idd_core_ua at ff.
+       STATE_R9
+   * - R10
+     - Clock stopped right after sleep rises leaves eight biased sense inverters on (0.8 mA).
+     - serious
+     - Entry takes three edges; the datasheet requires three clock cycles after sleep rises.
+     - sleep bench, clock running and then stopped after entry, higher current printed.
+       STATE_R10
+   * - R11
+     - AZ loop loses phase margin at ff, where gm is about 50 times that at ss.
+     - serious
+     - Transmission gate sized with the inverter.
+     - az_stability at every corner. STATE_R11
+   * - R12
+     - Latch on vdd with vddp inputs leaks in power-down; a bare NAND clamp reads all words hit.
+     - serious
+     - Latch on vddp; NAND2 with awake controlling and an inverter on vdd, so match is 0.
+     - sleep bench counts match outputs that are not 0 (nonzero_matches). STATE_R12
+   * - R13
+     - Search right after a write with the word line still high disturbs the written word.
+     - serious
+     - Self-timed word-line pulse of R3.
+     - search bench searches in the cycle right after the last write. STATE_R13
+   * - R14
+     - An asynchronous release needs a synchronizer and puts the first result at about 47 ns.
+     - moderate
+     - sleep is synchronous, stated in the datasheet; trickle sized for 6.7 ns at 150 MHz.
+     - wake_time at every corner; search150 also wakes the macro. STATE_R14
+   * - 15
+     - Threshold bisection draws new mismatch at every probe, so the spread is understated.
+     - serious
+     - Checked, not needed: the kit's mismatch draws repeat at every reset in a sample's run.
+     - the threshold post script prints vm_spread_mv, the spread of the auto-zeroed trip point
+       over the probes of one sample. STATE_15
+   * - 16
+     - In back-to-back searches the next key reaches the search lines before the latch closes.
+     - serious
+     - Key and care latches in sl_driver, transparent only while sl_en is low.
+     - miss bench changes key_q at the edge where eval falls after a match. STATE_16
+   * - 17
+     - A one-cycle low on sleep stops the clock with the trickle header left on.
+     - serious
+     - run rises with wake1 at the first edge that samples sleep low and falls only after both
+       headers are off.
+     - sequencer testbench (seq rows) and the gate bench with clk_buf. STATE_17
+   * - 18
+     - The miss-delay row needs the extracted slice, but its bench keeps the schematic.
+     - serious
+     - The drawn ml_slice4 is to replace words 0 to 3 in the miss bench too.
+     - miss_delay stays pending until the drawn block exists. STATE_18
+   * - 19
+     - Inputs bypass the clock buffer, so the macro needs a hold time that nothing covers.
+     - moderate
+     - Input setup and hold are defined at the clk pin in the datasheet; the macro benches
+       change inputs exactly 1.0 ns after a clk pin edge.
+     - macro benches; the flow's hold constraint with clk_buf's delay is not built yet and is
+       pending. STATE_19
