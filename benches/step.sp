@@ -2,7 +2,6 @@
 
 .include $ROOT/spice/tcam_word.sp
 .include $ROOT/spice/ml_slice.sp
-.include $ROOT/spice/buscam_core.sp
 
 .csparam vhalf={vdd/2}
 
@@ -21,31 +20,27 @@ Vsupply vdd_src 0 pwl(0.000n {vdd} 22.000n {vdd} 22.500n {vdd+astep} 32.000n {vd
 + {vdd-astep} 252.500n {vdd})
 Rsupply vdd_src vdd 1
 
-* clock gate idle, header on and outputs released from the start
-Vclk clk_src 0 0
-Rclk clk_src clk_pin 50
-Vsleep sleep_src 0 0
-Rsleep sleep_src sleep 50
-Vrun run_src 0 {vdd}
-Rrun run_src run 2k
+* header on and outputs released from the start
 Vwake1 wake1_src 0 {vdd}
 Rwake1 wake1_src wake1 2k
 Vwake2 wake2_src 0 {vdd}
 Rwake2 wake2_src wake2 2k
 Vawake awake_src 0 {vdd}
 Rawake awake_src awake 2k
+Vwl_req wl_req_src 0 0
+Rwl_req wl_req_src wl_req 2k
 
 * sequencer outputs as sources, 2 kOhm and 150 ps edges like its dac bridges
-Veval eval_src 0 pwl(0.000n {0} 5.000n {0} 5.150n {vdd} 10.000n {vdd} 10.150n {0} 25.000n {0}
-+ 25.150n {vdd} 30.000n {vdd} 30.150n {0} 45.000n {0} 45.150n {vdd} 50.000n {vdd} 50.150n {0}
-+ 65.000n {0} 65.150n {vdd} 70.000n {vdd} 70.150n {0} 85.000n {0} 85.150n {vdd} 90.000n {vdd}
-+ 90.150n {0} 105.000n {0} 105.150n {vdd} 110.000n {vdd} 110.150n {0} 125.000n {0} 125.150n {vdd}
-+ 130.000n {vdd} 130.150n {0} 145.000n {0} 145.150n {vdd} 150.000n {vdd} 150.150n {0} 165.000n {0}
-+ 165.150n {vdd} 170.000n {vdd} 170.150n {0} 185.000n {0} 185.150n {vdd} 190.000n {vdd} 190.150n {0}
-+ 205.000n {0} 205.150n {vdd} 210.000n {vdd} 210.150n {0} 225.000n {0} 225.150n {vdd} 230.000n {vdd}
-+ 230.150n {0} 245.000n {0} 245.150n {vdd} 250.000n {vdd} 250.150n {0})
+Veval eval_src 0 pwl(0.000n {0} 25.000n {0} 25.150n {vdd} 30.000n {vdd} 30.150n {0} 45.000n {0}
++ 45.150n {vdd} 50.000n {vdd} 50.150n {0} 65.000n {0} 65.150n {vdd} 70.000n {vdd} 70.150n {0}
++ 85.000n {0} 85.150n {vdd} 90.000n {vdd} 90.150n {0} 105.000n {0} 105.150n {vdd} 110.000n {vdd}
++ 110.150n {0} 125.000n {0} 125.150n {vdd} 130.000n {vdd} 130.150n {0} 145.000n {0} 145.150n {vdd}
++ 150.000n {vdd} 150.150n {0} 165.000n {0} 165.150n {vdd} 170.000n {vdd} 170.150n {0} 185.000n {0}
++ 185.150n {vdd} 190.000n {vdd} 190.150n {0} 205.000n {0} 205.150n {vdd} 210.000n {vdd} 210.150n {0}
++ 225.000n {0} 225.150n {vdd} 230.000n {vdd} 230.150n {0} 245.000n {0} 245.150n {vdd} 250.000n {vdd}
++ 250.150n {0})
 Reval eval_src eval 2k
-Vwen wen_src 0 pwl(0.000n {0} 5.000n {0} 5.150n {vdd} 10.000n {vdd} 10.150n {0})
+Vwen wen_src 0 pwl(0.000n {0})
 Rwen wen_src wen 2k
 Vkey_q0 key_q0_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd} 40.000n {vdd} 40.150n {0} 60.000n {0}
 + 60.150n {vdd} 80.000n {vdd} 80.150n {0} 100.000n {0} 100.150n {vdd} 120.000n {vdd} 120.150n {0}
@@ -114,208 +109,202 @@ Vkcare_q14 kcare_q14_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd})
 Rkcare_q14 kcare_q14_src kcare_q14 2k
 Vkcare_q15 kcare_q15_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd})
 Rkcare_q15 kcare_q15_src kcare_q15 2k
-Vdata_q0 data_q0_src 0 pwl(0.000n {0} 0.000n {0} 0.150n {vdd})
-Rdata_q0 data_q0_src data_q0 2k
-Vdata_q1 data_q1_src 0 pwl(0.000n {0} 0.000n {0} 0.150n {vdd})
-Rdata_q1 data_q1_src data_q1 2k
-Vdata_q2 data_q2_src 0 pwl(0.000n {0})
-Rdata_q2 data_q2_src data_q2 2k
-Vdata_q3 data_q3_src 0 pwl(0.000n {0})
-Rdata_q3 data_q3_src data_q3 2k
-Vdata_q4 data_q4_src 0 pwl(0.000n {0})
-Rdata_q4 data_q4_src data_q4 2k
-Vdata_q5 data_q5_src 0 pwl(0.000n {0})
-Rdata_q5 data_q5_src data_q5 2k
-Vdata_q6 data_q6_src 0 pwl(0.000n {0} 0.000n {0} 0.150n {vdd})
-Rdata_q6 data_q6_src data_q6 2k
-Vdata_q7 data_q7_src 0 pwl(0.000n {0} 0.000n {0} 0.150n {vdd})
-Rdata_q7 data_q7_src data_q7 2k
-Vdata_q8 data_q8_src 0 pwl(0.000n {0} 0.000n {0} 0.150n {vdd})
-Rdata_q8 data_q8_src data_q8 2k
-Vdata_q9 data_q9_src 0 pwl(0.000n {0})
-Rdata_q9 data_q9_src data_q9 2k
-Vdata_q10 data_q10_src 0 pwl(0.000n {0} 0.000n {0} 0.150n {vdd})
-Rdata_q10 data_q10_src data_q10 2k
-Vdata_q11 data_q11_src 0 pwl(0.000n {0})
-Rdata_q11 data_q11_src data_q11 2k
-Vdata_q12 data_q12_src 0 pwl(0.000n {0})
-Rdata_q12 data_q12_src data_q12 2k
-Vdata_q13 data_q13_src 0 pwl(0.000n {0} 0.000n {0} 0.150n {vdd})
-Rdata_q13 data_q13_src data_q13 2k
-Vdata_q14 data_q14_src 0 pwl(0.000n {0})
-Rdata_q14 data_q14_src data_q14 2k
-Vdata_q15 data_q15_src 0 pwl(0.000n {0} 0.000n {0} 0.150n {vdd})
-Rdata_q15 data_q15_src data_q15 2k
-Vcare_q0 care_q0_src 0 pwl(0.000n {0} 0.000n {0} 0.150n {vdd})
-Rcare_q0 care_q0_src care_q0 2k
-Vcare_q1 care_q1_src 0 pwl(0.000n {0} 0.000n {0} 0.150n {vdd})
-Rcare_q1 care_q1_src care_q1 2k
-Vcare_q2 care_q2_src 0 pwl(0.000n {0} 0.000n {0} 0.150n {vdd})
-Rcare_q2 care_q2_src care_q2 2k
-Vcare_q3 care_q3_src 0 pwl(0.000n {0} 0.000n {0} 0.150n {vdd})
-Rcare_q3 care_q3_src care_q3 2k
-Vcare_q4 care_q4_src 0 pwl(0.000n {0} 0.000n {0} 0.150n {vdd})
-Rcare_q4 care_q4_src care_q4 2k
-Vcare_q5 care_q5_src 0 pwl(0.000n {0} 0.000n {0} 0.150n {vdd})
-Rcare_q5 care_q5_src care_q5 2k
-Vcare_q6 care_q6_src 0 pwl(0.000n {0} 0.000n {0} 0.150n {vdd})
-Rcare_q6 care_q6_src care_q6 2k
-Vcare_q7 care_q7_src 0 pwl(0.000n {0} 0.000n {0} 0.150n {vdd})
-Rcare_q7 care_q7_src care_q7 2k
-Vcare_q8 care_q8_src 0 pwl(0.000n {0} 0.000n {0} 0.150n {vdd})
-Rcare_q8 care_q8_src care_q8 2k
-Vcare_q9 care_q9_src 0 pwl(0.000n {0} 0.000n {0} 0.150n {vdd})
-Rcare_q9 care_q9_src care_q9 2k
-Vcare_q10 care_q10_src 0 pwl(0.000n {0} 0.000n {0} 0.150n {vdd})
-Rcare_q10 care_q10_src care_q10 2k
-Vcare_q11 care_q11_src 0 pwl(0.000n {0} 0.000n {0} 0.150n {vdd})
-Rcare_q11 care_q11_src care_q11 2k
-Vcare_q12 care_q12_src 0 pwl(0.000n {0} 0.000n {0} 0.150n {vdd})
-Rcare_q12 care_q12_src care_q12 2k
-Vcare_q13 care_q13_src 0 pwl(0.000n {0} 0.000n {0} 0.150n {vdd})
-Rcare_q13 care_q13_src care_q13 2k
-Vcare_q14 care_q14_src 0 pwl(0.000n {0} 0.000n {0} 0.150n {vdd})
-Rcare_q14 care_q14_src care_q14 2k
-Vcare_q15 care_q15_src 0 pwl(0.000n {0} 0.000n {0} 0.150n {vdd})
-Rcare_q15 care_q15_src care_q15 2k
-Vwl_req0 wl_req0_src 0 pwl(0.000n {0} 0.000n {0} 0.150n {vdd} 10.000n {vdd} 10.150n {0})
-Rwl_req0 wl_req0_src wl_req0 2k
-Vwl_req1 wl_req1_src 0 pwl(0.000n {0} 0.000n {0} 0.150n {vdd} 10.000n {vdd} 10.150n {0})
-Rwl_req1 wl_req1_src wl_req1 2k
-Vwl_req2 wl_req2_src 0 pwl(0.000n {0} 0.000n {0} 0.150n {vdd} 10.000n {vdd} 10.150n {0})
-Rwl_req2 wl_req2_src wl_req2 2k
-Vwl_req3 wl_req3_src 0 pwl(0.000n {0} 0.000n {0} 0.150n {vdd} 10.000n {vdd} 10.150n {0})
-Rwl_req3 wl_req3_src wl_req3 2k
-Vwl_req4 wl_req4_src 0 pwl(0.000n {0} 0.000n {0} 0.150n {vdd} 10.000n {vdd} 10.150n {0})
-Rwl_req4 wl_req4_src wl_req4 2k
-Vwl_req5 wl_req5_src 0 pwl(0.000n {0} 0.000n {0} 0.150n {vdd} 10.000n {vdd} 10.150n {0})
-Rwl_req5 wl_req5_src wl_req5 2k
-Vwl_req6 wl_req6_src 0 pwl(0.000n {0} 0.000n {0} 0.150n {vdd} 10.000n {vdd} 10.150n {0})
-Rwl_req6 wl_req6_src wl_req6 2k
-Vwl_req7 wl_req7_src 0 pwl(0.000n {0} 0.000n {0} 0.150n {vdd} 10.000n {vdd} 10.150n {0})
-Rwl_req7 wl_req7_src wl_req7 2k
 
-Xcore clk_pin sleep run clk eval wen key_q0 key_q1 key_q2 key_q3 key_q4 key_q5 key_q6 key_q7 key_q8
-+ key_q9 key_q10 key_q11 key_q12 key_q13 key_q14 key_q15 kcare_q0 kcare_q1 kcare_q2 kcare_q3
-+ kcare_q4 kcare_q5 kcare_q6 kcare_q7 kcare_q8 kcare_q9 kcare_q10 kcare_q11 kcare_q12 kcare_q13
-+ kcare_q14 kcare_q15 data_q0 data_q1 data_q2 data_q3 data_q4 data_q5 data_q6 data_q7 data_q8
-+ data_q9 data_q10 data_q11 data_q12 data_q13 data_q14 data_q15 care_q0 care_q1 care_q2 care_q3
-+ care_q4 care_q5 care_q6 care_q7 care_q8 care_q9 care_q10 care_q11 care_q12 care_q13 care_q14
-+ care_q15 wl_req0 wl_req1 wl_req2 wl_req3 wl_req4 wl_req5 wl_req6 wl_req7 wake1 wake2 awake match0
-+ match1 match2 match3 match4 match5 match6 match7 vdd 0 buscam_core
-* output pin loads
-Cmatch0 match0 0 10f
-Cmatch1 match1 0 10f
-Cmatch2 match2 0 10f
-Cmatch3 match3 0 10f
-Cmatch4 match4 0 10f
-Cmatch5 match5 0 10f
-Cmatch6 match6 0 10f
-Cmatch7 match7 0 10f
+* periphery
+Xheader wake1 wake2 vdd vddp 0 header
+Xphase eval wen az az_n kick pre_n sl_en lat lat_n wl_en vddp 0 phase_gen
+Xsl0 key_q0 kcare_q0 sl_en sl0 slb0 vddp 0 sl_driver
+Xsl1 key_q1 kcare_q1 sl_en sl1 slb1 vddp 0 sl_driver
+Xsl2 key_q2 kcare_q2 sl_en sl2 slb2 vddp 0 sl_driver
+Xsl3 key_q3 kcare_q3 sl_en sl3 slb3 vddp 0 sl_driver
+Xsl4 key_q4 kcare_q4 sl_en sl4 slb4 vddp 0 sl_driver
+Xsl5 key_q5 kcare_q5 sl_en sl5 slb5 vddp 0 sl_driver
+Xsl6 key_q6 kcare_q6 sl_en sl6 slb6 vddp 0 sl_driver
+Xsl7 key_q7 kcare_q7 sl_en sl7 slb7 vddp 0 sl_driver
+Xsl8 key_q8 kcare_q8 sl_en sl8 slb8 vddp 0 sl_driver
+Xsl9 key_q9 kcare_q9 sl_en sl9 slb9 vddp 0 sl_driver
+Xsl10 key_q10 kcare_q10 sl_en sl10 slb10 vddp 0 sl_driver
+Xsl11 key_q11 kcare_q11 sl_en sl11 slb11 vddp 0 sl_driver
+Xsl12 key_q12 kcare_q12 sl_en sl12 slb12 vddp 0 sl_driver
+Xsl13 key_q13 kcare_q13 sl_en sl13 slb13 vddp 0 sl_driver
+Xsl14 key_q14 kcare_q14 sl_en sl14 slb14 vddp 0 sl_driver
+Xsl15 key_q15 kcare_q15 sl_en sl15 slb15 vddp 0 sl_driver
+Xwl wl_req wl_en wl vdd 0 wl_driver
+
+* the word and its slice; idle bitlines sit high
+Xword wl ml sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2
++ slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 vddp vddp vddp vddp vddp
++ vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp
++ vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp
++ vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp
++ vddp vddp vdd 0 tcam_word
+Xslice ml az az_n kick pre_n lat lat_n awake match vddp vdd 0 ml_slice
+Cmatch match 0 10f
+
+* the other seven words on every search line
+Cload_sl0 sl0 0 16f
+Cload_slb0 slb0 0 16f
+Cload_sl1 sl1 0 16f
+Cload_slb1 slb1 0 16f
+Cload_sl2 sl2 0 16f
+Cload_slb2 slb2 0 16f
+Cload_sl3 sl3 0 16f
+Cload_slb3 slb3 0 16f
+Cload_sl4 sl4 0 16f
+Cload_slb4 slb4 0 16f
+Cload_sl5 sl5 0 16f
+Cload_slb5 slb5 0 16f
+Cload_sl6 sl6 0 16f
+Cload_slb6 slb6 0 16f
+Cload_sl7 sl7 0 16f
+Cload_slb7 slb7 0 16f
+Cload_sl8 sl8 0 16f
+Cload_slb8 slb8 0 16f
+Cload_sl9 sl9 0 16f
+Cload_slb9 slb9 0 16f
+Cload_sl10 sl10 0 16f
+Cload_slb10 slb10 0 16f
+Cload_sl11 sl11 0 16f
+Cload_slb11 slb11 0 16f
+Cload_sl12 sl12 0 16f
+Cload_slb12 slb12 0 16f
+Cload_sl13 sl13 0 16f
+Cload_slb13 slb13 0 16f
+Cload_sl14 sl14 0 16f
+Cload_slb14 slb14 0 16f
+Cload_sl15 sl15 0 16f
+Cload_slb15 slb15 0 16f
+* the other seven slices and word-line drivers, and the wire, on every phase line
+Cload_az az 0 26f
+Cload_az_n az_n 0 26f
+Cload_kick kick 0 34f
+Cload_pre_n pre_n 0 66f
+Cload_lat lat 0 31f
+Cload_lat_n lat_n 0 31f
+Cload_wl_en wl_en 0 41f
+Cw_sl_en sl_en 0 20f
+
+* contents forced in the operating point; the search benches write them for real
+.ic v(xword.x0.d0)={vdd} v(xword.x0.d0b)=0 v(xword.x0.d1)=0 v(xword.x0.d1b)={vdd}
++ v(xword.x1.d0)={vdd} v(xword.x1.d0b)=0 v(xword.x1.d1)=0 v(xword.x1.d1b)={vdd} v(xword.x2.d0)=0
++ v(xword.x2.d0b)={vdd} v(xword.x2.d1)={vdd} v(xword.x2.d1b)=0 v(xword.x3.d0)=0
++ v(xword.x3.d0b)={vdd} v(xword.x3.d1)={vdd} v(xword.x3.d1b)=0 v(xword.x4.d0)=0
++ v(xword.x4.d0b)={vdd} v(xword.x4.d1)={vdd} v(xword.x4.d1b)=0 v(xword.x5.d0)=0
++ v(xword.x5.d0b)={vdd} v(xword.x5.d1)={vdd} v(xword.x5.d1b)=0 v(xword.x6.d0)={vdd}
++ v(xword.x6.d0b)=0 v(xword.x6.d1)=0 v(xword.x6.d1b)={vdd} v(xword.x7.d0)={vdd} v(xword.x7.d0b)=0
++ v(xword.x7.d1)=0 v(xword.x7.d1b)={vdd} v(xword.x8.d0)={vdd} v(xword.x8.d0b)=0 v(xword.x8.d1)=0
++ v(xword.x8.d1b)={vdd} v(xword.x9.d0)=0 v(xword.x9.d0b)={vdd} v(xword.x9.d1)={vdd}
++ v(xword.x9.d1b)=0 v(xword.x10.d0)={vdd} v(xword.x10.d0b)=0 v(xword.x10.d1)=0
++ v(xword.x10.d1b)={vdd} v(xword.x11.d0)=0 v(xword.x11.d0b)={vdd} v(xword.x11.d1)={vdd}
++ v(xword.x11.d1b)=0 v(xword.x12.d0)=0 v(xword.x12.d0b)={vdd} v(xword.x12.d1)={vdd}
++ v(xword.x12.d1b)=0 v(xword.x13.d0)={vdd} v(xword.x13.d0b)=0 v(xword.x13.d1)=0
++ v(xword.x13.d1b)={vdd} v(xword.x14.d0)=0 v(xword.x14.d0b)={vdd} v(xword.x14.d1)={vdd}
++ v(xword.x14.d1b)=0 v(xword.x15.d0)={vdd} v(xword.x15.d0b)=0 v(xword.x15.d1)=0
++ v(xword.x15.d1b)={vdd}
 
 .control
 set num_threads=1
-save v(match0) v(xcore.lat)
-tran 10p 261.0n
+save v(match) v(lat)
+tran 20p 261.0n
 let errors = 0
-meas tran r0c0 find v(match0) at=33.000n
+meas tran r0c0 find v(match) at=33.000n
 let got = r0c0 gt vhalf
 let errors = errors + abs(got - 1)
 echo "step +100 mV in precharge on a match: latched $&got"
-meas tran r0c1 find v(match0) at=53.000n
+meas tran r0c1 find v(match) at=53.000n
 let got = r0c1 gt vhalf
 let errors = errors + abs(got - 0)
 echo "step +100 mV in precharge on a miss: latched $&got"
-meas tran r0c2 find v(match0) at=73.000n
+meas tran r0c2 find v(match) at=73.000n
 let got = r0c2 gt vhalf
 let errors = errors + abs(got - 1)
 echo "step -100 mV in precharge on a match: latched $&got"
-meas tran r0c3 find v(match0) at=93.000n
+meas tran r0c3 find v(match) at=93.000n
 let got = r0c3 gt vhalf
 let errors = errors + abs(got - 0)
 echo "step -100 mV in precharge on a miss: latched $&got"
-meas tran r0c4 find v(match0) at=113.000n
+meas tran r0c4 find v(match) at=113.000n
 let got = r0c4 gt vhalf
 let errors = errors + abs(got - 1)
 echo "step +100 mV in az_open on a match: latched $&got"
-meas tran r0c5 find v(match0) at=133.000n
+meas tran r0c5 find v(match) at=133.000n
 let got = r0c5 gt vhalf
 let errors = errors + abs(got - 0)
 echo "step +100 mV in az_open on a miss: latched $&got"
-meas tran r0c6 find v(match0) at=153.000n
+meas tran r0c6 find v(match) at=153.000n
 let got = r0c6 gt vhalf
 let errors = errors + abs(got - 1)
 echo "step -100 mV in az_open on a match: latched $&got"
-meas tran r0c7 find v(match0) at=173.000n
+meas tran r0c7 find v(match) at=173.000n
 let got = r0c7 gt vhalf
 let errors = errors + abs(got - 0)
 echo "step -100 mV in az_open on a miss: latched $&got"
-meas tran r0c8 find v(match0) at=193.000n
+meas tran r0c8 find v(match) at=193.000n
 let got = r0c8 gt vhalf
 let errors = errors + abs(got - 1)
 echo "step +100 mV in evaluate on a match: latched $&got"
-meas tran r0c9 find v(match0) at=213.000n
+meas tran r0c9 find v(match) at=213.000n
 let got = r0c9 gt vhalf
 let errors = errors + abs(got - 0)
 echo "step +100 mV in evaluate on a miss: latched $&got"
-meas tran r0c10 find v(match0) at=233.000n
+meas tran r0c10 find v(match) at=233.000n
 let got = r0c10 gt vhalf
 let errors = errors + abs(got - 1)
 echo "step -100 mV in evaluate on a match: latched $&got"
-meas tran r0c11 find v(match0) at=253.000n
+meas tran r0c11 find v(match) at=253.000n
 let got = r0c11 gt vhalf
 let errors = errors + abs(got - 0)
 echo "step -100 mV in evaluate on a miss: latched $&got"
 echo "errors = $&errors"
 alterparam astep=0.15
 reset
-tran 10p 261.0n
+tran 20p 261.0n
 let errors_150mv = 0
-meas tran r1c0 find v(match0) at=33.000n
+meas tran r1c0 find v(match) at=33.000n
 let got = r1c0 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 1)
 echo "step +150 mV in precharge on a match: latched $&got"
-meas tran r1c1 find v(match0) at=53.000n
+meas tran r1c1 find v(match) at=53.000n
 let got = r1c1 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 0)
 echo "step +150 mV in precharge on a miss: latched $&got"
-meas tran r1c2 find v(match0) at=73.000n
+meas tran r1c2 find v(match) at=73.000n
 let got = r1c2 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 1)
 echo "step -150 mV in precharge on a match: latched $&got"
-meas tran r1c3 find v(match0) at=93.000n
+meas tran r1c3 find v(match) at=93.000n
 let got = r1c3 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 0)
 echo "step -150 mV in precharge on a miss: latched $&got"
-meas tran r1c4 find v(match0) at=113.000n
+meas tran r1c4 find v(match) at=113.000n
 let got = r1c4 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 1)
 echo "step +150 mV in az_open on a match: latched $&got"
-meas tran r1c5 find v(match0) at=133.000n
+meas tran r1c5 find v(match) at=133.000n
 let got = r1c5 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 0)
 echo "step +150 mV in az_open on a miss: latched $&got"
-meas tran r1c6 find v(match0) at=153.000n
+meas tran r1c6 find v(match) at=153.000n
 let got = r1c6 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 1)
 echo "step -150 mV in az_open on a match: latched $&got"
-meas tran r1c7 find v(match0) at=173.000n
+meas tran r1c7 find v(match) at=173.000n
 let got = r1c7 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 0)
 echo "step -150 mV in az_open on a miss: latched $&got"
-meas tran r1c8 find v(match0) at=193.000n
+meas tran r1c8 find v(match) at=193.000n
 let got = r1c8 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 1)
 echo "step +150 mV in evaluate on a match: latched $&got"
-meas tran r1c9 find v(match0) at=213.000n
+meas tran r1c9 find v(match) at=213.000n
 let got = r1c9 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 0)
 echo "step +150 mV in evaluate on a miss: latched $&got"
-meas tran r1c10 find v(match0) at=233.000n
+meas tran r1c10 find v(match) at=233.000n
 let got = r1c10 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 1)
 echo "step -150 mV in evaluate on a match: latched $&got"
-meas tran r1c11 find v(match0) at=253.000n
+meas tran r1c11 find v(match) at=253.000n
 let got = r1c11 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 0)
 echo "step -150 mV in evaluate on a miss: latched $&got"

@@ -6,70 +6,142 @@
 .param vstep=1.2
 .csparam vhalf={vdd/2}
 
-* supply through 1 Ohm; the periphery rail is tied to it, the header is not under test here
+* supply through 1 Ohm
 Vsupply vdd_src 0 {vdd}
 Rsupply vdd_src vdd 1
-Rvddp vdd vddp 0.01
 
-* eval and wen as the sequencer drives them: 2 kOhm, 150 ps edges
-* cycle 0 writes the word, cycle 1 is a full miss, cycle 2 is the probe
-Veval eval_src 0 pwl(0 0 5n 0 5.15n {vdd} 10n {vdd} 10.15n 0 15n 0 15.15n {vdd} 20n {vdd} 20.15n 0
-+ 25n 0 25.15n {vdd} 30n {vdd} 30.15n 0)
+* header on and output released from the start
+Vwake wake_src 0 {vdd}
+Rwake1 wake_src wake1 2k
+Rwake2 wake_src wake2 2k
+Rawake wake_src awake 2k
+Vwl_req wl_req_src 0 0
+Rwl_req wl_req_src wl_req 2k
+
+* eval as the sequencer drives it, 2 kOhm and 150 ps edges: a full miss, then the probe
+Veval eval_src 0 pwl(0 0 1n 0 1.15n {vdd} 6n {vdd} 6.15n 0 11n 0 11.15n {vdd} 16n {vdd} 16.15n 0)
 Reval eval_src eval 2k
-Vwen wen_src 0 pwl(0 0 5n 0 5.15n {vdd} 10n {vdd} 10.15n 0)
+Vwen wen_src 0 0
 Rwen wen_src wen 2k
-Vwlreq wl_req_src 0 pwl(0 {vdd} 10n {vdd} 10.15n 0)
-Rwlreq wl_req_src wl_req 2k
 
-* key 0 with every column cared in cycle 1 misses all 16 stored ones; masked in the probe
-Vkey key_src 0 0
-Rkey key_src key 2k
-Vkcare kcare_src 0 pwl(0 0 10n 0 10.15n {vdd} 20n {vdd} 20.15n 0)
-Rkcare kcare_src kcare 2k
-Vawake awake_src 0 {vdd}
-Rawake awake_src awake 2k
+* search lines from the bench: slb of every column rises after precharge ends in the first
+* evaluate phase, so all 16 stacks discharge the line (key 0 against stored ones), and every
+* line stays low in the probe; each through 1 kOhm with 150 ps edges, like a driver's output
+Vslb slb_src 0 pwl(0 0 2.6n 0 2.75n {vdd} 6.2n {vdd} 6.35n 0)
+Vsl sl_src 0 0
+Rsl0 sl_src sl0 1k
+Rslb0 slb_src slb0 1k
+Rsl1 sl_src sl1 1k
+Rslb1 slb_src slb1 1k
+Rsl2 sl_src sl2 1k
+Rslb2 slb_src slb2 1k
+Rsl3 sl_src sl3 1k
+Rslb3 slb_src slb3 1k
+Rsl4 sl_src sl4 1k
+Rslb4 slb_src slb4 1k
+Rsl5 sl_src sl5 1k
+Rslb5 slb_src slb5 1k
+Rsl6 sl_src sl6 1k
+Rslb6 slb_src slb6 1k
+Rsl7 sl_src sl7 1k
+Rslb7 slb_src slb7 1k
+Rsl8 sl_src sl8 1k
+Rslb8 slb_src slb8 1k
+Rsl9 sl_src sl9 1k
+Rslb9 slb_src slb9 1k
+Rsl10 sl_src sl10 1k
+Rslb10 slb_src slb10 1k
+Rsl11 sl_src sl11 1k
+Rslb11 slb_src slb11 1k
+Rsl12 sl_src sl12 1k
+Rslb12 slb_src slb12 1k
+Rsl13 sl_src sl13 1k
+Rslb13 slb_src slb13 1k
+Rsl14 sl_src sl14 1k
+Rslb14 slb_src slb14 1k
+Rsl15 sl_src sl15 1k
+Rslb15 slb_src slb15 1k
 
-* bitlines write a stored 1 into every column
-Vbl0 bl0_src 0 {vdd}
-Rbl0 bl0_src bl0 50
-Vbl0b bl0b_src 0 0
-Rbl0b bl0b_src bl0b 50
-Vbl1 bl1_src 0 0
-Rbl1 bl1_src bl1 50
-Vbl1b bl1b_src 0 {vdd}
-Rbl1b bl1b_src bl1b 50
-
-* phase lines, search-line drivers, word-line driver
+* periphery
+Xheader wake1 wake2 vdd vddp 0 header
 Xphase eval wen az az_n kick pre_n sl_en lat lat_n wl_en vddp 0 phase_gen
-Xsl0 key kcare sl_en sl0 slb0 vddp 0 sl_driver
-Xsl1 key kcare sl_en sl1 slb1 vddp 0 sl_driver
-Xsl2 key kcare sl_en sl2 slb2 vddp 0 sl_driver
-Xsl3 key kcare sl_en sl3 slb3 vddp 0 sl_driver
-Xsl4 key kcare sl_en sl4 slb4 vddp 0 sl_driver
-Xsl5 key kcare sl_en sl5 slb5 vddp 0 sl_driver
-Xsl6 key kcare sl_en sl6 slb6 vddp 0 sl_driver
-Xsl7 key kcare sl_en sl7 slb7 vddp 0 sl_driver
-Xsl8 key kcare sl_en sl8 slb8 vddp 0 sl_driver
-Xsl9 key kcare sl_en sl9 slb9 vddp 0 sl_driver
-Xsl10 key kcare sl_en sl10 slb10 vddp 0 sl_driver
-Xsl11 key kcare sl_en sl11 slb11 vddp 0 sl_driver
-Xsl12 key kcare sl_en sl12 slb12 vddp 0 sl_driver
-Xsl13 key kcare sl_en sl13 slb13 vddp 0 sl_driver
-Xsl14 key kcare sl_en sl14 slb14 vddp 0 sl_driver
-Xsl15 key kcare sl_en sl15 slb15 vddp 0 sl_driver
 Xwl wl_req wl_en wl vdd 0 wl_driver
 
-* the word and its slice
+* the word and its slice; idle bitlines sit high
 Xword wl ml sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2
-+ slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 bl0 bl0 bl0 bl0 bl0 bl0 bl0
-+ bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0b bl0b bl0b bl0b bl0b bl0b bl0b bl0b bl0b bl0b bl0b bl0b
-+ bl0b bl0b bl0b bl0b bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1b bl1b bl1b
-+ bl1b bl1b bl1b bl1b bl1b bl1b bl1b bl1b bl1b bl1b bl1b bl1b bl1b vdd 0 tcam_word
++ slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 vddp vddp vddp vddp vddp
++ vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp
++ vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp
++ vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp
++ vddp vddp vdd 0 tcam_word
 Xslice ml az az_n kick pre_n lat lat_n awake match vddp vdd 0 ml_slice
 Cmatch match 0 10f
 
-* bench step: 20 fF from a source that falls by vstep at 27 ns, after the kick and the end of precharge at every corner
-Vstep step_src 0 pwl(0 0 27n 0 27.1n {-vstep})
+* the other seven words on every search line
+Cload_sl0 sl0 0 16f
+Cload_slb0 slb0 0 16f
+Cload_sl1 sl1 0 16f
+Cload_slb1 slb1 0 16f
+Cload_sl2 sl2 0 16f
+Cload_slb2 slb2 0 16f
+Cload_sl3 sl3 0 16f
+Cload_slb3 slb3 0 16f
+Cload_sl4 sl4 0 16f
+Cload_slb4 slb4 0 16f
+Cload_sl5 sl5 0 16f
+Cload_slb5 slb5 0 16f
+Cload_sl6 sl6 0 16f
+Cload_slb6 slb6 0 16f
+Cload_sl7 sl7 0 16f
+Cload_slb7 slb7 0 16f
+Cload_sl8 sl8 0 16f
+Cload_slb8 slb8 0 16f
+Cload_sl9 sl9 0 16f
+Cload_slb9 slb9 0 16f
+Cload_sl10 sl10 0 16f
+Cload_slb10 slb10 0 16f
+Cload_sl11 sl11 0 16f
+Cload_slb11 slb11 0 16f
+Cload_sl12 sl12 0 16f
+Cload_slb12 slb12 0 16f
+Cload_sl13 sl13 0 16f
+Cload_slb13 slb13 0 16f
+Cload_sl14 sl14 0 16f
+Cload_slb14 slb14 0 16f
+Cload_sl15 sl15 0 16f
+Cload_slb15 slb15 0 16f
+* the other seven slices and word-line drivers, and the wire, on every phase line
+Cload_az az 0 26f
+Cload_az_n az_n 0 26f
+Cload_kick kick 0 34f
+Cload_pre_n pre_n 0 66f
+Cload_lat lat 0 31f
+Cload_lat_n lat_n 0 31f
+Cload_wl_en wl_en 0 41f
+* the 16 search-line drivers' enable inputs and the wire on sl_en
+Cload_sl_en sl_en 0 150f
+
+* stored 1 in every column, forced in the operating point
+.ic v(xword.x0.d0)={vdd} v(xword.x0.d0b)=0 v(xword.x0.d1)=0 v(xword.x0.d1b)={vdd}
++ v(xword.x1.d0)={vdd} v(xword.x1.d0b)=0 v(xword.x1.d1)=0 v(xword.x1.d1b)={vdd} v(xword.x2.d0)={vdd}
++ v(xword.x2.d0b)=0 v(xword.x2.d1)=0 v(xword.x2.d1b)={vdd} v(xword.x3.d0)={vdd} v(xword.x3.d0b)=0
++ v(xword.x3.d1)=0 v(xword.x3.d1b)={vdd} v(xword.x4.d0)={vdd} v(xword.x4.d0b)=0 v(xword.x4.d1)=0
++ v(xword.x4.d1b)={vdd} v(xword.x5.d0)={vdd} v(xword.x5.d0b)=0 v(xword.x5.d1)=0
++ v(xword.x5.d1b)={vdd} v(xword.x6.d0)={vdd} v(xword.x6.d0b)=0 v(xword.x6.d1)=0
++ v(xword.x6.d1b)={vdd} v(xword.x7.d0)={vdd} v(xword.x7.d0b)=0 v(xword.x7.d1)=0
++ v(xword.x7.d1b)={vdd} v(xword.x8.d0)={vdd} v(xword.x8.d0b)=0 v(xword.x8.d1)=0
++ v(xword.x8.d1b)={vdd} v(xword.x9.d0)={vdd} v(xword.x9.d0b)=0 v(xword.x9.d1)=0
++ v(xword.x9.d1b)={vdd} v(xword.x10.d0)={vdd} v(xword.x10.d0b)=0 v(xword.x10.d1)=0
++ v(xword.x10.d1b)={vdd} v(xword.x11.d0)={vdd} v(xword.x11.d0b)=0 v(xword.x11.d1)=0
++ v(xword.x11.d1b)={vdd} v(xword.x12.d0)={vdd} v(xword.x12.d0b)=0 v(xword.x12.d1)=0
++ v(xword.x12.d1b)={vdd} v(xword.x13.d0)={vdd} v(xword.x13.d0b)=0 v(xword.x13.d1)=0
++ v(xword.x13.d1b)={vdd} v(xword.x14.d0)={vdd} v(xword.x14.d0b)=0 v(xword.x14.d1)=0
++ v(xword.x14.d1b)={vdd} v(xword.x15.d0)={vdd} v(xword.x15.d0b)=0 v(xword.x15.d1)=0
++ v(xword.x15.d1b)={vdd}
+
+* bench step: 20 fF from a source that falls by vstep at 13 ns, after the kick and the end of
+* precharge at every corner, and well before the latch closes
+Vstep step_src 0 pwl(0 0 13n 0 13.1n {-vstep})
 Cstep step_src ml 20f
 
 .control
@@ -80,10 +152,10 @@ option numdgt=7
 save v(vdd) v(ml) v(match) v(xslice.x1.sense)
 
 * end points first, then bisection on the step
-let lo = 0.3
-let hi = 2.6
+let lo = 0.6
+let hi = 2.2
 let probe = 0
-while probe lt 10
+while probe lt 8
   let mid = (lo + hi) / 2
   if probe = 0
     let mid = hi
@@ -93,8 +165,8 @@ while probe lt 10
   end
   alterparam vstep = $&mid
   reset
-  tran 10p 32n
-  meas tran latched find v(match) at=31n
+  tran 20p 17.5n
+  meas tran latched find v(match) at=17n
   let vdd = v(vdd)
   let ml = v(ml)
   let match = v(match)

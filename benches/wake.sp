@@ -8,6 +8,10 @@
 .csparam vhalf={vdd/2}
 .csparam vsupply={vdd}
 
+* with d_cosim in the circuit ngspice falls back to Sparse 1.3, which is slower here and
+* crashed the search deck in its operating point, so KLU is asked for by name
+.options klu
+
 * supply through 1 Ohm
 Vsupply vdd_src 0 {vdd}
 Rsupply vdd_src vdd 1
@@ -19,182 +23,145 @@ Rclk clk_src clk_pin 50
 * input pins through 50 Ohm
 Vrst_n rst_n_src 0 pwl(0.000n {0} 3.000n {0} 3.200n {vdd})
 Rrst_n rst_n_src rst_n 50
-Vsleep sleep_src 0 pwl(0.000n {vdd} 11.000n {vdd} 11.200n {0} 121.000n {0} 121.200n {vdd} 191.000n
-+ {vdd} 191.200n {0})
+Vsleep sleep_src 0 pwl(0.000n {vdd} 31.000n {vdd} 31.200n {0})
 Rsleep sleep_src sleep 50
-Vop0 op0_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd} 241.000n {vdd} 241.200n {0})
+Vop0 op0_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd} 71.000n {vdd} 71.200n {0})
 Rop0 op0_src op0 50
-Vop1 op1_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 121.000n {vdd} 121.200n {0})
+Vop1 op1_src 0 pwl(0.000n {0})
 Rop1 op1_src op1 50
-Vaddr0 addr0_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd} 61.000n {vdd} 61.200n {0} 71.000n {0}
-+ 71.200n {vdd} 81.000n {vdd} 81.200n {0} 91.000n {0} 91.200n {vdd} 101.000n {vdd} 101.200n {0}
-+ 111.000n {0} 111.200n {vdd})
+Vaddr0 addr0_src 0 pwl(0.000n {0})
 Raddr0 addr0_src addr0 50
-Vaddr1 addr1_src 0 pwl(0.000n {0} 61.000n {0} 61.200n {vdd} 81.000n {vdd} 81.200n {0} 101.000n {0}
-+ 101.200n {vdd})
+Vaddr1 addr1_src 0 pwl(0.000n {0})
 Raddr1 addr1_src addr1 50
-Vaddr2 addr2_src 0 pwl(0.000n {0} 81.000n {0} 81.200n {vdd})
+Vaddr2 addr2_src 0 pwl(0.000n {0})
 Raddr2 addr2_src addr2 50
-Vdata0 data0_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 71.000n {0}
-+ 71.200n {vdd} 91.000n {vdd} 91.200n {0} 101.000n {0} 101.200n {vdd} 111.000n {vdd} 111.200n {0})
+Vdata0 data0_src 0 pwl(0.000n {0})
 Rdata0 data0_src data0 50
-Vdata1 data1_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 71.000n {0}
-+ 71.200n {vdd} 91.000n {vdd} 91.200n {0} 111.000n {0} 111.200n {vdd})
+Vdata1 data1_src 0 pwl(0.000n {0})
 Rdata1 data1_src data1 50
-Vdata2 data2_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd} 71.000n {vdd} 71.200n {0} 81.000n {0}
-+ 81.200n {vdd} 91.000n {vdd} 91.200n {0} 111.000n {0} 111.200n {vdd})
+Vdata2 data2_src 0 pwl(0.000n {0})
 Rdata2 data2_src data2 50
-Vdata3 data3_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd} 61.000n {vdd} 61.200n {0} 71.000n {0}
-+ 71.200n {vdd} 91.000n {vdd} 91.200n {0} 111.000n {0} 111.200n {vdd})
+Vdata3 data3_src 0 pwl(0.000n {0})
 Rdata3 data3_src data3 50
-Vdata4 data4_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd} 71.000n {vdd} 71.200n {0} 81.000n {0}
-+ 81.200n {vdd} 91.000n {vdd} 91.200n {0} 111.000n {0} 111.200n {vdd})
+Vdata4 data4_src 0 pwl(0.000n {0})
 Rdata4 data4_src data4 50
-Vdata5 data5_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd} 71.000n {vdd} 71.200n {0} 81.000n {0}
-+ 81.200n {vdd} 91.000n {vdd} 91.200n {0} 111.000n {0} 111.200n {vdd})
+Vdata5 data5_src 0 pwl(0.000n {0})
 Rdata5 data5_src data5 50
-Vdata6 data6_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 71.000n {0}
-+ 71.200n {vdd} 91.000n {vdd} 91.200n {0} 111.000n {0} 111.200n {vdd})
+Vdata6 data6_src 0 pwl(0.000n {0})
 Rdata6 data6_src data6 50
-Vdata7 data7_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 71.000n {0}
-+ 71.200n {vdd} 91.000n {vdd} 91.200n {0} 111.000n {0} 111.200n {vdd})
+Vdata7 data7_src 0 pwl(0.000n {0})
 Rdata7 data7_src data7 50
-Vdata8 data8_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 71.000n {0}
-+ 71.200n {vdd} 81.000n {vdd} 81.200n {0} 91.000n {0} 91.200n {vdd} 101.000n {vdd} 101.200n {0}
-+ 111.000n {0} 111.200n {vdd})
+Vdata8 data8_src 0 pwl(0.000n {0})
 Rdata8 data8_src data8 50
-Vdata9 data9_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd} 71.000n {vdd} 71.200n {0} 91.000n {0}
-+ 91.200n {vdd} 101.000n {vdd} 101.200n {0} 111.000n {0} 111.200n {vdd})
+Vdata9 data9_src 0 pwl(0.000n {0})
 Rdata9 data9_src data9 50
-Vdata10 data10_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 71.000n {0}
-+ 71.200n {vdd} 81.000n {vdd} 81.200n {0} 91.000n {0} 91.200n {vdd} 101.000n {vdd} 101.200n {0}
-+ 111.000n {0} 111.200n {vdd})
+Vdata10 data10_src 0 pwl(0.000n {0})
 Rdata10 data10_src data10 50
-Vdata11 data11_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd} 61.000n {vdd} 61.200n {0} 71.000n {0}
-+ 71.200n {vdd} 81.000n {vdd} 81.200n {0} 91.000n {0} 91.200n {vdd} 101.000n {vdd} 101.200n {0}
-+ 111.000n {0} 111.200n {vdd})
+Vdata11 data11_src 0 pwl(0.000n {0})
 Rdata11 data11_src data11 50
-Vdata12 data12_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd} 71.000n {vdd} 71.200n {0} 91.000n {0}
-+ 91.200n {vdd} 101.000n {vdd} 101.200n {0} 111.000n {0} 111.200n {vdd})
+Vdata12 data12_src 0 pwl(0.000n {0})
 Rdata12 data12_src data12 50
-Vdata13 data13_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 71.000n {0}
-+ 71.200n {vdd} 81.000n {vdd} 81.200n {0} 91.000n {0} 91.200n {vdd} 101.000n {vdd} 101.200n {0}
-+ 111.000n {0} 111.200n {vdd})
+Vdata13 data13_src 0 pwl(0.000n {0})
 Rdata13 data13_src data13 50
-Vdata14 data14_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd} 61.000n {vdd} 61.200n {0} 71.000n {0}
-+ 71.200n {vdd} 81.000n {vdd} 81.200n {0} 91.000n {0} 91.200n {vdd} 101.000n {vdd} 101.200n {0}
-+ 111.000n {0} 111.200n {vdd})
+Vdata14 data14_src 0 pwl(0.000n {0})
 Rdata14 data14_src data14 50
-Vdata15 data15_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 71.000n {0}
-+ 71.200n {vdd} 81.000n {vdd} 81.200n {0} 91.000n {0} 91.200n {vdd} 111.000n {vdd} 111.200n {0})
+Vdata15 data15_src 0 pwl(0.000n {0})
 Rdata15 data15_src data15 50
-Vcare0 care0_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 81.000n {vdd} 81.200n {0} 101.000n {0}
-+ 101.200n {vdd})
+Vcare0 care0_src 0 pwl(0.000n {0})
 Rcare0 care0_src care0 50
-Vcare1 care1_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 81.000n {vdd} 81.200n {0} 101.000n {0}
-+ 101.200n {vdd})
+Vcare1 care1_src 0 pwl(0.000n {0})
 Rcare1 care1_src care1 50
-Vcare2 care2_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 81.000n {vdd} 81.200n {0} 101.000n {0}
-+ 101.200n {vdd})
+Vcare2 care2_src 0 pwl(0.000n {0})
 Rcare2 care2_src care2 50
-Vcare3 care3_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 81.000n {vdd} 81.200n {0} 101.000n {0}
-+ 101.200n {vdd})
+Vcare3 care3_src 0 pwl(0.000n {0})
 Rcare3 care3_src care3 50
-Vcare4 care4_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 61.000n {vdd} 61.200n {0} 81.000n {0}
-+ 81.200n {vdd})
+Vcare4 care4_src 0 pwl(0.000n {0})
 Rcare4 care4_src care4 50
-Vcare5 care5_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 61.000n {vdd} 61.200n {0} 81.000n {0}
-+ 81.200n {vdd})
+Vcare5 care5_src 0 pwl(0.000n {0})
 Rcare5 care5_src care5 50
-Vcare6 care6_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 61.000n {vdd} 61.200n {0} 81.000n {0}
-+ 81.200n {vdd})
+Vcare6 care6_src 0 pwl(0.000n {0})
 Rcare6 care6_src care6 50
-Vcare7 care7_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 61.000n {vdd} 61.200n {0} 81.000n {0}
-+ 81.200n {vdd})
+Vcare7 care7_src 0 pwl(0.000n {0})
 Rcare7 care7_src care7 50
-Vcare8 care8_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd})
+Vcare8 care8_src 0 pwl(0.000n {0})
 Rcare8 care8_src care8 50
-Vcare9 care9_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd})
+Vcare9 care9_src 0 pwl(0.000n {0})
 Rcare9 care9_src care9 50
-Vcare10 care10_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd})
+Vcare10 care10_src 0 pwl(0.000n {0})
 Rcare10 care10_src care10 50
-Vcare11 care11_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd})
+Vcare11 care11_src 0 pwl(0.000n {0})
 Rcare11 care11_src care11 50
-Vcare12 care12_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 81.000n {vdd} 81.200n {0} 101.000n {0}
-+ 101.200n {vdd})
+Vcare12 care12_src 0 pwl(0.000n {0})
 Rcare12 care12_src care12 50
-Vcare13 care13_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 81.000n {vdd} 81.200n {0} 101.000n {0}
-+ 101.200n {vdd})
+Vcare13 care13_src 0 pwl(0.000n {0})
 Rcare13 care13_src care13 50
-Vcare14 care14_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 81.000n {vdd} 81.200n {0} 101.000n {0}
-+ 101.200n {vdd})
+Vcare14 care14_src 0 pwl(0.000n {0})
 Rcare14 care14_src care14 50
-Vcare15 care15_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 81.000n {vdd} 81.200n {0} 101.000n {0}
-+ 101.200n {vdd})
+Vcare15 care15_src 0 pwl(0.000n {0})
 Rcare15 care15_src care15 50
-Vkey0 key0_src 0 pwl(0.000n {0} 231.000n {0} 231.200n {vdd})
+Vkey0 key0_src 0 pwl(0.000n {0} 61.000n {0} 61.200n {vdd})
 Rkey0 key0_src key0 50
-Vkey1 key1_src 0 pwl(0.000n {0} 231.000n {0} 231.200n {vdd})
+Vkey1 key1_src 0 pwl(0.000n {0} 61.000n {0} 61.200n {vdd})
 Rkey1 key1_src key1 50
-Vkey2 key2_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd} 231.000n {vdd} 231.200n {0})
+Vkey2 key2_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd} 61.000n {vdd} 61.200n {0})
 Rkey2 key2_src key2 50
 Vkey3 key3_src 0 pwl(0.000n {0})
 Rkey3 key3_src key3 50
-Vkey4 key4_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd} 231.000n {vdd} 231.200n {0})
+Vkey4 key4_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd} 61.000n {vdd} 61.200n {0})
 Rkey4 key4_src key4 50
-Vkey5 key5_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd} 231.000n {vdd} 231.200n {0})
+Vkey5 key5_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd} 61.000n {vdd} 61.200n {0})
 Rkey5 key5_src key5 50
-Vkey6 key6_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd})
+Vkey6 key6_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd})
 Rkey6 key6_src key6 50
-Vkey7 key7_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd})
+Vkey7 key7_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd})
 Rkey7 key7_src key7 50
-Vkey8 key8_src 0 pwl(0.000n {0} 231.000n {0} 231.200n {vdd})
+Vkey8 key8_src 0 pwl(0.000n {0} 61.000n {0} 61.200n {vdd})
 Rkey8 key8_src key8 50
-Vkey9 key9_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd} 231.000n {vdd} 231.200n {0})
+Vkey9 key9_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd} 61.000n {vdd} 61.200n {0})
 Rkey9 key9_src key9 50
-Vkey10 key10_src 0 pwl(0.000n {0} 231.000n {0} 231.200n {vdd})
+Vkey10 key10_src 0 pwl(0.000n {0} 61.000n {0} 61.200n {vdd})
 Rkey10 key10_src key10 50
 Vkey11 key11_src 0 pwl(0.000n {0})
 Rkey11 key11_src key11 50
-Vkey12 key12_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd} 231.000n {vdd} 231.200n {0})
+Vkey12 key12_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd} 61.000n {vdd} 61.200n {0})
 Rkey12 key12_src key12 50
-Vkey13 key13_src 0 pwl(0.000n {0} 231.000n {0} 231.200n {vdd})
+Vkey13 key13_src 0 pwl(0.000n {0} 61.000n {0} 61.200n {vdd})
 Rkey13 key13_src key13 50
 Vkey14 key14_src 0 pwl(0.000n {0})
 Rkey14 key14_src key14 50
-Vkey15 key15_src 0 pwl(0.000n {0} 231.000n {0} 231.200n {vdd})
+Vkey15 key15_src 0 pwl(0.000n {0} 61.000n {0} 61.200n {vdd})
 Rkey15 key15_src key15 50
-Vkcare0 kcare0_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd})
+Vkcare0 kcare0_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd})
 Rkcare0 kcare0_src kcare0 50
-Vkcare1 kcare1_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd})
+Vkcare1 kcare1_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd})
 Rkcare1 kcare1_src kcare1 50
-Vkcare2 kcare2_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd})
+Vkcare2 kcare2_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd})
 Rkcare2 kcare2_src kcare2 50
-Vkcare3 kcare3_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd})
+Vkcare3 kcare3_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd})
 Rkcare3 kcare3_src kcare3 50
-Vkcare4 kcare4_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd})
+Vkcare4 kcare4_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd})
 Rkcare4 kcare4_src kcare4 50
-Vkcare5 kcare5_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd})
+Vkcare5 kcare5_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd})
 Rkcare5 kcare5_src kcare5 50
-Vkcare6 kcare6_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd})
+Vkcare6 kcare6_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd})
 Rkcare6 kcare6_src kcare6 50
-Vkcare7 kcare7_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd})
+Vkcare7 kcare7_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd})
 Rkcare7 kcare7_src kcare7 50
-Vkcare8 kcare8_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd})
+Vkcare8 kcare8_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd})
 Rkcare8 kcare8_src kcare8 50
-Vkcare9 kcare9_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd})
+Vkcare9 kcare9_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd})
 Rkcare9 kcare9_src kcare9 50
-Vkcare10 kcare10_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd})
+Vkcare10 kcare10_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd})
 Rkcare10 kcare10_src kcare10 50
-Vkcare11 kcare11_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd})
+Vkcare11 kcare11_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd})
 Rkcare11 kcare11_src kcare11 50
-Vkcare12 kcare12_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd})
+Vkcare12 kcare12_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd})
 Rkcare12 kcare12_src kcare12 50
-Vkcare13 kcare13_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd})
+Vkcare13 kcare13_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd})
 Rkcare13 kcare13_src kcare13 50
-Vkcare14 kcare14_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd})
+Vkcare14 kcare14_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd})
 Rkcare14 kcare14_src kcare14 50
-Vkcare15 kcare15_src 0 pwl(0.000n {0} 221.000n {0} 221.200n {vdd})
+Vkcare15 kcare15_src 0 pwl(0.000n {0} 51.000n {0} 51.200n {vdd})
 Rkcare15 kcare15_src kcare15 50
 
 * sequencer and macro
@@ -229,112 +196,326 @@ Cmatch5 match5 0 10f
 Cmatch6 match6 0 10f
 Cmatch7 match7 0 10f
 
-* bench switch that empties vddp in power-down
-Vdump dump 0 pwl(0 0 162.000n 0 162.200n 1 174.000n 1 174.200n 0)
-Sdump xcore.vddp 0 dump 0 dumpswitch
-.model dumpswitch sw vt=0.5 vh=0.1 ron=10 roff=1e12
+* contents forced in the operating point; the search benches write them for real
+.ic v(xcore.xword0.x0.d0)={vdd} v(xcore.xword0.x0.d0b)=0 v(xcore.xword0.x0.d1)=0
++ v(xcore.xword0.x0.d1b)={vdd} v(xcore.xword0.x1.d0)={vdd} v(xcore.xword0.x1.d0b)=0
++ v(xcore.xword0.x1.d1)=0 v(xcore.xword0.x1.d1b)={vdd} v(xcore.xword0.x2.d0)=0
++ v(xcore.xword0.x2.d0b)={vdd} v(xcore.xword0.x2.d1)={vdd} v(xcore.xword0.x2.d1b)=0
++ v(xcore.xword0.x3.d0)=0 v(xcore.xword0.x3.d0b)={vdd} v(xcore.xword0.x3.d1)={vdd}
++ v(xcore.xword0.x3.d1b)=0 v(xcore.xword0.x4.d0)=0 v(xcore.xword0.x4.d0b)={vdd}
++ v(xcore.xword0.x4.d1)={vdd} v(xcore.xword0.x4.d1b)=0 v(xcore.xword0.x5.d0)=0
++ v(xcore.xword0.x5.d0b)={vdd} v(xcore.xword0.x5.d1)={vdd} v(xcore.xword0.x5.d1b)=0
++ v(xcore.xword0.x6.d0)={vdd} v(xcore.xword0.x6.d0b)=0 v(xcore.xword0.x6.d1)=0
++ v(xcore.xword0.x6.d1b)={vdd} v(xcore.xword0.x7.d0)={vdd} v(xcore.xword0.x7.d0b)=0
++ v(xcore.xword0.x7.d1)=0 v(xcore.xword0.x7.d1b)={vdd} v(xcore.xword0.x8.d0)={vdd}
++ v(xcore.xword0.x8.d0b)=0 v(xcore.xword0.x8.d1)=0 v(xcore.xword0.x8.d1b)={vdd}
++ v(xcore.xword0.x9.d0)=0 v(xcore.xword0.x9.d0b)={vdd} v(xcore.xword0.x9.d1)={vdd}
++ v(xcore.xword0.x9.d1b)=0 v(xcore.xword0.x10.d0)={vdd} v(xcore.xword0.x10.d0b)=0
++ v(xcore.xword0.x10.d1)=0 v(xcore.xword0.x10.d1b)={vdd} v(xcore.xword0.x11.d0)=0
++ v(xcore.xword0.x11.d0b)={vdd} v(xcore.xword0.x11.d1)={vdd} v(xcore.xword0.x11.d1b)=0
++ v(xcore.xword0.x12.d0)=0 v(xcore.xword0.x12.d0b)={vdd} v(xcore.xword0.x12.d1)={vdd}
++ v(xcore.xword0.x12.d1b)=0 v(xcore.xword0.x13.d0)={vdd} v(xcore.xword0.x13.d0b)=0
++ v(xcore.xword0.x13.d1)=0 v(xcore.xword0.x13.d1b)={vdd} v(xcore.xword0.x14.d0)=0
++ v(xcore.xword0.x14.d0b)={vdd} v(xcore.xword0.x14.d1)={vdd} v(xcore.xword0.x14.d1b)=0
++ v(xcore.xword0.x15.d0)={vdd} v(xcore.xword0.x15.d0b)=0 v(xcore.xword0.x15.d1)=0
++ v(xcore.xword0.x15.d1b)={vdd}
+.ic v(xcore.xword1.x0.d0)=0 v(xcore.xword1.x0.d0b)={vdd} v(xcore.xword1.x0.d1)={vdd}
++ v(xcore.xword1.x0.d1b)=0 v(xcore.xword1.x1.d0)=0 v(xcore.xword1.x1.d0b)={vdd}
++ v(xcore.xword1.x1.d1)={vdd} v(xcore.xword1.x1.d1b)=0 v(xcore.xword1.x2.d0)={vdd}
++ v(xcore.xword1.x2.d0b)=0 v(xcore.xword1.x2.d1)=0 v(xcore.xword1.x2.d1b)={vdd}
++ v(xcore.xword1.x3.d0)={vdd} v(xcore.xword1.x3.d0b)=0 v(xcore.xword1.x3.d1)=0
++ v(xcore.xword1.x3.d1b)={vdd} v(xcore.xword1.x4.d0)={vdd} v(xcore.xword1.x4.d0b)=0
++ v(xcore.xword1.x4.d1)=0 v(xcore.xword1.x4.d1b)={vdd} v(xcore.xword1.x5.d0)={vdd}
++ v(xcore.xword1.x5.d0b)=0 v(xcore.xword1.x5.d1)=0 v(xcore.xword1.x5.d1b)={vdd}
++ v(xcore.xword1.x6.d0)=0 v(xcore.xword1.x6.d0b)={vdd} v(xcore.xword1.x6.d1)={vdd}
++ v(xcore.xword1.x6.d1b)=0 v(xcore.xword1.x7.d0)=0 v(xcore.xword1.x7.d0b)={vdd}
++ v(xcore.xword1.x7.d1)={vdd} v(xcore.xword1.x7.d1b)=0 v(xcore.xword1.x8.d0)=0
++ v(xcore.xword1.x8.d0b)={vdd} v(xcore.xword1.x8.d1)={vdd} v(xcore.xword1.x8.d1b)=0
++ v(xcore.xword1.x9.d0)={vdd} v(xcore.xword1.x9.d0b)=0 v(xcore.xword1.x9.d1)=0
++ v(xcore.xword1.x9.d1b)={vdd} v(xcore.xword1.x10.d0)=0 v(xcore.xword1.x10.d0b)={vdd}
++ v(xcore.xword1.x10.d1)={vdd} v(xcore.xword1.x10.d1b)=0 v(xcore.xword1.x11.d0)={vdd}
++ v(xcore.xword1.x11.d0b)=0 v(xcore.xword1.x11.d1)=0 v(xcore.xword1.x11.d1b)={vdd}
++ v(xcore.xword1.x12.d0)={vdd} v(xcore.xword1.x12.d0b)=0 v(xcore.xword1.x12.d1)=0
++ v(xcore.xword1.x12.d1b)={vdd} v(xcore.xword1.x13.d0)=0 v(xcore.xword1.x13.d0b)={vdd}
++ v(xcore.xword1.x13.d1)={vdd} v(xcore.xword1.x13.d1b)=0 v(xcore.xword1.x14.d0)={vdd}
++ v(xcore.xword1.x14.d0b)=0 v(xcore.xword1.x14.d1)=0 v(xcore.xword1.x14.d1b)={vdd}
++ v(xcore.xword1.x15.d0)=0 v(xcore.xword1.x15.d0b)={vdd} v(xcore.xword1.x15.d1)={vdd}
++ v(xcore.xword1.x15.d1b)=0
+.ic v(xcore.xword2.x0.d0)=0 v(xcore.xword2.x0.d0b)={vdd} v(xcore.xword2.x0.d1)={vdd}
++ v(xcore.xword2.x0.d1b)=0 v(xcore.xword2.x1.d0)=0 v(xcore.xword2.x1.d0b)={vdd}
++ v(xcore.xword2.x1.d1)={vdd} v(xcore.xword2.x1.d1b)=0 v(xcore.xword2.x2.d0)={vdd}
++ v(xcore.xword2.x2.d0b)=0 v(xcore.xword2.x2.d1)=0 v(xcore.xword2.x2.d1b)={vdd}
++ v(xcore.xword2.x3.d0)=0 v(xcore.xword2.x3.d0b)={vdd} v(xcore.xword2.x3.d1)={vdd}
++ v(xcore.xword2.x3.d1b)=0 v(xcore.xword2.x4.d0)=0 v(xcore.xword2.x4.d0b)={vdd}
++ v(xcore.xword2.x4.d1)=0 v(xcore.xword2.x4.d1b)={vdd} v(xcore.xword2.x5.d0)=0
++ v(xcore.xword2.x5.d0b)={vdd} v(xcore.xword2.x5.d1)=0 v(xcore.xword2.x5.d1b)={vdd}
++ v(xcore.xword2.x6.d0)=0 v(xcore.xword2.x6.d0b)={vdd} v(xcore.xword2.x6.d1)=0
++ v(xcore.xword2.x6.d1b)={vdd} v(xcore.xword2.x7.d0)=0 v(xcore.xword2.x7.d0b)={vdd}
++ v(xcore.xword2.x7.d1)=0 v(xcore.xword2.x7.d1b)={vdd} v(xcore.xword2.x8.d0)=0
++ v(xcore.xword2.x8.d0b)={vdd} v(xcore.xword2.x8.d1)={vdd} v(xcore.xword2.x8.d1b)=0
++ v(xcore.xword2.x9.d0)={vdd} v(xcore.xword2.x9.d0b)=0 v(xcore.xword2.x9.d1)=0
++ v(xcore.xword2.x9.d1b)={vdd} v(xcore.xword2.x10.d0)=0 v(xcore.xword2.x10.d0b)={vdd}
++ v(xcore.xword2.x10.d1)={vdd} v(xcore.xword2.x10.d1b)=0 v(xcore.xword2.x11.d0)=0
++ v(xcore.xword2.x11.d0b)={vdd} v(xcore.xword2.x11.d1)={vdd} v(xcore.xword2.x11.d1b)=0
++ v(xcore.xword2.x12.d0)={vdd} v(xcore.xword2.x12.d0b)=0 v(xcore.xword2.x12.d1)=0
++ v(xcore.xword2.x12.d1b)={vdd} v(xcore.xword2.x13.d0)=0 v(xcore.xword2.x13.d0b)={vdd}
++ v(xcore.xword2.x13.d1)={vdd} v(xcore.xword2.x13.d1b)=0 v(xcore.xword2.x14.d0)=0
++ v(xcore.xword2.x14.d0b)={vdd} v(xcore.xword2.x14.d1)={vdd} v(xcore.xword2.x14.d1b)=0
++ v(xcore.xword2.x15.d0)=0 v(xcore.xword2.x15.d0b)={vdd} v(xcore.xword2.x15.d1)={vdd}
++ v(xcore.xword2.x15.d1b)=0
+.ic v(xcore.xword3.x0.d0)={vdd} v(xcore.xword3.x0.d0b)=0 v(xcore.xword3.x0.d1)=0
++ v(xcore.xword3.x0.d1b)={vdd} v(xcore.xword3.x1.d0)={vdd} v(xcore.xword3.x1.d0b)=0
++ v(xcore.xword3.x1.d1)=0 v(xcore.xword3.x1.d1b)={vdd} v(xcore.xword3.x2.d0)=0
++ v(xcore.xword3.x2.d0b)={vdd} v(xcore.xword3.x2.d1)={vdd} v(xcore.xword3.x2.d1b)=0
++ v(xcore.xword3.x3.d0)={vdd} v(xcore.xword3.x3.d0b)=0 v(xcore.xword3.x3.d1)=0
++ v(xcore.xword3.x3.d1b)={vdd} v(xcore.xword3.x4.d0)=0 v(xcore.xword3.x4.d0b)={vdd}
++ v(xcore.xword3.x4.d1)=0 v(xcore.xword3.x4.d1b)={vdd} v(xcore.xword3.x5.d0)=0
++ v(xcore.xword3.x5.d0b)={vdd} v(xcore.xword3.x5.d1)=0 v(xcore.xword3.x5.d1b)={vdd}
++ v(xcore.xword3.x6.d0)=0 v(xcore.xword3.x6.d0b)={vdd} v(xcore.xword3.x6.d1)=0
++ v(xcore.xword3.x6.d1b)={vdd} v(xcore.xword3.x7.d0)=0 v(xcore.xword3.x7.d0b)={vdd}
++ v(xcore.xword3.x7.d1)=0 v(xcore.xword3.x7.d1b)={vdd} v(xcore.xword3.x8.d0)={vdd}
++ v(xcore.xword3.x8.d0b)=0 v(xcore.xword3.x8.d1)=0 v(xcore.xword3.x8.d1b)={vdd}
++ v(xcore.xword3.x9.d0)=0 v(xcore.xword3.x9.d0b)={vdd} v(xcore.xword3.x9.d1)={vdd}
++ v(xcore.xword3.x9.d1b)=0 v(xcore.xword3.x10.d0)={vdd} v(xcore.xword3.x10.d0b)=0
++ v(xcore.xword3.x10.d1)=0 v(xcore.xword3.x10.d1b)={vdd} v(xcore.xword3.x11.d0)={vdd}
++ v(xcore.xword3.x11.d0b)=0 v(xcore.xword3.x11.d1)=0 v(xcore.xword3.x11.d1b)={vdd}
++ v(xcore.xword3.x12.d0)=0 v(xcore.xword3.x12.d0b)={vdd} v(xcore.xword3.x12.d1)={vdd}
++ v(xcore.xword3.x12.d1b)=0 v(xcore.xword3.x13.d0)={vdd} v(xcore.xword3.x13.d0b)=0
++ v(xcore.xword3.x13.d1)=0 v(xcore.xword3.x13.d1b)={vdd} v(xcore.xword3.x14.d0)={vdd}
++ v(xcore.xword3.x14.d0b)=0 v(xcore.xword3.x14.d1)=0 v(xcore.xword3.x14.d1b)={vdd}
++ v(xcore.xword3.x15.d0)={vdd} v(xcore.xword3.x15.d0b)=0 v(xcore.xword3.x15.d1)=0
++ v(xcore.xword3.x15.d1b)={vdd}
+.ic v(xcore.xword4.x0.d0)=0 v(xcore.xword4.x0.d0b)={vdd} v(xcore.xword4.x0.d1)=0
++ v(xcore.xword4.x0.d1b)={vdd} v(xcore.xword4.x1.d0)=0 v(xcore.xword4.x1.d0b)={vdd}
++ v(xcore.xword4.x1.d1)=0 v(xcore.xword4.x1.d1b)={vdd} v(xcore.xword4.x2.d0)=0
++ v(xcore.xword4.x2.d0b)={vdd} v(xcore.xword4.x2.d1)=0 v(xcore.xword4.x2.d1b)={vdd}
++ v(xcore.xword4.x3.d0)=0 v(xcore.xword4.x3.d0b)={vdd} v(xcore.xword4.x3.d1)=0
++ v(xcore.xword4.x3.d1b)={vdd} v(xcore.xword4.x4.d0)={vdd} v(xcore.xword4.x4.d0b)=0
++ v(xcore.xword4.x4.d1)=0 v(xcore.xword4.x4.d1b)={vdd} v(xcore.xword4.x5.d0)={vdd}
++ v(xcore.xword4.x5.d0b)=0 v(xcore.xword4.x5.d1)=0 v(xcore.xword4.x5.d1b)={vdd}
++ v(xcore.xword4.x6.d0)={vdd} v(xcore.xword4.x6.d0b)=0 v(xcore.xword4.x6.d1)=0
++ v(xcore.xword4.x6.d1b)={vdd} v(xcore.xword4.x7.d0)={vdd} v(xcore.xword4.x7.d0b)=0
++ v(xcore.xword4.x7.d1)=0 v(xcore.xword4.x7.d1b)={vdd} v(xcore.xword4.x8.d0)=0
++ v(xcore.xword4.x8.d0b)={vdd} v(xcore.xword4.x8.d1)={vdd} v(xcore.xword4.x8.d1b)=0
++ v(xcore.xword4.x9.d0)=0 v(xcore.xword4.x9.d0b)={vdd} v(xcore.xword4.x9.d1)={vdd}
++ v(xcore.xword4.x9.d1b)=0 v(xcore.xword4.x10.d0)=0 v(xcore.xword4.x10.d0b)={vdd}
++ v(xcore.xword4.x10.d1)={vdd} v(xcore.xword4.x10.d1b)=0 v(xcore.xword4.x11.d0)=0
++ v(xcore.xword4.x11.d0b)={vdd} v(xcore.xword4.x11.d1)={vdd} v(xcore.xword4.x11.d1b)=0
++ v(xcore.xword4.x12.d0)=0 v(xcore.xword4.x12.d0b)={vdd} v(xcore.xword4.x12.d1)=0
++ v(xcore.xword4.x12.d1b)={vdd} v(xcore.xword4.x13.d0)=0 v(xcore.xword4.x13.d0b)={vdd}
++ v(xcore.xword4.x13.d1)=0 v(xcore.xword4.x13.d1b)={vdd} v(xcore.xword4.x14.d0)=0
++ v(xcore.xword4.x14.d0b)={vdd} v(xcore.xword4.x14.d1)=0 v(xcore.xword4.x14.d1b)={vdd}
++ v(xcore.xword4.x15.d0)=0 v(xcore.xword4.x15.d0b)={vdd} v(xcore.xword4.x15.d1)=0
++ v(xcore.xword4.x15.d1b)={vdd}
+.ic v(xcore.xword5.x0.d0)=0 v(xcore.xword5.x0.d0b)={vdd} v(xcore.xword5.x0.d1)=0
++ v(xcore.xword5.x0.d1b)={vdd} v(xcore.xword5.x1.d0)=0 v(xcore.xword5.x1.d0b)={vdd}
++ v(xcore.xword5.x1.d1)=0 v(xcore.xword5.x1.d1b)={vdd} v(xcore.xword5.x2.d0)=0
++ v(xcore.xword5.x2.d0b)={vdd} v(xcore.xword5.x2.d1)=0 v(xcore.xword5.x2.d1b)={vdd}
++ v(xcore.xword5.x3.d0)=0 v(xcore.xword5.x3.d0b)={vdd} v(xcore.xword5.x3.d1)=0
++ v(xcore.xword5.x3.d1b)={vdd} v(xcore.xword5.x4.d0)=0 v(xcore.xword5.x4.d0b)={vdd}
++ v(xcore.xword5.x4.d1)={vdd} v(xcore.xword5.x4.d1b)=0 v(xcore.xword5.x5.d0)=0
++ v(xcore.xword5.x5.d0b)={vdd} v(xcore.xword5.x5.d1)={vdd} v(xcore.xword5.x5.d1b)=0
++ v(xcore.xword5.x6.d0)=0 v(xcore.xword5.x6.d0b)={vdd} v(xcore.xword5.x6.d1)={vdd}
++ v(xcore.xword5.x6.d1b)=0 v(xcore.xword5.x7.d0)=0 v(xcore.xword5.x7.d0b)={vdd}
++ v(xcore.xword5.x7.d1)={vdd} v(xcore.xword5.x7.d1b)=0 v(xcore.xword5.x8.d0)={vdd}
++ v(xcore.xword5.x8.d0b)=0 v(xcore.xword5.x8.d1)=0 v(xcore.xword5.x8.d1b)={vdd}
++ v(xcore.xword5.x9.d0)={vdd} v(xcore.xword5.x9.d0b)=0 v(xcore.xword5.x9.d1)=0
++ v(xcore.xword5.x9.d1b)={vdd} v(xcore.xword5.x10.d0)={vdd} v(xcore.xword5.x10.d0b)=0
++ v(xcore.xword5.x10.d1)=0 v(xcore.xword5.x10.d1b)={vdd} v(xcore.xword5.x11.d0)={vdd}
++ v(xcore.xword5.x11.d0b)=0 v(xcore.xword5.x11.d1)=0 v(xcore.xword5.x11.d1b)={vdd}
++ v(xcore.xword5.x12.d0)=0 v(xcore.xword5.x12.d0b)={vdd} v(xcore.xword5.x12.d1)=0
++ v(xcore.xword5.x12.d1b)={vdd} v(xcore.xword5.x13.d0)=0 v(xcore.xword5.x13.d0b)={vdd}
++ v(xcore.xword5.x13.d1)=0 v(xcore.xword5.x13.d1b)={vdd} v(xcore.xword5.x14.d0)=0
++ v(xcore.xword5.x14.d0b)={vdd} v(xcore.xword5.x14.d1)=0 v(xcore.xword5.x14.d1b)={vdd}
++ v(xcore.xword5.x15.d0)=0 v(xcore.xword5.x15.d0b)={vdd} v(xcore.xword5.x15.d1)=0
++ v(xcore.xword5.x15.d1b)={vdd}
+.ic v(xcore.xword6.x0.d0)={vdd} v(xcore.xword6.x0.d0b)=0 v(xcore.xword6.x0.d1)=0
++ v(xcore.xword6.x0.d1b)={vdd} v(xcore.xword6.x1.d0)=0 v(xcore.xword6.x1.d0b)={vdd}
++ v(xcore.xword6.x1.d1)={vdd} v(xcore.xword6.x1.d1b)=0 v(xcore.xword6.x2.d0)=0
++ v(xcore.xword6.x2.d0b)={vdd} v(xcore.xword6.x2.d1)={vdd} v(xcore.xword6.x2.d1b)=0
++ v(xcore.xword6.x3.d0)=0 v(xcore.xword6.x3.d0b)={vdd} v(xcore.xword6.x3.d1)={vdd}
++ v(xcore.xword6.x3.d1b)=0 v(xcore.xword6.x4.d0)=0 v(xcore.xword6.x4.d0b)={vdd}
++ v(xcore.xword6.x4.d1)={vdd} v(xcore.xword6.x4.d1b)=0 v(xcore.xword6.x5.d0)=0
++ v(xcore.xword6.x5.d0b)={vdd} v(xcore.xword6.x5.d1)={vdd} v(xcore.xword6.x5.d1b)=0
++ v(xcore.xword6.x6.d0)=0 v(xcore.xword6.x6.d0b)={vdd} v(xcore.xword6.x6.d1)={vdd}
++ v(xcore.xword6.x6.d1b)=0 v(xcore.xword6.x7.d0)=0 v(xcore.xword6.x7.d0b)={vdd}
++ v(xcore.xword6.x7.d1)={vdd} v(xcore.xword6.x7.d1b)=0 v(xcore.xword6.x8.d0)=0
++ v(xcore.xword6.x8.d0b)={vdd} v(xcore.xword6.x8.d1)={vdd} v(xcore.xword6.x8.d1b)=0
++ v(xcore.xword6.x9.d0)=0 v(xcore.xword6.x9.d0b)={vdd} v(xcore.xword6.x9.d1)={vdd}
++ v(xcore.xword6.x9.d1b)=0 v(xcore.xword6.x10.d0)=0 v(xcore.xword6.x10.d0b)={vdd}
++ v(xcore.xword6.x10.d1)={vdd} v(xcore.xword6.x10.d1b)=0 v(xcore.xword6.x11.d0)=0
++ v(xcore.xword6.x11.d0b)={vdd} v(xcore.xword6.x11.d1)={vdd} v(xcore.xword6.x11.d1b)=0
++ v(xcore.xword6.x12.d0)=0 v(xcore.xword6.x12.d0b)={vdd} v(xcore.xword6.x12.d1)={vdd}
++ v(xcore.xword6.x12.d1b)=0 v(xcore.xword6.x13.d0)=0 v(xcore.xword6.x13.d0b)={vdd}
++ v(xcore.xword6.x13.d1)={vdd} v(xcore.xword6.x13.d1b)=0 v(xcore.xword6.x14.d0)=0
++ v(xcore.xword6.x14.d0b)={vdd} v(xcore.xword6.x14.d1)={vdd} v(xcore.xword6.x14.d1b)=0
++ v(xcore.xword6.x15.d0)={vdd} v(xcore.xword6.x15.d0b)=0 v(xcore.xword6.x15.d1)=0
++ v(xcore.xword6.x15.d1b)={vdd}
+.ic v(xcore.xword7.x0.d0)=0 v(xcore.xword7.x0.d0b)={vdd} v(xcore.xword7.x0.d1)={vdd}
++ v(xcore.xword7.x0.d1b)=0 v(xcore.xword7.x1.d0)={vdd} v(xcore.xword7.x1.d0b)=0
++ v(xcore.xword7.x1.d1)=0 v(xcore.xword7.x1.d1b)={vdd} v(xcore.xword7.x2.d0)={vdd}
++ v(xcore.xword7.x2.d0b)=0 v(xcore.xword7.x2.d1)=0 v(xcore.xword7.x2.d1b)={vdd}
++ v(xcore.xword7.x3.d0)={vdd} v(xcore.xword7.x3.d0b)=0 v(xcore.xword7.x3.d1)=0
++ v(xcore.xword7.x3.d1b)={vdd} v(xcore.xword7.x4.d0)={vdd} v(xcore.xword7.x4.d0b)=0
++ v(xcore.xword7.x4.d1)=0 v(xcore.xword7.x4.d1b)={vdd} v(xcore.xword7.x5.d0)={vdd}
++ v(xcore.xword7.x5.d0b)=0 v(xcore.xword7.x5.d1)=0 v(xcore.xword7.x5.d1b)={vdd}
++ v(xcore.xword7.x6.d0)={vdd} v(xcore.xword7.x6.d0b)=0 v(xcore.xword7.x6.d1)=0
++ v(xcore.xword7.x6.d1b)={vdd} v(xcore.xword7.x7.d0)={vdd} v(xcore.xword7.x7.d0b)=0
++ v(xcore.xword7.x7.d1)=0 v(xcore.xword7.x7.d1b)={vdd} v(xcore.xword7.x8.d0)={vdd}
++ v(xcore.xword7.x8.d0b)=0 v(xcore.xword7.x8.d1)=0 v(xcore.xword7.x8.d1b)={vdd}
++ v(xcore.xword7.x9.d0)={vdd} v(xcore.xword7.x9.d0b)=0 v(xcore.xword7.x9.d1)=0
++ v(xcore.xword7.x9.d1b)={vdd} v(xcore.xword7.x10.d0)={vdd} v(xcore.xword7.x10.d0b)=0
++ v(xcore.xword7.x10.d1)=0 v(xcore.xword7.x10.d1b)={vdd} v(xcore.xword7.x11.d0)={vdd}
++ v(xcore.xword7.x11.d0b)=0 v(xcore.xword7.x11.d1)=0 v(xcore.xword7.x11.d1b)={vdd}
++ v(xcore.xword7.x12.d0)={vdd} v(xcore.xword7.x12.d0b)=0 v(xcore.xword7.x12.d1)=0
++ v(xcore.xword7.x12.d1b)={vdd} v(xcore.xword7.x13.d0)={vdd} v(xcore.xword7.x13.d0b)=0
++ v(xcore.xword7.x13.d1)=0 v(xcore.xword7.x13.d1b)={vdd} v(xcore.xword7.x14.d0)={vdd}
++ v(xcore.xword7.x14.d0b)=0 v(xcore.xword7.x14.d1)=0 v(xcore.xword7.x14.d1b)={vdd}
++ v(xcore.xword7.x15.d0)=0 v(xcore.xword7.x15.d0b)={vdd} v(xcore.xword7.x15.d1)={vdd}
++ v(xcore.xword7.x15.d1b)=0
+.ic v(xcore.vddp)=0
 
 .control
 set num_threads=1
 save v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(xcore.lat) v(xcore.vddp) i(Vsupply)
-tran 20p 275.000n
-meas tran vddp_low find v(xcore.vddp) at=174.000n
-meas tran inrush max i(Vsupply) from=191.100n to=221.100n
+tran 20p 95.000n 0 50p
+meas tran vddp_low find v(xcore.vddp) at=31.100n
+meas tran inrush min i(Vsupply) from=31.100n to=61.100n
 let inrush_ma = -inrush * 1e3
 let wake_errors = 0
-let last = 0
-meas tran hi0 max v(match0) from=191.100n to=243.000n
-let wake_errors = wake_errors + (hi0 gt vhalf)
-meas tran hi1 max v(match1) from=191.100n to=243.000n
-let wake_errors = wake_errors + (hi1 gt vhalf)
-meas tran up2 when v(match2)=vhalf rise=last from=191.100n to=243.000n
-if up2 gt last
-  let last = up2
+let tfall = 3.110000e-08
+let tsample = 7.300000e-08
+* the outputs are right from the first time point after the last one at which any is wrong
+let window = (time gt tfall) * (time lt tsample)
+let last = tfall
+let wrong0 = (v(match0) gt vhalf) * window
+let late0 = vecmax(time * wrong0)
+if late0 gt last
+  let last = late0
 end
-meas tran at2 find v(match2) at=243.000n
+meas tran at0 find v(match0) at=73.000n
+let wake_errors = wake_errors + (at0 gt vhalf)
+let wrong1 = (v(match1) gt vhalf) * window
+let late1 = vecmax(time * wrong1)
+if late1 gt last
+  let last = late1
+end
+meas tran at1 find v(match1) at=73.000n
+let wake_errors = wake_errors + (at1 gt vhalf)
+let wrong2 = (v(match2) lt vhalf) * window
+let late2 = vecmax(time * wrong2)
+if late2 gt last
+  let last = late2
+end
+meas tran at2 find v(match2) at=73.000n
 let wake_errors = wake_errors + (at2 lt vhalf)
-meas tran hi3 max v(match3) from=191.100n to=243.000n
-let wake_errors = wake_errors + (hi3 gt vhalf)
-meas tran hi4 max v(match4) from=191.100n to=243.000n
-let wake_errors = wake_errors + (hi4 gt vhalf)
-meas tran hi5 max v(match5) from=191.100n to=243.000n
-let wake_errors = wake_errors + (hi5 gt vhalf)
-meas tran hi6 max v(match6) from=191.100n to=243.000n
-let wake_errors = wake_errors + (hi6 gt vhalf)
-meas tran hi7 max v(match7) from=191.100n to=243.000n
-let wake_errors = wake_errors + (hi7 gt vhalf)
+let wrong3 = (v(match3) gt vhalf) * window
+let late3 = vecmax(time * wrong3)
+if late3 gt last
+  let last = late3
+end
+meas tran at3 find v(match3) at=73.000n
+let wake_errors = wake_errors + (at3 gt vhalf)
+let wrong4 = (v(match4) gt vhalf) * window
+let late4 = vecmax(time * wrong4)
+if late4 gt last
+  let last = late4
+end
+meas tran at4 find v(match4) at=73.000n
+let wake_errors = wake_errors + (at4 gt vhalf)
+let wrong5 = (v(match5) gt vhalf) * window
+let late5 = vecmax(time * wrong5)
+if late5 gt last
+  let last = late5
+end
+meas tran at5 find v(match5) at=73.000n
+let wake_errors = wake_errors + (at5 gt vhalf)
+let wrong6 = (v(match6) gt vhalf) * window
+let late6 = vecmax(time * wrong6)
+if late6 gt last
+  let last = late6
+end
+meas tran at6 find v(match6) at=73.000n
+let wake_errors = wake_errors + (at6 gt vhalf)
+let wrong7 = (v(match7) gt vhalf) * window
+let late7 = vecmax(time * wrong7)
+if late7 gt last
+  let last = late7
+end
+meas tran at7 find v(match7) at=73.000n
+let wake_errors = wake_errors + (at7 gt vhalf)
 let bit_errors = 0
-meas tran lat0 max v(xcore.lat) from=235.000n to=240.000n
+meas tran lat0 max v(xcore.lat) from=65.000n to=70.000n
 let open0 = lat0 gt vhalf
-meas tran k0w0 find v(match0) at=243.000n
+meas tran k0w0 find v(match0) at=73.000n
 let g0w0 = k0w0 gt vhalf
 let wrong = abs(g0w0 - 0)
 let bit_errors = bit_errors + 1 - (1 - wrong) * open0
-meas tran k0w1 find v(match1) at=243.000n
+meas tran k0w1 find v(match1) at=73.000n
 let g0w1 = k0w1 gt vhalf
 let wrong = abs(g0w1 - 0)
 let bit_errors = bit_errors + 1 - (1 - wrong) * open0
-meas tran k0w2 find v(match2) at=243.000n
+meas tran k0w2 find v(match2) at=73.000n
 let g0w2 = k0w2 gt vhalf
 let wrong = abs(g0w2 - 1)
 let bit_errors = bit_errors + 1 - (1 - wrong) * open0
-meas tran k0w3 find v(match3) at=243.000n
+meas tran k0w3 find v(match3) at=73.000n
 let g0w3 = k0w3 gt vhalf
 let wrong = abs(g0w3 - 0)
 let bit_errors = bit_errors + 1 - (1 - wrong) * open0
-meas tran k0w4 find v(match4) at=243.000n
+meas tran k0w4 find v(match4) at=73.000n
 let g0w4 = k0w4 gt vhalf
 let wrong = abs(g0w4 - 0)
 let bit_errors = bit_errors + 1 - (1 - wrong) * open0
-meas tran k0w5 find v(match5) at=243.000n
+meas tran k0w5 find v(match5) at=73.000n
 let g0w5 = k0w5 gt vhalf
 let wrong = abs(g0w5 - 0)
 let bit_errors = bit_errors + 1 - (1 - wrong) * open0
-meas tran k0w6 find v(match6) at=243.000n
+meas tran k0w6 find v(match6) at=73.000n
 let g0w6 = k0w6 gt vhalf
 let wrong = abs(g0w6 - 0)
 let bit_errors = bit_errors + 1 - (1 - wrong) * open0
-meas tran k0w7 find v(match7) at=243.000n
+meas tran k0w7 find v(match7) at=73.000n
 let g0w7 = k0w7 gt vhalf
 let wrong = abs(g0w7 - 0)
 let bit_errors = bit_errors + 1 - (1 - wrong) * open0
 echo "key 0: 12f4/ffff expected 00100000 latched $&g0w0 $&g0w1 $&g0w2 $&g0w3 $&g0w4 $&g0w5 $&g0w6 $&g0w7"
-meas tran lat1 max v(xcore.lat) from=245.000n to=250.000n
+meas tran lat1 max v(xcore.lat) from=75.000n to=80.000n
 let open1 = lat1 gt vhalf
-meas tran k1w0 find v(match0) at=253.000n
+meas tran k1w0 find v(match0) at=83.000n
 let g1w0 = k1w0 gt vhalf
 let wrong = abs(g1w0 - 1)
 let bit_errors = bit_errors + 1 - (1 - wrong) * open1
-meas tran k1w1 find v(match1) at=253.000n
+meas tran k1w1 find v(match1) at=83.000n
 let g1w1 = k1w1 gt vhalf
 let wrong = abs(g1w1 - 0)
 let bit_errors = bit_errors + 1 - (1 - wrong) * open1
-meas tran k1w2 find v(match2) at=253.000n
+meas tran k1w2 find v(match2) at=83.000n
 let g1w2 = k1w2 gt vhalf
 let wrong = abs(g1w2 - 0)
 let bit_errors = bit_errors + 1 - (1 - wrong) * open1
-meas tran k1w3 find v(match3) at=253.000n
+meas tran k1w3 find v(match3) at=83.000n
 let g1w3 = k1w3 gt vhalf
 let wrong = abs(g1w3 - 0)
 let bit_errors = bit_errors + 1 - (1 - wrong) * open1
-meas tran k1w4 find v(match4) at=253.000n
+meas tran k1w4 find v(match4) at=83.000n
 let g1w4 = k1w4 gt vhalf
 let wrong = abs(g1w4 - 0)
 let bit_errors = bit_errors + 1 - (1 - wrong) * open1
-meas tran k1w5 find v(match5) at=253.000n
+meas tran k1w5 find v(match5) at=83.000n
 let g1w5 = k1w5 gt vhalf
 let wrong = abs(g1w5 - 0)
 let bit_errors = bit_errors + 1 - (1 - wrong) * open1
-meas tran k1w6 find v(match6) at=253.000n
+meas tran k1w6 find v(match6) at=83.000n
 let g1w6 = k1w6 gt vhalf
 let wrong = abs(g1w6 - 0)
 let bit_errors = bit_errors + 1 - (1 - wrong) * open1
-meas tran k1w7 find v(match7) at=253.000n
+meas tran k1w7 find v(match7) at=83.000n
 let g1w7 = k1w7 gt vhalf
 let wrong = abs(g1w7 - 0)
 let bit_errors = bit_errors + 1 - (1 - wrong) * open1
 echo "key 1: a5c3/ffff expected 10000000 latched $&g1w0 $&g1w1 $&g1w2 $&g1w3 $&g1w4 $&g1w5 $&g1w6 $&g1w7"
-let wake_ns = (last - 1.911000e-07) * 1e9
+let wake_ns = (last - 3.110000e-08) * 1e9
 echo "vddp_before_wake_mv = $&vddp_low"
 echo "inrush_ma = $&inrush_ma"
 echo "wake_errors = $&wake_errors"

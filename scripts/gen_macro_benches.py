@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Types out the whole-macro benches: search, search150, energy, sleep and wake.
+"""Types out the macro benches (search, search150, energy, sleep, wake) and the line benches (miss, step).
 
 Usage: python3 scripts/gen_macro_benches.py benches/
-Each bench runs the analog macro (buscam_core) with the sequencer through d_cosim. Inputs change
+A macro bench runs the analog macro (buscam_core) with the sequencer through d_cosim. Inputs change
 exactly one input hold time after the clk pin's rising edge, through 50 Ohm with 200 ps edges.
+A line bench runs one word and its slice with the periphery that drives them, the sequencer's
+outputs as sources through 2 kOhm with 150 ps edges, and the other seven words as loads.
 """
 
 import sys
@@ -103,7 +105,7 @@ class Program:
     def wake(self):
         """Sleep falls after edge 0; edge 1 trickle, edge 2 main header and ready, edge 3 first op."""
         self.cycle(sleep=1)
-        self.idle(3, sleep=0)
+        self.idle(2, sleep=0)
 
     def pin_bits(self):
         """Each analog input pin's value at every cycle."""
@@ -167,7 +169,10 @@ def header(title, program):
     out = [f"* {title} (typed out by scripts/gen_macro_benches.py; edit the script, not this file)", ""]
     out += [".include $ROOT/spice/tcam_word.sp", ".include $ROOT/spice/ml_slice.sp",
             ".include $ROOT/spice/buscam_core.sp", ".include $ROOT/spice/buscam_seq_cosim.sp", ""]
-    out += [".csparam vhalf={vdd/2}", ".csparam vsupply={vdd}", "", "* supply through 1 Ohm",
+    out += [".csparam vhalf={vdd/2}", ".csparam vsupply={vdd}", "",
+            "* with d_cosim in the circuit ngspice falls back to Sparse 1.3, which is slower here and",
+            "* crashed the search deck in its operating point, so KLU is asked for by name",
+            ".options klu", "", "* supply through 1 Ohm",
             "Vsupply vdd_src 0 {vdd}", "Rsupply vdd_src vdd 1", "", "* clock through 50 Ohm, 200 ps edges"]
     out += program.clock()
     out.append("")
@@ -194,10 +199,33 @@ def header(title, program):
     return out
 
 
+def cell_levels(data, care):
+    """Node levels of each cell of a word: stored 1 is d0 high, stored 0 is d1 high, X leaves both low."""
+    for column in range(COLUMNS):
+        bit, cared = data >> column & 1, care >> column & 1
+        d0, d1 = (bit, 1 - bit) if cared else (0, 0)
+        yield column, {"d0": d0, "d0b": 1 - d0, "d1": d1, "d1b": 1 - d1}
+
+
+def contents(prefix, words):
+    """Cell contents forced in the operating point, for benches whose subject is not the write."""
+    out = ["* contents forced in the operating point; the search benches write them for real"]
+    for word, (data, care) in enumerate(words):
+        points = []
+        for column, levels in cell_levels(data, care):
+            points += [f"v({prefix(word)}.x{column}.{node})={'{vdd}' if level else '0'}" for node, level in levels.items()]
+        out += wrap(".ic " + " ".join(points))
+    return out
+
+
+def core_word(word):
+    return f"xcore.xword{word}"
+
+
 def control_start(program, saves):
     return [".control", "set num_threads=1",
             "save " + " ".join(saves),
-            f"tran 20p {program.stop_ns():.3f}n"]
+            f"tran 20p {program.stop_ns():.3f}n 0 50p"]
 
 
 def search_checks(program, label="key"):
@@ -240,8 +268,6 @@ def search_bench(period_ns, title):
 def energy_bench():
     program = Program(10.0)
     program.wake()
-    for addr, (data, care) in enumerate(WORD_SET):
-        program.write(addr, data, care)
     for _ in range(2):
         for key, kcare in ALL_MISS_KEYS:
             program.search(key, kcare)
@@ -250,7 +276,8 @@ def energy_bench():
     first = program.searches[-2][0]
     start, end = program.edge(first), program.edge(first + 2)
     saves = [f"v(match{i})" for i in range(WORDS)] + ["v(xcore.lat)", "i(Vsupply)"]
-    out = header("Buscam search energy, every word missing, 100 MHz", program) + control_start(program, saves)
+    out = header("Buscam search energy, every word missing, 100 MHz", program)
+    out += contents(core_word, WORD_SET) + [""] + control_start(program, saves)
     out += search_checks(program)
     out += [f"meas tran charge integ i(Vsupply) from={start:.3f}n to={end:.3f}n",
             "let energy_pj = -charge * vsupply / 2 * 1e12",
@@ -270,20 +297,19 @@ def power_down(program):
 def sleep_bench():
     program = Program(10.0)
     program.wake()
-    for addr, (data, care) in enumerate(WORD_SET):
-        program.write(addr, data, care)
     key, kcare = KEY_SET[0]
     program.search(key, kcare)
     program.idle(1)
     entry_done = power_down(program)
-    program.idle(10)
-    running = (entry_done + 30.0, entry_done + 80.0)
-    program.clock_stop_ns = entry_done + 90.0
-    stopped = (program.clock_stop_ns + 30.0, program.clock_stop_ns + 80.0)
+    program.idle(5)
+    running = (entry_done + 10.0, entry_done + 60.0)
+    program.clock_stop_ns = entry_done + 60.0
+    stopped = (program.clock_stop_ns + 20.0, program.clock_stop_ns + 70.0)
     end = stopped[1] + 2.0
     saves = [f"v(match{i})" for i in range(WORDS)] + ["v(xcore.lat)", "i(Vsupply)"]
     out = header("Buscam power-down current with contents kept, clock running then stopped", program)
-    out += [".control", "set num_threads=1", "save " + " ".join(saves), f"tran 20p {end:.3f}n"]
+    out += contents(core_word, WORD_SET) + [""]
+    out += [".control", "set num_threads=1", "save " + " ".join(saves), f"tran 20p {end:.3f}n 0 50p"]
     out += [f"meas tran q_run integ i(Vsupply) from={running[0]:.3f}n to={running[1]:.3f}n",
             f"meas tran q_stop integ i(Vsupply) from={stopped[0]:.3f}n to={stopped[1]:.3f}n",
             f"let idd_run_ua = -q_run / {(running[1] - running[0]) * 1e-9:.4e} * 1e6",
@@ -301,45 +327,39 @@ def sleep_bench():
 
 
 def wake_bench():
+    # reset leaves the macro powered down with its clock gated; vddp starts at 0 V
     program = Program(10.0)
-    program.wake()
-    for addr, (data, care) in enumerate(WORD_SET):
-        program.write(addr, data, care)
-    entry_done = power_down(program)
-    program.idle(2)
-    # vddp is pulled to 0 V by a bench switch, which opens again before sleep falls
-    discharge = (entry_done + 2.0, entry_done + 14.0)
+    program.idle(2, sleep=1)
     sleep_edge = len(program.cycles)
-    program.cycle(sleep=1)
-    program.idle(3, sleep=0)
+    program.wake()
     first_key = KEY_SET[3]
     first = program.search(*first_key)
     program.search(*KEY_SET[0])
-    program.idle(2)
+    program.idle(1)
     sleep_fall = program.edge(sleep_edge) + HOLD_NS + EDGE_NS / 2
     expected = hits(*first_key)
     sample = program.edge(first + 1) + program.period * 0.3
 
     out = header("Buscam wake-up: power-down release to the first correct search", program)
-    out += ["* bench switch that empties vddp in power-down",
-            f"Vdump dump 0 pwl(0 0 {discharge[0]:.3f}n 0 {discharge[0] + 0.2:.3f}n 1 {discharge[1]:.3f}n 1"
-            f" {discharge[1] + 0.2:.3f}n 0)",
-            "Sdump xcore.vddp 0 dump 0 dumpswitch",
-            ".model dumpswitch sw vt=0.5 vh=0.1 ron=10 roff=1e12", ""]
+    out += contents(core_word, WORD_SET) + [".ic v(xcore.vddp)=0", ""]
     saves = [f"v(match{i})" for i in range(WORDS)] + ["v(xcore.lat)", "v(xcore.vddp)", "i(Vsupply)"]
     out += control_start(program, saves)
-    out += [f"meas tran vddp_low find v(xcore.vddp) at={discharge[1]:.3f}n",
-            f"meas tran inrush max i(Vsupply) from={sleep_fall:.3f}n to={sleep_fall + 30:.3f}n",
-            "let inrush_ma = -inrush * 1e3", "let wake_errors = 0", "let last = 0"]
+    out += [f"meas tran vddp_low find v(xcore.vddp) at={sleep_fall:.3f}n",
+            f"meas tran inrush min i(Vsupply) from={sleep_fall:.3f}n to={sleep_fall + 30:.3f}n",
+            "let inrush_ma = -inrush * 1e3", "let wake_errors = 0",
+            f"let tfall = {sleep_fall * 1e-9:.6e}", f"let tsample = {sample * 1e-9:.6e}",
+            "* the outputs are right from the first time point after the last one at which any is wrong",
+            "let window = (time gt tfall) * (time lt tsample)", "let last = tfall"]
     for word in range(WORDS):
+        wrong = f"v(match{word}) lt vhalf" if expected[word] else f"v(match{word}) gt vhalf"
+        out += [f"let wrong{word} = ({wrong}) * window",
+                f"let late{word} = vecmax(time * wrong{word})",
+                f"if late{word} gt last", f"  let last = late{word}", "end",
+                f"meas tran at{word} find v(match{word}) at={sample:.3f}n"]
         if expected[word]:
-            out.append(f"meas tran up{word} when v(match{word})=vhalf rise=last from={sleep_fall:.3f}n to={sample:.3f}n")
-            out += [f"if up{word} gt last", f"  let last = up{word}", "end"]
-            out.append(f"meas tran at{word} find v(match{word}) at={sample:.3f}n")
             out.append(f"let wake_errors = wake_errors + (at{word} lt vhalf)")
         else:
-            out.append(f"meas tran hi{word} max v(match{word}) from={sleep_fall:.3f}n to={sample:.3f}n")
-            out.append(f"let wake_errors = wake_errors + (hi{word} gt vhalf)")
+            out.append(f"let wake_errors = wake_errors + (at{word} gt vhalf)")
     out += search_checks(program)
     out += [f"let wake_ns = (last - {sleep_fall * 1e-9:.6e}) * 1e9",
             'echo "vddp_before_wake_mv = $&vddp_low"',
@@ -393,41 +413,50 @@ class CorePins:
         return out
 
 
-CORE_DRIVEN = (["eval", "wen"] + [f"key_q{i}" for i in range(COLUMNS)] + [f"kcare_q{i}" for i in range(COLUMNS)]
-               + [f"data_q{i}" for i in range(COLUMNS)] + [f"care_q{i}" for i in range(COLUMNS)]
-               + [f"wl_req{i}" for i in range(WORDS)])
-CORE_PINS = (["clk_pin", "sleep", "run", "clk"] + CORE_DRIVEN + ["wake1", "wake2", "awake"]
-             + [f"match{i}" for i in range(WORDS)] + ["vdd", "0"])
 MISS_WORD = (0xA5C3, 0xFFFF)
 
 
-def core_header(title, pins, supply):
+# Loads of the seven words and slices that a line bench leaves out, estimated from their gate areas
+# (about 8.3 fF/um2 with overlap) and their wire at 0.2 fF/um, as in scripts/gen_tcam_word.py.
+SEARCH_LINE_LOAD_FF = 16    # per line: 7 compare gates of 0.9 fF and 7 word segments of 1.4 fF
+PHASE_LOAD_FF = {"az": 6, "az_n": 6, "kick": 14, "pre_n": 46, "lat": 11, "lat_n": 11, "wl_en": 21}
+PHASE_WIRE_FF = 20          # each phase line, as in scripts/gen_buscam_core.py
+LINE_DRIVEN = ["eval", "wen"] + [f"key_q{i}" for i in range(COLUMNS)] + [f"kcare_q{i}" for i in range(COLUMNS)]
+
+
+def line_word(word):
+    return "xword"
+
+
+def line_header(title, pins, supply, data, care):
+    """One word and its slice with the periphery that drives them, the other seven words as loads."""
     out = [f"* {title} (typed out by scripts/gen_macro_benches.py; edit the script, not this file)", ""]
-    out += [".include $ROOT/spice/tcam_word.sp", ".include $ROOT/spice/ml_slice.sp",
-            ".include $ROOT/spice/buscam_core.sp", ""]
+    out += [".include $ROOT/spice/tcam_word.sp", ".include $ROOT/spice/ml_slice.sp", ""]
     out += [".csparam vhalf={vdd/2}", ""]
     out += ["* supply through 1 Ohm"] + supply + ["Rsupply vdd_src vdd 1", ""]
-    out += ["* clock gate idle, header on and outputs released from the start",
-            "Vclk clk_src 0 0", "Rclk clk_src clk_pin 50", "Vsleep sleep_src 0 0", "Rsleep sleep_src sleep 50",
-            "Vrun run_src 0 {vdd}", "Rrun run_src run 2k"]
+    out += ["* header on and outputs released from the start"]
     for pin in ("wake1", "wake2", "awake"):
         out += [f"V{pin} {pin}_src 0 {{vdd}}", f"R{pin} {pin}_src {pin} 2k"]
-    out.append("")
-    out += pins.sources(CORE_DRIVEN)
-    out.append("")
-    out += wrap("Xcore " + " ".join(CORE_PINS) + " buscam_core")
-    out += ["* output pin loads"] + [f"Cmatch{i} match{i} 0 10f" for i in range(WORDS)] + [""]
+    out += ["Vwl_req wl_req_src 0 0", "Rwl_req wl_req_src wl_req 2k", ""]
+    out += pins.sources(LINE_DRIVEN) + [""]
+    out += ["* periphery", "Xheader wake1 wake2 vdd vddp 0 header",
+            "Xphase eval wen az az_n kick pre_n sl_en lat lat_n wl_en vddp 0 phase_gen"]
+    out += [f"Xsl{c} key_q{c} kcare_q{c} sl_en sl{c} slb{c} vddp 0 sl_driver" for c in range(COLUMNS)]
+    out += ["Xwl wl_req wl_en wl vdd 0 wl_driver", ""]
+    out += ["* the word and its slice; idle bitlines sit high"]
+    pins_word = ["wl", "ml"] + [f"sl{c}" for c in range(COLUMNS)] + [f"slb{c}" for c in range(COLUMNS)]
+    pins_word += ["vddp"] * (4 * COLUMNS) + ["vdd", "0"]
+    out += wrap("Xword " + " ".join(pins_word) + " tcam_word")
+    out += ["Xslice ml az az_n kick pre_n lat lat_n awake match vddp vdd 0 ml_slice", "Cmatch match 0 10f", ""]
+    out += ["* the other seven words on every search line"]
+    for c in range(COLUMNS):
+        out += [f"Cload_sl{c} sl{c} 0 {SEARCH_LINE_LOAD_FF}f", f"Cload_slb{c} slb{c} 0 {SEARCH_LINE_LOAD_FF}f"]
+    out += ["* the other seven slices and word-line drivers, and the wire, on every phase line"]
+    for line, load in PHASE_LOAD_FF.items():
+        out.append(f"Cload_{line} {line} 0 {load + PHASE_WIRE_FF}f")
+    out += [f"Cw_sl_en sl_en 0 {PHASE_WIRE_FF}f", ""]
+    out += contents(line_word, [(data, care)]) + [""]
     return out
-
-
-def write_every_word(pins, cycle, data, care):
-    """One write cycle into all eight words at once, so every cell is set by a real write."""
-    at = cycle * pins.period
-    pins.bus("data_q", COLUMNS, at, data)
-    pins.bus("care_q", COLUMNS, at, care)
-    pins.bus("wl_req", WORDS, at, MASK)
-    pins.bus("wl_req", WORDS, at + pins.period, 0)
-    pins.evaluate(cycle, write=True)
 
 
 def core_search(pins, cycle, key, kcare=MASK):
@@ -442,24 +471,23 @@ def miss_bench():
     period = 10.0
     pins = CorePins(period)
     data, care = MISS_WORD
-    write_every_word(pins, 0, data, care)
-    # a match, a miss at column 0, a match, every bit missing, a miss at column 15;
+    # a match, a miss at column 0, a match, every bit missing, a match, a miss at column 15;
     # after each match the next key arrives as eval falls and the latched match must hold
-    schedule = [(2, data), (3, data ^ 0x0001), (4, data), (5, data ^ MASK), (6, data ^ 0x8000)]
+    schedule = [(2, data), (3, data ^ 0x0001), (4, data), (5, data ^ MASK), (6, data), (7, data ^ 0x8000)]
     for cycle, key in schedule:
         core_search(pins, cycle, key)
     held = [(cycle + 1) * period + 3.0 for cycle, key in schedule if key == data]
-    stop = 7.5 * period
+    stop = 8.5 * period
     supply = ["Vsupply vdd_src 0 {vdd}"]
-    out = core_header("Buscam miss delay: single-bit miss at columns 0 and 15, all words alike", pins, supply)
-    names = {"vdd": "v(vdd)", "eval": "v(eval)", "match": "v(match0)", "az": "v(xcore.az)",
-             "kick": "v(xcore.kick)", "pre_n": "v(xcore.pre_n)", "sl_en": "v(xcore.sl_en)", "lat": "v(xcore.lat)"}
+    out = line_header("Buscam miss delay: single-bit miss at columns 0 and 15", pins, supply, data, care)
+    names = {"vdd": "v(vdd)", "eval": "v(eval)", "match": "v(match)", "az": "v(az)",
+             "kick": "v(kick)", "pre_n": "v(pre_n)", "sl_en": "v(sl_en)", "lat": "v(lat)"}
     out += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-            "save " + " ".join(sorted(set(names.values()))), f"tran 5p {stop:.1f}n"]
+            "save " + " ".join(sorted(set(names.values()))), f"tran 10p {stop:.1f}n"]
     out += [f"let {name} = {vector}" for name, vector in names.items()]
     out += ["wrdata miss.txt " + " ".join(names), "let held_errors = 0"]
     for number, at in enumerate(held):
-        out += [f"meas tran held{number} find v(match0) at={at:.3f}n",
+        out += [f"meas tran held{number} find v(match) at={at:.3f}n",
                 f"let held_errors = held_errors + (held{number} lt vhalf)"]
     out += ['echo "held_errors = $&held_errors"', ".endc", ".end"]
     return out
@@ -469,7 +497,6 @@ def step_bench():
     period = 10.0
     pins = CorePins(period)
     data, care = MISS_WORD
-    write_every_word(pins, 0, data, care)
     # each case: a search whose step lands in P, at the AZ-open edge or in E, then an idle cycle
     # in whose P the supply steps back
     landing = {"precharge": 2.0, "az_open": period / 2, "evaluate": period / 2 + 1.5}
@@ -491,16 +518,16 @@ def step_bench():
     level = {0: "{vdd}", 1: "{vdd+astep}", -1: "{vdd-astep}"}
     text = " ".join(f"{t:.3f}n {level[d]}" for t, d in points)
     supply = [".param astep=0.1", "* supply steps of astep with 0.5 ns edges"] + wrap(f"Vsupply vdd_src 0 pwl({text})")
-    out = core_header("Buscam supply steps in precharge, at the AZ-open edge and in evaluate", pins, supply)
-    out += [".control", "set num_threads=1", "save v(match0) v(xcore.lat)"]
+    out = line_header("Buscam supply steps in precharge, at the AZ-open edge and in evaluate", pins, supply, data, care)
+    out += [".control", "set num_threads=1", "save v(match) v(lat)"]
     for run, (label, amplitude) in enumerate((("errors", 0.1), ("errors_150mv", 0.15))):
         if run:
             out += [f"alterparam astep={amplitude}", "reset"]
-        out += [f"tran 10p {stop:.1f}n", f"let {label} = 0"]
+        out += [f"tran 20p {stop:.1f}n", f"let {label} = 0"]
         for number, (cycle_at, phase, direction, kind, _) in enumerate(cases):
             sample = (cycle_at + 1) * period + 3.0
             expected = 1 if kind == "match" else 0
-            out.append(f"meas tran r{run}c{number} find v(match0) at={sample:.3f}n")
+            out.append(f"meas tran r{run}c{number} find v(match) at={sample:.3f}n")
             out.append(f"let got = r{run}c{number} gt vhalf")
             out.append(f"let {label} = {label} + abs(got - {expected})")
             sign = "+" if direction > 0 else "-"
