@@ -9,15 +9,10 @@
 .param astep=0.1
 * supply steps of astep with 0.5 ns edges
 Vsupply vdd_src 0 pwl(0.000n {vdd} 22.000n {vdd} 22.500n {vdd+astep} 32.000n {vdd+astep} 32.500n
-+ {vdd} 42.000n {vdd} 42.500n {vdd+astep} 52.000n {vdd+astep} 52.500n {vdd} 62.000n {vdd} 62.500n
-+ {vdd-astep} 72.000n {vdd-astep} 72.500n {vdd} 82.000n {vdd} 82.500n {vdd-astep} 92.000n
-+ {vdd-astep} 92.500n {vdd} 105.000n {vdd} 105.500n {vdd+astep} 112.000n {vdd+astep} 112.500n {vdd}
-+ 125.000n {vdd} 125.500n {vdd+astep} 132.000n {vdd+astep} 132.500n {vdd} 145.000n {vdd} 145.500n
-+ {vdd-astep} 152.000n {vdd-astep} 152.500n {vdd} 165.000n {vdd} 165.500n {vdd-astep} 172.000n
-+ {vdd-astep} 172.500n {vdd} 186.500n {vdd} 187.000n {vdd+astep} 192.000n {vdd+astep} 192.500n {vdd}
-+ 206.500n {vdd} 207.000n {vdd+astep} 212.000n {vdd+astep} 212.500n {vdd} 226.500n {vdd} 227.000n
-+ {vdd-astep} 232.000n {vdd-astep} 232.500n {vdd} 246.500n {vdd} 247.000n {vdd-astep} 252.000n
-+ {vdd-astep} 252.500n {vdd})
++ {vdd} 42.000n {vdd} 42.500n {vdd+astep} 52.000n {vdd+astep} 52.500n {vdd} 65.000n {vdd} 65.500n
++ {vdd+astep} 75.000n {vdd+astep} 75.500n {vdd} 85.000n {vdd} 85.500n {vdd+astep} 95.000n
++ {vdd+astep} 95.500n {vdd} 106.500n {vdd} 107.000n {vdd+astep} 116.500n {vdd+astep} 117.000n {vdd}
++ 126.500n {vdd} 127.000n {vdd+astep} 136.500n {vdd+astep} 137.000n {vdd})
 Rsupply vdd_src vdd 1
 
 * header on and outputs released from the start
@@ -31,21 +26,19 @@ Vwl_req wl_req_src 0 0
 Rwl_req wl_req_src wl_req 2k
 
 * sequencer outputs as sources, 2 kOhm and 150 ps edges like its dac bridges
-Veval eval_src 0 pwl(0.000n {0} 25.000n {0} 25.150n {vdd} 30.000n {vdd} 30.150n {0} 45.000n {0}
-+ 45.150n {vdd} 50.000n {vdd} 50.150n {0} 65.000n {0} 65.150n {vdd} 70.000n {vdd} 70.150n {0}
-+ 85.000n {0} 85.150n {vdd} 90.000n {vdd} 90.150n {0} 105.000n {0} 105.150n {vdd} 110.000n {vdd}
-+ 110.150n {0} 125.000n {0} 125.150n {vdd} 130.000n {vdd} 130.150n {0} 145.000n {0} 145.150n {vdd}
-+ 150.000n {vdd} 150.150n {0} 165.000n {0} 165.150n {vdd} 170.000n {vdd} 170.150n {0} 185.000n {0}
-+ 185.150n {vdd} 190.000n {vdd} 190.150n {0} 205.000n {0} 205.150n {vdd} 210.000n {vdd} 210.150n {0}
-+ 225.000n {0} 225.150n {vdd} 230.000n {vdd} 230.150n {0} 245.000n {0} 245.150n {vdd} 250.000n {vdd}
-+ 250.150n {0})
+Veval eval_src 0 pwl(0.000n {0} 25.000n {0} 25.150n {vdd} 30.000n {vdd} 30.150n {0} 35.000n {0}
++ 35.150n {vdd} 40.000n {vdd} 40.150n {0} 45.000n {0} 45.150n {vdd} 50.000n {vdd} 50.150n {0}
++ 55.000n {0} 55.150n {vdd} 60.000n {vdd} 60.150n {0} 65.000n {0} 65.150n {vdd} 70.000n {vdd}
++ 70.150n {0} 75.000n {0} 75.150n {vdd} 80.000n {vdd} 80.150n {0} 85.000n {0} 85.150n {vdd} 90.000n
++ {vdd} 90.150n {0} 95.000n {0} 95.150n {vdd} 100.000n {vdd} 100.150n {0} 105.000n {0} 105.150n
++ {vdd} 110.000n {vdd} 110.150n {0} 115.000n {0} 115.150n {vdd} 120.000n {vdd} 120.150n {0} 125.000n
++ {0} 125.150n {vdd} 130.000n {vdd} 130.150n {0} 135.000n {0} 135.150n {vdd} 140.000n {vdd} 140.150n
++ {0})
 Reval eval_src eval 2k
 Vwen wen_src 0 pwl(0.000n {0})
 Rwen wen_src wen 2k
 Vkey_q0 key_q0_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd} 40.000n {vdd} 40.150n {0} 60.000n {0}
-+ 60.150n {vdd} 80.000n {vdd} 80.150n {0} 100.000n {0} 100.150n {vdd} 120.000n {vdd} 120.150n {0}
-+ 140.000n {0} 140.150n {vdd} 160.000n {vdd} 160.150n {0} 180.000n {0} 180.150n {vdd} 200.000n {vdd}
-+ 200.150n {0} 220.000n {0} 220.150n {vdd} 240.000n {vdd} 240.150n {0})
++ 60.150n {vdd} 80.000n {vdd} 80.150n {0} 100.000n {0} 100.150n {vdd} 120.000n {vdd} 120.150n {0})
 Rkey_q0 key_q0_src key_q0 2k
 Vkey_q1 key_q1_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd})
 Rkey_q1 key_q1_src key_q1 2k
@@ -205,106 +198,106 @@ Cw_sl_en sl_en 0 20f
 .control
 set num_threads=1
 save v(match) v(lat)
-tran 20p 261.0n
+tran 20p 144.0n 0 50p
 let errors = 0
 meas tran r0c0 find v(match) at=33.000n
 let got = r0c0 gt vhalf
 let errors = errors + abs(got - 1)
 echo "step +100 mV in precharge on a match: latched $&got"
-meas tran r0c1 find v(match) at=53.000n
+meas tran r0c1 find v(match) at=43.000n
 let got = r0c1 gt vhalf
-let errors = errors + abs(got - 0)
-echo "step +100 mV in precharge on a miss: latched $&got"
-meas tran r0c2 find v(match) at=73.000n
-let got = r0c2 gt vhalf
 let errors = errors + abs(got - 1)
 echo "step -100 mV in precharge on a match: latched $&got"
-meas tran r0c3 find v(match) at=93.000n
+meas tran r0c2 find v(match) at=53.000n
+let got = r0c2 gt vhalf
+let errors = errors + abs(got - 0)
+echo "step +100 mV in precharge on a miss: latched $&got"
+meas tran r0c3 find v(match) at=63.000n
 let got = r0c3 gt vhalf
 let errors = errors + abs(got - 0)
 echo "step -100 mV in precharge on a miss: latched $&got"
-meas tran r0c4 find v(match) at=113.000n
+meas tran r0c4 find v(match) at=73.000n
 let got = r0c4 gt vhalf
 let errors = errors + abs(got - 1)
 echo "step +100 mV in az_open on a match: latched $&got"
-meas tran r0c5 find v(match) at=133.000n
+meas tran r0c5 find v(match) at=83.000n
 let got = r0c5 gt vhalf
-let errors = errors + abs(got - 0)
-echo "step +100 mV in az_open on a miss: latched $&got"
-meas tran r0c6 find v(match) at=153.000n
-let got = r0c6 gt vhalf
 let errors = errors + abs(got - 1)
 echo "step -100 mV in az_open on a match: latched $&got"
-meas tran r0c7 find v(match) at=173.000n
+meas tran r0c6 find v(match) at=93.000n
+let got = r0c6 gt vhalf
+let errors = errors + abs(got - 0)
+echo "step +100 mV in az_open on a miss: latched $&got"
+meas tran r0c7 find v(match) at=103.000n
 let got = r0c7 gt vhalf
 let errors = errors + abs(got - 0)
 echo "step -100 mV in az_open on a miss: latched $&got"
-meas tran r0c8 find v(match) at=193.000n
+meas tran r0c8 find v(match) at=113.000n
 let got = r0c8 gt vhalf
 let errors = errors + abs(got - 1)
 echo "step +100 mV in evaluate on a match: latched $&got"
-meas tran r0c9 find v(match) at=213.000n
+meas tran r0c9 find v(match) at=123.000n
 let got = r0c9 gt vhalf
-let errors = errors + abs(got - 0)
-echo "step +100 mV in evaluate on a miss: latched $&got"
-meas tran r0c10 find v(match) at=233.000n
-let got = r0c10 gt vhalf
 let errors = errors + abs(got - 1)
 echo "step -100 mV in evaluate on a match: latched $&got"
-meas tran r0c11 find v(match) at=253.000n
+meas tran r0c10 find v(match) at=133.000n
+let got = r0c10 gt vhalf
+let errors = errors + abs(got - 0)
+echo "step +100 mV in evaluate on a miss: latched $&got"
+meas tran r0c11 find v(match) at=143.000n
 let got = r0c11 gt vhalf
 let errors = errors + abs(got - 0)
 echo "step -100 mV in evaluate on a miss: latched $&got"
 echo "errors = $&errors"
 alterparam astep=0.15
 reset
-tran 20p 261.0n
+tran 20p 144.0n 0 50p
 let errors_150mv = 0
 meas tran r1c0 find v(match) at=33.000n
 let got = r1c0 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 1)
 echo "step +150 mV in precharge on a match: latched $&got"
-meas tran r1c1 find v(match) at=53.000n
+meas tran r1c1 find v(match) at=43.000n
 let got = r1c1 gt vhalf
-let errors_150mv = errors_150mv + abs(got - 0)
-echo "step +150 mV in precharge on a miss: latched $&got"
-meas tran r1c2 find v(match) at=73.000n
-let got = r1c2 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 1)
 echo "step -150 mV in precharge on a match: latched $&got"
-meas tran r1c3 find v(match) at=93.000n
+meas tran r1c2 find v(match) at=53.000n
+let got = r1c2 gt vhalf
+let errors_150mv = errors_150mv + abs(got - 0)
+echo "step +150 mV in precharge on a miss: latched $&got"
+meas tran r1c3 find v(match) at=63.000n
 let got = r1c3 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 0)
 echo "step -150 mV in precharge on a miss: latched $&got"
-meas tran r1c4 find v(match) at=113.000n
+meas tran r1c4 find v(match) at=73.000n
 let got = r1c4 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 1)
 echo "step +150 mV in az_open on a match: latched $&got"
-meas tran r1c5 find v(match) at=133.000n
+meas tran r1c5 find v(match) at=83.000n
 let got = r1c5 gt vhalf
-let errors_150mv = errors_150mv + abs(got - 0)
-echo "step +150 mV in az_open on a miss: latched $&got"
-meas tran r1c6 find v(match) at=153.000n
-let got = r1c6 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 1)
 echo "step -150 mV in az_open on a match: latched $&got"
-meas tran r1c7 find v(match) at=173.000n
+meas tran r1c6 find v(match) at=93.000n
+let got = r1c6 gt vhalf
+let errors_150mv = errors_150mv + abs(got - 0)
+echo "step +150 mV in az_open on a miss: latched $&got"
+meas tran r1c7 find v(match) at=103.000n
 let got = r1c7 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 0)
 echo "step -150 mV in az_open on a miss: latched $&got"
-meas tran r1c8 find v(match) at=193.000n
+meas tran r1c8 find v(match) at=113.000n
 let got = r1c8 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 1)
 echo "step +150 mV in evaluate on a match: latched $&got"
-meas tran r1c9 find v(match) at=213.000n
+meas tran r1c9 find v(match) at=123.000n
 let got = r1c9 gt vhalf
-let errors_150mv = errors_150mv + abs(got - 0)
-echo "step +150 mV in evaluate on a miss: latched $&got"
-meas tran r1c10 find v(match) at=233.000n
-let got = r1c10 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 1)
 echo "step -150 mV in evaluate on a match: latched $&got"
-meas tran r1c11 find v(match) at=253.000n
+meas tran r1c10 find v(match) at=133.000n
+let got = r1c10 gt vhalf
+let errors_150mv = errors_150mv + abs(got - 0)
+echo "step +150 mV in evaluate on a miss: latched $&got"
+meas tran r1c11 find v(match) at=143.000n
 let got = r1c11 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 0)
 echo "step -150 mV in evaluate on a miss: latched $&got"

@@ -165,7 +165,7 @@ while probe lt 8
   end
   alterparam vstep = $&mid
   reset
-  tran 20p 17.5n
+  tran 20p 17.5n 0 50p
   meas tran latched find v(match) at=17n
   let vdd = v(vdd)
   let ml = v(ml)

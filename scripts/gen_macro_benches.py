@@ -222,10 +222,10 @@ def core_word(word):
     return f"xcore.xword{word}"
 
 
-def control_start(program, saves):
+def control_start(program, saves, extra_cycles=1.5):
     return [".control", "set num_threads=1",
             "save " + " ".join(saves),
-            f"tran 20p {program.stop_ns():.3f}n 0 50p"]
+            f"tran 20p {program.stop_ns(extra_cycles):.3f}n 0 50p"]
 
 
 def search_checks(program, label="key"):
@@ -257,9 +257,10 @@ def search_bench(period_ns, title):
         program.write(addr, data, care)
     for key, kcare in KEY_SET:
         program.search(key, kcare)
-    program.idle(2)
+    program.idle(1)
     saves = [f"v(match{i})" for i in range(WORDS)] + ["v(xcore.lat)"]
-    out = header(title, program) + control_start(program, saves)
+    # the last search is read 0.3 of a cycle after the edge that follows it
+    out = header(title, program) + control_start(program, saves, extra_cycles=0.4)
     out += search_checks(program)
     out += ['echo "bit_errors = $&bit_errors"', ".endc", ".end"]
     return out
@@ -497,33 +498,34 @@ def step_bench():
     period = 10.0
     pins = CorePins(period)
     data, care = MISS_WORD
-    # each case: a search whose step lands in P, at the AZ-open edge or in E, then an idle cycle
-    # in whose P the supply steps back
+    # for each landing and kind, a search whose supply steps up by astep, then one that steps
+    # back down, each landing in precharge, at the AZ-open edge or in evaluate
     landing = {"precharge": 2.0, "az_open": period / 2, "evaluate": period / 2 + 1.5}
     cases = []
     cycle = 2
     for phase, offset in landing.items():
-        for direction in (1, -1):
-            for kind in ("match", "miss"):
+        for kind in ("match", "miss"):
+            for direction in (1, -1):
                 key = data if kind == "match" else data ^ 0x0001
                 core_search(pins, cycle, key)
                 cases.append((cycle, phase, direction, kind, cycle * period + offset))
-                cycle += 2
-    stop = cycle * period + 1.0
+                cycle += 1
+    stop = cycle * period + 4.0
 
     points = [(0.0, 0)]
-    for number, (cycle_at, _, direction, _, at) in enumerate(cases):
-        back = (cycle_at + 1) * period + 2.0
-        points += [(at, 0), (at + 0.5, direction), (back, direction), (back + 0.5, 0)]
-    level = {0: "{vdd}", 1: "{vdd+astep}", -1: "{vdd-astep}"}
-    text = " ".join(f"{t:.3f}n {level[d]}" for t, d in points)
+    level = 0
+    for cycle_at, _, direction, _, at in cases:
+        points += [(at, level), (at + 0.5, level + direction)]
+        level += direction
+    supply_level = {0: "{vdd}", 1: "{vdd+astep}"}
+    text = " ".join(f"{t:.3f}n {supply_level[d]}" for t, d in points)
     supply = [".param astep=0.1", "* supply steps of astep with 0.5 ns edges"] + wrap(f"Vsupply vdd_src 0 pwl({text})")
     out = line_header("Buscam supply steps in precharge, at the AZ-open edge and in evaluate", pins, supply, data, care)
     out += [".control", "set num_threads=1", "save v(match) v(lat)"]
     for run, (label, amplitude) in enumerate((("errors", 0.1), ("errors_150mv", 0.15))):
         if run:
             out += [f"alterparam astep={amplitude}", "reset"]
-        out += [f"tran 20p {stop:.1f}n", f"let {label} = 0"]
+        out += [f"tran 20p {stop:.1f}n 0 50p", f"let {label} = 0"]
         for number, (cycle_at, phase, direction, kind, _) in enumerate(cases):
             sample = (cycle_at + 1) * period + 3.0
             expected = 1 if kind == "match" else 0

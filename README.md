@@ -1,0 +1,63 @@
+# Buscam
+
+Buscam is a ternary CAM hard macro of 8 words by 16 bits on sky130A, for the packet classifier of
+a network-interface chip. Every 100 MHz cycle it compares a 16-bit key, with a care bit per
+column, against all eight words and returns one match bit per word. Each stored bit is 0, 1 or
+X. The cells sit on the always-on supply vdd, so the contents survive power-down while a PMOS
+header turns off the periphery's rail vddp.
+
+Each match line is sensed by an auto-zeroed CMOS inverter. A transmission gate biases the inverter
+at its trip point while the line is precharged, the line couples to the inverter's input through a
+MIM capacitor Cc of seven unit cells, and a kick capacitor Ck of one unit, switched at the start of
+evaluate, sets the miss threshold at about vddp · Ck / Cc of match-line droop.
+
+## Block diagram
+
+```
+ clk --50R--> clk_buf (vdd, latch clock gate) --clk--> sequencer (SystemVerilog; d_cosim in ngspice)
+ sleep -------^   ^-- run                               |  key_q kcare_q data_q care_q wl_req eval wen
+ rst_n, op, addr, key, kcare, data, care -------------> |  wake1 wake2 awake ready
+                                                        v
+          header (vdd -> vddp, MIM decap)     phase_gen (vddp): az az_n kick pre_n sl_en lat lat_n wl_en
+                                                        |
+ sl_driver x16 (vddp) --SL/SLB--+                       |
+ wr_driver x16 (vddp) --BL x4---+--> 8 x 16 tcam_cell (vdd) --ML[7:0]--> ml_slice x8 (vddp) --> match[7:0]
+ wl_driver x8  (vdd)  --WL------+                                        (latch on vddp, isolation on vdd)
+```
+
+| block | file | rail | contents |
+|---|---|---|---|
+| tcam_cell | spice/tcam_cell.sp | vdd | two 6T halves and two compare stacks, stored-bit device on the ML side |
+| sl_driver | spice/sl_driver.sp | vddp | key and care latches, transparent while sl_en is low; NAND3 and an inverter per line |
+| wr_driver | spice/wr_driver.sp | vddp | four static bitlines, all high when idle |
+| wl_driver | spice/wl_driver.sp | vdd | NAND2 with wl_req controlling, then an inverter |
+| header | spice/header.sp | vdd | 40 um trickle and 600 um main PMOS at L = 0.18, gate drivers, 12.6 pF MIM decap |
+| phase_gen | spice/phase_gen.sp | vddp | seven-stage chain that orders the search edges, self-timed word-line pulse |
+| clk_buf | spice/clk_buf.sp | vdd | input inverter, latch clock gate with enable run OR NOT sleep, output buffer |
+| ml_slice_core | spice/ml_slice_core.sp | vddp, vdd | precharge with turn-off compensation, AZ gate, sense inverter, Cc, Ck and its plate driver, latch, isolation |
+
+The levels above are `spice/tcam_word.sp` and `spice/buscam_core.sp` (typed out by the scripts in
+`scripts/`), `spice/ml_slice.sp` (the slice core with its wire loads) and `spice/ml_slice4.sp` (four
+slice cores, the block to be drawn). Wire loads are estimated at 0.2 fF/um, from the extract
+section of the sky130A Magic technology file (metal1 area 25.78 aF/um², sidewall 44 aF/um). The
+sequencer is `rtl/buscam_seq.sv`. Its timing and pins are in the datasheet (`doc/datasheet.md`).
+
+## Results
+
+RESULTS_TABLE
+
+## Building and testing
+
+The project needs ngspice 45 with its d_cosim code model and Icarus Verilog 13, the sky130A kit
+under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`.
+`signoff` judges every figure against the specification's limits, and only a last line of
+`SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is
+listed in `signoff/pending`.
+
+    make search     # the whole-macro search at the typical corner: each key, the expected and the latched match bits
+    make test       # the unit tests, then signoff run signoff/buscam.toml, then the pending list
+
+`make` alone regenerates the typed-out netlists and benches and builds the sequencer's Icarus image.
+`.ci/run` installs what the project uses and calls `make test`.
+
+CI_TIME
