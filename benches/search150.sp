@@ -253,7 +253,7 @@ Cmatch7 match7 0 10f
 .control
 set num_threads=1
 save v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(xcore.lat)
-tran 20p 139.333n 0 50p
+tran 20p 139.333n 0 100p
 let bit_errors = 0
 meas tran lat0 max v(xcore.lat) from=86.667n to=90.000n
 let open0 = lat0 gt vhalf

@@ -385,7 +385,7 @@ Cmatch7 match7 0 10f
 .control
 set num_threads=1
 save v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(xcore.lat) i(Vsupply)
-tran 20p 222.000n 0 50p
+tran 20p 222.000n 0 100p
 meas tran q_run integ i(Vsupply) from=100.000n to=150.000n
 meas tran q_stop integ i(Vsupply) from=170.000n to=220.000n
 let idd_run_ua = -q_run / 5.0000e-08 * 1e6

@@ -58,7 +58,7 @@ let rhigh = abs(vhigh - vs)*1e3
 let vl0 = $vlow0
 let trip = $trip
 let residual = rlow
-if rhigh > rlow
+if rhigh gt rlow
   let residual = rhigh
 end
 echo "start_low_v = $&vl0"

@@ -378,7 +378,7 @@ Cmatch7 match7 0 10f
 .control
 set num_threads=1
 save v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(xcore.lat) v(xcore.vddp) i(Vsupply)
-tran 20p 95.000n 0 50p
+tran 20p 95.000n 0 100p
 meas tran vddp_low find v(xcore.vddp) at=31.100n
 meas tran inrush min i(Vsupply) from=31.100n to=61.100n
 let inrush_ma = -inrush * 1e3

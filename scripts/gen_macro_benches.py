@@ -225,7 +225,7 @@ def core_word(word):
 def control_start(program, saves, extra_cycles=1.5):
     return [".control", "set num_threads=1",
             "save " + " ".join(saves),
-            f"tran 20p {program.stop_ns(extra_cycles):.3f}n 0 50p"]
+            f"tran 20p {program.stop_ns(extra_cycles):.3f}n 0 100p"]
 
 
 def search_checks(program, label="key"):
@@ -310,7 +310,7 @@ def sleep_bench():
     saves = [f"v(match{i})" for i in range(WORDS)] + ["v(xcore.lat)", "i(Vsupply)"]
     out = header("Buscam power-down current with contents kept, clock running then stopped", program)
     out += contents(core_word, WORD_SET) + [""]
-    out += [".control", "set num_threads=1", "save " + " ".join(saves), f"tran 20p {end:.3f}n 0 50p"]
+    out += [".control", "set num_threads=1", "save " + " ".join(saves), f"tran 20p {end:.3f}n 0 100p"]
     out += [f"meas tran q_run integ i(Vsupply) from={running[0]:.3f}n to={running[1]:.3f}n",
             f"meas tran q_stop integ i(Vsupply) from={stopped[0]:.3f}n to={stopped[1]:.3f}n",
             f"let idd_run_ua = -q_run / {(running[1] - running[0]) * 1e-9:.4e} * 1e6",
