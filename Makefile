@@ -51,7 +51,8 @@ endef
 
 # main job: the whole-macro search at the typical corner
 search: all
-	signoff sim $(CONFIG) search --corner tt
+	@signoff sim $(CONFIG) search --corner tt --out build/search; status=$$?; \
+	grep -E '^key [0-9]+:' build/search/spec/search/tt/run.log; exit $$status
 
 test: pytest signoff pending
 

@@ -8,8 +8,8 @@
 .csparam vhalf={vdd/2}
 .csparam vsupply={vdd}
 
-* with d_cosim in the circuit ngspice falls back to Sparse 1.3, which is slower here and
-* crashed the search deck in its operating point, so KLU is asked for by name
+* with d_cosim in the circuit ngspice falls back to Sparse 1.3, which takes 1.7 times as long
+* here as KLU, so KLU is asked for by name
 .options klu
 
 * supply through 1 Ohm
@@ -392,7 +392,7 @@ Cmatch7 match7 0 10f
 
 .control
 set num_threads=1
-save v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(xcore.lat) i(Vsupply)
+save match0 match1 match2 match3 match4 match5 match6 match7 xcore.lat vsupply#branch
 tran 20p 95.000n 0 100p
 let bit_errors = 0
 meas tran lat0 max v(xcore.lat) from=45.000n to=50.000n

@@ -197,7 +197,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(az) v(eval) v(kick) v(lat) v(match) v(pre_n) v(sl_en) v(vdd)
+save az eval kick lat match pre_n sl_en vdd
 tran 10p 85.0n
 let vdd = v(vdd)
 let eval = v(eval)

@@ -197,7 +197,7 @@ Cw_sl_en sl_en 0 20f
 
 .control
 set num_threads=1
-save v(match) v(lat)
+save match lat
 tran 20p 144.0n 0 50p
 let errors = 0
 meas tran r0c0 find v(match) at=33.000n

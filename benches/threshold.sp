@@ -149,7 +149,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(vdd) v(ml) v(match) v(xslice.x1.sense)
+save vdd ml match xslice.x1.sense
 
 * end points first, then bisection on the step
 let lo = 0.6

@@ -22,7 +22,7 @@ sign-off run named in the README's results table.
      - serious
      - Non-inverting plate driver in ml_slice_core; the plate is low in P and rises with kick.
      - search_tt (any wrong match bit fails) and the threshold row, whose droop must be
-       positive. STATE_R1
+       positive. Met: search_tt 0 wrong bits; threshold 235 to 295 mV at ss, positive.
    * - R2
      - Kick lands on a floating match line, lifts it and moves the threshold to about 440 mV.
      - serious
@@ -30,102 +30,102 @@ sign-off run named in the README's results table.
        rise, latch opens. The first cut still lifted the line (design notes, threshold), so
        precharge now ends three stages after the kick.
      - threshold row at tt and ss; the miss bench prints the gaps of the train
-       (gap_*_ps). STATE_R2
+       (gap_*_ps). Met: threshold within 150 to 350 mV at tt and ss; kick to end of precharge 260 ps at ff.
    * - R3
      - Word line falls after the next write's bitlines change at ss and sf, so a word takes the
        next word's data.
      - serious
      - Self-timed word-line pulse from wen in phase_gen, ending inside E.
      - search and search150 at every corner (adjacent words complementary, back to back).
-       STATE_R3
+       Met on the schematic: 0 wrong bits at every corner at 100 and 150 MHz.
    * - R4
      - Sense inverter too weak at ss and -40 C; auto-zero leaves about 29 mV after P.
      - serious
      - Low-threshold sense devices, trip current at least 2 uA at ss and at most 30 uA at tt.
-     - sa_startup at every corner; startup prints trip_ua at every corner. STATE_R4
+     - sa_startup at every corner; startup prints trip_ua at every corner. Met: residual at most 0.032 mV (ss); trip current 6.3 uA at ss, 19.7 uA at tt.
    * - R5
      - Threshold measured from a fresh operating point ignores the residual a miss leaves.
      - moderate
      - The threshold bench searches a full miss in the cycle before each probe.
-     - threshold row. STATE_R5
+     - threshold row. Met: the threshold row passes.
    * - R6
      - Sequencer clocked in power-down draws about 200 uA at ff.
      - serious
      - Latch clock gate in clk_buf with enable run OR NOT sleep; run falls once power-down is
        complete.
      - sleep bench with the clock running; the sleep_current row needs the synthesised
-       sequencer and is pending. STATE_R6
+       sequencer and is pending. Core alone 6.8 uA at ff with the clock running; the row is pending.
    * - R7
      - All-miss search near 14 pJ with 60 uA sense inverters and an ungated sequencer.
      - serious
      - Trip-current ceiling, operand registers clocked only for their op, sequencer netlist in
        the energy bench.
      - energy bench prints the core's energy; search_energy is pending until the flow exists.
-       STATE_R7
+       Core alone 6.92 pJ at tt; the row is pending.
    * - R8
      - ready a cycle after awake puts the first result at about 48 ns of 50 ns.
      - serious
      - ready rises with wake2, first search sampled at edge 3, AZ closed from vddp up.
-     - wake_time at every corner; sequencer testbench checks the edges. STATE_R8
+     - wake_time at every corner; sequencer testbench checks the edges. Met: 37.8 ns at ss, the worst corner; sequencer bench 0 failures.
    * - R9
      - Header leakage at ff and a trickle device that is too weak at ss or gives 20 mA at ff.
      - moderate
      - Header at L = 0.18 (the 0.15 bin leaks about 200 times more at ff and 100 C), trickle
        of 40 um.
      - wake bench prints inrush_ma at every corner; sleep bench prints idd_core_ua at ff.
-       STATE_R9
+       Inrush 3.0 mA at ss and 8.4 mA at ff, inside 3 to 15 mA.
    * - R10
      - Clock stopped right after sleep rises leaves eight biased sense inverters on (0.8 mA).
      - serious
      - Entry takes three edges; the datasheet requires three clock cycles after sleep rises.
      - sleep bench, clock running and then stopped after entry, higher current printed.
-       STATE_R10
+       Core 6.8 uA running and 4.7 uA stopped at ff; the row is pending.
    * - R11
      - AZ loop loses phase margin at ff, where gm is about 50 times that at ss.
      - serious
      - Transmission gate sized with the inverter.
-     - az_stability at every corner. STATE_R11
+     - az_stability at every corner. Met: at least 81 deg at every corner; the cold corners bind, not ff.
    * - R12
      - Latch on vdd with vddp inputs leaks in power-down; a bare NAND clamp reads all words hit.
      - serious
      - Latch on vddp; NAND2 with awake controlling and an inverter on vdd, so match is 0.
-     - sleep bench counts match outputs that are not 0 (nonzero_matches). STATE_R12
+     - sleep bench counts match outputs that are not 0 (nonzero_matches). Met: 0 match outputs high in power-down at ff.
    * - R13
      - Search right after a write with the word line still high disturbs the written word.
      - serious
      - Self-timed word-line pulse of R3.
-     - search bench searches in the cycle right after the last write. STATE_R13
+     - search bench searches in the cycle right after the last write. Met on the schematic at every corner.
    * - R14
      - An asynchronous release needs a synchronizer and puts the first result at about 47 ns.
      - moderate
      - sleep is synchronous, stated in the datasheet; trickle sized for 6.7 ns at 150 MHz.
-     - wake_time at every corner; search150 also wakes the macro. STATE_R14
+     - wake_time at every corner; search150 also wakes the macro. Met: wake within 37.8 ns at every corner; search150 0 wrong bits.
    * - 15
      - Threshold bisection draws new mismatch at every probe, so the spread is understated.
      - serious
      - Checked, not needed: the kit's mismatch draws repeat at every reset in a sample's run.
      - the threshold post script prints vm_spread_mv, the spread of the auto-zeroed trip point
-       over the probes of one sample. STATE_15
+       over the probes of one sample. Met: vm_spread_mv 0 in all 60 samples (row threshold_probe_mismatch).
    * - 16
      - In back-to-back searches the next key reaches the search lines before the latch closes.
      - serious
      - Key and care latches in sl_driver, transparent only while sl_en is low.
-     - miss bench changes key_q at the edge where eval falls after a match. STATE_16
+     - miss bench changes key_q at the edge where eval falls after a match. Met: held_match 0 at every corner. The synthesised netlist is not built yet.
    * - 17
      - A one-cycle low on sleep stops the clock with the trickle header left on.
      - serious
      - run rises with wake1 at the first edge that samples sleep low and falls only after both
        headers are off.
-     - sequencer testbench (seq rows) and the gate bench with clk_buf. STATE_17
+     - sequencer testbench (seq rows) and the gate bench with clk_buf. Met: sleep_pulse 0 at every corner; sequencer bench 0 failures.
    * - 18
      - The miss-delay row needs the extracted slice, but its bench keeps the schematic.
      - serious
      - The drawn ml_slice4 is to replace words 0 to 3 in the miss bench too.
-     - miss_delay stays pending until the drawn block exists. STATE_18
+     - miss_delay stays pending until the drawn block exists. Open and pending (miss_delay_extracted); schematic 2.57 ns at ss.
    * - 19
      - Inputs bypass the clock buffer, so the macro needs a hold time that nothing covers.
      - moderate
      - Input setup and hold are defined at the clk pin in the datasheet; the macro benches
        change inputs exactly 1.0 ns after a clk pin edge.
      - macro benches; the flow's hold constraint with clk_buf's delay is not built yet and is
-       pending. STATE_19
+       pending. Hold defined; the flow part is pending (flow).

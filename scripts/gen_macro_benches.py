@@ -170,8 +170,8 @@ def header(title, program):
     out += [".include $ROOT/spice/tcam_word.sp", ".include $ROOT/spice/ml_slice.sp",
             ".include $ROOT/spice/buscam_core.sp", ".include $ROOT/spice/buscam_seq_cosim.sp", ""]
     out += [".csparam vhalf={vdd/2}", ".csparam vsupply={vdd}", "",
-            "* with d_cosim in the circuit ngspice falls back to Sparse 1.3, which is slower here and",
-            "* crashed the search deck in its operating point, so KLU is asked for by name",
+            "* with d_cosim in the circuit ngspice falls back to Sparse 1.3, which takes 1.7 times as long",
+            "* here as KLU, so KLU is asked for by name",
             ".options klu", "", "* supply through 1 Ohm",
             "Vsupply vdd_src 0 {vdd}", "Rsupply vdd_src vdd 1", "", "* clock through 50 Ohm, 200 ps edges"]
     out += program.clock()
@@ -222,9 +222,23 @@ def core_word(word):
     return f"xcore.xword{word}"
 
 
+def save_line(vectors):
+    """A save command with bare node names: a save of v(...) names crashed ngspice's d_cosim runs
+    while it set up the output, so voltages are named by their nodes and currents by their branch."""
+    names = []
+    for vector in vectors:
+        if vector.startswith("v(") and vector.endswith(")"):
+            names.append(vector[2:-1])
+        elif vector.startswith("i(") and vector.endswith(")"):
+            names.append(vector[2:-1].lower() + "#branch")
+        else:
+            names.append(vector)
+    return "save " + " ".join(names)
+
+
 def control_start(program, saves, extra_cycles=1.5):
     return [".control", "set num_threads=1",
-            "save " + " ".join(saves),
+            save_line(saves),
             f"tran 20p {program.stop_ns(extra_cycles):.3f}n 0 100p"]
 
 
@@ -310,7 +324,7 @@ def sleep_bench():
     saves = [f"v(match{i})" for i in range(WORDS)] + ["v(xcore.lat)", "i(Vsupply)"]
     out = header("Buscam power-down current with contents kept, clock running then stopped", program)
     out += contents(core_word, WORD_SET) + [""]
-    out += [".control", "set num_threads=1", "save " + " ".join(saves), f"tran 20p {end:.3f}n 0 100p"]
+    out += [".control", "set num_threads=1", save_line(saves), f"tran 20p {end:.3f}n 0 100p"]
     out += [f"meas tran q_run integ i(Vsupply) from={running[0]:.3f}n to={running[1]:.3f}n",
             f"meas tran q_stop integ i(Vsupply) from={stopped[0]:.3f}n to={stopped[1]:.3f}n",
             f"let idd_run_ua = -q_run / {(running[1] - running[0]) * 1e-9:.4e} * 1e6",
@@ -484,7 +498,7 @@ def miss_bench():
     names = {"vdd": "v(vdd)", "eval": "v(eval)", "match": "v(match)", "az": "v(az)",
              "kick": "v(kick)", "pre_n": "v(pre_n)", "sl_en": "v(sl_en)", "lat": "v(lat)"}
     out += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-            "save " + " ".join(sorted(set(names.values()))), f"tran 10p {stop:.1f}n"]
+            save_line(sorted(set(names.values()))), f"tran 10p {stop:.1f}n"]
     out += [f"let {name} = {vector}" for name, vector in names.items()]
     out += ["wrdata miss.txt " + " ".join(names), "let held_errors = 0"]
     for number, at in enumerate(held):
@@ -521,7 +535,7 @@ def step_bench():
     text = " ".join(f"{t:.3f}n {supply_level[d]}" for t, d in points)
     supply = [".param astep=0.1", "* supply steps of astep with 0.5 ns edges"] + wrap(f"Vsupply vdd_src 0 pwl({text})")
     out = line_header("Buscam supply steps in precharge, at the AZ-open edge and in evaluate", pins, supply, data, care)
-    out += [".control", "set num_threads=1", "save v(match) v(lat)"]
+    out += [".control", "set num_threads=1", save_line(["v(match)", "v(lat)"])]
     for run, (label, amplitude) in enumerate((("errors", 0.1), ("errors_150mv", 0.15))):
         if run:
             out += [f"alterparam astep={amplitude}", "reset"]

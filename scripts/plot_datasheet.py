@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+"""Draws the datasheet's plots from the waveforms of a sign-off run.
+
+Usage: python3 scripts/plot_datasheet.py [RUN_FOLDER]   (default build/signoff/buscam)
+Writes doc/miss_tt.png (edge train and a single-bit miss at tt) and doc/threshold_tt.png (the
+bisection probes of the first threshold sample at tt). Needs matplotlib, which the sign-off does not.
+"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from buscam.waveform import read_wrdata  # noqa: E402
+
+MISS_WINDOW_NS = (34.0, 40.5)
+PROBE_WINDOW_NS = (10.0, 17.5)
+
+
+def miss_plot(folder, out):
+    wave = read_wrdata(folder / "spec/miss/tt/miss.txt")
+    time = wave.time * 1e9
+    keep = (time >= MISS_WINDOW_NS[0]) & (time <= MISS_WINDOW_NS[1])
+    names = ["eval", "az", "kick", "pre_n", "sl_en", "lat", "match"]
+    figure, axes = plt.subplots(len(names), 1, sharex=True, figsize=(6.4, 5.6))
+    for axis, name in zip(axes, names):
+        axis.plot(time[keep], wave[name][keep], linewidth=1.0)
+        axis.set_ylabel(name, rotation=0, ha="right", va="center", fontsize=8)
+        axis.set_yticks([])
+    axes[-1].set_xlabel("time (ns)")
+    axes[0].set_title("Single-bit miss at column 0, tt, schematic", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def threshold_plot(folder, out):
+    probes = sorted((folder / "spec/threshold/tt_sample_1").glob("probe_*"))
+    if not probes:
+        raise SystemExit(f"no threshold probes under {folder}")
+    figure, (ml_axis, sense_axis) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2))
+    for path in probes:
+        wave = read_wrdata(path)
+        time = wave.time * 1e9
+        keep = (time >= PROBE_WINDOW_NS[0]) & (time <= PROBE_WINDOW_NS[1])
+        missed = wave["match"][-1] < wave["vdd"][-1] / 2
+        style = {"color": "tab:red" if missed else "tab:blue", "linewidth": 0.8}
+        ml_axis.plot(time[keep], wave["ml"][keep], **style)
+        sense_axis.plot(time[keep], wave["sense"][keep], **style)
+    ml_axis.set_ylabel("ML (V)")
+    sense_axis.set_ylabel("sense input (V)")
+    sense_axis.set_xlabel("time (ns)")
+    ml_axis.set_title("Threshold probes, tt sample 1 (red latched a miss), schematic", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def main():
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/buscam")
+    miss_plot(folder, "doc/miss_tt.png")
+    threshold_plot(folder, "doc/threshold_tt.png")
+
+
+if __name__ == "__main__":
+    main()

@@ -44,7 +44,43 @@ sequencer is `rtl/buscam_seq.sv`. Its timing and pins are in the datasheet (`doc
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/buscam.toml` (the CI run, all corners; the macro benches
+with the sequencer in d_cosim). Every figure is from the schematic with estimated wire loads; no
+block is drawn or extracted yet, and the model is not built. "Worst" is the worst corner's figure;
+the threshold row is judged on mean ± 3 sigma of 30 fixed-seed mismatch samples.
+
+| row | limit | figure (worst) | corners | source | bench | state |
+|---|---|---|---|---|---|---|
+| search_tt | 0 wrong bits | 0 | tt | schematic | search | met |
+| search | 0 wrong bits, extracted slices | 0 at every corner | tt ss ff sf fs | schematic | search | met on the schematic; the extracted slices are pending |
+| miss_delay | ≤ 3 ns, extracted | 2.57 ns (ss); tt 1.63, ff 1.21, sf 2.19, fs 2.07 | all five | schematic | miss | met on the schematic; the extracted slice is pending |
+| supply_step | 0 wrong searches | 0 | all five | schematic | step | met |
+| threshold | 150 to 350 mV | tt 241 to 270 mV, ss 235 to 295 mV | tt ss, 30 samples | schematic | threshold | met |
+| search_energy | ≤ 12 pJ | not printed; core alone 6.92 pJ | tt | schematic, core only | energy | pending: the sequencer draws no current in d_cosim |
+| sleep_current | ≤ 25 uA | not printed; core alone 6.82 uA | ff | schematic, core only | sleep | pending: the sequencer draws no current in d_cosim |
+| wake_time | ≤ 50 ns | 37.8 ns (ss); tt 36.8, ff 36.3 | all five | schematic | wake | met |
+| az_stability | ≥ 45 deg | 81.2 deg (ss) | all five | schematic | azloop | met |
+| sa_startup | ≤ 5 mV | 0.032 mV (ss) | all five | schematic | startup | met |
+| model_agreement | ≤ 15 % | none | | | model | pending: the model is not built |
+| seq_bench | 0 failures | 0 of 16,523 checks | logic | Icarus | seq | met |
+| seq_reset | 0 unknown outputs | 0 | logic | Icarus | seq | met |
+| flow_setup | ≥ 0 ns | none | | | flow | pending: the flow is not built |
+| flow_hold | ≥ 0 ns | none | | | flow | pending: the flow is not built |
+| flow_route | 0 violations | none | | | flow | pending: the flow is not built |
+| search_150mhz (stretch) | 0 wrong bits | 0 | all five | schematic | search150 | met |
+| step_150mv (stretch) | 0 wrong searches | 0 | all five | schematic | step | met |
+
+The project's own rows, from the second review of the plan:
+
+| row | limit | figure | corners | bench |
+|---|---|---|---|---|
+| sleep_pulse | 0 errors | 0 | all five | gate: clk_buf and the sequencer through a one-cycle low on sleep and a clean wake |
+| held_match | 0 lost matches | 0 | all five | miss: a latched match holds while the next key arrives |
+| threshold_probe_mismatch | ≤ 0.1 mV | 0 in every sample | tt ss, 30 samples | threshold: the mismatch of a sample is the same at every probe |
+
+Other figures printed by the same run: sense trip current 19.7 uA at tt and 6.3 uA at ss (startup),
+peak inrush 3.0 mA at ss and 8.4 mA at ff (wake), clk pin to sequencer clock 251 ps at tt and
+371 ps at ss (gate), smallest gap of the edge train 57 ps at tt and 38 ps at ff (miss).
 
 ## Building and testing
 

@@ -57,4 +57,24 @@ the macro returns to power-down, and a low on sleep that no rising edge samples 
 
 ## Figures
 
-FIGURES_TABLE
+Schematic simulations with estimated wire loads, from the sign-off run named in the README, at
+the five corners tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 100 C), sf (1.62 V, -40 C) and
+fs (1.62 V, 100 C). Layout is not drawn yet, so none of these figures is extracted.
+
+| figure | tt | ss | ff | sf | fs | limit |
+|---|---|---|---|---|---|---|
+| evaluate edge to latched miss (ns) | 1.63 | 2.57 | 1.21 | 2.19 | 2.07 | 3 (extracted) |
+| wake, sleep falling to first correct search (ns) | 36.8 | 37.8 | 36.3 | 37.2 | 37.3 | 50 |
+| miss threshold, mean ± 3 sigma of 30 samples (mV) | 241 to 270 | 235 to 295 | | | | 150 to 350 |
+| AZ loop phase margin (deg) | 91.5 | 81.2 | 92.9 | 94.0 | 86.1 | at least 45 |
+| sense trip current (uA) | 19.7 | 6.3 | 36.7 | 8.1 | 16.9 | |
+| peak inrush at wake (mA) | 5.5 | 3.0 | 8.4 | 3.0 | 4.9 | |
+| clk pin to sequencer clock (ps) | 251 | 371 | 191 | 317 | 308 | |
+
+The search energy with every word missing is 6.92 pJ at tt and the power-down current is 6.8 uA
+at ff with the clock running (4.7 uA stopped), both for the analog core alone: the sequencer is
+simulated in d_cosim, which draws no current, so its share is not in these figures.
+
+![Single-bit miss at tt](miss_tt.png)
+
+![Threshold probes at tt](threshold_tt.png)

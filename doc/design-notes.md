@@ -40,3 +40,53 @@ with `gt` and `lt` and pick a larger value with `if`.
 Outside signoff, `$ROOT` in an included file is not replaced, and ngspice then cannot open the
 sequencer image. A quick run needs a copy of the d_cosim wrapper with the path filled in; signoff
 fills it in by itself.
+
+## Crash in d_cosim runs: the save list
+
+Some whole-macro runs with the sequencer in d_cosim ended in a segmentation fault before the
+operating point (exit code -11): the search deck at tt under Sparse 1.3, and the search deck at sf
+under KLU in the first full sign-off run. The crash depended on the run's path and the deck's
+exact contents, so renaming the deck hid it. With the crashing deck kept byte for byte and only
+its save line edited, the run crashed with `save v(match0) ... v(xcore.lat)`, and ran to the end
+(0 wrong bits at sf) with the same nodes named bare, `save match0 ... xcore.lat`, or with no save
+at all; a same-size edit of a comment still crashed. gdb showed the fault in a string comparison
+whose pointer held the bytes of a node name, so the save list's setup reads past its table. Every
+bench now saves bare node names and branch currents (`vsupply#branch`).
+
+With d_cosim in the circuit ngspice also falls back to Sparse 1.3. Asking for KLU by name
+(`.options klu`) ran the wake deck in 201 s instead of 346 s at tt, with the same wake time to
+0.01 ns, so every deck with d_cosim sets it.
+
+## Wake time read from the last wrong output
+
+The first wake bench counted any match output that rose during the first search as an error. A
+word's latch comes up in an arbitrary state with vddp, and in evaluate the latch is transparent,
+so a missing word's output shows 1 until its line has drooped. That is normal behaviour in
+evaluate. The bench now takes the wake time at the last moment any output is wrong before the
+result is read, and counts as errors only outputs that are wrong when it is read. The inrush was
+also read with the wrong sign (the maximum of a negative supply current).
+
+## Miss bench needs a match before each miss
+
+The miss delay script measures the fall of a matching output, so the search before each measured
+miss must be a match. An added search with every bit missing came straight before the second
+measured miss and left the output low. The sequence is now match, miss at column 0, match, every
+bit missing, match, miss at column 15.
+
+## Run time
+
+The first whole-macro search took 16 minutes at tt, which would have put CI near 400
+core-minutes. Four changes brought it within budget: KLU (above), a maximum time step of 100 ps in
+the macro benches and 50 ps in the line benches (the wake time moved by 0.01 ns and the threshold
+by 0.5 mV), cell contents forced by `.ic` in the benches whose subject is not the write (energy,
+sleep, wake, miss, step, threshold), and line benches for miss, step and threshold that hold one
+word and its slice with the other seven words as estimated capacitive loads. In the threshold
+bench the search lines also come from bench sources, since they only set up the full-miss cycle
+before each probe.
+
+## Edge train at ff
+
+The miss bench at ff measured 37.9 ps between sl_en rising and lat rising, under the plan's 40 ps.
+The latch only has to open after the search lines rise, and opening a few picoseconds early passes
+the precharged state, which the line then overrides, so this gap was left as it is. The gaps that
+order the kick, the end of precharge and the search lines are 95, 260 and 59 ps at ff.
