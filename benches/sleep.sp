@@ -384,7 +384,7 @@ Cmatch7 match7 0 10f
 
 .control
 set num_threads=1
-save match0 match1 match2 match3 match4 match5 match6 match7 xcore.lat vsupply#branch
+* every vector is kept: a save list crashed d_cosim runs
 tran 20p 222.000n 0 100p
 meas tran q_run integ i(Vsupply) from=100.000n to=150.000n
 meas tran q_stop integ i(Vsupply) from=170.000n to=220.000n

@@ -223,8 +223,7 @@ def core_word(word):
 
 
 def save_line(vectors):
-    """A save command with bare node names: a save of v(...) names crashed ngspice's d_cosim runs
-    while it set up the output, so voltages are named by their nodes and currents by their branch."""
+    """A save command with bare node names, and branch currents by their branch."""
     names = []
     for vector in vectors:
         if vector.startswith("v(") and vector.endswith(")"):
@@ -236,9 +235,15 @@ def save_line(vectors):
     return "save " + " ".join(names)
 
 
-def control_start(program, saves, extra_cycles=1.5):
+# A save list in a deck with d_cosim crashed ngspice while it set up the output (a node name read
+# as a pointer), whether the nodes were given as v(...) or bare, so the macro decks save every
+# vector instead.
+COSIM_SAVE = "* every vector is kept: a save list crashed d_cosim runs"
+
+
+def control_start(program, extra_cycles=1.5):
     return [".control", "set num_threads=1",
-            save_line(saves),
+            COSIM_SAVE,
             f"tran 20p {program.stop_ns(extra_cycles):.3f}n 0 100p"]
 
 
@@ -272,9 +277,8 @@ def search_bench(period_ns, title):
     for key, kcare in KEY_SET:
         program.search(key, kcare)
     program.idle(1)
-    saves = [f"v(match{i})" for i in range(WORDS)] + ["v(xcore.lat)"]
     # the last search is read 0.3 of a cycle after the edge that follows it
-    out = header(title, program) + control_start(program, saves, extra_cycles=0.4)
+    out = header(title, program) + control_start(program, extra_cycles=0.4)
     out += search_checks(program)
     out += ['echo "bit_errors = $&bit_errors"', ".endc", ".end"]
     return out
@@ -290,9 +294,8 @@ def energy_bench():
     # steady state: the last two all-miss searches, from the first one's edge to the edge after the second
     first = program.searches[-2][0]
     start, end = program.edge(first), program.edge(first + 2)
-    saves = [f"v(match{i})" for i in range(WORDS)] + ["v(xcore.lat)", "i(Vsupply)"]
     out = header("Buscam search energy, every word missing, 100 MHz", program)
-    out += contents(core_word, WORD_SET) + [""] + control_start(program, saves)
+    out += contents(core_word, WORD_SET) + [""] + control_start(program)
     out += search_checks(program)
     out += [f"meas tran charge integ i(Vsupply) from={start:.3f}n to={end:.3f}n",
             "let energy_pj = -charge * vsupply / 2 * 1e12",
@@ -321,10 +324,9 @@ def sleep_bench():
     program.clock_stop_ns = entry_done + 60.0
     stopped = (program.clock_stop_ns + 20.0, program.clock_stop_ns + 70.0)
     end = stopped[1] + 2.0
-    saves = [f"v(match{i})" for i in range(WORDS)] + ["v(xcore.lat)", "i(Vsupply)"]
     out = header("Buscam power-down current with contents kept, clock running then stopped", program)
     out += contents(core_word, WORD_SET) + [""]
-    out += [".control", "set num_threads=1", save_line(saves), f"tran 20p {end:.3f}n 0 100p"]
+    out += [".control", "set num_threads=1", COSIM_SAVE, f"tran 20p {end:.3f}n 0 100p"]
     out += [f"meas tran q_run integ i(Vsupply) from={running[0]:.3f}n to={running[1]:.3f}n",
             f"meas tran q_stop integ i(Vsupply) from={stopped[0]:.3f}n to={stopped[1]:.3f}n",
             f"let idd_run_ua = -q_run / {(running[1] - running[0]) * 1e-9:.4e} * 1e6",
@@ -357,8 +359,7 @@ def wake_bench():
 
     out = header("Buscam wake-up: power-down release to the first correct search", program)
     out += contents(core_word, WORD_SET) + [".ic v(xcore.vddp)=0", ""]
-    saves = [f"v(match{i})" for i in range(WORDS)] + ["v(xcore.lat)", "v(xcore.vddp)", "i(Vsupply)"]
-    out += control_start(program, saves)
+    out += control_start(program)
     out += [f"meas tran vddp_low find v(xcore.vddp) at={sleep_fall:.3f}n",
             f"meas tran inrush min i(Vsupply) from={sleep_fall:.3f}n to={sleep_fall + 30:.3f}n",
             "let inrush_ma = -inrush * 1e3", "let wake_errors = 0",

@@ -94,6 +94,15 @@ listed in `signoff/pending`.
     make test       # the unit tests, then signoff run signoff/buscam.toml, then the pending list
 
 `make` alone regenerates the typed-out netlists and benches and builds the sequencer's Icarus image.
+`make seq` runs the sequencer's own testbenches in Icarus. `benches/blocks/slice_phase.sp` measures
+phase_gen's edge train on its own and is run by hand, outside the sign-off. The datasheet's plots
+are drawn from a sign-off run's waveforms by `scripts/plot_datasheet.py` (it needs matplotlib).
+
+What is not built yet, and every row it leaves unmet, is listed in `signoff/pending`: the drawn
+ml_slice4 and the extracted figures that wait for it, the sense-path model, the sequencer's
+OpenROAD flow and its synthesised netlist in the energy and sleep benches, and the planted faults.
+The design review and what covers each finding are in `doc/design_review.rst`, and the failures
+met while building, with their causes and fixes, in `doc/design-notes.md`.
 `.ci/run` installs what the project uses and calls `make test`.
 
 CI_TIME

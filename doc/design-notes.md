@@ -44,14 +44,15 @@ fills it in by itself.
 ## Crash in d_cosim runs: the save list
 
 Some whole-macro runs with the sequencer in d_cosim ended in a segmentation fault before the
-operating point (exit code -11): the search deck at tt under Sparse 1.3, and the search deck at sf
-under KLU in the first full sign-off run. The crash depended on the run's path and the deck's
-exact contents, so renaming the deck hid it. With the crashing deck kept byte for byte and only
-its save line edited, the run crashed with `save v(match0) ... v(xcore.lat)`, and ran to the end
-(0 wrong bits at sf) with the same nodes named bare, `save match0 ... xcore.lat`, or with no save
-at all; a same-size edit of a comment still crashed. gdb showed the fault in a string comparison
-whose pointer held the bytes of a node name, so the save list's setup reads past its table. Every
-bench now saves bare node names and branch currents (`vsupply#branch`).
+operating point (exit code -11): the search deck at tt under Sparse 1.3, at sf under KLU in the
+first full sign-off run, and at tt again in the second. The crash depended on the run's path and
+the deck's exact contents, so renaming the deck hid it. gdb showed the fault in a string
+comparison whose pointer held the bytes of a node name ("xseq.a_w"). With a crashing deck kept
+byte for byte and only its save line edited, the run crashed with `save v(match0) ...`, ran with
+the same nodes named bare, and ran with no save list. The bare names then crashed in the second
+sign-off run at another path, so the save list itself is the trigger, and the decks with d_cosim
+now have none: every vector is kept. The search deck at tt without a save list ran to the end
+with 0 wrong bits (284 s on one core, against 404 s for the first KLU run with a save list under load). The line benches, which have no d_cosim, keep their save lists.
 
 With d_cosim in the circuit ngspice also falls back to Sparse 1.3. Asking for KLU by name
 (`.options klu`) ran the wake deck in 201 s instead of 346 s at tt, with the same wake time to
