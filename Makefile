@@ -4,19 +4,23 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 CONFIG := signoff/buscam.toml
 RTL := rtl/buscam_seq.sv rtl/buscam_seq_cosim.sv
-MACRO_BENCHES := benches/search.sp benches/search150.sp benches/energy.sp benches/sleep.sp benches/wake.sp
+MACRO_BENCHES := benches/search.sp benches/search150.sp benches/energy.sp benches/sleep.sp benches/wake.sp \
+	benches/miss.sp benches/step.sp
 
 .PHONY: all netlists rtl seq search test pytest signoff pending clean
 
 all: netlists rtl
 
 # generated netlists and benches, committed beside their generators
-netlists: spice/tcam_word.sp spice/buscam_core.sp $(MACRO_BENCHES)
+netlists: spice/tcam_word.sp spice/buscam_core.sp spice/buscam_seq_cosim.sp $(MACRO_BENCHES)
 
 spice/tcam_word.sp: scripts/gen_tcam_word.py
 	$(PYTHON) $< > $@
 
 spice/buscam_core.sp: scripts/gen_buscam_core.py
+	$(PYTHON) $< > $@
+
+spice/buscam_seq_cosim.sp: scripts/gen_seq_cosim.py
 	$(PYTHON) $< > $@
 
 $(MACRO_BENCHES) &: scripts/gen_macro_benches.py

@@ -103,6 +103,6 @@ ml_slice4 and the extracted figures that wait for it, the sense-path model, the 
 OpenROAD flow and its synthesised netlist in the energy and sleep benches, and the planted faults.
 The design review and what covers each finding are in `doc/design_review.rst`, and the failures
 met while building, with their causes and fixes, in `doc/design-notes.md`.
-`.ci/run` installs what the project uses and calls `make test`.
 
+`.ci/run` installs what the project uses (make, rsync, numpy, scipy, pytest) and calls `make test`.
 CI_TIME

@@ -41,18 +41,24 @@ Outside signoff, `$ROOT` in an included file is not replaced, and ngspice then c
 sequencer image. A quick run needs a copy of the d_cosim wrapper with the path filled in; signoff
 fills it in by itself.
 
-## Crash in d_cosim runs: the save list
+## Crash in d_cosim runs: the bridge instance lines
 
 Some whole-macro runs with the sequencer in d_cosim ended in a segmentation fault before the
 operating point (exit code -11): the search deck at tt under Sparse 1.3, at sf under KLU in the
-first full sign-off run, and at tt again in the second. The crash depended on the run's path and
-the deck's exact contents, so renaming the deck hid it. gdb showed the fault in a string
-comparison whose pointer held the bytes of a node name ("xseq.a_w"). With a crashing deck kept
-byte for byte and only its save line edited, the run crashed with `save v(match0) ...`, ran with
-the same nodes named bare, and ran with no save list. The bare names then crashed in the second
-sign-off run at another path, so the save list itself is the trigger, and the decks with d_cosim
-now have none: every vector is kept. The search deck at tt without a save list ran to the end
-with 0 wrong bits (284 s on one core, against 404 s for the first KLU run with a save list under load). The line benches, which have no d_cosim, keep their save lists.
+first full sign-off run, and at tt in the next two. A crash was repeatable for one deck in one
+folder, and renaming the deck or moving the folder hid it, so it depends on the heap's layout.
+gdb showed the fault in a string comparison whose pointer held the bytes "xseq.a_w", the start
+of the analog output names of the dac bridge (a_wl_req0 to a_run) at the end of one 79-port
+bridge instance line, so a node name had been written over a pointer.
+
+A save list looked like the cause at first: with the crashing deck kept byte for byte, editing
+only its save line stopped the crash. The next sign-off run crashed without any save list, so
+that was the heap layout moving. The cosim wrapper is now typed out by scripts/gen_seq_cosim.py
+with one bridge per pin and short digital node names, so no instance line is long. Copies of the
+same tt search deck in 24 folders with path lengths from 2 to 25 characters crashed in 2 with the
+old wrapper and in none with the new one, and a further 24 copies with the new one
+crashed in none either. The decks with d_cosim also keep no save list, since their memory is set by the
+circuit (about 3.2 GB either way).
 
 With d_cosim in the circuit ngspice also falls back to Sparse 1.3. Asking for KLU by name
 (`.options klu`) ran the wake deck in 201 s instead of 346 s at tt, with the same wake time to
