@@ -17,13 +17,13 @@ netlists: spice/tcam_word.sp spice/buscam_core.sp spice/buscam_seq_cosim.sp $(MA
 spice/tcam_word.sp: scripts/gen_tcam_word.py
 	$(PYTHON) $< > $@
 
-spice/buscam_core.sp: scripts/gen_buscam_core.py
+spice/buscam_core.sp: scripts/gen_buscam_core.py scripts/spice_text.py
 	$(PYTHON) $< > $@
 
-spice/buscam_seq_cosim.sp: scripts/gen_seq_cosim.py
+spice/buscam_seq_cosim.sp: scripts/gen_seq_cosim.py scripts/spice_text.py
 	$(PYTHON) $< > $@
 
-$(MACRO_BENCHES) &: scripts/gen_macro_benches.py
+$(MACRO_BENCHES) &: scripts/gen_macro_benches.py scripts/spice_text.py
 	$(PYTHON) $< benches
 
 # sequencer image for d_cosim under Icarus

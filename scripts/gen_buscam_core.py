@@ -4,6 +4,8 @@
 Usage: python3 scripts/gen_buscam_core.py > spice/buscam_core.sp
 """
 
+from spice_text import wrap
+
 WORDS = 8
 COLUMNS = 16
 
@@ -26,19 +28,6 @@ def ports():
 def column_nets(column):
     return {kind: f"{kind}_{column}" for kind in ("sl", "slb", "bl0", "bl0b", "bl1", "bl1b")}
 
-
-def wrap(text, width=100):
-    """Folds a long SPICE line into continuation lines."""
-    words = text.split()
-    out, line = [], words[0]
-    for word in words[1:]:
-        if len(line) + 1 + len(word) > width:
-            out.append(line)
-            line = "+ " + word
-        else:
-            line += " " + word
-    out.append(line)
-    return out
 
 
 def lines():

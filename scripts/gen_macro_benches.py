@@ -11,6 +11,8 @@ outputs as sources through 2 kOhm with 150 ps edges, and the other seven words a
 import sys
 from pathlib import Path
 
+from spice_text import wrap
+
 WORDS = 8
 COLUMNS = 16
 HOLD_NS = 1.0
@@ -55,18 +57,6 @@ def hits(key, kcare, words=WORD_SET):
 assert all(not any(hits(key, kcare)) for key, kcare in ALL_MISS_KEYS)
 assert all(WORD_SET[index][0] ^ WORD_SET[index + 1][0] == MASK for index in range(0, WORDS, 2))
 
-
-def wrap(text, width=100):
-    words = text.split()
-    out, line = [], words[0]
-    for word in words[1:]:
-        if len(line) + 1 + len(word) > width:
-            out.append(line)
-            line = "+ " + word
-        else:
-            line += " " + word
-    out.append(line)
-    return out
 
 
 class Program:

@@ -7,6 +7,8 @@ line grows long: a single 79-port dac_bridge and 72-port adc_bridge, with the pi
 crashed ngspice in some runs with a node name written over a pointer.
 """
 
+from spice_text import wrap
+
 COLUMNS = 16
 WORDS = 8
 
@@ -21,18 +23,6 @@ INPUTS = (["clk", "rst_n", "sleep", "op0", "op1"] + bus("addr", 3) + bus("data",
 OUTPUTS = (["eval", "wen"] + bus("key_q", COLUMNS) + bus("kcare_q", COLUMNS) + bus("data_q", COLUMNS)
            + bus("care_q", COLUMNS) + bus("wl_req", WORDS) + ["wake1", "wake2", "awake", "ready", "run"])
 
-
-def wrap(text, width=100):
-    words = text.split()
-    out, line = [], words[0]
-    for word in words[1:]:
-        if len(line) + 1 + len(word) > width:
-            out.append(line)
-            line = "+ " + word
-        else:
-            line += " " + word
-    out.append(line)
-    return out
 
 
 def lines():
