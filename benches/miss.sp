@@ -198,7 +198,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save az eval kick lat match pre_n sl_en vdd
-tran 10p 85.0n
+tran 10p 85.0n 0 25p
 let vdd = v(vdd)
 let eval = v(eval)
 let match = v(match)

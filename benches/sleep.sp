@@ -24,8 +24,7 @@ Vclk clk_src 0 pwl(0.0000n {0} 9.9000n {0} 10.1000n {vdd} 14.9000n {vdd} 15.1000
 + 74.9000n {vdd} 75.1000n {0} 79.9000n {0} 80.1000n {vdd} 84.9000n {vdd} 85.1000n {0} 89.9000n {0}
 + 90.1000n {vdd} 94.9000n {vdd} 95.1000n {0} 99.9000n {0} 100.1000n {vdd} 104.9000n {vdd} 105.1000n
 + {0} 109.9000n {0} 110.1000n {vdd} 114.9000n {vdd} 115.1000n {0} 119.9000n {0} 120.1000n {vdd}
-+ 124.9000n {vdd} 125.1000n {0} 129.9000n {0} 130.1000n {vdd} 134.9000n {vdd} 135.1000n {0}
-+ 139.9000n {0} 140.1000n {vdd} 144.9000n {vdd} 145.1000n {0})
++ 124.9000n {vdd} 125.1000n {0})
 Rclk clk_src clk_pin 50
 
 * input pins through 50 Ohm
@@ -385,11 +384,11 @@ Cmatch7 match7 0 10f
 .control
 set num_threads=1
 * every vector is kept: a save list crashed d_cosim runs
-tran 20p 222.000n 0 100p
-meas tran q_run integ i(Vsupply) from=100.000n to=150.000n
-meas tran q_stop integ i(Vsupply) from=170.000n to=220.000n
-let idd_run_ua = -q_run / 5.0000e-08 * 1e6
-let idd_stop_ua = -q_stop / 5.0000e-08 * 1e6
+tran 20p 182.000n 0 100p
+meas tran q_run integ i(Vsupply) from=100.000n to=130.000n
+meas tran q_stop integ i(Vsupply) from=150.000n to=180.000n
+let idd_run_ua = -q_run / 3.0000e-08 * 1e6
+let idd_stop_ua = -q_stop / 3.0000e-08 * 1e6
 let idd_ua = idd_run_ua
 if idd_stop_ua gt idd_run_ua
   let idd_ua = idd_stop_ua
@@ -411,53 +410,53 @@ meas tran p0w6 find v(match6) at=100.000n
 let nonzero_matches = nonzero_matches + (p0w6 gt vhalf)
 meas tran p0w7 find v(match7) at=100.000n
 let nonzero_matches = nonzero_matches + (p0w7 gt vhalf)
-meas tran p1w0 find v(match0) at=150.000n
+meas tran p1w0 find v(match0) at=130.000n
 let nonzero_matches = nonzero_matches + (p1w0 gt vhalf)
-meas tran p1w1 find v(match1) at=150.000n
+meas tran p1w1 find v(match1) at=130.000n
 let nonzero_matches = nonzero_matches + (p1w1 gt vhalf)
-meas tran p1w2 find v(match2) at=150.000n
+meas tran p1w2 find v(match2) at=130.000n
 let nonzero_matches = nonzero_matches + (p1w2 gt vhalf)
-meas tran p1w3 find v(match3) at=150.000n
+meas tran p1w3 find v(match3) at=130.000n
 let nonzero_matches = nonzero_matches + (p1w3 gt vhalf)
-meas tran p1w4 find v(match4) at=150.000n
+meas tran p1w4 find v(match4) at=130.000n
 let nonzero_matches = nonzero_matches + (p1w4 gt vhalf)
-meas tran p1w5 find v(match5) at=150.000n
+meas tran p1w5 find v(match5) at=130.000n
 let nonzero_matches = nonzero_matches + (p1w5 gt vhalf)
-meas tran p1w6 find v(match6) at=150.000n
+meas tran p1w6 find v(match6) at=130.000n
 let nonzero_matches = nonzero_matches + (p1w6 gt vhalf)
-meas tran p1w7 find v(match7) at=150.000n
+meas tran p1w7 find v(match7) at=130.000n
 let nonzero_matches = nonzero_matches + (p1w7 gt vhalf)
-meas tran p2w0 find v(match0) at=170.000n
+meas tran p2w0 find v(match0) at=150.000n
 let nonzero_matches = nonzero_matches + (p2w0 gt vhalf)
-meas tran p2w1 find v(match1) at=170.000n
+meas tran p2w1 find v(match1) at=150.000n
 let nonzero_matches = nonzero_matches + (p2w1 gt vhalf)
-meas tran p2w2 find v(match2) at=170.000n
+meas tran p2w2 find v(match2) at=150.000n
 let nonzero_matches = nonzero_matches + (p2w2 gt vhalf)
-meas tran p2w3 find v(match3) at=170.000n
+meas tran p2w3 find v(match3) at=150.000n
 let nonzero_matches = nonzero_matches + (p2w3 gt vhalf)
-meas tran p2w4 find v(match4) at=170.000n
+meas tran p2w4 find v(match4) at=150.000n
 let nonzero_matches = nonzero_matches + (p2w4 gt vhalf)
-meas tran p2w5 find v(match5) at=170.000n
+meas tran p2w5 find v(match5) at=150.000n
 let nonzero_matches = nonzero_matches + (p2w5 gt vhalf)
-meas tran p2w6 find v(match6) at=170.000n
+meas tran p2w6 find v(match6) at=150.000n
 let nonzero_matches = nonzero_matches + (p2w6 gt vhalf)
-meas tran p2w7 find v(match7) at=170.000n
+meas tran p2w7 find v(match7) at=150.000n
 let nonzero_matches = nonzero_matches + (p2w7 gt vhalf)
-meas tran p3w0 find v(match0) at=220.000n
+meas tran p3w0 find v(match0) at=180.000n
 let nonzero_matches = nonzero_matches + (p3w0 gt vhalf)
-meas tran p3w1 find v(match1) at=220.000n
+meas tran p3w1 find v(match1) at=180.000n
 let nonzero_matches = nonzero_matches + (p3w1 gt vhalf)
-meas tran p3w2 find v(match2) at=220.000n
+meas tran p3w2 find v(match2) at=180.000n
 let nonzero_matches = nonzero_matches + (p3w2 gt vhalf)
-meas tran p3w3 find v(match3) at=220.000n
+meas tran p3w3 find v(match3) at=180.000n
 let nonzero_matches = nonzero_matches + (p3w3 gt vhalf)
-meas tran p3w4 find v(match4) at=220.000n
+meas tran p3w4 find v(match4) at=180.000n
 let nonzero_matches = nonzero_matches + (p3w4 gt vhalf)
-meas tran p3w5 find v(match5) at=220.000n
+meas tran p3w5 find v(match5) at=180.000n
 let nonzero_matches = nonzero_matches + (p3w5 gt vhalf)
-meas tran p3w6 find v(match6) at=220.000n
+meas tran p3w6 find v(match6) at=180.000n
 let nonzero_matches = nonzero_matches + (p3w6 gt vhalf)
-meas tran p3w7 find v(match7) at=220.000n
+meas tran p3w7 find v(match7) at=180.000n
 let nonzero_matches = nonzero_matches + (p3w7 gt vhalf)
 echo "idd_run_ua = $&idd_run_ua"
 echo "idd_stop_ua = $&idd_stop_ua"

@@ -309,10 +309,10 @@ def sleep_bench():
     program.search(key, kcare)
     program.idle(1)
     entry_done = power_down(program)
-    program.idle(5)
-    running = (entry_done + 10.0, entry_done + 60.0)
-    program.clock_stop_ns = entry_done + 60.0
-    stopped = (program.clock_stop_ns + 20.0, program.clock_stop_ns + 70.0)
+    program.idle(3)
+    running = (entry_done + 10.0, entry_done + 40.0)
+    program.clock_stop_ns = entry_done + 40.0
+    stopped = (program.clock_stop_ns + 20.0, program.clock_stop_ns + 50.0)
     end = stopped[1] + 2.0
     out = header("Buscam power-down current with contents kept, clock running then stopped", program)
     out += contents(core_word, WORD_SET) + [""]
@@ -489,7 +489,7 @@ def miss_bench():
     names = {"vdd": "v(vdd)", "eval": "v(eval)", "match": "v(match)", "az": "v(az)",
              "kick": "v(kick)", "pre_n": "v(pre_n)", "sl_en": "v(sl_en)", "lat": "v(lat)"}
     out += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-            save_line(sorted(set(names.values()))), f"tran 10p {stop:.1f}n"]
+            save_line(sorted(set(names.values()))), f"tran 10p {stop:.1f}n 0 25p"]
     out += [f"let {name} = {vector}" for name, vector in names.items()]
     out += ["wrdata miss.txt " + " ".join(names), "let held_errors = 0"]
     for number, at in enumerate(held):
