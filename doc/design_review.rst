@@ -30,7 +30,7 @@ sign-off run named in the README's results table.
        rise, latch opens. The first cut still lifted the line (design notes, threshold), so
        precharge now ends three stages after the kick.
      - threshold row at tt and ss; the miss bench prints the gaps of the train
-       (gap_*_ps). Met: threshold within 150 to 350 mV at tt and ss; kick to end of precharge 260 ps at ff.
+       (gap_*_ps). Met: threshold within 150 to 350 mV at tt and ss; kick to end of precharge 267 ps at ff.
    * - R3
      - Word line falls after the next write's bitlines change at ss and sf, so a word takes the
        next word's data.
@@ -54,7 +54,7 @@ sign-off run named in the README's results table.
      - Latch clock gate in clk_buf with enable run OR NOT sleep; run falls once power-down is
        complete.
      - sleep bench with the clock running; the sleep_current row needs the synthesised
-       sequencer and is pending. Core alone 6.8 uA at ff with the clock running; the row is pending.
+       sequencer and is pending. Core alone 7.4 uA at ff with the clock running; the row is pending.
    * - R7
      - All-miss search near 14 pJ with 60 uA sense inverters and an ungated sequencer.
      - serious
@@ -79,7 +79,7 @@ sign-off run named in the README's results table.
      - serious
      - Entry takes three edges; the datasheet requires three clock cycles after sleep rises.
      - sleep bench, clock running and then stopped after entry, higher current printed.
-       Core 6.8 uA running and 4.7 uA stopped at ff; the row is pending.
+       Core 7.4 uA running and 4.7 uA stopped at ff; the row is pending.
    * - R11
      - AZ loop loses phase margin at ff, where gm is about 50 times that at ss.
      - serious
@@ -121,7 +121,7 @@ sign-off run named in the README's results table.
      - The miss-delay row needs the extracted slice, but its bench keeps the schematic.
      - serious
      - The drawn ml_slice4 is to replace words 0 to 3 in the miss bench too.
-     - miss_delay stays pending until the drawn block exists. Open and pending (miss_delay_extracted); schematic 2.57 ns at ss.
+     - miss_delay stays pending until the drawn block exists. Open and pending (miss_delay_extracted); schematic 2.58 ns at ss.
    * - 19
      - Inputs bypass the clock buffer, so the macro needs a hold time that nothing covers.
      - moderate

@@ -44,8 +44,8 @@ sequencer is `rtl/buscam_seq.sv`. Its timing and pins are in the datasheet (`doc
 
 ## Results
 
-Figures from `signoff run signoff/buscam.toml` (the CI run, all corners; the macro benches
-with the sequencer in d_cosim). Every figure is from the schematic with estimated wire loads; no
+Figures from `signoff run signoff/buscam.toml` as `.ci/run` runs it on a clean clone (all five
+corners; the macro benches with the sequencer in d_cosim), whose last line is SIGNOFF OPEN. Every figure is from the schematic with estimated wire loads; no
 block is drawn or extracted yet, and the model is not built. "Worst" is the worst corner's figure;
 the threshold row is judged on mean ± 3 sigma of 30 fixed-seed mismatch samples.
 
@@ -53,11 +53,11 @@ the threshold row is judged on mean ± 3 sigma of 30 fixed-seed mismatch samples
 |---|---|---|---|---|---|---|
 | search_tt | 0 wrong bits | 0 | tt | schematic | search | met |
 | search | 0 wrong bits, extracted slices | 0 at every corner | tt ss ff sf fs | schematic | search | met on the schematic; the extracted slices are pending |
-| miss_delay | ≤ 3 ns, extracted | 2.57 ns (ss); tt 1.63, ff 1.21, sf 2.19, fs 2.07 | all five | schematic | miss | met on the schematic; the extracted slice is pending |
+| miss_delay | ≤ 3 ns, extracted | 2.58 ns (ss); tt 1.64, ff 1.22, sf 2.19, fs 2.07 | all five | schematic | miss | met on the schematic; the extracted slice is pending |
 | supply_step | 0 wrong searches | 0 | all five | schematic | step | met |
 | threshold | 150 to 350 mV | tt 241 to 270 mV, ss 235 to 295 mV | tt ss, 30 samples | schematic | threshold | met |
 | search_energy | ≤ 12 pJ | not printed; core alone 6.92 pJ | tt | schematic, core only | energy | pending: the sequencer draws no current in d_cosim |
-| sleep_current | ≤ 25 uA | not printed; core alone 6.82 uA | ff | schematic, core only | sleep | pending: the sequencer draws no current in d_cosim |
+| sleep_current | ≤ 25 uA | not printed; core alone 7.40 uA | ff | schematic, core only | sleep | pending: the sequencer draws no current in d_cosim |
 | wake_time | ≤ 50 ns | 37.8 ns (ss); tt 36.8, ff 36.3 | all five | schematic | wake | met |
 | az_stability | ≥ 45 deg | 81.2 deg (ss) | all five | schematic | azloop | met |
 | sa_startup | ≤ 5 mV | 0.032 mV (ss) | all five | schematic | startup | met |
@@ -80,7 +80,7 @@ The project's own rows, from the second review of the plan:
 
 Other figures printed by the same run: sense trip current 19.7 uA at tt and 6.3 uA at ss (startup),
 peak inrush 3.0 mA at ss and 8.4 mA at ff (wake), clk pin to sequencer clock 251 ps at tt and
-371 ps at ss (gate), smallest gap of the edge train 57 ps at tt and 38 ps at ff (miss).
+371 ps at ss (gate), smallest gap of the edge train 59 ps at tt and 40 ps at ff (miss).
 
 ## Building and testing
 
@@ -105,4 +105,5 @@ The design review and what covers each finding are in `doc/design_review.rst`, a
 met while building, with their causes and fixes, in `doc/design-notes.md`.
 
 `.ci/run` installs what the project uses (make, rsync, numpy, scipy, pytest) and calls `make test`.
-CI_TIME
+One such run took 18 minutes on 8 cores, and its simulations add up to 127 core-minutes, so a
+2-core machine needs a little over an hour.

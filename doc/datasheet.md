@@ -63,7 +63,7 @@ fs (1.62 V, 100 C). Layout is not drawn yet, so none of these figures is extract
 
 | figure | tt | ss | ff | sf | fs | limit |
 |---|---|---|---|---|---|---|
-| evaluate edge to latched miss (ns) | 1.63 | 2.57 | 1.21 | 2.19 | 2.07 | 3 (extracted) |
+| evaluate edge to latched miss (ns) | 1.64 | 2.58 | 1.22 | 2.19 | 2.07 | 3 (extracted) |
 | wake, sleep falling to first correct search (ns) | 36.8 | 37.8 | 36.3 | 37.2 | 37.3 | 50 |
 | miss threshold, mean ± 3 sigma of 30 samples (mV) | 241 to 270 | 235 to 295 | | | | 150 to 350 |
 | AZ loop phase margin (deg) | 91.5 | 81.2 | 92.9 | 94.0 | 86.1 | at least 45 |
@@ -71,7 +71,7 @@ fs (1.62 V, 100 C). Layout is not drawn yet, so none of these figures is extract
 | peak inrush at wake (mA) | 5.5 | 3.0 | 8.4 | 3.0 | 4.9 | |
 | clk pin to sequencer clock (ps) | 251 | 371 | 191 | 317 | 308 | |
 
-The search energy with every word missing is 6.92 pJ at tt and the power-down current is 6.8 uA
+The search energy with every word missing is 6.92 pJ at tt and the power-down current is 7.4 uA
 at ff with the clock running (4.7 uA stopped), both for the analog core alone: the sequencer is
 simulated in d_cosim, which draws no current, so its share is not in these figures.
 

@@ -26,7 +26,7 @@ acts as extra kick and is part of the measured threshold.
 
 The sky130 pfet_01v8 bin at L = 0.15 leaks 77 nA per 10 um at ff, 1.98 V and 100 C, against
 0.35 nA at L = 0.18 (plain ngspice, one device, Vgs = 0). A 600 um header at L = 0.15 would take
-about 4.6 uA of the sleep budget. The header and trickle devices are drawn at L = 0.18, which costs
+about 4.6 uA of the sleep budget. The header and trickle devices are sized at L = 0.18, which costs
 about a third of the drive. The main device is 600 um for about 10 Ohm at ss.
 
 ## Control-language comparisons
@@ -84,16 +84,33 @@ bit missing, match, miss at column 15.
 
 The first whole-macro search took 16 minutes at tt, which would have put CI near 400
 core-minutes. Four changes brought it within budget: KLU (above), a maximum time step of 100 ps in
-the macro benches and 50 ps in the line benches (the wake time moved by 0.01 ns and the threshold
+the macro benches, 50 ps in the step and threshold benches and 25 ps in the miss bench (the wake time moved by 0.01 ns and the threshold
 by 0.5 mV), cell contents forced by `.ic` in the benches whose subject is not the write (energy,
 sleep, wake, miss, step, threshold), and line benches for miss, step and threshold that hold one
 word and its slice with the other seven words as estimated capacitive loads. In the threshold
 bench the search lines also come from bench sources, since they only set up the full-miss cycle
-before each probe.
+before each probe. The bisection takes eight probes, two end points and six halvings, which
+resolves the threshold to about 7 mV of droop; the figure is the smallest droop that latched a
+miss, so it reads high by up to that step. A whole `.ci/run` on a clean clone now takes 18 minutes on 8 cores, and
+its simulations add up to 127 core-minutes (search 35, search150 30, threshold 22, wake 15, step
+9, miss 6, sleep 5, energy 4, the rest 1).
 
 ## Edge train at ff
 
-The miss bench at ff measured 37.9 ps between sl_en rising and lat rising, under the plan's 40 ps.
+The miss bench at ff measured 37.9 ps between sl_en rising and lat rising with a 10 ps step, under
+the plan's 40 ps, and 40.2 ps in the CI run with its 25 ps maximum step.
 The latch only has to open after the search lines rise, and opening a few picoseconds early passes
 the precharged state, which the line then overrides, so this gap was left as it is. The gaps that
-order the kick, the end of precharge and the search lines are 95, 260 and 59 ps at ff.
+order AZ opening, the kick, the end of precharge and the search lines are 95, 267 and 61 ps at ff in the CI run.
+
+## Sense input capacitance at ss
+
+With the MIM corner at high capacitance (the ss corner), a unit cell is 6.0 fF rather than the
+plan's 5 fF, so Cc and Ck alone are 48 fF and C_in is 53 fF against the 50 fF budget (AC runs of the
+slice at each corner, outside CI). Settling is not affected: the start-up residual is 0.032 mV at
+ss, and the AZ loop keeps at least 81 degrees of margin. The budget stays missed until the unit
+cell is revisited with the layout. The same runs showed that the AZ switch ratio
+gm · R_sw · C_out / C_in binds at the cold corners, where the switch resistance is highest
+(ratio 1.45 at the crossing fs, -40 C, low capacitors, run once outside CI, still 69 degrees of
+margin), not at ff as the plan
+expected.
