@@ -125,7 +125,7 @@ Cready ready 0 10f
 
 .control
 set num_threads=1
-* every vector is kept: a save list crashed d_cosim runs
+* every vector is kept
 tran 5p 250n
 * comparisons as gt and lt: a bare > in a control line redirects its output
 let gate_errors = 0

@@ -255,7 +255,7 @@ Cmatch7 match7 0 10f
 
 .control
 set num_threads=1
-* every vector is kept: a save list crashed d_cosim runs
+* every vector is kept
 tran 20p 204.000n 0 100p
 let bit_errors = 0
 meas tran lat0 max v(xcore.lat) from=125.000n to=130.000n

@@ -377,7 +377,7 @@ Cmatch7 match7 0 10f
 
 .control
 set num_threads=1
-* every vector is kept: a save list crashed d_cosim runs
+* every vector is kept
 tran 20p 95.000n 0 100p
 meas tran vddp_low find v(xcore.vddp) at=31.100n
 meas tran inrush min i(Vsupply) from=31.100n to=61.100n

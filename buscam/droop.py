@@ -1,6 +1,6 @@
 """Miss threshold in match-line droop, from the threshold bench's bisection probes.
 
-Run as the threshold bench's post script: reads every probe_*.txt in $SIGNOFF_DIR. Each probe is one
+Run as the threshold bench's post script: reads every probe_* file in $SIGNOFF_DIR. Each probe is one
 evaluate phase in which a bench capacitor stepped the floating match line down by a set amount. The
 droop of a probe is read from its ML waveform; the threshold is the smallest droop that latched a miss.
 """

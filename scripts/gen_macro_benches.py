@@ -212,23 +212,10 @@ def core_word(word):
     return f"xcore.xword{word}"
 
 
-def save_line(vectors):
-    """A save command with bare node names, and branch currents by their branch."""
-    names = []
-    for vector in vectors:
-        if vector.startswith("v(") and vector.endswith(")"):
-            names.append(vector[2:-1])
-        elif vector.startswith("i(") and vector.endswith(")"):
-            names.append(vector[2:-1].lower() + "#branch")
-        else:
-            names.append(vector)
-    return "save " + " ".join(names)
-
-
-# A save list in a deck with d_cosim crashed ngspice while it set up the output (a node name read
-# as a pointer), whether the nodes were given as v(...) or bare, so the macro decks save every
-# vector instead.
-COSIM_SAVE = "* every vector is kept: a save list crashed d_cosim runs"
+# The decks with d_cosim keep every vector. Their memory is set by the circuit (about 3.2 GB with or
+# without a save list), and a save list was one suspect of a crash whose cause turned out to be a
+# long bridge line in the sequencer's wrapper (doc/design-notes.md).
+COSIM_SAVE = "* every vector is kept"
 
 
 def control_start(program, extra_cycles=1.5):
@@ -486,11 +473,10 @@ def miss_bench():
     stop = 8.5 * period
     supply = ["Vsupply vdd_src 0 {vdd}"]
     out = line_header("Buscam miss delay: single-bit miss at columns 0 and 15", pins, supply, data, care)
-    names = {"vdd": "v(vdd)", "eval": "v(eval)", "match": "v(match)", "az": "v(az)",
-             "kick": "v(kick)", "pre_n": "v(pre_n)", "sl_en": "v(sl_en)", "lat": "v(lat)"}
+    names = ["vdd", "eval", "match", "az", "kick", "pre_n", "sl_en", "lat"]
     out += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-            save_line(sorted(set(names.values()))), f"tran 10p {stop:.1f}n 0 25p"]
-    out += [f"let {name} = {vector}" for name, vector in names.items()]
+            "save " + " ".join(sorted(names)), f"tran 10p {stop:.1f}n 0 25p"]
+    out += [f"let {name} = v({name})" for name in names]
     out += ["wrdata miss.txt " + " ".join(names), "let held_errors = 0"]
     for number, at in enumerate(held):
         out += [f"meas tran held{number} find v(match) at={at:.3f}n",
@@ -526,7 +512,7 @@ def step_bench():
     text = " ".join(f"{t:.3f}n {supply_level[d]}" for t, d in points)
     supply = [".param astep=0.1", "* supply steps of astep with 0.5 ns edges"] + wrap(f"Vsupply vdd_src 0 pwl({text})")
     out = line_header("Buscam supply steps in precharge, at the AZ-open edge and in evaluate", pins, supply, data, care)
-    out += [".control", "set num_threads=1", save_line(["v(match)", "v(lat)"])]
+    out += [".control", "set num_threads=1", "save match lat"]
     for run, (label, amplitude) in enumerate((("errors", 0.1), ("errors_150mv", 0.15))):
         if run:
             out += [f"alterparam astep={amplitude}", "reset"]

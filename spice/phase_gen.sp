@@ -1,8 +1,8 @@
 * Phase generator: ordered search edge train and self-timed word-line pulse
 .subckt phase_gen eval wen az az_n kick pre_n sl_en lat lat_n wl_en vddp vss
 
-* delay chain, two inverters a stage; long L sets the stage delay
-* so that every gap in the train stays above 40 ps at ff
+* delay chain, two inverters a stage; long L sets the stage delay, about 60 ps at ff,
+* so that the smallest gap of the loaded train is near 40 ps there
 XMD1AN d1_b eval vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMD1AP d1_b eval vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMD1BN d1 d1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
