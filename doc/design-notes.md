@@ -78,7 +78,16 @@ also read with the wrong sign (the maximum of a negative supply current).
 The miss delay script measures the fall of a matching output, so the search before each measured
 miss must be a match. An added search with every bit missing came straight before the second
 measured miss and left the output low. The sequence is now match, miss at column 0, match, every
-bit missing, match, miss at column 15.
+bit missing, match, miss at column 15. The edge-train window of the post script also ended at
+41 ns, before AZ closes after eval falls at 40 ns, so the script found no AZ edge; the windows now
+run to 44 and 84 ns.
+
+## First search one edge late in the macro benches
+
+The bench generator idled three cycles after the cycle that samples sleep high, so the first op
+was sampled at edge 4, one cycle later than the plan's edge 3, and every wake-up took 10 ns more
+than the design needs. The sequencer was right (ready rises at edge 2); the bench now idles two
+cycles, and the wake bench measures from the plan's sequence.
 
 ## Run time
 
