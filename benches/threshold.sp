@@ -1,7 +1,6 @@
 * Buscam miss threshold: bisection of a bench step on one loaded match line after a full-miss cycle
 
 .include $ROOT/spice/tcam_word.sp
-.include $ROOT/spice/ml_slice.sp
 
 .param vstep=1.2
 .csparam vhalf={vdd/2}
@@ -67,15 +66,24 @@ Xheader wake1 wake2 vdd vddp 0 header
 Xphase eval wen az az_n kick pre_n sl_en lat lat_n wl_en vddp 0 phase_gen
 Xwl wl_req wl_en wl vdd 0 wl_driver
 
-* the word and its slice; idle bitlines sit high
+* the word; its word line stays low, so its bitlines are tied to vddp
 Xword wl ml sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2
 + slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 vddp vddp vddp vddp vddp
 + vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp
 + vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp
 + vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp
 + vddp vddp vdd 0 tcam_word
-Xslice ml az az_n kick pre_n lat lat_n awake match vddp vdd 0 ml_slice
+
+* the drawn block, the tested word on slice 1, an inner slice; the other three slices carry a
+* word's match-line load (31 fF, plain-ngspice AC run of tcam_word at tt) and the output pin load
+Xdrawn ml0 ml ml2 ml3 az az_n kick pre_n lat lat_n awake match0 match match2 match3 vddp vdd 0 ml_slice4
+Cword_ml0 ml0 0 31f
+Cword_ml2 ml2 0 31f
+Cword_ml3 ml3 0 31f
+Cmatch0 match0 0 10f
 Cmatch match 0 10f
+Cmatch2 match2 0 10f
+Cmatch3 match3 0 10f
 
 * the other seven words on every search line
 Cload_sl0 sl0 0 16f
@@ -110,14 +118,14 @@ Cload_sl14 sl14 0 16f
 Cload_slb14 slb14 0 16f
 Cload_sl15 sl15 0 16f
 Cload_slb15 slb15 0 16f
-* the other seven slices and word-line drivers, and the wire, on every phase line
-Cload_az az 0 26f
-Cload_az_n az_n 0 26f
-Cload_kick kick 0 34f
-Cload_pre_n pre_n 0 66f
-Cload_lat lat 0 31f
-Cload_lat_n lat_n 0 31f
-Cload_wl_en wl_en 0 41f
+* the four schematic slices and seven other word-line drivers, and the wire, on every phase line
+Cload_az az 0 23.4f
+Cload_az_n az_n 0 23.4f
+Cload_kick kick 0 28.0f
+Cload_pre_n pre_n 0 46.3f
+Cload_lat lat 0 26.3f
+Cload_lat_n lat_n 0 26.3f
+Cload_wl_en wl_en 0 41.0f
 * the 16 search-line drivers' enable inputs and the wire on sl_en
 Cload_sl_en sl_en 0 150f
 
@@ -149,7 +157,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save vdd ml match xslice.x1.sense
+save vdd ml match xdrawn.x1.sense
 
 * end points first, then bisection on the step
 let lo = 0.6
@@ -170,7 +178,7 @@ while probe lt 8
   let vdd = v(vdd)
   let ml = v(ml)
   let match = v(match)
-  let sense = v(xslice.x1.sense)
+  let sense = v(xdrawn.x1.sense)
   set index = "$&probe"
   wrdata probe_$index vdd ml match sense
   if probe gt 1

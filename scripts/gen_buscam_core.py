@@ -8,6 +8,7 @@ from spice_text import wrap
 
 WORDS = 8
 COLUMNS = 16
+DRAWN = 4  # words on ml_slice4
 
 # Phase-line wire: about 100 um each across the slices or drivers, at 0.2 fF/um
 # (metal1/metal2 at minimum pitch, extract section of the sky130A Magic technology file).
@@ -62,8 +63,11 @@ def lines():
         out += wrap(f"Xword{word} " + " ".join(pins) + " vdd vss tcam_word")
     out.append("")
 
-    out.append("* match-line slices")
-    for word in range(WORDS):
+    out.append("* match-line slices: words 0 to 3 on the drawn block, the rest on the schematic slice")
+    lines = " ".join(f"ml{word}" for word in range(DRAWN))
+    outputs = " ".join(f"match{word}" for word in range(DRAWN))
+    out.append(f"Xdrawn {lines} az az_n kick pre_n lat lat_n awake {outputs} vddp vdd vss ml_slice4")
+    for word in range(DRAWN, WORDS):
         out.append(f"Xslice{word} ml{word} az az_n kick pre_n lat lat_n awake match{word} vddp vdd vss ml_slice")
     out.append("")
 

@@ -4,8 +4,9 @@
 Usage: python3 scripts/gen_macro_benches.py benches/
 A macro bench runs the analog macro (buscam_core) with the sequencer through d_cosim. Inputs change
 exactly one input hold time after the clk pin's rising edge, through 50 Ohm with 200 ps edges.
-A line bench runs one word and its slice with the periphery that drives them, the sequencer's
-outputs as sources through 2 kOhm with 150 ps edges, and the other seven words as loads.
+A line bench runs one word on a slice of the drawn ml_slice4 with the periphery that drives them,
+the sequencer's outputs as sources through 2 kOhm with 150 ps edges, and the other seven words as
+loads.
 """
 
 import sys
@@ -409,11 +410,17 @@ class CorePins:
 MISS_WORD = (0xA5C3, 0xFFFF)
 
 
-# Loads of the seven words and slices that a line bench leaves out, estimated from their gate areas
-# (about 8.3 fF/um2 with overlap) and their wire at 0.2 fF/um, as in scripts/gen_tcam_word.py.
+# Loads of the seven words and four slices that a line bench leaves out, estimated from their gate
+# areas (about 8.3 fF/um2 with overlap) and their wire at 0.2 fF/um, as in scripts/gen_tcam_word.py.
 SEARCH_LINE_LOAD_FF = 16    # per line: 7 compare gates of 0.9 fF and 7 word segments of 1.4 fF
-PHASE_LOAD_FF = {"az": 6, "az_n": 6, "kick": 14, "pre_n": 46, "lat": 11, "lat_n": 11, "wl_en": 21}
+SLICE_PHASE_LOAD_FF = {"az": 0.86, "az_n": 0.86, "kick": 2.0, "pre_n": 6.57, "lat": 1.57, "lat_n": 1.57}
+WL_DRIVER_LOAD_FF = 3.0     # wl_en, per word-line driver
+SCHEMATIC_SLICES = 4        # words 4 to 7
 PHASE_WIRE_FF = 20          # each phase line, as in scripts/gen_buscam_core.py
+# A word's match line in the match state, 16 cells storing ones with their ML wire (plain-ngspice AC
+# run of tcam_word at tt, 1.8 V): the load of the drawn block's slices that carry no word here.
+WORD_ML_FF = 31
+TESTED_SLICE = 1            # an inner slice of ml_slice4, with neighbours on both sides
 LINE_DRIVEN = ["eval", "wen"] + [f"key_q{i}" for i in range(COLUMNS)] + [f"kcare_q{i}" for i in range(COLUMNS)]
 
 
@@ -421,10 +428,23 @@ def line_word(word):
     return "xword"
 
 
+def drawn_slices():
+    """The tested word's line on one slice of ml_slice4; the other three carry a word's ML load."""
+    lines = [("ml", "match") if index == TESTED_SLICE else (f"ml{index}", f"match{index}") for index in range(4)]
+    out = [f"* the drawn block, the tested word on slice {TESTED_SLICE}"]
+    out += wrap("Xdrawn " + " ".join(ml for ml, _ in lines) + " az az_n kick pre_n lat lat_n awake "
+                + " ".join(match for _, match in lines) + " vddp vdd 0 ml_slice4")
+    for ml, match in lines:
+        if ml != "ml":
+            out.append(f"Cword_{ml} {ml} 0 {WORD_ML_FF}f")
+        out.append(f"C{match} {match} 0 10f")
+    return out
+
+
 def line_header(title, pins, supply, data, care):
-    """One word and its slice with the periphery that drives them, the other seven words as loads."""
+    """One word on a slice of the drawn block with the periphery that drives them, the other seven words as loads."""
     out = [f"* {title} (typed out by scripts/gen_macro_benches.py; edit the script, not this file)", ""]
-    out += [".include $ROOT/spice/tcam_word.sp", ".include $ROOT/spice/ml_slice.sp", ""]
+    out += [".include $ROOT/spice/tcam_word.sp", ""]
     out += [".csparam vhalf={vdd/2}", ""]
     out += ["* supply through 1 Ohm"] + supply + ["Rsupply vdd_src vdd 1", ""]
     out += ["* header on and outputs released from the start"]
@@ -436,17 +456,18 @@ def line_header(title, pins, supply, data, care):
             "Xphase eval wen az az_n kick pre_n sl_en lat lat_n wl_en vddp 0 phase_gen"]
     out += [f"Xsl{c} key_q{c} kcare_q{c} sl_en sl{c} slb{c} vddp 0 sl_driver" for c in range(COLUMNS)]
     out += ["Xwl wl_req wl_en wl vdd 0 wl_driver", ""]
-    out += ["* the word and its slice; idle bitlines sit high"]
+    out += ["* the tested word; its word line stays low, so its bitlines are tied to vddp"]
     pins_word = ["wl", "ml"] + [f"sl{c}" for c in range(COLUMNS)] + [f"slb{c}" for c in range(COLUMNS)]
     pins_word += ["vddp"] * (4 * COLUMNS) + ["vdd", "0"]
     out += wrap("Xword " + " ".join(pins_word) + " tcam_word")
-    out += ["Xslice ml az az_n kick pre_n lat lat_n awake match vddp vdd 0 ml_slice", "Cmatch match 0 10f", ""]
+    out += drawn_slices() + [""]
     out += ["* the other seven words on every search line"]
     for c in range(COLUMNS):
         out += [f"Cload_sl{c} sl{c} 0 {SEARCH_LINE_LOAD_FF}f", f"Cload_slb{c} slb{c} 0 {SEARCH_LINE_LOAD_FF}f"]
-    out += ["* the other seven slices and word-line drivers, and the wire, on every phase line"]
-    for line, load in PHASE_LOAD_FF.items():
-        out.append(f"Cload_{line} {line} 0 {load + PHASE_WIRE_FF}f")
+    out += ["* the four schematic slices and seven other word-line drivers, and the wire, on every phase line"]
+    for line, load in SLICE_PHASE_LOAD_FF.items():
+        out.append(f"Cload_{line} {line} 0 {SCHEMATIC_SLICES * load + PHASE_WIRE_FF:.1f}f")
+    out.append(f"Cload_wl_en wl_en 0 {(WORDS - 1) * WL_DRIVER_LOAD_FF + PHASE_WIRE_FF:.1f}f")
     out += [f"Cw_sl_en sl_en 0 {PHASE_WIRE_FF}f", ""]
     out += contents(line_word, [(data, care)]) + [""]
     return out

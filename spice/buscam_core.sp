@@ -114,11 +114,8 @@ Xword7 wl7 ml7 sl_0 sl_1 sl_2 sl_3 sl_4 sl_5 sl_6 sl_7 sl_8 sl_9 sl_10 sl_11 sl_
 + bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 bl1b_0 bl1b_1 bl1b_2 bl1b_3 bl1b_4 bl1b_5 bl1b_6
 + bl1b_7 bl1b_8 bl1b_9 bl1b_10 bl1b_11 bl1b_12 bl1b_13 bl1b_14 bl1b_15 vdd vss tcam_word
 
-* match-line slices
-Xslice0 ml0 az az_n kick pre_n lat lat_n awake match0 vddp vdd vss ml_slice
-Xslice1 ml1 az az_n kick pre_n lat lat_n awake match1 vddp vdd vss ml_slice
-Xslice2 ml2 az az_n kick pre_n lat lat_n awake match2 vddp vdd vss ml_slice
-Xslice3 ml3 az az_n kick pre_n lat lat_n awake match3 vddp vdd vss ml_slice
+* match-line slices: words 0 to 3 on the drawn block, the rest on the schematic slice
+Xdrawn ml0 ml1 ml2 ml3 az az_n kick pre_n lat lat_n awake match0 match1 match2 match3 vddp vdd vss ml_slice4
 Xslice4 ml4 az az_n kick pre_n lat lat_n awake match4 vddp vdd vss ml_slice
 Xslice5 ml5 az az_n kick pre_n lat lat_n awake match5 vddp vdd vss ml_slice
 Xslice6 ml6 az az_n kick pre_n lat lat_n awake match6 vddp vdd vss ml_slice

@@ -29,7 +29,7 @@ evaluate, sets the miss threshold at about vddp · Ck / Cc of match-line droop.
 |---|---|---|---|
 | tcam_cell | spice/tcam_cell.sp | vdd | two 6T halves and two compare stacks, stored-bit device on the ML side |
 | sl_driver | spice/sl_driver.sp | vddp | key and care latches, transparent while sl_en is low; NAND3 and an inverter per line |
-| wr_driver | spice/wr_driver.sp | vddp | four static bitlines, all high when idle |
+| wr_driver | spice/wr_driver.sp | vddp | four static bitlines, the complement pairs of data AND care (bl0) and NOT data AND care (bl1) |
 | wl_driver | spice/wl_driver.sp | vdd | NAND2 with wl_req controlling, then an inverter |
 | header | spice/header.sp | vdd | 40 um trickle and 600 um main PMOS at L = 0.18, gate drivers, 12.6 pF MIM decap |
 | phase_gen | spice/phase_gen.sp | vddp | seven-stage chain that orders the search edges, self-timed word-line pulse |
