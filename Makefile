@@ -1,15 +1,16 @@
 # Buscam: netlists, sequencer image, tests and sign-off.
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 IVERILOG ?= iverilog
 CONFIG := signoff/buscam.toml
 RTL := rtl/buscam_seq.sv rtl/buscam_seq_cosim.sv
 MACRO_BENCHES := benches/search.sp benches/search150.sp benches/energy.sp benches/sleep.sp benches/wake.sp \
 	benches/miss.sp benches/step.sp
 
-.PHONY: all netlists rtl seq search test pytest signoff pending clean
+.PHONY: all netlists rtl layout layout-png seq search test pytest signoff pending clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # generated netlists and benches, committed beside their generators
 netlists: spice/tcam_word.sp spice/buscam_core.sp spice/buscam_seq_cosim.sp $(MACRO_BENCHES)
@@ -25,6 +26,18 @@ spice/buscam_seq_cosim.sp: scripts/gen_seq_cosim.py scripts/spice_text.py
 
 $(MACRO_BENCHES) &: scripts/gen_macro_benches.py scripts/spice_text.py
 	$(PYTHON) $< benches
+
+# drawn ml_slice4, never committed; Python with the klayout module
+layout: build/gds/ml_slice4.gds
+
+build/gds/ml_slice4.gds: layout/ml_slice4.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) $< $@
+
+layout-png: doc/ml_slice4.png
+
+doc/ml_slice4.png: layout/plot_ml_slice4.py build/gds/ml_slice4.gds
+	$(PYTHON_EXE) $< build/gds/ml_slice4.gds $@
 
 # sequencer image for d_cosim under Icarus
 rtl: build/rtl/buscam_seq_cosim.vvp
@@ -63,7 +76,9 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the drawn block first, so a failed LVS stops before any bench simulates its extraction
 signoff: all
+	signoff run signoff/ml_slice4.toml
 	signoff run $(CONFIG)
 
 pending:

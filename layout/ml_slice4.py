@@ -1,0 +1,496 @@
+# Drawn core of ml_slice4: four match-line slices stacked at the word-row pitch of 6 um,
+# all in one orientation, ML entering on the left and match leaving on the right.
+#
+# Layers: li for device wiring, metal 1 across a slice, metal 2 along the column (phase
+# lines and rails), metal 3 the MIM bottom plates, metal 4 the top plates on the sense input.
+# The MIM array of a slice (dummy, 3 Cc, Ck, 4 Cc, dummy) lies over its devices. Every unit,
+# dummies too, has its own metal-3 plate at a 2.88 um pitch, so separate plates keep 1.2 um
+# (capm.2b on the plate grown by 0.14 um); the ML plates are joined in metal 1 under them.
+import sys
+import klayout.db as db
+
+PITCH = 6.0  # word-row pitch
+WIDTH = 28.8  # slice length, set by the MIM row
+SLICES = 4
+
+layout = db.Layout()
+layout.dbu = 0.001
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+    "met1_label": (68, 5), "met2_label": (69, 5),
+}
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+top = layout.create_cell("ml_slice4")
+cell = layout.create_cell("ml_slice")
+
+
+def box(name, x0, y0, x1, y1, target=None):
+    (target or cell).shapes(layer[name]).insert(
+        db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def square(name, x, y, size):
+    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+# rows of a slice, local y
+TAP_BOTTOM = (0.15, 0.60)      # p tap and vss rail
+N_TOP = 1.72                   # nfet diffusion grows down from here
+P_BOTTOM = 3.02                # pfet diffusion grows up from here
+LANE_LOW = 2.11                # nfet gate pads, li and metal-1 lane
+LANE_HIGH = 2.66               # pfet gate pads, li and metal-1 lane
+NWELL_BOTTOM = 2.75
+TAP_TOP = (5.28, 5.73)         # n tap and vddp or vdd rail
+ML_BUS = (0.74, 1.04)          # metal-1 ML bus and plate pads
+PLATE_LANE = 1.35              # plate driver output to Ck
+
+# contact regions: 0.18 um from licon to gate keeps a strap 0.17 um from a gate pad's li
+EDGE = 0.06 + 0.17 + 0.18
+INNER = 0.18 + 0.17 + 0.18
+
+
+# a contact column: licons on the diffusion, li over them
+def contacts(x, y0, y1):
+    count = max(1, int((y1 - y0 + 0.17 + 1e-6) / 0.34))
+    span = count * 0.17 + (count - 1) * 0.17
+    start = (y0 + y1) / 2 - span / 2
+    for i in range(count):
+        box("licon", x - 0.085, start + i * 0.34, x + 0.085, start + i * 0.34 + 0.17)
+    return start - 0.08, start + span + 0.08
+
+
+def gate_pad(x, y, length):
+    half = max(length, 0.27) / 2
+    box("poly", x - half, y - 0.165, x + half, y + 0.165)
+    square("licon", x, y, 0.17)
+    box("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+
+
+def top_pad(x, y, length):
+    gate_pad(x, y, length)
+    square("npc", x, y, 0.37)
+
+
+def mcon(x, y):
+    square("mcon", x, y, 0.17)
+    box("met1", x - 0.145, y - 0.115, x + 0.145, y + 0.115)
+
+
+def via1(x, y):
+    square("via1", x, y, 0.15)
+    box("met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+    box("met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+
+def via2(x, y):
+    square("via2", x, y, 0.2)
+    box("met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+    box("met3", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+
+
+def via3(x, y):
+    square("via3", x, y, 0.2)
+    box("met3", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+    box("met4", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
+class Chain:
+    """One diffusion strip: contact columns and gates from left to right."""
+
+    def __init__(self, kind, x0, items):
+        self.kind = kind
+        self.x = {}
+        self.span = {}
+        x = x0
+        widths = [item[2] for item in items if item[0] == "g"]
+        gate = 0
+        for index, item in enumerate(items):
+            if item[0] == "c":
+                edge = index in (0, len(items) - 1)
+                length = item[2] if len(item) > 2 else (EDGE if edge else INNER)
+                left = widths[gate - 1] if gate > 0 else widths[gate]
+                right = widths[gate] if gate < len(widths) else widths[gate - 1]
+                middle = x + length / 2
+                self.diff(x, middle, left)
+                self.diff(middle, x + length, right)
+                if index == 0:
+                    centre = x + 0.06 + 0.085
+                elif index == len(items) - 1:
+                    centre = x + length - 0.06 - 0.085
+                else:
+                    centre = middle
+                y0, y1 = self.rows(min(left, right))
+                self.span[item[1]] = contacts(centre, y0 + 0.04, y1 - 0.04)
+                self.x[item[1]] = centre
+                x += length
+            elif item[0] == "s":
+                self.diff(x, x + item[1], widths[gate - 1])
+                x += item[1]
+            else:
+                _, name, width, length = item[:4]
+                self.diff(x, x + length, width)
+                self.x[name] = x + length / 2
+                self.span[name] = self.rows(width)
+                self.length = getattr(self, "length", {})
+                self.length[name] = length
+                gate += 1
+                x += length
+        self.x1 = x
+
+    def rows(self, width):
+        if self.kind == "n":
+            return N_TOP - width, N_TOP
+        return P_BOTTOM, P_BOTTOM + width
+
+    def diff(self, x0, x1, width):
+        y0, y1 = self.rows(width)
+        box("diff", x0, y0, x1, y1)
+
+    # gate poly from the far end cap to a pad (or to the other row's far end cap)
+    def gate(self, name, pad, other=None, other_name=None):
+        x = self.x[name]
+        length = self.length[name]
+        y0, y1 = self.span[name]
+        low, high = y0 - 0.13, y1 + 0.13
+        if other is not None:
+            o0, o1 = other.span[other_name]
+            low, high = min(low, o0 - 0.13), max(high, o1 + 0.13)
+        if pad == "low":
+            low, high = min(low, LANE_LOW), max(high, LANE_LOW)
+            gate_pad(x, LANE_LOW, length)
+        elif pad == "high":
+            low, high = min(low, LANE_HIGH), max(high, LANE_HIGH)
+            gate_pad(x, LANE_HIGH, length)
+        elif pad == "top":
+            y = above(self.span[name])
+            top_pad(x, y, length)
+            high = y
+        box("poly", x - length / 2, low, x + length / 2, high)
+        return x
+
+    # li over a contact column, stretched to y
+    def strap(self, name, *ys):
+        y0, y1 = self.span[name]
+        x = self.x[name]
+        box("li", x - 0.085, min((y0,) + ys), x + 0.085, max((y1,) + ys))
+        return x
+
+
+# a pad over a pfet: licon 0.25 um from the diffusion (licon.9 with psdm.5a)
+def above(span):
+    return span[1] + 0.25 + 0.085
+
+
+def power(chain, name):
+    # vss straps down to the tap rail, vddp or vdd straps up to theirs
+    if chain.kind == "n":
+        chain.strap(name, TAP_BOTTOM[0] + 0.06)
+    else:
+        chain.strap(name, TAP_TOP[1] - 0.06)
+
+
+def li_lane(y, x0, x1):
+    box("li", x0 - 0.085, y - 0.165, x1 + 0.085, y + 0.165)
+
+
+def m1_lane(y, x0, x1):
+    box("met1", x0 - 0.16, y - 0.145, x1 + 0.16, y + 0.145)
+
+
+# ---------------------------------------------------------------- MIM array
+UNIT = 1.4
+UNIT_PITCH = 2.88   # 1.48 um between capm edges: plates 1.2 um apart
+ARRAY_X = 0.5
+CAPM_Y = (1.2, 2.6)
+PLATE_Y = (0.70, 2.74)
+PAD_Y = 0.89        # via2 row in the plate extension
+ROLE = ["dummy", "cc", "cc", "cc", "ck", "cc", "cc", "cc", "cc", "dummy"]
+
+
+def capm_x(i):
+    return ARRAY_X + i * UNIT_PITCH
+
+
+# ---------------------------------------------------------------- devices
+CK_X = capm_x(4) + UNIT / 2
+
+# precharge and its turn-off compensation
+s1p = Chain("p", 6.9, [("c", "ml_a"), ("g", "pre1", 1.5, 0.15), ("c", "vddp"), ("g", "pre2", 1.5, 0.15),
+                       ("c", "ml_b"), ("g", "dummy", 1.5, 0.15), ("c", "ml_c")])
+s2x = s1p.x1 + 0.4
+s2n = Chain("n", s2x, [("c", "pre_d"), ("g", "g", 0.42, 0.15), ("c", "vss")])
+s2p = Chain("p", s2x, [("c", "pre_d"), ("g", "g", 0.84, 0.15), ("c", "vddp")])
+
+# plate driver, output under Ck
+s3x = CK_X + 0.145 - (EDGE + 0.15 + INNER + 0.15 + EDGE)
+s3n = Chain("n", s3x, [("c", "kick_b"), ("g", "g1", 0.42, 0.15), ("c", "vss"), ("g", "g2", 0.42, 0.15),
+                       ("c", "plate")])
+s3p = Chain("p", s3x, [("c", "kick_b"), ("g", "g1", 0.84, 0.15), ("c", "vddp"), ("g", "g2", 0.84, 0.15),
+                       ("c", "plate")])
+
+# auto-zero gate and sense inverter; 0.65 um between the standard and the lvt pfet gate
+AZN_X = s3p.x1 + 0.45
+s4x = AZN_X + 0.45
+s4n = Chain("n", s4x, [("c", "sense"), ("g", "az", 0.42, 0.15), ("c", "out", 0.65), ("g", "inv", 0.6, 0.35),
+                       ("c", "vss")])
+s4p = Chain("p", s4x, [("c", "sense"), ("g", "az", 0.42, 0.15), ("c", "out", 0.65), ("g", "inv", 0.6, 0.35),
+                       ("c", "vddp")])
+
+# latch: clocked input inverter and clocked feedback inverter share the hit node
+s5x = s4p.x1 + 0.6
+s5n = Chain("n", s5x, [("c", "vss_a"), ("g", "in", 0.42, 0.15), ("s", 0.35), ("g", "clk_a", 0.42, 0.15),
+                       ("c", "hit"), ("g", "clk_b", 0.42, 0.15), ("s", 0.35), ("g", "back", 0.42, 0.15),
+                       ("c", "vss_b")])
+s5p = Chain("p", s5x, [("c", "vddp_a"), ("g", "in", 0.42, 0.15), ("s", 0.35), ("g", "clk_a", 0.42, 0.15),
+                       ("c", "hit"), ("g", "clk_b", 0.42, 0.15), ("s", 0.35), ("g", "back", 0.42, 0.15),
+                       ("c", "vddp_b")])
+# latch forward inverter
+s6x = s5p.x1 + 0.4
+s6n = Chain("n", s6x, [("c", "vss"), ("g", "g", 0.42, 0.15), ("c", "hit_b")])
+s6p = Chain("p", s6x, [("c", "vddp"), ("g", "g", 0.42, 0.15), ("c", "hit_b")])
+
+VDDP_WELL = (s1p.x.get("ml_a") - 0.145 - 0.3, s6p.x1 + 0.3)
+
+# isolation NAND2 and output inverter on vdd, in their own well
+s7x = VDDP_WELL[1] + 1.27 + 0.3
+s7n = Chain("n", s7x, [("c", "iso"), ("g", "hit", 0.84, 0.15), ("s", INNER), ("g", "awake", 0.84, 0.15),
+                       ("c", "vss")])
+s7p = Chain("p", s7x, [("c", "vdd_a"), ("g", "hit", 0.42, 0.15), ("c", "iso"), ("g", "awake", 0.42, 0.15),
+                       ("c", "vdd_b")])
+s8x = s7p.x1 + 0.4
+s8n = Chain("n", s8x, [("c", "vss"), ("g", "g", 0.84, 0.15), ("c", "match")])
+s8p = Chain("p", s8x, [("c", "vdd"), ("g", "g", 1.68, 0.15), ("c", "match")])
+VDD_WELL = (s7x - 0.3, s8p.x1 + 0.3)
+
+# phase lines and rails in metal 2 along the column
+COLUMN = {
+    "pre_n": s2p.x["g"], "kick": s3p.x["g1"], "az_n": AZN_X, "az": s4n.x["az"],
+    "lat": s5n.x["clk_a"], "lat_n": s5n.x["clk_b"], "awake": s7n.x["awake"],
+}
+RAIL = {"vss": [1.2, 27.2], "vddp": [VDDP_WELL[0] + 0.45], "vdd": [VDD_WELL[1] - 0.45]}
+
+# ---------------------------------------------------------------- wiring of one slice
+# precharge: pre_n pads joined in li, ML straps down to the bus
+s1p.gate("pre1", "high")
+s1p.gate("pre2", "high")
+li_lane(LANE_HIGH, s1p.x["pre1"], s1p.x["pre2"])
+dummy_gate = s1p.gate("dummy", "top")
+pad_y = above(s1p.span["dummy"])
+for name in ("ml_a", "ml_b", "ml_c"):
+    mcon(s1p.strap(name, PAD_Y - 0.1), PAD_Y)
+power(s1p, "vddp")
+
+# pre_d inverter, its output to the dummy's gate over the top
+s2p.gate("g", "high", s2n, "g")
+x = s2n.strap("pre_d", s2p.span["pre_d"][1])
+s2p.strap("pre_d", pad_y + 0.165)
+li_lane(pad_y, dummy_gate, x)
+power(s2n, "vss")
+power(s2p, "vddp")
+mcon(s1p.x["pre1"], LANE_HIGH)
+mcon(s2p.x["g"], LANE_HIGH)
+m1_lane(LANE_HIGH, s1p.x["pre1"], s2p.x["g"])
+via1(s2p.x["g"], LANE_HIGH)
+
+# plate driver
+s3p.gate("g1", "low", s3n, "g1")
+s3p.gate("g2", "high", s3n, "g2")
+mcon(s3p.x["g1"], LANE_LOW)
+via1(s3p.x["g1"], LANE_LOW)
+x = s3n.strap("kick_b", s3p.span["kick_b"][1])
+li_lane(LANE_HIGH, x, s3p.x["g2"])
+x = s3n.strap("plate", s3p.span["plate"][1], PLATE_LANE - 0.165)
+mcon(x, PLATE_LANE)
+via1(x, PLATE_LANE)
+box("met2", x - 0.13, PAD_Y, x + 0.13, PLATE_LANE)
+power(s3n, "vss")
+power(s3p, "vddp")
+
+# auto-zero gate: az from below the pfet, az_n over the top to its line on the left
+s4n.gate("az", "low")
+mcon(s4n.x["az"], LANE_LOW)
+via1(s4n.x["az"], LANE_LOW)
+s4p.gate("az", "top")
+azn_pad = above(s4p.span["az"])
+mcon(s4p.x["az"], azn_pad)
+m1_lane(azn_pad, AZN_X, s4p.x["az"])
+via1(AZN_X, azn_pad)
+# sense inverter; the sense input rises in metal 1 at its gate to the island under the top plates
+s4p.gate("inv", "high", s4n, "inv")
+x = s4n.strap("sense", s4p.span["sense"][1])
+mcon(x, LANE_HIGH)
+inv = s4p.x["inv"]
+mcon(inv, LANE_HIGH)
+m1_lane(LANE_HIGH, x, inv)
+ISLAND_Y = 4.26
+box("met1", inv - 0.16, LANE_HIGH, inv + 0.16, ISLAND_Y + 0.13)
+via1(inv, ISLAND_Y)
+box("met2", inv - 0.13, ISLAND_Y - 0.16, inv + 0.585, ISLAND_Y + 0.16)
+via2(inv + 0.4, ISLAND_Y)
+box("met3", inv + 0.2, ISLAND_Y - 0.3, inv + 1.1, ISLAND_Y + 0.3)
+via3(inv + 0.8, ISLAND_Y)
+SENSE_BRANCH = inv + 0.8
+out = s4n.strap("out", s4p.span["out"][1])
+power(s4n, "vss")
+power(s4p, "vddp")
+# lvt implant over both nfets and the inverter's pfet only
+box("lvtn", s4n.x["az"] - 0.075 - 0.18, N_TOP - 0.6 - 0.18, s4n.x["inv"] + 0.175 + 0.18, N_TOP + 0.18)
+box("lvtn", inv - 0.175 - 0.18, P_BOTTOM - 0.18, inv + 0.175 + 0.18, P_BOTTOM + 0.6 + 0.18)
+
+# latch input and feedback
+s5p.gate("in", "low", s5n, "in")
+li_lane(LANE_LOW, out, s5p.x["in"])
+s5n.gate("clk_a", "low")                      # lat
+mcon(s5n.x["clk_a"], LANE_LOW)
+via1(s5n.x["clk_a"], LANE_LOW)
+s5n.gate("clk_b", "low")                      # lat_n
+mcon(s5n.x["clk_b"], LANE_LOW)
+via1(s5n.x["clk_b"], LANE_LOW)
+s5p.gate("clk_a", "top")                      # lat_n, over the top to its line
+level_one = above(s5p.span["clk_a"])
+level_two = level_one + 0.525
+mcon(s5p.x["clk_a"], level_one)
+m1_lane(level_one, s5p.x["clk_a"], s5n.x["clk_b"])
+via1(s5n.x["clk_b"], level_one)
+s5p.gate("clk_b", "top")                      # lat, over the top to its line
+box("li", s5p.x["clk_b"] - 0.085, level_one, s5p.x["clk_b"] + 0.085, level_two + 0.145)
+mcon(s5p.x["clk_b"], level_two)
+m1_lane(level_two, s5n.x["clk_a"], s5p.x["clk_b"])
+via1(s5n.x["clk_a"], level_two)
+s5p.gate("back", "low", s5n, "back")
+hit = s5n.strap("hit", s5p.span["hit"][1])
+for name in ("vss_a", "vss_b"):
+    power(s5n, name)
+for name in ("vddp_a", "vddp_b"):
+    power(s5p, name)
+
+# forward inverter
+s6p.gate("g", "high", s6n, "g")
+li_lane(LANE_HIGH, hit, s6p.x["g"])
+x = s6n.strap("hit_b", s6p.span["hit_b"][1])
+li_lane(LANE_LOW, s5p.x["back"], x)
+power(s6n, "vss")
+power(s6p, "vddp")
+
+# isolation NAND2, hit in metal 1 over the well gap
+s7p.gate("hit", "high", s7n, "hit")
+mcon(s6p.x["g"], LANE_HIGH)
+mcon(s7p.x["hit"], LANE_HIGH)
+m1_lane(LANE_HIGH, s6p.x["g"], s7p.x["hit"])
+s7p.gate("awake", "low", s7n, "awake")
+mcon(s7p.x["awake"], LANE_LOW)
+via1(s7p.x["awake"], LANE_LOW)
+x = s7n.strap("iso", LANE_LOW + 0.165)
+iso = s7p.strap("iso", LANE_LOW - 0.165)
+li_lane(LANE_LOW, x, iso)
+power(s7n, "vss")
+power(s7p, "vdd_a")
+power(s7p, "vdd_b")
+
+# output inverter, match in metal 1 to the slice's right edge
+s8p.gate("g", "high", s8n, "g")
+li_lane(LANE_HIGH, iso, s8p.x["g"])
+match = s8n.strap("match", s8p.span["match"][1])
+mcon(match, LANE_LOW)
+box("met1", match - 0.145, LANE_LOW - 0.145, WIDTH, LANE_LOW + 0.145)
+power(s8n, "vss")
+power(s8p, "vdd")
+
+# ---------------------------------------------------------------- implants, wells, taps, rails
+box("psdm", 0.15, 0.025, WIDTH - 0.15, 0.73)
+box("nsdm", 0.15, 0.73, WIDTH - 0.15, 1.85)
+box("psdm", VDDP_WELL[0], 2.895, VDD_WELL[1], 4.83)
+box("npc", VDDP_WELL[0], LANE_LOW - 0.185, VDD_WELL[1], LANE_HIGH + 0.185)
+box("tap", 0.3, TAP_BOTTOM[0], WIDTH - 0.3, TAP_BOTTOM[1])
+box("li", 0.3, TAP_BOTTOM[0] + 0.06, WIDTH - 0.3, TAP_BOTTOM[1] - 0.06)
+box("met1", 0.15, TAP_BOTTOM[0], WIDTH - 0.15, TAP_BOTTOM[1])
+x = 0.5
+while x < WIDTH - 0.5:
+    square("licon", x, sum(TAP_BOTTOM) / 2, 0.17)
+    square("mcon", x, sum(TAP_BOTTOM) / 2, 0.17)
+    x += 0.6
+for well in (VDDP_WELL, VDD_WELL):
+    box("nwell", well[0], NWELL_BOTTOM, well[1], PITCH)
+    box("nsdm", well[0] + 0.175, TAP_TOP[0] - 0.125, well[1] - 0.175, TAP_TOP[1] + 0.125)
+    box("tap", well[0] + 0.3, TAP_TOP[0], well[1] - 0.3, TAP_TOP[1])
+    box("li", well[0] + 0.3, TAP_TOP[0] + 0.06, well[1] - 0.3, TAP_TOP[1] - 0.06)
+    box("met1", well[0] + 0.15, TAP_TOP[0], well[1] - 0.15, TAP_TOP[1])
+    x = well[0] + 0.5
+    while x < well[1] - 0.5:
+        square("licon", x, sum(TAP_TOP) / 2, 0.17)
+        square("mcon", x, sum(TAP_TOP) / 2, 0.17)
+        x += 0.6
+
+# ---------------------------------------------------------------- MIM row over the devices
+lines = [(x, 0.13) for x in COLUMN.values()] + [(x, 0.25) for xs in RAIL.values() for x in xs]
+
+
+def clear(x):
+    return all(abs(x - c) >= 0.185 + 0.14 + half for c, half in lines)
+
+
+pads = []
+for i, role in enumerate(ROLE):
+    x0 = capm_x(i)
+    box("capm", x0, CAPM_Y[0], x0 + UNIT, CAPM_Y[1])
+    box("met3", x0 - 0.14, PLATE_Y[0], x0 + UNIT + 0.14, PLATE_Y[1])
+    box("met4", x0, CAPM_Y[0], x0 + UNIT, CAPM_Y[1])
+    for vx in (0.3, 0.7, 1.1):
+        for vy in (0.3, 0.7, 1.1):
+            square("via3", x0 + vx, CAPM_Y[0] + vy, 0.2)
+    if role == "ck":
+        px = CK_X
+    elif role == "dummy":
+        px = min(RAIL["vss"], key=lambda r: abs(r - (x0 + UNIT / 2)))
+    else:
+        # the plate's via nearest its middle that keeps clear of the column lines
+        px = min((x0 + 0.2 + 0.05 * j for j in range(21) if clear(x0 + 0.2 + 0.05 * j)),
+                 key=lambda x: abs(x - x0 - UNIT / 2))
+    pads.append(px)
+    via2(px, PAD_Y)
+    if role == "cc":
+        via1(px, PAD_Y)
+    if role == "dummy":
+        # top plate shorted to its own bottom plate
+        vx = px + 0.5 if px + 0.5 < x0 + UNIT else px - 0.5
+        via3(vx, PAD_Y)
+        box("met4", vx - 0.165, PAD_Y - 0.165, vx + 0.165, CAPM_Y[0] + 0.2)
+
+# ML bus under the Cc plates, from the slice's left edge
+ml_end = max(p for p, r in zip(pads, ROLE) if r == "cc")
+box("met1", 0.0, ML_BUS[0], ml_end + 0.16, ML_BUS[1])
+# sense input: top plates of Cc and Ck joined in metal 4, one branch down to the island
+box("met4", capm_x(1), 1.7, capm_x(8) + UNIT, 2.1)
+box("met4", SENSE_BRANCH - 0.2, 2.1, SENSE_BRANCH + 0.2, ISLAND_Y + 0.2)
+
+# ---------------------------------------------------------------- the block
+HEIGHT = SLICES * PITCH
+for k in range(SLICES):
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(0.0, k * PITCH)))
+
+
+def label(name, text, x, y):
+    top.shapes(layer[name]).insert(db.DText(text, x, y))
+
+
+for name, x in COLUMN.items():
+    box("met2", x - 0.13, 0.0, x + 0.13, HEIGHT, top)
+    label("met2_label", name, x, HEIGHT - 0.3)
+for name, xs in RAIL.items():
+    for x in xs:
+        box("met2", x - 0.25, 0.0, x + 0.25, HEIGHT, top)
+        for k in range(SLICES):
+            rail = TAP_BOTTOM if name == "vss" else TAP_TOP
+            y = k * PITCH + sum(rail) / 2
+            top.shapes(layer["via1"]).insert(db.DBox(x - 0.075, y - 0.075, x + 0.075, y + 0.075))
+    label("met2_label", name, xs[0], HEIGHT - 0.3)
+for k in range(SLICES):
+    label("met1_label", f"ml{k}", 0.15, k * PITCH + sum(ML_BUS) / 2)
+    label("met1_label", f"match{k}", WIDTH - 0.15, k * PITCH + LANE_LOW)
+
+output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ml_slice4.gds"
+layout.write(output)
