@@ -5,7 +5,8 @@
 # lines and rails), metal 3 the MIM bottom plates, metal 4 the top plates on the sense input.
 # The MIM array of a slice (dummy, 3 Cc, Ck, 4 Cc, dummy) lies over its devices. Every unit,
 # dummies too, has its own metal-3 plate at a 2.88 um pitch, so separate plates keep 1.2 um
-# (capm.2b on the plate grown by 0.14 um); the ML plates are joined in metal 1 under them.
+# (capm.2b on the plate grown by 0.14 um). The ML plates drop through metal-2 pads to an ML
+# bus in metal 1, since metal 2 carries the column lines.
 import sys
 import klayout.db as db
 
@@ -105,6 +106,7 @@ class Chain:
         self.kind = kind
         self.x = {}
         self.span = {}
+        self.length = {}
         x = x0
         widths = [item[2] for item in items if item[0] == "g"]
         gate = 0
@@ -135,7 +137,6 @@ class Chain:
                 self.diff(x, x + length, width)
                 self.x[name] = x + length / 2
                 self.span[name] = self.rows(width)
-                self.length = getattr(self, "length", {})
                 self.length[name] = length
                 gate += 1
                 x += length
@@ -219,111 +220,112 @@ def capm_x(i):
 CK_X = capm_x(4) + UNIT / 2
 
 # precharge and its turn-off compensation
-s1p = Chain("p", 6.9, [("c", "ml_a"), ("g", "pre1", 1.5, 0.15), ("c", "vddp"), ("g", "pre2", 1.5, 0.15),
+precharge = Chain("p", 6.9, [("c", "ml_a"), ("g", "pre1", 1.5, 0.15), ("c", "vddp"), ("g", "pre2", 1.5, 0.15),
                        ("c", "ml_b"), ("g", "dummy", 1.5, 0.15), ("c", "ml_c")])
-s2x = s1p.x1 + 0.4
-s2n = Chain("n", s2x, [("c", "pre_d"), ("g", "g", 0.42, 0.15), ("c", "vss")])
-s2p = Chain("p", s2x, [("c", "pre_d"), ("g", "g", 0.84, 0.15), ("c", "vddp")])
+predriver_x = precharge.x1 + 0.4
+predriver_n = Chain("n", predriver_x, [("c", "pre_d"), ("g", "g", 0.42, 0.15), ("c", "vss")])
+predriver_p = Chain("p", predriver_x, [("c", "pre_d"), ("g", "g", 0.84, 0.15), ("c", "vddp")])
 
 # plate driver, output under Ck
-s3x = CK_X + 0.145 - (EDGE + 0.15 + INNER + 0.15 + EDGE)
-s3n = Chain("n", s3x, [("c", "kick_b"), ("g", "g1", 0.42, 0.15), ("c", "vss"), ("g", "g2", 0.42, 0.15),
+plate_x = CK_X + 0.145 - (EDGE + 0.15 + INNER + 0.15 + EDGE)
+plate_n = Chain("n", plate_x, [("c", "kick_b"), ("g", "g1", 0.42, 0.15), ("c", "vss"), ("g", "g2", 0.42, 0.15),
                        ("c", "plate")])
-s3p = Chain("p", s3x, [("c", "kick_b"), ("g", "g1", 0.84, 0.15), ("c", "vddp"), ("g", "g2", 0.84, 0.15),
+plate_p = Chain("p", plate_x, [("c", "kick_b"), ("g", "g1", 0.84, 0.15), ("c", "vddp"), ("g", "g2", 0.84, 0.15),
                        ("c", "plate")])
 
-# auto-zero gate and sense inverter; 0.65 um between the standard and the lvt pfet gate
-AZN_X = s3p.x1 + 0.45
-s4x = AZN_X + 0.45
-s4n = Chain("n", s4x, [("c", "sense"), ("g", "az", 0.42, 0.15), ("c", "out", 0.65), ("g", "inv", 0.6, 0.35),
+# auto-zero gate and sense inverter; 0.65 um between the standard and the lvt pfet gate (lvtn.3b)
+AZ_N_LINE = plate_p.x1 + 0.45
+sense_x = AZ_N_LINE + 0.45
+sense_n = Chain("n", sense_x, [("c", "sense"), ("g", "az", 0.42, 0.15), ("c", "out", 0.65), ("g", "inv", 0.6, 0.35),
                        ("c", "vss")])
-s4p = Chain("p", s4x, [("c", "sense"), ("g", "az", 0.42, 0.15), ("c", "out", 0.65), ("g", "inv", 0.6, 0.35),
+sense_p = Chain("p", sense_x, [("c", "sense"), ("g", "az", 0.42, 0.15), ("c", "out", 0.65), ("g", "inv", 0.6, 0.35),
                        ("c", "vddp")])
 
 # latch: clocked input inverter and clocked feedback inverter share the hit node
-s5x = s4p.x1 + 0.6
-s5n = Chain("n", s5x, [("c", "vss_a"), ("g", "in", 0.42, 0.15), ("s", 0.35), ("g", "clk_a", 0.42, 0.15),
+latch_x = sense_p.x1 + 0.6
+latch_n = Chain("n", latch_x, [("c", "vss_a"), ("g", "in", 0.42, 0.15), ("s", 0.35), ("g", "clk_a", 0.42, 0.15),
                        ("c", "hit"), ("g", "clk_b", 0.42, 0.15), ("s", 0.35), ("g", "back", 0.42, 0.15),
                        ("c", "vss_b")])
-s5p = Chain("p", s5x, [("c", "vddp_a"), ("g", "in", 0.42, 0.15), ("s", 0.35), ("g", "clk_a", 0.42, 0.15),
+latch_p = Chain("p", latch_x, [("c", "vddp_a"), ("g", "in", 0.42, 0.15), ("s", 0.35), ("g", "clk_a", 0.42, 0.15),
                        ("c", "hit"), ("g", "clk_b", 0.42, 0.15), ("s", 0.35), ("g", "back", 0.42, 0.15),
                        ("c", "vddp_b")])
 # latch forward inverter
-s6x = s5p.x1 + 0.4
-s6n = Chain("n", s6x, [("c", "vss"), ("g", "g", 0.42, 0.15), ("c", "hit_b")])
-s6p = Chain("p", s6x, [("c", "vddp"), ("g", "g", 0.42, 0.15), ("c", "hit_b")])
+forward_x = latch_p.x1 + 0.4
+forward_n = Chain("n", forward_x, [("c", "vss"), ("g", "g", 0.42, 0.15), ("c", "hit_b")])
+forward_p = Chain("p", forward_x, [("c", "vddp"), ("g", "g", 0.42, 0.15), ("c", "hit_b")])
 
-VDDP_WELL = (s1p.x.get("ml_a") - 0.145 - 0.3, s6p.x1 + 0.3)
+VDDP_WELL = (precharge.x.get("ml_a") - 0.145 - 0.3, forward_p.x1 + 0.3)
 
 # isolation NAND2 and output inverter on vdd, in their own well
-s7x = VDDP_WELL[1] + 1.27 + 0.3
-s7n = Chain("n", s7x, [("c", "iso"), ("g", "hit", 0.84, 0.15), ("s", INNER), ("g", "awake", 0.84, 0.15),
+nand_x = VDDP_WELL[1] + 1.27 + 0.3
+nand_n = Chain("n", nand_x, [("c", "iso"), ("g", "hit", 0.84, 0.15), ("s", INNER), ("g", "awake", 0.84, 0.15),
                        ("c", "vss")])
-s7p = Chain("p", s7x, [("c", "vdd_a"), ("g", "hit", 0.42, 0.15), ("c", "iso"), ("g", "awake", 0.42, 0.15),
+nand_p = Chain("p", nand_x, [("c", "vdd_a"), ("g", "hit", 0.42, 0.15), ("c", "iso"), ("g", "awake", 0.42, 0.15),
                        ("c", "vdd_b")])
-s8x = s7p.x1 + 0.4
-s8n = Chain("n", s8x, [("c", "vss"), ("g", "g", 0.84, 0.15), ("c", "match")])
-s8p = Chain("p", s8x, [("c", "vdd"), ("g", "g", 1.68, 0.15), ("c", "match")])
-VDD_WELL = (s7x - 0.3, s8p.x1 + 0.3)
+output_x = nand_p.x1 + 0.4
+output_n = Chain("n", output_x, [("c", "vss"), ("g", "g", 0.84, 0.15), ("c", "match")])
+output_p = Chain("p", output_x, [("c", "vdd"), ("g", "g", 1.68, 0.15), ("c", "match")])
+VDD_WELL = (nand_x - 0.3, output_p.x1 + 0.3)
 
 # phase lines and rails in metal 2 along the column
 COLUMN = {
-    "pre_n": s2p.x["g"], "kick": s3p.x["g1"], "az_n": AZN_X, "az": s4n.x["az"],
-    "lat": s5n.x["clk_a"], "lat_n": s5n.x["clk_b"], "awake": s7n.x["awake"],
+    "pre_n": predriver_p.x["g"], "kick": plate_p.x["g1"], "az_n": AZ_N_LINE, "az": sense_n.x["az"],
+    "lat": latch_n.x["clk_a"], "lat_n": latch_n.x["clk_b"], "awake": nand_n.x["awake"],
 }
 RAIL = {"vss": [1.2, 27.2], "vddp": [VDDP_WELL[0] + 0.45], "vdd": [VDD_WELL[1] - 0.45]}
 
 # ---------------------------------------------------------------- wiring of one slice
 # precharge: pre_n pads joined in li, ML straps down to the bus
-s1p.gate("pre1", "high")
-s1p.gate("pre2", "high")
-li_lane(LANE_HIGH, s1p.x["pre1"], s1p.x["pre2"])
-dummy_gate = s1p.gate("dummy", "top")
-pad_y = above(s1p.span["dummy"])
+precharge.gate("pre1", "high")
+precharge.gate("pre2", "high")
+li_lane(LANE_HIGH, precharge.x["pre1"], precharge.x["pre2"])
+dummy_gate = precharge.gate("dummy", "top")
+pad_y = above(precharge.span["dummy"])
 for name in ("ml_a", "ml_b", "ml_c"):
-    mcon(s1p.strap(name, PAD_Y - 0.1), PAD_Y)
-power(s1p, "vddp")
+    mcon(precharge.strap(name, PAD_Y - 0.1), PAD_Y)
+power(precharge, "vddp")
 
 # pre_d inverter, its output to the dummy's gate over the top
-s2p.gate("g", "high", s2n, "g")
-x = s2n.strap("pre_d", s2p.span["pre_d"][1])
-s2p.strap("pre_d", pad_y + 0.165)
+predriver_p.gate("g", "high", predriver_n, "g")
+x = predriver_n.strap("pre_d", predriver_p.span["pre_d"][1])
+predriver_p.strap("pre_d", pad_y + 0.165)
 li_lane(pad_y, dummy_gate, x)
-power(s2n, "vss")
-power(s2p, "vddp")
-mcon(s1p.x["pre1"], LANE_HIGH)
-mcon(s2p.x["g"], LANE_HIGH)
-m1_lane(LANE_HIGH, s1p.x["pre1"], s2p.x["g"])
-via1(s2p.x["g"], LANE_HIGH)
+power(predriver_n, "vss")
+power(predriver_p, "vddp")
+mcon(precharge.x["pre1"], LANE_HIGH)
+mcon(predriver_p.x["g"], LANE_HIGH)
+m1_lane(LANE_HIGH, precharge.x["pre1"], predriver_p.x["g"])
+via1(predriver_p.x["g"], LANE_HIGH)
 
 # plate driver
-s3p.gate("g1", "low", s3n, "g1")
-s3p.gate("g2", "high", s3n, "g2")
-mcon(s3p.x["g1"], LANE_LOW)
-via1(s3p.x["g1"], LANE_LOW)
-x = s3n.strap("kick_b", s3p.span["kick_b"][1])
-li_lane(LANE_HIGH, x, s3p.x["g2"])
-x = s3n.strap("plate", s3p.span["plate"][1], PLATE_LANE - 0.165)
+plate_p.gate("g1", "low", plate_n, "g1")
+plate_p.gate("g2", "high", plate_n, "g2")
+mcon(plate_p.x["g1"], LANE_LOW)
+via1(plate_p.x["g1"], LANE_LOW)
+x = plate_n.strap("kick_b", plate_p.span["kick_b"][1])
+li_lane(LANE_HIGH, x, plate_p.x["g2"])
+x = plate_n.strap("plate", plate_p.span["plate"][1], PLATE_LANE - 0.165)
 mcon(x, PLATE_LANE)
 via1(x, PLATE_LANE)
 box("met2", x - 0.13, PAD_Y, x + 0.13, PLATE_LANE)
-power(s3n, "vss")
-power(s3p, "vddp")
+power(plate_n, "vss")
+power(plate_p, "vddp")
 
-# auto-zero gate: az from below the pfet, az_n over the top to its line on the left
-s4n.gate("az", "low")
-mcon(s4n.x["az"], LANE_LOW)
-via1(s4n.x["az"], LANE_LOW)
-s4p.gate("az", "top")
-azn_pad = above(s4p.span["az"])
-mcon(s4p.x["az"], azn_pad)
-m1_lane(azn_pad, AZN_X, s4p.x["az"])
-via1(AZN_X, azn_pad)
-# sense inverter; the sense input rises in metal 1 at its gate to the island under the top plates
-s4p.gate("inv", "high", s4n, "inv")
-x = s4n.strap("sense", s4p.span["sense"][1])
+# auto-zero gate: az from the lower lane, az_n over the pfet to its line on the left
+sense_n.gate("az", "low")
+mcon(sense_n.x["az"], LANE_LOW)
+via1(sense_n.x["az"], LANE_LOW)
+sense_p.gate("az", "top")
+azn_pad = above(sense_p.span["az"])
+mcon(sense_p.x["az"], azn_pad)
+m1_lane(azn_pad, AZ_N_LINE, sense_p.x["az"])
+via1(AZ_N_LINE, azn_pad)
+# sense inverter; the sense input rises in metal 1 over its gate to a metal-3 island
+# 1.2 um clear of the plates, where the metal-4 top plates come down
+sense_p.gate("inv", "high", sense_n, "inv")
+x = sense_n.strap("sense", sense_p.span["sense"][1])
 mcon(x, LANE_HIGH)
-inv = s4p.x["inv"]
+inv = sense_p.x["inv"]
 mcon(inv, LANE_HIGH)
 m1_lane(LANE_HIGH, x, inv)
 ISLAND_Y = 4.26
@@ -334,71 +336,71 @@ via2(inv + 0.4, ISLAND_Y)
 box("met3", inv + 0.2, ISLAND_Y - 0.3, inv + 1.1, ISLAND_Y + 0.3)
 via3(inv + 0.8, ISLAND_Y)
 SENSE_BRANCH = inv + 0.8
-out = s4n.strap("out", s4p.span["out"][1])
-power(s4n, "vss")
-power(s4p, "vddp")
+out = sense_n.strap("out", sense_p.span["out"][1])
+power(sense_n, "vss")
+power(sense_p, "vddp")
 # lvt implant over both nfets and the inverter's pfet only
-box("lvtn", s4n.x["az"] - 0.075 - 0.18, N_TOP - 0.6 - 0.18, s4n.x["inv"] + 0.175 + 0.18, N_TOP + 0.18)
+box("lvtn", sense_n.x["az"] - 0.075 - 0.18, N_TOP - 0.6 - 0.18, sense_n.x["inv"] + 0.175 + 0.18, N_TOP + 0.18)
 box("lvtn", inv - 0.175 - 0.18, P_BOTTOM - 0.18, inv + 0.175 + 0.18, P_BOTTOM + 0.6 + 0.18)
 
 # latch input and feedback
-s5p.gate("in", "low", s5n, "in")
-li_lane(LANE_LOW, out, s5p.x["in"])
-s5n.gate("clk_a", "low")                      # lat
-mcon(s5n.x["clk_a"], LANE_LOW)
-via1(s5n.x["clk_a"], LANE_LOW)
-s5n.gate("clk_b", "low")                      # lat_n
-mcon(s5n.x["clk_b"], LANE_LOW)
-via1(s5n.x["clk_b"], LANE_LOW)
-s5p.gate("clk_a", "top")                      # lat_n, over the top to its line
-level_one = above(s5p.span["clk_a"])
+latch_p.gate("in", "low", latch_n, "in")
+li_lane(LANE_LOW, out, latch_p.x["in"])
+latch_n.gate("clk_a", "low")                      # lat
+mcon(latch_n.x["clk_a"], LANE_LOW)
+via1(latch_n.x["clk_a"], LANE_LOW)
+latch_n.gate("clk_b", "low")                      # lat_n
+mcon(latch_n.x["clk_b"], LANE_LOW)
+via1(latch_n.x["clk_b"], LANE_LOW)
+latch_p.gate("clk_a", "top")                      # lat_n, over the top to its line
+level_one = above(latch_p.span["clk_a"])
 level_two = level_one + 0.525
-mcon(s5p.x["clk_a"], level_one)
-m1_lane(level_one, s5p.x["clk_a"], s5n.x["clk_b"])
-via1(s5n.x["clk_b"], level_one)
-s5p.gate("clk_b", "top")                      # lat, over the top to its line
-box("li", s5p.x["clk_b"] - 0.085, level_one, s5p.x["clk_b"] + 0.085, level_two + 0.145)
-mcon(s5p.x["clk_b"], level_two)
-m1_lane(level_two, s5n.x["clk_a"], s5p.x["clk_b"])
-via1(s5n.x["clk_a"], level_two)
-s5p.gate("back", "low", s5n, "back")
-hit = s5n.strap("hit", s5p.span["hit"][1])
+mcon(latch_p.x["clk_a"], level_one)
+m1_lane(level_one, latch_p.x["clk_a"], latch_n.x["clk_b"])
+via1(latch_n.x["clk_b"], level_one)
+latch_p.gate("clk_b", "top")                      # lat, over the top to its line
+box("li", latch_p.x["clk_b"] - 0.085, level_one, latch_p.x["clk_b"] + 0.085, level_two + 0.145)
+mcon(latch_p.x["clk_b"], level_two)
+m1_lane(level_two, latch_n.x["clk_a"], latch_p.x["clk_b"])
+via1(latch_n.x["clk_a"], level_two)
+latch_p.gate("back", "low", latch_n, "back")
+hit = latch_n.strap("hit", latch_p.span["hit"][1])
 for name in ("vss_a", "vss_b"):
-    power(s5n, name)
+    power(latch_n, name)
 for name in ("vddp_a", "vddp_b"):
-    power(s5p, name)
+    power(latch_p, name)
 
 # forward inverter
-s6p.gate("g", "high", s6n, "g")
-li_lane(LANE_HIGH, hit, s6p.x["g"])
-x = s6n.strap("hit_b", s6p.span["hit_b"][1])
-li_lane(LANE_LOW, s5p.x["back"], x)
-power(s6n, "vss")
-power(s6p, "vddp")
+forward_p.gate("g", "high", forward_n, "g")
+li_lane(LANE_HIGH, hit, forward_p.x["g"])
+x = forward_n.strap("hit_b", forward_p.span["hit_b"][1])
+li_lane(LANE_LOW, latch_p.x["back"], x)
+power(forward_n, "vss")
+power(forward_p, "vddp")
 
 # isolation NAND2, hit in metal 1 over the well gap
-s7p.gate("hit", "high", s7n, "hit")
-mcon(s6p.x["g"], LANE_HIGH)
-mcon(s7p.x["hit"], LANE_HIGH)
-m1_lane(LANE_HIGH, s6p.x["g"], s7p.x["hit"])
-s7p.gate("awake", "low", s7n, "awake")
-mcon(s7p.x["awake"], LANE_LOW)
-via1(s7p.x["awake"], LANE_LOW)
-x = s7n.strap("iso", LANE_LOW + 0.165)
-iso = s7p.strap("iso", LANE_LOW - 0.165)
+nand_p.gate("hit", "high", nand_n, "hit")
+mcon(forward_p.x["g"], LANE_HIGH)
+mcon(nand_p.x["hit"], LANE_HIGH)
+m1_lane(LANE_HIGH, forward_p.x["g"], nand_p.x["hit"])
+nand_p.gate("awake", "low", nand_n, "awake")
+mcon(nand_p.x["awake"], LANE_LOW)
+via1(nand_p.x["awake"], LANE_LOW)
+x = nand_n.strap("iso", LANE_LOW + 0.165)
+iso = nand_p.strap("iso", LANE_LOW - 0.165)
 li_lane(LANE_LOW, x, iso)
-power(s7n, "vss")
-power(s7p, "vdd_a")
-power(s7p, "vdd_b")
+power(nand_n, "vss")
+power(nand_p, "vdd_a")
+power(nand_p, "vdd_b")
 
 # output inverter, match in metal 1 to the slice's right edge
-s8p.gate("g", "high", s8n, "g")
-li_lane(LANE_HIGH, iso, s8p.x["g"])
-match = s8n.strap("match", s8p.span["match"][1])
+output_p.gate("g", "high", output_n, "g")
+li_lane(LANE_HIGH, iso, output_p.x["g"])
+match = output_n.strap("match", output_p.span["match"][1])
 mcon(match, LANE_LOW)
 box("met1", match - 0.145, LANE_LOW - 0.145, WIDTH, LANE_LOW + 0.145)
-power(s8n, "vss")
-power(s8p, "vdd")
+power(output_n, "vss")
+power(output_p, "vdd")
 
 # ---------------------------------------------------------------- implants, wells, taps, rails
 box("psdm", 0.15, 0.025, WIDTH - 0.15, 0.73)
