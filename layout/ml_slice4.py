@@ -469,6 +469,15 @@ box("met1", 0.0, ML_BUS[0], ml_end + 0.16, ML_BUS[1])
 box("met4", capm_x(1), 1.7, capm_x(8) + UNIT, 2.1)
 box("met4", SENSE_BRANCH - 0.2, 2.1, SENSE_BRANCH + 0.2, ISLAND_Y + 0.2)
 
+# vss shield in metal 4 between this slice's sense input and the next slice's
+# (the next slice's plates keep 1.2 um from its metal-3 landings)
+SHIELD_Y = 5.28
+box("met4", RAIL["vss"][0] - 0.3, SHIELD_Y - 0.2, RAIL["vss"][1] + 0.3, SHIELD_Y + 0.2)
+for x in RAIL["vss"]:
+    via3(x, SHIELD_Y)
+    via2(x, SHIELD_Y)
+    box("met3", x - 0.3, SHIELD_Y - 0.225, x + 0.3, SHIELD_Y + 0.2)
+
 # ---------------------------------------------------------------- the block
 HEIGHT = SLICES * PITCH
 for k in range(SLICES):
