@@ -130,47 +130,47 @@ Xword wl ml sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl1
 * the drawn block, the tested word on slice 1
 Xdrawn ml0 ml ml2 ml3 az az_n kick pre_n lat lat_n awake match0 match match2 match3 vddp vdd 0
 + ml_slice4
-Cword_ml0 ml0 0 31f
+Cword_ml0 ml0 0 34f
 Cmatch0 match0 0 10f
 Cmatch match 0 10f
-Cword_ml2 ml2 0 31f
+Cword_ml2 ml2 0 34f
 Cmatch2 match2 0 10f
-Cword_ml3 ml3 0 31f
+Cword_ml3 ml3 0 34f
 Cmatch3 match3 0 10f
 
 * the other seven words on every search line
-Cload_sl0 sl0 0 16f
-Cload_slb0 slb0 0 16f
-Cload_sl1 sl1 0 16f
-Cload_slb1 slb1 0 16f
-Cload_sl2 sl2 0 16f
-Cload_slb2 slb2 0 16f
-Cload_sl3 sl3 0 16f
-Cload_slb3 slb3 0 16f
-Cload_sl4 sl4 0 16f
-Cload_slb4 slb4 0 16f
-Cload_sl5 sl5 0 16f
-Cload_slb5 slb5 0 16f
-Cload_sl6 sl6 0 16f
-Cload_slb6 slb6 0 16f
-Cload_sl7 sl7 0 16f
-Cload_slb7 slb7 0 16f
-Cload_sl8 sl8 0 16f
-Cload_slb8 slb8 0 16f
-Cload_sl9 sl9 0 16f
-Cload_slb9 slb9 0 16f
-Cload_sl10 sl10 0 16f
-Cload_slb10 slb10 0 16f
-Cload_sl11 sl11 0 16f
-Cload_slb11 slb11 0 16f
-Cload_sl12 sl12 0 16f
-Cload_slb12 slb12 0 16f
-Cload_sl13 sl13 0 16f
-Cload_slb13 slb13 0 16f
-Cload_sl14 sl14 0 16f
-Cload_slb14 slb14 0 16f
-Cload_sl15 sl15 0 16f
-Cload_slb15 slb15 0 16f
+Cload_sl0 sl0 0 15f
+Cload_slb0 slb0 0 15f
+Cload_sl1 sl1 0 15f
+Cload_slb1 slb1 0 15f
+Cload_sl2 sl2 0 15f
+Cload_slb2 slb2 0 15f
+Cload_sl3 sl3 0 15f
+Cload_slb3 slb3 0 15f
+Cload_sl4 sl4 0 15f
+Cload_slb4 slb4 0 15f
+Cload_sl5 sl5 0 15f
+Cload_slb5 slb5 0 15f
+Cload_sl6 sl6 0 15f
+Cload_slb6 slb6 0 15f
+Cload_sl7 sl7 0 15f
+Cload_slb7 slb7 0 15f
+Cload_sl8 sl8 0 15f
+Cload_slb8 slb8 0 15f
+Cload_sl9 sl9 0 15f
+Cload_slb9 slb9 0 15f
+Cload_sl10 sl10 0 15f
+Cload_slb10 slb10 0 15f
+Cload_sl11 sl11 0 15f
+Cload_slb11 slb11 0 15f
+Cload_sl12 sl12 0 15f
+Cload_slb12 slb12 0 15f
+Cload_sl13 sl13 0 15f
+Cload_slb13 slb13 0 15f
+Cload_sl14 sl14 0 15f
+Cload_slb14 slb14 0 15f
+Cload_sl15 sl15 0 15f
+Cload_slb15 slb15 0 15f
 * the four schematic slices and seven other word-line drivers, and the wire, on every phase line
 Cload_az az 0 23.4f
 Cload_az_n az_n 0 23.4f

@@ -412,14 +412,14 @@ MISS_WORD = (0xA5C3, 0xFFFF)
 
 # Loads of the seven words and four slices that a line bench leaves out, estimated from their gate
 # areas (about 8.3 fF/um2 with overlap) and their wire at 0.2 fF/um, as in scripts/gen_tcam_word.py.
-SEARCH_LINE_LOAD_FF = 16    # per line: 7 compare gates of 0.9 fF and 7 word segments of 1.4 fF
+SEARCH_LINE_LOAD_FF = 15    # per line: 7 compare gates of 0.9 fF and 7 word segments of 1.2 fF
 SLICE_PHASE_LOAD_FF = {"az": 0.86, "az_n": 0.86, "kick": 2.0, "pre_n": 6.57, "lat": 1.57, "lat_n": 1.57}
 WL_DRIVER_LOAD_FF = 3.0     # wl_en, per word-line driver
 SCHEMATIC_SLICES = 4        # words 4 to 7
 PHASE_WIRE_FF = 20          # each phase line, as in scripts/gen_buscam_core.py
 # A word's match line in the match state, 16 cells storing ones with their ML wire (plain-ngspice AC
 # run of tcam_word at tt, 1.8 V): the load of the drawn block's slices that carry no word here.
-WORD_ML_FF = 31
+WORD_ML_FF = 34
 TESTED_SLICE = 1            # an inner slice of ml_slice4, with neighbours on both sides
 LINE_DRIVEN = ["eval", "wen"] + [f"key_q{i}" for i in range(COLUMNS)] + [f"kcare_q{i}" for i in range(COLUMNS)]
 

@@ -5,16 +5,16 @@ Usage: python3 scripts/gen_tcam_word.py > spice/tcam_word.sp
 
 Wire loads are plain capacitors to vss at 0.2 fF per um, the array-line figure
 from the extract section of the sky130A Magic technology file (metal1/metal2 at
-minimum pitch with neighbours: area 25.78 aF/um2, sidewall 44 aF/um). The cell
-pitch is estimated at 6.5 um wide by 7 um tall.
+minimum pitch with neighbours: area 25.78 aF/um2, sidewall 44 aF/um). The cell is
+estimated at 7.5 um wide by 6 um tall, the word-row pitch of the drawn ml_slice4.
 """
 
 COLUMNS = 16
 CAP_PER_UM_FF = 0.2
-CELL_WIDTH_UM = 6.5
-CELL_HEIGHT_UM = 7.0
-ROW_SEGMENT_FF = CAP_PER_UM_FF * CELL_WIDTH_UM      # ML and WL, 1.3 fF a cell
-COLUMN_SEGMENT_FF = CAP_PER_UM_FF * CELL_HEIGHT_UM  # each column line, 1.4 fF a word
+CELL_WIDTH_UM = 7.5
+CELL_HEIGHT_UM = 6.0
+ROW_SEGMENT_FF = CAP_PER_UM_FF * CELL_WIDTH_UM      # ML and WL, 1.5 fF a cell
+COLUMN_SEGMENT_FF = CAP_PER_UM_FF * CELL_HEIGHT_UM  # each column line, 1.2 fF a word
 COLUMN_LINES = ["sl", "slb", "bl0", "bl0b", "bl1", "bl1b"]
 
 

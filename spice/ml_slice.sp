@@ -1,18 +1,16 @@
-* Match-line slice: one slice core with its estimated wire loads
+* Match-line slice: one slice core with the wiring of a drawn slice
 .subckt ml_slice ml az az_n kick pre_n lat lat_n awake match vddp vdd vss
 X1 ml az az_n kick pre_n lat lat_n awake match vddp vdd vss ml_slice_core
 
-* wire loads at 0.2 fF/um; core nets reached by their flattened names
-* ml inside the slice, 10 um
-Cml ml vss 2f
-* sense input over the Cc array to the inverter, 8 um
-Csense x1.sense vss 1.6f
-* inverter output to the switch and latch, 6 um
-Csense_out x1.sense_out vss 1.2f
-* kick plate, 3 um
-Cplate x1.plate vss 0.6f
-* latch node to the isolation gate, 5 um
-Chit x1.hit vss 1f
-* match to the slice edge, 5 um
-Cmatch match vss 1f
+* wiring of slice 1 of the extracted ml_slice4 (signoff extract, capacitance only), lumped to vss
+* except where it couples the sense input to the ML or the kick plate, which acts on the threshold;
+* core nets reached by their flattened names
+Cml ml vss 9.8f
+Csense x1.sense vss 3.4f
+Csense_ml x1.sense ml 2.3f
+Csense_plate x1.sense x1.plate 0.4f
+Csense_out x1.sense_out vss 1.0f
+Cplate x1.plate vss 1.2f
+Chit x1.hit vss 1.8f
+Cmatch match vss 1.1f
 .ends ml_slice
