@@ -2,11 +2,13 @@
 .subckt phase_gen eval wen az az_n kick pre_n sl_en lat lat_n wl_en vddp vss
 
 * delay chain, two inverters a stage; long L sets the stage delay, about 60 ps at ff,
-* so that the smallest gap of the loaded train is near 40 ps there
-XMD1AN d1_b eval vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD1AP d1_b eval vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMD1BN d1 d1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD1BP d1 d1_b vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* so that the smallest gap of the loaded train is near 40 ps there. Stage 1 sets no gap
+* (every edge of the train comes after d1), so it has short L and a stronger second
+* inverter for its fanout of three, which takes its delay out of the miss path.
+XMD1AN d1_b eval vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD1AP d1_b eval vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMD1BN d1 d1_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMD1BP d1 d1_b vddp vddp sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMD2AN d2_b d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMD2AP d2_b d1 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMD2BN d2 d2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -123,3 +123,29 @@ gm · R_sw · C_out / C_in binds at the cold corners, where the switch resistanc
 (ratio 1.45 at the crossing fs, -40 C, low capacitors, run once outside CI, still 69 degrees of
 margin), not at ff as the plan
 expected.
+
+## Drawing ml_slice4
+
+The slice is drawn by `layout/ml_slice4.py` at a 6 um word-row pitch, four slices in one
+orientation, 28.8 um long (the MIM row sets the length). The first DRC runs of the script failed
+on these rules, each now fixed in the script:
+
+| rule (deck) | cause | fix |
+|---|---|---|
+| poly.7, poly.8 (Magic) | a pfet gate began at the diffusion edge on the far side from its pad, so it had no end cap | every gate gets 0.13 um end caps on both sides before it runs out to its pad |
+| licon.9 with psdm.5a (Magic) | a pad contact sat 0.20 um from the p diffusion, 0.235 um needed | pads sit 0.25 um off the diffusion |
+| li.3 | the two contacts of the 0.6 um sense nfet reached the top of its diffusion, 0.15 um from the lane | both pad lanes raised by 0.04 um |
+| ct.4 | the li strap of an ML contact ended at the centre of its mcon | the strap runs 0.1 um past it |
+| via spacing | a fixed via position on one Cc plate fell between the lat and lat_n lines | each plate's via sits at the nearest point clear of the column lines |
+
+The first clean extraction coupled each sense input to its neighbours' by 0.38 fF, through the
+metal-4 top plates lying side by side. A metal-4 vss shield between slices brought it to 0.014 fF,
+and the four slices' sense loads now agree within 0.2 fF. The ML plates are joined in metal 1
+through metal-2 pads rather than in metal 2, because metal 2 carries the seven phase lines and the
+rails along the column.
+
+The word rows were first estimated at 6.5 by 7 um a cell. The drawn slice fits a 6 um pitch, so
+the cell estimate is now 7.5 by 6 um (the same 45 um2), which lengthens the ML wire by 15 % and
+shortens each column segment. The schematic slices of words 4 to 7 now carry the extracted wiring
+of slice 1 (ML 9.8 fF, sense input 3.4 fF to ground, 2.3 fF to its own ML and 0.4 fF to its kick
+plate) in place of the first estimates (ML 2 fF, sense input 1.6 fF).
