@@ -149,3 +149,41 @@ the cell estimate is now 7.5 by 6 um (the same 45 um2), which lengthens the ML w
 shortens each column segment. The schematic slices of words 4 to 7 now carry the extracted wiring
 of slice 1 (ML 9.8 fF, sense input 3.4 fF to ground, 2.3 fF to its own ML and 0.4 fF to its kick
 plate) in place of the first estimates (ML 2 fF, sense input 1.6 fF).
+
+## Miss delay on the extracted slice
+
+The first miss run on the extracted ml_slice4 (`signoff sim signoff/buscam.toml miss --corner
+ss`) gave 2.71 ns against the 2.4 ns design target (the specification's limit is 3 ns), where
+the schematic had given 2.58 ns. A run with more nodes saved split it as follows, from eval's
+midpoint at ss: AZ opens at 0.55 ns, kick 0.79, precharge ends 1.32, sl_en 1.42, the search
+line 0.30 ns after sl_en, the sense output 0.50 ns after that, hit 0.17, the isolation NAND
+0.21 and the output inverter 0.12 ns. The three stages from the kick to the end of precharge
+were kept (see "Threshold too high" above). Each attempt below was run on a copy of that ss run's
+netlist with the tested slice's devices resized by hand, so the figures are extracted wiring with
+schematic sizes on the changed devices.
+
+| attempt | change | miss delay at ss |
+|---|---|---|
+| 0 | none | 2.714 ns |
+| 1 | plate driver doubled (aimed at the ML lift, below) | 2.702 ns |
+| 2 | latch input NMOS pair and isolation NAND PMOS pair 0.42 to 0.84 um | 2.551 ns |
+| 3 | attempt 2 with search-line inverters 1.5 to 3 um and their NAND3 NMOS 1.0 to 1.5 um | 2.490 ns |
+| 4 | attempt 3 with precharge 3 to 4.5 um and its dummy 1.5 to 2.25 um | 2.489 ns |
+| 5 | attempt 4 with the first chain stage of phase_gen at L = 0.15 | 2.424 ns |
+| 6 | attempt 5 with that stage's second inverter doubled for its fanout of three | 2.394 ns |
+
+Attempt 6 is the design now. The first chain stage sets none of the train's gaps, since every
+edge of the train follows d1, so shortening it moves the whole train earlier without closing
+any gap. The wider search-line NAND3 loads sl_en and moved it 25 ps later. The figures of the
+redrawn block at every corner are in the README's results.
+
+## Kick lift of the match line at ss
+
+The same ss run showed the ML 69 mV above vddp after the kick. At ss and -40 C the 3 um
+precharge device is about three times as resistive as at tt, and the plate of Ck finishes
+rising only as pre_n starts to rise, so the precharge cannot pull the lift back before it turns
+off. The threshold at ss on the extraction was 290 mV without mismatch (`signoff sim
+signoff/buscam.toml threshold --corner ss --samples 0`), against 265 mV mean on the schematic.
+A plate driver of twice and three times the width brought the plate edge 60 and 75 ps earlier
+but left the lift at 69 and 76 mV, because a faster edge pushes more current into the line.
+A 4.5 um precharge with a 2.25 um dummy took the lift to 57 mV and is kept.
