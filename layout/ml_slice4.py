@@ -7,6 +7,7 @@
 # dummies too, has its own metal-3 plate at a 2.88 um pitch, so separate plates keep 1.2 um
 # (capm.2b on the plate grown by 0.14 um). The ML plates drop through metal-2 pads to an ML
 # bus in metal 1, since metal 2 carries the column lines.
+import math
 import sys
 import klayout.db as db
 
@@ -58,7 +59,8 @@ INNER = 0.18 + 0.17 + 0.18
 def contacts(x, y0, y1):
     count = max(1, int((y1 - y0 + 0.17 + 1e-6) / 0.34))
     span = count * 0.17 + (count - 1) * 0.17
-    start = (y0 + y1) / 2 - span / 2
+    # down to the 5 nm grid, which a centred column on a 1.125 um diffusion misses
+    start = math.floor(((y0 + y1) / 2 - span / 2) / 0.005 + 1e-6) * 0.005
     for i in range(count):
         box("licon", x - 0.085, start + i * 0.34, x + 0.085, start + i * 0.34 + 0.17)
     return start - 0.08, start + span + 0.08
@@ -219,9 +221,11 @@ def capm_x(i):
 # ---------------------------------------------------------------- devices
 CK_X = capm_x(4) + UNIT / 2
 
-# precharge and its turn-off compensation
-precharge = Chain("p", 6.9, [("c", "ml_a"), ("g", "pre1", 1.5, 0.15), ("c", "vddp"), ("g", "pre2", 1.5, 0.15),
-                       ("c", "ml_b"), ("g", "dummy", 1.5, 0.15), ("c", "ml_c")])
+# precharge, three fingers of 1.5 um, and its turn-off compensation, two fingers of 1.125 um;
+# over 1.65 um a dummy finger's top pad comes within li spacing of the n tap
+precharge = Chain("p", 5.54, [("c", "vddp_a"), ("g", "pre1", 1.5, 0.15), ("c", "ml_a"), ("g", "pre2", 1.5, 0.15),
+                       ("c", "vddp_b"), ("g", "pre3", 1.5, 0.15), ("c", "ml_b"), ("g", "dummy1", 1.125, 0.15),
+                       ("c", "ml_c"), ("g", "dummy2", 1.125, 0.15), ("c", "ml_d")])
 predriver_x = precharge.x1 + 0.4
 predriver_n = Chain("n", predriver_x, [("c", "pre_d"), ("g", "g", 0.42, 0.15), ("c", "vss")])
 predriver_p = Chain("p", predriver_x, [("c", "pre_d"), ("g", "g", 0.84, 0.15), ("c", "vddp")])
@@ -243,7 +247,7 @@ sense_p = Chain("p", sense_x, [("c", "sense"), ("g", "az", 0.42, 0.15), ("c", "o
 
 # latch: clocked input inverter and clocked feedback inverter share the hit node
 latch_x = sense_p.x1 + 0.6
-latch_n = Chain("n", latch_x, [("c", "vss_a"), ("g", "in", 0.42, 0.15), ("s", 0.35), ("g", "clk_a", 0.42, 0.15),
+latch_n = Chain("n", latch_x, [("c", "vss_a"), ("g", "in", 0.84, 0.15), ("s", 0.35), ("g", "clk_a", 0.84, 0.15),
                        ("c", "hit"), ("g", "clk_b", 0.42, 0.15), ("s", 0.35), ("g", "back", 0.42, 0.15),
                        ("c", "vss_b")])
 latch_p = Chain("p", latch_x, [("c", "vddp_a"), ("g", "in", 0.42, 0.15), ("s", 0.35), ("g", "clk_a", 0.42, 0.15),
@@ -254,13 +258,13 @@ forward_x = latch_p.x1 + 0.4
 forward_n = Chain("n", forward_x, [("c", "vss"), ("g", "g", 0.42, 0.15), ("c", "hit_b")])
 forward_p = Chain("p", forward_x, [("c", "vddp"), ("g", "g", 0.42, 0.15), ("c", "hit_b")])
 
-VDDP_WELL = (precharge.x.get("ml_a") - 0.145 - 0.3, forward_p.x1 + 0.3)
+VDDP_WELL = (precharge.x["vddp_a"] - 0.145 - 0.3, forward_p.x1 + 0.3)
 
 # isolation NAND2 and output inverter on vdd, in their own well
 nand_x = VDDP_WELL[1] + 1.27 + 0.3
 nand_n = Chain("n", nand_x, [("c", "iso"), ("g", "hit", 0.84, 0.15), ("s", INNER), ("g", "awake", 0.84, 0.15),
                        ("c", "vss")])
-nand_p = Chain("p", nand_x, [("c", "vdd_a"), ("g", "hit", 0.42, 0.15), ("c", "iso"), ("g", "awake", 0.42, 0.15),
+nand_p = Chain("p", nand_x, [("c", "vdd_a"), ("g", "hit", 0.84, 0.15), ("c", "iso"), ("g", "awake", 0.84, 0.15),
                        ("c", "vdd_b")])
 output_x = nand_p.x1 + 0.4
 output_n = Chain("n", output_x, [("c", "vss"), ("g", "g", 0.84, 0.15), ("c", "match")])
@@ -275,24 +279,25 @@ COLUMN = {
 RAIL = {"vss": [1.2, 27.2], "vddp": [VDDP_WELL[0] + 0.45], "vdd": [VDD_WELL[1] - 0.45]}
 
 # ---------------------------------------------------------------- wiring of one slice
-# precharge: pre_n pads joined in li, ML straps down to the bus
-precharge.gate("pre1", "high")
-precharge.gate("pre2", "high")
-li_lane(LANE_HIGH, precharge.x["pre1"], precharge.x["pre2"])
-dummy_gate = precharge.gate("dummy", "top")
-pad_y = above(precharge.span["dummy"])
-for name in ("ml_a", "ml_b", "ml_c"):
+# precharge: pre_n pads joined in metal 1 over the ML straps, ML straps down to the bus
+for name in ("pre1", "pre2", "pre3"):
+    precharge.gate(name, "high")
+    mcon(precharge.x[name], LANE_HIGH)
+precharge.gate("dummy1", "top")
+precharge.gate("dummy2", "top")
+pad_y = above(precharge.span["dummy1"])
+for name in ("ml_a", "ml_b", "ml_c", "ml_d"):
     mcon(precharge.strap(name, PAD_Y - 0.1), PAD_Y)
-power(precharge, "vddp")
+power(precharge, "vddp_a")
+power(precharge, "vddp_b")
 
-# pre_d inverter, its output to the dummy's gate over the top
+# pre_d inverter, its output to the dummy's gates over the top
 predriver_p.gate("g", "high", predriver_n, "g")
 x = predriver_n.strap("pre_d", predriver_p.span["pre_d"][1])
 predriver_p.strap("pre_d", pad_y + 0.165)
-li_lane(pad_y, dummy_gate, x)
+li_lane(pad_y, precharge.x["dummy1"], x)
 power(predriver_n, "vss")
 power(predriver_p, "vddp")
-mcon(precharge.x["pre1"], LANE_HIGH)
 mcon(predriver_p.x["g"], LANE_HIGH)
 m1_lane(LANE_HIGH, precharge.x["pre1"], predriver_p.x["g"])
 via1(predriver_p.x["g"], LANE_HIGH)
