@@ -137,18 +137,19 @@ on these rules, each now fixed in the script:
 | li.3 | the two contacts of the 0.6 um sense nfet reached the top of its diffusion, 0.15 um from the lane | both pad lanes raised by 0.04 um |
 | ct.4 | the li strap of an ML contact ended at the centre of its mcon | the strap runs 0.1 um past it |
 | via spacing | a fixed via position on one Cc plate fell between the lat and lat_n lines | each plate's via sits at the nearest point clear of the column lines |
+| off-grid (both decks) | a contact column centred on the 1.125 um fingers of the wider dummy fell off the 5 nm grid | contact columns are rounded down to the grid |
 
 The first clean extraction coupled each sense input to its neighbours' by 0.38 fF, through the
-metal-4 top plates lying side by side. A metal-4 vss shield between slices brought it to 0.014 fF,
-and the four slices' sense loads now agree within 0.2 fF. The ML plates are joined in metal 1
+metal-4 top plates lying side by side. A metal-4 vss shield between slices brought it to 0.014 fF
+(0.007 fF in the block as it is now drawn), and the four slices' sense loads agree within 0.2 fF. The ML plates are joined in metal 1
 through metal-2 pads rather than in metal 2, because metal 2 carries the seven phase lines and the
 rails along the column.
 
 The word rows were first estimated at 6.5 by 7 um a cell. The drawn slice fits a 6 um pitch, so
 the cell estimate is now 7.5 by 6 um (the same 45 um2), which lengthens the ML wire by 15 % and
 shortens each column segment. The schematic slices of words 4 to 7 now carry the extracted wiring
-of slice 1 (ML 9.8 fF, sense input 3.4 fF to ground, 2.3 fF to its own ML and 0.4 fF to its kick
-plate) in place of the first estimates (ML 2 fF, sense input 1.6 fF).
+of slice 1 (ML 10.0 fF, sense input 3.7 fF to other nets, 2.3 fF to its own ML and 0.4 fF to its
+kick plate) in place of the first estimates (ML 2 fF, sense input 1.6 fF).
 
 ## Miss delay on the extracted slice
 
