@@ -1,4 +1,4 @@
-* Buscam supply steps in precharge, at the AZ-open edge and in evaluate (typed out by scripts/gen_macro_benches.py; edit the script, not this file)
+* Buscam supply steps in precharge, around the AZ-open edge, in evaluate and before the latch closes (typed out by scripts/gen_macro_benches.py; edit the script, not this file)
 
 .include $ROOT/spice/tcam_word.sp
 .include $ROOT/spice/ml_slice.sp
@@ -7,12 +7,24 @@
 
 * supply through 1 Ohm
 .param astep=0.1
+.param az_open_ns=0.45 latch_close_ns=0.41
 * supply steps of astep with 0.5 ns edges
-Vsupply vdd_src 0 pwl(0.000n {vdd} 22.000n {vdd} 22.500n {vdd+astep} 32.000n {vdd+astep} 32.500n
-+ {vdd} 42.000n {vdd} 42.500n {vdd+astep} 52.000n {vdd+astep} 52.500n {vdd} 65.000n {vdd} 65.500n
-+ {vdd+astep} 75.000n {vdd+astep} 75.500n {vdd} 85.000n {vdd} 85.500n {vdd+astep} 95.000n
-+ {vdd+astep} 95.500n {vdd} 106.500n {vdd} 107.000n {vdd+astep} 116.500n {vdd+astep} 117.000n {vdd}
-+ 126.500n {vdd} 127.000n {vdd+astep} 136.500n {vdd+astep} 137.000n {vdd})
+Vsupply vdd_src 0 pwl(0 {vdd} {(20.0+2.0)*1e-9} {vdd} {(20.0+2.0+0.5)*1e-9} {vdd+astep}
++ {(30.0+2.0)*1e-9} {vdd+astep} {(30.0+2.0+0.5)*1e-9} {vdd} {(40.0+2.0)*1e-9} {vdd}
++ {(40.0+2.0+0.5)*1e-9} {vdd+astep} {(50.0+2.0)*1e-9} {vdd+astep} {(50.0+2.0+0.5)*1e-9} {vdd}
++ {(60.0+5.0)*1e-9} {vdd} {(60.0+5.0+0.5)*1e-9} {vdd+astep} {(70.0+5.0)*1e-9} {vdd+astep}
++ {(70.0+5.0+0.5)*1e-9} {vdd} {(80.0+5.0)*1e-9} {vdd} {(80.0+5.0+0.5)*1e-9} {vdd+astep}
++ {(90.0+5.0)*1e-9} {vdd+astep} {(90.0+5.0+0.5)*1e-9} {vdd} {(100.0+6.5)*1e-9} {vdd}
++ {(100.0+6.5+0.5)*1e-9} {vdd+astep} {(110.0+6.5)*1e-9} {vdd+astep} {(110.0+6.5+0.5)*1e-9} {vdd}
++ {(120.0+6.5)*1e-9} {vdd} {(120.0+6.5+0.5)*1e-9} {vdd+astep} {(130.0+6.5)*1e-9} {vdd+astep}
++ {(130.0+6.5+0.5)*1e-9} {vdd} {(140.0+4.5+az_open_ns)*1e-9} {vdd} {(140.0+4.5+az_open_ns+0.5)*1e-9}
++ {vdd+astep} {(150.0+4.5+az_open_ns)*1e-9} {vdd+astep} {(150.0+4.5+az_open_ns+0.5)*1e-9} {vdd}
++ {(160.0+4.5+az_open_ns)*1e-9} {vdd} {(160.0+4.5+az_open_ns+0.5)*1e-9} {vdd+astep}
++ {(170.0+4.5+az_open_ns)*1e-9} {vdd+astep} {(170.0+4.5+az_open_ns+0.5)*1e-9} {vdd}
++ {(180.0+8.8+latch_close_ns)*1e-9} {vdd} {(180.0+8.8+latch_close_ns+0.5)*1e-9} {vdd+astep}
++ {(190.0+8.8+latch_close_ns)*1e-9} {vdd+astep} {(190.0+8.8+latch_close_ns+0.5)*1e-9} {vdd}
++ {(200.0+8.8+latch_close_ns)*1e-9} {vdd} {(200.0+8.8+latch_close_ns+0.5)*1e-9} {vdd+astep}
++ {(210.0+8.8+latch_close_ns)*1e-9} {vdd+astep} {(210.0+8.8+latch_close_ns+0.5)*1e-9} {vdd})
 Rsupply vdd_src vdd 1
 
 * header on and outputs released from the start
@@ -26,21 +38,28 @@ Vwl_req wl_req_src 0 0
 Rwl_req wl_req_src wl_req 2k
 
 * sequencer outputs as sources, 2 kOhm and 150 ps edges like its dac bridges
-Veval eval_src 0 pwl(0.000n {0} 25.000n {0} 25.150n {vdd} 30.000n {vdd} 30.150n {0} 35.000n {0}
-+ 35.150n {vdd} 40.000n {vdd} 40.150n {0} 45.000n {0} 45.150n {vdd} 50.000n {vdd} 50.150n {0}
-+ 55.000n {0} 55.150n {vdd} 60.000n {vdd} 60.150n {0} 65.000n {0} 65.150n {vdd} 70.000n {vdd}
-+ 70.150n {0} 75.000n {0} 75.150n {vdd} 80.000n {vdd} 80.150n {0} 85.000n {0} 85.150n {vdd} 90.000n
-+ {vdd} 90.150n {0} 95.000n {0} 95.150n {vdd} 100.000n {vdd} 100.150n {0} 105.000n {0} 105.150n
-+ {vdd} 110.000n {vdd} 110.150n {0} 115.000n {0} 115.150n {vdd} 120.000n {vdd} 120.150n {0} 125.000n
-+ {0} 125.150n {vdd} 130.000n {vdd} 130.150n {0} 135.000n {0} 135.150n {vdd} 140.000n {vdd} 140.150n
-+ {0})
+Veval eval_src 0 pwl(0.000n {0} 15.000n {0} 15.150n {vdd} 20.000n {vdd} 20.150n {0} 25.000n {0}
++ 25.150n {vdd} 30.000n {vdd} 30.150n {0} 35.000n {0} 35.150n {vdd} 40.000n {vdd} 40.150n {0}
++ 45.000n {0} 45.150n {vdd} 50.000n {vdd} 50.150n {0} 55.000n {0} 55.150n {vdd} 60.000n {vdd}
++ 60.150n {0} 65.000n {0} 65.150n {vdd} 70.000n {vdd} 70.150n {0} 75.000n {0} 75.150n {vdd} 80.000n
++ {vdd} 80.150n {0} 85.000n {0} 85.150n {vdd} 90.000n {vdd} 90.150n {0} 95.000n {0} 95.150n {vdd}
++ 100.000n {vdd} 100.150n {0} 105.000n {0} 105.150n {vdd} 110.000n {vdd} 110.150n {0} 115.000n {0}
++ 115.150n {vdd} 120.000n {vdd} 120.150n {0} 125.000n {0} 125.150n {vdd} 130.000n {vdd} 130.150n {0}
++ 135.000n {0} 135.150n {vdd} 140.000n {vdd} 140.150n {0} 145.000n {0} 145.150n {vdd} 150.000n {vdd}
++ 150.150n {0} 155.000n {0} 155.150n {vdd} 160.000n {vdd} 160.150n {0} 165.000n {0} 165.150n {vdd}
++ 170.000n {vdd} 170.150n {0} 175.000n {0} 175.150n {vdd} 180.000n {vdd} 180.150n {0} 185.000n {0}
++ 185.150n {vdd} 190.000n {vdd} 190.150n {0} 195.000n {0} 195.150n {vdd} 200.000n {vdd} 200.150n {0}
++ 205.000n {0} 205.150n {vdd} 210.000n {vdd} 210.150n {0} 215.000n {0} 215.150n {vdd} 220.000n {vdd}
++ 220.150n {0})
 Reval eval_src eval 2k
 Vwen wen_src 0 pwl(0.000n {0})
 Rwen wen_src wen 2k
-Vkey_q0 key_q0_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd} 40.000n {vdd} 40.150n {0} 60.000n {0}
-+ 60.150n {vdd} 80.000n {vdd} 80.150n {0} 100.000n {0} 100.150n {vdd} 120.000n {vdd} 120.150n {0})
+Vkey_q0 key_q0_src 0 pwl(0.000n {0} 10.000n {0} 10.150n {vdd} 40.000n {vdd} 40.150n {0} 60.000n {0}
++ 60.150n {vdd} 80.000n {vdd} 80.150n {0} 100.000n {0} 100.150n {vdd} 120.000n {vdd} 120.150n {0}
++ 140.000n {0} 140.150n {vdd} 160.000n {vdd} 160.150n {0} 180.000n {0} 180.150n {vdd} 200.000n {vdd}
++ 200.150n {0})
 Rkey_q0 key_q0_src key_q0 2k
-Vkey_q1 key_q1_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd})
+Vkey_q1 key_q1_src 0 pwl(0.000n {0} 10.000n {0} 10.150n {vdd})
 Rkey_q1 key_q1_src key_q1 2k
 Vkey_q2 key_q2_src 0 pwl(0.000n {0})
 Rkey_q2 key_q2_src key_q2 2k
@@ -50,57 +69,57 @@ Vkey_q4 key_q4_src 0 pwl(0.000n {0})
 Rkey_q4 key_q4_src key_q4 2k
 Vkey_q5 key_q5_src 0 pwl(0.000n {0})
 Rkey_q5 key_q5_src key_q5 2k
-Vkey_q6 key_q6_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd})
+Vkey_q6 key_q6_src 0 pwl(0.000n {0} 10.000n {0} 10.150n {vdd})
 Rkey_q6 key_q6_src key_q6 2k
-Vkey_q7 key_q7_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd})
+Vkey_q7 key_q7_src 0 pwl(0.000n {0} 10.000n {0} 10.150n {vdd})
 Rkey_q7 key_q7_src key_q7 2k
-Vkey_q8 key_q8_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd})
+Vkey_q8 key_q8_src 0 pwl(0.000n {0} 10.000n {0} 10.150n {vdd})
 Rkey_q8 key_q8_src key_q8 2k
 Vkey_q9 key_q9_src 0 pwl(0.000n {0})
 Rkey_q9 key_q9_src key_q9 2k
-Vkey_q10 key_q10_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd})
+Vkey_q10 key_q10_src 0 pwl(0.000n {0} 10.000n {0} 10.150n {vdd})
 Rkey_q10 key_q10_src key_q10 2k
 Vkey_q11 key_q11_src 0 pwl(0.000n {0})
 Rkey_q11 key_q11_src key_q11 2k
 Vkey_q12 key_q12_src 0 pwl(0.000n {0})
 Rkey_q12 key_q12_src key_q12 2k
-Vkey_q13 key_q13_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd})
+Vkey_q13 key_q13_src 0 pwl(0.000n {0} 10.000n {0} 10.150n {vdd})
 Rkey_q13 key_q13_src key_q13 2k
 Vkey_q14 key_q14_src 0 pwl(0.000n {0})
 Rkey_q14 key_q14_src key_q14 2k
-Vkey_q15 key_q15_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd})
+Vkey_q15 key_q15_src 0 pwl(0.000n {0} 10.000n {0} 10.150n {vdd})
 Rkey_q15 key_q15_src key_q15 2k
-Vkcare_q0 kcare_q0_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd})
+Vkcare_q0 kcare_q0_src 0 pwl(0.000n {0} 10.000n {0} 10.150n {vdd})
 Rkcare_q0 kcare_q0_src kcare_q0 2k
-Vkcare_q1 kcare_q1_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd})
+Vkcare_q1 kcare_q1_src 0 pwl(0.000n {0} 10.000n {0} 10.150n {vdd})
 Rkcare_q1 kcare_q1_src kcare_q1 2k
-Vkcare_q2 kcare_q2_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd})
+Vkcare_q2 kcare_q2_src 0 pwl(0.000n {0} 10.000n {0} 10.150n {vdd})
 Rkcare_q2 kcare_q2_src kcare_q2 2k
-Vkcare_q3 kcare_q3_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd})
+Vkcare_q3 kcare_q3_src 0 pwl(0.000n {0} 10.000n {0} 10.150n {vdd})
 Rkcare_q3 kcare_q3_src kcare_q3 2k
-Vkcare_q4 kcare_q4_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd})
+Vkcare_q4 kcare_q4_src 0 pwl(0.000n {0} 10.000n {0} 10.150n {vdd})
 Rkcare_q4 kcare_q4_src kcare_q4 2k
-Vkcare_q5 kcare_q5_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd})
+Vkcare_q5 kcare_q5_src 0 pwl(0.000n {0} 10.000n {0} 10.150n {vdd})
 Rkcare_q5 kcare_q5_src kcare_q5 2k
-Vkcare_q6 kcare_q6_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd})
+Vkcare_q6 kcare_q6_src 0 pwl(0.000n {0} 10.000n {0} 10.150n {vdd})
 Rkcare_q6 kcare_q6_src kcare_q6 2k
-Vkcare_q7 kcare_q7_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd})
+Vkcare_q7 kcare_q7_src 0 pwl(0.000n {0} 10.000n {0} 10.150n {vdd})
 Rkcare_q7 kcare_q7_src kcare_q7 2k
-Vkcare_q8 kcare_q8_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd})
+Vkcare_q8 kcare_q8_src 0 pwl(0.000n {0} 10.000n {0} 10.150n {vdd})
 Rkcare_q8 kcare_q8_src kcare_q8 2k
-Vkcare_q9 kcare_q9_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd})
+Vkcare_q9 kcare_q9_src 0 pwl(0.000n {0} 10.000n {0} 10.150n {vdd})
 Rkcare_q9 kcare_q9_src kcare_q9 2k
-Vkcare_q10 kcare_q10_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd})
+Vkcare_q10 kcare_q10_src 0 pwl(0.000n {0} 10.000n {0} 10.150n {vdd})
 Rkcare_q10 kcare_q10_src kcare_q10 2k
-Vkcare_q11 kcare_q11_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd})
+Vkcare_q11 kcare_q11_src 0 pwl(0.000n {0} 10.000n {0} 10.150n {vdd})
 Rkcare_q11 kcare_q11_src kcare_q11 2k
-Vkcare_q12 kcare_q12_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd})
+Vkcare_q12 kcare_q12_src 0 pwl(0.000n {0} 10.000n {0} 10.150n {vdd})
 Rkcare_q12 kcare_q12_src kcare_q12 2k
-Vkcare_q13 kcare_q13_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd})
+Vkcare_q13 kcare_q13_src 0 pwl(0.000n {0} 10.000n {0} 10.150n {vdd})
 Rkcare_q13 kcare_q13_src kcare_q13 2k
-Vkcare_q14 kcare_q14_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd})
+Vkcare_q14 kcare_q14_src 0 pwl(0.000n {0} 10.000n {0} 10.150n {vdd})
 Rkcare_q14 kcare_q14_src kcare_q14 2k
-Vkcare_q15 kcare_q15_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd})
+Vkcare_q15 kcare_q15_src 0 pwl(0.000n {0} 10.000n {0} 10.150n {vdd})
 Rkcare_q15 kcare_q15_src kcare_q15 2k
 
 * periphery
@@ -197,8 +216,25 @@ Cw_sl_en sl_en 0 20f
 
 .control
 set num_threads=1
-save match lat
-tran 20p 144.0n 0 50p
+save match lat az
+* edges of the warm-up search at this corner
+tran 20p 21.5n 0 50p
+meas tran az_fall when v(az)=vhalf fall=1 from=15.0n to=16.5n
+meas tran lat_fall when v(lat)=vhalf fall=1 from=20.0n to=21.5n
+let az_open_ns = (az_fall - 1.500e-08) * 1e9
+let latch_close_ns = (lat_fall - 2.000e-08) * 1e9
+* vectors end with their plot, so the delays go on as variables
+set az_open = "$&az_open_ns"
+set latch_close = "$&latch_close_ns"
+let az_open_ps = az_open_ns * 1000
+let latch_close_ps = latch_close_ns * 1000
+echo "az_open_ps = $&az_open_ps"
+echo "latch_close_ps = $&latch_close_ps"
+alterparam astep=0.1
+alterparam az_open_ns=$az_open
+alterparam latch_close_ns=$latch_close
+reset
+tran 20p 224.0n 0 50p
 let errors = 0
 meas tran r0c0 find v(match) at=33.000n
 let got = r0c0 gt vhalf
@@ -248,10 +284,60 @@ meas tran r0c11 find v(match) at=143.000n
 let got = r0c11 gt vhalf
 let errors = errors + abs(got - 0)
 echo "step -100 mV in evaluate on a miss: latched $&got"
+meas tran r0c12 find v(match) at=153.000n
+let got = r0c12 gt vhalf
+let errors = errors + abs(got - 1)
+meas tran er0c12 when v(az)=vhalf fall=1 from=145.0n to=146.5n
+let leadr0c12 = (er0c12 - 1.4500e-07 - $az_open * 1e-9) * 1e12
+echo "step +100 mV in az_open_end on a match: latched $&got, ends $&leadr0c12 ps before AZ opens"
+meas tran r0c13 find v(match) at=163.000n
+let got = r0c13 gt vhalf
+let errors = errors + abs(got - 1)
+meas tran er0c13 when v(az)=vhalf fall=1 from=155.0n to=156.5n
+let leadr0c13 = (er0c13 - 1.5500e-07 - $az_open * 1e-9) * 1e12
+echo "step -100 mV in az_open_end on a match: latched $&got, ends $&leadr0c13 ps before AZ opens"
+meas tran r0c14 find v(match) at=173.000n
+let got = r0c14 gt vhalf
+let errors = errors + abs(got - 0)
+meas tran er0c14 when v(az)=vhalf fall=1 from=165.0n to=166.5n
+let leadr0c14 = (er0c14 - 1.6500e-07 - $az_open * 1e-9) * 1e12
+echo "step +100 mV in az_open_end on a miss: latched $&got, ends $&leadr0c14 ps before AZ opens"
+meas tran r0c15 find v(match) at=183.000n
+let got = r0c15 gt vhalf
+let errors = errors + abs(got - 0)
+meas tran er0c15 when v(az)=vhalf fall=1 from=175.0n to=176.5n
+let leadr0c15 = (er0c15 - 1.7500e-07 - $az_open * 1e-9) * 1e12
+echo "step -100 mV in az_open_end on a miss: latched $&got, ends $&leadr0c15 ps before AZ opens"
+meas tran r0c16 find v(match) at=193.000n
+let got = r0c16 gt vhalf
+let errors = errors + abs(got - 1)
+meas tran er0c16 when v(lat)=vhalf fall=1 from=190.0n to=191.5n
+let leadr0c16 = (er0c16 - 1.9000e-07 - $latch_close * 1e-9 + 7.0e-10) * 1e12
+echo "step +100 mV in latch_close_end on a match: latched $&got, ends $&leadr0c16 ps before the latch closes"
+meas tran r0c17 find v(match) at=203.000n
+let got = r0c17 gt vhalf
+let errors = errors + abs(got - 1)
+meas tran er0c17 when v(lat)=vhalf fall=1 from=200.0n to=201.5n
+let leadr0c17 = (er0c17 - 2.0000e-07 - $latch_close * 1e-9 + 7.0e-10) * 1e12
+echo "step -100 mV in latch_close_end on a match: latched $&got, ends $&leadr0c17 ps before the latch closes"
+meas tran r0c18 find v(match) at=213.000n
+let got = r0c18 gt vhalf
+let errors = errors + abs(got - 0)
+meas tran er0c18 when v(lat)=vhalf fall=1 from=210.0n to=211.5n
+let leadr0c18 = (er0c18 - 2.1000e-07 - $latch_close * 1e-9 + 7.0e-10) * 1e12
+echo "step +100 mV in latch_close_end on a miss: latched $&got, ends $&leadr0c18 ps before the latch closes"
+meas tran r0c19 find v(match) at=223.000n
+let got = r0c19 gt vhalf
+let errors = errors + abs(got - 0)
+meas tran er0c19 when v(lat)=vhalf fall=1 from=220.0n to=221.5n
+let leadr0c19 = (er0c19 - 2.2000e-07 - $latch_close * 1e-9 + 7.0e-10) * 1e12
+echo "step -100 mV in latch_close_end on a miss: latched $&got, ends $&leadr0c19 ps before the latch closes"
 echo "errors = $&errors"
 alterparam astep=0.15
+alterparam az_open_ns=$az_open
+alterparam latch_close_ns=$latch_close
 reset
-tran 20p 144.0n 0 50p
+tran 20p 224.0n 0 50p
 let errors_150mv = 0
 meas tran r1c0 find v(match) at=33.000n
 let got = r1c0 gt vhalf
@@ -301,6 +387,54 @@ meas tran r1c11 find v(match) at=143.000n
 let got = r1c11 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 0)
 echo "step -150 mV in evaluate on a miss: latched $&got"
+meas tran r1c12 find v(match) at=153.000n
+let got = r1c12 gt vhalf
+let errors_150mv = errors_150mv + abs(got - 1)
+meas tran er1c12 when v(az)=vhalf fall=1 from=145.0n to=146.5n
+let leadr1c12 = (er1c12 - 1.4500e-07 - $az_open * 1e-9) * 1e12
+echo "step +150 mV in az_open_end on a match: latched $&got, ends $&leadr1c12 ps before AZ opens"
+meas tran r1c13 find v(match) at=163.000n
+let got = r1c13 gt vhalf
+let errors_150mv = errors_150mv + abs(got - 1)
+meas tran er1c13 when v(az)=vhalf fall=1 from=155.0n to=156.5n
+let leadr1c13 = (er1c13 - 1.5500e-07 - $az_open * 1e-9) * 1e12
+echo "step -150 mV in az_open_end on a match: latched $&got, ends $&leadr1c13 ps before AZ opens"
+meas tran r1c14 find v(match) at=173.000n
+let got = r1c14 gt vhalf
+let errors_150mv = errors_150mv + abs(got - 0)
+meas tran er1c14 when v(az)=vhalf fall=1 from=165.0n to=166.5n
+let leadr1c14 = (er1c14 - 1.6500e-07 - $az_open * 1e-9) * 1e12
+echo "step +150 mV in az_open_end on a miss: latched $&got, ends $&leadr1c14 ps before AZ opens"
+meas tran r1c15 find v(match) at=183.000n
+let got = r1c15 gt vhalf
+let errors_150mv = errors_150mv + abs(got - 0)
+meas tran er1c15 when v(az)=vhalf fall=1 from=175.0n to=176.5n
+let leadr1c15 = (er1c15 - 1.7500e-07 - $az_open * 1e-9) * 1e12
+echo "step -150 mV in az_open_end on a miss: latched $&got, ends $&leadr1c15 ps before AZ opens"
+meas tran r1c16 find v(match) at=193.000n
+let got = r1c16 gt vhalf
+let errors_150mv = errors_150mv + abs(got - 1)
+meas tran er1c16 when v(lat)=vhalf fall=1 from=190.0n to=191.5n
+let leadr1c16 = (er1c16 - 1.9000e-07 - $latch_close * 1e-9 + 7.0e-10) * 1e12
+echo "step +150 mV in latch_close_end on a match: latched $&got, ends $&leadr1c16 ps before the latch closes"
+meas tran r1c17 find v(match) at=203.000n
+let got = r1c17 gt vhalf
+let errors_150mv = errors_150mv + abs(got - 1)
+meas tran er1c17 when v(lat)=vhalf fall=1 from=200.0n to=201.5n
+let leadr1c17 = (er1c17 - 2.0000e-07 - $latch_close * 1e-9 + 7.0e-10) * 1e12
+echo "step -150 mV in latch_close_end on a match: latched $&got, ends $&leadr1c17 ps before the latch closes"
+meas tran r1c18 find v(match) at=213.000n
+let got = r1c18 gt vhalf
+let errors_150mv = errors_150mv + abs(got - 0)
+meas tran er1c18 when v(lat)=vhalf fall=1 from=210.0n to=211.5n
+let leadr1c18 = (er1c18 - 2.1000e-07 - $latch_close * 1e-9 + 7.0e-10) * 1e12
+echo "step +150 mV in latch_close_end on a miss: latched $&got, ends $&leadr1c18 ps before the latch closes"
+meas tran r1c19 find v(match) at=223.000n
+let got = r1c19 gt vhalf
+let errors_150mv = errors_150mv + abs(got - 0)
+meas tran er1c19 when v(lat)=vhalf fall=1 from=220.0n to=221.5n
+let leadr1c19 = (er1c19 - 2.2000e-07 - $latch_close * 1e-9 + 7.0e-10) * 1e12
+echo "step -150 mV in latch_close_end on a miss: latched $&got, ends $&leadr1c19 ps before the latch closes"
 echo "errors_150mv = $&errors_150mv"
 .endc
 .end

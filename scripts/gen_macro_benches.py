@@ -485,13 +485,35 @@ def miss_bench():
     return out
 
 
+# Step landings that follow a phase_gen edge, whose delay after the eval source's edge moves with
+# the corner (miss bench, edge train at the five locked corners: AZ opens 366 ps after eval rises at
+# ff, 446 at tt, 528 at sf, 545 at fs and 612 at ss; the latch closes 342, 410, 491, 477 and 545 ps
+# after eval falls). A first short run measures both delays at the corner being run, on a warm-up
+# search, and alterparam moves these landings onto them, so they hold at any corner, crossing or
+# mismatch sample.
+STEP_EDGE_GUESS_NS = {"az_open_ns": 0.45, "latch_close_ns": 0.41}
+STEP_EDGE_NS = 0.5
+STEP_BEFORE_LATCH_NS = 0.7
+STEP_WARMUP_CYCLE = 1
+
+
 def step_bench():
     period = 10.0
     pins = CorePins(period)
     data, care = MISS_WORD
+    # warm-up search whose edges place the measured landings
+    core_search(pins, STEP_WARMUP_CYCLE, data)
     # for each landing and kind, a search whose supply steps up by astep, then one that steps
-    # back down, each landing in precharge, at the AZ-open edge or in evaluate
-    landing = {"precharge": 2.0, "az_open": period / 2, "evaluate": period / 2 + 1.5}
+    # back down: starting in precharge, at eval's rise, in evaluate, ending as AZ opens and
+    # ending 0.7 ns before the latch closes; start times in ns after the cycle's start
+    rise, fall = period / 2, period
+    landing = {
+        "precharge": "2.0",
+        "az_open": f"{rise}",
+        "evaluate": f"{rise + 1.5}",
+        "az_open_end": f"{rise - STEP_EDGE_NS}+az_open_ns",
+        "latch_close_end": f"{fall - STEP_BEFORE_LATCH_NS - STEP_EDGE_NS}+latch_close_ns",
+    }
     cases = []
     cycle = 2
     for phase, offset in landing.items():
@@ -499,32 +521,62 @@ def step_bench():
             for direction in (1, -1):
                 key = data if kind == "match" else data ^ 0x0001
                 core_search(pins, cycle, key)
-                cases.append((cycle, phase, direction, kind, cycle * period + offset))
+                cases.append((cycle, phase, direction, kind, f"{cycle * period:.1f}+{offset}"))
                 cycle += 1
     stop = cycle * period + 4.0
 
-    points = [(0.0, 0)]
+    points = [("0", 0)]
     level = 0
     for cycle_at, _, direction, _, at in cases:
-        points += [(at, level), (at + 0.5, level + direction)]
+        points += [(f"{{({at})*1e-9}}", level), (f"{{({at}+{STEP_EDGE_NS})*1e-9}}", level + direction)]
         level += direction
     supply_level = {0: "{vdd}", 1: "{vdd+astep}"}
-    text = " ".join(f"{t:.3f}n {supply_level[d]}" for t, d in points)
-    supply = [".param astep=0.1", "* supply steps of astep with 0.5 ns edges"] + wrap(f"Vsupply vdd_src 0 pwl({text})")
-    out = line_header("Buscam supply steps in precharge, at the AZ-open edge and in evaluate", pins, supply, data, care)
-    out += [".control", "set num_threads=1", "save match lat"]
+    text = " ".join(f"{t} {supply_level[d]}" for t, d in points)
+    edges = " ".join(f"{name}={value}" for name, value in STEP_EDGE_GUESS_NS.items())
+    supply = [".param astep=0.1", f".param {edges}", "* supply steps of astep with 0.5 ns edges"]
+    supply += wrap(f"Vsupply vdd_src 0 pwl({text})")
+    out = line_header("Buscam supply steps in precharge, around the AZ-open edge, in evaluate and before the latch closes",
+                      pins, supply, data, care)
+
+    warm_rise = STEP_WARMUP_CYCLE * period + rise
+    warm_fall = STEP_WARMUP_CYCLE * period + fall
+    out += [".control", "set num_threads=1", "save match lat az",
+            "* edges of the warm-up search at this corner",
+            f"tran 20p {warm_fall + 1.5:.1f}n 0 50p",
+            f"meas tran az_fall when v(az)=vhalf fall=1 from={warm_rise:.1f}n to={warm_rise + 1.5:.1f}n",
+            f"meas tran lat_fall when v(lat)=vhalf fall=1 from={warm_fall:.1f}n to={warm_fall + 1.5:.1f}n",
+            f"let az_open_ns = (az_fall - {warm_rise * 1e-9:.3e}) * 1e9",
+            f"let latch_close_ns = (lat_fall - {warm_fall * 1e-9:.3e}) * 1e9",
+            "* vectors end with their plot, so the delays go on as variables",
+            'set az_open = "$&az_open_ns"', 'set latch_close = "$&latch_close_ns"',
+            "let az_open_ps = az_open_ns * 1000", "let latch_close_ps = latch_close_ns * 1000",
+            'echo "az_open_ps = $&az_open_ps"', 'echo "latch_close_ps = $&latch_close_ps"']
     for run, (label, amplitude) in enumerate((("errors", 0.1), ("errors_150mv", 0.15))):
-        if run:
-            out += [f"alterparam astep={amplitude}", "reset"]
-        out += [f"tran 20p {stop:.1f}n 0 50p", f"let {label} = 0"]
+        out += [f"alterparam astep={amplitude}", "alterparam az_open_ns=$az_open",
+                "alterparam latch_close_ns=$latch_close", "reset",
+                f"tran 20p {stop:.1f}n 0 50p", f"let {label} = 0"]
         for number, (cycle_at, phase, direction, kind, _) in enumerate(cases):
             sample = (cycle_at + 1) * period + 3.0
             expected = 1 if kind == "match" else 0
-            out.append(f"meas tran r{run}c{number} find v(match) at={sample:.3f}n")
-            out.append(f"let got = r{run}c{number} gt vhalf")
+            name = f"r{run}c{number}"
+            out.append(f"meas tran {name} find v(match) at={sample:.3f}n")
+            out.append(f"let got = {name} gt vhalf")
             out.append(f"let {label} = {label} + abs(got - {expected})")
             sign = "+" if direction > 0 else "-"
-            out.append(f'echo "step {sign}{amplitude * 1000:.0f} mV in {phase} on a {kind}: latched $&got"')
+            text = f"step {sign}{amplitude * 1000:.0f} mV in {phase} on a {kind}: latched $&got"
+            # where the step really ended against the edge it aims at, read in this run
+            if phase == "az_open_end":
+                edge_from = cycle_at * period + rise
+                out += [f"meas tran e{name} when v(az)=vhalf fall=1 from={edge_from:.1f}n to={edge_from + 1.5:.1f}n",
+                        f"let lead{name} = (e{name} - {edge_from * 1e-9:.4e} - $az_open * 1e-9) * 1e12"]
+                text += f", ends $&lead{name} ps before AZ opens"
+            elif phase == "latch_close_end":
+                edge_from = (cycle_at + 1) * period
+                out += [f"meas tran e{name} when v(lat)=vhalf fall=1 from={edge_from:.1f}n to={edge_from + 1.5:.1f}n",
+                        f"let lead{name} = (e{name} - {edge_from * 1e-9:.4e} - $latch_close * 1e-9"
+                        f" + {STEP_BEFORE_LATCH_NS * 1e-9:.1e}) * 1e12"]
+                text += f", ends $&lead{name} ps before the latch closes"
+            out.append(f'echo "{text}"')
         out.append(f'echo "{label} = ${"&"}{label}"')
     out += [".endc", ".end"]
     return out
