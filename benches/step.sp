@@ -7,24 +7,24 @@
 
 * supply through 1 Ohm
 .param astep=0.1
-.param az_open_ns=0.45 latch_close_ns=0.41
+.param az_up_ns=0.45 az_down_ns=0.45 latch_up_ns=0.45 latch_down_ns=0.45
 * supply steps of astep with 0.5 ns edges
-Vsupply vdd_src 0 pwl(0 {vdd} {(20.0+2.0)*1e-9} {vdd} {(20.0+2.0+0.5)*1e-9} {vdd+astep}
-+ {(30.0+2.0)*1e-9} {vdd+astep} {(30.0+2.0+0.5)*1e-9} {vdd} {(40.0+2.0)*1e-9} {vdd}
-+ {(40.0+2.0+0.5)*1e-9} {vdd+astep} {(50.0+2.0)*1e-9} {vdd+astep} {(50.0+2.0+0.5)*1e-9} {vdd}
-+ {(60.0+5.0)*1e-9} {vdd} {(60.0+5.0+0.5)*1e-9} {vdd+astep} {(70.0+5.0)*1e-9} {vdd+astep}
-+ {(70.0+5.0+0.5)*1e-9} {vdd} {(80.0+5.0)*1e-9} {vdd} {(80.0+5.0+0.5)*1e-9} {vdd+astep}
-+ {(90.0+5.0)*1e-9} {vdd+astep} {(90.0+5.0+0.5)*1e-9} {vdd} {(100.0+6.5)*1e-9} {vdd}
-+ {(100.0+6.5+0.5)*1e-9} {vdd+astep} {(110.0+6.5)*1e-9} {vdd+astep} {(110.0+6.5+0.5)*1e-9} {vdd}
-+ {(120.0+6.5)*1e-9} {vdd} {(120.0+6.5+0.5)*1e-9} {vdd+astep} {(130.0+6.5)*1e-9} {vdd+astep}
-+ {(130.0+6.5+0.5)*1e-9} {vdd} {(140.0+4.5+az_open_ns)*1e-9} {vdd} {(140.0+4.5+az_open_ns+0.5)*1e-9}
-+ {vdd+astep} {(150.0+4.5+az_open_ns)*1e-9} {vdd+astep} {(150.0+4.5+az_open_ns+0.5)*1e-9} {vdd}
-+ {(160.0+4.5+az_open_ns)*1e-9} {vdd} {(160.0+4.5+az_open_ns+0.5)*1e-9} {vdd+astep}
-+ {(170.0+4.5+az_open_ns)*1e-9} {vdd+astep} {(170.0+4.5+az_open_ns+0.5)*1e-9} {vdd}
-+ {(180.0+8.8+latch_close_ns)*1e-9} {vdd} {(180.0+8.8+latch_close_ns+0.5)*1e-9} {vdd+astep}
-+ {(190.0+8.8+latch_close_ns)*1e-9} {vdd+astep} {(190.0+8.8+latch_close_ns+0.5)*1e-9} {vdd}
-+ {(200.0+8.8+latch_close_ns)*1e-9} {vdd} {(200.0+8.8+latch_close_ns+0.5)*1e-9} {vdd+astep}
-+ {(210.0+8.8+latch_close_ns)*1e-9} {vdd+astep} {(210.0+8.8+latch_close_ns+0.5)*1e-9} {vdd})
+Vsupply vdd_src 0 pwl(0 {vdd} {(20.0+4.5+az_up_ns)*1e-9} {vdd} {(20.0+4.5+az_up_ns+0.5)*1e-9}
++ {vdd+astep} {(30.0+4.5+az_down_ns)*1e-9} {vdd+astep} {(30.0+4.5+az_down_ns+0.5)*1e-9} {vdd}
++ {(40.0+8.8+latch_up_ns)*1e-9} {vdd} {(40.0+8.8+latch_up_ns+0.5)*1e-9} {vdd+astep}
++ {(50.0+8.8+latch_down_ns)*1e-9} {vdd+astep} {(50.0+8.8+latch_down_ns+0.5)*1e-9} {vdd}
++ {(60.0+4.5+az_up_ns)*1e-9} {vdd} {(60.0+4.5+az_up_ns+0.5)*1e-9} {vdd+astep}
++ {(70.0+4.5+az_down_ns)*1e-9} {vdd+astep} {(70.0+4.5+az_down_ns+0.5)*1e-9} {vdd}
++ {(80.0+8.8+latch_up_ns)*1e-9} {vdd} {(80.0+8.8+latch_up_ns+0.5)*1e-9} {vdd+astep}
++ {(90.0+8.8+latch_down_ns)*1e-9} {vdd+astep} {(90.0+8.8+latch_down_ns+0.5)*1e-9} {vdd}
++ {(100.0+2.0)*1e-9} {vdd} {(100.0+2.0+0.5)*1e-9} {vdd+astep} {(110.0+2.0)*1e-9} {vdd+astep}
++ {(110.0+2.0+0.5)*1e-9} {vdd} {(120.0+2.0)*1e-9} {vdd} {(120.0+2.0+0.5)*1e-9} {vdd+astep}
++ {(130.0+2.0)*1e-9} {vdd+astep} {(130.0+2.0+0.5)*1e-9} {vdd} {(140.0+5.0)*1e-9} {vdd}
++ {(140.0+5.0+0.5)*1e-9} {vdd+astep} {(150.0+5.0)*1e-9} {vdd+astep} {(150.0+5.0+0.5)*1e-9} {vdd}
++ {(160.0+5.0)*1e-9} {vdd} {(160.0+5.0+0.5)*1e-9} {vdd+astep} {(170.0+5.0)*1e-9} {vdd+astep}
++ {(170.0+5.0+0.5)*1e-9} {vdd} {(180.0+6.5)*1e-9} {vdd} {(180.0+6.5+0.5)*1e-9} {vdd+astep}
++ {(190.0+6.5)*1e-9} {vdd+astep} {(190.0+6.5+0.5)*1e-9} {vdd} {(200.0+6.5)*1e-9} {vdd}
++ {(200.0+6.5+0.5)*1e-9} {vdd+astep} {(210.0+6.5)*1e-9} {vdd+astep} {(210.0+6.5+0.5)*1e-9} {vdd})
 Rsupply vdd_src vdd 1
 
 * header on and outputs released from the start
@@ -54,10 +54,9 @@ Veval eval_src 0 pwl(0.000n {0} 15.000n {0} 15.150n {vdd} 20.000n {vdd} 20.150n 
 Reval eval_src eval 2k
 Vwen wen_src 0 pwl(0.000n {0})
 Rwen wen_src wen 2k
-Vkey_q0 key_q0_src 0 pwl(0.000n {0} 10.000n {0} 10.150n {vdd} 40.000n {vdd} 40.150n {0} 60.000n {0}
-+ 60.150n {vdd} 80.000n {vdd} 80.150n {0} 100.000n {0} 100.150n {vdd} 120.000n {vdd} 120.150n {0}
-+ 140.000n {0} 140.150n {vdd} 160.000n {vdd} 160.150n {0} 180.000n {0} 180.150n {vdd} 200.000n {vdd}
-+ 200.150n {0})
+Vkey_q0 key_q0_src 0 pwl(0.000n {0} 10.000n {0} 10.150n {vdd} 60.000n {vdd} 60.150n {0} 100.000n {0}
++ 100.150n {vdd} 120.000n {vdd} 120.150n {0} 140.000n {0} 140.150n {vdd} 160.000n {vdd} 160.150n {0}
++ 180.000n {0} 180.150n {vdd} 200.000n {vdd} 200.150n {0})
 Rkey_q0 key_q0_src key_q0 2k
 Vkey_q1 key_q1_src 0 pwl(0.000n {0} 10.000n {0} 10.150n {vdd})
 Rkey_q1 key_q1_src key_q1 2k
@@ -217,224 +216,267 @@ Cw_sl_en sl_en 0 20f
 .control
 set num_threads=1
 save match lat az
-* edges of the warm-up search at this corner
+* edges of the warm-up search at the nominal supply
 tran 20p 21.5n 0 50p
 meas tran az_fall when v(az)=vhalf fall=1 from=15.0n to=16.5n
 meas tran lat_fall when v(lat)=vhalf fall=1 from=20.0n to=21.5n
-let az_open_ns = (az_fall - 1.500e-08) * 1e9
-let latch_close_ns = (lat_fall - 2.000e-08) * 1e9
-* vectors end with their plot, so the delays go on as variables
-set az_open = "$&az_open_ns"
-set latch_close = "$&latch_close_ns"
-let az_open_ps = az_open_ns * 1000
-let latch_close_ps = latch_close_ns * 1000
+let az_open_ps = (az_fall - 1.500e-08) * 1e12
+let latch_close_ps = (lat_fall - 2.000e-08) * 1e12
 echo "az_open_ps = $&az_open_ps"
 echo "latch_close_ps = $&latch_close_ps"
+let az_ns = az_open_ps / 1000
+let latch_ns = latch_close_ps / 1000
+set az_up = "$&az_ns"
+set az_down = "$&az_ns"
+set latch_up = "$&latch_ns"
+set latch_down = "$&latch_ns"
+* the first step up and down at each measured landing, on the supply they move
 alterparam astep=0.1
-alterparam az_open_ns=$az_open
-alterparam latch_close_ns=$latch_close
+alterparam az_up_ns=$az_up
+alterparam az_down_ns=$az_down
+alterparam latch_up_ns=$latch_up
+alterparam latch_down_ns=$latch_down
+reset
+tran 20p 61.5n 0 50p
+meas tran s0azup when v(az)=vhalf fall=1 from=25.0n to=26.5n
+let az_ns = (s0azup - 2.5000e-08) * 1e9
+set az_up = "$&az_ns"
+meas tran s0azdown when v(az)=vhalf fall=1 from=35.0n to=36.5n
+let az_ns = (s0azdown - 3.5000e-08) * 1e9
+set az_down = "$&az_ns"
+meas tran s0latchup when v(lat)=vhalf fall=1 from=50.0n to=51.5n
+let latch_ns = (s0latchup - 5.0000e-08) * 1e9
+set latch_up = "$&latch_ns"
+meas tran s0latchdown when v(lat)=vhalf fall=1 from=60.0n to=61.5n
+let latch_ns = (s0latchdown - 6.0000e-08) * 1e9
+set latch_down = "$&latch_ns"
+alterparam az_up_ns=$az_up
+alterparam az_down_ns=$az_down
+alterparam latch_up_ns=$latch_up
+alterparam latch_down_ns=$latch_down
 reset
 tran 20p 224.0n 0 50p
 let errors = 0
 meas tran r0c0 find v(match) at=33.000n
 let got = r0c0 gt vhalf
 let errors = errors + abs(got - 1)
-echo "step +100 mV in precharge on a match: latched $&got"
+meas tran er0c0 when v(az)=vhalf fall=1 from=25.0n to=26.5n
+let leadr0c0 = (er0c0 - 2.5000e-08 - $az_up * 1e-9) * 1e12
+echo "step +100 mV in az_open_end on a match: latched $&got, ends $&leadr0c0 ps before AZ opens"
 meas tran r0c1 find v(match) at=43.000n
 let got = r0c1 gt vhalf
 let errors = errors + abs(got - 1)
-echo "step -100 mV in precharge on a match: latched $&got"
+meas tran er0c1 when v(az)=vhalf fall=1 from=35.0n to=36.5n
+let leadr0c1 = (er0c1 - 3.5000e-08 - $az_down * 1e-9) * 1e12
+echo "step -100 mV in az_open_end on a match: latched $&got, ends $&leadr0c1 ps before AZ opens"
 meas tran r0c2 find v(match) at=53.000n
 let got = r0c2 gt vhalf
-let errors = errors + abs(got - 0)
-echo "step +100 mV in precharge on a miss: latched $&got"
+let errors = errors + abs(got - 1)
+meas tran er0c2 when v(lat)=vhalf fall=1 from=50.0n to=51.5n
+let leadr0c2 = (er0c2 - 5.0000e-08 - $latch_up * 1e-9 + 7.0e-10) * 1e12
+echo "step +100 mV in latch_close_end on a match: latched $&got, ends $&leadr0c2 ps before the latch closes"
 meas tran r0c3 find v(match) at=63.000n
 let got = r0c3 gt vhalf
-let errors = errors + abs(got - 0)
-echo "step -100 mV in precharge on a miss: latched $&got"
+let errors = errors + abs(got - 1)
+meas tran er0c3 when v(lat)=vhalf fall=1 from=60.0n to=61.5n
+let leadr0c3 = (er0c3 - 6.0000e-08 - $latch_down * 1e-9 + 7.0e-10) * 1e12
+echo "step -100 mV in latch_close_end on a match: latched $&got, ends $&leadr0c3 ps before the latch closes"
 meas tran r0c4 find v(match) at=73.000n
 let got = r0c4 gt vhalf
-let errors = errors + abs(got - 1)
-echo "step +100 mV in az_open on a match: latched $&got"
+let errors = errors + abs(got - 0)
+meas tran er0c4 when v(az)=vhalf fall=1 from=65.0n to=66.5n
+let leadr0c4 = (er0c4 - 6.5000e-08 - $az_up * 1e-9) * 1e12
+echo "step +100 mV in az_open_end on a miss: latched $&got, ends $&leadr0c4 ps before AZ opens"
 meas tran r0c5 find v(match) at=83.000n
 let got = r0c5 gt vhalf
-let errors = errors + abs(got - 1)
-echo "step -100 mV in az_open on a match: latched $&got"
+let errors = errors + abs(got - 0)
+meas tran er0c5 when v(az)=vhalf fall=1 from=75.0n to=76.5n
+let leadr0c5 = (er0c5 - 7.5000e-08 - $az_down * 1e-9) * 1e12
+echo "step -100 mV in az_open_end on a miss: latched $&got, ends $&leadr0c5 ps before AZ opens"
 meas tran r0c6 find v(match) at=93.000n
 let got = r0c6 gt vhalf
 let errors = errors + abs(got - 0)
-echo "step +100 mV in az_open on a miss: latched $&got"
+meas tran er0c6 when v(lat)=vhalf fall=1 from=90.0n to=91.5n
+let leadr0c6 = (er0c6 - 9.0000e-08 - $latch_up * 1e-9 + 7.0e-10) * 1e12
+echo "step +100 mV in latch_close_end on a miss: latched $&got, ends $&leadr0c6 ps before the latch closes"
 meas tran r0c7 find v(match) at=103.000n
 let got = r0c7 gt vhalf
 let errors = errors + abs(got - 0)
-echo "step -100 mV in az_open on a miss: latched $&got"
+meas tran er0c7 when v(lat)=vhalf fall=1 from=100.0n to=101.5n
+let leadr0c7 = (er0c7 - 1.0000e-07 - $latch_down * 1e-9 + 7.0e-10) * 1e12
+echo "step -100 mV in latch_close_end on a miss: latched $&got, ends $&leadr0c7 ps before the latch closes"
 meas tran r0c8 find v(match) at=113.000n
 let got = r0c8 gt vhalf
 let errors = errors + abs(got - 1)
-echo "step +100 mV in evaluate on a match: latched $&got"
+echo "step +100 mV in precharge on a match: latched $&got"
 meas tran r0c9 find v(match) at=123.000n
 let got = r0c9 gt vhalf
 let errors = errors + abs(got - 1)
-echo "step -100 mV in evaluate on a match: latched $&got"
+echo "step -100 mV in precharge on a match: latched $&got"
 meas tran r0c10 find v(match) at=133.000n
 let got = r0c10 gt vhalf
 let errors = errors + abs(got - 0)
-echo "step +100 mV in evaluate on a miss: latched $&got"
+echo "step +100 mV in precharge on a miss: latched $&got"
 meas tran r0c11 find v(match) at=143.000n
 let got = r0c11 gt vhalf
 let errors = errors + abs(got - 0)
-echo "step -100 mV in evaluate on a miss: latched $&got"
+echo "step -100 mV in precharge on a miss: latched $&got"
 meas tran r0c12 find v(match) at=153.000n
 let got = r0c12 gt vhalf
 let errors = errors + abs(got - 1)
-meas tran er0c12 when v(az)=vhalf fall=1 from=145.0n to=146.5n
-let leadr0c12 = (er0c12 - 1.4500e-07 - $az_open * 1e-9) * 1e12
-echo "step +100 mV in az_open_end on a match: latched $&got, ends $&leadr0c12 ps before AZ opens"
+echo "step +100 mV in az_open on a match: latched $&got"
 meas tran r0c13 find v(match) at=163.000n
 let got = r0c13 gt vhalf
 let errors = errors + abs(got - 1)
-meas tran er0c13 when v(az)=vhalf fall=1 from=155.0n to=156.5n
-let leadr0c13 = (er0c13 - 1.5500e-07 - $az_open * 1e-9) * 1e12
-echo "step -100 mV in az_open_end on a match: latched $&got, ends $&leadr0c13 ps before AZ opens"
+echo "step -100 mV in az_open on a match: latched $&got"
 meas tran r0c14 find v(match) at=173.000n
 let got = r0c14 gt vhalf
 let errors = errors + abs(got - 0)
-meas tran er0c14 when v(az)=vhalf fall=1 from=165.0n to=166.5n
-let leadr0c14 = (er0c14 - 1.6500e-07 - $az_open * 1e-9) * 1e12
-echo "step +100 mV in az_open_end on a miss: latched $&got, ends $&leadr0c14 ps before AZ opens"
+echo "step +100 mV in az_open on a miss: latched $&got"
 meas tran r0c15 find v(match) at=183.000n
 let got = r0c15 gt vhalf
 let errors = errors + abs(got - 0)
-meas tran er0c15 when v(az)=vhalf fall=1 from=175.0n to=176.5n
-let leadr0c15 = (er0c15 - 1.7500e-07 - $az_open * 1e-9) * 1e12
-echo "step -100 mV in az_open_end on a miss: latched $&got, ends $&leadr0c15 ps before AZ opens"
+echo "step -100 mV in az_open on a miss: latched $&got"
 meas tran r0c16 find v(match) at=193.000n
 let got = r0c16 gt vhalf
 let errors = errors + abs(got - 1)
-meas tran er0c16 when v(lat)=vhalf fall=1 from=190.0n to=191.5n
-let leadr0c16 = (er0c16 - 1.9000e-07 - $latch_close * 1e-9 + 7.0e-10) * 1e12
-echo "step +100 mV in latch_close_end on a match: latched $&got, ends $&leadr0c16 ps before the latch closes"
+echo "step +100 mV in evaluate on a match: latched $&got"
 meas tran r0c17 find v(match) at=203.000n
 let got = r0c17 gt vhalf
 let errors = errors + abs(got - 1)
-meas tran er0c17 when v(lat)=vhalf fall=1 from=200.0n to=201.5n
-let leadr0c17 = (er0c17 - 2.0000e-07 - $latch_close * 1e-9 + 7.0e-10) * 1e12
-echo "step -100 mV in latch_close_end on a match: latched $&got, ends $&leadr0c17 ps before the latch closes"
+echo "step -100 mV in evaluate on a match: latched $&got"
 meas tran r0c18 find v(match) at=213.000n
 let got = r0c18 gt vhalf
 let errors = errors + abs(got - 0)
-meas tran er0c18 when v(lat)=vhalf fall=1 from=210.0n to=211.5n
-let leadr0c18 = (er0c18 - 2.1000e-07 - $latch_close * 1e-9 + 7.0e-10) * 1e12
-echo "step +100 mV in latch_close_end on a miss: latched $&got, ends $&leadr0c18 ps before the latch closes"
+echo "step +100 mV in evaluate on a miss: latched $&got"
 meas tran r0c19 find v(match) at=223.000n
 let got = r0c19 gt vhalf
 let errors = errors + abs(got - 0)
-meas tran er0c19 when v(lat)=vhalf fall=1 from=220.0n to=221.5n
-let leadr0c19 = (er0c19 - 2.2000e-07 - $latch_close * 1e-9 + 7.0e-10) * 1e12
-echo "step -100 mV in latch_close_end on a miss: latched $&got, ends $&leadr0c19 ps before the latch closes"
+echo "step -100 mV in evaluate on a miss: latched $&got"
 echo "errors = $&errors"
+* the first step up and down at each measured landing, on the supply they move
 alterparam astep=0.15
-alterparam az_open_ns=$az_open
-alterparam latch_close_ns=$latch_close
+alterparam az_up_ns=$az_up
+alterparam az_down_ns=$az_down
+alterparam latch_up_ns=$latch_up
+alterparam latch_down_ns=$latch_down
+reset
+tran 20p 61.5n 0 50p
+meas tran s1azup when v(az)=vhalf fall=1 from=25.0n to=26.5n
+let az_ns = (s1azup - 2.5000e-08) * 1e9
+set az_up = "$&az_ns"
+meas tran s1azdown when v(az)=vhalf fall=1 from=35.0n to=36.5n
+let az_ns = (s1azdown - 3.5000e-08) * 1e9
+set az_down = "$&az_ns"
+meas tran s1latchup when v(lat)=vhalf fall=1 from=50.0n to=51.5n
+let latch_ns = (s1latchup - 5.0000e-08) * 1e9
+set latch_up = "$&latch_ns"
+meas tran s1latchdown when v(lat)=vhalf fall=1 from=60.0n to=61.5n
+let latch_ns = (s1latchdown - 6.0000e-08) * 1e9
+set latch_down = "$&latch_ns"
+alterparam az_up_ns=$az_up
+alterparam az_down_ns=$az_down
+alterparam latch_up_ns=$latch_up
+alterparam latch_down_ns=$latch_down
 reset
 tran 20p 224.0n 0 50p
 let errors_150mv = 0
 meas tran r1c0 find v(match) at=33.000n
 let got = r1c0 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 1)
-echo "step +150 mV in precharge on a match: latched $&got"
+meas tran er1c0 when v(az)=vhalf fall=1 from=25.0n to=26.5n
+let leadr1c0 = (er1c0 - 2.5000e-08 - $az_up * 1e-9) * 1e12
+echo "step +150 mV in az_open_end on a match: latched $&got, ends $&leadr1c0 ps before AZ opens"
 meas tran r1c1 find v(match) at=43.000n
 let got = r1c1 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 1)
-echo "step -150 mV in precharge on a match: latched $&got"
+meas tran er1c1 when v(az)=vhalf fall=1 from=35.0n to=36.5n
+let leadr1c1 = (er1c1 - 3.5000e-08 - $az_down * 1e-9) * 1e12
+echo "step -150 mV in az_open_end on a match: latched $&got, ends $&leadr1c1 ps before AZ opens"
 meas tran r1c2 find v(match) at=53.000n
 let got = r1c2 gt vhalf
-let errors_150mv = errors_150mv + abs(got - 0)
-echo "step +150 mV in precharge on a miss: latched $&got"
+let errors_150mv = errors_150mv + abs(got - 1)
+meas tran er1c2 when v(lat)=vhalf fall=1 from=50.0n to=51.5n
+let leadr1c2 = (er1c2 - 5.0000e-08 - $latch_up * 1e-9 + 7.0e-10) * 1e12
+echo "step +150 mV in latch_close_end on a match: latched $&got, ends $&leadr1c2 ps before the latch closes"
 meas tran r1c3 find v(match) at=63.000n
 let got = r1c3 gt vhalf
-let errors_150mv = errors_150mv + abs(got - 0)
-echo "step -150 mV in precharge on a miss: latched $&got"
+let errors_150mv = errors_150mv + abs(got - 1)
+meas tran er1c3 when v(lat)=vhalf fall=1 from=60.0n to=61.5n
+let leadr1c3 = (er1c3 - 6.0000e-08 - $latch_down * 1e-9 + 7.0e-10) * 1e12
+echo "step -150 mV in latch_close_end on a match: latched $&got, ends $&leadr1c3 ps before the latch closes"
 meas tran r1c4 find v(match) at=73.000n
 let got = r1c4 gt vhalf
-let errors_150mv = errors_150mv + abs(got - 1)
-echo "step +150 mV in az_open on a match: latched $&got"
+let errors_150mv = errors_150mv + abs(got - 0)
+meas tran er1c4 when v(az)=vhalf fall=1 from=65.0n to=66.5n
+let leadr1c4 = (er1c4 - 6.5000e-08 - $az_up * 1e-9) * 1e12
+echo "step +150 mV in az_open_end on a miss: latched $&got, ends $&leadr1c4 ps before AZ opens"
 meas tran r1c5 find v(match) at=83.000n
 let got = r1c5 gt vhalf
-let errors_150mv = errors_150mv + abs(got - 1)
-echo "step -150 mV in az_open on a match: latched $&got"
+let errors_150mv = errors_150mv + abs(got - 0)
+meas tran er1c5 when v(az)=vhalf fall=1 from=75.0n to=76.5n
+let leadr1c5 = (er1c5 - 7.5000e-08 - $az_down * 1e-9) * 1e12
+echo "step -150 mV in az_open_end on a miss: latched $&got, ends $&leadr1c5 ps before AZ opens"
 meas tran r1c6 find v(match) at=93.000n
 let got = r1c6 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 0)
-echo "step +150 mV in az_open on a miss: latched $&got"
+meas tran er1c6 when v(lat)=vhalf fall=1 from=90.0n to=91.5n
+let leadr1c6 = (er1c6 - 9.0000e-08 - $latch_up * 1e-9 + 7.0e-10) * 1e12
+echo "step +150 mV in latch_close_end on a miss: latched $&got, ends $&leadr1c6 ps before the latch closes"
 meas tran r1c7 find v(match) at=103.000n
 let got = r1c7 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 0)
-echo "step -150 mV in az_open on a miss: latched $&got"
+meas tran er1c7 when v(lat)=vhalf fall=1 from=100.0n to=101.5n
+let leadr1c7 = (er1c7 - 1.0000e-07 - $latch_down * 1e-9 + 7.0e-10) * 1e12
+echo "step -150 mV in latch_close_end on a miss: latched $&got, ends $&leadr1c7 ps before the latch closes"
 meas tran r1c8 find v(match) at=113.000n
 let got = r1c8 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 1)
-echo "step +150 mV in evaluate on a match: latched $&got"
+echo "step +150 mV in precharge on a match: latched $&got"
 meas tran r1c9 find v(match) at=123.000n
 let got = r1c9 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 1)
-echo "step -150 mV in evaluate on a match: latched $&got"
+echo "step -150 mV in precharge on a match: latched $&got"
 meas tran r1c10 find v(match) at=133.000n
 let got = r1c10 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 0)
-echo "step +150 mV in evaluate on a miss: latched $&got"
+echo "step +150 mV in precharge on a miss: latched $&got"
 meas tran r1c11 find v(match) at=143.000n
 let got = r1c11 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 0)
-echo "step -150 mV in evaluate on a miss: latched $&got"
+echo "step -150 mV in precharge on a miss: latched $&got"
 meas tran r1c12 find v(match) at=153.000n
 let got = r1c12 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 1)
-meas tran er1c12 when v(az)=vhalf fall=1 from=145.0n to=146.5n
-let leadr1c12 = (er1c12 - 1.4500e-07 - $az_open * 1e-9) * 1e12
-echo "step +150 mV in az_open_end on a match: latched $&got, ends $&leadr1c12 ps before AZ opens"
+echo "step +150 mV in az_open on a match: latched $&got"
 meas tran r1c13 find v(match) at=163.000n
 let got = r1c13 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 1)
-meas tran er1c13 when v(az)=vhalf fall=1 from=155.0n to=156.5n
-let leadr1c13 = (er1c13 - 1.5500e-07 - $az_open * 1e-9) * 1e12
-echo "step -150 mV in az_open_end on a match: latched $&got, ends $&leadr1c13 ps before AZ opens"
+echo "step -150 mV in az_open on a match: latched $&got"
 meas tran r1c14 find v(match) at=173.000n
 let got = r1c14 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 0)
-meas tran er1c14 when v(az)=vhalf fall=1 from=165.0n to=166.5n
-let leadr1c14 = (er1c14 - 1.6500e-07 - $az_open * 1e-9) * 1e12
-echo "step +150 mV in az_open_end on a miss: latched $&got, ends $&leadr1c14 ps before AZ opens"
+echo "step +150 mV in az_open on a miss: latched $&got"
 meas tran r1c15 find v(match) at=183.000n
 let got = r1c15 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 0)
-meas tran er1c15 when v(az)=vhalf fall=1 from=175.0n to=176.5n
-let leadr1c15 = (er1c15 - 1.7500e-07 - $az_open * 1e-9) * 1e12
-echo "step -150 mV in az_open_end on a miss: latched $&got, ends $&leadr1c15 ps before AZ opens"
+echo "step -150 mV in az_open on a miss: latched $&got"
 meas tran r1c16 find v(match) at=193.000n
 let got = r1c16 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 1)
-meas tran er1c16 when v(lat)=vhalf fall=1 from=190.0n to=191.5n
-let leadr1c16 = (er1c16 - 1.9000e-07 - $latch_close * 1e-9 + 7.0e-10) * 1e12
-echo "step +150 mV in latch_close_end on a match: latched $&got, ends $&leadr1c16 ps before the latch closes"
+echo "step +150 mV in evaluate on a match: latched $&got"
 meas tran r1c17 find v(match) at=203.000n
 let got = r1c17 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 1)
-meas tran er1c17 when v(lat)=vhalf fall=1 from=200.0n to=201.5n
-let leadr1c17 = (er1c17 - 2.0000e-07 - $latch_close * 1e-9 + 7.0e-10) * 1e12
-echo "step -150 mV in latch_close_end on a match: latched $&got, ends $&leadr1c17 ps before the latch closes"
+echo "step -150 mV in evaluate on a match: latched $&got"
 meas tran r1c18 find v(match) at=213.000n
 let got = r1c18 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 0)
-meas tran er1c18 when v(lat)=vhalf fall=1 from=210.0n to=211.5n
-let leadr1c18 = (er1c18 - 2.1000e-07 - $latch_close * 1e-9 + 7.0e-10) * 1e12
-echo "step +150 mV in latch_close_end on a miss: latched $&got, ends $&leadr1c18 ps before the latch closes"
+echo "step +150 mV in evaluate on a miss: latched $&got"
 meas tran r1c19 find v(match) at=223.000n
 let got = r1c19 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 0)
-meas tran er1c19 when v(lat)=vhalf fall=1 from=220.0n to=221.5n
-let leadr1c19 = (er1c19 - 2.2000e-07 - $latch_close * 1e-9 + 7.0e-10) * 1e12
-echo "step -150 mV in latch_close_end on a miss: latched $&got, ends $&leadr1c19 ps before the latch closes"
+echo "step -150 mV in evaluate on a miss: latched $&got"
 echo "errors_150mv = $&errors_150mv"
 .endc
 .end

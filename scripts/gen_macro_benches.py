@@ -488,42 +488,52 @@ def miss_bench():
 # Step landings that follow a phase_gen edge, whose delay after the eval source's edge moves with
 # the corner (miss bench, edge train at the five locked corners: AZ opens 366 ps after eval rises at
 # ff, 446 at tt, 528 at sf, 545 at fs and 612 at ss; the latch closes 342, 410, 491, 477 and 545 ps
-# after eval falls). A first short run measures both delays at the corner being run, on a warm-up
-# search, and alterparam moves these landings onto them, so they hold at any corner, crossing or
-# mismatch sample.
-STEP_EDGE_GUESS_NS = {"az_open_ns": 0.45, "latch_close_ns": 0.41}
+# after eval falls). The deck finds them at the corner it runs: a warm-up search gives the delays at
+# the nominal supply, and a short run of the first step up and down at each edge gives the delays
+# on the moving supply (up to 34 ps earlier at ss), on which alterparam lands every such step.
+STEP_EDGE_GUESS_NS = 0.45
 STEP_EDGE_NS = 0.5
 STEP_BEFORE_LATCH_NS = 0.7
 STEP_WARMUP_CYCLE = 1
+STEP_FIRST_CYCLE = 2
+STEP_WINDOW_NS = 1.5
 
 
 def step_bench():
     period = 10.0
     pins = CorePins(period)
     data, care = MISS_WORD
+    rise, fall = period / 2, period
     # warm-up search whose edges place the measured landings
     core_search(pins, STEP_WARMUP_CYCLE, data)
-    # for each landing and kind, a search whose supply steps up by astep, then one that steps
-    # back down: starting in precharge, at eval's rise, in evaluate, ending as AZ opens and
-    # ending 0.7 ns before the latch closes; start times in ns after the cycle's start
-    rise, fall = period / 2, period
+    # each landing's start in ns after its cycle's start; the measured ones lead, so that the
+    # short run that finds their edges ends soon
     landing = {
-        "precharge": "2.0",
-        "az_open": f"{rise}",
-        "evaluate": f"{rise + 1.5}",
-        "az_open_end": f"{rise - STEP_EDGE_NS}+az_open_ns",
-        "latch_close_end": f"{fall - STEP_BEFORE_LATCH_NS - STEP_EDGE_NS}+latch_close_ns",
+        "az_open_end": lambda way: f"{rise - STEP_EDGE_NS}+az_{way}_ns",
+        "latch_close_end": lambda way: f"{fall - STEP_BEFORE_LATCH_NS - STEP_EDGE_NS}+latch_{way}_ns",
+        "precharge": lambda way: "2.0",
+        "az_open": lambda way: f"{rise}",
+        "evaluate": lambda way: f"{rise + 1.5}",
     }
+    measured = ["az_open_end", "latch_close_end"]
+    order = [(phase, kind) for kind in ("match", "miss") for phase in measured]
+    order += [(phase, kind) for phase in landing if phase not in measured for kind in ("match", "miss")]
+    # for each landing and kind, a search whose supply steps up by astep, then one that steps back down
     cases = []
-    cycle = 2
-    for phase, offset in landing.items():
-        for kind in ("match", "miss"):
-            for direction in (1, -1):
-                key = data if kind == "match" else data ^ 0x0001
-                core_search(pins, cycle, key)
-                cases.append((cycle, phase, direction, kind, f"{cycle * period:.1f}+{offset}"))
-                cycle += 1
+    cycle = STEP_FIRST_CYCLE
+    for phase, kind in order:
+        for direction in (1, -1):
+            key = data if kind == "match" else data ^ 0x0001
+            core_search(pins, cycle, key)
+            way = "up" if direction > 0 else "down"
+            cases.append((cycle, phase, direction, kind, f"{cycle * period:.1f}+{landing[phase](way)}"))
+            cycle += 1
     stop = cycle * period + 4.0
+    # the first step up and down at each measured landing, and where its edge is
+    first = {(phase, direction): cycle_at for cycle_at, phase, direction, kind, _ in cases[:2 * len(measured)]}
+    edge_at = {"az_open_end": lambda c: c * period + rise, "latch_close_end": lambda c: (c + 1) * period}
+    line = {"az_open_end": ("az", "az"), "latch_close_end": ("lat", "latch")}
+    short_stop = (max(first.values()) + 1) * period + STEP_WINDOW_NS
 
     points = [("0", 0)]
     level = 0
@@ -532,29 +542,41 @@ def step_bench():
         level += direction
     supply_level = {0: "{vdd}", 1: "{vdd+astep}"}
     text = " ".join(f"{t} {supply_level[d]}" for t, d in points)
-    edges = " ".join(f"{name}={value}" for name, value in STEP_EDGE_GUESS_NS.items())
+    edges = " ".join(f"{name}_{way}_ns={STEP_EDGE_GUESS_NS}" for name in ("az", "latch") for way in ("up", "down"))
     supply = [".param astep=0.1", f".param {edges}", "* supply steps of astep with 0.5 ns edges"]
     supply += wrap(f"Vsupply vdd_src 0 pwl({text})")
     out = line_header("Buscam supply steps in precharge, around the AZ-open edge, in evaluate and before the latch closes",
                       pins, supply, data, care)
 
+    def crossing(name, phase, cycle_at):
+        node = line[phase][0]
+        at = edge_at[phase](cycle_at)
+        return (f"meas tran {name} when v({node})=vhalf fall=1 from={at:.1f}n to={at + STEP_WINDOW_NS:.1f}n",
+                f"{at * 1e-9:.4e}")
+
     warm_rise = STEP_WARMUP_CYCLE * period + rise
     warm_fall = STEP_WARMUP_CYCLE * period + fall
+    # vectors end with their plot, so the delays go on from run to run as variables
     out += [".control", "set num_threads=1", "save match lat az",
-            "* edges of the warm-up search at this corner",
-            f"tran 20p {warm_fall + 1.5:.1f}n 0 50p",
-            f"meas tran az_fall when v(az)=vhalf fall=1 from={warm_rise:.1f}n to={warm_rise + 1.5:.1f}n",
-            f"meas tran lat_fall when v(lat)=vhalf fall=1 from={warm_fall:.1f}n to={warm_fall + 1.5:.1f}n",
-            f"let az_open_ns = (az_fall - {warm_rise * 1e-9:.3e}) * 1e9",
-            f"let latch_close_ns = (lat_fall - {warm_fall * 1e-9:.3e}) * 1e9",
-            "* vectors end with their plot, so the delays go on as variables",
-            'set az_open = "$&az_open_ns"', 'set latch_close = "$&latch_close_ns"',
-            "let az_open_ps = az_open_ns * 1000", "let latch_close_ps = latch_close_ns * 1000",
-            'echo "az_open_ps = $&az_open_ps"', 'echo "latch_close_ps = $&latch_close_ps"']
+            "* edges of the warm-up search at the nominal supply",
+            f"tran 20p {warm_fall + STEP_WINDOW_NS:.1f}n 0 50p",
+            f"meas tran az_fall when v(az)=vhalf fall=1 from={warm_rise:.1f}n to={warm_rise + STEP_WINDOW_NS:.1f}n",
+            f"meas tran lat_fall when v(lat)=vhalf fall=1 from={warm_fall:.1f}n to={warm_fall + STEP_WINDOW_NS:.1f}n",
+            f"let az_open_ps = (az_fall - {warm_rise * 1e-9:.3e}) * 1e12",
+            f"let latch_close_ps = (lat_fall - {warm_fall * 1e-9:.3e}) * 1e12",
+            'echo "az_open_ps = $&az_open_ps"', 'echo "latch_close_ps = $&latch_close_ps"',
+            "let az_ns = az_open_ps / 1000", "let latch_ns = latch_close_ps / 1000"]
+    out += [f'set {name}_{way} = "$&{name}_ns"' for name in ("az", "latch") for way in ("up", "down")]
+    alter = [f"alterparam {name}_{way}_ns=${name}_{way}" for name in ("az", "latch") for way in ("up", "down")]
     for run, (label, amplitude) in enumerate((("errors", 0.1), ("errors_150mv", 0.15))):
-        out += [f"alterparam astep={amplitude}", "alterparam az_open_ns=$az_open",
-                "alterparam latch_close_ns=$latch_close", "reset",
-                f"tran 20p {stop:.1f}n 0 50p", f"let {label} = 0"]
+        out += [f"* the first step up and down at each measured landing, on the supply they move",
+                f"alterparam astep={amplitude}"] + alter + ["reset", f"tran 20p {short_stop:.1f}n 0 50p"]
+        for (phase, direction), cycle_at in first.items():
+            node, name = line[phase]
+            way = "up" if direction > 0 else "down"
+            meas, at = crossing(f"s{run}{name}{way}", phase, cycle_at)
+            out += [meas, f"let {name}_ns = (s{run}{name}{way} - {at}) * 1e9", f'set {name}_{way} = "$&{name}_ns"']
+        out += alter + ["reset", f"tran 20p {stop:.1f}n 0 50p", f"let {label} = 0"]
         for number, (cycle_at, phase, direction, kind, _) in enumerate(cases):
             sample = (cycle_at + 1) * period + 3.0
             expected = 1 if kind == "match" else 0
@@ -565,17 +587,16 @@ def step_bench():
             sign = "+" if direction > 0 else "-"
             text = f"step {sign}{amplitude * 1000:.0f} mV in {phase} on a {kind}: latched $&got"
             # where the step really ended against the edge it aims at, read in this run
-            if phase == "az_open_end":
-                edge_from = cycle_at * period + rise
-                out += [f"meas tran e{name} when v(az)=vhalf fall=1 from={edge_from:.1f}n to={edge_from + 1.5:.1f}n",
-                        f"let lead{name} = (e{name} - {edge_from * 1e-9:.4e} - $az_open * 1e-9) * 1e12"]
-                text += f", ends $&lead{name} ps before AZ opens"
-            elif phase == "latch_close_end":
-                edge_from = (cycle_at + 1) * period
-                out += [f"meas tran e{name} when v(lat)=vhalf fall=1 from={edge_from:.1f}n to={edge_from + 1.5:.1f}n",
-                        f"let lead{name} = (e{name} - {edge_from * 1e-9:.4e} - $latch_close * 1e-9"
-                        f" + {STEP_BEFORE_LATCH_NS * 1e-9:.1e}) * 1e12"]
-                text += f", ends $&lead{name} ps before the latch closes"
+            if phase in measured:
+                way = "up" if direction > 0 else "down"
+                meas, at = crossing(f"e{name}", phase, cycle_at)
+                target = f"${line[phase][1]}_{way} * 1e-9"
+                if phase == "az_open_end":
+                    out += [meas, f"let lead{name} = (e{name} - {at} - {target}) * 1e12"]
+                    text += f", ends $&lead{name} ps before AZ opens"
+                else:
+                    out += [meas, f"let lead{name} = (e{name} - {at} - {target} + {STEP_BEFORE_LATCH_NS * 1e-9:.1e}) * 1e12"]
+                    text += f", ends $&lead{name} ps before the latch closes"
             out.append(f'echo "{text}"')
         out.append(f'echo "{label} = ${"&"}{label}"')
     out += [".endc", ".end"]
