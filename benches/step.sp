@@ -9,6 +9,8 @@
 .param astep=0.1
 .param az_up_ns=0.45 az_down_ns=0.45 latch_up_ns=0.45 latch_down_ns=0.45
 * supply steps of astep with 0.5 ns edges
+.param steps_150mv=1
+.csparam run_150mv={steps_150mv}
 Vsupply vdd_src 0 pwl(0 {vdd} {(20.0+4.5+az_up_ns)*1e-9} {vdd} {(20.0+4.5+az_up_ns+0.5)*1e-9}
 + {vdd+astep} {(30.0+4.5+az_down_ns)*1e-9} {vdd+astep} {(30.0+4.5+az_down_ns+0.5)*1e-9} {vdd}
 + {(40.0+8.8+latch_up_ns)*1e-9} {vdd} {(40.0+8.8+latch_up_ns+0.5)*1e-9} {vdd+astep}
@@ -354,6 +356,7 @@ let got = r0c19 gt vhalf
 let errors = errors + abs(got - 0)
 echo "step -100 mV in evaluate on a miss: latched $&got"
 echo "errors = $&errors"
+if run_150mv gt 0
 * the first step up and down at each measured landing, on the supply they move
 alterparam astep=0.15
 alterparam az_up_ns=$az_up
@@ -478,5 +481,6 @@ let got = r1c19 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 0)
 echo "step -150 mV in evaluate on a miss: latched $&got"
 echo "errors_150mv = $&errors_150mv"
+end
 .endc
 .end

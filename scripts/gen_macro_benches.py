@@ -544,6 +544,8 @@ def step_bench():
     text = " ".join(f"{t} {supply_level[d]}" for t, d in points)
     edges = " ".join(f"{name}_{way}_ns={STEP_EDGE_GUESS_NS}" for name in ("az", "latch") for way in ("up", "down"))
     supply = [".param astep=0.1", f".param {edges}", "* supply steps of astep with 0.5 ns edges"]
+    # the mismatch run outside CI sets steps_150mv=0 (--at) to leave the stretch searches out
+    supply += [".param steps_150mv=1", ".csparam run_150mv={steps_150mv}"]
     supply += wrap(f"Vsupply vdd_src 0 pwl({text})")
     out = line_header("Buscam supply steps in precharge, around the AZ-open edge, in evaluate and before the latch closes",
                       pins, supply, data, care)
@@ -569,6 +571,8 @@ def step_bench():
     out += [f'set {name}_{way} = "$&{name}_ns"' for name in ("az", "latch") for way in ("up", "down")]
     alter = [f"alterparam {name}_{way}_ns=${name}_{way}" for name in ("az", "latch") for way in ("up", "down")]
     for run, (label, amplitude) in enumerate((("errors", 0.1), ("errors_150mv", 0.15))):
+        if run:
+            out.append("if run_150mv gt 0")
         out += [f"* the first step up and down at each measured landing, on the supply they move",
                 f"alterparam astep={amplitude}"] + alter + ["reset", f"tran 20p {short_stop:.1f}n 0 50p"]
         for (phase, direction), cycle_at in first.items():
@@ -599,6 +603,8 @@ def step_bench():
                     text += f", ends $&lead{name} ps before the latch closes"
             out.append(f'echo "{text}"')
         out.append(f'echo "{label} = ${"&"}{label}"')
+        if run:
+            out.append("end")
     out += [".endc", ".end"]
     return out
 
