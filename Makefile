@@ -7,7 +7,7 @@ RTL := rtl/buscam_seq.sv rtl/buscam_seq_cosim.sv
 MACRO_BENCHES := benches/search.sp benches/search150.sp benches/energy.sp benches/sleep.sp benches/wake.sp \
 	benches/miss.sp benches/step.sp
 
-.PHONY: all netlists rtl seq search test pytest signoff pending clean
+.PHONY: all netlists rtl seq search test pytest signoff pending clean crossings step-mismatch
 
 all: netlists rtl
 
@@ -69,6 +69,14 @@ signoff: all
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# outside CI: the block benches at the crossings of the ranges, three runs at a time
+crossings: all
+	$(PYTHON) scripts/run_crossings.py --out build/crossings
+
+# outside CI: the step bench with 30 mismatch samples at tt and ss
+step-mismatch: all
+	$(PYTHON) scripts/run_crossings.py --mismatch tt,ss --out build/step_mismatch
 
 clean:
 	rm -rf build
