@@ -123,3 +123,64 @@ gm · R_sw · C_out / C_in binds at the cold corners, where the switch resistanc
 (ratio 1.45 at the crossing fs, -40 C, low capacitors, run once outside CI, still 69 degrees of
 margin), not at ff as the plan
 expected.
+
+## Supply steps at the phase boundaries
+
+The step bench also lands steps that end as AZ opens and steps that end 0.7 ns before the latch
+closes, up and down, on a matching and a missing word, beside the earlier landings in precharge,
+from eval's rise and 1.5 ns into evaluate. That is 20 searches at each step size, 40 in all, each
+printed with its latched result. Both edges follow eval through phase_gen, whose delay moves with
+the corner, so the deck finds them at the corner it runs. A warm-up search before the first case
+gives the delays at the nominal supply. A short run of the first step up and the first step down
+at each edge then gives the delays with the supply moving, and alterparam lands every such step on
+them, so the landing also holds at a crossing or in a mismatch sample. Each of these searches
+prints how far before its edge the step really ended.
+
+The first landing used the warm-up delays alone. At ss the steps then ended up to 34 ps (100 mV)
+and 48 ps (150 mV) after AZ opened, and an up step ended 648 ps rather than 700 ps before the
+latch closed. The edge train runs faster on the raised supply. The short run fixed it: the worst
+landing error is now 7.4 ps at ss.
+
+Delays from the eval source's edge to the phase line's half-supply crossing, and the step results
+(`make netlists`, then `signoff sim signoff/buscam.toml step --corner C --out build/step_C` and
+`signoff sim signoff/buscam.toml miss --corner C --out build/miss_C` at each corner; schematic):
+
+| corner | AZ opens, miss bench (ps) | AZ opens, step warm-up (ps) | latch closes, miss bench (ps) | latch closes, step warm-up (ps) | worst landing error, AZ / latch (ps) | errors | errors_150mv |
+|---|---|---|---|---|---|---|---|
+| tt | 446 | 450 | 410 | 409 | 0.7 / 0.5 | 0 | 0 |
+| ss | 612 | 611 | 545 | 546 | 7.4 / 0.8 | 0 | 0 |
+| ff | 366 | 367 | 342 | 345 | 0.2 / 0.3 | 0 | 0 |
+| sf | 528 | 533 | 491 | 491 | 3.1 / 0.6 | 0 | 0 |
+| fs | 545 | 547 | 477 | 479 | 1.9 / 0.4 | 0 | 0 |
+
+The bench now takes about 235 s a corner on this machine with three runs at a time, against
+about 110 s before, so CI's step share grows from 9 to about 20 core-minutes.
+
+## Crossings of the ranges
+
+Each process corner was run once at the other ends of supply and temperature, and the passives
+against the transistors, outside CI: `make crossings`, which runs `signoff sim
+signoff/crossings/buscam_crossings.toml BENCH --corner CROSSING --samples 0` for each bench and
+crossing, three at a time. That configuration includes the sign-off configuration and adds the
+crossings as corners, since `--at` cannot move res and cap. All figures are from the schematic.
+
+| crossing | process, vdd, temp, res and cap | az margin (deg) | start-up residual (mV) | trip (uA) | miss delay (ns) | held errors | smallest edge gap (ps) | step errors, 100 / 150 mV | threshold, no mismatch (mV) | gate errors | clk delay (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_high_hot | ss, 1.98 V, 100 C, high | 92.8 | 0.01 | 21.6 | 1.74 | 0 | 63.4 | 0 / 0 | 286.6 | 0 | 262 |
+| ff_low_cold | ff, 1.62 V, -40 C, low | 89.2 | 0.0005 | 16.5 | 1.67 | 0 | 67.8 | 0 / 0 | 234.6 | 0 | 256 |
+| tt_low_cold | tt, 1.62 V, -40 C, typical | 87.0 | 0.0006 | 10.8 | 2.06 | 0 | 82.2 | 0 / 0 | 242.4 | 0 | 309 |
+| tt_high_hot | tt, 1.98 V, 100 C, typical | 93.1 | < 0.0001 | 28.6 | 1.45 | 0 | 48.3 | 0 / 0 | 271.6 | 0 | 223 |
+| sf_high_hot | sf, 1.98 V, 100 C, typical | 94.3 | 0.0003 | 25.8 | 1.43 | 0 | 40.3 | 0 / 0 | 269.0 | 0 | 215 |
+| fs_high_cold | fs, 1.98 V, -40 C, typical | 88.8 | 0.0001 | 29.5 | 1.35 | 0 | 49.9 | 0 / 0 | 284.3 | 0 | 220 |
+| fs_low_cold_low_rc | fs, 1.62 V, -40 C, low | 69.3 | 0.0001 | 13.2 | 2.03 | 0 | 84.7 | 0 / 0 | 242.4 | 0 | 311 |
+| ss_low_cold_low_rc | ss, 1.62 V, -40 C, low | 75.1 | 0.0024 | 6.3 | 2.57 | 0 | 108.7 | 0 / 0 | 248.6 | 0 | 371 |
+| ff_high_hot_high_rc | ff, 1.98 V, 100 C, high | 95.7 | 0.0001 | 36.7 | 1.23 | 0 | 40.2 | 0 / 0 | 279.6 | 0 | 191 |
+
+Every row that these benches carry (az_stability, sa_startup, miss_delay, held_match,
+supply_step, step_150mv, sleep_pulse) was met at every crossing. The threshold bench ran without
+mismatch, so signoff judged no threshold row there; its figures, 235 to 287 mV, lie inside the
+150 to 350 mV range. The step landings held within 5.1 ps of their edges at every crossing. The
+smallest edge gap, 40.2 ps at ff with high passives and 40.3 ps at sf, 1.98 V and 100 C, is just above
+the plan's 40 ps; it is the gap from sl_en rising to lat rising, as at ff (Edge train at ff). The AZ
+margin is lowest at fs, -40 C with low passives, at 69 degrees, as the AC runs had found (Sense
+input capacitance at ss).
