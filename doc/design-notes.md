@@ -184,3 +184,21 @@ smallest edge gap, 40.2 ps at ff with high passives and 40.3 ps at sf, 1.98 V an
 the plan's 40 ps; it is the gap from sl_en rising to lat rising, as at ff (Edge train at ff). The AZ
 margin is lowest at fs, -40 C with low passives, at 69 degrees, as the AC runs had found (Sense
 input capacitance at ss).
+
+## Mismatch against the supply steps
+
+The 20 searches of the step bench through 100 mV steps were run with 30 fixed-seed mismatch
+samples at tt and at ss, outside CI: `make step-mismatch`, which runs `signoff sim
+signoff/crossings/buscam_crossings.toml step --corner tt,ss --samples 30 --at steps_150mv=0`
+(row step_mismatch of that configuration, schematic). `steps_150mv=0` leaves the 150 mV searches
+out to halve the run time, so the stretch row step_150mv reads "not measured" in that run.
+
+| corner | samples | wrong searches per sample | most in one sample | AZ opens in the warm-up, over the samples (ps) | worst landing error, AZ / latch (ps) |
+|---|---|---|---|---|---|
+| tt | 30 | 0 in every sample | 0 | 437 to 481 | 7.9 / 0.6 |
+| ss | 30 | 0 in every sample | 0 | 590 to 662 | 8.2 / 0.8 |
+
+Mismatch moves the AZ edge by up to 50 ps, and the landing measured in each sample followed it.
+The samples use signoff's fixed seeds, as the threshold row does, but the two decks hold different
+circuits, so sample n here is not known to be the slice of threshold sample n; the worst threshold
+sample meets the steps only as one of 30 draws of the same spread.
