@@ -506,47 +506,126 @@ def miss_bench():
     return out
 
 
+# Step landings that follow a phase_gen edge, whose delay after the eval source's edge moves with
+# the corner (miss bench, edge train at the five locked corners: AZ opens 366 ps after eval rises at
+# ff, 446 at tt, 528 at sf, 545 at fs and 612 at ss; the latch closes 342, 410, 491, 477 and 545 ps
+# after eval falls). The deck finds them at the corner it runs: a warm-up search gives the delays at
+# the nominal supply, and a short run of the first step up and down at each edge gives the delays
+# on the moving supply (up to 34 ps earlier at ss), on which alterparam lands every such step.
+STEP_EDGE_GUESS_NS = 0.45
+STEP_EDGE_NS = 0.5
+STEP_BEFORE_LATCH_NS = 0.7
+STEP_WARMUP_CYCLE = 1
+STEP_FIRST_CYCLE = 2
+STEP_WINDOW_NS = 1.5
+
+
 def step_bench():
     period = 10.0
     pins = CorePins(period)
     data, care = MISS_WORD
-    # for each landing and kind, a search whose supply steps up by astep, then one that steps
-    # back down, each landing in precharge, at the AZ-open edge or in evaluate
-    landing = {"precharge": 2.0, "az_open": period / 2, "evaluate": period / 2 + 1.5}
+    rise, fall = period / 2, period
+    # warm-up search whose edges place the measured landings
+    core_search(pins, STEP_WARMUP_CYCLE, data)
+    # each landing's start in ns after its cycle's start; the measured ones lead, so that the
+    # short run that finds their edges ends soon
+    landing = {
+        "az_open_end": lambda way: f"{rise - STEP_EDGE_NS}+az_{way}_ns",
+        "latch_close_end": lambda way: f"{fall - STEP_BEFORE_LATCH_NS - STEP_EDGE_NS}+latch_{way}_ns",
+        "precharge": lambda way: "2.0",
+        "az_open": lambda way: f"{rise}",
+        "evaluate": lambda way: f"{rise + 1.5}",
+    }
+    measured = ["az_open_end", "latch_close_end"]
+    order = [(phase, kind) for kind in ("match", "miss") for phase in measured]
+    order += [(phase, kind) for phase in landing if phase not in measured for kind in ("match", "miss")]
+    # for each landing and kind, a search whose supply steps up by astep, then one that steps back down
     cases = []
-    cycle = 2
-    for phase, offset in landing.items():
-        for kind in ("match", "miss"):
-            for direction in (1, -1):
-                key = data if kind == "match" else data ^ 0x0001
-                core_search(pins, cycle, key)
-                cases.append((cycle, phase, direction, kind, cycle * period + offset))
-                cycle += 1
+    cycle = STEP_FIRST_CYCLE
+    for phase, kind in order:
+        for direction in (1, -1):
+            key = data if kind == "match" else data ^ 0x0001
+            core_search(pins, cycle, key)
+            way = "up" if direction > 0 else "down"
+            cases.append((cycle, phase, direction, kind, f"{cycle * period:.1f}+{landing[phase](way)}"))
+            cycle += 1
     stop = cycle * period + 4.0
+    # the first step up and down at each measured landing, and where its edge is
+    first = {(phase, direction): cycle_at for cycle_at, phase, direction, kind, _ in cases[:2 * len(measured)]}
+    edge_at = {"az_open_end": lambda c: c * period + rise, "latch_close_end": lambda c: (c + 1) * period}
+    line = {"az_open_end": ("az", "az"), "latch_close_end": ("lat", "latch")}
+    short_stop = (max(first.values()) + 1) * period + STEP_WINDOW_NS
 
-    points = [(0.0, 0)]
+    points = [("0", 0)]
     level = 0
     for cycle_at, _, direction, _, at in cases:
-        points += [(at, level), (at + 0.5, level + direction)]
+        points += [(f"{{({at})*1e-9}}", level), (f"{{({at}+{STEP_EDGE_NS})*1e-9}}", level + direction)]
         level += direction
     supply_level = {0: "{vdd}", 1: "{vdd+astep}"}
-    text = " ".join(f"{t:.3f}n {supply_level[d]}" for t, d in points)
-    supply = [".param astep=0.1", "* supply steps of astep with 0.5 ns edges"] + wrap(f"Vsupply vdd_src 0 pwl({text})")
-    out = line_header("Buscam supply steps in precharge, at the AZ-open edge and in evaluate", pins, supply, data, care)
-    out += [".control", "set num_threads=1", "save match lat"]
+    text = " ".join(f"{t} {supply_level[d]}" for t, d in points)
+    edges = " ".join(f"{name}_{way}_ns={STEP_EDGE_GUESS_NS}" for name in ("az", "latch") for way in ("up", "down"))
+    supply = [".param astep=0.1", f".param {edges}", "* supply steps of astep with 0.5 ns edges"]
+    # the mismatch run outside CI sets steps_150mv=0 (--at) to leave the stretch searches out
+    supply += [".param steps_150mv=1", ".csparam run_150mv={steps_150mv}"]
+    supply += wrap(f"Vsupply vdd_src 0 pwl({text})")
+    out = line_header("Buscam supply steps in precharge, around the AZ-open edge, in evaluate and before the latch closes",
+                      pins, supply, data, care)
+
+    def crossing(name, phase, cycle_at):
+        node = line[phase][0]
+        at = edge_at[phase](cycle_at)
+        return (f"meas tran {name} when v({node})=vhalf fall=1 from={at:.1f}n to={at + STEP_WINDOW_NS:.1f}n",
+                f"{at * 1e-9:.4e}")
+
+    warm_rise = STEP_WARMUP_CYCLE * period + rise
+    warm_fall = STEP_WARMUP_CYCLE * period + fall
+    # vectors end with their plot, so the delays go on from run to run as variables
+    out += [".control", "set num_threads=1", "save match lat az",
+            "* edges of the warm-up search at the nominal supply",
+            f"tran 20p {warm_fall + STEP_WINDOW_NS:.1f}n 0 50p",
+            f"meas tran az_fall when v(az)=vhalf fall=1 from={warm_rise:.1f}n to={warm_rise + STEP_WINDOW_NS:.1f}n",
+            f"meas tran lat_fall when v(lat)=vhalf fall=1 from={warm_fall:.1f}n to={warm_fall + STEP_WINDOW_NS:.1f}n",
+            f"let az_open_ps = (az_fall - {warm_rise * 1e-9:.3e}) * 1e12",
+            f"let latch_close_ps = (lat_fall - {warm_fall * 1e-9:.3e}) * 1e12",
+            'echo "az_open_ps = $&az_open_ps"', 'echo "latch_close_ps = $&latch_close_ps"',
+            "let az_ns = az_open_ps / 1000", "let latch_ns = latch_close_ps / 1000"]
+    out += [f'set {name}_{way} = "$&{name}_ns"' for name in ("az", "latch") for way in ("up", "down")]
+    alter = [f"alterparam {name}_{way}_ns=${name}_{way}" for name in ("az", "latch") for way in ("up", "down")]
     for run, (label, amplitude) in enumerate((("errors", 0.1), ("errors_150mv", 0.15))):
         if run:
-            out += [f"alterparam astep={amplitude}", "reset"]
-        out += [f"tran 20p {stop:.1f}n 0 50p", f"let {label} = 0"]
+            out.append("if run_150mv gt 0")
+        out += [f"* the first step up and down at each measured landing, on the supply they move",
+                f"alterparam astep={amplitude}"] + alter + ["reset", f"tran 20p {short_stop:.1f}n 0 50p"]
+        for (phase, direction), cycle_at in first.items():
+            node, name = line[phase]
+            way = "up" if direction > 0 else "down"
+            meas, at = crossing(f"s{run}{name}{way}", phase, cycle_at)
+            out += [meas, f"let {name}_ns = (s{run}{name}{way} - {at}) * 1e9", f'set {name}_{way} = "$&{name}_ns"']
+        out += alter + ["reset", f"tran 20p {stop:.1f}n 0 50p", f"let {label} = 0"]
         for number, (cycle_at, phase, direction, kind, _) in enumerate(cases):
             sample = (cycle_at + 1) * period + 3.0
             expected = 1 if kind == "match" else 0
-            out.append(f"meas tran r{run}c{number} find v(match) at={sample:.3f}n")
-            out.append(f"let got = r{run}c{number} gt vhalf")
+            name = f"r{run}c{number}"
+            out.append(f"meas tran {name} find v(match) at={sample:.3f}n")
+            out.append(f"let got = {name} gt vhalf")
             out.append(f"let {label} = {label} + abs(got - {expected})")
             sign = "+" if direction > 0 else "-"
-            out.append(f'echo "step {sign}{amplitude * 1000:.0f} mV in {phase} on a {kind}: latched $&got"')
+            text = f"step {sign}{amplitude * 1000:.0f} mV in {phase} on a {kind}: latched $&got"
+            # where the step really ended against the edge it aims at, read in this run
+            if phase in measured:
+                way = "up" if direction > 0 else "down"
+                meas, at = crossing(f"e{name}", phase, cycle_at)
+                target = f"${line[phase][1]}_{way} * 1e-9"
+                if phase == "az_open_end":
+                    out += [meas, f"let lead{name} = (e{name} - {at} - {target}) * 1e12"]
+                    text += f", ends $&lead{name} ps before AZ opens"
+                else:
+                    out += [meas, f"let lead{name} = (e{name} - {at} - {target} + {STEP_BEFORE_LATCH_NS * 1e-9:.1e}) * 1e12"]
+                    text += f", ends $&lead{name} ps before the latch closes"
+            out.append(f'echo "{text}"')
         out.append(f'echo "{label} = ${"&"}{label}"')
+        if run:
+            out.append("end")
     out += [".endc", ".end"]
     return out
 
