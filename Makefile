@@ -86,12 +86,26 @@ pending:
 	@cat signoff/pending
 
 # outside CI: the block benches at the crossings of the ranges, three runs at a time
-crossings: all
-	$(PYTHON) scripts/run_crossings.py --out build/crossings
+CROSSINGS_CONFIG := signoff/crossings/buscam_crossings.toml
+CROSSING_CORNERS := ss_high_hot ff_low_cold tt_low_cold tt_high_hot sf_high_hot fs_high_cold \
+	fs_low_cold_low_rc ss_low_cold_low_rc ff_high_hot_high_rc
+CROSSING_BENCHES := step miss threshold azloop startup gate
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(corner).$(bench).out))
 
-# outside CI: the step bench with 30 mismatch samples at tt and ss
+crossings: all
+	rm -rf build/crossings
+	$(MAKE) -k -j3 --no-print-directory $(CROSSING_RUNS)
+	@grep -h -E '^[a-z0-9]+ [a-z0-9_]+: |^row ' $(CROSSING_RUNS)
+
+build/crossings/%.out:
+	@mkdir -p build/crossings
+	signoff sim $(CROSSINGS_CONFIG) $(word 2,$(subst ., ,$*)) --corner $(word 1,$(subst ., ,$*)) --samples 0 \
+		--out build/crossings/$* > $@ 2>&1 || { cat $@; exit 1; }
+
+# outside CI: the step bench with 30 mismatch samples at tt and ss, the 100 mV searches alone
 step-mismatch: all
-	$(PYTHON) scripts/run_crossings.py --mismatch tt,ss --out build/step_mismatch
+	rm -rf build/step_mismatch
+	signoff sim $(CROSSINGS_CONFIG) step --corner tt,ss --samples 30 --at steps_150mv=0 -j 3 --out build/step_mismatch
 
 clean:
 	rm -rf build

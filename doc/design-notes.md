@@ -227,7 +227,9 @@ Each process corner was run once at the other ends of supply and temperature, an
 against the transistors, outside CI: `make crossings`, which runs `signoff sim
 signoff/crossings/buscam_crossings.toml BENCH --corner CROSSING --samples 0` for each bench and
 crossing, three at a time. That configuration includes the sign-off configuration and adds the
-crossings as corners, since `--at` cannot move res and cap. All figures are from the schematic.
+crossings as corners, since `--at` cannot move res and cap. The table below is the first run, on
+the schematic of the first cut, before the slices were drawn and the miss path was resized; the
+run on the design as it stands follows at the end of this section.
 
 | crossing | process, vdd, temp, res and cap | az margin (deg) | start-up residual (mV) | trip (uA) | miss delay (ns) | held errors | smallest edge gap (ps) | step errors, 100 / 150 mV | threshold, no mismatch (mV) | gate errors | clk delay (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -255,7 +257,8 @@ input capacitance at ss).
 The 20 searches of the step bench through 100 mV steps were run with 30 fixed-seed mismatch
 samples at tt and at ss, outside CI: `make step-mismatch`, which runs `signoff sim
 signoff/crossings/buscam_crossings.toml step --corner tt,ss --samples 30 --at steps_150mv=0`
-(row step_mismatch of that configuration, schematic). `steps_150mv=0` leaves the 150 mV searches
+(row step_mismatch of that configuration). The table below is the first run, on the schematic of
+the first cut; the run on the design as it stands follows at the end of this section. `steps_150mv=0` leaves the 150 mV searches
 out to halve the run time, so the stretch row step_150mv reads "not measured" in that run.
 
 | corner | samples | wrong searches per sample | most in one sample | AZ opens in the warm-up, over the samples (ps) | worst landing error, AZ / latch (ps) |
