@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed once before any circuit existed, against the specification, by working
 concrete cases through it at the worst corner. A second reading of the plan and the
-specification added cases 15 to 19. Each finding below has its fix, or the reason for none, and
+specification added cases 15 to 19. The review of the layout step added L1 to L5, and the review
+of the first landing F1 to F5 with cases 20 to 24 from the same reading. Each finding below has
+its fix, or the reason for none, and
 the bench, row or test that covers it. "State" is the state of the covering check in the last
 sign-off run named in the README's results table.
 
@@ -129,3 +131,88 @@ sign-off run named in the README's results table.
        change inputs exactly 1.0 ns after a clk pin edge.
      - macro benches; the flow's hold constraint with clk_buf's delay is not built yet and is
        pending. Hold defined; the flow part is pending (flow).
+   * - L1
+     - MIM bottom plates of different nets (Cc's ML plates around Ck's kick plate) closer than the
+       kit's 1.2 um plate spacing; a dummy on the sense net would add a device and about 12 fF.
+     - serious
+     - Every unit, dummies too, on its own metal-3 plate at a 2.88 um pitch, ML plates joined in
+       metal 1 through metal-2 pads; dummies short top to bottom plate and tie to vss.
+     - drc and lvs of signoff/ml_slice4.toml. Met: DRC 0 in the KLayout and Magic decks, LVS matched.
+   * - L2
+     - The drawn block's schematic view holds only instances, so its subcircuit is missing.
+     - serious
+     - The schematic view lists spice/ml_slice4.sp with spice/ml_slice_core.sp; ml_slice4's
+       configuration runs before the macro's.
+     - lvs of signoff/ml_slice4.toml. Met: LVS matched; make test runs it first.
+   * - L3
+     - A layout fault without a build step, a clean clone without its GDS, and a circuit fault
+       in a block that no bench simulates any longer.
+     - serious
+     - make draws the GDS; fault_layout (a missing via3 on the sense input) has build = "make
+       layout"; fault_circuit patches clk_buf, which the gate bench simulates as a schematic.
+     - faults check of both configurations. fault_layout caught by lvs; fault_circuit caught by
+       sleep_pulse.
+   * - L4
+     - Taking miss-delay time out of the edge train brings back the lifted match line.
+     - serious
+     - The three stages from the kick to the end of precharge are kept; the time came out of the
+       latch, the isolation NAND, the search-line drivers and the first chain stage, which sets no
+       gap (design notes, miss delay on the extracted slice).
+     - threshold row at tt and ss; the miss bench's gaps at ff. Met: see cases 20 and 24.
+   * - L5
+     - --at cannot cross the passive corners against the process corners.
+     - moderate
+     - Crossing corners in signoff/crossings/buscam_crossings.toml, which CI does not run.
+     - make crossings, recorded in the design notes. Every row the block benches carry met at
+       every crossing.
+   * - F1, 20
+     - Miss delay 2.58 ns at ss on the schematic, 2.71 ns on the first extraction, against a
+       2.4 ns design target.
+     - moderate
+     - Wider latch input and isolation NAND, wider search-line drivers, a fast first chain stage,
+       wider precharge.
+     - miss_delay on the extracted slice at every corner. Met: 2.39 ns at ss.
+   * - F2
+     - No supply step ends as AZ opens or just before the latch closes.
+     - serious
+     - Steps that end at the AZ-open edge and 0.7 ns before the latch closes, up and down, match
+       and miss, landed on edges the deck measures at its corner.
+     - supply_step and step_150mv at every corner. Met: 0 wrong searches.
+   * - F3
+     - Mismatch never meets a supply step.
+     - moderate
+     - The step bench with 30 fixed-seed samples at tt and ss, once outside CI.
+     - make step-mismatch, recorded in the design notes. 0 wrong searches in every sample.
+   * - F4
+     - The README described idle bitlines as all high.
+     - minor
+     - The README and the line benches' comments describe them as they are.
+     - review of the text. Corrected.
+   * - F5
+     - Input hold of 1.0 ns at the clk pin is longer than a chip's flip-flops hold their outputs.
+     - moderate
+     - Waits for the flow: clk_buf's delay as source latency, hold repaired on the inputs.
+     - flow, pending. Open.
+   * - 21
+     - Sense input capacitance 53 fF at ss on the schematic against the 50 fF budget.
+     - minor
+     - None: the extraction adds about 11 fF at tt, so the budget stays missed, but it only sets
+       settling and the kick. The start-up residual and the AZ margin on the extraction and the
+       steps show that neither binds.
+     - sa_startup, az_stability, supply_step. Met: residual 0.074 mV and margin 80 deg at ss.
+   * - 22
+     - Gap from sl_en to lat at ff 38 to 40 ps on the schematic against the 40 ps budget.
+     - minor
+     - None needed on the extraction; the latch only has to open after the search lines rise.
+     - the miss bench's gap_min_ps at ff. 41.4 ps on the extraction.
+   * - 23
+     - The kick lifts the ML by 69 mV at ss on the extraction, because precharge at ss and
+       -40 C cannot pull it back before it turns off; threshold 290 mV without mismatch.
+     - moderate
+     - Precharge 4.5 um with a 2.25 um dummy; the plate driver was tried and left as it was.
+     - threshold row at ss. Met: 242 to 282 mV, mean and 3 sigma of 30 samples.
+   * - 24
+     - Threshold margins on the extraction against the 180 to 320 mV design target.
+     - moderate
+     - As case 23.
+     - threshold row at tt and ss. Met: tt 247 to 266 mV, ss 242 to 282 mV.

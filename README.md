@@ -35,12 +35,23 @@ evaluate, sets the miss threshold at about vddp · Ck / Cc of match-line droop.
 | phase_gen | spice/phase_gen.sp | vddp | seven-stage chain that orders the search edges, self-timed word-line pulse |
 | clk_buf | spice/clk_buf.sp | vdd | input inverter, latch clock gate with enable run OR NOT sleep, output buffer |
 | ml_slice_core | spice/ml_slice_core.sp | vddp, vdd | precharge with turn-off compensation, AZ gate, sense inverter, Cc, Ck and its plate driver, latch, isolation |
+| ml_slice4 | spice/ml_slice4.sp, drawn by layout/ml_slice4.py | vddp, vdd | four slice cores for words 0 to 3 at the 6 um word-row pitch, one orientation, each with a MIM row of dummy, 3 Cc, Ck, 4 Cc, dummy |
 
 The levels above are `spice/tcam_word.sp` and `spice/buscam_core.sp` (typed out by the scripts in
-`scripts/`), `spice/ml_slice.sp` (the slice core with its wire loads) and `spice/ml_slice4.sp` (four
-slice cores, the block to be drawn). Wire loads are estimated at 0.2 fF/um, from the extract
-section of the sky130A Magic technology file (metal1 area 25.78 aF/um², sidewall 44 aF/um). The
-sequencer is `rtl/buscam_seq.sv`. Its timing and pins are in the datasheet (`doc/datasheet.md`).
+`scripts/`), `spice/ml_slice4.sp` (four slice cores, the drawn block) and `spice/ml_slice.sp` (one
+slice core with the wiring of a drawn slice, for words 4 to 7). Every bench that holds ml_slice4
+simulates its extraction (Magic, capacitance only), and `spice/ml_slice.sp` carries the wiring
+capacitances of slice 1 of that extraction. The array's wire loads are estimated at 0.2 fF/um, from
+the extract section of the sky130A Magic technology file (metal1 area 25.78 aF/um², sidewall
+44 aF/um), on a cell of 7.5 by 6 um. The sequencer is `rtl/buscam_seq.sv`. Its timing and pins are
+in the datasheet (`doc/datasheet.md`).
+
+The drawn block is 28.8 by 24 um (691.2 um², `ml_slice4.area_um2`). Each slice's Cc and Ck are one
+row of identical MIM units over its devices, with the kick unit among them and a dummy unit at each
+end, every unit on its own metal-3 plate so that plates of different nets keep the kit's spacing.
+The sense input is on the top plates, and a metal-4 vss shield runs between slices.
+
+![ml_slice4](doc/ml_slice4.png)
 
 ## Results
 
@@ -85,22 +96,30 @@ peak inrush 3.0 mA at ss and 8.4 mA at ff (wake), clk pin to sequencer clock 251
 ## Building and testing
 
 The project needs ngspice 45 with its d_cosim code model and Icarus Verilog 13, the sky130A kit
-under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`.
+under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, a Python with KLayout's `klayout` module
+as `$PYTHON_EXE` (it draws the layout), Magic, Netgen and KLayout (which the sign-off runs for DRC,
+LVS and extraction), and the sign-off command `signoff`.
 `signoff` judges every figure against the specification's limits, and only a last line of
 `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is
 listed in `signoff/pending`.
 
     make search     # the whole-macro search at the typical corner: each key, the expected and the latched match bits
-    make test       # the unit tests, then signoff run signoff/buscam.toml, then the pending list
+    make test       # the unit tests, signoff run on signoff/ml_slice4.toml and then signoff/buscam.toml, the pending list
 
-`make` alone regenerates the typed-out netlists and benches and builds the sequencer's Icarus image.
-`make seq` runs the sequencer's own testbenches in Icarus. `benches/blocks/slice_phase.sp` measures
+`make` alone regenerates the typed-out netlists and benches, draws `build/gds/ml_slice4.gds` (never
+committed) and builds the sequencer's Icarus image. `make layout-png` draws `doc/ml_slice4.png` from
+the GDS. The drawn block's own configuration, `signoff/ml_slice4.toml`, runs first, so a failed DRC
+or LVS stops the run before any macro bench simulates an unmatched extraction.
+`make seq` runs the sequencer's own testbenches in Icarus. `make crossings` runs the block benches at
+the crossings of the supply, temperature and passive ranges, and `make step-mismatch` the step bench
+with 30 mismatch samples at tt and ss, both from `signoff/crossings/buscam_crossings.toml` and
+outside CI; their results are in the design notes. `benches/blocks/slice_phase.sp` measures
 phase_gen's edge train on its own and is run by hand, outside the sign-off. The datasheet's plots
 are drawn from a sign-off run's waveforms by `scripts/plot_datasheet.py` (it needs matplotlib).
 
-What is not built yet, and every row it leaves unmet, is listed in `signoff/pending`: the drawn
-ml_slice4 and the extracted figures that wait for it, the sense-path model, the sequencer's
-OpenROAD flow and its synthesised netlist in the energy and sleep benches, and the planted faults.
+What is not built yet, and every row it leaves unmet, is listed in `signoff/pending`: the
+sense-path model, the sequencer's OpenROAD flow and its synthesised netlist in the energy and sleep
+benches, and the planted faults that come with them.
 The design review and what covers each finding are in `doc/design_review.rst`, and the failures
 met while building, with their causes and fixes, in `doc/design-notes.md`.
 
