@@ -252,6 +252,25 @@ the plan's 40 ps; it is the gap from sl_en rising to lat rising, as at ff (Edge 
 margin is lowest at fs, -40 C with low passives, at 69 degrees, as the AC runs had found (Sense
 input capacitance at ss).
 
+The run on the design as it stands, with ml_slice4 extracted under the tested word and the resized
+miss path (`make crossings`, the same signoff sim commands):
+
+| crossing | az margin (deg) | start-up residual (mV) | trip (uA) | miss delay (ns) | held errors | smallest edge gap (ps) | step errors, 100 / 150 mV | threshold, no mismatch (mV) | gate errors | clk delay (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_high_hot | 91.4 | 0.016 | 21.6 | 1.62 | 0 | 66.7 | 0 / 0 | 272.9 | 0 | 262 |
+| ff_low_cold | 88.3 | 0.0003 | 16.5 | 1.56 | 0 | 50.1 | 0 / 0 | 237.8 | 0 | 256 |
+| tt_low_cold | 85.9 | 0.001 | 10.8 | 1.92 | 0 | 76.0 | 0 / 0 | 254.7 | 0 | 309 |
+| tt_high_hot | 91.8 | 0.0001 | 28.6 | 1.36 | 0 | 50.6 | 0 / 0 | 268.2 | 0 | 223 |
+| sf_high_hot | 92.9 | 0.0006 | 25.8 | 1.34 | 0 | 44.0 | 0 / 0 | 266.7 | 0 | 215 |
+| fs_high_cold | 87.5 | 0.0005 | 29.5 | 1.26 | 0 | 42.6 | 0 / 0 | 281.9 | 0 | 220 |
+| fs_low_cold_low_rc | 70.6 | 0.001 | 13.2 | 1.90 | 0 | 70.3 | 0 / 0 | 241.0 | 0 | 311 |
+| ss_low_cold_low_rc | 75.4 | 0.005 | 6.3 | 2.38 | 0 | 86.2 | 0 / 0 | 242.9 | 0 | 371 |
+| ff_high_hot_high_rc | 94.0 | 0.0006 | 36.7 | 1.16 | 0 | 41.4 | 0 / 0 | 267.4 | 0 | 191 |
+
+Again every row these benches carry was met at every crossing. The smallest edge gap is now
+41.4 ps, at ff with high passives, and the AZ margin is lowest at fs, -40 C with low passives, at
+70.6 degrees.
+
 ## Mismatch against the supply steps
 
 The 20 searches of the step bench through 100 mV steps were run with 30 fixed-seed mismatch
