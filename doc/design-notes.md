@@ -289,3 +289,9 @@ Mismatch moves the AZ edge by up to 50 ps, and the landing measured in each samp
 The samples use signoff's fixed seeds, as the threshold row does, but the two decks hold different
 circuits, so sample n here is not known to be the slice of threshold sample n; the worst threshold
 sample meets the steps only as one of 30 draws of the same spread.
+
+The run on the design as it stands, with ml_slice4 extracted under the tested word and the resized
+miss path (`make step-mismatch`): row step_mismatch met with 0 wrong searches in all 60 samples, 30
+at tt and 30 at ss. Mismatch moved the AZ-open edge over 384 to 424 ps at tt and 489 to 559 ps at
+ss after the eval source's edge (warm-up search), and the latch-close edge over 374 to 389 ps and
+491 to 521 ps; the steps were landed on the edges measured in each sample.
