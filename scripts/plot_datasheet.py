@@ -32,7 +32,7 @@ def miss_plot(folder, out):
         axis.set_ylabel(name, rotation=0, ha="right", va="center", fontsize=8)
         axis.set_yticks([])
     axes[-1].set_xlabel("time (ns)")
-    axes[0].set_title("Single-bit miss at column 0, tt, schematic", fontsize=9)
+    axes[0].set_title("Single-bit miss at column 0, tt, extracted slice", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
@@ -53,7 +53,7 @@ def threshold_plot(folder, out):
     ml_axis.set_ylabel("ML (V)")
     sense_axis.set_ylabel("sense input (V)")
     sense_axis.set_xlabel("time (ns)")
-    ml_axis.set_title("Threshold probes, tt sample 1 (red latched a miss), schematic", fontsize=9)
+    ml_axis.set_title("Threshold probes, tt sample 1 (red latched a miss), extracted slice", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
