@@ -24,7 +24,7 @@ sign-off run named in the README's results table.
      - serious
      - Non-inverting plate driver in ml_slice_core; the plate is low in P and rises with kick.
      - search_tt (any wrong match bit fails) and the threshold row, whose droop must be
-       positive. Met: search_tt 0 wrong bits; threshold 235 to 295 mV at ss, positive.
+       positive. Met: search_tt 0 wrong bits; threshold 242 to 282 mV at ss, positive.
    * - R2
      - Kick lands on a floating match line, lifts it and moves the threshold to about 440 mV.
      - serious
@@ -32,19 +32,19 @@ sign-off run named in the README's results table.
        rise, latch opens. The first cut still lifted the line (design notes, threshold), so
        precharge now ends three stages after the kick.
      - threshold row at tt and ss; the miss bench prints the gaps of the train
-       (gap_*_ps). Met: threshold within 150 to 350 mV at tt and ss; kick to end of precharge 267 ps at ff.
+       (gap_*_ps). Met: threshold within 150 to 350 mV at tt and ss; kick to end of precharge 293 ps at ff.
    * - R3
      - Word line falls after the next write's bitlines change at ss and sf, so a word takes the
        next word's data.
      - serious
      - Self-timed word-line pulse from wen in phase_gen, ending inside E.
      - search and search150 at every corner (adjacent words complementary, back to back).
-       Met on the schematic: 0 wrong bits at every corner at 100 and 150 MHz.
+       Met with the extracted slices: 0 wrong bits at every corner at 100 and 150 MHz.
    * - R4
      - Sense inverter too weak at ss and -40 C; auto-zero leaves about 29 mV after P.
      - serious
      - Low-threshold sense devices, trip current at least 2 uA at ss and at most 30 uA at tt.
-     - sa_startup at every corner; startup prints trip_ua at every corner. Met: residual at most 0.032 mV (ss); trip current 6.3 uA at ss, 19.7 uA at tt.
+     - sa_startup at every corner; startup prints trip_ua at every corner. Met: residual at most 0.074 mV (ss); trip current 6.3 uA at ss, 19.6 uA at tt.
    * - R5
      - Threshold measured from a fresh operating point ignores the residual a miss leaves.
      - moderate
@@ -56,19 +56,19 @@ sign-off run named in the README's results table.
      - Latch clock gate in clk_buf with enable run OR NOT sleep; run falls once power-down is
        complete.
      - sleep bench with the clock running; the sleep_current row needs the synthesised
-       sequencer and is pending. Core alone 7.4 uA at ff with the clock running; the row is pending.
+       sequencer and is pending. Core alone 7.42 uA at ff with the clock running; the row is pending.
    * - R7
      - All-miss search near 14 pJ with 60 uA sense inverters and an ungated sequencer.
      - serious
      - Trip-current ceiling, operand registers clocked only for their op, sequencer netlist in
        the energy bench.
      - energy bench prints the core's energy; search_energy is pending until the flow exists.
-       Core alone 6.92 pJ at tt; the row is pending.
+       Core alone 7.79 pJ at tt; the row is pending.
    * - R8
      - ready a cycle after awake puts the first result at about 48 ns of 50 ns.
      - serious
      - ready rises with wake2, first search sampled at edge 3, AZ closed from vddp up.
-     - wake_time at every corner; sequencer testbench checks the edges. Met: 37.8 ns at ss, the worst corner; sequencer bench 0 failures.
+     - wake_time at every corner; sequencer testbench checks the edges. Met: 37.5 ns at ss, the worst corner; sequencer bench 0 failures.
    * - R9
      - Header leakage at ff and a trickle device that is too weak at ss or gives 20 mA at ff.
      - moderate
@@ -86,7 +86,7 @@ sign-off run named in the README's results table.
      - AZ loop loses phase margin at ff, where gm is about 50 times that at ss.
      - serious
      - Transmission gate sized with the inverter.
-     - az_stability at every corner. Met: at least 81 deg at every corner; the cold corners bind, not ff.
+     - az_stability at every corner. Met: at least 80 deg at every corner; ss binds, not ff.
    * - R12
      - Latch on vdd with vddp inputs leaks in power-down; a bare NAND clamp reads all words hit.
      - serious
@@ -96,12 +96,12 @@ sign-off run named in the README's results table.
      - Search right after a write with the word line still high disturbs the written word.
      - serious
      - Self-timed word-line pulse of R3.
-     - search bench searches in the cycle right after the last write. Met on the schematic at every corner.
+     - search bench searches in the cycle right after the last write. Met at every corner.
    * - R14
      - An asynchronous release needs a synchronizer and puts the first result at about 47 ns.
      - moderate
      - sleep is synchronous, stated in the datasheet; trickle sized for 6.7 ns at 150 MHz.
-     - wake_time at every corner; search150 also wakes the macro. Met: wake within 37.8 ns at every corner; search150 0 wrong bits.
+     - wake_time at every corner; search150 also wakes the macro. Met: wake within 37.5 ns at every corner; search150 0 wrong bits.
    * - 15
      - Threshold bisection draws new mismatch at every probe, so the spread is understated.
      - serious
@@ -122,8 +122,9 @@ sign-off run named in the README's results table.
    * - 18
      - The miss-delay row needs the extracted slice, but its bench keeps the schematic.
      - serious
-     - The drawn ml_slice4 is to replace words 0 to 3 in the miss bench too.
-     - miss_delay stays pending until the drawn block exists. Open and pending (miss_delay_extracted); schematic 2.58 ns at ss.
+     - The drawn ml_slice4 replaces words 0 to 3 in every macro bench, and the tested word sits
+       on its slice 1 in the miss, step and threshold benches.
+     - miss_delay on the extraction at every corner. Met: 2.39 ns at ss.
    * - 19
      - Inputs bypass the clock buffer, so the macro needs a hold time that nothing covers.
      - moderate

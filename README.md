@@ -21,7 +21,7 @@ evaluate, sets the miss threshold at about vddp · Ck / Cc of match-line droop.
           header (vdd -> vddp, MIM decap)     phase_gen (vddp): az az_n kick pre_n sl_en lat lat_n wl_en
                                                         |
  sl_driver x16 (vddp) --SL/SLB--+                       |
- wr_driver x16 (vddp) --BL x4---+--> 8 x 16 tcam_cell (vdd) --ML[7:0]--> ml_slice x8 (vddp) --> match[7:0]
+ wr_driver x16 (vddp) --BL x4---+--> 8 x 16 tcam_cell (vdd) --ML[7:0]--> ml_slice4 + 4 ml_slice (vddp) --> match[7:0]
  wl_driver x8  (vdd)  --WL------+                                        (latch on vddp, isolation on vdd)
 ```
 
@@ -55,33 +55,46 @@ The sense input is on the top plates, and a metal-4 vss shield runs between slic
 
 ## Results
 
-Figures from `signoff run signoff/buscam.toml` as `.ci/run` runs it on a clean clone (all five
-corners; the macro benches with the sequencer in d_cosim), whose last line is SIGNOFF OPEN. Every figure is from the schematic with estimated wire loads; no
-block is drawn or extracted yet, and the model is not built. "Worst" is the worst corner's figure;
-the threshold row is judged on mean ± 3 sigma of 30 fixed-seed mismatch samples.
+Figures from `signoff run signoff/ml_slice4.toml` and `signoff run signoff/buscam.toml` as
+`.ci/run` runs them on a clean clone (all five corners; the macro benches with the sequencer in
+d_cosim). The first ends SIGNOFF PASS (DRC 0 in the KLayout and Magic decks, LVS matched, the
+planted layout fault caught); the second ends SIGNOFF OPEN, with the rows still open listed in
+`signoff/pending`. Words 0 to 3, and the slice under test in every line bench, are the extracted
+ml_slice4; everything else is schematic with estimated wire loads, and the model is not built.
+"Worst" is the worst corner's figure, and the margin is its distance to the limit in percent of
+the limit (for a count with a limit of 0 there is no percentage). The threshold row is judged on
+mean ± 3 sigma of 30 fixed-seed mismatch samples.
 
-| row | limit | figure (worst) | corners | source | bench | state |
-|---|---|---|---|---|---|---|
-| search_tt | 0 wrong bits | 0 | tt | schematic | search | met |
-| search | 0 wrong bits, extracted slices | 0 at every corner | tt ss ff sf fs | schematic | search | met on the schematic; the extracted slices are pending |
-| miss_delay | ≤ 3 ns, extracted | 2.58 ns (ss); tt 1.64, ff 1.22, sf 2.19, fs 2.07 | all five | schematic | miss | met on the schematic; the extracted slice is pending |
-| supply_step | 0 wrong searches | 0 | all five | schematic | step | met |
-| threshold | 150 to 350 mV | tt 241 to 270 mV, ss 235 to 295 mV | tt ss, 30 samples | schematic | threshold | met |
-| search_energy | ≤ 12 pJ | not printed; core alone 6.92 pJ | tt | schematic, core only | energy | pending: the sequencer draws no current in d_cosim |
-| sleep_current | ≤ 25 uA | not printed; core alone 7.40 uA | ff | schematic, core only | sleep | pending: the sequencer draws no current in d_cosim |
-| wake_time | ≤ 50 ns | 37.8 ns (ss); tt 36.8, ff 36.3 | all five | schematic | wake | met |
-| az_stability | ≥ 45 deg | 81.2 deg (ss) | all five | schematic | azloop | met |
-| sa_startup | ≤ 5 mV | 0.032 mV (ss) | all five | schematic | startup | met |
-| model_agreement | ≤ 15 % | none | | | model | pending: the model is not built |
-| seq_bench | 0 failures | 0 of 16,523 checks | logic | Icarus | seq | met |
-| seq_reset | 0 unknown outputs | 0 | logic | Icarus | seq | met |
-| flow_setup | ≥ 0 ns | none | | | flow | pending: the flow is not built |
-| flow_hold | ≥ 0 ns | none | | | flow | pending: the flow is not built |
-| flow_route | 0 violations | none | | | flow | pending: the flow is not built |
-| search_150mhz (stretch) | 0 wrong bits | 0 | all five | schematic | search150 | met |
-| step_150mv (stretch) | 0 wrong searches | 0 | all five | schematic | step | met |
+| row | limit | figure (worst) | margin | corners | source | bench | state |
+|---|---|---|---|---|---|---|---|
+| search_tt | 0 wrong bits | 0 | | tt | extracted slices | search | met |
+| search | 0 wrong bits, extracted slices | 0 at every corner | | tt ss ff sf fs | extracted slices | search | met |
+| miss_delay | ≤ 3 ns, extracted | 2.39 ns (ss); tt 1.54, ff 1.16, sf 2.01, fs 1.96 | 20 % | all five | extracted slice | miss | met |
+| supply_step | 0 wrong searches | 0 | | all five | extracted slice | step | met |
+| threshold | 150 to 350 mV | tt 247 to 266 mV, ss 242 to 282 mV | 20 % (ss, to 350) | tt ss, 30 samples | extracted slice | threshold | met |
+| search_energy | ≤ 12 pJ | not printed; core alone 7.79 pJ | | tt | extracted slices, core only | energy | pending: the sequencer draws no current in d_cosim |
+| sleep_current | ≤ 25 uA | not printed; core alone 7.42 uA | | ff | extracted slices, core only | sleep | pending: the sequencer draws no current in d_cosim |
+| wake_time | ≤ 50 ns | 37.5 ns (ss); tt 36.6, ff 36.2, sf 37.3, fs 37.1 | 25 % | all five | extracted slices | wake | met |
+| az_stability | ≥ 45 deg | 80.4 deg (ss) | 79 % | all five | extracted slice | azloop | met |
+| sa_startup | ≤ 5 mV | 0.074 mV (ss) | 99 % | all five | extracted slice | startup | met |
+| model_agreement | ≤ 15 % | none | | | | model | pending: the model is not built |
+| seq_bench | 0 failures | 0 of 16,523 checks | | logic | Icarus | seq | met |
+| seq_reset | 0 unknown outputs | 0 | | logic | Icarus | seq | met |
+| flow_setup | ≥ 0 ns | none | | | | flow | pending: the flow is not built |
+| flow_hold | ≥ 0 ns | none | | | | flow | pending: the flow is not built |
+| flow_route | 0 violations | none | | | | flow | pending: the flow is not built |
+| search_150mhz (stretch) | 0 wrong bits | 0 | | all five | extracted slices | search150 | met |
+| step_150mv (stretch) | 0 wrong searches | 0 | | all five | extracted slice | step | met |
 
-The project's own rows, from the second review of the plan:
+The drawn block's own rows, from `signoff/ml_slice4.toml` at tt, ss and ff:
+
+| row | limit | figure (worst) | margin | bench |
+|---|---|---|---|---|
+| slice_az_margin | ≥ 45 deg | 80.4 deg (ss) | 79 % | azloop on slice 0, the other three slices in auto-zero |
+| slice_startup | ≤ 5 mV | 0.074 mV (ss) | 99 % | startup on slice 0, all four sense inputs from the same rail |
+| slice_area (recorded) | none | 691.2 um² | | ml_slice4.area_um2 |
+
+The project's own rows, from the reviews of the plan:
 
 | row | limit | figure | corners | bench |
 |---|---|---|---|---|
@@ -89,9 +102,16 @@ The project's own rows, from the second review of the plan:
 | held_match | 0 lost matches | 0 | all five | miss: a latched match holds while the next key arrives |
 | threshold_probe_mismatch | ≤ 0.1 mV | 0 in every sample | tt ss, 30 samples | threshold: the mismatch of a sample is the same at every probe |
 
-Other figures printed by the same run: sense trip current 19.7 uA at tt and 6.3 uA at ss (startup),
+The planted faults: fault_layout (a missing via between the sense inputs and the MIM top plates,
+applied to the layout script) is caught by ml_slice4's LVS, and fault_circuit (clk_buf's enable
+without its run inversion) by sleep_pulse.
+
+Other figures printed by the same run: sense trip current 19.6 uA at tt and 6.3 uA at ss (startup),
 peak inrush 3.0 mA at ss and 8.4 mA at ff (wake), clk pin to sequencer clock 251 ps at tt and
-371 ps at ss (gate), smallest gap of the edge train 59 ps at tt and 40 ps at ff (miss).
+371 ps at ss (gate), smallest gap of the edge train 64.7 ps at tt and 41.4 ps at ff (miss). The
+crossings of the ranges and the step bench under mismatch were run outside CI (`make crossings`,
+`make step-mismatch`); every row their benches carry was met, and the results are in the design
+notes.
 
 ## Building and testing
 
@@ -123,6 +143,9 @@ benches, and the planted faults that come with them.
 The design review and what covers each finding are in `doc/design_review.rst`, and the failures
 met while building, with their causes and fixes, in `doc/design-notes.md`.
 
-`.ci/run` installs what the project uses (make, rsync, numpy, scipy, pytest) and calls `make test`.
-One such run took 18 minutes on 8 cores, and its simulations add up to 127 core-minutes, so a
-2-core machine needs a little over an hour.
+`.ci/run` installs what the project uses (make, rsync, numpy, scipy, pytest), checks for the
+layout tools and KLayout's Python module, and calls `make test`. One such run on a clean clone took
+26 minutes on 8 cores, and its simulations add up to about 190 core-minutes (search 46, threshold
+38, search150 32, step 27, wake 21, miss 9, sleep 7, energy 6, the rest 4, from the run folders'
+times). For the first 19 minutes of it another run held three of the cores, so these figures read
+high. A 2-core machine needs about an hour and a half.

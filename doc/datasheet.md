@@ -55,23 +55,39 @@ on, edge 2 the main header and raises ready, and the first op is sampled at edge
 restarts by itself at edge 1 through the clock buffer's gate. If sleep rises again during wake-up
 the macro returns to power-down, and a low on sleep that no rising edge samples has no effect.
 
+## Layout
+
+The four match-line slices of words 0 to 3 are drawn as one block, ml_slice4, 28.8 by 24 um
+(691.2 um²), at the 6 um pitch of the array's word rows. The slices of words 4 to 7 and the rest
+of the macro are not drawn yet.
+
+![ml_slice4](ml_slice4.png)
+
 ## Figures
 
-Schematic simulations with estimated wire loads, from the sign-off run named in the README, at
-the five corners tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 100 C), sf (1.62 V, -40 C) and
-fs (1.62 V, 100 C). Layout is not drawn yet, so none of these figures is extracted.
+From the clean-clone run of `signoff run signoff/buscam.toml` named in the README, at the five
+corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, high res and cap), ff (1.98 V, 100 C, low res and
+cap), sf (1.62 V, -40 C) and fs (1.62 V, 100 C). Words 0 to 3 and every slice a bench tests are
+the extracted ml_slice4 (capacitance only). The rest of the macro is schematic with estimated wire
+loads, and the schematic slices of words 4 to 7 carry the extracted wiring of a drawn slice.
 
 | figure | tt | ss | ff | sf | fs | limit |
 |---|---|---|---|---|---|---|
-| evaluate edge to latched miss (ns) | 1.64 | 2.58 | 1.22 | 2.19 | 2.07 | 3 (extracted) |
-| wake, sleep falling to first correct search (ns) | 36.8 | 37.8 | 36.3 | 37.2 | 37.3 | 50 |
-| miss threshold, mean ± 3 sigma of 30 samples (mV) | 241 to 270 | 235 to 295 | | | | 150 to 350 |
-| AZ loop phase margin (deg) | 91.5 | 81.2 | 92.9 | 94.0 | 86.1 | at least 45 |
-| sense trip current (uA) | 19.7 | 6.3 | 36.7 | 8.1 | 16.9 | |
+| evaluate edge to latched miss (ns) | 1.54 | 2.39 | 1.16 | 2.01 | 1.96 | 3 |
+| wake, sleep falling to first correct search (ns) | 36.6 | 37.5 | 36.2 | 37.3 | 37.1 | 50 |
+| miss threshold, mean ± 3 sigma of 30 samples (mV) | 247 to 266 | 242 to 282 | | | | 150 to 350 |
+| AZ loop phase margin (deg) | 90.2 | 80.4 | 91.9 | 92.7 | 85.3 | at least 45 |
+| start-up residual (mV) | 0.0001 | 0.074 | 0.0004 | 0.006 | 0.005 | 5 |
+| sense trip current per slice (uA) | 19.6 | 6.3 | 36.7 | 8.1 | 16.9 | |
+| smallest gap of the search edge train (ps) | 64.7 | 86.9 | 41.4 | 91.6 | 79.3 | |
 | peak inrush at wake (mA) | 5.5 | 3.0 | 8.4 | 3.0 | 4.9 | |
 | clk pin to sequencer clock (ps) | 251 | 371 | 191 | 317 | 308 | |
 
-The search energy with every word missing is 6.92 pJ at tt and the power-down current is 7.4 uA
+Every search of the search bench (8 keys at 100 and at 150 MHz) and every supply step of 100 and
+150 mV, landed in precharge, at and just before AZ opening, in evaluate and 0.7 ns before the
+latch closes, gave the right match bits at every corner.
+
+The search energy with every word missing is 7.79 pJ at tt and the power-down current is 7.4 uA
 at ff with the clock running (4.7 uA stopped), both for the analog core alone: the sequencer is
 simulated in d_cosim, which draws no current, so its share is not in these figures.
 
