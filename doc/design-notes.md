@@ -103,6 +103,9 @@ resolves the threshold to about 7 mV of droop; the figure is the smallest droop 
 miss, so it reads high by up to that step. A whole `.ci/run` on a clean clone now takes 18 minutes on 8 cores, and
 its simulations add up to 127 core-minutes (search 35, search150 30, threshold 22, wake 15, step
 9, miss 6, sleep 5, energy 4, the rest 1).
+With the extracted ml_slice4, the added step landings and the slices' own configuration, the
+clean-clone run took 26 minutes on 8 cores and about 190 core-minutes (README), read high because
+another run held three cores for most of it.
 
 ## Edge train at ff
 
@@ -111,6 +114,9 @@ the plan's 40 ps, and 40.2 ps in the CI run with its 25 ps maximum step.
 The latch only has to open after the search lines rise, and opening a few picoseconds early passes
 the precharged state, which the line then overrides, so this gap was left as it is. The gaps that
 order AZ opening, the kick, the end of precharge and the search lines are 95, 267 and 61 ps at ff in the CI run.
+On the extracted slice, with the miss path resized, the smallest gap at ff is 41.4 ps (clean-clone
+sign-off run), so the 40 ps budget is met; at the crossing of ff with high passives it is also
+41.4 ps.
 
 ## Sense input capacitance at ss
 
@@ -123,6 +129,13 @@ gm · R_sw · C_out / C_in binds at the cold corners, where the switch resistanc
 (ratio 1.45 at the crossing fs, -40 C, low capacitors, run once outside CI, still 69 degrees of
 margin), not at ff as the plan
 expected.
+
+The extraction adds wiring and the inverter's Miller share: an AC probe of the sense input of the
+first drawn ml_slice4 at its trip point gave 55.5 fF at tt, against 44.5 fF for the schematic slice
+(a scratch deck, run once). The 50 fF budget stays missed. It only sets the AZ settling and the
+kick, and neither binds: the start-up residual on the extraction is 0.074 mV at ss against 5 mV,
+the AZ margin 80 degrees, and every supply step of 100 and 150 mV, at every corner and in 60
+mismatch samples, gave the right result.
 
 ## Drawing ml_slice4
 
