@@ -507,9 +507,8 @@ def miss_bench():
 
 
 # Step landings that follow a phase_gen edge, whose delay after the eval source's edge moves with
-# the corner (miss bench, edge train at the five locked corners: AZ opens 366 ps after eval rises at
-# ff, 446 at tt, 528 at sf, 545 at fs and 612 at ss; the latch closes 342, 410, 491, 477 and 545 ps
-# after eval falls). The deck finds them at the corner it runs: a warm-up search gives the delays at
+# the corner and the mismatch sample (AZ opens about 0.4 ns after eval rises at tt and 0.5 ns at
+# ss). The deck finds them at the corner it runs: a warm-up search gives the delays at
 # the nominal supply, and a short run of the first step up and down at each edge gives the delays
 # on the moving supply (up to 34 ps earlier at ss), on which alterparam lands every such step.
 STEP_EDGE_GUESS_NS = 0.45
