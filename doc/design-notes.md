@@ -231,6 +231,12 @@ Delays from the eval source's edge to the phase line's half-supply crossing, and
 | sf | 528 | 533 | 491 | 491 | 3.1 / 0.6 | 0 | 0 |
 | fs | 545 | 547 | 477 | 479 | 1.9 / 0.4 | 0 | 0 |
 
+The table is the first cut's schematic. In the clean-clone sign-off run on the extracted slice
+with the resized miss path, AZ opens 397, 513, 335, 431 and 498 ps after the eval source's edge at
+tt, ss, ff, sf and fs and the latch closes 383, 509, 318, 458 and 437 ps after it; every step aimed
+at the AZ-open edge ended within 2.8 ps of it and every step aimed at the latch 0.7 ns before it
+within 1.6 ps, and all 40 searches were right at every corner.
+
 The bench now takes about 235 s a corner on this machine with three runs at a time, against
 about 110 s before, so CI's step share grows from 9 to about 20 core-minutes.
 
