@@ -8,9 +8,9 @@ RTL := rtl/buscam_seq.sv rtl/buscam_seq_cosim.sv
 MACRO_BENCHES := benches/search.sp benches/search150.sp benches/energy.sp benches/sleep.sp benches/wake.sp \
 	benches/miss.sp benches/step.sp
 
-.PHONY: all netlists rtl layout layout-png seq search test pytest signoff pending clean crossings step-mismatch
+.PHONY: all netlists rtl layout layout-png flow seq search test pytest signoff pending clean crossings step-mismatch
 
-all: netlists rtl layout
+all: netlists rtl layout flow
 
 # generated netlists and benches, committed beside their generators
 netlists: spice/tcam_word.sp spice/buscam_core.sp spice/buscam_seq_cosim.sp $(MACRO_BENCHES)
@@ -45,6 +45,21 @@ rtl: build/rtl/buscam_seq_cosim.vvp
 build/rtl/buscam_seq_cosim.vvp: $(RTL)
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ $(RTL)
+
+# sequencer through the stock ORFS flow; its final netlist is build/flow/buscam_seq.v
+NUM_CORES ?= $(shell nproc)
+FLOW_SOURCES := rtl/buscam_seq.sv flow/config.mk flow/buscam_seq.sdc flow/post_cts.tcl
+FLOW_RESULTS := build/flow/results/sky130hd/buscam_seq/base
+
+flow: build/flow/buscam_seq.v
+
+build/flow/buscam_seq.v: $(FLOW_SOURCES)
+	rm -rf build/flow
+	mkdir -p build/flow
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/config.mk) \
+		WORK_HOME=$(abspath build/flow) NUM_CORES=$(NUM_CORES) > build/flow/flow.log 2>&1 \
+		|| { tail -40 build/flow/flow.log; echo "flow failed, log in build/flow/flow.log"; exit 1; }
+	cp $(FLOW_RESULTS)/6_final.v $@
 
 # sequencer benches: self-check against the model, then the reset test
 VVP ?= vvp

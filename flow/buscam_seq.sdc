@@ -1,0 +1,63 @@
+# Sequencer constraints: 150 MHz, inputs timed from the macro's clk pin
+
+set period 6.667
+
+# clk reaches the sequencer through clk_buf: gate bench, schematic, ff 0.191 ns, ss 0.371 ns
+create_clock -name clk -period $period [get_ports clk]
+set_clock_latency -source -min 0.191 [get_clocks clk]
+set_clock_latency -source -max 0.371 [get_clocks clk]
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [get_clocks clk]
+}
+
+# The macro's clk pin, where the inputs change
+create_clock -name clk_pin -period $period
+
+set inputs [get_ports {sleep op[*] addr[*] data[*] care[*] key[*] kcare[*]}]
+set operands [get_ports {key_q[*] kcare_q[*] data_q[*] care_q[*] wl_req[*]}]
+set phases [get_ports {eval wen awake}]
+set headers [get_ports {wake1 wake2}]
+
+# Pins driven by the chip's own cells; clk by clk_buf's output stage (P 4 um, N 2 um)
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [concat $inputs [get_ports rst_n]]
+set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports clk]
+
+# Setup budget: the chip's path to the pin takes half the cycle.
+# Hold: an input may change right at the pin's edge.
+set_input_delay -clock clk_pin -max [expr {0.5 * $period}] $inputs
+set_input_delay -clock clk_pin -min 0.0 $inputs
+# The reset's release is timed too, since a macro held awake by a low sleep
+# keeps its clock running through reset. It reaches falling-edge flops, so
+# its release has a shorter budget.
+set_input_delay -clock clk_pin -max [expr {0.3 * $period}] [get_ports rst_n]
+set_input_delay -clock clk_pin -min 0.0 [get_ports rst_n]
+
+# Outputs into the analog core count from the clock at eval's own flops once the
+# tree is built: operands settle 0.5 ns before the falling edge reaches them, at
+# which eval rises; eval, wen and awake change at both edges and each settles
+# 0.5 ns before the opposite edge, so that every phase keeps most of its half cycle.
+set reference {}
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set reference [list -reference_pin [get_pins eval_rise*/CLK]]
+}
+set_output_delay -clock clk -clock_fall {*}$reference -max 0.5 $operands
+set_output_delay -clock clk -clock_fall {*}$reference -min 0.0 $operands
+set_output_delay -clock clk {*}$reference -max 0.5 $phases
+set_output_delay -clock clk -clock_fall {*}$reference -max 0.5 -add_delay $phases
+set_output_delay -clock clk {*}$reference -min 0.0 $phases
+set_output_delay -clock clk -clock_fall {*}$reference -min 0.0 -add_delay $phases
+# Header stages settle 1 ns before the next edge
+set_output_delay -clock clk -max 1.0 $headers
+set_output_delay -clock clk -min 0.0 $headers
+# ready goes to the chip, which is left 40 % of the cycle to its flops;
+# run reaches clk_buf's gate latch, which closes at the pin's next edge
+set_output_delay -clock clk_pin -max [expr {0.4 * $period}] [get_ports ready]
+set_output_delay -clock clk_pin -max 0.5 [get_ports run]
+set_output_delay -clock clk_pin -min 0.0 [get_ports {ready run}]
+
+# One gate input and its wire; awake drives eight isolation NAND2s
+set_load 0.010 [all_outputs]
+set_load 0.030 [get_ports awake]
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05

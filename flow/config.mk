@@ -1,0 +1,37 @@
+# Sequencer through the stock ORFS flow on sky130hd.
+# Called by the project's Makefile (target flow) with DESIGN_CONFIG set to this file's absolute path.
+
+SEQ_FLOW_DIR := $(patsubst %/,%,$(dir $(DESIGN_CONFIG)))
+SEQ_ROOT := $(patsubst %/,%,$(dir $(SEQ_FLOW_DIR)))
+KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = buscam_seq
+export DESIGN_NICKNAME = buscam_seq
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(SEQ_ROOT)/rtl/buscam_seq.sv
+export SDC_FILE = $(SEQ_FLOW_DIR)/buscam_seq.sdc
+# SDC_FILE is unset after placement; the post-tree hook reads this one
+export SEQ_SDC_FILE = $(SEQ_FLOW_DIR)/buscam_seq.sdc
+
+# Slow: the specification's 1.62 V, -40 C; the kit's nearest is 1.60 V, 20 mV lower, so a little slower.
+# Fast: the specification's 1.98 V, 100 C; the kit has 1.95 V at 100 C, same process and temperature,
+# 30 mV lower, so a little slower for hold: HOLD_SLACK_MARGIN covers it.
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_100C_1v95.lib
+
+export CORE_UTILIZATION = 20
+export PLACE_DENSITY = 0.55
+export HOLD_SLACK_MARGIN = 0.05
+export TNS_END_PERCENT = 100
+
+# The stock arguments, with small buffers (the tree's energy counts in every search), no
+# dummy loads, and no delay buffers to balance the gated trees: they delayed the enable
+# latches past their own AND gates and added a nanosecond of input hold at slow
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -dont_use_dummy_load \
+	-buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8}
+
+# Timing repair after the tree with the SDC read again, as in the sign-off's closing notes
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(SEQ_FLOW_DIR)/post_cts.tcl

@@ -1,0 +1,94 @@
+"""Flow bench: worst setup and hold slack of the sequencer's final database, each corner in
+its own STA run, and the detailed router's DRC and antenna violations.
+
+The bench reads the run that `make flow` leaves in build/flow, and first calls `make flow`
+so that a run older than the RTL, the SDC or the flow settings is rebuilt, never judged. The
+flow itself is not repeated on every bench run: the energy, sleep and wake benches simulate
+this same run's netlist, so the slack belongs to the netlist they simulate.
+
+LVS is skipped: the flow's `make lvs` fails as installed on this machine.
+"""
+
+import os
+import re
+import subprocess
+import sys
+
+RESULTS = "build/flow/results/sky130hd/buscam_seq/base"
+REPORTS = "build/flow/reports/sky130hd/buscam_seq/base"
+KIT_LIB = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A/libs.ref/sky130_fd_sc_hd/lib")
+# the flow's own corners, as in flow/config.mk
+CORNERS = {
+    "slow": "sky130_fd_sc_hd__ss_n40C_1v60.lib",
+    "fast": "sky130_fd_sc_hd__ff_100C_1v95.lib",
+}
+
+
+def fail(message):
+    print(f"flow bench: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def readable(path):
+    if not os.path.isfile(path) or not os.access(path, os.R_OK):
+        fail(f"missing or unreadable: {path}")
+    return path
+
+
+def corner_slack(corner, log_dir):
+    env = dict(os.environ)
+    env.update(
+        FLOW_ODB=readable(f"{RESULTS}/6_final.odb"),
+        FLOW_SPEF=readable(f"{RESULTS}/6_final.spef"),
+        FLOW_LIB=readable(os.path.join(KIT_LIB, CORNERS[corner])),
+        FLOW_SDC=readable("flow/buscam_seq.sdc"),
+    )
+    run = subprocess.run(
+        ["openroad", "-exit", "-no_init", "-threads", "1", "flow/corner_sta.tcl"],
+        env=env, capture_output=True, text=True, timeout=600,
+    )
+    log = os.path.join(log_dir, f"sta_{corner}.log")
+    with open(log, "w") as out:
+        out.write(run.stdout + run.stderr)
+    if run.returncode != 0 or re.search(r"^\[ERROR", run.stdout + run.stderr, re.M):
+        fail(f"STA at {corner} failed, log in {log}")
+    slack = {}
+    for kind in ("setup", "hold"):
+        found = re.findall(rf"^corner_{kind}_slack (\S+)$", run.stdout, re.M)
+        if len(found) != 1:
+            fail(f"no {kind} slack at {corner}, log in {log}")
+        value = float(found[0])
+        # OpenSTA gives a huge figure when nothing is constrained
+        if abs(value) > 1e-6:
+            fail(f"{kind} slack at {corner} is {found[0]}: no constrained path, log in {log}")
+        slack[kind] = value * 1e9
+    print(f"{corner}: setup {slack['setup']:.3f} ns, hold {slack['hold']:.3f} ns")
+    return slack
+
+
+def route_violations():
+    drc = open(readable(f"{REPORTS}/5_route_drc.rpt")).read()
+    drc_count = len(re.findall(r"^\s*violation type:", drc, re.M))
+    antenna = open(readable(f"{REPORTS}/drt_antennas.log")).read()
+    found = re.findall(r"Found (\d+) net violations", antenna)
+    if len(found) != 1:
+        fail("no antenna count in the detailed router's antenna report")
+    print(f"route: {drc_count} DRC violations, {found[0]} antenna net violations")
+    return drc_count + int(found[0])
+
+
+def main():
+    log_dir = os.environ.get("SIGNOFF_DIR", "build/flow")
+    os.makedirs(log_dir, exist_ok=True)
+    with open(os.path.join(log_dir, "make_flow.log"), "w") as out:
+        if subprocess.run(["make", "flow"], stdout=out, stderr=subprocess.STDOUT).returncode != 0:
+            fail(f"make flow failed, log in {log_dir}/make_flow.log")
+    slacks = [corner_slack(corner, log_dir) for corner in CORNERS]
+    violations = route_violations()
+    print(f"setup_slack_ns = {min(s['setup'] for s in slacks):.3f}")
+    print(f"hold_slack_ns = {min(s['hold'] for s in slacks):.3f}")
+    print(f"violations = {violations}")
+
+
+if __name__ == "__main__":
+    main()
