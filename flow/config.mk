@@ -10,6 +10,8 @@ export DESIGN_NICKNAME = buscam_seq
 export PLATFORM = sky130hd
 
 export VERILOG_FILES = $(SEQ_ROOT)/rtl/buscam_seq.sv
+# OPENROAD_CLKGATE becomes the kit's dlclkp_1 (the platform's clock gate map)
+export VERILOG_DEFINES = -DOPENROAD_CLKGATE
 export SDC_FILE = $(SEQ_FLOW_DIR)/buscam_seq.sdc
 # SDC_FILE is unset after placement; the post-tree hook reads this one
 export SEQ_SDC_FILE = $(SEQ_FLOW_DIR)/buscam_seq.sdc
@@ -21,7 +23,10 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_100C_1v95.lib
 
-export CORE_UTILIZATION = 20
+# A 10 um ring between the core and the pins: with the core at the die's edge the
+# power stripes' met3 landed beside the edge pins (met3 spacing, 34 violations)
+export DIE_AREA = 0 0 140 140
+export CORE_AREA = 10 10 130 130
 export PLACE_DENSITY = 0.55
 export HOLD_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT = 100

@@ -16,6 +16,7 @@ import sys
 
 RESULTS = "build/flow/results/sky130hd/buscam_seq/base"
 REPORTS = "build/flow/reports/sky130hd/buscam_seq/base"
+LOGS = "build/flow/logs/sky130hd/buscam_seq/base"
 KIT_LIB = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A/libs.ref/sky130_fd_sc_hd/lib")
 # the flow's own corners, as in flow/config.mk
 CORNERS = {
@@ -69,12 +70,17 @@ def corner_slack(corner, log_dir):
 def route_violations():
     drc = open(readable(f"{REPORTS}/5_route_drc.rpt")).read()
     drc_count = len(re.findall(r"^\s*violation type:", drc, re.M))
-    antenna = open(readable(f"{REPORTS}/drt_antennas.log")).read()
-    found = re.findall(r"Found (\d+) net violations", antenna)
-    if len(found) != 1:
-        fail("no antenna count in the detailed router's antenna report")
-    print(f"route: {drc_count} DRC violations, {found[0]} antenna net violations")
-    return drc_count + int(found[0])
+    route_log = open(readable(f"{LOGS}/5_2_route.log")).read()
+    # the router's own count after its last iteration must agree with its report
+    counted = re.findall(r"Number of violations = (\d+)", route_log)
+    if not counted or int(counted[-1]) != drc_count:
+        fail("the detailed router's log and DRC report disagree or hold no count")
+    # check_antennas after the last routing pass
+    antenna = re.findall(r"Found (\d+) net violations", route_log)
+    if not antenna:
+        fail("no antenna count in the detailed router's log")
+    print(f"route: {drc_count} DRC violations, {antenna[-1]} antenna net violations")
+    return drc_count + int(antenna[-1])
 
 
 def main():

@@ -124,22 +124,12 @@ module buscam_seq (
     assign awake = ready && awake_fall;
 
     // Operand clock gates
-    // Latches are transparent while clk is low, so an enable that settles
-    // in the low half cannot cut a gated pulse short.
-    logic search_enable, write_enable, word_enable;
-    logic search_clk, write_clk, word_clk;
+    // One for each op, so that a search clocks only key and kcare and a write
+    // only data, care and addr.
+    logic search_clk, write_clk;
 
-    always_latch begin
-        if (!clk) begin
-            search_enable = search_load;
-            write_enable  = write_load;
-            word_enable   = write_load || (wl_req != 8'd0);
-        end
-    end
-
-    assign search_clk = clk && search_enable;
-    assign write_clk  = clk && write_enable;
-    assign word_clk   = clk && word_enable;
+    OPENROAD_CLKGATE search_gate (.CK(clk), .E(search_load), .GCK(search_clk));
+    OPENROAD_CLKGATE write_gate  (.CK(clk), .E(write_load),  .GCK(write_clk));
 
     // Search operands
     always_ff @(posedge search_clk or negedge rst_n) begin
@@ -153,25 +143,48 @@ module buscam_seq (
     end
 
     // Write operands
+    // addr is registered decoded, which leaves one gate between the word
+    // flops and wl_req
+    logic [7:0] word_q;
+
     always_ff @(posedge write_clk or negedge rst_n) begin
         if (!rst_n) begin
             data_q <= 16'd0;
             care_q <= 16'd0;
+            word_q <= 8'd0;
         end else begin
             data_q <= data;
             care_q <= care;
+            word_q <= 8'd1 << addr;
         end
     end
 
     // Word select
-    // Clocked on writes and on the first edge after one, which clears it.
-    // It takes the latched write_enable, not write_load, because ready
-    // changes at the same edge and the gated clock arrives after it.
-    always_ff @(posedge word_clk or negedge rst_n) begin
-        if (!rst_n)
-            wl_req <= 8'd0;
-        else
-            wl_req <= write_enable ? (8'd1 << addr) : 8'd0;
-    end
+    // write_go and word_q change at the same edge, so wl_req may glitch
+    // there; it only acts with phase_gen's word-line pulse, which starts at
+    // the falling edge.
+    assign wl_req = write_go ? word_q : 8'd0;
 
 endmodule
+
+// Latch clock gate, transparent while CK is low, so an enable that settles in
+// the low half cannot cut a gated pulse short. The flow defines
+// OPENROAD_CLKGATE and maps this module to the kit's integrated clock gate.
+`ifndef OPENROAD_CLKGATE
+module OPENROAD_CLKGATE (
+    input  logic CK,
+    input  logic E,
+    output logic GCK
+);
+
+    logic enable;
+
+    always_latch begin
+        if (!CK)
+            enable = E;
+    end
+
+    assign GCK = CK && enable;
+
+endmodule
+`endif
