@@ -1,14 +1,3 @@
-"""Flow bench: worst setup and hold slack of the sequencer's final database, each corner in
-its own STA run, and the detailed router's DRC and antenna violations.
-
-The bench reads the run that `make flow` leaves in build/flow, and first calls `make flow`
-so that a run older than the RTL, the SDC or the flow settings is rebuilt, never judged. The
-flow itself is not repeated on every bench run: the energy, sleep and wake benches simulate
-this same run's netlist, so the slack belongs to the netlist they simulate.
-
-LVS is skipped: the flow's `make lvs` fails as installed on this machine.
-"""
-
 import os
 import re
 import subprocess
@@ -86,6 +75,11 @@ def route_violations():
 def main():
     log_dir = os.environ.get("SIGNOFF_DIR", "build/flow")
     os.makedirs(log_dir, exist_ok=True)
+    # The bench reads the run that `make flow` leaves in build/flow rather than a run of its
+    # own: the energy, sleep and wake benches simulate that run's netlist, so the slack
+    # judged here belongs to the netlist they simulate. `make flow` first rebuilds a run
+    # older than the RTL, the SDC or the flow settings, so a stale run is never judged.
+    # LVS is skipped: the flow's `make lvs` fails as installed on this machine.
     with open(os.path.join(log_dir, "make_flow.log"), "w") as out:
         if subprocess.run(["make", "flow"], stdout=out, stderr=subprocess.STDOUT).returncode != 0:
             fail(f"make flow failed, log in {log_dir}/make_flow.log")
