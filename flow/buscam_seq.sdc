@@ -24,7 +24,8 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports clk]
 
 # Setup budget: the chip's path to the pin takes half the cycle.
 # Hold: an input may change right at the pin's edge.
-set_input_delay -clock clk_pin -max [expr {0.5 * $period}] $inputs
+set input_delay [expr {0.5 * $period}]
+set_input_delay -clock clk_pin -max $input_delay $inputs
 set_input_delay -clock clk_pin -min 0.0 $inputs
 # The reset's release is timed too, since a macro held awake by a low sleep
 # keeps its clock running through reset. It reaches falling-edge flops, so

@@ -34,8 +34,16 @@ export TNS_END_PERCENT = 100
 # The stock arguments, with small buffers (the tree's energy counts in every search), no
 # dummy loads, and no delay buffers to balance the gated trees: they delayed the enable
 # latches past their own AND gates and added a nanosecond of input hold at slow
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -dont_use_dummy_load \
-	-buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8}
+export CTS_ARGS = -sink_clustering_enable -sink_clustering_size 40 -sink_clustering_max_diameter 150 \
+	-repair_clock_nets -no_insertion_delay -dont_use_dummy_load -buf_list {sky130_fd_sc_hd__clkbuf_4}
+
+# Hold repair on the inputs takes dlygate4sd3, the kit's delay cell with the least
+# energy for its delay; the clkdlybuf and dlymetal cells take two to five times more
+export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s15_2 \
+	sky130_fd_sc_hd__clkdlybuf4s18_1 sky130_fd_sc_hd__clkdlybuf4s18_2 \
+	sky130_fd_sc_hd__clkdlybuf4s25_1 sky130_fd_sc_hd__clkdlybuf4s25_2 \
+	sky130_fd_sc_hd__clkdlybuf4s50_1 sky130_fd_sc_hd__clkdlybuf4s50_2 \
+	sky130_fd_sc_hd__dlymetal6s2s_1 sky130_fd_sc_hd__dlymetal6s4s_1 sky130_fd_sc_hd__dlymetal6s6s_1
 
 # Timing repair after the tree with the SDC read again, as in the sign-off's closing notes
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -52,7 +52,9 @@ def corner_slack(corner, log_dir):
         if abs(value) > 1e-6:
             fail(f"{kind} slack at {corner} is {found[0]}: no constrained path, log in {log}")
         slack[kind] = value * 1e9
-    print(f"{corner}: setup {slack['setup']:.3f} ns, hold {slack['hold']:.3f} ns")
+    pin = dict(re.findall(r"^corner_input_(hold|setup) (\S+)$", run.stdout, re.M))
+    print(f"{corner}: setup {slack['setup']:.3f} ns, hold {slack['hold']:.3f} ns; "
+          f"data inputs at the clk pin: setup {pin.get('setup', '?')} ns, hold {pin.get('hold', '?')} ns")
     return slack
 
 
