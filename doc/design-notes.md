@@ -314,3 +314,108 @@ miss path (`make step-mismatch`): row step_mismatch met with 0 wrong searches in
 at tt and 30 at ss. Mismatch moved the AZ-open edge over 384 to 424 ps at tt and 489 to 559 ps at
 ss after the eval source's edge (warm-up search), and the latch-close edge over 374 to 389 ps and
 491 to 521 ps; the steps were landed on the edges measured in each sample.
+
+## Sequencer flow
+
+The sequencer goes through the stock ORFS flow on sky130hd (`make flow`, part of `make`), which
+leaves the final netlist in `build/flow/buscam_seq.v`. One run took 1 minute 40 seconds on 2
+cores.
+
+| setting | value | why |
+|---|---|---|
+| CORNERS | slow fast | the flow repairs both corners at once |
+| slow Liberty | ss, -40 C, 1.60 V | the kit's nearest to the specification's 1.62 V and -40 C; 20 mV lower, so a little slower |
+| fast Liberty | ff, 100 C, 1.95 V | the kit's nearest to 1.98 V and 100 C; same process and temperature, 30 mV lower, so a little slower for hold, which the hold margin covers |
+| clock | 150 MHz (6.667 ns) at the clk port | the stretch rate |
+| source latency | 0.191 ns min, 0.371 ns max | clk_buf, gate bench, schematic, at ff and ss |
+| inputs | timed from a virtual clock at the clk pin: at most 3.333 ns (half the cycle) for the chip, at least 0 ns | an input may change right at the pin's edge |
+| rst_n | at most 2.0 ns, at least 0 ns, from the pin's edge | its release is timed, since a low sleep keeps the clock running through reset; it reaches falling-edge flops |
+| operands (key_q, kcare_q, data_q, care_q, wl_req) | settle 0.5 ns before the falling edge reaches eval's flops | eval rises at that edge |
+| eval, wen, awake | settle 0.5 ns before the opposite edge at eval's flops | each phase keeps most of its half cycle |
+| ready, run | 0.4 of the cycle and 0.5 ns before the pin's next edge | ready goes to the chip; run reaches clk_buf's gate latch |
+| loads, drivers | 10 fF on each output, 30 fF on awake; inputs from buf_2, clk from clkbuf_4 | one gate input and its wire; clk_buf's output stage |
+| derate | 0.95 early, 1.05 late | |
+| HOLD_SLACK_MARGIN | 0.05 ns | |
+| CTS | clkbuf_4 only, no dummy loads, no delay buffers between the gated trees | see the failures below |
+| hold cells | dlygate4sd3 only (clkdlybuf4s and dlymetal6s set dont_use) | the kit's delay cell with the least energy for its delay, about 110 fJ per ns at tt against 180 to 590 |
+| floorplan | 140 um die, core inset 10 um | see the failures below |
+| after the tree | SDC read again, repair_timing (hold buffers up to 100 % of the cells), detailed placement | the sign-off's closing notes |
+
+LVS is not run: the flow's `make lvs` fails as installed on this machine.
+
+### Slack and pin timing
+
+From `signoff sim signoff/buscam.toml flow` (rows flow_setup, flow_hold, flow_route), which loads
+each corner alone in its own OpenSTA run on the final database with the flow's extraction and the
+committed SDC:
+
+| corner | setup slack | hold slack | data-input setup at the clk pin | data-input hold at the clk pin |
+|---|---|---|---|---|
+| slow | 0.268 ns | 0.823 ns | 3.07 ns | -1.02 ns |
+| fast | 1.246 ns | 0.131 ns | 0.87 ns | -0.17 ns |
+
+The worst setup path at slow is addr into the decoded word register; the worst hold is at fast.
+The detailed router left 0 DRC violations and check_antennas 0 net violations. At 150 MHz an input
+must therefore be set up 3.07 ns before the clk pin's rising edge, and may change from 0.17 ns
+before it: hold at the pin is met with an input changing at the pin's edge, and the datasheet's
+0.2 ns hold leaves 0.37 ns to spare. The hold repair put 215 dlygate4sd3 cells on the inputs,
+about 1 ns at fast on each, since the operand flops see their clock 0.371 ns (the max latency is
+taken for hold at both corners) plus about 0.5 ns of tree after the pin's edge.
+
+The netlist holds 502 cells, all the kit's logic cells: 84 flip-flops (81 dfrtp_1, 3 dfrtn_1),
+2 integrated clock gates (dlclkp_1), 13 clkbuf_4, 215 dlygate4sd3_1 and 149 buf_1 from the hold
+repair and the port buffers, and 39 gates. It has no assign, no tie cell and no constant; the
+flow leaves tap, fill, decap and antenna diode cells out of it, and the cells have no supply pins.
+The clk port is loaded by 12 fF (a clkbuf_4, an antenna diode and wire), less than the 50 fF
+clk_buf's output stage was sized for, so the latency figures above are, if anything, high.
+
+### Clock gates and the word select
+
+The operand registers sit behind two integrated clock gates, one for a search (key, kcare) and one
+for a write (data, care and the address). The RTL instantiates them as OPENROAD_CLKGATE, which the
+flow maps to the kit's dlclkp_1 and which the RTL defines as a latch and an AND gate for
+simulation. OpenSTA checks each gate's enable against its clock (clock gating setup 0.61 ns at
+slow on the search gate, hold 1.56 ns on the write gate). The address is registered decoded on the
+write clock, and wl_req is that register ANDed with write_go, so no word flop is clocked on a
+search and wl_req is 0 outside writes. `make -s seq` passes with 0 failures.
+
+### Energy a search
+
+From the Liberty at tt: a kit flip-flop takes about 46 fJ a clock (dfrtp_1: 40.4 fJ internal and
+1.79 fF of clock pin at 1.8 V), so the 32 key and kcare flops clocked on every search take
+1.48 pJ, the 12 control flops on the free clock 0.55 pJ, and the two clock gates 0.08 pJ: 2.1 pJ
+before the clock tree and any data.
+
+From report_power at tt on the final database, with the activity of a gate-level Icarus run of 100
+searches at 100 MHz in which the key inverts all 16 bits at each search, as in the energy bench
+(`sh flow/search_power.sh`):
+
+| part | energy a search |
+|---|---|
+| flip-flops and clock gates | 2.54 pJ |
+| hold cells and port buffers | 2.36 pJ |
+| clock tree (13 clkbuf_4) | 1.26 pJ |
+| total | 6.17 pJ |
+
+With the same key at every search the total is 3.55 pJ, so each key bit that changes costs about
+0.16 pJ, most of it in that input's hold cells. The aim of 0.8 pJ is out of reach: the 32 operand
+flops alone take 1.48 pJ. With the analog core's 7.79 pJ the estimate is about 14 pJ a search
+against row 5's 12 pJ, which the energy bench on this netlist will judge. What was reduced: clock
+gates as kit cells instead of a latch and an AND gate, no word register clocked on searches, no
+dummy loads or delay buffers in the tree and clkbuf_4 in place of clkbuf_8 (clock 1.73 to
+1.26 pJ), and hold cells limited to dlygate4sd3 (6.78 to 6.17 pJ in all). What is left: the
+header flops could sit behind a third gate (about 0.2 pJ), and the hold cells follow the input
+hold at the pin; taking clk_buf's 0.191 ns rather than 0.371 ns for hold at fast would remove
+about a fifth of them.
+
+### Failures met
+
+- set_clock_latency took -min and -max in one command and stopped the flow (STA-0567): one command each.
+- `get_ports data*` also matched data_q, and put input delays on outputs (STA-0440): the inputs are named as buses, data[*].
+- The first hold repair stopped at the resizer's default of 20 % new buffers (RSZ-0060): the repair after the tree allows 100 %.
+- The tree builder balanced the latch-and-AND gated trees with three delay buffers and dummy loads on the free clock. The enable latches then closed 0.6 ns after their AND gates opened (clock gating setup -1.17 ns at slow), and input hold grew by a nanosecond: -no_insertion_delay and -dont_use_dummy_load.
+- A latch that borrows reports 0 slack at its D pin, and repair_timing would then add no hold delay on the nets into it: write_go and the write enable latch kept -0.31 ns of hold at fast. The gates became integrated clock gates, whose enable has a plain setup check, and the flow bench does not count a met latch check as the worst setup slack.
+- Outputs timed against the ideal clock edge missed by 1.3 ns at slow, since the launching flops see the tree and the edge does not: after the tree they are timed from the clock at eval's flops (set_output_delay -reference_pin).
+- wl_req decoded from a 3-bit address register missed its budget by 0.11 ns at slow: the address is registered decoded.
+- Detailed placement failed at 30 % utilisation once the hold cells were in (DPL-0036), and at 20 % the power stripes' met3 landed beside the edge pins (34 met3 spacing violations that the router could not clear): a fixed 140 um die with the core inset 10 um.
+- The resizer made the port buffers clkdlybuf4s15 cells, at over three times the energy per ns of dlygate4sd3: the clkdlybuf4s and dlymetal6s cells are dont_use.
