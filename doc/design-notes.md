@@ -332,7 +332,7 @@ cores.
 | rst_n | at most 2.0 ns, at least 0 ns, from the pin's edge | its release is timed, since a low sleep keeps the clock running through reset; it reaches falling-edge flops |
 | operands (key_q, kcare_q, data_q, care_q, wl_req) | settle 0.5 ns before the falling edge reaches eval's flops | eval rises at that edge |
 | eval, wen, awake | settle 0.5 ns before the opposite edge at eval's flops | each phase keeps most of its half cycle |
-| ready, run | 0.4 of the cycle and 0.5 ns before the pin's next edge | ready goes to the chip; run reaches clk_buf's gate latch |
+| ready, run | settle 0.4 of a cycle (ready) and 0.5 ns (run) before the pin's next edge | ready goes to the chip; run reaches clk_buf's gate latch |
 | loads, drivers | 10 fF on each output, 30 fF on awake; inputs from buf_2, clk from clkbuf_4 | one gate input and its wire; clk_buf's output stage |
 | derate | 0.95 early, 1.05 late | |
 | HOLD_SLACK_MARGIN | 0.05 ns | |
@@ -374,8 +374,8 @@ clk_buf's output stage was sized for, so the latency figures above are, if anyth
 The operand registers sit behind two integrated clock gates, one for a search (key, kcare) and one
 for a write (data, care and the address). The RTL instantiates them as OPENROAD_CLKGATE, which the
 flow maps to the kit's dlclkp_1 and which the RTL defines as a latch and an AND gate for
-simulation. OpenSTA checks each gate's enable against its clock (clock gating setup 0.61 ns at
-slow on the search gate, hold 1.56 ns on the write gate). The address is registered decoded on the
+simulation. OpenSTA checks each gate's enable against its clock (at slow, clock gating setup slack 0.61 ns
+on the search gate and hold slack 1.56 ns on the write gate). The address is registered decoded on the
 write clock, and wl_req is that register ANDed with write_go, so no word flop is clocked on a
 search and wl_req is 0 outside writes. `make -s seq` passes with 0 failures.
 
@@ -403,17 +403,17 @@ flops alone take 1.48 pJ. With the analog core's 7.79 pJ the estimate is about 1
 against row 5's 12 pJ, which the energy bench on this netlist will judge. What was reduced: clock
 gates as kit cells instead of a latch and an AND gate, no word register clocked on searches, no
 dummy loads or delay buffers in the tree and clkbuf_4 in place of clkbuf_8 (clock 1.73 to
-1.26 pJ), and hold cells limited to dlygate4sd3 (6.78 to 6.17 pJ in all). What is left: the
+1.26 pJ), and hold cells limited to dlygate4sd3 (6.78 to 6.17 pJ; 7.22 pJ before these two steps). What is left: the
 header flops could sit behind a third gate (about 0.2 pJ), and the hold cells follow the input
-hold at the pin; taking clk_buf's 0.191 ns rather than 0.371 ns for hold at fast would remove
-about a fifth of them.
+hold at the pin; taking clk_buf's 0.191 ns rather than 0.371 ns for hold at fast would remove,
+by estimate, about a fifth of them.
 
 ### Failures met
 
 - set_clock_latency took -min and -max in one command and stopped the flow (STA-0567): one command each.
 - `get_ports data*` also matched data_q, and put input delays on outputs (STA-0440): the inputs are named as buses, data[*].
 - The first hold repair stopped at the resizer's default of 20 % new buffers (RSZ-0060): the repair after the tree allows 100 %.
-- The tree builder balanced the latch-and-AND gated trees with three delay buffers and dummy loads on the free clock. The enable latches then closed 0.6 ns after their AND gates opened (clock gating setup -1.17 ns at slow), and input hold grew by a nanosecond: -no_insertion_delay and -dont_use_dummy_load.
+- The tree builder balanced the latch-and-AND gated trees with three delay buffers and dummy loads on the free clock. The enable latches were then clocked through those buffers, later than their own AND gates (clock gating setup -1.17 ns at slow), and input hold grew by a nanosecond: -no_insertion_delay and -dont_use_dummy_load.
 - A latch that borrows reports 0 slack at its D pin, and repair_timing would then add no hold delay on the nets into it: write_go and the write enable latch kept -0.31 ns of hold at fast. The gates became integrated clock gates, whose enable has a plain setup check, and the flow bench does not count a met latch check as the worst setup slack.
 - Outputs timed against the ideal clock edge missed by 1.3 ns at slow, since the launching flops see the tree and the edge does not: after the tree they are timed from the clock at eval's flops (set_output_delay -reference_pin).
 - wl_req decoded from a 3-bit address register missed its budget by 0.11 ns at slow: the address is registered decoded.
