@@ -1,5 +1,4 @@
-# Sequencer constraints: 150 MHz, inputs timed from the macro's clk pin
-
+# 150 MHz, the stretch rate
 set period 6.667
 
 # clk reaches the sequencer through clk_buf: gate bench, schematic, ff 0.191 ns, ss 0.371 ns

@@ -1,6 +1,4 @@
-# Sequencer through the stock ORFS flow on sky130hd.
-# Called by the project's Makefile (target flow) with DESIGN_CONFIG set to this file's absolute path.
-
+# DESIGN_CONFIG is this file's absolute path, as the Makefile's target flow gives it
 SEQ_FLOW_DIR := $(patsubst %/,%,$(dir $(DESIGN_CONFIG)))
 SEQ_ROOT := $(patsubst %/,%,$(dir $(SEQ_FLOW_DIR)))
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
@@ -31,14 +29,14 @@ export PLACE_DENSITY = 0.55
 export HOLD_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT = 100
 
-# The stock arguments, with small buffers (the tree's energy counts in every search), no
-# dummy loads, and no delay buffers to balance the gated trees: they delayed the enable
-# latches past their own AND gates and added a nanosecond of input hold at slow
+# The stock arguments with clkbuf_4 alone (the tree's energy counts in every search), no
+# dummy loads, and no delay buffers to balance the free tree against the gated ones,
+# which added a nanosecond of input hold at slow
 export CTS_ARGS = -sink_clustering_enable -sink_clustering_size 40 -sink_clustering_max_diameter 150 \
 	-repair_clock_nets -no_insertion_delay -dont_use_dummy_load -buf_list {sky130_fd_sc_hd__clkbuf_4}
 
 # Hold repair on the inputs takes dlygate4sd3, the kit's delay cell with the least
-# energy for its delay; the clkdlybuf and dlymetal cells take two to five times more
+# energy for its delay at tt; the clkdlybuf and dlymetal cells take 1.6 to 5.5 times more
 export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s15_2 \
 	sky130_fd_sc_hd__clkdlybuf4s18_1 sky130_fd_sc_hd__clkdlybuf4s18_2 \
 	sky130_fd_sc_hd__clkdlybuf4s25_1 sky130_fd_sc_hd__clkdlybuf4s25_2 \

@@ -1,4 +1,4 @@
-# One corner's STA on the flow's final database, for the flow bench
+# One corner alone
 read_db $::env(FLOW_ODB)
 read_liberty $::env(FLOW_LIB)
 read_spef $::env(FLOW_SPEF)

@@ -1,5 +1,4 @@
 #!/bin/sh
-# Sequencer's energy a search at tt: gate-level activity from Icarus, then report_power
 set -e
 cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 mkdir -p build/flow_power
