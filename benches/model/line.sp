@@ -1,0 +1,151 @@
+* Slice 1 of the drawn block on its loaded match line, phase lines from phase_gen
+
+.include {{root}}/spice/tcam_cell.sp
+.include {{root}}/spice/tcam_word.sp
+.include {{root}}/spice/phase_gen.sp
+
+.param vstep=0 tfall=16n dvml=0 tml=15n rml=1e15 rhold=1e15
+
+* one source for vdd and vddp, as the header passes a VDD step on; 0.5 ns edges
+Vsupply sup_src 0 pwl({{supply}})
+Rsupply sup_src vddp 1
+Rcells sup_src vdd 1
+Rawake vdd awake 2k
+Vwl wl 0 0
+
+* eval as the sequencer drives it: a full miss, then the probe, whose evaluate phase ends at tfall
+Veval eval_src 0 pwl(0 0 1n 0 1.15n {vdd} 6n {vdd} 6.15n 0 11n 0 11.15n {vdd} {tfall} {vdd} {tfall+0.15n} 0)
+Reval eval_src eval 2k
+Vwen wen_src 0 0
+Rwen wen_src wen 2k
+
+* slb of every column rises after precharge ends in the first evaluate phase, so all 16 stacks
+* discharge the line; every line stays low in the probe
+Vslb slb_src 0 pwl(0 0 2.6n 0 2.75n {vdd} 6.2n {vdd} 6.35n 0)
+Vsl sl_src 0 0
+Rsl0 sl_src sl0 1k
+Rslb0 slb_src slb0 1k
+Rsl1 sl_src sl1 1k
+Rslb1 slb_src slb1 1k
+Rsl2 sl_src sl2 1k
+Rslb2 slb_src slb2 1k
+Rsl3 sl_src sl3 1k
+Rslb3 slb_src slb3 1k
+Rsl4 sl_src sl4 1k
+Rslb4 slb_src slb4 1k
+Rsl5 sl_src sl5 1k
+Rslb5 slb_src slb5 1k
+Rsl6 sl_src sl6 1k
+Rslb6 slb_src slb6 1k
+Rsl7 sl_src sl7 1k
+Rslb7 slb_src slb7 1k
+Rsl8 sl_src sl8 1k
+Rslb8 slb_src slb8 1k
+Rsl9 sl_src sl9 1k
+Rslb9 slb_src slb9 1k
+Rsl10 sl_src sl10 1k
+Rslb10 slb_src slb10 1k
+Rsl11 sl_src sl11 1k
+Rslb11 slb_src slb11 1k
+Rsl12 sl_src sl12 1k
+Rslb12 slb_src slb12 1k
+Rsl13 sl_src sl13 1k
+Rslb13 slb_src slb13 1k
+Rsl14 sl_src sl14 1k
+Rslb14 slb_src slb14 1k
+Rsl15 sl_src sl15 1k
+Rslb15 slb_src slb15 1k
+
+Xphase eval wen az az_n kick pre_n sl_en lat lat_n wl_en vddp 0 phase_gen
+
+* the word; its word line stays low, so its bitlines are tied to vddp
+Xword wl ml sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2
++ slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 vddp vddp vddp vddp vddp
++ vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp
++ vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp
++ vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp
++ vddp vddp vdd 0 tcam_word
+
+* the drawn block, the tested word on slice 1; the other slices carry a word's ML load
+Xdrawn ml0 ml ml2 ml3 az az_n kick pre_n lat lat_n awake match0 match match2 match3 vddp vdd 0 ml_slice4
+Cword_ml0 ml0 0 34f
+Cword_ml2 ml2 0 34f
+Cword_ml3 ml3 0 34f
+Cmatch0 match0 0 10f
+Cmatch match 0 10f
+Cmatch2 match2 0 10f
+Cmatch3 match3 0 10f
+
+* the other seven words on every search line
+Cload_sl0 sl0 0 15f
+Cload_slb0 slb0 0 15f
+Cload_sl1 sl1 0 15f
+Cload_slb1 slb1 0 15f
+Cload_sl2 sl2 0 15f
+Cload_slb2 slb2 0 15f
+Cload_sl3 sl3 0 15f
+Cload_slb3 slb3 0 15f
+Cload_sl4 sl4 0 15f
+Cload_slb4 slb4 0 15f
+Cload_sl5 sl5 0 15f
+Cload_slb5 slb5 0 15f
+Cload_sl6 sl6 0 15f
+Cload_slb6 slb6 0 15f
+Cload_sl7 sl7 0 15f
+Cload_slb7 slb7 0 15f
+Cload_sl8 sl8 0 15f
+Cload_slb8 slb8 0 15f
+Cload_sl9 sl9 0 15f
+Cload_slb9 slb9 0 15f
+Cload_sl10 sl10 0 15f
+Cload_slb10 slb10 0 15f
+Cload_sl11 sl11 0 15f
+Cload_slb11 slb11 0 15f
+Cload_sl12 sl12 0 15f
+Cload_slb12 slb12 0 15f
+Cload_sl13 sl13 0 15f
+Cload_slb13 slb13 0 15f
+Cload_sl14 sl14 0 15f
+Cload_slb14 slb14 0 15f
+Cload_sl15 sl15 0 15f
+Cload_slb15 slb15 0 15f
+* the four schematic slices and seven other word-line drivers, and the wire, on every phase line
+Cload_az az 0 23.4f
+Cload_az_n az_n 0 23.4f
+Cload_kick kick 0 28.0f
+Cload_pre_n pre_n 0 46.3f
+Cload_lat lat 0 26.3f
+Cload_lat_n lat_n 0 26.3f
+Cload_wl_en wl_en 0 41.0f
+Cload_sl_en sl_en 0 150f
+
+* stored 1 in every column, forced in the operating point
+.ic v(xword.x0.d0)={vdd} v(xword.x0.d0b)=0 v(xword.x0.d1)=0 v(xword.x0.d1b)={vdd}
++ v(xword.x1.d0)={vdd} v(xword.x1.d0b)=0 v(xword.x1.d1)=0 v(xword.x1.d1b)={vdd} v(xword.x2.d0)={vdd}
++ v(xword.x2.d0b)=0 v(xword.x2.d1)=0 v(xword.x2.d1b)={vdd} v(xword.x3.d0)={vdd} v(xword.x3.d0b)=0
++ v(xword.x3.d1)=0 v(xword.x3.d1b)={vdd} v(xword.x4.d0)={vdd} v(xword.x4.d0b)=0 v(xword.x4.d1)=0
++ v(xword.x4.d1b)={vdd} v(xword.x5.d0)={vdd} v(xword.x5.d0b)=0 v(xword.x5.d1)=0
++ v(xword.x5.d1b)={vdd} v(xword.x6.d0)={vdd} v(xword.x6.d0b)=0 v(xword.x6.d1)=0
++ v(xword.x6.d1b)={vdd} v(xword.x7.d0)={vdd} v(xword.x7.d0b)=0 v(xword.x7.d1)=0
++ v(xword.x7.d1b)={vdd} v(xword.x8.d0)={vdd} v(xword.x8.d0b)=0 v(xword.x8.d1)=0
++ v(xword.x8.d1b)={vdd} v(xword.x9.d0)={vdd} v(xword.x9.d0b)=0 v(xword.x9.d1)=0
++ v(xword.x9.d1b)={vdd} v(xword.x10.d0)={vdd} v(xword.x10.d0b)=0 v(xword.x10.d1)=0
++ v(xword.x10.d1b)={vdd} v(xword.x11.d0)={vdd} v(xword.x11.d0b)=0 v(xword.x11.d1)=0
++ v(xword.x11.d1b)={vdd} v(xword.x12.d0)={vdd} v(xword.x12.d0b)=0 v(xword.x12.d1)=0
++ v(xword.x12.d1b)={vdd} v(xword.x13.d0)={vdd} v(xword.x13.d0b)=0 v(xword.x13.d1)=0
++ v(xword.x13.d1b)={vdd} v(xword.x14.d0)={vdd} v(xword.x14.d0b)=0 v(xword.x14.d1)=0
++ v(xword.x14.d1b)={vdd} v(xword.x15.d0)={vdd} v(xword.x15.d0b)=0 v(xword.x15.d1)=0
++ v(xword.x15.d1b)={vdd}
+
+* bench step: 20 fF from a source that falls by vstep at 13 ns, after the kick and the end of
+* precharge at every corner, and well before the latch closes
+Vstep step_src 0 pwl(0 0 13n 0 13.1n {-vstep})
+Cstep step_src ml 20f
+
+* match line held from a source through rml, which falls by dvml at tml and returns 1.5 ns later
+Vml ml_src 0 pwl(0 {vdd} {tml} {vdd} {tml+0.2n} {vdd-dvml} {tml+1.5n} {vdd-dvml} {tml+1.7n} {vdd})
+Rml ml_src ml {rml}
+
+* sense input held from a source through rhold
+Vhold hold_src 0 pwl({{hold}})
+Rhold hold_src {{sense}} {rhold}

@@ -1,0 +1,683 @@
+"""Sense-path model of the miss threshold in match-line droop.
+
+    dV_th = (vddp * Ck + q_res) / Cc + lift
+
+q_res is the charge left on the sense input besides the kick: switch injection as auto-zero opens,
+the other phase edges, the auto-zero residual and the charge that takes the input from its
+auto-zero level to the level where the latch decides. A supply step after auto-zero moves the
+threshold by its plate coupling, the trip point's shift and the line's own coupling.
+"""
+
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+from scipy import integrate
+
+from buscam.droop import probe_result, threshold as bisection_threshold
+from buscam.waveform import WaveformError, first_crossing, read_wrdata, value_at
+
+BOLTZMANN = 1.380649e-23
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "benches" / "model"
+
+# threshold bench timing (benches/model/threshold.sp), as in the threshold row's bench
+STEP_S = 13.0e-9
+SAMPLE_S = 17.0e-9
+PROBES = 9
+
+# held deck timing (benches/model/charge.sp)
+ML_STEP_S = 15.0e-9
+ML_STEP_V = 0.1
+SUPPLY_STEP_S = (18.0e-9, 21.0e-9)
+SUPPLY_STEP_V = 0.1
+RAMP_ABOVE_V = 0.14
+RAMP_BELOW_V = 0.08
+RAMP_S = (23.0e-9, 35.0e-9)
+
+# decision sweeps (benches/model/decision.ctl), about VM at the nominal and the raised supply
+SWEEP_V = ((-0.05, 0.1), (-0.05, 0.2))
+
+# shortest precharge phase, half of a 150 MHz cycle
+SHORTEST_P_S = 0.5 / 150e6
+
+
+class ModelError(Exception):
+    """A simulation failed, or its output is missing, garbled or out of the model's reach."""
+
+
+# ---------------------------------------------------------------- terms
+
+def kick_term(vddp, ck, cc):
+    """Kick in line droop: dV_k = vddp * Ck / Cc = Vk * C_in / Cc."""
+    if cc <= 0:
+        raise ModelError(f"coupling capacitance {cc} F is not positive")
+    return vddp * ck / cc
+
+
+def kick_voltage(vddp, ck, c_in):
+    """Kick on the sense input: Vk = vddp * Ck / C_in."""
+    if c_in <= 0:
+        raise ModelError(f"sense input capacitance {c_in} F is not positive")
+    return vddp * ck / c_in
+
+
+def residual_term(residual, c_in, cc):
+    """Auto-zero residual referred to the line: dV_r = v_r * C_in / Cc, v_r = v_sense(AZ opens) - VM."""
+    return residual * c_in / cc
+
+
+def injection_term(q_injection, cc):
+    """Charge the AZ switch and its phase lines leave on the sense input as AZ opens: dV_i = q_i / Cc."""
+    return q_injection / cc
+
+
+def edge_term(q_edges, cc):
+    """Charge from the precharge, search-enable and latch edges after the kick: dV_e = q_e / Cc."""
+    return q_edges / cc
+
+
+def decision_term(q_decision, cc):
+    """Charge from the auto-zero level VM down to the decision level V_d: dV_d = (Q(VM) - Q(V_d)) / Cc.
+
+    Q(V) is the sense input's charge held at V, so the inverter's Miller charge is in it.
+    """
+    return q_decision / cc
+
+
+def lift_term(ml_before_step, ml_az_open):
+    """Line level the droop starts from, against its level as AZ opened: dV_l = v_ml(t_step) - v_ml(t_AZ)."""
+    return ml_before_step - ml_az_open
+
+
+def supply_term(step, plate_per_volt, trip_shift_per_volt, c_in, cc, ml_per_volt):
+    """Threshold shift for a supply step seen after AZ: dV_s = step * ((q_s - s * C_in) / Cc + m).
+
+    q_s is the charge per volt into the sense input (plate, switch and inverter), s the decision
+    level's shift per volt, and m the floating line's own rise per volt.
+    """
+    return step * ((plate_per_volt - trip_shift_per_volt * c_in) / cc + ml_per_volt)
+
+
+def sampling_noise(temperature_c, c_in, cc):
+    """AZ sampling noise referred to the line: sigma = sqrt(k T / C_in) * C_in / Cc."""
+    return math.sqrt(BOLTZMANN * (temperature_c + 273.15) / c_in) * c_in / cc
+
+
+def band_noise(frequency, output_density, gain, f_low):
+    """Output noise above f_low referred to the line by the gain at f_low:
+    sigma = sqrt(integral from f_low of S_out(f) df) / |H(f_low)|."""
+    frequency = np.asarray(frequency, dtype=float)
+    output_density = np.asarray(output_density, dtype=float)
+    gain = np.asarray(gain, dtype=float)
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise ModelError("the noise spectrum needs rising frequencies")
+    if not frequency[0] <= f_low < frequency[-1]:
+        raise ModelError(f"the band's lower edge {f_low:.3g} Hz is outside the spectrum")
+    inside = frequency >= f_low
+    f = np.concatenate([[f_low], frequency[inside]])
+    density = np.concatenate([[np.interp(f_low, frequency, output_density)], output_density[inside]])
+    variance = integrate.trapezoid(density ** 2, f)
+    reference = float(np.interp(f_low, frequency, gain))
+    if reference <= 0:
+        raise ModelError("the sense path has no gain at the band's lower edge")
+    return math.sqrt(variance) / reference
+
+
+def threshold(terms):
+    """dV_th = kick + lift + injection + edges + residual + decision, all in line droop."""
+    return sum(terms[name] for name in ("kick", "lift", "injection", "edges", "residual", "decision"))
+
+
+def error_pct(model, transistors):
+    """|model - transistors| / transistors, in percent."""
+    if transistors <= 0:
+        raise ModelError(f"the transistors' threshold {transistors} is not positive")
+    return abs(model - transistors) / transistors * 100
+
+
+# ---------------------------------------------------------------- waveforms
+
+def charge(time, current):
+    """Cumulative charge of a branch current, trapezoidal on the simulator's own time points."""
+    return np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
+
+
+def charge_between(time, cumulative, start, end):
+    return value_at(time, cumulative, end) - value_at(time, cumulative, start)
+
+
+def edge(wave, name, direction, after, fraction=0.5):
+    level = wave["vdd"][0] * fraction
+    return first_crossing(wave.time, wave[name], level, direction, after=after, what=name)
+
+
+def timing(wave):
+    """Edge times of the probe cycle from the reference waveform."""
+    start = 10.5e-9
+    times = {
+        "az_close": edge(wave, "az", "rise", 5.5e-9),
+        "az_open": edge(wave, "az", "fall", start),
+        "kick": edge(wave, "kick", "rise", start),
+        "kick_start": edge(wave, "kick", "rise", start, 0.1),
+        "pre_end": edge(wave, "pre_n", "rise", start),
+        "pre_start": edge(wave, "pre_n", "rise", start, 0.1),
+        "sl_en": edge(wave, "sl_en", "rise", start),
+        "lat_open": edge(wave, "lat", "rise", start),
+    }
+    times["lat_close"] = edge(wave, "lat", "fall", times["lat_open"])
+    order = ["az_open", "kick", "pre_end", "sl_en", "lat_open", "lat_close"]
+    for first, second in zip(order, order[1:]):
+        if not times[first] < times[second]:
+            raise ModelError(f"edge {first} at {times[first]:.4g} s does not come before {second}")
+    if not times["lat_open"] + 0.3e-9 < STEP_S < times["lat_close"]:
+        raise ModelError("the bench step does not land between the latch opening and closing")
+    return times
+
+
+def reference_terms(wave, times):
+    """Auto-zero level, residuals and lift from the floating reference probe."""
+    vm = value_at(wave.time, wave["sense"], 0.5e-9)
+    before_open = times["az_open"] - 0.15e-9
+    residual = value_at(wave.time, wave["sense"], before_open) - vm
+    shortest = times["az_close"] + SHORTEST_P_S - 0.15e-9
+    residual_shortest = value_at(wave.time, wave["sense"], shortest) - vm
+    window = (wave.time >= STEP_S - 0.3e-9) & (wave.time <= STEP_S - 0.05e-9)
+    ml_before = float(wave["ml"][window].mean())
+    lift = lift_term(ml_before, value_at(wave.time, wave["ml"], before_open))
+    return {"vm": vm, "residual_v": residual, "residual_shortest_v": residual_shortest, "lift": lift}
+
+
+def settling(wave, times, vm):
+    """AZ settling time constant from the sense input's approach to VM after the full miss."""
+    time, sense = wave.time, wave["sense"]
+    inside = (time > times["az_close"]) & (time < times["az_open"] - 0.15e-9)
+    error = np.abs(sense[inside] - vm)
+    t = time[inside]
+    try:
+        t_high = first_crossing(t, error, 10e-3, "fall", what="sense error")
+        t_low = first_crossing(t, error, 1e-3, "fall", after=t_high, what="sense error")
+    except WaveformError:
+        raise ModelError("the sense input does not settle through 10 and 1 mV of VM in precharge") from None
+    return (t_low - t_high) / math.log(10)
+
+
+def droop_rate(wave, thr):
+    """Droop rate of a line with all 16 stacks on, over the first threshold's worth of the full miss."""
+    vdd = wave["vdd"][0]
+    time, ml = wave.time, wave["ml"]
+    t_start = first_crossing(time, ml, vdd - 0.02, "fall", after=2.0e-9, before=6.0e-9, what="ml")
+    t_threshold = first_crossing(time, ml, vdd - 0.02 - thr, "fall", after=t_start, before=6.0e-9, what="ml")
+    return thr / (t_threshold - t_start)
+
+
+# ---------------------------------------------------------------- decks
+
+def fill(template, **values):
+    text = (DECKS / template).read_text()
+    for key, value in values.items():
+        text = text.replace("{{" + key + "}}", str(value))
+    left = re.findall(r"\{\{(\w+)\}\}", text)
+    if left:
+        raise ModelError(f"{template}: no value for {sorted(set(left))}")
+    return text
+
+
+def sense_nodes(netlist):
+    """Hierarchical names of slice 1's sense input, sense output and kick plate: flat in the extraction,
+    nested in the schematic."""
+    text = Path(netlist).read_text()
+    body = re.search(r"^\.subckt\s+ml_slice4\b.*?^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise ModelError(f"{netlist}: no ml_slice4 subcircuit")
+    names = ("sense", "sense_out", "plate")
+    if re.search(r"\bx1_sense\b", body.group(0)):
+        return {name: f"xdrawn.x1_{name}" for name in names}
+    return {name: f"xdrawn.x1.{name}" for name in names}
+
+
+FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|singular matrix|simulation\(s\) aborted|"
+                     r"no such vector|source stepping failed|solution failed|iteration limit reached", re.I | re.M)
+
+
+def run_deck(folder, name, text, done):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise ModelError(f"{deck}: ngspice exited with {result.returncode}; see {log}")
+    found = FAILURE.search(output)
+    if found:
+        raise ModelError(f"{deck}: ngspice reported '{found.group(0).strip()}'; see {log}")
+    if done not in output:
+        raise ModelError(f"{deck}: the deck did not reach its end; see {log}")
+    return output
+
+
+def line_deck(sense, supply, hold):
+    return fill("line.sp", root=ROOT, sense=sense, supply=supply, hold=hold)
+
+
+def run_threshold(folder, header, netlist, sense):
+    line = line_deck(sense, "0 {vdd} {tsup} {vdd} {tsup+0.5n} {vdd+dvsup}", "0 0")
+    text = fill("threshold.sp", header=header, netlist=netlist, line=line, sense=sense, probes=PROBES)
+    run_deck(folder, "threshold", text, "model bench: threshold deck done")
+    files = [folder / f"probe_{index}" for index in range(PROBES)]
+    waves = [read_wrdata(path) for path in files]
+    results = [probe_result(wave, STEP_S, SAMPLE_S, 10.9e-9) for wave in waves]
+    try:
+        miss, hit = bisection_threshold(results)
+    except WaveformError as error:
+        raise ModelError(f"threshold bisection: {error}") from None
+    return waves[0], read_wrdata(folder / "supply_step"), miss, hit
+
+
+def hold_pattern(vm):
+    top, low = vm + RAMP_ABOVE_V, vm - RAMP_BELOW_V
+    down, up = RAMP_S
+    points = [(0.0, vm), (down - 0.5e-9, vm), (down, top), (up, low)]
+    return " ".join(f"{t:.4g} {v:.6f}" for t, v in points)
+
+
+def run_charge(folder, header, netlist, nodes, vm):
+    supply = "0 {vdd} 18n {vdd} 18.5n {vdd+0.1} 21n {vdd+0.1} 21.5n {vdd}"
+    line = line_deck(nodes["sense"], supply, hold_pattern(vm))
+    text = fill("charge.sp", header=header, netlist=netlist, line=line, sense=nodes["sense"], plate=nodes["plate"])
+    run_deck(folder, "charge", text, "model bench: charge deck done")
+    return read_wrdata(folder / "held")
+
+
+def decision_level(path):
+    """Sense level where the transparent latch's result turns from miss to hit, from a rising DC sweep."""
+    level, result, rail = read_table(path, ["v-sweep", "level", "result", "rail"])[1:]
+    if np.any(np.diff(level) <= 0):
+        raise ModelError(f"{path}: the sweep does not rise")
+    try:
+        crossing = first_crossing(level, result, rail[0] / 2, "rise", what="match")
+    except WaveformError:
+        raise ModelError(f"{path}: the latched result does not turn from miss to hit in the sweep "
+                         f"{level[0]:.4f} to {level[-1]:.4f} V") from None
+    return crossing
+
+
+def run_decision(folder, header, netlist, nodes, vm):
+    (low, high), (low_raised, high_raised) = SWEEP_V
+    control = fill("decision.ctl", low=f"{vm + low:.5f}", high=f"{vm + high:.5f}",
+                   low_raised=f"{vm + low_raised:.5f}", high_raised=f"{vm + high_raised:.5f}")
+    text = fill("block.sp", title="decision level of slice 1's transparent latch", header=header, netlist=netlist,
+                options="", sense=nodes["sense"], vbias=f"{vm:.6f}", control=control)
+    run_deck(folder, "decision", text, "model bench: decision deck done")
+    nominal = decision_level(folder / "decision_nominal")
+    raised = decision_level(folder / "decision_raised")
+    return nominal, (raised - nominal) / SUPPLY_STEP_V
+
+
+def held_terms(wave, times, vm, v_decision):
+    """Charges and capacitances of the sense input held at VM."""
+    time = wave.time
+    q = charge(time, wave["charge_current"])
+    vdd = wave["vdd"][0]
+    b0 = times["az_open"] - 0.3e-9
+    b1 = times["kick_start"]
+    # the plate lags the kick line by most of a stage, so its edge ends the kick's window
+    b2 = first_crossing(time, wave["plate"], 0.98 * vdd, "rise", after=b1, what="plate")
+    b3 = times["lat_open"] + 1.0e-9
+    if not b2 < b3:
+        raise ModelError("the kick plate settles after the latch opens")
+    q_injection = charge_between(time, q, b0, b1)
+    q_kick = charge_between(time, q, b1, b2)
+    q_edges = charge_between(time, q, b2, b3)
+
+    # coupling to the line, from its step down and back
+    down = charge_between(time, q, ML_STEP_S - 0.2e-9, ML_STEP_S + 1.2e-9) / -ML_STEP_V
+    up = charge_between(time, q, ML_STEP_S + 1.3e-9, ML_STEP_S + 2.9e-9) / ML_STEP_V
+    cc = (down + up) / 2
+
+    # charge per volt of supply step, up and back down
+    rise = charge_between(time, q, SUPPLY_STEP_S[0] - 0.2e-9, SUPPLY_STEP_S[0] + 2.5e-9) / SUPPLY_STEP_V
+    fall = charge_between(time, q, SUPPLY_STEP_S[1] - 0.2e-9, RAMP_S[0] - 0.6e-9) / -SUPPLY_STEP_V
+    plate_per_volt = (rise + fall) / 2
+
+    # charge of the held input from VM down to the decision level, and its mean capacitance
+    down, up = RAMP_S
+    if not vm - RAMP_BELOW_V < v_decision < vm + RAMP_ABOVE_V:
+        raise ModelError(f"decision level {v_decision:.4f} V lies outside the ramp")
+    t_vm = first_crossing(time, wave["sense"], vm, "fall", after=down, before=up, what="sense")
+    t_decision = first_crossing(time, wave["sense"], v_decision, "fall", after=down, before=up, what="sense")
+    q_decision = charge_between(time, q, t_vm, t_decision)
+    c_in = charge_between(time, q, down + 0.5e-9, up - 0.5e-9) / (
+        value_at(time, wave["sense"], down + 0.5e-9) - value_at(time, wave["sense"], up - 0.5e-9))
+    return {
+        "q_injection": q_injection, "ck": q_kick / vdd, "q_kick": q_kick, "q_edges": q_edges, "cc": cc,
+        "c_in": c_in, "plate_per_volt": plate_per_volt, "q_decision": q_decision,
+    }
+
+
+def supply_line(wave, tsup=14.0e-9):
+    """The floating line's rise per volt of supply step, less its own drift."""
+    time, ml = wave.time, wave["ml"]
+    drift = (value_at(time, ml, tsup - 0.1e-9) - value_at(time, ml, tsup - 1.1e-9)) / 1.0e-9
+    change = value_at(time, ml, tsup + 1.5e-9) - value_at(time, ml, tsup - 0.1e-9) - drift * 1.6e-9
+    return change / SUPPLY_STEP_V
+
+
+def leak_rate(wave, times, tsup=14.0e-9):
+    """Droop rate of a matching line in evaluate, from the end of precharge to the supply step."""
+    start = times["pre_end"] + 0.5e-9
+    return (value_at(wave.time, wave["ml"], start) - value_at(wave.time, wave["ml"], tsup - 0.1e-9)) / (
+        tsup - 0.1e-9 - start)
+
+
+def run_noise(folder, header, netlist, nodes, v_bias):
+    control = fill("noise.ctl", sense=nodes["sense"], sense_out=nodes["sense_out"])
+    # KLU breaks .noise
+    text = fill("block.sp", title="noise of slice 1's sense path at its decision level", header=header,
+                netlist=netlist, options=".options sparse", sense=nodes["sense"], vbias=f"{v_bias:.6f}",
+                control=control)
+    output = run_deck(folder, "noise", text, "model bench: noise deck done")
+    if "Using SPARSE" not in output:
+        raise ModelError("the noise deck did not run on the sparse solver, whose .noise is right")
+    return read_spectrum(folder / "noise_spectrum")
+
+
+def read_spectrum(path):
+    """Frequency, output and input-referred noise densities as wrdata writes them from a noise plot."""
+    columns = read_table(path, ["frequency", "onoise_spectrum", "inoise_spectrum"])
+    if np.any(columns < 0):
+        raise ModelError(f"{path}: a noise density is negative")
+    return columns[0], columns[1], columns[2]
+
+
+def read_table(path, names):
+    """Columns of a wrdata table whose first line holds exactly these names."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such simulation output")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3 or lines[0] != names:
+        raise ModelError(f"{path}: the first line must name the columns {' '.join(names)}")
+    try:
+        data = np.array([[float(field) for field in line] for line in lines[1:]])
+    except ValueError:
+        raise ModelError(f"{path}: a field is not a number") from None
+    if data.ndim != 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise ModelError(f"{path}: a row is short, or a value is not finite")
+    return data.T
+
+
+# ---------------------------------------------------------------- fit
+
+def fit(folder, header, netlist, corner, vdd, temp):
+    folder, header, netlist = (Path(path).resolve() for path in (folder, header, netlist))
+    nodes = sense_nodes(netlist)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    started = clock.monotonic()
+
+    reference, supply_wave, miss, hit = run_threshold(folder, header, netlist, nodes["sense"])
+    times = timing(reference)
+    base = reference_terms(reference, times)
+    tau = settling(reference, times, base["vm"])
+
+    v_decision, trip_shift = run_decision(folder, header, netlist, nodes, base["vm"])
+    held = held_terms(run_charge(folder, header, netlist, nodes, base["vm"]), times, base["vm"], v_decision)
+    cc, c_in = held["cc"], held["c_in"]
+    terms = {
+        "kick": kick_term(vdd, held["ck"], cc),
+        "lift": base["lift"],
+        "injection": injection_term(held["q_injection"], cc),
+        "edges": edge_term(held["q_edges"], cc),
+        "residual": residual_term(base["residual_v"], c_in, cc),
+        "decision": decision_term(held["q_decision"], cc),
+    }
+    model = threshold(terms)
+    transistors = (miss + hit) / 2
+
+    frequency, onoise, inoise = run_noise(folder, header, netlist, nodes, v_decision)
+    gain = onoise / np.where(inoise > 0, inoise, np.inf)
+    t_eval = times["lat_close"] - times["az_open"]
+    f_low = 1 / (2 * t_eval)
+    sigma_band = band_noise(frequency, onoise, gain, f_low)
+    sigma_sampling = sampling_noise(temp, c_in, cc)
+
+    ml_per_volt = supply_line(supply_wave)
+    rate_16 = droop_rate(reference, model)
+    params = {
+        "corner": corner, "vdd": vdd, "temp": temp, "folder": str(folder),
+        "terms_v": terms, "threshold_v": model, "transistors_v": transistors,
+        "transistors_miss_v": miss, "transistors_hit_v": hit,
+        "cc_f": cc, "ck_f": held["ck"], "c_in_f": c_in, "vk_v": kick_voltage(vdd, held["ck"], c_in),
+        "vm_v": base["vm"], "v_decision_v": v_decision, "residual_v": base["residual_v"],
+        "residual_shortest_v": base["residual_shortest_v"], "tau_az_s": tau,
+        "q_injection_c": held["q_injection"], "q_edges_c": held["q_edges"], "q_decision_c": held["q_decision"],
+        "plate_per_volt_c": held["plate_per_volt"], "trip_shift_per_volt": trip_shift,
+        "ml_per_volt": ml_per_volt,
+        "supply_per_volt": supply_term(1.0, held["plate_per_volt"], trip_shift, c_in, cc,
+                                       ml_per_volt),
+        "noise_band_v": sigma_band, "noise_sampling_v": sigma_sampling,
+        "noise_v": math.hypot(sigma_band, sigma_sampling), "noise_band_hz": [f_low, float(frequency[-1])],
+        "times_s": times, "droop_rate_16_v_per_s": rate_16,
+        "leak_rate_v_per_s": leak_rate(supply_wave, times),
+        "seconds": clock.monotonic() - started,
+    }
+    return params
+
+
+def figures(params):
+    terms = params["terms_v"]
+    lines = [
+        ("threshold_mv", params["threshold_v"] * 1e3, 2),
+        ("transistors_mv", params["transistors_v"] * 1e3, 2),
+        ("transistors_miss_mv", params["transistors_miss_v"] * 1e3, 2),
+        ("transistors_hit_mv", params["transistors_hit_v"] * 1e3, 2),
+        ("threshold_error_pct", error_pct(params["threshold_v"], params["transistors_v"]), 2),
+    ]
+    lines += [(f"{name}_mv", value * 1e3, 2) for name, value in terms.items()]
+    lines += [
+        ("vk_mv", params["vk_v"] * 1e3, 1),
+        ("cc_ff", params["cc_f"] * 1e15, 2),
+        ("ck_ff", params["ck_f"] * 1e15, 3),
+        ("c_in_ff", params["c_in_f"] * 1e15, 2),
+        ("residual_shortest_mv", params["residual_shortest_v"] * 1e3, 4),
+        ("tau_az_ps", params["tau_az_s"] * 1e12, 1),
+        ("trip_shift_mv_per_v", params["trip_shift_per_volt"] * 1e3, 1),
+        ("plate_coupling_mv_per_v", params["plate_per_volt_c"] / params["c_in_f"] * 1e3, 1),
+        ("ml_coupling_mv_per_v", params["ml_per_volt"] * 1e3, 1),
+        ("supply_threshold_mv_per_v", params["supply_per_volt"] * 1e3, 1),
+        ("noise_rms_mv", params["noise_v"] * 1e3, 3),
+        ("noise_band_rms_mv", params["noise_band_v"] * 1e3, 3),
+        ("noise_sampling_rms_mv", params["noise_sampling_v"] * 1e3, 3),
+        ("noise_band_low_mhz", params["noise_band_hz"][0] / 1e6, 1),
+        ("noise_band_high_ghz", params["noise_band_hz"][1] / 1e9, 1),
+        ("fit_s", params["seconds"], 1),
+    ]
+    return [f"{name} = {value:.{digits}f}" for name, value, digits in lines]
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise ModelError(f"${name} is not set: run the fit as a signoff command bench")
+    return value
+
+
+def fit_main(args):
+    folder = Path(args.folder or environment("SIGNOFF_DIR"))
+    header = args.header or environment("SIGNOFF_HEADER")
+    netlist = args.netlist or environment("SIGNOFF_NETLIST")
+    corner = args.corner or environment("SIGNOFF_CORNER")
+    vdd = float(args.vdd or environment("SIGNOFF_VDD"))
+    temp = float(args.temp if args.temp is not None else environment("SIGNOFF_TEMP"))
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise ModelError(f"{path}: no such file")
+    params = fit(folder, header, netlist, corner, vdd, temp)
+    (folder / "model.json").write_text(json.dumps(params, indent=1))
+    for line in figures(params):
+        print(line)
+    return 0
+
+
+# ---------------------------------------------------------------- error rate
+
+WORDS = 8
+BITS = 16
+CYCLE_S = 10e-9
+STEP_V = 0.1
+STEP_EDGE_S = 0.5e-9
+NOISE_REACH = 10
+# the architecture's miss-delay budget for the search-line driver, which the line bench drives from
+# sources, and for the sense inverter with the latch and output
+DRIVER_S = 0.3e-9
+SENSE_S = 0.7e-9
+
+
+def load_fit(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no fitted model; run the model bench first")
+    try:
+        params = json.loads(path.read_text())
+        params["threshold_v"] + params["supply_per_volt"] + params["noise_v"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise ModelError(f"{path}: not a fitted model ({error})") from None
+    return params
+
+
+def seen_step(start, times, tau):
+    """Share of a supply step that reaches the decision: the part after AZ opens and before the latch
+    closes, plus what AZ has not settled of the part before. Times in seconds."""
+    def done(t):
+        return np.clip((t - start) / STEP_EDGE_S, 0.0, 1.0)
+
+    t_open, t_close = times["az_open"], times["lat_close"]
+    before = done(t_open)
+    middle = start + STEP_EDGE_S / 2
+    unsettled = np.exp(-np.clip(t_open - middle, 0.0, None) / tau)
+    return done(t_close) - before + before * unsettled
+
+
+LANES = np.uint64(0x0001000100010001)
+
+
+def mismatches(rng, count):
+    """Mismatching bits of each of the 8 words for random keys and random words: a column compares
+    where the key's care bit and the word's care bit are both set. Four 16-bit words share a 64-bit lane."""
+    raw = rng.bit_generator.random_raw(count * 5).reshape(count, 5)
+    key = (raw[:, 4] & np.uint64(0xFFFF)) * LANES
+    key_care = ((raw[:, 4] >> np.uint64(16)) & np.uint64(0xFFFF)) * LANES
+    compared = (raw[:, 0:2] ^ key[:, None]) & raw[:, 2:4] & key_care[:, None]
+    return np.bitwise_count(compared.view(np.uint16))
+
+
+def search_errors(rng, params, count):
+    """Searches with a wrong match bit among count random searches.
+
+    A word misreads when its droop at the latch's closing, plus noise, falls on the wrong side of the
+    threshold that the search's supply step left. The droop grows with the mismatching bits, so a
+    search's words need a closer look only where a match or a one-bit miss could come within
+    NOISE_REACH sigma of its threshold; there noise is drawn for every word. Beyond that reach a
+    Gaussian tail is under 1e-23 a word.
+    """
+    times = params["times_s"]
+    sigma = params["noise_v"]
+    droop = droop_table(params)
+    start = rng.uniform(0.0, CYCLE_S, count) + times["az_open"] - CYCLE_S / 2
+    sign = rng.integers(0, 2, count, dtype=np.int8) * 2.0 - 1.0
+    limit = params["threshold_v"] + params["supply_per_volt"] * STEP_V * sign * seen_step(
+        start, times, params["tau_az_s"])
+    k = mismatches(rng, count)
+    reach = NOISE_REACH * sigma
+    close = np.nonzero((limit - droop[0] < reach) | (droop[1] - limit < reach))[0]
+    if close.size == 0:
+        return 0
+    near = k[close]
+    words = droop[near] + rng.standard_normal(near.shape) * sigma
+    wrong = (words > limit[close, None]) != (near > 0)
+    return int(np.count_nonzero(wrong.any(axis=1)))
+
+
+def droop_table(params):
+    """Line droop at the latch's closing for 0 to 16 mismatching bits.
+
+    A matching line droops by its leakage from the end of precharge. A missing line droops at k/16
+    of the full-miss rate from the search lines' rise (sl_en, then the driver's budget) until the
+    sense and latch delay before the latch closes, and at most to ground.
+    """
+    times = params["times_s"]
+    vdd = params["vdd"]
+    available = times["lat_close"] - times["sl_en"] - DRIVER_S - SENSE_S
+    if available <= 0:
+        raise ModelError("no time is left for a miss to droop before the latch closes")
+    rate = params["droop_rate_16_v_per_s"] / BITS
+    if rate <= 0:
+        raise ModelError("a missing line does not droop")
+    table = np.minimum(np.arange(BITS + 1) * rate * available, vdd)
+    table[0] = params["leak_rate_v_per_s"] * (times["lat_close"] - times["pre_end"])
+    return table
+
+
+def error_rate_main(args):
+    rows = []
+    for path in args.fit:
+        params = load_fit(path)
+        rng = np.random.default_rng(args.seed)
+        started = clock.monotonic()
+        total = int(args.searches)
+        done = errors = 0
+        while done < total:
+            count = min(args.chunk, total - done)
+            errors += search_errors(rng, params, count)
+            done += count
+        seconds = clock.monotonic() - started
+        bound = 3.0 / total if errors == 0 else None
+        rows.append((params, total, errors, bound, seconds, path))
+    for params, total, errors, bound, seconds, path in rows:
+        corner = params["corner"]
+        print(f"{corner}: model fitted by the model bench at {corner} ({path})")
+        print(f"{corner}: searches = {total}")
+        print(f"{corner}: errors = {errors}")
+        print(f"{corner}: error_rate = {errors / total:.3g}")
+        if bound is not None:
+            print(f"{corner}: error_rate_bound_95 = {bound:.3g}")
+        print(f"{corner}: seconds = {seconds:.0f}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    commands = parser.add_subparsers(dest="command", required=True)
+    fit_parser = commands.add_parser("fit", help="fit the terms at the signoff corner and compare with the transistors")
+    fit_parser.add_argument("--folder")
+    fit_parser.add_argument("--header")
+    fit_parser.add_argument("--netlist")
+    fit_parser.add_argument("--corner")
+    fit_parser.add_argument("--vdd")
+    fit_parser.add_argument("--temp", type=float)
+    rate_parser = commands.add_parser("error-rate", help="search error rate of the fitted model")
+    rate_parser.add_argument("--fit", action="append", required=True, help="model.json of a model bench run")
+    rate_parser.add_argument("--searches", type=float, default=3e9)
+    rate_parser.add_argument("--chunk", type=int, default=1 << 21)
+    rate_parser.add_argument("--seed", type=int, default=1)
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "fit":
+            return fit_main(args)
+        return error_rate_main(args)
+    except (ModelError, WaveformError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

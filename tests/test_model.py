@@ -1,0 +1,204 @@
+import math
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from buscam import model
+from buscam.model import ModelError
+
+FF = 1e-15
+
+
+# terms, worked by hand
+
+def test_kick_term_and_voltage():
+    # Ck = 5 fF, Cc = 35 fF, C_in = 50 fF at 1.8 V: 1.8 * 5 / 35 = 257.14 mV, Vk = 1.8 * 5 / 50 = 180 mV
+    assert model.kick_term(1.8, 5 * FF, 35 * FF) == pytest.approx(0.257142857)
+    assert model.kick_voltage(1.8, 5 * FF, 50 * FF) == pytest.approx(0.180)
+    # Vk * C_in / Cc is the same kick in line droop
+    assert model.kick_voltage(1.8, 5 * FF, 50 * FF) * 50 / 35 == pytest.approx(model.kick_term(1.8, 5 * FF, 35 * FF))
+
+
+def test_kick_term_refuses_no_coupling():
+    with pytest.raises(ModelError, match="coupling capacitance"):
+        model.kick_term(1.8, 5 * FF, 0.0)
+    with pytest.raises(ModelError, match="sense input capacitance"):
+        model.kick_voltage(1.8, 5 * FF, -1 * FF)
+
+
+def test_residual_term():
+    # 2 mV left on 50 fF, referred through 35 fF: 2 * 50 / 35 = 2.857 mV
+    assert model.residual_term(2e-3, 50 * FF, 35 * FF) == pytest.approx(2.857142857e-3)
+    assert model.residual_term(-2e-3, 50 * FF, 35 * FF) == pytest.approx(-2.857142857e-3)
+
+
+def test_injection_edge_and_decision_terms():
+    # -0.2 fC on 35 fF: -5.714 mV; 0.35 fC: 10 mV
+    assert model.injection_term(-0.2 * FF, 35 * FF) == pytest.approx(-5.714285714e-3)
+    assert model.edge_term(0.35 * FF, 35 * FF) == pytest.approx(10e-3)
+    assert model.decision_term(-0.07 * FF, 35 * FF) == pytest.approx(-2e-3)
+
+
+def test_lift_term():
+    assert model.lift_term(1.790, 1.800) == pytest.approx(-0.010)
+    assert model.lift_term(1.821, 1.800) == pytest.approx(0.021)
+
+
+def test_supply_term():
+    # 0.1 V step, 10 fC/V into the input, trip shift 0.4 V/V on 50 fF, line rise 0.2 V/V:
+    # 0.1 * ((10 - 0.4 * 50) / 35 + 0.2) = 0.1 * (-0.285714 + 0.2) = -8.571 mV
+    assert model.supply_term(0.1, 10 * FF, 0.4, 50 * FF, 35 * FF, 0.2) == pytest.approx(-8.571428571e-3)
+    assert model.supply_term(-0.1, 10 * FF, 0.4, 50 * FF, 35 * FF, 0.2) == pytest.approx(8.571428571e-3)
+
+
+def test_sampling_noise():
+    # sqrt(k * 300.15 K / 50 fF) = 0.2879 mV on the input, times 50 / 35 on the line
+    expected = math.sqrt(1.380649e-23 * 300.15 / 50e-15) * 50 / 35
+    assert model.sampling_noise(27.0, 50 * FF, 35 * FF) == pytest.approx(expected)
+    assert expected == pytest.approx(4.113e-4, rel=1e-3)
+
+
+def test_band_noise_flat_density():
+    # 1 nV/rtHz flat from 1 MHz to 1 GHz, band from 100 MHz: sqrt(1e-18 * 9e8) = 30 uV out, gain 10: 3 uV
+    frequency = np.logspace(6, 9, 301)
+    density = np.full_like(frequency, 1e-9)
+    gain = np.full_like(frequency, 10.0)
+    assert model.band_noise(frequency, density, gain, 1e8) == pytest.approx(3e-6, rel=1e-6)
+
+
+def test_band_noise_refuses_a_band_outside_the_spectrum():
+    frequency = np.logspace(6, 9, 31)
+    with pytest.raises(ModelError, match="outside the spectrum"):
+        model.band_noise(frequency, np.ones(31), np.ones(31), 1e10)
+
+
+def test_threshold_sums_its_terms():
+    terms = {"kick": 0.250, "lift": -0.005, "injection": -0.007, "edges": 0.008, "residual": 0.001, "decision": -0.005}
+    assert model.threshold(terms) == pytest.approx(0.242)
+
+
+def test_error_pct_both_orders():
+    assert model.error_pct(0.240, 0.250) == pytest.approx(4.0)
+    assert model.error_pct(0.260, 0.250) == pytest.approx(4.0)
+    assert model.error_pct(0.250, 0.240) == pytest.approx(4.1666667)
+    with pytest.raises(ModelError, match="not positive"):
+        model.error_pct(0.25, 0.0)
+
+
+# error-rate model
+
+TIMES = {"az_open": 11.4e-9, "lat_close": 16.4e-9, "sl_en": 12.0e-9, "pre_end": 11.9e-9}
+
+
+def test_seen_step_by_landing():
+    tau = 0.3e-9
+    # wholly after AZ opens and before the latch closes: all of it
+    assert model.seen_step(np.array([13e-9]), TIMES, tau)[0] == pytest.approx(1.0)
+    # after the latch closes: none
+    assert model.seen_step(np.array([17e-9]), TIMES, tau)[0] == pytest.approx(0.0)
+    # 5 ns before AZ opens: settled out
+    assert model.seen_step(np.array([6e-9]), TIMES, tau)[0] == pytest.approx(0.0, abs=1e-6)
+    # ending as AZ opens: its middle is 0.25 ns before, so exp(-0.25 / 0.3) of it is left
+    assert model.seen_step(np.array([10.9e-9]), TIMES, tau)[0] == pytest.approx(math.exp(-0.25 / 0.3))
+    # half done as AZ opens: half seen outright, and of the half before, exp(0) is left
+    assert model.seen_step(np.array([11.15e-9]), TIMES, tau)[0] == pytest.approx(1.0)
+
+
+class FixedBits:
+    def __init__(self, raw):
+        self.bit_generator = SimpleNamespace(random_raw=lambda count: np.array(raw, dtype=np.uint64)[:count])
+
+
+def test_mismatches_known_words():
+    lanes = lambda words: sum(int(word) << (16 * index) for index, word in enumerate(words))
+    key, key_care = 0x00FF, 0x0F0F
+    data = [0x00FF, 0xFF00, 0x00F0, 0x0000, 0xFFFF, 0x00FF, 0x0F00, 0x0000]
+    care = [0xFFFF, 0xFFFF, 0xFFFF, 0x0000, 0x00FF, 0xF0F0, 0xFFFF, 0x0001]
+    raw = [lanes(data[:4]), lanes(data[4:]), lanes(care[:4]), lanes(care[4:]), key | key_care << 16]
+    k = model.mismatches(FixedBits(raw), 1)
+    # compared columns are care & key_care; mismatches are data ^ key there
+    expected = [bin((d ^ key) & c & key_care).count("1") for d, c in zip(data, care)]
+    assert k.tolist() == [expected]
+    assert expected == [0, 8, 4, 0, 0, 0, 8, 1]
+
+
+def params(threshold=0.25, noise=0.001, leak=0.0, rate_16=16 * 0.5e9, supply=0.0):
+    return {"times_s": dict(TIMES), "threshold_v": threshold, "noise_v": noise, "vdd": 1.8, "tau_az_s": 0.3e-9,
+            "supply_per_volt": supply, "leak_rate_v_per_s": leak, "droop_rate_16_v_per_s": rate_16}
+
+
+def test_droop_table():
+    table = model.droop_table(params())
+    # 4.4 ns less 0.3 ns driver and 0.7 ns sense: 3.4 ns at 0.5 V/ns a bit, capped at the rail
+    assert table[1] == pytest.approx(1.7)
+    assert table[2] == pytest.approx(1.8)
+    assert table[0] == pytest.approx(0.0)
+
+
+def searches_holding(seed, count, bits):
+    """Searches of the same random stream as search_errors that hold a word with this many mismatches."""
+    rng = np.random.default_rng(seed)
+    rng.uniform(0.0, 1.0, count)
+    rng.integers(0, 2, count, dtype=np.int8)
+    k = model.mismatches(rng, count)
+    return int(np.count_nonzero((k == bits).any(axis=1)))
+
+
+def test_error_rate_counts_a_failing_match_and_a_failing_miss_in_either_order():
+    assert model.search_errors(np.random.default_rng(1), params(), 20000) == 0
+    # matches leak past the threshold while misses are clean: every search holding a match is wrong
+    leaky = params(leak=0.3 / 4.5e-9)
+    assert model.search_errors(np.random.default_rng(2), leaky, 20000) == searches_holding(2, 20000, 0)
+    # one-bit misses droop short of the threshold while matches are clean: every search holding one is wrong
+    slow = params(rate_16=16 * 0.05e9)
+    assert model.search_errors(np.random.default_rng(3), slow, 20000) == searches_holding(3, 20000, 1)
+
+
+# garbled and missing simulation output
+
+def test_missing_output(tmp_path):
+    with pytest.raises(ModelError, match="no such simulation output"):
+        model.read_spectrum(tmp_path / "noise_spectrum")
+
+
+def test_garbled_spectrum(cases):
+    with pytest.raises(ModelError, match="not a number"):
+        model.read_spectrum(cases / "model_spectrum_garbled.txt")
+
+
+def test_wrong_columns(cases):
+    with pytest.raises(ModelError, match="must name the columns"):
+        model.read_spectrum(cases / "model_sweep_turn.txt")
+
+
+def test_decision_level(cases):
+    assert model.decision_level(cases / "model_sweep_turn.txt") == pytest.approx(0.815)
+    with pytest.raises(ModelError, match="does not turn from miss to hit"):
+        model.decision_level(cases / "model_sweep_no_turn.txt")
+
+
+def test_failure_patterns(cases):
+    assert model.FAILURE.search((cases / "model_log_gmin_recovered.txt").read_text()) is None
+    assert model.FAILURE.search((cases / "model_log_timestep.txt").read_text()) is not None
+
+
+def test_fit_fails_clearly_outside_signoff(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    assert model.main(["fit"]) == 1
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_fit_fails_on_a_missing_header(tmp_path, capsys):
+    assert model.main(["fit", "--folder", str(tmp_path), "--header", str(tmp_path / "none.spice"),
+                       "--netlist", str(tmp_path / "none.spice"), "--corner", "tt", "--vdd", "1.8",
+                       "--temp", "27"]) == 1
+    assert "no such file" in capsys.readouterr().err
+
+
+def test_error_rate_refuses_a_missing_or_garbled_fit(cases, tmp_path, capsys):
+    assert model.main(["error-rate", "--fit", str(tmp_path / "model.json")]) == 1
+    assert "run the model bench first" in capsys.readouterr().err
+    assert model.main(["error-rate", "--fit", str(cases / "model_fit_garbled.json")]) == 1
+    assert "not a fitted model" in capsys.readouterr().err
