@@ -21,7 +21,7 @@ from pathlib import Path
 import numpy as np
 from scipy import integrate
 
-from buscam.droop import probe_result, threshold as bisection_threshold
+from buscam.droop import threshold as bisection_threshold
 from buscam.waveform import WaveformError, first_crossing, read_wrdata, value_at
 
 BOLTZMANN = 1.380649e-23
@@ -44,6 +44,12 @@ RAMP_S = (23.0e-9, 35.0e-9)
 
 # decision sweeps (benches/model/decision.ctl), about VM at the nominal and the raised supply
 SWEEP_V = ((-0.05, 0.1), (-0.05, 0.2))
+
+# decision probes at the latch's closing (benches/model/close.sp), about the transparent level
+CLOSE_START_V = 0.15
+CLOSE_SPAN_V = (-0.05, 0.03)
+CLOSE_PROBES = 8
+CLOSE_RELEASE_S = 16.0e-9
 
 # shortest precharge phase, half of a 150 MHz cycle
 SHORTEST_P_S = 0.5 / 150e6
@@ -265,22 +271,44 @@ def run_deck(folder, name, text, done):
     return output
 
 
-def line_deck(sense, supply, hold):
-    return fill("line.sp", root=ROOT, sense=sense, supply=supply, hold=hold)
+def line_deck(sense, supply, hold="0 0", hold_on="0 0"):
+    return fill("line.sp", root=ROOT, sense=sense, supply=supply, hold=hold, hold_on=hold_on)
+
+
+def probe_droop(wave, end):
+    """(droop in V, latched a miss) of one bisection probe, the droop read until the latch closes.
+
+    After the latch closes the kick plate falls before precharge returns, and the line dips with it;
+    that dip comes after the decision, so the window ends at the latch's closing.
+    """
+    time, ml = wave.time, wave["ml"]
+    before = (time >= STEP_S - 0.3e-9) & (time <= STEP_S - 0.05e-9)
+    after = (time >= STEP_S) & (time <= end)
+    if not before.any() or not after.any():
+        raise ModelError("a probe's waveform does not cover the bench step and the latch's closing")
+    droop = float(ml[before].mean() - ml[after].min())
+    miss = value_at(time, wave["match"], SAMPLE_S) < value_at(time, wave["vdd"], SAMPLE_S) / 2
+    return droop, miss
+
+
+def bracket(results):
+    """Smallest droop that latched a miss and largest that held a match."""
+    try:
+        return bisection_threshold([(droop, miss, None) for droop, miss in results])
+    except WaveformError as error:
+        raise ModelError(f"threshold bisection: {error}") from None
 
 
 def run_threshold(folder, header, netlist, sense):
-    line = line_deck(sense, "0 {vdd} {tsup} {vdd} {tsup+0.5n} {vdd+dvsup}", "0 0")
+    line = line_deck(sense, "0 {vdd} {tsup} {vdd} {tsup+0.5n} {vdd+dvsup}")
     text = fill("threshold.sp", header=header, netlist=netlist, line=line, sense=sense, probes=PROBES)
     run_deck(folder, "threshold", text, "model bench: threshold deck done")
-    files = [folder / f"probe_{index}" for index in range(PROBES)]
-    waves = [read_wrdata(path) for path in files]
-    results = [probe_result(wave, STEP_S, SAMPLE_S, 10.9e-9) for wave in waves]
-    try:
-        miss, hit = bisection_threshold(results)
-    except WaveformError as error:
-        raise ModelError(f"threshold bisection: {error}") from None
-    return waves[0], read_wrdata(folder / "supply_step"), miss, hit
+    waves = [read_wrdata(folder / f"probe_{index}") for index in range(PROBES)]
+    times = timing(waves[0])
+    decided = bracket([probe_droop(wave, times["lat_close"]) for wave in waves])
+    # as the threshold bench reads it, until the sample after the latch closed
+    sampled = bracket([probe_droop(wave, SAMPLE_S) for wave in waves])
+    return waves[0], times, read_wrdata(folder / "supply_step"), decided, sampled
 
 
 def hold_pattern(vm):
@@ -292,7 +320,7 @@ def hold_pattern(vm):
 
 def run_charge(folder, header, netlist, nodes, vm):
     supply = "0 {vdd} 18n {vdd} 18.5n {vdd+0.1} 21n {vdd+0.1} 21.5n {vdd}"
-    line = line_deck(nodes["sense"], supply, hold_pattern(vm))
+    line = line_deck(nodes["sense"], supply, hold_pattern(vm), "0 1")
     text = fill("charge.sp", header=header, netlist=netlist, line=line, sense=nodes["sense"], plate=nodes["plate"])
     run_deck(folder, "charge", text, "model bench: charge deck done")
     return read_wrdata(folder / "held")
@@ -321,6 +349,31 @@ def run_decision(folder, header, netlist, nodes, vm):
     nominal = decision_level(folder / "decision_nominal")
     raised = decision_level(folder / "decision_raised")
     return nominal, (raised - nominal) / SUPPLY_STEP_V
+
+
+def run_close(folder, header, netlist, nodes, vm, v_static):
+    """Decision level as the latch closes: the held input steps to a test level at the bench step's time
+    and is let go just before the latch closes, so the lat edges act on it as on a floating input."""
+    supply = "0 {vdd}"
+    hold = f"0 {vm + CLOSE_START_V:.6f} {STEP_S - 0.05e-9:.4g} {vm + CLOSE_START_V:.6f} {STEP_S + 0.05e-9:.4g} {{vtest}}"
+    line = line_deck(nodes["sense"], supply, hold, f"0 1 {CLOSE_RELEASE_S:.4g} 1 {CLOSE_RELEASE_S + 0.01e-9:.4g} 0")
+    low, high = v_static + CLOSE_SPAN_V[0], v_static + CLOSE_SPAN_V[1]
+    text = fill("close.sp", header=header, netlist=netlist, line=line, sense=nodes["sense"], probes=CLOSE_PROBES,
+                low=f"{low:.6f}", high=f"{high:.6f}")
+    run_deck(folder, "close", text, "model bench: close deck done")
+    results = []
+    for index in range(CLOSE_PROBES):
+        wave = read_wrdata(folder / f"close_{index}")
+        level = value_at(wave.time, wave["sense"], CLOSE_RELEASE_S - 0.1e-9)
+        miss = value_at(wave.time, wave["match"], SAMPLE_S) < value_at(wave.time, wave["vdd"], SAMPLE_S) / 2
+        results.append((level, miss))
+    misses = [level for level, miss in results if miss]
+    hits = [level for level, miss in results if not miss]
+    if not misses or not hits:
+        raise ModelError(f"the decision probes from {low:.4f} to {high:.4f} V did not both miss and hit")
+    if max(misses) >= min(hits):
+        raise ModelError(f"a held input of {max(misses):.4f} V missed while {min(hits):.4f} V hit")
+    return (max(misses) + min(hits)) / 2
 
 
 def held_terms(wave, times, vm, v_decision):
@@ -424,12 +477,14 @@ def fit(folder, header, netlist, corner, vdd, temp):
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     started = clock.monotonic()
 
-    reference, supply_wave, miss, hit = run_threshold(folder, header, netlist, nodes["sense"])
-    times = timing(reference)
+    reference, times, supply_wave, (miss, hit), sampled = run_threshold(folder, header, netlist, nodes["sense"])
     base = reference_terms(reference, times)
     tau = settling(reference, times, base["vm"])
 
-    v_decision, trip_shift = run_decision(folder, header, netlist, nodes, base["vm"])
+    v_static, trip_shift = run_decision(folder, header, netlist, nodes, base["vm"])
+    if not times["lat_close"] > CLOSE_RELEASE_S + 0.1e-9:
+        raise ModelError("the latch closes before the decision probes let the input go")
+    v_decision = run_close(folder, header, netlist, nodes, base["vm"], v_static)
     held = held_terms(run_charge(folder, header, netlist, nodes, base["vm"]), times, base["vm"], v_decision)
     cc, c_in = held["cc"], held["c_in"]
     terms = {
@@ -443,7 +498,7 @@ def fit(folder, header, netlist, corner, vdd, temp):
     model = threshold(terms)
     transistors = (miss + hit) / 2
 
-    frequency, onoise, inoise = run_noise(folder, header, netlist, nodes, v_decision)
+    frequency, onoise, inoise = run_noise(folder, header, netlist, nodes, v_static)
     gain = onoise / np.where(inoise > 0, inoise, np.inf)
     t_eval = times["lat_close"] - times["az_open"]
     f_low = 1 / (2 * t_eval)
@@ -455,9 +510,9 @@ def fit(folder, header, netlist, corner, vdd, temp):
     params = {
         "corner": corner, "vdd": vdd, "temp": temp, "folder": str(folder),
         "terms_v": terms, "threshold_v": model, "transistors_v": transistors,
-        "transistors_miss_v": miss, "transistors_hit_v": hit,
+        "transistors_miss_v": miss, "transistors_hit_v": hit, "transistors_to_sample_v": sum(sampled) / 2,
         "cc_f": cc, "ck_f": held["ck"], "c_in_f": c_in, "vk_v": kick_voltage(vdd, held["ck"], c_in),
-        "vm_v": base["vm"], "v_decision_v": v_decision, "residual_v": base["residual_v"],
+        "vm_v": base["vm"], "v_decision_v": v_decision, "v_static_v": v_static, "residual_v": base["residual_v"],
         "residual_shortest_v": base["residual_shortest_v"], "tau_az_s": tau,
         "q_injection_c": held["q_injection"], "q_edges_c": held["q_edges"], "q_decision_c": held["q_decision"],
         "plate_per_volt_c": held["plate_per_volt"], "trip_shift_per_volt": trip_shift,
@@ -480,6 +535,7 @@ def figures(params):
         ("transistors_mv", params["transistors_v"] * 1e3, 2),
         ("transistors_miss_mv", params["transistors_miss_v"] * 1e3, 2),
         ("transistors_hit_mv", params["transistors_hit_v"] * 1e3, 2),
+        ("transistors_to_sample_mv", params["transistors_to_sample_v"] * 1e3, 2),
         ("threshold_error_pct", error_pct(params["threshold_v"], params["transistors_v"]), 2),
     ]
     lines += [(f"{name}_mv", value * 1e3, 2) for name, value in terms.items()]
@@ -489,6 +545,8 @@ def figures(params):
         ("ck_ff", params["ck_f"] * 1e15, 3),
         ("c_in_ff", params["c_in_f"] * 1e15, 2),
         ("residual_shortest_mv", params["residual_shortest_v"] * 1e3, 4),
+        ("decision_offset_mv", (params["v_decision_v"] - params["vm_v"]) * 1e3, 2),
+        ("latch_offset_mv", (params["v_decision_v"] - params["v_static_v"]) * 1e3, 2),
         ("tau_az_ps", params["tau_az_s"] * 1e12, 1),
         ("trip_shift_mv_per_v", params["trip_shift_per_volt"] * 1e3, 1),
         ("plate_coupling_mv_per_v", params["plate_per_volt_c"] / params["c_in_f"] * 1e3, 1),

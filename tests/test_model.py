@@ -6,6 +6,7 @@ import pytest
 
 from buscam import model
 from buscam.model import ModelError
+from conftest import ramp, write_wave
 
 FF = 1e-15
 
@@ -202,3 +203,30 @@ def test_error_rate_refuses_a_missing_or_garbled_fit(cases, tmp_path, capsys):
     assert "run the model bench first" in capsys.readouterr().err
     assert model.main(["error-rate", "--fit", str(cases / "model_fit_garbled.json")]) == 1
     assert "not a fitted model" in capsys.readouterr().err
+
+
+# bisection probes
+
+def probe_wave(tmp_path, step, dip):
+    time = np.linspace(0, 17.5e-9, 3501)
+    ml = 1.8 - ramp(time, 13.0e-9, 0.1e-9, 0.0, step) - ramp(time, 16.8e-9, 0.05e-9, 0.0, dip)
+    match = np.full_like(time, 1.8 if step < 0.25 else 0.0)
+    columns = {"vdd": np.full_like(time, 1.8), "ml": ml, "match": match, "sense": np.full_like(time, 0.85)}
+    return model.read_wrdata(write_wave(tmp_path / f"probe_{step}", time, columns))
+
+
+def test_probe_droop_ends_at_the_latch(tmp_path):
+    wave = probe_wave(tmp_path, 0.24, 0.02)
+    droop, miss = model.probe_droop(wave, 16.4e-9)
+    assert droop == pytest.approx(0.24, abs=1e-6) and not miss
+    # read until the sample, the dip after the latch closed adds to it
+    assert model.probe_droop(wave, 17.0e-9)[0] == pytest.approx(0.26, abs=1e-6)
+
+
+def test_bracket_in_either_order():
+    assert model.bracket([(0.26, True), (0.24, False), (0.25, True)]) == (0.25, 0.24)
+    assert model.bracket([(0.25, True), (0.24, False), (0.26, True)]) == (0.25, 0.24)
+    with pytest.raises(ModelError, match="every probe latched a miss"):
+        model.bracket([(0.25, True), (0.26, True)])
+    with pytest.raises(ModelError, match="held a match"):
+        model.bracket([(0.25, True), (0.26, False)])

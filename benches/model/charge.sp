@@ -10,7 +10,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save vdd ml match {{sense}} {{plate}} az kick pre_n lat vhold#branch
-alterparam rhold = 1
 alterparam rml = 1
 alterparam dvml = 0.1
 alterparam tml = 15n

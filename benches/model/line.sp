@@ -4,7 +4,7 @@
 .include {{root}}/spice/tcam_word.sp
 .include {{root}}/spice/phase_gen.sp
 
-.param vstep=0 tfall=16n dvml=0 tml=15n rml=1e15 rhold=1e15
+.param vstep=0 tfall=16n dvml=0 tml=15n rml=1e15
 
 * one source for vdd and vddp, as the header passes a VDD step on; 0.5 ns edges
 Vsupply sup_src 0 pwl({{supply}})
@@ -146,6 +146,8 @@ Cstep step_src ml 20f
 Vml ml_src 0 pwl(0 {vdd} {tml} {vdd} {tml+0.2n} {vdd-dvml} {tml+1.5n} {vdd-dvml} {tml+1.7n} {vdd})
 Rml ml_src ml {rml}
 
-* sense input held from a source through rhold
+* sense input held from a source through a switch, closed while hold_on is high
 Vhold hold_src 0 pwl({{hold}})
-Rhold hold_src {{sense}} {rhold}
+Vhold_on hold_on 0 pwl({{hold_on}})
+Shold hold_src {{sense}} hold_on 0 hold_switch
+.model hold_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e15)

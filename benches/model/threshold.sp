@@ -14,7 +14,7 @@ option numdgt=7
 save vdd ml match {{sense}} az kick pre_n sl_en lat
 
 * end points first, then bisection on the step; probe 0 is also the reference waveform
-let lo = 0.6
+let lo = 0.2
 let hi = 2.2
 let probe = 0
 while probe lt {{probes}}
