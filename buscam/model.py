@@ -319,7 +319,10 @@ def hold_pattern(vm):
 
 
 def run_charge(folder, header, netlist, nodes, vm):
-    supply = "0 {vdd} 18n {vdd} 18.5n {vdd+0.1} 21n {vdd+0.1} 21.5n {vdd}"
+    rise, fall = SUPPLY_STEP_S
+    raised = f"{{vdd+{SUPPLY_STEP_V}}}"
+    supply = (f"0 {{vdd}} {rise:.4g} {{vdd}} {rise + 0.5e-9:.4g} {raised} {fall:.4g} {raised} "
+              f"{fall + 0.5e-9:.4g} {{vdd}}")
     line = line_deck(nodes["sense"], supply, hold_pattern(vm), "0 1")
     text = fill("charge.sp", header=header, netlist=netlist, line=line, sense=nodes["sense"], plate=nodes["plate"])
     run_deck(folder, "charge", text, "model bench: charge deck done")

@@ -314,3 +314,84 @@ miss path (`make step-mismatch`): row step_mismatch met with 0 wrong searches in
 at tt and 30 at ss. Mismatch moved the AZ-open edge over 384 to 424 ps at tt and 489 to 559 ps at
 ss after the eval source's edge (warm-up search), and the latch-close edge over 374 to 389 ps and
 491 to 521 ps; the steps were landed on the edges measured in each sample.
+
+## Sense-path model
+
+The model bench (`signoff sim signoff/buscam.toml model --corner C --samples 0`, which runs
+`python3 -m buscam.model fit`) writes the miss threshold in match-line droop as
+
+    dV_th = (vddp * Ck + q_res) / Cc + lift
+
+and fits each term at the corner from short runs of the extracted ml_slice4: slice 1 on its word,
+phase lines from phase_gen, a full miss and then the probe cycle, as in the threshold bench. The
+kick, the switch injection as AZ opens, the later phase edges, Cc and the supply coupling are
+charges into the sense input held at its auto-zero level VM. The line's lift and the AZ residual
+come from the floating line. The decision level is taken twice: from a DC sweep with the latch
+transparent (its shift with the supply is the trip shift), and at the latch's closing, from held
+inputs stepped to a test level and let go 0.4 to 0.5 ns before the latch closes. The decision term
+is the charge of the held input from VM down to that level. The transistors' threshold that the
+model is compared with comes from a bisection of a bench step on the floating line in the same
+bench, with the droop read until the latch closes. All figures below are from the extracted layout,
+one run a corner, no mismatch.
+
+| corner | model (mV) | transistors (mV) | error | kick | lift | injection | edges | residual | decision |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 246.27 | 247.98 (246.10 to 249.85) | 0.69 % | 252.70 | -5.74 | -6.78 | 7.82 | 0.44 | -2.17 |
+| ss | 258.73 | 264.20 (262.35 to 266.05) | 2.07 % | 228.72 | 21.30 | -7.11 | 6.28 | 1.82 | 7.72 |
+| ff | 254.16 | 257.65 (255.73 to 259.57) | 1.35 % | 275.41 | -15.66 | -5.56 | 9.60 | -0.42 | -9.20 |
+| sf | 244.50 | 250.16 (248.25 to 252.07) | 2.26 % | 230.85 | 14.94 | -11.72 | 7.02 | 0.72 | 2.68 |
+| fs | 223.35 | 221.60 (219.75 to 223.45) | 0.79 % | 224.92 | -11.02 | -0.89 | 7.00 | 3.68 | -0.33 |
+
+Terms are in millivolts of line droop. The transistors' figure is the middle of the last bracket of
+the bisection, whose ends are in brackets.
+
+| corner | Cc (fF) | Ck (fF) | C_in (fF) | Vk (mV) | trip shift (mV/V) | plate coupling (mV/V) | line (mV/V) | threshold per volt of step (mV/V) | noise rms (mV) | residual at 3.3 ns of P (mV) | AZ settling (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 35.92 | 5.04 | 51.44 | 176.5 | 368 | 193 | 196 | -55 | 0.78 | 0.022 | 315 |
+| ss | 44.67 | 6.31 | 61.26 | 166.8 | 340 | 184 | 177 | -38 | 0.44 | 0.66 | 1190 |
+| ff | 28.66 | 3.99 | 42.83 | 184.3 | 402 | 199 | 201 | -101 | 0.84 | 0.011 | 216 |
+| sf | 35.92 | 5.12 | 51.44 | 161.2 | 342 | 200 | 190 | -13 | 0.51 | 0.12 | 413 |
+| fs | 35.92 | 4.99 | 51.09 | 158.1 | 364 | 180 | 185 | -76 | 0.77 | 0.084 | 386 |
+
+Ck and Cc are the charge per volt into the held input from the plate and the line, so the plate's
+wiring (0.37 fF in the extraction) is in Ck. C_in is the held input's mean capacitance over a
+220 mV ramp about VM, the inverter's Miller charge included. The trip shift and the plate coupling
+are at the sense input, the line's rise is that of the floating line, and the last supply column is
+what a step seen after AZ does to the threshold: (q_s - s C_in) / Cc + m. A 100 mV step lowers the
+threshold by 1.3 to 10 mV. The noise is an estimate: ngspice devices are silent in transient, so
+it comes from a `.noise` run at the transparent decision level, the output noise above
+1/(2 t_eval), about 100 MHz, up to 100 GHz, referred to the line by the gain at 100 MHz, with the
+AZ switch's sampled kT/C_in added. The residual at the shortest precharge phase (150 MHz) is read
+3.33 ns after AZ closes in the same full-miss run.
+
+The bench takes 85 to 105 s a corner on one core, two corners at a time on this machine.
+
+Failures met while building it:
+
+- The first comparison read the transistors' droop until the sample at 17 ns, as the threshold
+  bench does, and the model (then 243.43 mV, with the transparent decision level) read 3.9 % low
+  at tt. After the latch closes, the kick plate falls while precharge is still off, and the
+  floating line dips with it, by 14 mV in the lowest probe at tt;
+  the smallest droop the bisection saw then includes that dip, which comes after the decision. The
+  droop is now read until the latch closes. Read the old way the transistors' figure is 253.25 mV at
+  tt, 261.73 at ff, 255.25 at sf and 224.62 at fs; at ss both readings give 264.20 mV. The threshold
+  bench reads the same window, so its droop_mv holds the same dip at tt, ff, sf and fs.
+- The decision level was first read from a held ramp of the input, averaging the match output's
+  turns on the way down and up. The two turns lag differently, and the level came out 1.1 mV above
+  that of a DC sweep with the latch transparent at tt, which replaced it.
+- At ss the model was then still 6.3 % low: the latch still closed on a hit for held inputs up to
+  8.1 mV below the level where the transparent latch turns, so near its trip the slow corner's
+  inverter and latch input do not settle before the latch closes. The decision level is now taken at the latch's closing from held
+  inputs (the latch offset, -0.6 to -8.1 mV at the sense input over the corners).
+- The kick's charge was first cut off where pre_n starts to rise, while the plate still rose: Ck
+  read 4.56 fF at tt and the rest went into the edge term. The plate's own edge now ends the window.
+- Every probe of the planted fault's bisection missed, because the lowest step (a 0.6 V source)
+  already gave 150 mV of droop. The lowest step is now 0.2 V.
+- At ff ngspice's recovered 'Dynamic gmin stepping failed' in the DC sweep was taken for a failed
+  run; the failure patterns now name only the messages of a run that stops.
+- At ss a probe's latched level read -1.7e-8 V, below the sentinel that marks a failed measure; the
+  sentinel is now -1000 V.
+- The sense and latch delay was first read from the full miss's match output, which was already low
+  at sf before that cycle's latch opened. The error-rate record takes it from the architecture's
+  miss-delay budget instead (0.35 ns inverter, 0.35 ns latch and output), with 0.3 ns for the
+  search-line driver.
