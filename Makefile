@@ -116,4 +116,4 @@ error-rate: all
 	rm -rf build/model_fit
 	signoff sim $(CONFIG) model --corner tt,ss --samples 0 -j 2 --out build/model_fit
 	$(PYTHON) -m buscam.model error-rate --fit build/model_fit/spec/model/tt/model.json \
-		--fit build/model_fit/spec/model/ss/model.json --searches 3e9 --seed 1
+		--fit build/model_fit/spec/model/ss/model.json --searches 3.1e9 --seed 1

@@ -618,13 +618,16 @@ def load_fit(path):
 def seen_step(start, times, tau):
     """Share of a supply step that reaches the decision: the part after AZ opens and before the latch
     closes, plus what AZ has not settled of the part before. Times in seconds."""
+    start = np.asarray(start)
+    kind = start.dtype.type if start.dtype.kind == "f" else np.float64
+
     def done(t):
-        return np.clip((t - start) / STEP_EDGE_S, 0.0, 1.0)
+        return np.clip((kind(t) - start) / kind(STEP_EDGE_S), kind(0.0), kind(1.0))
 
     t_open, t_close = times["az_open"], times["lat_close"]
     before = done(t_open)
-    middle = start + STEP_EDGE_S / 2
-    unsettled = np.exp(-np.clip(t_open - middle, 0.0, None) / tau)
+    middle = start + kind(STEP_EDGE_S / 2)
+    unsettled = np.exp(-np.clip(kind(t_open) - middle, kind(0.0), None) / kind(tau))
     return done(t_close) - before + before * unsettled
 
 
@@ -653,8 +656,9 @@ def search_errors(rng, params, count):
     times = params["times_s"]
     sigma = params["noise_v"]
     droop = droop_table(params)
-    start = rng.uniform(0.0, CYCLE_S, count) + times["az_open"] - CYCLE_S / 2
-    sign = rng.integers(0, 2, count, dtype=np.int8) * 2.0 - 1.0
+    # landing of the step's start, one cycle about the AZ opening, in single precision
+    start = (rng.random(count, dtype=np.float32) - np.float32(0.5)) * np.float32(CYCLE_S) + np.float32(times["az_open"])
+    sign = rng.integers(0, 2, count, dtype=np.int8) * np.float32(2.0) - np.float32(1.0)
     limit = params["threshold_v"] + params["supply_per_volt"] * STEP_V * sign * seen_step(
         start, times, params["tau_az_s"])
     k = mismatches(rng, count)
@@ -727,7 +731,7 @@ def main(argv=None):
     fit_parser.add_argument("--temp", type=float)
     rate_parser = commands.add_parser("error-rate", help="search error rate of the fitted model")
     rate_parser.add_argument("--fit", action="append", required=True, help="model.json of a model bench run")
-    rate_parser.add_argument("--searches", type=float, default=3e9)
+    rate_parser.add_argument("--searches", type=float, default=3.1e9)
     rate_parser.add_argument("--chunk", type=int, default=1 << 21)
     rate_parser.add_argument("--seed", type=int, default=1)
     args = parser.parse_args(argv)

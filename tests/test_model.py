@@ -140,7 +140,7 @@ def test_droop_table():
 def searches_holding(seed, count, bits):
     """Searches of the same random stream as search_errors that hold a word with this many mismatches."""
     rng = np.random.default_rng(seed)
-    rng.uniform(0.0, 1.0, count)
+    rng.random(count, dtype=np.float32)
     rng.integers(0, 2, count, dtype=np.int8)
     k = model.mismatches(rng, count)
     return int(np.count_nonzero((k == bits).any(axis=1)))

@@ -395,3 +395,22 @@ Failures met while building it:
   at sf before that cycle's latch opened. The error-rate record takes it from the architecture's
   miss-delay budget instead (0.35 ns inverter, 0.35 ns latch and output), with 0.3 ns for the
   search-line driver.
+
+The planted fault for the model row draws the kick unit at half the unit's side. On a copy of the
+tree with the patch applied and `make layout`, `signoff sim signoff/buscam.toml model --corner C
+--samples 0` gave a model threshold of 69.93, 88.47, 60.19, 76.81 and 64.63 mV at tt, ss, ff, sf
+and fs (extracted layout of the faulty block), so row model_threshold missed its 150 mV floor at
+every corner, while the model still agreed with that block's transistors within 1.5 to 4.7 %.
+
+The search error rate of the model (`make error-rate`, which fits the model by the model bench at tt
+and ss and then runs `python3 -m buscam.model error-rate` on the fitted terms) draws a random key
+and eight random words with care bits for each search, fixed seed 1, with one 100 mV VDD step a
+search, up or down with 0.5 ns edges, landing anywhere in the 10 ns cycle, and Gaussian noise of
+the fitted rms on every word. A step counts for the part that comes after AZ opens and before the
+latch closes, plus what AZ has not settled of the part before. A missing line droops at k/16 of
+the fitted full-miss rate from the search lines' rise less the driver, sense and latch budgets; a
+matching line by its fitted leakage. No search of 3.1e9 was wrong at tt or at ss, which bounds the
+model's error rate by 9.7e-10 at 95 % at each. The record took 319 s at tt and 325 s at ss on one
+core, and the whole target 12 minutes. It bounds the model, not the circuit: the model holds no
+mismatch, and its margins (about 240 mV for a match and 1.5 V for a one-bit miss) are so wide
+that no error is expected at any N within reach.
