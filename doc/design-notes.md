@@ -412,5 +412,6 @@ the fitted full-miss rate from the search lines' rise less the driver, sense and
 matching line by its fitted leakage. No search of 3.1e9 was wrong at tt or at ss, which bounds the
 model's error rate by 9.7e-10 at 95 % at each. The record took 319 s at tt and 325 s at ss on one
 core, and the whole target 12 minutes. It bounds the model, not the circuit: the model holds no
-mismatch, and its margins (about 240 mV for a match and 1.5 V for a one-bit miss) are so wide
-that no error is expected at any N within reach.
+mismatch, and its margins are so wide that no error is expected at any N within reach: 246 mV for
+a match and 1.55 V for a one-bit miss at tt, 263 mV and 0.90 V at ss, against a noise of 0.78 and
+0.44 mV rms and a supply shift of at most 5.5 and 3.8 mV.
