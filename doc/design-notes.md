@@ -328,7 +328,7 @@ kick, the switch injection as AZ opens, the later phase edges, Cc and the supply
 charges into the sense input held at its auto-zero level VM. The line's lift and the AZ residual
 come from the floating line. The decision level is taken twice: from a DC sweep with the latch
 transparent (its shift with the supply is the trip shift), and at the latch's closing, from held
-inputs stepped to a test level and let go 0.4 to 0.5 ns before the latch closes. The decision term
+inputs stepped to a test level and let go 0.3 to 0.5 ns before the latch closes. The decision term
 is the charge of the held input from VM down to that level. The transistors' threshold that the
 model is compared with comes from a bisection of a bench step on the floating line in the same
 bench, with the droop read until the latch closes. All figures below are from the extracted layout,
