@@ -1,10 +1,16 @@
 # 150 MHz, the stretch rate
 set period 6.667
 
-# clk reaches the sequencer through clk_buf: gate bench, schematic, ff 0.191 ns, ss 0.371 ns
+# clk reaches the sequencer through clk_buf: gate bench, schematic, ff 0.191 ns, ss 0.371 ns.
+# The flow repairs both corners in one session, where a min and a max latency would time hold
+# at fast with the slow corner's delay and over-repair it. The flow takes the fast figure, which
+# is pessimistic for setup at slow; the sign-off STA loads each corner alone with its own figure.
 create_clock -name clk -period $period [get_ports clk]
-set_clock_latency -source -min 0.191 [get_clocks clk]
-set_clock_latency -source -max 0.371 [get_clocks clk]
+if {[info exists ::env(SEQ_CORNER)] && $::env(SEQ_CORNER) eq "slow"} {
+    set_clock_latency -source 0.371 [get_clocks clk]
+} else {
+    set_clock_latency -source 0.191 [get_clocks clk]
+}
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [get_clocks clk]
 }
@@ -22,10 +28,11 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [concat $inputs [get_po
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports clk]
 
 # Setup budget: the chip's path to the pin takes half the cycle.
-# Hold: an input may change right at the pin's edge.
+# Hold: the datasheet's input hold, an input changes 0.2 ns after the pin's edge.
 set input_delay [expr {0.5 * $period}]
+set input_hold 0.2
 set_input_delay -clock clk_pin -max $input_delay $inputs
-set_input_delay -clock clk_pin -min 0.0 $inputs
+set_input_delay -clock clk_pin -min $input_hold $inputs
 # The reset's release is timed too, since a macro held awake by a low sleep
 # keeps its clock running through reset. It reaches falling-edge flops, so
 # its release has a shorter budget.

@@ -30,9 +30,9 @@ puts "corner_setup_slack [worst_slack max]"
 puts "corner_hold_slack [worst_slack min]"
 
 # Hold and setup at the clk pin for the data inputs, which the SDC times from
-# the pin's edge: hold is the time before the edge at which an input may change
+# the pin's edge: hold is the time after the edge until which an input must stay
 set data_inputs [get_ports {sleep op[*] addr[*] data[*] care[*] key[*] kcare[*]}]
-set input_hold [expr {-[worst_slack min -from $data_inputs] * 1e9}]
+set input_hold [expr {$input_hold - [worst_slack min -from $data_inputs] * 1e9}]
 set input_setup [expr {$period - $input_delay - [worst_slack max -from $data_inputs] * 1e9}]
 puts [format "corner_input_hold %.3f" $input_hold]
 puts [format "corner_input_setup %.3f" $input_setup]

@@ -32,6 +32,7 @@ def corner_slack(corner, log_dir):
         FLOW_SPEF=readable(f"{RESULTS}/6_final.spef"),
         FLOW_LIB=readable(os.path.join(KIT_LIB, CORNERS[corner])),
         FLOW_SDC=readable("flow/buscam_seq.sdc"),
+        SEQ_CORNER=corner,
     )
     run = subprocess.run(
         ["openroad", "-exit", "-no_init", "-threads", "1", "flow/corner_sta.tcl"],
