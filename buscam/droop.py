@@ -15,13 +15,19 @@ import numpy as np
 from buscam.waveform import WaveformError, read_wrdata, value_at
 
 
-def probe_result(wave, step, sample, az_end):
-    """(droop in V, latched a miss, sense level at the end of auto-zero) for one probe."""
+def probe_result(wave, step, sample, az_end, decide):
+    """(droop in V, latched a miss, sense level at the end of auto-zero) for one probe.
+
+    The droop is read from the step to the decision: once the latch has closed, the kick plate
+    falls on a line that precharge has not yet caught, and that dip comes after the decision.
+    """
+    if not step < decide <= sample:
+        raise WaveformError(f"the decision at {decide:.4g} s must lie after the step and not after the sample")
     time = wave.time
     ml = wave["ml"]
     before = (time >= step - 0.3e-9) & (time <= step - 0.05e-9)
-    after = (time >= step) & (time <= sample)
-    if not before.any() or not after.any():
+    after = (time >= step) & (time <= decide)
+    if not before.any() or not after.any() or time[-1] < sample:
         raise WaveformError(f"the waveform does not cover the step at {step:.4g} s and the sample at {sample:.4g} s")
     droop = float(ml[before].mean() - ml[after].min())
     half = value_at(time, wave["vdd"], sample) / 2
@@ -48,6 +54,8 @@ def threshold(results):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--step-ns", type=float, required=True, help="time of the bench step on the match line")
+    parser.add_argument("--decide-ns", type=float, required=True,
+                        help="end of the droop window, where eval starts to fall, before the latch closes")
     parser.add_argument("--sample-ns", type=float, required=True, help="time, after the latch closed, when match is read")
     parser.add_argument("--az-end-ns", type=float, required=True, help="time just before auto-zero opens")
     parser.add_argument("--pattern", default="probe_*")
@@ -58,7 +66,8 @@ def main(argv=None):
         files = sorted(folder.glob(args.pattern))
         if not files:
             raise WaveformError(f"no probe files {args.pattern} in {folder}")
-        results = [probe_result(read_wrdata(path), args.step_ns * 1e-9, args.sample_ns * 1e-9, args.az_end_ns * 1e-9)
+        results = [probe_result(read_wrdata(path), args.step_ns * 1e-9, args.sample_ns * 1e-9, args.az_end_ns * 1e-9,
+                                args.decide_ns * 1e-9)
                    for path in files]
         miss, hit = threshold(results)
         senses = np.array([sense for _, _, sense in results])

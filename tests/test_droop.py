@@ -6,13 +6,15 @@ from buscam.waveform import WaveformError, read_wrdata
 from conftest import ramp, write_wave
 
 VDD = 1.8
-STEP_AT, SAMPLE_AT, AZ_END = 10e-9, 16e-9, 8e-9
+STEP_AT, DECIDE_AT, SAMPLE_AT, AZ_END = 10e-9, 15e-9, 16e-9, 8e-9
 
 
-def probe(path, size, threshold=0.24, sense=0.8):
-    """One probe: ML steps down by size at STEP_AT; a miss is latched when size exceeds threshold."""
+def probe(path, size, threshold=0.24, sense=0.8, late_dip=0.0):
+    """One probe: ML steps down by size at STEP_AT; a miss is latched when size exceeds threshold.
+
+    late_dip takes the line further down between the decision and the sample."""
     time = np.arange(0, 18e-9, 2e-12)
-    ml = VDD - ramp(time, STEP_AT, 0.1e-9, 0, size)
+    ml = VDD - ramp(time, STEP_AT, 0.1e-9, 0, size) - ramp(time, DECIDE_AT + 0.3e-9, 0.1e-9, 0, late_dip)
     missed = size > threshold
     match = np.full_like(time, 0.0 if missed else VDD)
     return write_wave(path, time, {"vdd": np.full_like(time, VDD), "ml": ml,
@@ -20,7 +22,7 @@ def probe(path, size, threshold=0.24, sense=0.8):
 
 
 def results(paths):
-    return [droop.probe_result(read_wrdata(p), STEP_AT, SAMPLE_AT, AZ_END) for p in paths]
+    return [droop.probe_result(read_wrdata(p), STEP_AT, SAMPLE_AT, AZ_END, DECIDE_AT) for p in paths]
 
 
 def test_known_threshold(tmp_path):
@@ -35,6 +37,18 @@ def test_both_orders(tmp_path, sizes):
     paths = [probe(tmp_path / f"probe_{i}.txt", size) for i, size in enumerate(sizes)]
     miss, hit = droop.threshold(results(paths))
     assert (miss, hit) == (pytest.approx(0.26, abs=0.5e-3), pytest.approx(0.23, abs=0.5e-3))
+
+
+def test_dip_after_decision_not_counted(tmp_path):
+    paths = [probe(tmp_path / f"probe_{i}.txt", size, late_dip=0.02) for i, size in enumerate([0.2, 0.25])]
+    miss, hit = droop.threshold(results(paths))
+    assert (miss, hit) == (pytest.approx(0.25, abs=0.5e-3), pytest.approx(0.20, abs=0.5e-3))
+
+
+def test_decision_after_sample_fails(tmp_path):
+    path = probe(tmp_path / "probe_0.txt", 0.2)
+    with pytest.raises(WaveformError):
+        droop.probe_result(read_wrdata(path), STEP_AT, DECIDE_AT, AZ_END, SAMPLE_AT)
 
 
 def test_rising_line_fails(tmp_path):
@@ -60,7 +74,7 @@ def test_main_prints_threshold_and_spread(tmp_path, monkeypatch, capsys):
     for i, (size, sense) in enumerate([(0.2, 0.80), (0.3, 0.803)]):
         probe(tmp_path / f"probe_{i}.txt", size, sense=sense)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert droop.main(["--step-ns", "10", "--sample-ns", "16", "--az-end-ns", "8"]) == 0
+    assert droop.main(["--step-ns", "10", "--decide-ns", "15", "--sample-ns", "16", "--az-end-ns", "8"]) == 0
     out = capsys.readouterr().out
     assert "droop_mv = 300.00" in out
     assert "vm_spread_mv = 3.000" in out
@@ -68,11 +82,11 @@ def test_main_prints_threshold_and_spread(tmp_path, monkeypatch, capsys):
 
 def test_main_fails_without_probes(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert droop.main(["--step-ns", "10", "--sample-ns", "16", "--az-end-ns", "8"]) == 1
+    assert droop.main(["--step-ns", "10", "--decide-ns", "15", "--sample-ns", "16", "--az-end-ns", "8"]) == 1
 
 
 def test_main_fails_on_garbled_probe(tmp_path, monkeypatch, cases):
     probe(tmp_path / "probe_0.txt", 0.1)
     (tmp_path / "probe_1.txt").write_text((cases / "not_a_number.txt").read_text())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert droop.main(["--step-ns", "10", "--sample-ns", "16", "--az-end-ns", "8"]) == 1
+    assert droop.main(["--step-ns", "10", "--decide-ns", "15", "--sample-ns", "16", "--az-end-ns", "8"]) == 1
