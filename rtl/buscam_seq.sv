@@ -125,15 +125,24 @@ module buscam_seq (
 
     // Operand clock gates
     // One for each op, so that a search clocks only key and kcare and a write
-    // only data, care and addr.
+    // only data, care and addr. The search gate also opens at the edge that
+    // first samples sleep, which clears key_q and kcare_q: the search-line
+    // drivers take them through transmission gates on vddp, and a high
+    // operand would feed the collapsed rail through them in power-down.
+    logic search_clear;
     logic search_clk, write_clk;
 
-    OPENROAD_CLKGATE search_gate (.CK(clk), .E(search_load), .GCK(search_clk));
+    assign search_clear = ready && sleep;
+
+    OPENROAD_CLKGATE search_gate (.CK(clk), .E(search_load || search_clear), .GCK(search_clk));
     OPENROAD_CLKGATE write_gate  (.CK(clk), .E(write_load),  .GCK(write_clk));
 
     // Search operands
     always_ff @(posedge search_clk or negedge rst_n) begin
         if (!rst_n) begin
+            key_q   <= 16'd0;
+            kcare_q <= 16'd0;
+        end else if (search_clear) begin
             key_q   <= 16'd0;
             kcare_q <= 16'd0;
         end else begin

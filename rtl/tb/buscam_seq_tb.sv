@@ -62,6 +62,10 @@ module buscam_seq_tb;
                 m_key_q = key;
                 m_kcare_q = kcare;
             end
+            if (m_ready && sleep) begin
+                m_key_q = 0;
+                m_kcare_q = 0;
+            end
             if (accept_write) begin
                 m_data_q = data;
                 m_care_q = care;
@@ -205,7 +209,7 @@ module buscam_seq_tb;
         // Power-down entry with an op pending: sleep wins
         cycle(1'b1, 2'd1, 3'd0, 16'h0, 16'h0, 16'hdead, 16'hffff);  // sampled at edge A
         expect_directed("edge A drops ready and awake", !ready && !awake && wake1 && wake2 && run);
-        expect_directed("op ignored under sleep", key_q == 16'h0f0f);
+        expect_directed("op ignored under sleep, search operands cleared", key_q == 16'h0 && kcare_q == 16'h0);
         cycle(1'b1);
         expect_directed("edge B turns the headers off", !wake1 && !wake2 && run);
         cycle(1'b1);
@@ -219,7 +223,7 @@ module buscam_seq_tb;
         cycle(1'b0);
         expect_directed("edge 2 of the second wake", wake1 && wake2 && ready && run);
         cycle(1'b1, 2'd1, 3'd0, 16'h0, 16'h0, 16'h4321, 16'hffff);
-        expect_directed("search at edge A after wake ignored", key_q == 16'h0f0f && !ready);
+        expect_directed("search at edge A after wake ignored", key_q == 16'h0 && !ready);
         #(PERIOD / 2 + 1);
         expect_directed("no eval and no awake at edge A", !eval && !awake);
         @(posedge clk_in);                 // edge B, sleep still high
