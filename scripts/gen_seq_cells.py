@@ -1,0 +1,440 @@
+#!/usr/bin/env python3
+"""Types out buscam_seq_cells, the sequencer's gate-level netlist as a SPICE subcircuit of kit cells.
+
+Usage: python3 scripts/gen_seq_cells.py build/flow/buscam_seq.v > build/flow/buscam_seq_cells.sp
+The subcircuit keeps buscam_seq_cosim's port order. Each instance lists its pins in the order of
+the kit cell's .subckt line in sky130_fd_sc_hd.spice; VPWR and VPB go to vdd, VGND and VNB to vss.
+The kit's cell subcircuits are not copied in: signoff supplies them from the kit's SPICE.
+"""
+
+import argparse
+import functools
+import os
+import re
+import sys
+from pathlib import Path
+
+from gen_seq_cosim import INPUTS, OUTPUTS
+from spice_text import wrap
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd"
+KIT_SPICE = KIT / "spice/sky130_fd_sc_hd.spice"
+KIT_LIBERTY = KIT / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+SUBCIRCUIT = "buscam_seq_cells"
+PORTS = INPUTS + OUTPUTS + ["vdd", "vss"]
+SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "KAPWR": "vdd", "VGND": "vss", "VNB": "vss"}
+CONSTANT = {"0": "vss", "1": "vdd"}
+
+TOKEN = re.compile(r"""
+    (?P<space>\s+)
+  | (?P<escaped>\\\S+)
+  | (?P<constant>\d*\s*'[sS]?[bBoOdDhH]\s*[0-9a-fA-F_xXzZ?]+)
+  | (?P<number>\d+)
+  | (?P<name>[A-Za-z_][A-Za-z0-9_$]*)
+  | (?P<mark>[()\[\]{},;.:=\#])
+""", re.X)
+
+
+class NetlistError(Exception):
+    pass
+
+
+def kit_ports(path=KIT_SPICE):
+    """Port order of every kit cell, from its .subckt line."""
+    ports = {}
+    text = Path(path).read_text(errors="replace").replace("\n+", " ")
+    for match in re.finditer(r"(?im)^\.subckt\s+(\S+)([^\n]*)", text):
+        ports[match[1]] = [word for word in match[2].split() if "=" not in word]
+    if not ports:
+        raise NetlistError(f"{path}: no .subckt lines")
+    return ports
+
+
+@functools.lru_cache(maxsize=None)
+def kit_outputs(cell_type, path=KIT_LIBERTY):
+    """Output pins of one kit cell, from the Liberty file."""
+    outputs, inside, pin = set(), False, None
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            found = re.match(r'\s*cell\s*\(\s*"?([\w$]+)"?\s*\)', line)
+            if found:
+                if inside:
+                    break
+                inside = found[1] == cell_type
+                continue
+            if not inside:
+                continue
+            found = re.match(r'\s*pin\s*\(\s*"?(\w+)"?\s*\)', line)
+            if found:
+                pin = found[1]
+            found = re.match(r'\s*direction\s*:\s*"?(\w+)"?', line)
+            if found and pin and found[1] in ("output", "inout"):
+                outputs.add(pin)
+    return outputs
+
+
+def tokens(text):
+    """Tokens with their line numbers, comments and attributes left out."""
+    text = re.sub(r"/\*.*?\*/|\(\*.*?\*\)", lambda m: " " * len(m[0].replace("\n", "")) + "\n" * m[0].count("\n"),
+                  text, flags=re.S)
+    text = re.sub(r"//[^\n]*", "", text)
+    out, line, at = [], 1, 0
+    while at < len(text):
+        match = TOKEN.match(text, at)
+        if not match:
+            raise NetlistError(f"line {line}: cannot read {text[at:at + 20].split()[0]!r}")
+        kind = match.lastgroup
+        if kind == "space":
+            line += match[0].count("\n")
+        elif kind == "escaped":
+            out.append(("name", match[0][1:], line))
+        else:
+            out.append((kind, re.sub(r"\s", "", match[0]), line))
+        at = match.end()
+    return out
+
+
+def statements(items):
+    """Token lists split at semicolons; module and endmodule stand alone."""
+    out, current = [], []
+    for item in items:
+        if item[0] == "name" and item[1] == "endmodule" and not current:
+            out.append([item])
+        elif item[1] == ";" and item[0] == "mark":
+            if not current:
+                raise NetlistError(f"line {item[2]}: empty statement")
+            out.append(current)
+            current = []
+        else:
+            current.append(item)
+    if current:
+        raise NetlistError(f"line {current[0][2]}: statement without its ';'")
+    return out
+
+
+def constant_bits(text, line):
+    """Bits of a sized constant, most significant first."""
+    match = re.fullmatch(r"(\d*)'[sS]?([bBoOdDhH])([0-9a-fA-F_xXzZ?]+)", text)
+    width = int(match[1]) if match[1] else 32
+    base, digits = match[2].lower(), match[3].replace("_", "")
+    if re.search(r"[xXzZ?]", digits):
+        raise NetlistError(f"line {line}: constant {text} has unknown or floating bits")
+    value = int(digits, {"b": 2, "o": 8, "d": 10, "h": 16}[base])
+    if value >> width:
+        raise NetlistError(f"line {line}: constant {text} does not fit its width")
+    return [("const", str(value >> bit & 1)) for bit in reversed(range(width))]
+
+
+class Module:
+    def __init__(self, name, ports):
+        self.name = name
+        self.ports = ports          # declared order of the header
+        self.ranges = {}            # name: (msb, lsb)
+        self.directions = {}
+        self.instances = []         # (type, name, {pin: bit or None}, line)
+        self.assigns = []           # (left bits, right bits, line)
+
+    def bits(self, name, line):
+        """Bits of a whole net or port, most significant first."""
+        if name not in self.ranges:
+            return [(name, None)]
+        msb, lsb = self.ranges[name]
+        step = -1 if msb >= lsb else 1
+        return [(name, index) for index in range(msb, lsb + step, step)]
+
+
+class Reader:
+    def __init__(self, items):
+        self.items, self.at = items, 0
+
+    def line(self):
+        return self.items[min(self.at, len(self.items) - 1)][2]
+
+    def peek(self, text=None):
+        if self.at >= len(self.items):
+            return None
+        item = self.items[self.at]
+        return item if text is None or item[1] == text else None
+
+    def take(self, kind=None, text=None):
+        item = self.peek()
+        if item is None or kind and item[0] != kind or text and item[1] != text:
+            want = text or kind or "more"
+            got = repr(item[1]) if item else "the end of the statement"
+            raise NetlistError(f"line {self.line()}: expected {want}, found {got}")
+        self.at += 1
+        return item
+
+    def done(self):
+        if self.at < len(self.items):
+            raise NetlistError(f"line {self.line()}: unexpected {self.items[self.at][1]!r}")
+
+
+def expression(reader, module):
+    """Bits of a net, bit or part select, constant or concatenation, most significant first."""
+    item = reader.peek()
+    if item is None:
+        raise NetlistError(f"line {reader.line()}: expected a net")
+    if item[0] == "constant":
+        reader.take()
+        return constant_bits(item[1], item[2])
+    if item[0] == "number":
+        raise NetlistError(f"line {item[2]}: unsized constant {item[1]}")
+    if reader.peek("{"):
+        reader.take()
+        bits = expression(reader, module)
+        while reader.peek(","):
+            reader.take()
+            bits += expression(reader, module)
+        reader.take("mark", "}")
+        return bits
+    name = reader.take("name")[1]
+    if not reader.peek("["):
+        return module.bits(name, item[2])
+    reader.take()
+    high = int(reader.take("number")[1])
+    low = high
+    if reader.peek(":"):
+        reader.take()
+        low = int(reader.take("number")[1])
+    reader.take("mark", "]")
+    if name not in module.ranges:
+        raise NetlistError(f"line {item[2]}: {name} is indexed but not declared as a bus")
+    msb, lsb = module.ranges[name]
+    if not all(min(msb, lsb) <= index <= max(msb, lsb) for index in (high, low)):
+        raise NetlistError(f"line {item[2]}: {name}[{high}] is outside [{msb}:{lsb}]")
+    step = -1 if high >= low else 1
+    return [(name, index) for index in range(high, low + step, step)]
+
+
+def bit_range(reader):
+    if not reader.peek("["):
+        return None
+    reader.take()
+    msb = int(reader.take("number")[1])
+    reader.take("mark", ":")
+    lsb = int(reader.take("number")[1])
+    reader.take("mark", "]")
+    return msb, lsb
+
+
+def parse(text):
+    """The one module of a flat gate-level netlist."""
+    module = None
+    for statement in statements(tokens(text)):
+        reader = Reader(statement)
+        first = statement[0]
+        word = first[1] if first[0] == "name" else None
+        if word == "module":
+            if module is not None:
+                raise NetlistError(f"line {first[2]}: a second module; the netlist must be flat")
+            reader.take()
+            name = reader.take("name")[1]
+            ports = []
+            if reader.peek("("):
+                reader.take()
+                while not reader.peek(")"):
+                    ports.append(reader.take("name")[1])
+                    if not reader.peek(")"):
+                        reader.take("mark", ",")
+                reader.take("mark", ")")
+            reader.done()
+            module = Module(name, ports)
+        elif module is None:
+            raise NetlistError(f"line {first[2]}: {first[1]!r} outside a module")
+        elif word == "endmodule":
+            reader.take()
+            module.ended = True
+        elif word in ("input", "output", "inout", "wire"):
+            reader.take()
+            span = bit_range(reader)
+            while True:
+                name = reader.take("name")[1]
+                if span:
+                    module.ranges[name] = span
+                if word != "wire":
+                    module.directions[name] = word
+                if not reader.peek(","):
+                    break
+                reader.take()
+            reader.done()
+        elif word == "assign":
+            reader.take()
+            left = expression(reader, module)
+            reader.take("mark", "=")
+            right = expression(reader, module)
+            reader.done()
+            if any(kind == "const" for kind, _ in left):
+                raise NetlistError(f"line {first[2]}: a constant on the left of assign")
+            if len(right) < len(left) and all(kind == "const" for kind, _ in right):
+                right = [("const", "0")] * (len(left) - len(right)) + right
+            if len(left) != len(right):
+                raise NetlistError(f"line {first[2]}: assign of {len(right)} bits to {len(left)}")
+            module.assigns.append((left, right, first[2]))
+        elif first[0] == "name":
+            cell_type = reader.take("name")[1]
+            if reader.peek("#"):
+                raise NetlistError(f"line {first[2]}: parameters on a cell instance")
+            name = reader.take("name")[1]
+            reader.take("mark", "(")
+            pins = {}
+            while not reader.peek(")"):
+                reader.take("mark", ".")
+                pin = reader.take("name")[1]
+                reader.take("mark", "(")
+                bits = None
+                if not reader.peek(")"):
+                    bits = expression(reader, module)
+                    if len(bits) != 1:
+                        raise NetlistError(f"line {reader.line()}: {name}.{pin} takes {len(bits)} bits, not one")
+                    bits = bits[0]
+                reader.take("mark", ")")
+                if pin in pins:
+                    raise NetlistError(f"line {reader.line()}: {name}.{pin} connected twice")
+                pins[pin] = bits
+                if not reader.peek(")"):
+                    reader.take("mark", ",")
+            reader.take("mark", ")")
+            reader.done()
+            module.instances.append((cell_type, name, pins, first[2]))
+        else:
+            raise NetlistError(f"line {first[2]}: cannot read a statement starting with {first[1]!r}")
+    if module is None:
+        raise NetlistError("no module in the netlist")
+    if not getattr(module, "ended", False):
+        raise NetlistError(f"module {module.name} has no endmodule")
+    return module
+
+
+def port_name(module, bit):
+    """A port bit's name in the subcircuit: key_q[3] is key_q3."""
+    name, index = bit
+    return name if index is None else f"{name}{index}"
+
+
+def convert(module, ports, kit, outputs_of=kit_outputs):
+    """Lines of the subcircuit; ports is the subcircuit's port order less vdd and vss."""
+    port_bits = {}
+    for name in module.ports:
+        if name not in module.directions:
+            raise NetlistError(f"port {name} of {module.name} has no direction")
+        for bit in module.bits(name, 0):
+            port_bits[bit] = port_name(module, bit)
+
+    # nets joined by assigns; each group is named after its constant, else its first port
+    parent = {}
+
+    def find(bit):
+        parent.setdefault(bit, bit)
+        while parent[bit] != bit:
+            parent[bit] = parent[parent[bit]]
+            bit = parent[bit]
+        return bit
+
+    for left, right, _ in module.assigns:
+        for one, other in zip(left, right):
+            parent[find(one)] = find(other)
+    groups = {}
+    for bit in list(parent):
+        groups.setdefault(find(bit), []).append(bit)
+    order = {name: index for index, name in enumerate(ports)}
+    names, links, used = {}, [], {name.lower() for name in ports} | {"vdd", "vss"}
+
+    def local(bit):
+        name, index = bit
+        text = re.sub(r"\W", "_", name if index is None else f"{name}_{index}").strip("_") or "net"
+        text = "n_" + text
+        while text.lower() in used:
+            text += "_"
+        used.add(text.lower())
+        return text
+
+    for members in groups.values():
+        constants = sorted({CONSTANT[value] for kind, value in members if kind == "const"})
+        if len(constants) > 1:
+            raise NetlistError("an assign ties vdd to vss")
+        joined = sorted((port_bits[bit] for bit in members if bit in port_bits), key=order.get)
+        head = constants[0] if constants else joined[0] if joined else local(members[0])
+        for bit in members:
+            names[bit] = port_bits.get(bit, head)
+        # a port that shares its net with another port or a rail, through a 0 V source
+        for port in joined:
+            if port != head:
+                links.append((port, head))
+
+    def net(bit):
+        if bit[0] == "const":
+            return CONSTANT[bit[1]]
+        if bit not in names:
+            names[bit] = port_bits.get(bit) or local(bit)
+        return names[bit]
+
+    out, touched = [], set()
+    for cell_type, name, pins, line in module.instances:
+        if cell_type not in kit:
+            raise NetlistError(f"line {line}: {cell_type} is not a cell of the kit")
+        order_of_pins = kit[cell_type]
+        if unknown := sorted(set(pins) - set(order_of_pins)):
+            raise NetlistError(f"line {line}: {cell_type} has no pin {', '.join(unknown)}")
+        nodes = []
+        for pin in order_of_pins:
+            if pin in pins and pins[pin] is not None:
+                nodes.append(net(pins[pin]))
+                touched.add(nodes[-1])
+            elif pin in SUPPLY and pin not in pins:
+                nodes.append(SUPPLY[pin])
+            elif pin in outputs_of(cell_type):
+                nodes.append(local((f"{name}_{pin}_open", None)))
+            else:
+                raise NetlistError(f"line {line}: input {pin} of {name} ({cell_type}) is unconnected")
+        label = "X" + re.sub(r"\W", "_", name).strip("_")
+        while label.lower() in used:
+            label += "_"
+        used.add(label.lower())
+        out += wrap(f"{label} {' '.join(nodes)} {cell_type}")
+    for port, head in links:
+        touched.update((port, head))
+    if sorted(port_bits.values()) != sorted(ports):
+        missing = sorted(set(ports) - set(port_bits.values()))
+        extra = sorted(set(port_bits.values()) - set(ports))
+        raise NetlistError(f"module {module.name} ports differ from the subcircuit's: missing {missing}, extra {extra}")
+    if unconnected := [port for port in ports if port not in touched]:
+        raise NetlistError(f"port {', '.join(unconnected)} connected to nothing")
+    for number, (port, head) in enumerate(links):
+        out.append(f"Vassign{number} {port} {head} 0")
+    return out
+
+
+def text_for(path, ports=INPUTS + OUTPUTS, subcircuit=SUBCIRCUIT, kit_spice=KIT_SPICE, outputs_of=kit_outputs):
+    source = Path(path).read_text(errors="replace")
+    module = parse(source)
+    kit = kit_ports(kit_spice)
+    body = convert(module, ports, kit, outputs_of)
+    made = re.search(r"/\*\s*(Generated by [^*]*?)\s*\*/", source)
+    types = sorted({cell_type for cell_type, *_ in module.instances})
+    out = [f"* {subcircuit}: module {module.name} of {path} on the kit's standard cells",
+           f"* (typed out by scripts/gen_seq_cells.py; edit the script or remake {path}, not this file)"]
+    if made:
+        out.append(f"* {path}: {made[1].strip()}")
+    out += [f"* {len(module.instances)} instances of {len(types)} kit cells; pin order from {kit_spice}",
+            "* The kit's cell subcircuits are not copied here: signoff supplies them from the kit's SPICE.", ""]
+    out += wrap(f".subckt {subcircuit} " + " ".join(list(ports) + ["vdd", "vss"]))
+    out += body + [f".ends {subcircuit}"]
+    return "\n".join(out) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("netlist")
+    parser.add_argument("--kit-spice", default=str(KIT_SPICE))
+    args = parser.parse_args()
+    try:
+        sys.stdout.write(text_for(args.netlist, kit_spice=args.kit_spice))
+    except (NetlistError, OSError) as error:
+        print(f"{args.netlist}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
