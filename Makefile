@@ -5,12 +5,12 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 IVERILOG ?= iverilog
 CONFIG := signoff/buscam.toml
 RTL := rtl/buscam_seq.sv rtl/buscam_seq_cosim.sv
-MACRO_BENCHES := benches/search.sp benches/search150.sp benches/energy.sp benches/sleep.sp benches/wake.sp \
-	benches/miss.sp benches/step.sp
+MACRO_BENCHES := benches/search.sp benches/search150.sp benches/search_cells.sp benches/energy.sp benches/sleep.sp \
+	benches/wake.sp benches/miss.sp benches/step.sp
 
-.PHONY: all netlists rtl layout layout-png seq search test pytest signoff pending clean crossings step-mismatch
+.PHONY: all netlists seq-cells rtl layout layout-png seq search test pytest signoff pending clean crossings step-mismatch
 
-all: netlists rtl layout
+all: netlists seq-cells rtl layout
 
 # generated netlists and benches, committed beside their generators
 netlists: spice/tcam_word.sp spice/buscam_core.sp spice/buscam_seq_cosim.sp $(MACRO_BENCHES)
@@ -26,6 +26,13 @@ spice/buscam_seq_cosim.sp: scripts/gen_seq_cosim.py scripts/spice_text.py
 
 $(MACRO_BENCHES) &: scripts/gen_macro_benches.py scripts/spice_text.py
 	$(PYTHON) $< benches
+
+# the sequencer's gate-level netlist from the flow on the kit's standard-cell SPICE, never committed
+seq-cells: build/flow/buscam_seq_cells.sp
+
+build/flow/buscam_seq_cells.sp: build/flow/buscam_seq.v scripts/gen_seq_cells.py scripts/gen_seq_cosim.py scripts/spice_text.py
+	$(PYTHON) scripts/gen_seq_cells.py $< > $@.part
+	mv $@.part $@
 
 # drawn ml_slice4, never committed; Python with the klayout module
 layout: build/gds/ml_slice4.gds

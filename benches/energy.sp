@@ -3,29 +3,30 @@
 .include $ROOT/spice/tcam_word.sp
 .include $ROOT/spice/ml_slice.sp
 .include $ROOT/spice/buscam_core.sp
-.include $ROOT/spice/buscam_seq_cosim.sp
+.include $ROOT/build/flow/buscam_seq_cells.sp
 
 .csparam vhalf={vdd/2}
 .csparam vsupply={vdd}
 
-* with d_cosim in the circuit ngspice falls back to Sparse 1.3, which takes 1.7 times as long
-* here as KLU, so KLU is asked for by name
+* ngspice takes Sparse 1.3 here unless KLU is asked for by name
 .options klu
 
 * supply through 1 Ohm
 Vsupply vdd_src 0 {vdd}
 Rsupply vdd_src vdd 1
+* the sequencer's share
+Vseq vdd vdd_seq 0
 
-* clock through 50 Ohm, 200 ps edges
+* clock through 50 Ohm, 200 ps edges; inputs change 0.2 ns after each rising edge
 Vclk clk_src 0 pulse(0 {vdd} 9.9000n 0.2n 0.2n 4.8000n 10.0000n)
 Rclk clk_src clk_pin 50
 
 * input pins through 50 Ohm
 Vrst_n rst_n_src 0 pwl(0.000n {0} 3.000n {0} 3.200n {vdd})
 Rrst_n rst_n_src rst_n 50
-Vsleep sleep_src 0 pwl(0.000n {vdd} 11.000n {vdd} 11.200n {0})
+Vsleep sleep_src 0 pwl(0.000n {vdd} 10.200n {vdd} 10.400n {0})
 Rsleep sleep_src sleep 50
-Vop0 op0_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd} 71.000n {vdd} 71.200n {0})
+Vop0 op0_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd} 70.200n {vdd} 70.400n {0})
 Rop0 op0_src op0 50
 Vop1 op1_src 0 pwl(0.000n {0})
 Rop1 op1_src op1 50
@@ -99,85 +100,85 @@ Vcare14 care14_src 0 pwl(0.000n {0})
 Rcare14 care14_src care14 50
 Vcare15 care15_src 0 pwl(0.000n {0})
 Rcare15 care15_src care15 50
-Vkey0 key0_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 61.000n {0}
-+ 61.200n {vdd})
+Vkey0 key0_src 0 pwl(0.000n {0} 40.200n {0} 40.400n {vdd} 50.200n {vdd} 50.400n {0} 60.200n {0}
++ 60.400n {vdd})
 Rkey0 key0_src key0 50
-Vkey1 key1_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 61.000n {0}
-+ 61.200n {vdd})
+Vkey1 key1_src 0 pwl(0.000n {0} 40.200n {0} 40.400n {vdd} 50.200n {vdd} 50.400n {0} 60.200n {0}
++ 60.400n {vdd})
 Rkey1 key1_src key1 50
-Vkey2 key2_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 61.000n {0}
-+ 61.200n {vdd})
+Vkey2 key2_src 0 pwl(0.000n {0} 40.200n {0} 40.400n {vdd} 50.200n {vdd} 50.400n {0} 60.200n {0}
++ 60.400n {vdd})
 Rkey2 key2_src key2 50
-Vkey3 key3_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 61.000n {0}
-+ 61.200n {vdd})
+Vkey3 key3_src 0 pwl(0.000n {0} 40.200n {0} 40.400n {vdd} 50.200n {vdd} 50.400n {0} 60.200n {0}
++ 60.400n {vdd})
 Rkey3 key3_src key3 50
-Vkey4 key4_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 61.000n {0}
-+ 61.200n {vdd})
+Vkey4 key4_src 0 pwl(0.000n {0} 40.200n {0} 40.400n {vdd} 50.200n {vdd} 50.400n {0} 60.200n {0}
++ 60.400n {vdd})
 Rkey4 key4_src key4 50
-Vkey5 key5_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 61.000n {0}
-+ 61.200n {vdd})
+Vkey5 key5_src 0 pwl(0.000n {0} 40.200n {0} 40.400n {vdd} 50.200n {vdd} 50.400n {0} 60.200n {0}
++ 60.400n {vdd})
 Rkey5 key5_src key5 50
-Vkey6 key6_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 61.000n {0}
-+ 61.200n {vdd})
+Vkey6 key6_src 0 pwl(0.000n {0} 40.200n {0} 40.400n {vdd} 50.200n {vdd} 50.400n {0} 60.200n {0}
++ 60.400n {vdd})
 Rkey6 key6_src key6 50
-Vkey7 key7_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 61.000n {0}
-+ 61.200n {vdd})
+Vkey7 key7_src 0 pwl(0.000n {0} 40.200n {0} 40.400n {vdd} 50.200n {vdd} 50.400n {0} 60.200n {0}
++ 60.400n {vdd})
 Rkey7 key7_src key7 50
-Vkey8 key8_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 61.000n {0}
-+ 61.200n {vdd})
+Vkey8 key8_src 0 pwl(0.000n {0} 40.200n {0} 40.400n {vdd} 50.200n {vdd} 50.400n {0} 60.200n {0}
++ 60.400n {vdd})
 Rkey8 key8_src key8 50
-Vkey9 key9_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 61.000n {0}
-+ 61.200n {vdd})
+Vkey9 key9_src 0 pwl(0.000n {0} 40.200n {0} 40.400n {vdd} 50.200n {vdd} 50.400n {0} 60.200n {0}
++ 60.400n {vdd})
 Rkey9 key9_src key9 50
-Vkey10 key10_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 61.000n {0}
-+ 61.200n {vdd})
+Vkey10 key10_src 0 pwl(0.000n {0} 40.200n {0} 40.400n {vdd} 50.200n {vdd} 50.400n {0} 60.200n {0}
++ 60.400n {vdd})
 Rkey10 key10_src key10 50
-Vkey11 key11_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 61.000n {0}
-+ 61.200n {vdd})
+Vkey11 key11_src 0 pwl(0.000n {0} 40.200n {0} 40.400n {vdd} 50.200n {vdd} 50.400n {0} 60.200n {0}
++ 60.400n {vdd})
 Rkey11 key11_src key11 50
-Vkey12 key12_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 61.000n {0}
-+ 61.200n {vdd})
+Vkey12 key12_src 0 pwl(0.000n {0} 40.200n {0} 40.400n {vdd} 50.200n {vdd} 50.400n {0} 60.200n {0}
++ 60.400n {vdd})
 Rkey12 key12_src key12 50
-Vkey13 key13_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 61.000n {0}
-+ 61.200n {vdd})
+Vkey13 key13_src 0 pwl(0.000n {0} 40.200n {0} 40.400n {vdd} 50.200n {vdd} 50.400n {0} 60.200n {0}
++ 60.400n {vdd})
 Rkey13 key13_src key13 50
-Vkey14 key14_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 61.000n {0}
-+ 61.200n {vdd})
+Vkey14 key14_src 0 pwl(0.000n {0} 40.200n {0} 40.400n {vdd} 50.200n {vdd} 50.400n {0} 60.200n {0}
++ 60.400n {vdd})
 Rkey14 key14_src key14 50
-Vkey15 key15_src 0 pwl(0.000n {0} 41.000n {0} 41.200n {vdd} 51.000n {vdd} 51.200n {0} 61.000n {0}
-+ 61.200n {vdd})
+Vkey15 key15_src 0 pwl(0.000n {0} 40.200n {0} 40.400n {vdd} 50.200n {vdd} 50.400n {0} 60.200n {0}
++ 60.400n {vdd})
 Rkey15 key15_src key15 50
-Vkcare0 kcare0_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkcare0 kcare0_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkcare0 kcare0_src kcare0 50
-Vkcare1 kcare1_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkcare1 kcare1_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkcare1 kcare1_src kcare1 50
-Vkcare2 kcare2_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkcare2 kcare2_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkcare2 kcare2_src kcare2 50
-Vkcare3 kcare3_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkcare3 kcare3_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkcare3 kcare3_src kcare3 50
-Vkcare4 kcare4_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkcare4 kcare4_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkcare4 kcare4_src kcare4 50
-Vkcare5 kcare5_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkcare5 kcare5_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkcare5 kcare5_src kcare5 50
-Vkcare6 kcare6_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkcare6 kcare6_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkcare6 kcare6_src kcare6 50
-Vkcare7 kcare7_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkcare7 kcare7_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkcare7 kcare7_src kcare7 50
-Vkcare8 kcare8_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkcare8 kcare8_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkcare8 kcare8_src kcare8 50
-Vkcare9 kcare9_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkcare9 kcare9_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkcare9 kcare9_src kcare9 50
-Vkcare10 kcare10_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkcare10 kcare10_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkcare10 kcare10_src kcare10 50
-Vkcare11 kcare11_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkcare11 kcare11_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkcare11 kcare11_src kcare11 50
-Vkcare12 kcare12_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkcare12 kcare12_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkcare12 kcare12_src kcare12 50
-Vkcare13 kcare13_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkcare13 kcare13_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkcare13 kcare13_src kcare13 50
-Vkcare14 kcare14_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkcare14 kcare14_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkcare14 kcare14_src kcare14 50
-Vkcare15 kcare15_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkcare15 kcare15_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkcare15 kcare15_src kcare15 50
 
 * sequencer and macro
@@ -192,7 +193,7 @@ Xseq clk rst_n sleep op0 op1 addr0 addr1 addr2 data0 data1 data2 data3 data4 dat
 + data_q6 data_q7 data_q8 data_q9 data_q10 data_q11 data_q12 data_q13 data_q14 data_q15 care_q0
 + care_q1 care_q2 care_q3 care_q4 care_q5 care_q6 care_q7 care_q8 care_q9 care_q10 care_q11 care_q12
 + care_q13 care_q14 care_q15 wl_req0 wl_req1 wl_req2 wl_req3 wl_req4 wl_req5 wl_req6 wl_req7 wake1
-+ wake2 awake ready run vdd 0 buscam_seq_cosim
++ wake2 awake ready run vdd_seq 0 buscam_seq_cells
 Xcore clk_pin sleep run clk eval wen key_q0 key_q1 key_q2 key_q3 key_q4 key_q5 key_q6 key_q7 key_q8
 + key_q9 key_q10 key_q11 key_q12 key_q13 key_q14 key_q15 kcare_q0 kcare_q1 kcare_q2 kcare_q3
 + kcare_q4 kcare_q5 kcare_q6 kcare_q7 kcare_q8 kcare_q9 kcare_q10 kcare_q11 kcare_q12 kcare_q13
@@ -536,9 +537,13 @@ let wrong = abs(g3w7 - 0)
 let bit_errors = bit_errors + 1 - (1 - wrong) * open3
 echo "key 3: ffff/ffff expected 00000000 latched $&g3w0 $&g3w1 $&g3w2 $&g3w3 $&g3w4 $&g3w5 $&g3w6 $&g3w7"
 meas tran charge integ i(Vsupply) from=60.000n to=80.000n
-let energy_pj = -charge * vsupply / 2 * 1e12
+meas tran charge_seq integ i(Vseq) from=60.000n to=80.000n
+let search_pj = -charge * vsupply / 2 * 1e12
+let seq_pj = charge_seq * vsupply / 2 * 1e12
+let core_pj = search_pj - seq_pj
 echo "bit_errors = $&bit_errors"
-* the sequencer runs in d_cosim and draws no supply current, so this is the core's share alone
-echo "search_core_pj = $&energy_pj"
+echo "search_pj = $&search_pj"
+echo "seq_pj = $&seq_pj"
+echo "core_pj = $&core_pj"
 .endc
 .end

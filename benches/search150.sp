@@ -16,7 +16,7 @@
 Vsupply vdd_src 0 {vdd}
 Rsupply vdd_src vdd 1
 
-* clock through 50 Ohm, 200 ps edges
+* clock through 50 Ohm, 200 ps edges; inputs change 1.0 ns after each rising edge
 Vclk clk_src 0 pulse(0 {vdd} 9.9000n 0.2n 0.2n 3.1333n 6.6667n)
 Rclk clk_src clk_pin 50
 

@@ -3,20 +3,21 @@
 .include $ROOT/spice/tcam_word.sp
 .include $ROOT/spice/ml_slice.sp
 .include $ROOT/spice/buscam_core.sp
-.include $ROOT/spice/buscam_seq_cosim.sp
+.include $ROOT/build/flow/buscam_seq_cells.sp
 
 .csparam vhalf={vdd/2}
 .csparam vsupply={vdd}
 
-* with d_cosim in the circuit ngspice falls back to Sparse 1.3, which takes 1.7 times as long
-* here as KLU, so KLU is asked for by name
+* ngspice takes Sparse 1.3 here unless KLU is asked for by name
 .options klu
 
 * supply through 1 Ohm
 Vsupply vdd_src 0 {vdd}
 Rsupply vdd_src vdd 1
+* the sequencer's share
+Vseq vdd vdd_seq 0
 
-* clock through 50 Ohm, 200 ps edges
+* clock through 50 Ohm, 200 ps edges; inputs change 0.2 ns after each rising edge
 Vclk clk_src 0 pwl(0.0000n {0} 9.9000n {0} 10.1000n {vdd} 14.9000n {vdd} 15.1000n {0} 19.9000n {0}
 + 20.1000n {vdd} 24.9000n {vdd} 25.1000n {0} 29.9000n {0} 30.1000n {vdd} 34.9000n {vdd} 35.1000n {0}
 + 39.9000n {0} 40.1000n {vdd} 44.9000n {vdd} 45.1000n {0} 49.9000n {0} 50.1000n {vdd} 54.9000n {vdd}
@@ -30,9 +31,9 @@ Rclk clk_src clk_pin 50
 * input pins through 50 Ohm
 Vrst_n rst_n_src 0 pwl(0.000n {0} 3.000n {0} 3.200n {vdd})
 Rrst_n rst_n_src rst_n 50
-Vsleep sleep_src 0 pwl(0.000n {vdd} 11.000n {vdd} 11.200n {0} 51.000n {0} 51.200n {vdd})
+Vsleep sleep_src 0 pwl(0.000n {vdd} 10.200n {vdd} 10.400n {0} 50.200n {0} 50.400n {vdd})
 Rsleep sleep_src sleep 50
-Vop0 op0_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd} 41.000n {vdd} 41.200n {0})
+Vop0 op0_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd} 40.200n {vdd} 40.400n {0})
 Rop0 op0_src op0 50
 Vop1 op1_src 0 pwl(0.000n {0})
 Rop1 op1_src op1 50
@@ -106,9 +107,9 @@ Vcare14 care14_src 0 pwl(0.000n {0})
 Rcare14 care14_src care14 50
 Vcare15 care15_src 0 pwl(0.000n {0})
 Rcare15 care15_src care15 50
-Vkey0 key0_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkey0 key0_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkey0 key0_src key0 50
-Vkey1 key1_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkey1 key1_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkey1 key1_src key1 50
 Vkey2 key2_src 0 pwl(0.000n {0})
 Rkey2 key2_src key2 50
@@ -118,57 +119,57 @@ Vkey4 key4_src 0 pwl(0.000n {0})
 Rkey4 key4_src key4 50
 Vkey5 key5_src 0 pwl(0.000n {0})
 Rkey5 key5_src key5 50
-Vkey6 key6_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkey6 key6_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkey6 key6_src key6 50
-Vkey7 key7_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkey7 key7_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkey7 key7_src key7 50
-Vkey8 key8_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkey8 key8_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkey8 key8_src key8 50
 Vkey9 key9_src 0 pwl(0.000n {0})
 Rkey9 key9_src key9 50
-Vkey10 key10_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkey10 key10_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkey10 key10_src key10 50
 Vkey11 key11_src 0 pwl(0.000n {0})
 Rkey11 key11_src key11 50
 Vkey12 key12_src 0 pwl(0.000n {0})
 Rkey12 key12_src key12 50
-Vkey13 key13_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkey13 key13_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkey13 key13_src key13 50
 Vkey14 key14_src 0 pwl(0.000n {0})
 Rkey14 key14_src key14 50
-Vkey15 key15_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkey15 key15_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkey15 key15_src key15 50
-Vkcare0 kcare0_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkcare0 kcare0_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkcare0 kcare0_src kcare0 50
-Vkcare1 kcare1_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkcare1 kcare1_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkcare1 kcare1_src kcare1 50
-Vkcare2 kcare2_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkcare2 kcare2_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkcare2 kcare2_src kcare2 50
-Vkcare3 kcare3_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkcare3 kcare3_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkcare3 kcare3_src kcare3 50
-Vkcare4 kcare4_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkcare4 kcare4_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkcare4 kcare4_src kcare4 50
-Vkcare5 kcare5_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkcare5 kcare5_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkcare5 kcare5_src kcare5 50
-Vkcare6 kcare6_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkcare6 kcare6_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkcare6 kcare6_src kcare6 50
-Vkcare7 kcare7_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkcare7 kcare7_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkcare7 kcare7_src kcare7 50
-Vkcare8 kcare8_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkcare8 kcare8_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkcare8 kcare8_src kcare8 50
-Vkcare9 kcare9_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkcare9 kcare9_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkcare9 kcare9_src kcare9 50
-Vkcare10 kcare10_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkcare10 kcare10_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkcare10 kcare10_src kcare10 50
-Vkcare11 kcare11_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkcare11 kcare11_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkcare11 kcare11_src kcare11 50
-Vkcare12 kcare12_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkcare12 kcare12_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkcare12 kcare12_src kcare12 50
-Vkcare13 kcare13_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkcare13 kcare13_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkcare13 kcare13_src kcare13 50
-Vkcare14 kcare14_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkcare14 kcare14_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkcare14 kcare14_src kcare14 50
-Vkcare15 kcare15_src 0 pwl(0.000n {0} 31.000n {0} 31.200n {vdd})
+Vkcare15 kcare15_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkcare15 kcare15_src kcare15 50
 
 * sequencer and macro
@@ -183,7 +184,7 @@ Xseq clk rst_n sleep op0 op1 addr0 addr1 addr2 data0 data1 data2 data3 data4 dat
 + data_q6 data_q7 data_q8 data_q9 data_q10 data_q11 data_q12 data_q13 data_q14 data_q15 care_q0
 + care_q1 care_q2 care_q3 care_q4 care_q5 care_q6 care_q7 care_q8 care_q9 care_q10 care_q11 care_q12
 + care_q13 care_q14 care_q15 wl_req0 wl_req1 wl_req2 wl_req3 wl_req4 wl_req5 wl_req6 wl_req7 wake1
-+ wake2 awake ready run vdd 0 buscam_seq_cosim
++ wake2 awake ready run vdd_seq 0 buscam_seq_cells
 Xcore clk_pin sleep run clk eval wen key_q0 key_q1 key_q2 key_q3 key_q4 key_q5 key_q6 key_q7 key_q8
 + key_q9 key_q10 key_q11 key_q12 key_q13 key_q14 key_q15 kcare_q0 kcare_q1 kcare_q2 kcare_q3
 + kcare_q4 kcare_q5 kcare_q6 kcare_q7 kcare_q8 kcare_q9 kcare_q10 kcare_q11 kcare_q12 kcare_q13
@@ -389,9 +390,15 @@ meas tran q_run integ i(Vsupply) from=100.000n to=130.000n
 meas tran q_stop integ i(Vsupply) from=150.000n to=180.000n
 let idd_run_ua = -q_run / 3.0000e-08 * 1e6
 let idd_stop_ua = -q_stop / 3.0000e-08 * 1e6
+meas tran q_seq_run integ i(Vseq) from=100.000n to=130.000n
+meas tran q_seq_stop integ i(Vseq) from=150.000n to=180.000n
+let seq_run_ua = q_seq_run / 3.0000e-08 * 1e6
+let seq_stop_ua = q_seq_stop / 3.0000e-08 * 1e6
 let idd_ua = idd_run_ua
+let idd_seq_ua = seq_run_ua
 if idd_stop_ua gt idd_run_ua
   let idd_ua = idd_stop_ua
+  let idd_seq_ua = seq_stop_ua
 end
 let nonzero_matches = 0
 meas tran p0w0 find v(match0) at=100.000n
@@ -460,8 +467,11 @@ meas tran p3w7 find v(match7) at=180.000n
 let nonzero_matches = nonzero_matches + (p3w7 gt vhalf)
 echo "idd_run_ua = $&idd_run_ua"
 echo "idd_stop_ua = $&idd_stop_ua"
-* the sequencer runs in d_cosim and draws no supply current, so this is the core's share alone
-echo "idd_core_ua = $&idd_ua"
+echo "seq_run_ua = $&seq_run_ua"
+echo "seq_stop_ua = $&seq_stop_ua"
+* the whole macro and the sequencer's share of it, in the window with the higher current
+echo "idd_ua = $&idd_ua"
+echo "idd_seq_ua = $&idd_seq_ua"
 echo "nonzero_matches = $&nonzero_matches"
 .endc
 .end

@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Types out the macro benches (search, search150, energy, sleep, wake) and the line benches (miss, step).
+"""Types out the macro benches (search, search150, search_cells, energy, sleep, wake) and the line benches (miss, step).
 
 Usage: python3 scripts/gen_macro_benches.py benches/
-A macro bench runs the analog macro (buscam_core) with the sequencer through d_cosim. Inputs change
-exactly one input hold time after the clk pin's rising edge, through 50 Ohm with 200 ps edges.
+A macro bench runs the analog macro (buscam_core) with the sequencer, through d_cosim or as its
+gate-level netlist on the kit's standard cells (buscam_seq_cells, built by make from the flow's
+netlist). Inputs change exactly one input hold time after the clk pin's rising edge, through 50 Ohm
+with 200 ps edges.
 A line bench runs one word on a slice of the drawn ml_slice4 with the periphery that drives them,
 the sequencer's outputs as sources through 2 kOhm with 150 ps edges, and the other seven words as
 loads.
@@ -16,7 +18,11 @@ from spice_text import wrap
 
 WORDS = 8
 COLUMNS = 16
+# d_cosim samples its inputs with no delay behind clk_buf, so its benches keep the long hold
 HOLD_NS = 1.0
+# the datasheet's input hold at the clk pin, for the sequencer on standard cells
+CELLS_HOLD_NS = 0.2
+CELLS_NETLIST = "build/flow/buscam_seq_cells.sp"
 EDGE_NS = 0.2
 FIRST_EDGE_NS = 10.0
 MASK = (1 << COLUMNS) - 1
@@ -63,8 +69,10 @@ assert all(WORD_SET[index][0] ^ WORD_SET[index + 1][0] == MASK for index in rang
 class Program:
     """Cycle-by-cycle values of the macro's input pins, sampled at rising edges 0, 1, 2, ..."""
 
-    def __init__(self, period_ns):
+    def __init__(self, period_ns, cells=False):
         self.period = period_ns
+        self.cells = cells
+        self.hold = CELLS_HOLD_NS if cells else HOLD_NS
         self.cycles = []  # values that the edge of each cycle samples
         self.pins = {"rst_n": 1, "sleep": 1, "op": 0, "addr": 0, "data": 0, "care": 0, "key": 0, "kcare": 0}
         self.searches = []  # (edge, key, kcare)
@@ -119,7 +127,7 @@ class Program:
         points = [(0.0, values[0])]
         for index in range(1, len(values)):
             if values[index] != values[index - 1]:
-                start = self.edge(index - 1) + HOLD_NS
+                start = self.edge(index - 1) + self.hold
                 points.append((start, values[index - 1]))
                 points.append((start + EDGE_NS, values[index]))
         return points
@@ -158,13 +166,22 @@ class Program:
 
 def header(title, program):
     out = [f"* {title} (typed out by scripts/gen_macro_benches.py; edit the script, not this file)", ""]
-    out += [".include $ROOT/spice/tcam_word.sp", ".include $ROOT/spice/ml_slice.sp",
-            ".include $ROOT/spice/buscam_core.sp", ".include $ROOT/spice/buscam_seq_cosim.sp", ""]
-    out += [".csparam vhalf={vdd/2}", ".csparam vsupply={vdd}", "",
-            "* with d_cosim in the circuit ngspice falls back to Sparse 1.3, which takes 1.7 times as long",
-            "* here as KLU, so KLU is asked for by name",
-            ".options klu", "", "* supply through 1 Ohm",
-            "Vsupply vdd_src 0 {vdd}", "Rsupply vdd_src vdd 1", "", "* clock through 50 Ohm, 200 ps edges"]
+    out += [".include $ROOT/spice/tcam_word.sp", ".include $ROOT/spice/ml_slice.sp", ".include $ROOT/spice/buscam_core.sp"]
+    if program.cells:
+        # signoff supplies the kit cells' subcircuits from the kit's SPICE
+        out += [f".include $ROOT/{CELLS_NETLIST}", ""]
+        out += [".csparam vhalf={vdd/2}", ".csparam vsupply={vdd}", "",
+                "* ngspice takes Sparse 1.3 here unless KLU is asked for by name", ".options klu", ""]
+    else:
+        out += [".include $ROOT/spice/buscam_seq_cosim.sp", ""]
+        out += [".csparam vhalf={vdd/2}", ".csparam vsupply={vdd}", "",
+                "* with d_cosim in the circuit ngspice falls back to Sparse 1.3, which takes 1.7 times as long",
+                "* here as KLU, so KLU is asked for by name",
+                ".options klu", ""]
+    out += ["* supply through 1 Ohm", "Vsupply vdd_src 0 {vdd}", "Rsupply vdd_src vdd 1"]
+    if program.cells:
+        out += ["* the sequencer's share", "Vseq vdd vdd_seq 0"]
+    out += ["", f"* clock through 50 Ohm, 200 ps edges; inputs change {program.hold} ns after each rising edge"]
     out += program.clock()
     out.append("")
     out += program.sources()
@@ -175,13 +192,14 @@ def header(title, program):
            + [f"key{i}" for i in range(COLUMNS)] + [f"kcare{i}" for i in range(COLUMNS)]
            + ["eval", "wen"] + [f"key_q{i}" for i in range(COLUMNS)] + [f"kcare_q{i}" for i in range(COLUMNS)]
            + [f"data_q{i}" for i in range(COLUMNS)] + [f"care_q{i}" for i in range(COLUMNS)]
-           + [f"wl_req{i}" for i in range(WORDS)] + ["wake1", "wake2", "awake", "ready", "run", "vdd", "0"])
+           + [f"wl_req{i}" for i in range(WORDS)] + ["wake1", "wake2", "awake", "ready", "run"]
+           + (["vdd_seq", "0"] if program.cells else ["vdd", "0"]))
     core = (["clk_pin", "sleep", "run", "clk", "eval", "wen"] + [f"key_q{i}" for i in range(COLUMNS)]
             + [f"kcare_q{i}" for i in range(COLUMNS)] + [f"data_q{i}" for i in range(COLUMNS)]
             + [f"care_q{i}" for i in range(COLUMNS)] + [f"wl_req{i}" for i in range(WORDS)]
             + ["wake1", "wake2", "awake"] + [f"match{i}" for i in range(WORDS)] + ["vdd", "0"])
     out.append("* sequencer and macro")
-    out += wrap("Xseq " + " ".join(seq) + " buscam_seq_cosim")
+    out += wrap("Xseq " + " ".join(seq) + (" buscam_seq_cells" if program.cells else " buscam_seq_cosim"))
     out += wrap("Xcore " + " ".join(core) + " buscam_core")
     out.append("")
     out.append("* output pin loads")
@@ -247,8 +265,8 @@ def search_checks(program, label="key"):
     return out
 
 
-def search_bench(period_ns, title):
-    program = Program(period_ns)
+def search_bench(period_ns, title, cells=False):
+    program = Program(period_ns, cells)
     program.wake()
     for addr, (data, care) in enumerate(WORD_SET):
         program.write(addr, data, care)
@@ -263,7 +281,7 @@ def search_bench(period_ns, title):
 
 
 def energy_bench():
-    program = Program(10.0)
+    program = Program(10.0, cells=True)
     program.wake()
     for _ in range(2):
         for key, kcare in ALL_MISS_KEYS:
@@ -276,10 +294,12 @@ def energy_bench():
     out += contents(core_word, WORD_SET) + [""] + control_start(program)
     out += search_checks(program)
     out += [f"meas tran charge integ i(Vsupply) from={start:.3f}n to={end:.3f}n",
-            "let energy_pj = -charge * vsupply / 2 * 1e12",
+            f"meas tran charge_seq integ i(Vseq) from={start:.3f}n to={end:.3f}n",
+            "let search_pj = -charge * vsupply / 2 * 1e12",
+            "let seq_pj = charge_seq * vsupply / 2 * 1e12",
+            "let core_pj = search_pj - seq_pj",
             'echo "bit_errors = $&bit_errors"',
-            "* the sequencer runs in d_cosim and draws no supply current, so this is the core's share alone",
-            'echo "search_core_pj = $&energy_pj"', ".endc", ".end"]
+            'echo "search_pj = $&search_pj"', 'echo "seq_pj = $&seq_pj"', 'echo "core_pj = $&core_pj"', ".endc", ".end"]
     return out
 
 
@@ -291,7 +311,7 @@ def power_down(program):
 
 
 def sleep_bench():
-    program = Program(10.0)
+    program = Program(10.0, cells=True)
     program.wake()
     key, kcare = KEY_SET[0]
     program.search(key, kcare)
@@ -309,21 +329,28 @@ def sleep_bench():
             f"meas tran q_stop integ i(Vsupply) from={stopped[0]:.3f}n to={stopped[1]:.3f}n",
             f"let idd_run_ua = -q_run / {(running[1] - running[0]) * 1e-9:.4e} * 1e6",
             f"let idd_stop_ua = -q_stop / {(stopped[1] - stopped[0]) * 1e-9:.4e} * 1e6",
-            "let idd_ua = idd_run_ua", "if idd_stop_ua gt idd_run_ua", "  let idd_ua = idd_stop_ua", "end",
+            f"meas tran q_seq_run integ i(Vseq) from={running[0]:.3f}n to={running[1]:.3f}n",
+            f"meas tran q_seq_stop integ i(Vseq) from={stopped[0]:.3f}n to={stopped[1]:.3f}n",
+            f"let seq_run_ua = q_seq_run / {(running[1] - running[0]) * 1e-9:.4e} * 1e6",
+            f"let seq_stop_ua = q_seq_stop / {(stopped[1] - stopped[0]) * 1e-9:.4e} * 1e6",
+            "let idd_ua = idd_run_ua", "let idd_seq_ua = seq_run_ua",
+            "if idd_stop_ua gt idd_run_ua", "  let idd_ua = idd_stop_ua", "  let idd_seq_ua = seq_stop_ua", "end",
             "let nonzero_matches = 0"]
     for number, at in enumerate([running[0], running[1], stopped[0], stopped[1]]):
         for word in range(WORDS):
             out.append(f"meas tran p{number}w{word} find v(match{word}) at={at:.3f}n")
             out.append(f"let nonzero_matches = nonzero_matches + (p{number}w{word} gt vhalf)")
     out += ['echo "idd_run_ua = $&idd_run_ua"', 'echo "idd_stop_ua = $&idd_stop_ua"',
-            "* the sequencer runs in d_cosim and draws no supply current, so this is the core's share alone",
-            'echo "idd_core_ua = $&idd_ua"', 'echo "nonzero_matches = $&nonzero_matches"', ".endc", ".end"]
+            'echo "seq_run_ua = $&seq_run_ua"', 'echo "seq_stop_ua = $&seq_stop_ua"',
+            "* the whole macro and the sequencer's share of it, in the window with the higher current",
+            'echo "idd_ua = $&idd_ua"', 'echo "idd_seq_ua = $&idd_seq_ua"',
+            'echo "nonzero_matches = $&nonzero_matches"', ".endc", ".end"]
     return out
 
 
 def wake_bench():
     # reset leaves the macro powered down with its clock gated; vddp starts at 0 V
-    program = Program(10.0)
+    program = Program(10.0, cells=True)
     program.idle(2, sleep=1)
     sleep_edge = len(program.cycles)
     program.wake()
@@ -331,7 +358,7 @@ def wake_bench():
     first = program.search(*first_key)
     program.search(*KEY_SET[0])
     program.idle(1)
-    sleep_fall = program.edge(sleep_edge) + HOLD_NS + EDGE_NS / 2
+    sleep_fall = program.edge(sleep_edge) + program.hold + EDGE_NS / 2
     expected = hits(*first_key)
     sample = program.edge(first + 1) + program.period * 0.3
 
@@ -356,7 +383,7 @@ def wake_bench():
             out.append(f"let wake_errors = wake_errors + (at{word} gt vhalf)")
     out += search_checks(program)
     out += [f"let wake_ns = (last - {sleep_fall * 1e-9:.6e}) * 1e9",
-            'echo "vddp_before_wake_mv = $&vddp_low"',
+            "let vddp_low_mv = vddp_low * 1e3", 'echo "vddp_before_wake_mv = $&vddp_low_mv"',
             'echo "inrush_ma = $&inrush_ma"', 'echo "wake_errors = $&wake_errors"', 'echo "bit_errors = $&bit_errors"',
             "if wake_errors = 0", '  echo "wake_ns = $&wake_ns"', "else",
             '  echo "wake: the first search after wake-up is wrong"', "end", ".endc", ".end"]
@@ -634,6 +661,8 @@ def main(folder):
     benches = {
         "search.sp": search_bench(10.0, "Buscam search: wake, 8 writes, 8 keys at 100 MHz"),
         "search150.sp": search_bench(20.0 / 3.0, "Buscam search: wake, 8 writes, 8 keys at 150 MHz"),
+        "search_cells.sp": search_bench(10.0, "Buscam search on the sequencer's standard cells: wake, 8 writes, "
+                                        f"8 keys at 100 MHz, inputs {CELLS_HOLD_NS} ns after the clk pin", cells=True),
         "energy.sp": energy_bench(),
         "sleep.sp": sleep_bench(),
         "wake.sp": wake_bench(),
