@@ -314,3 +314,75 @@ miss path (`make step-mismatch`): row step_mismatch met with 0 wrong searches in
 at tt and 30 at ss. Mismatch moved the AZ-open edge over 384 to 424 ps at tt and 489 to 559 ps at
 ss after the eval source's edge (warm-up search), and the latch-close edge over 374 to 389 ps and
 491 to 521 ps; the steps were landed on the edges measured in each sample.
+
+## Sequencer on standard cells
+
+The energy, sleep and wake benches, and the new search_cells bench, run the sequencer as its
+gate-level netlist on the kit's standard cells, so its clock, its leakage and its output drivers
+are simulated. `make seq-cells` turns the flow's netlist `build/flow/buscam_seq.v` into the
+subcircuit `buscam_seq_cells` (`build/flow/buscam_seq_cells.sp`, never committed) with the port
+order of buscam_seq_cosim. Each instance takes its pin order from the cell's `.subckt` line in the
+kit's SPICE; VPWR and VPB go to vdd, VGND and VNB to vss; constants go to the rails, and an assign
+that joins a port to another port or a rail becomes a 0 V source. The subcircuit holds no copy of
+the kit cells: signoff finds the kit cells that a deck instantiates and supplies their subcircuits
+from the kit's SPICE, as it would drop a deck's own copies. The kit's cell netlists carry no
+junction areas, so the sequencer's drain junctions are not simulated; they are the kit's netlists,
+not ours. The sequencer's vdd comes through its own 0 V source, Vseq, so the benches print its
+share. These benches ask for KLU by name: without d_cosim, ngspice here took Sparse 1.3.
+
+Inputs of these benches change 0.2 ns after each rising clk pin edge, the datasheet's new input
+hold. search and search150 keep d_cosim and the 1.0 ns hold, since d_cosim samples its inputs with
+no delay behind clk_buf.
+
+The flow's final netlist had not been built when these runs were made. Every figure below comes
+from a development netlist of the same RTL, made by Yosys alone (synth, dfflibmap and abc on the
+tt Liberty, 124 cells, no clock tree, no hold repair), on the schematic with the extracted
+ml_slice4, three runs at a time on this machine.
+
+| run | corner | figures | time, memory |
+|---|---|---|---|
+| `signoff sim signoff/buscam.toml energy --corner tt --out build/cells_energy_tt` | tt | search_pj 8.96 (limit 12), seq_pj 1.35, core_pj 7.61, bit_errors 0 | 10.8 min, 4.4 GB |
+| `signoff sim signoff/buscam.toml sleep --corner ff --out build/cells_sleep_ff` | ff | idd_ua 111.5 (limit 25), sequencer's share 106.8; clock running 69.4, of it 62.3 sequencer; nonzero_matches 0 | 16.2 min, 4.6 GB |
+| `signoff sim signoff/buscam.toml wake --corner ss --out build/cells_wake_ss` | ss | no wake_ns: the first search after wake-up was wrong (wake_errors 2) | 5.0 min, 4.4 GB |
+| `signoff sim signoff/buscam.toml search_cells --corner ss --out build/cells_search_cells_ss` | ss | bit_errors 31 (limit 0) | 7.9 min, 4.7 GB |
+| `signoff sim signoff/buscam.toml search_cells --corner ff --out build/cells_search_cells_ff` | ff | bit_errors 13 (limit 0) | 7.5 min, 4.7 GB |
+
+The operating point of the energy and sleep benches, with the cell contents forced, took about
+seven minutes of dynamic gmin stepping on its own.
+
+### Operands taken one cycle early
+
+search_cells and wake fail on the development netlist because every operand register takes the
+next cycle's inputs. A scratch deck of the sequencer and clk_buf alone, run at ss and ff outside
+the configuration, read the registers in each cycle and the clock edges after the clk pin's
+rising edge:
+
+| corner | clk_buf output | write_clk, search_clk | word_clk |
+|---|---|---|---|
+| ss | 297 ps | 1217 ps | 606 ps |
+| ff | 164 ps | 604 ps | 301 ps |
+
+Each operand clock comes from one and2_0 driving 32 flip-flops, so it lands well after the inputs
+change at 0.2 ns. At ss data_q, care_q, key_q and wl_req all took the next cycle's values: only the
+odd words were written, each with its own data one cycle early, and every key was the next one. At
+ff wl_req was right but data_q was a cycle ahead, so each word took its neighbour's data. Cause: the
+development netlist has no clock tree and no hold repair. Fix: the flow's netlist, whose
+constraints put clk_buf's delay in as source latency and repair hold on the inputs for 0.2 ns at
+the pin (the design review's input-hold finding). The same race shifts the energy bench's keys by
+a cycle; its keys alternate between two all-miss values, so each search still flips every search
+line, and the figure stands as an estimate until the flow's netlist is run.
+
+### Sequencer outputs feed vddp in power-down
+
+The sleep current at ff is 111.5 uA against the 25 uA limit, and 106.8 uA of it leaves the
+sequencer. The sequencer and clk_buf alone draw under 0.1 uA at ff with the clock stopped (scratch
+deck above). A scratch copy of the sleep deck with a 0 V source on every sequencer output, run at
+ff, found 4.45 uA flowing out of each output that is high in power-down, and of no other: the 8
+ones of key_q (the last key, a5c3) and all 16 of kcare_q, 24 in all, 106.7 uA. vddp, which should
+be off, sat at 1.40 V. Each search-line driver takes key and kcare through a transmission gate on
+vddp, whose PMOS is on while sl_en is low and whose n-well is vddp, so a high operand from the
+sequencer on vdd drives the collapsed vddp through every such gate. Under d_cosim the same current
+came from the ideal dac bridges, outside Vsupply, which is why the core alone read 7.42 uA. Fix
+(in the sequencer or the search-line driver, neither of which this step changes): clear key_q and
+kcare_q when sleep is sampled, or take them into the search-line drivers on gates. The row stays
+missed until then.
