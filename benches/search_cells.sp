@@ -256,7 +256,7 @@ Cmatch7 match7 0 10f
 
 .control
 set num_threads=1
-* every vector is kept
+save match0 match1 match2 match3 match4 match5 match6 match7 xcore.lat xcore.vddp vsupply#branch vseq#branch
 tran 20p 204.000n 0 100p
 let bit_errors = 0
 meas tran lat0 max v(xcore.lat) from=125.000n to=130.000n

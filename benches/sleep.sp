@@ -384,7 +384,7 @@ Cmatch7 match7 0 10f
 
 .control
 set num_threads=1
-* every vector is kept
+save match0 match1 match2 match3 match4 match5 match6 match7 xcore.lat xcore.vddp vsupply#branch vseq#branch
 tran 20p 182.000n 0 100p
 meas tran q_run integ i(Vsupply) from=100.000n to=130.000n
 meas tran q_stop integ i(Vsupply) from=150.000n to=180.000n

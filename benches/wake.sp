@@ -378,7 +378,7 @@ Cmatch7 match7 0 10f
 
 .control
 set num_threads=1
-* every vector is kept
+save match0 match1 match2 match3 match4 match5 match6 match7 xcore.lat xcore.vddp vsupply#branch vseq#branch
 tran 20p 95.000n 0 100p
 meas tran vddp_low find v(xcore.vddp) at=30.300n
 meas tran inrush min i(Vsupply) from=30.300n to=60.300n

@@ -235,11 +235,18 @@ def core_word(word):
 # without a save list), and a save list was one suspect of a crash whose cause turned out to be a
 # long bridge line in the sequencer's wrapper (doc/design-notes.md).
 COSIM_SAVE = "* every vector is kept"
+# The sequencer's 500 cells with every vector kept take the deck from 4.4 to 6.4 GB.
+CELLS_SAVE = ("save " + " ".join(f"match{word}" for word in range(WORDS))
+              + " xcore.lat xcore.vddp vsupply#branch vseq#branch")
+
+
+def save_line(program):
+    return CELLS_SAVE if program.cells else COSIM_SAVE
 
 
 def control_start(program, extra_cycles=1.5):
     return [".control", "set num_threads=1",
-            COSIM_SAVE,
+            save_line(program),
             f"tran 20p {program.stop_ns(extra_cycles):.3f}n 0 100p"]
 
 
@@ -324,7 +331,7 @@ def sleep_bench():
     end = stopped[1] + 2.0
     out = header("Buscam power-down current with contents kept, clock running then stopped", program)
     out += contents(core_word, WORD_SET) + [""]
-    out += [".control", "set num_threads=1", COSIM_SAVE, f"tran 20p {end:.3f}n 0 100p"]
+    out += [".control", "set num_threads=1", save_line(program), f"tran 20p {end:.3f}n 0 100p"]
     out += [f"meas tran q_run integ i(Vsupply) from={running[0]:.3f}n to={running[1]:.3f}n",
             f"meas tran q_stop integ i(Vsupply) from={stopped[0]:.3f}n to={stopped[1]:.3f}n",
             f"let idd_run_ua = -q_run / {(running[1] - running[0]) * 1e-9:.4e} * 1e6",
