@@ -3,7 +3,8 @@
 
 Usage: python3 scripts/gen_seq_cells.py build/flow/buscam_seq.v > build/flow/buscam_seq_cells.sp
 The subcircuit keeps buscam_seq_cosim's port order. Each instance lists its pins in the order of
-the kit cell's .subckt line in sky130_fd_sc_hd.spice; VPWR and VPB go to vdd, VGND and VNB to vss.
+the kit cell's .subckt line in the kit's SPICE (sky130_fd_sc_hd.spice, and the sky130_ef_sc_hd
+decap and fill cells beside it); VPWR and VPB go to vdd, VGND and VNB to vss.
 The kit's cell subcircuits are not copied in: signoff supplies them from the kit's SPICE.
 """
 
@@ -18,7 +19,7 @@ from gen_seq_cosim import INPUTS, OUTPUTS
 from spice_text import wrap
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd"
-KIT_SPICE = KIT / "spice/sky130_fd_sc_hd.spice"
+KIT_SPICE = sorted((KIT / "spice").glob("*.spice"))
 KIT_LIBERTY = KIT / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 SUBCIRCUIT = "buscam_seq_cells"
 PORTS = INPUTS + OUTPUTS + ["vdd", "vss"]
@@ -39,14 +40,15 @@ class NetlistError(Exception):
     pass
 
 
-def kit_ports(path=KIT_SPICE):
+def kit_ports(paths=KIT_SPICE):
     """Port order of every kit cell, from its .subckt line."""
     ports = {}
-    text = Path(path).read_text(errors="replace").replace("\n+", " ")
-    for match in re.finditer(r"(?im)^\.subckt\s+(\S+)([^\n]*)", text):
-        ports[match[1]] = [word for word in match[2].split() if "=" not in word]
+    for path in paths:
+        text = Path(path).read_text(errors="replace").replace("\n+", " ")
+        for match in re.finditer(r"(?im)^\.subckt\s+(\S+)([^\n]*)", text):
+            ports.setdefault(match[1], [word for word in match[2].split() if "=" not in word])
     if not ports:
-        raise NetlistError(f"{path}: no .subckt lines")
+        raise NetlistError(f"no .subckt lines in {', '.join(map(str, paths)) or 'the kit (no SPICE files)'}")
     return ports
 
 
@@ -416,7 +418,8 @@ def text_for(path, ports=INPUTS + OUTPUTS, subcircuit=SUBCIRCUIT, kit_spice=KIT_
            f"* (typed out by scripts/gen_seq_cells.py; edit the script or remake {path}, not this file)"]
     if made:
         out.append(f"* {path}: {made[1].strip()}")
-    out += [f"* {len(module.instances)} instances of {len(types)} kit cells; pin order from {kit_spice}",
+    out += [f"* {len(module.instances)} instances of {len(types)} kit cells; pin order from the kit's SPICE in "
+            f"{Path(kit_spice[0]).parent}",
             "* The kit's cell subcircuits are not copied here: signoff supplies them from the kit's SPICE.", ""]
     out += wrap(f".subckt {subcircuit} " + " ".join(list(ports) + ["vdd", "vss"]))
     out += body + [f".ends {subcircuit}"]
@@ -426,7 +429,7 @@ def text_for(path, ports=INPUTS + OUTPUTS, subcircuit=SUBCIRCUIT, kit_spice=KIT_
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("netlist")
-    parser.add_argument("--kit-spice", default=str(KIT_SPICE))
+    parser.add_argument("--kit-spice", nargs="+", default=KIT_SPICE)
     args = parser.parse_args()
     try:
         sys.stdout.write(text_for(args.netlist, kit_spice=args.kit_spice))

@@ -33,6 +33,8 @@ def test_known_answer():
         "X2 bus_in1 vss vss vdd vdd copy sky130_fd_sc_hd__inv_1",
         "X3 bus_in0 bus_in1 vss vss vdd vdd n_3__X_open sky130_fd_sc_hd__and2_1",
         "XTAP_1 vss vdd sky130_fd_sc_hd__tapvpwrvgnd_1",
+        "XFILLER_0_1 vss vdd vdd vss sky130_ef_sc_hd__decap_12",
+        "XFILLER_0_2 vss vss vdd vdd sky130_fd_sc_hd__fill_1",
         "Vassign0 tied vss 0",
         ".ends small",
     ]
@@ -42,6 +44,7 @@ def test_pin_order_from_kit():
     ports = gen_seq_cells.kit_ports()
     assert ports["sky130_fd_sc_hd__dfrtp_1"] == ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
     assert ports["sky130_fd_sc_hd__tapvpwrvgnd_1"] == ["VGND", "VPWR"]
+    assert ports["sky130_ef_sc_hd__decap_12"] == ["VGND", "VPWR", "VPB", "VNB"]
 
 
 def test_escaped_names():

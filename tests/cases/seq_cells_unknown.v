@@ -23,6 +23,8 @@ module small(clk, rst_n, d, q, tied, copy, bus_in);
   sky130_fd_sc_hd__inv_7 _2_ (.A(bus_in[1]), .Y(copy));
   sky130_fd_sc_hd__and2_1 _3_ (.A(bus_in[0]), .B(bus_in[1]), .X());
   sky130_fd_sc_hd__tapvpwrvgnd_1 TAP_1 ();
+  sky130_ef_sc_hd__decap_12 FILLER_0_1 ();
+  sky130_fd_sc_hd__fill_1 FILLER_0_2 ();
   assign q[0] = \state[0] [0];
   assign tied = 1'b0;
 endmodule
