@@ -2,13 +2,12 @@
 set period 6.667
 
 # clk reaches the sequencer through clk_buf: gate bench, schematic, ff 0.191 ns, ss 0.371 ns.
-# The flow repairs both corners in one session, where hold is timed with the larger figure at
-# fast too, a pessimism of 0.18 ns there; the sign-off STA loads each corner alone with its own.
+# The flow repairs both corners in one session, where a min and a max latency would time hold at
+# fast with the slow corner's delay and add about 40 delay cells. It takes the fast figure, with a
+# hold margin that covers the 0.18 ns it leaves out at slow; the sign-off STA loads each corner
+# alone with its own figure.
 create_clock -name clk -period $period [get_ports clk]
-if {![info exists ::env(SEQ_CORNER)]} {
-    set_clock_latency -source -min 0.191 [get_clocks clk]
-    set_clock_latency -source -max 0.371 [get_clocks clk]
-} elseif {$::env(SEQ_CORNER) eq "slow"} {
+if {[info exists ::env(SEQ_CORNER)] && $::env(SEQ_CORNER) eq "slow"} {
     set_clock_latency -source 0.371 [get_clocks clk]
 } else {
     set_clock_latency -source 0.191 [get_clocks clk]

@@ -26,7 +26,11 @@ export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_100C_1v95.lib
 export DIE_AREA = 0 0 140 140
 export CORE_AREA = 10 10 130 130
 export PLACE_DENSITY = 0.55
-export HOLD_SLACK_MARGIN = 0.05
+# the flow times hold at slow with the fast corner's clk_buf delay (see the SDC)
+export HOLD_SLACK_MARGIN = 0.1
+# every input drives one or two gates and every output a few fF, so port buffers would only
+# add energy to each toggling key bit
+export DONT_BUFFER_PORTS = 1
 export TNS_END_PERCENT = 100
 
 # The stock arguments with clkbuf_4 alone (the tree's energy counts in every search), no
