@@ -98,10 +98,17 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Runs at once: one a core, but no more than the memory holds. A macro bench with the
+# sequencer's standard cells takes about 5.5 GB in ngspice, and the sign-off starts the
+# energy, sleep and wake runs together.
+MEMORY_GB := $(shell awk '/^MemTotal:/ {print int($$2 / 1048576)}' /proc/meminfo)
+SIGNOFF_JOBS ?= $(shell jobs=$$(( $(MEMORY_GB) * 10 / 55 )); cores=$$(nproc); \
+	[ $$jobs -gt $$cores ] && jobs=$$cores; [ $$jobs -lt 1 ] && jobs=1; echo $$jobs)
+
 # the drawn block first, so a failed LVS stops before any bench simulates its extraction
 signoff: all
-	signoff run signoff/ml_slice4.toml
-	signoff run $(CONFIG)
+	signoff run -j $(SIGNOFF_JOBS) signoff/ml_slice4.toml
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 pending:
 	@echo "signoff/pending:"

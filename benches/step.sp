@@ -224,7 +224,7 @@ Cw_sl_en sl_en 0 20f
 
 .control
 set num_threads=1
-save match lat az
+save match lat az vdd ml xdrawn.x1.sense
 * edges of the warm-up search at the nominal supply
 tran 20p 21.5n 0 50p
 meas tran az_fall when v(az)=vhalf fall=1 from=15.0n to=16.5n
@@ -363,6 +363,11 @@ let got = r0c19 gt vhalf
 let errors = errors + abs(got - 0)
 echo "step -100 mV in evaluate on a miss: latched $&got"
 echo "errors = $&errors"
+* waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+let sense = v(xdrawn.x1.sense)
+wrdata step_wave.txt vdd ml sense lat match
 if run_150mv gt 0
 * the first step up and down at each measured landing, on the supply they move
 alterparam astep=0.15

@@ -378,7 +378,7 @@ Cmatch7 match7 0 10f
 
 .control
 set num_threads=1
-save match0 match1 match2 match3 match4 match5 match6 match7 xcore.lat xcore.vddp vsupply#branch vseq#branch
+save match0 match1 match2 match3 match4 match5 match6 match7 xcore.lat xcore.vddp vsupply#branch vseq#branch clk_pin sleep ready
 tran 20p 95.000n 0 100p
 meas tran vddp_low find v(xcore.vddp) at=30.300n
 meas tran inrush min i(Vsupply) from=30.300n to=60.300n
@@ -527,5 +527,10 @@ if wake_errors = 0
 else
   echo "wake: the first search after wake-up is wrong"
 end
+* waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+let vddp_rail = v(xcore.vddp)
+wrdata wake.txt clk_pin sleep vddp_rail ready match2 match0
 .endc
 .end

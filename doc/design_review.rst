@@ -4,7 +4,8 @@ Design review
 The plan was reviewed once before any circuit existed, against the specification, by working
 concrete cases through it at the worst corner. A second reading of the plan and the
 specification added cases 15 to 19. The review of the layout step added L1 to L5, and the review
-of the first landing F1 to F5 with cases 20 to 24 from the same reading. Each finding below has
+of the first landing F1 to F5 with cases 20 to 24 from the same reading. Cases 25 to 29 were met
+while building the sense-path model, the sequencer's flow and the benches on its standard cells. Each finding below has
 its fix, or the reason for none, and
 the bench, row or test that covers it. "State" is the state of the covering check in the last
 sign-off run named in the README's results table.
@@ -55,15 +56,15 @@ sign-off run named in the README's results table.
      - serious
      - Latch clock gate in clk_buf with enable run OR NOT sleep; run falls once power-down is
        complete.
-     - sleep bench with the clock running; the sleep_current row needs the synthesised
-       sequencer and is pending. Core alone 7.42 uA at ff with the clock running; the row is pending.
+     - sleep_current at ff, clock running and then stopped, with the flow's netlist of the
+       sequencer on the kit's cells. Met: SLEEP_UA uA at ff; the sequencer draws SEQ_UA uA of it.
    * - R7
      - All-miss search near 14 pJ with 60 uA sense inverters and an ungated sequencer.
      - serious
      - Trip-current ceiling, operand registers clocked only for their op, sequencer netlist in
        the energy bench.
-     - energy bench prints the core's energy; search_energy is pending until the flow exists.
-       Core alone 7.79 pJ at tt; the row is pending.
+     - search_energy at tt with the flow's netlist of the sequencer on the kit's cells. Met:
+       ENERGY_PJ pJ, of which the sequencer SEQ_PJ pJ (case 27).
    * - R8
      - ready a cycle after awake puts the first result at about 48 ns of 50 ns.
      - serious
@@ -81,7 +82,7 @@ sign-off run named in the README's results table.
      - serious
      - Entry takes three edges; the datasheet requires three clock cycles after sleep rises.
      - sleep bench, clock running and then stopped after entry, higher current printed.
-       Core 7.4 uA running and 4.7 uA stopped at ff; the row is pending.
+       Met: see R6.
    * - R11
      - AZ loop loses phase margin at ff, where gm is about 50 times that at ss.
      - serious
@@ -112,7 +113,9 @@ sign-off run named in the README's results table.
      - In back-to-back searches the next key reaches the search lines before the latch closes.
      - serious
      - Key and care latches in sl_driver, transparent only while sl_en is low.
-     - miss bench changes key_q at the edge where eval falls after a match. Met: held_match 0 at every corner. The synthesised netlist is not built yet.
+     - miss bench changes key_q at the edge where eval falls after a match; search_hold runs
+       the search on the flow's netlist at ss and ff with every input changing 0.2 ns after the
+       clk pin's edge. Met: held_match 0 at every corner, search_hold 0 wrong bits.
    * - 17
      - A one-cycle low on sleep stops the clock with the trickle header left on.
      - serious
@@ -128,10 +131,9 @@ sign-off run named in the README's results table.
    * - 19
      - Inputs bypass the clock buffer, so the macro needs a hold time that nothing covers.
      - moderate
-     - Input setup and hold are defined at the clk pin in the datasheet; the macro benches
-       change inputs exactly 1.0 ns after a clk pin edge.
-     - macro benches; the flow's hold constraint with clk_buf's delay is not built yet and is
-       pending. Hold defined; the flow part is pending (flow).
+     - Input setup and hold are defined at the clk pin in the datasheet; the flow's constraints
+       take clk_buf's delay as the clock's source latency and time the inputs from the pin.
+     - flow_setup and flow_hold; search_hold. Met: see F5.
    * - L1
      - MIM bottom plates of different nets (Cc's ML plates around Ck's kick plate) closer than the
        kit's 1.2 um plate spacing; a dummy on the sense net would add a device and about 12 fF.
@@ -192,8 +194,10 @@ sign-off run named in the README's results table.
    * - F5
      - Input hold of 1.0 ns at the clk pin is longer than a chip's flip-flops hold their outputs.
      - moderate
-     - Waits for the flow: clk_buf's delay as source latency, hold repaired on the inputs.
-     - flow, pending. Open.
+     - clk_buf's delay as the clock's source latency, inputs timed from the clk pin and held
+       0.2 ns, hold repaired on the inputs by the flow (case 28).
+     - flow_hold and search_hold. Met: hold slack HOLD_NS ns, input hold at the pin at most
+       0.072 ns against the datasheet's 0.2 ns; search_hold 0 wrong bits at ss and ff.
    * - 21
      - Sense input capacitance 53 fF at ss on the schematic against the 50 fF budget.
      - minor
@@ -217,3 +221,36 @@ sign-off run named in the README's results table.
      - moderate
      - As case 23.
      - threshold row at tt and ss. Met: tt 247 to 266 mV, ss 242 to 282 mV.
+   * - 25
+     - In power-down the operands that the last search left high on key_q and kcare_q drive the
+       collapsed vddp through the search-line drivers' input transmission gates: 111 uA at ff.
+     - serious
+     - The sequencer clears key_q and kcare_q at the edge that first samples sleep.
+     - sleep_current on the standard-cell netlist; the sequencer's bench checks the clear. Met:
+       see R6.
+   * - 26
+     - The threshold bench read the droop past the latch's closing, where the falling kick
+       plate dips the still floating line, 3 to 5 mV after the decision.
+     - minor
+     - The droop window ends where eval starts to fall.
+     - the droop script's test with a dip after the decision; the threshold row. Met.
+   * - 27
+     - The sequencer's share of an all-miss search is 2.2 pJ against an aim of 0.8 pJ.
+     - minor
+     - None: the 32 key and kcare flops, clocked on every search, take 1.48 pJ by the kit's
+       Liberty alone. Port buffers were left out and hold cells cut from 215 to 169.
+     - search_energy at tt. Met with the sequencer's share in it: see R7.
+   * - 28
+     - With one session for both corners, a min and a max source latency time hold at fast
+       with the slow corner's clk_buf delay, and the fast figure alone leaves hold at slow short.
+     - moderate
+     - The flow takes the fast figure with a 0.1 ns hold margin; the sign-off STA loads each
+       corner alone with its own figure.
+     - flow_hold. Met: see F5.
+   * - 29
+     - A macro bench with the sequencer's cells takes about 5.5 GB in ngspice, and the sign-off
+       starts the energy, sleep and five wake runs together: 38 GB on a 23 GB machine.
+     - serious
+     - make test runs the sign-off with as many runs at once as the memory holds (one per 5.5 GB,
+       at most one per core).
+     - the clean-clone CI run in the README.

@@ -244,9 +244,9 @@ def save_line(program):
     return CELLS_SAVE if program.cells else COSIM_SAVE
 
 
-def control_start(program, extra_cycles=1.5):
-    return [".control", "set num_threads=1",
-            save_line(program),
+def control_start(program, extra_cycles=1.5, extra_save=""):
+    save = save_line(program) + (f" {extra_save}" if extra_save and program.cells else "")
+    return [".control", "set num_threads=1", save,
             f"tran 20p {program.stop_ns(extra_cycles):.3f}n 0 100p"]
 
 
@@ -371,7 +371,7 @@ def wake_bench():
 
     out = header("Buscam wake-up: power-down release to the first correct search", program)
     out += contents(core_word, WORD_SET) + [".ic v(xcore.vddp)=0", ""]
-    out += control_start(program)
+    out += control_start(program, extra_save="clk_pin sleep ready")
     out += [f"meas tran vddp_low find v(xcore.vddp) at={sleep_fall:.3f}n",
             f"meas tran inrush min i(Vsupply) from={sleep_fall:.3f}n to={sleep_fall + 30:.3f}n",
             "let inrush_ma = -inrush * 1e3", "let wake_errors = 0",
@@ -393,7 +393,11 @@ def wake_bench():
             "let vddp_low_mv = vddp_low * 1e3", 'echo "vddp_before_wake_mv = $&vddp_low_mv"',
             'echo "inrush_ma = $&inrush_ma"', 'echo "wake_errors = $&wake_errors"', 'echo "bit_errors = $&bit_errors"',
             "if wake_errors = 0", '  echo "wake_ns = $&wake_ns"', "else",
-            '  echo "wake: the first search after wake-up is wrong"', "end", ".endc", ".end"]
+            '  echo "wake: the first search after wake-up is wrong"', "end",
+            "* waveforms for the datasheet", "set wr_singlescale", "set wr_vecnames",
+            "let vddp_rail = v(xcore.vddp)",
+            f"wrdata wake.txt clk_pin sleep vddp_rail ready match{expected.index(1)} match{expected.index(0)}",
+            ".endc", ".end"]
     return out
 
 
@@ -613,7 +617,7 @@ def step_bench():
     warm_rise = STEP_WARMUP_CYCLE * period + rise
     warm_fall = STEP_WARMUP_CYCLE * period + fall
     # vectors end with their plot, so the delays go on from run to run as variables
-    out += [".control", "set num_threads=1", "save match lat az",
+    out += [".control", "set num_threads=1", "save match lat az vdd ml xdrawn.x1.sense",
             "* edges of the warm-up search at the nominal supply",
             f"tran 20p {warm_fall + STEP_WINDOW_NS:.1f}n 0 50p",
             f"meas tran az_fall when v(az)=vhalf fall=1 from={warm_rise:.1f}n to={warm_rise + STEP_WINDOW_NS:.1f}n",
@@ -657,6 +661,9 @@ def step_bench():
                     text += f", ends $&lead{name} ps before the latch closes"
             out.append(f'echo "{text}"')
         out.append(f'echo "{label} = ${"&"}{label}"')
+        if not run:
+            out += ["* waveforms for the datasheet", "set wr_singlescale", "set wr_vecnames",
+                    "let sense = v(xdrawn.x1.sense)", "wrdata step_wave.txt vdd ml sense lat match"]
         if run:
             out.append("end")
     out += [".endc", ".end"]

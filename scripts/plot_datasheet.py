@@ -102,7 +102,7 @@ def step_plot(folder, out, corner="ss"):
 def wake_plot(folder, out, corner="ss"):
     wave = read_wrdata(folder / f"spec/wake/{corner}/wake.txt")
     time = wave.time * 1e9
-    names = ["clk_pin", "sleep", "vddp", "ready", "match2", "match3"]
+    names = [name for name in wave.columns if name != "time"]
     figure, axes = plt.subplots(len(names), 1, sharex=True, figsize=(6.4, 5.2))
     for axis, name in zip(axes, names):
         axis.plot(time, wave[name], linewidth=0.8)

@@ -14,7 +14,7 @@ evaluate, sets the miss threshold at about vddp · Ck / Cc of match-line droop.
 ## Block diagram
 
 ```
- clk --50R--> clk_buf (vdd, latch clock gate) --clk--> sequencer (SystemVerilog; d_cosim in ngspice)
+ clk --50R--> clk_buf (vdd, latch clock gate) --clk--> sequencer (SystemVerilog; OpenROAD netlist or d_cosim)
  sleep -------^   ^-- run                               |  key_q kcare_q data_q care_q wl_req eval wen
  rst_n, op, addr, key, kcare, data, care -------------> |  wake1 wake2 awake ready
                                                         v
@@ -43,8 +43,11 @@ slice core with the wiring of a drawn slice, for words 4 to 7). Every bench that
 simulates its extraction (Magic, capacitance only), and `spice/ml_slice.sp` carries the wiring
 capacitances of slice 1 of that extraction. The array's wire loads are estimated at 0.2 fF/um, from
 the extract section of the sky130A Magic technology file (metal1 area 25.78 aF/um², sidewall
-44 aF/um), on a cell of 7.5 by 6 um. The sequencer is `rtl/buscam_seq.sv`. Its timing and pins are
-in the datasheet (`doc/datasheet.md`).
+44 aF/um), on a cell of 7.5 by 6 um. The sequencer is `rtl/buscam_seq.sv`. It goes through the kit's stock
+OpenROAD flow on sky130hd (`flow/`), and its final netlist, on the kit's standard-cell SPICE, runs
+in the energy, sleep, wake and search_cells benches. The other macro benches run the RTL in ngspice
+through d_cosim under Icarus. The sense-path model is `buscam/model.py`. Its timing and pins are in
+the datasheet (`doc/datasheet.md`).
 
 The drawn block is 28.8 by 24 um (691.2 um², `ml_slice4.area_um2`). Each slice's Cc and Ck are one
 row of identical MIM units over its devices, with the kick unit among them and a dummy unit at each
@@ -116,9 +119,10 @@ notes.
 ## Building and testing
 
 The project needs ngspice 45 with its d_cosim code model and Icarus Verilog 13, the sky130A kit
-under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, a Python with KLayout's `klayout` module
-as `$PYTHON_EXE` (it draws the layout), Magic, Netgen and KLayout (which the sign-off runs for DRC,
-LVS and extraction), and the sign-off command `signoff`.
+under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, Python 3 with
+numpy, scipy and pytest, a Python with KLayout's `klayout` module as `$PYTHON_EXE` (it draws the
+layout), Magic, Netgen and KLayout (which the sign-off runs for DRC, LVS and extraction), and the
+sign-off command `signoff`.
 `signoff` judges every figure against the specification's limits, and only a last line of
 `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is
 listed in `signoff/pending`.
@@ -127,19 +131,22 @@ listed in `signoff/pending`.
     make test       # the unit tests, signoff run on signoff/ml_slice4.toml and then signoff/buscam.toml, the pending list
 
 `make` alone regenerates the typed-out netlists and benches, draws `build/gds/ml_slice4.gds` (never
-committed) and builds the sequencer's Icarus image. `make layout-png` draws `doc/ml_slice4.png` from
+committed), builds the sequencer's Icarus image, and takes the sequencer through the OpenROAD flow
+(`make flow`, into `build/flow/`) and its netlist onto the kit's cells (`make seq-cells`). The flow's
+`make lvs` fails as installed, so the flow's LVS is not run. `make layout-png` draws `doc/ml_slice4.png` from
 the GDS. The drawn block's own configuration, `signoff/ml_slice4.toml`, runs first, so a failed DRC
 or LVS stops the run before any macro bench simulates an unmatched extraction.
-`make seq` runs the sequencer's own testbenches in Icarus. `make crossings` runs the block benches at
+`make seq` runs the sequencer's own testbenches in Icarus. `make error-rate` fits the sense-path
+model at tt and ss and runs its long random-key and supply-step records for the search error rate
+(outside CI, about 12 minutes on one core). `make crossings` runs the block benches at
 the crossings of the supply, temperature and passive ranges, and `make step-mismatch` the step bench
 with 30 mismatch samples at tt and ss, both from `signoff/crossings/buscam_crossings.toml` and
 outside CI; their results are in the design notes. `benches/blocks/slice_phase.sp` measures
 phase_gen's edge train on its own and is run by hand, outside the sign-off. The datasheet's plots
 are drawn from a sign-off run's waveforms by `scripts/plot_datasheet.py` (it needs matplotlib).
 
-What is not built yet, and every row it leaves unmet, is listed in `signoff/pending`: the
-sense-path model, the sequencer's OpenROAD flow and its synthesised netlist in the energy and sleep
-benches, and the planted faults that come with them.
+`signoff/pending` lists every row that is not met and every part of the specification that is not
+built, with its reason, and `make test` prints it.
 The design review and what covers each finding are in `doc/design_review.rst`, and the failures
 met while building, with their causes and fixes, in `doc/design-notes.md`.
 

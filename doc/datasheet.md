@@ -1,96 +1,171 @@
 # Buscam datasheet
 
-Buscam is a ternary CAM of 8 words by 16 bits with one search or one write per cycle of a
-100 MHz clock. A search compares a key, with a care bit per column, against every word and
-returns one match bit per word. A stored X matches either key bit, and a masked key column
-matches every word. The contents are kept in power-down.
+Buscam is a ternary CAM hard macro of 8 words by 16 bits on sky130A, with one search or one
+write per cycle of a 100 MHz clock. A search compares a 16-bit key, with a care bit per column,
+against every word and returns one match bit per word. A stored X matches either key bit, and a
+masked key column matches every word. The contents are kept in power-down, with the periphery's
+rail switched off, and the macro wakes up in under 50 ns.
+
+Each match line is sensed by an auto-zeroed CMOS inverter coupled to the line through a MIM
+capacitor of seven unit cells. A kick capacitor of one unit, switched at the start of evaluate,
+sets the miss threshold at about vddp · Ck / Cc, 230 to 275 mV of match-line droop over the
+corners.
+
+Every figure below names the run that made it and its source: the extracted layout of the drawn
+slices (words 0 to 3, and the slice under test in every line bench), the schematic with estimated
+wire loads (the rest of the analog macro), the flow's netlist of the sequencer on the kit's
+standard cells, or the sense-path model. The sign-off run is `.ci/run` on a clean clone, named in
+the README with its date and time.
 
 ## Pins
 
-| pin | dir | width | meaning |
+| pin | dir | width | levels and range | meaning |
+|---|---|---|---|---|
+| clk | in | 1 | CMOS, 0 to vdd; 200 ps edges through 50 Ohm as benched | clock, up to 100 MHz (150 MHz shown as a stretch figure); inputs are sampled at its rising edge |
+| rst_n | in | 1 | CMOS | asynchronous reset, active low; reset leaves the macro powered down |
+| sleep | in | 1 | CMOS | power-down request, synchronous like every other input |
+| op | in | 2 | CMOS | 0 idle, 1 search, 2 write, 3 ignored; taken only while ready is high |
+| addr | in | 3 | CMOS | word to write |
+| data, care | in | 16 | CMOS | value to write; care 0 stores X |
+| key, kcare | in | 16 | CMOS | search key; kcare 0 masks the column |
+| match | out | 8 | CMOS, 0 to vdd, benched into 10 fF | one bit per word, 1 on a hit; 0 throughout power-down |
+| ready | out | 1 | CMOS, flow load 10 fF | the macro takes an op at the next rising edge |
+| vdd, vss | supply | | 1.62 to 1.98 V | always on; the header makes the periphery's rail vddp from vdd |
+
+CMOS inputs are the kit's standard-cell gate inputs (the sequencer) or, for clk, an inverter of
+clk_buf sized for under 12 fF of switched capacitance.
+
+## Operating conditions
+
+| condition | min | typ | max |
 |---|---|---|---|
-| clk | in | 1 | clock, 100 MHz nominal; every input is sampled at its rising edge |
-| rst_n | in | 1 | asynchronous reset, active low; reset leaves the macro powered down |
-| sleep | in | 1 | power-down request, synchronous like every other input |
-| op | in | 2 | 0 idle, 1 search, 2 write; taken only while ready is high |
-| addr | in | 3 | word to write |
-| data, care | in | 16 | value to write; care 0 stores X |
-| key, kcare | in | 16 | search key; kcare 0 masks the column |
-| match | out | 8 | one bit per word, 1 on a hit; 0 throughout power-down |
-| ready | out | 1 | the macro takes an op at the next rising edge |
-| vdd, vss | supply | | 1.62 to 1.98 V, always on |
+| supply vdd | 1.62 V | 1.8 V | 1.98 V |
+| temperature | -40 C | 27 C | 100 C |
+| clock frequency | | 100 MHz | 100 MHz (150 MHz stretch) |
+| clock duty cycle | | 50 % | |
+| clock and input edges at the pins | | 200 ps | |
+
+The sign-off corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high resistors and capacitors),
+ff (1.98 V, 100 C, low), sf (1.62 V, -40 C) and fs (1.62 V, 100 C).
 
 ## Operation
 
 A search sampled at rising edge n evaluates in the low half of cycle n. Its match bits are
-latched when eval falls at edge n + 1 and hold until the next search evaluates, so they are read
-in the high half of cycle n + 1 or later. During a search's evaluate phase the outputs of a
-missing word fall from 1 to 0, so they must not be read then.
+latched when eval falls at edge n + 1 and hold until the next search evaluates, so they are
+read in the high half of cycle n + 1 or later (every bench reads them 0.3 of a cycle after edge
+n + 1). During a search's evaluate phase the outputs of a missing word fall from 1 to 0, so they
+must not be read then.
 
 A write sampled at edge n writes the whole word in cycle n, through a self-timed word-line pulse
 that starts at the falling edge and ends inside the same cycle. A search may follow in the next
 cycle.
 
-## Input timing
+## Timing at the clk pin
 
-Setup and hold are given at the clk pin, so they include the clock buffer in front of the
-sequencer (251 ps from the clk pin to the sequencer's clock at tt, 371 ps at ss and 191 ps at ff,
-gate bench, schematic).
+Setup and hold are given at the clk pin, so they include clk_buf's delay to the sequencer's clock
+(251 ps at tt, 371 ps at ss, 191 ps at ff, gate bench, schematic) and the sequencer's clock tree.
 
-| parameter | value | note |
+| parameter | value | source |
 |---|---|---|
-| input hold after clk rising | 1.0 ns | every macro bench changes its inputs exactly 1.0 ns after a clk pin edge |
-| input setup before clk rising | 8.8 ns | what the benches show at 100 MHz; a tighter figure needs the sequencer's flow timing, which is not built yet |
-| clk edges | 200 ps | as driven by the benches through 50 Ohm |
+| input setup before clk rising | 2.48 ns | flow bench, OpenSTA at the slow corner with 5 % derate, constrained at 150 MHz |
+| input hold after clk rising | 0.2 ns | datasheet figure; the flow repairs hold for an input changing 0.2 ns after the edge, and its STA shows at most 0.072 ns needed (slow) |
+| search to match valid | 0.3 cycle after edge n + 1 | search benches, every corner |
+
+The search_hold row runs the whole-macro search on the flow's netlist at ss and ff with every
+input changing exactly 0.2 ns after each clk pin edge, including back-to-back keys that differ in
+every bit: 0 wrong match bits.
 
 ## Power-down and wake-up
 
-Raising sleep powers the periphery down: the edge that samples it drops ready and clamps the
-match outputs to 0, the next edge turns both header stages off, and the one after stops the
-sequencer's clock. The clock must run for three cycles after sleep rises so that the entry
-completes. After that the clock may stop or keep running.
+Raising sleep powers the periphery down: the edge that samples it drops ready, clamps the match
+outputs to 0 and clears the registered search key, the next edge turns both header stages off,
+and the one after stops the sequencer's clock. The clock must run for three cycles after sleep
+rises so that the entry completes. After that the clock may stop or keep running.
 
 Lowering sleep just after a rising edge (edge 0) wakes the macro: edge 1 turns the trickle header
 on, edge 2 the main header and raises ready, and the first op is sampled at edge 3. The clock
 restarts by itself at edge 1 through the clock buffer's gate. If sleep rises again during wake-up
 the macro returns to power-down, and a low on sleep that no rising edge samples has no effect.
 
+## Specification
+
+From the sign-off run. Min, typical (tt) and max are over the five corners where the row is
+judged at all five.
+
+| row | condition | min | typ | max | limit | source |
+|---|---|---|---|---|---|---|
+| search (8 keys after 8 writes), wrong match bits | 100 MHz, every corner | 0 | 0 | 0 | 0 | extracted slices, d_cosim sequencer |
+| single-bit miss, evaluate edge to latched output | every corner | 1.16 ns (ff) | 1.54 ns | 2.39 ns (ss) | 3 ns | extracted slice |
+| searches through 100 mV supply steps, wrong | 0.5 ns edges, every corner | 0 | 0 | 0 | 0 | extracted slice |
+| miss threshold, mean ± 3 sigma of 30 samples | tt and ss | 242 mV (ss) | 247 to 266 mV | 282 mV (ss) | 150 to 350 mV | extracted slice |
+| search energy, every word missing | tt, 100 MHz | | 10.03 pJ | | 12 pJ | flow's netlist, extracted slices |
+| power-down current, contents kept | ff, 1.98 V, 100 C | | | 8.7 uA | 25 uA | flow's netlist, extracted slices |
+| wake, sleep falling to first correct search | every corner | 36.2 ns (ff) | 36.6 ns | 38.3 ns (ss) | 50 ns | flow's netlist, extracted slices |
+| AZ loop phase margin | every corner | 80.4 deg (ss) | 90.2 deg | 92.7 deg (sf) | at least 45 deg | extracted slice |
+| sense start-up residual | every corner | | 0.0001 mV | 0.074 mV (ss) | 5 mV | extracted slice |
+| model against transistors, miss threshold | every corner | 0.69 % (tt) | 0.69 % | 2.26 % (sf) | 15 % | model, extracted slice |
+| search at 150 MHz, wrong match bits (stretch) | every corner | 0 | 0 | 0 | 0 | extracted slices, d_cosim sequencer |
+| searches through 150 mV steps (stretch) | every corner | 0 | 0 | 0 | 0 | extracted slice |
+
+Other figures of the same run:
+
+| figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| sense trip current per slice (uA) | 19.6 | 6.3 | 36.7 | 8.1 | 16.9 |
+| smallest gap of the search edge train (ps) | 64.7 | 86.9 | 41.4 | 91.6 | 79.3 |
+| peak inrush at wake (mA) | 5.5 | 3.0 | 8.4 | 3.0 | 4.9 |
+| clk pin to sequencer clock (ps) | 251 | 371 | 191 | 317 | 308 |
+
+The sequencer's share of the search energy is 2.21 pJ and of the power-down current 0.19 uA.
+
+## Sense-path model
+
+The model writes the miss threshold in match-line droop as
+
+    dV_th = (vddp · Ck + q_res) / Cc + lift
+
+where q_res holds the AZ switch's injection as AZ opens, the later phase edges, the AZ residual and
+the charge from the auto-zero level to the level where the latch decides, and lift is the line's
+rise from the kick. Each term is fitted at each corner from short runs of the extracted slice by
+the model bench, which then compares the model with a transistor bisection of the same slice.
+Terms are in mV of line droop.
+
+| corner | model | transistors | error | kick | lift | injection | edges | residual | decision | noise rms (estimate) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 246.3 | 248.0 | 0.69 % | 252.7 | -5.7 | -6.8 | 7.8 | 0.4 | -2.2 | 0.78 |
+| ss | 258.7 | 264.2 | 2.07 % | 228.7 | 21.3 | -7.1 | 6.3 | 1.8 | 7.7 | 0.44 |
+| ff | 254.2 | 257.7 | 1.35 % | 275.4 | -15.7 | -5.6 | 9.6 | -0.4 | -9.2 | 0.84 |
+| sf | 244.5 | 250.2 | 2.26 % | 230.9 | 14.9 | -11.7 | 7.0 | 0.7 | 2.7 | 0.51 |
+| fs | 223.4 | 221.6 | 0.79 % | 224.9 | -11.0 | -0.9 | 7.0 | 3.7 | -0.3 | 0.77 |
+
+The noise is an estimate, because ngspice's devices are silent in transient: it comes from a
+`.noise` run at the decision level, integrated from about 100 MHz to 100 GHz and referred to the
+line, with the AZ switch's sampled kT/C added.
+
+Error-rate record (`make error-rate`, model only): random keys and contents with a fixed seed,
+one 100 mV supply step with 0.5 ns edges at a random phase of every search, and Gaussian noise of
+the fitted rms. No search of 3.1e9 was wrong at tt or at ss, which bounds the model's search
+error rate by 9.7e-10 at 95 % confidence at each corner. The record holds no mismatch; the
+threshold row covers that on the transistors.
+
 ## Layout
 
 The four match-line slices of words 0 to 3 are drawn as one block, ml_slice4, 28.8 by 24 um
-(691.2 um²), at the 6 um pitch of the array's word rows. The slices of words 4 to 7 and the rest
-of the macro are not drawn yet.
+(691.2 um²), at the 6 um pitch of the array's word rows. Each slice's Cc and Ck are one row of
+identical MIM units with the kick unit among them and a dummy at each end. The slices of words
+4 to 7 and the rest of the macro are not drawn; the sequencer has been placed and routed by the
+flow (140 by 140 um die), whose LVS is not run because the flow's `make lvs` fails as installed.
 
 ![ml_slice4](ml_slice4.png)
 
-## Figures
-
-From the clean-clone run of `signoff run signoff/buscam.toml` named in the README, at the five
-corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, high res and cap), ff (1.98 V, 100 C, low res and
-cap), sf (1.62 V, -40 C) and fs (1.62 V, 100 C). Words 0 to 3 and every slice a bench tests are
-the extracted ml_slice4 (capacitance only). The rest of the macro is schematic with estimated wire
-loads, and the schematic slices of words 4 to 7 carry the extracted wiring of a drawn slice.
-
-| figure | tt | ss | ff | sf | fs | limit |
-|---|---|---|---|---|---|---|
-| evaluate edge to latched miss (ns) | 1.54 | 2.39 | 1.16 | 2.01 | 1.96 | 3 |
-| wake, sleep falling to first correct search (ns) | 36.6 | 37.5 | 36.2 | 37.3 | 37.1 | 50 |
-| miss threshold, mean ± 3 sigma of 30 samples (mV) | 247 to 266 | 242 to 282 | | | | 150 to 350 |
-| AZ loop phase margin (deg) | 90.2 | 80.4 | 91.9 | 92.7 | 85.3 | at least 45 |
-| start-up residual (mV) | 0.0001 | 0.074 | 0.0004 | 0.006 | 0.005 | 5 |
-| sense trip current per slice (uA) | 19.6 | 6.3 | 36.7 | 8.1 | 16.9 | |
-| smallest gap of the search edge train (ps) | 64.7 | 86.9 | 41.4 | 91.6 | 79.3 | |
-| peak inrush at wake (mA) | 5.5 | 3.0 | 8.4 | 3.0 | 4.9 | |
-| clk pin to sequencer clock (ps) | 251 | 371 | 191 | 317 | 308 | |
-
-Every search of the search bench (8 keys at 100 and at 150 MHz) and every supply step of 100 and
-150 mV, landed in precharge, at and just before AZ opening, in evaluate and 0.7 ns before the
-latch closes, gave the right match bits at every corner.
-
-The search energy with every word missing is 7.79 pJ at tt and the power-down current is 7.4 uA
-at ff with the clock running (4.7 uA stopped), both for the analog core alone: the sequencer is
-simulated in d_cosim, which draws no current, so its share is not in these figures.
+## Curves
 
 ![Single-bit miss at tt](miss_tt.png)
 
 ![Threshold probes at tt](threshold_tt.png)
+
+![Threshold of 30 mismatch samples at ss](threshold_ss.png)
+
+![Supply steps at ss](step_ss.png)
+
+![Wake-up at ss](wake_ss.png)

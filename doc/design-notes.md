@@ -318,7 +318,7 @@ ss after the eval source's edge (warm-up search), and the latch-close edge over 
 ## Sequencer flow
 
 The sequencer goes through the stock ORFS flow on sky130hd (`make flow`, part of `make`), which
-leaves the final netlist in `build/flow/buscam_seq.v`. One run took 1 minute 40 seconds on 2
+leaves the final netlist in `build/flow/buscam_seq.v`. One run took 1 minute 15 seconds on 4
 cores.
 
 | setting | value | why |
@@ -327,15 +327,16 @@ cores.
 | slow Liberty | ss, -40 C, 1.60 V | the kit's nearest to the specification's 1.62 V and -40 C; 20 mV lower, so a little slower |
 | fast Liberty | ff, 100 C, 1.95 V | the kit's nearest to 1.98 V and 100 C; same process and temperature, 30 mV lower, so a little slower for hold, which the hold margin covers |
 | clock | 150 MHz (6.667 ns) at the clk port | the stretch rate |
-| source latency | 0.191 ns min, 0.371 ns max | clk_buf, gate bench, schematic, at ff and ss |
-| inputs | timed from a virtual clock at the clk pin: at most 3.333 ns (half the cycle) for the chip, at least 0 ns | an input may change right at the pin's edge |
+| source latency | 0.191 ns in the flow; in the sign-off STA 0.371 ns at slow and 0.191 ns at fast | clk_buf, gate bench, schematic, at ss and ff (see below) |
+| inputs | timed from a virtual clock at the clk pin: at most 3.333 ns (half the cycle) for the chip, at least 0.2 ns | the datasheet's input hold |
 | rst_n | at most 2.0 ns, at least 0 ns, from the pin's edge | its release is timed, since a low sleep keeps the clock running through reset; it reaches falling-edge flops |
 | operands (key_q, kcare_q, data_q, care_q, wl_req) | settle 0.5 ns before the falling edge reaches eval's flops | eval rises at that edge |
 | eval, wen, awake | settle 0.5 ns before the opposite edge at eval's flops | each phase keeps most of its half cycle |
 | ready, run | settle 0.4 of a cycle (ready) and 0.5 ns (run) before the pin's next edge | ready goes to the chip; run reaches clk_buf's gate latch |
 | loads, drivers | 10 fF on each output, 30 fF on awake; inputs from buf_2, clk from clkbuf_4 | one gate input and its wire; clk_buf's output stage |
 | derate | 0.95 early, 1.05 late | |
-| HOLD_SLACK_MARGIN | 0.05 ns | |
+| HOLD_SLACK_MARGIN | 0.1 ns | covers hold at slow, which the flow times with the fast corner's latency |
+| port buffers | none (DONT_BUFFER_PORTS) | every input drives one or two gates and every output a few fF; port buffers only added energy to each toggling key bit |
 | CTS | clkbuf_4 only, no dummy loads, no delay buffers between the gated trees | see the failures below |
 | hold cells | dlygate4sd3 only (clkdlybuf4s and dlymetal6s set dont_use) | the kit's delay cell with the least energy for its delay, about 110 fJ per ns at tt against 180 to 590 |
 | floorplan | 140 um die, core inset 10 um | see the failures below |
@@ -345,28 +346,27 @@ LVS is not run: the flow's `make lvs` fails as installed on this machine.
 
 ### Slack and pin timing
 
-From `signoff sim signoff/buscam.toml flow` (rows flow_setup, flow_hold, flow_route), which loads
-each corner alone in its own OpenSTA run on the final database with the flow's extraction and the
-committed SDC:
+From `python3 flow/flow_bench.py`, the command of `signoff sim signoff/buscam.toml flow` (rows
+flow_setup, flow_hold, flow_route), which loads each corner alone in its own OpenSTA run on the
+final database with the flow's extraction, the committed SDC and that corner's clk_buf delay:
 
 | corner | setup slack | hold slack | data-input setup at the clk pin | data-input hold at the clk pin |
 |---|---|---|---|---|
-| slow | 0.268 ns | 0.823 ns | 3.07 ns | -1.02 ns |
-| fast | 1.246 ns | 0.131 ns | 0.87 ns | -0.17 ns |
+| slow | 0.554 ns | 0.128 ns | 2.48 ns | 0.072 ns |
+| fast | 1.515 ns | 0.067 ns | 0.76 ns | 0.059 ns |
 
-The worst setup path at slow is addr into the decoded word register; the worst hold is at fast.
 The detailed router left 0 DRC violations and check_antennas 0 net violations. At 150 MHz an input
-must therefore be set up 3.07 ns before the clk pin's rising edge, and may change from 0.17 ns
-before it: hold at the pin is met with an input changing at the pin's edge, and the datasheet's
-0.2 ns hold leaves 0.37 ns to spare. The hold repair put 215 dlygate4sd3 cells on the inputs,
-about 1 ns at fast on each, since the operand flops see their clock 0.371 ns (the max latency is
-taken for hold at both corners) plus about 0.5 ns of tree after the pin's edge.
+must be set up 2.48 ns before the clk pin's rising edge and held 0.072 ns after it, so the
+datasheet's 0.2 ns hold leaves 0.13 ns to spare. The operand flops see their clock 0.19 to 0.37 ns
+(clk_buf) plus about 0.3 to 0.7 ns (tree and clock gate) after the pin's edge, so the hold repair
+put 169 dlygate4sd3 cells on the inputs.
 
-The netlist holds 502 cells, all the kit's logic cells: 84 flip-flops (81 dfrtp_1, 3 dfrtn_1),
-2 integrated clock gates (dlclkp_1), 13 clkbuf_4, 215 dlygate4sd3_1 and 149 buf_1 from the hold
-repair and the port buffers, and 39 gates. It has no assign, no tie cell and no constant; the
-flow leaves tap, fill, decap and antenna diode cells out of it, and the cells have no supply pins.
-The clk port is loaded by 12 fF (a clkbuf_4, an antenna diode and wire), less than the 50 fF
+The netlist holds 354 cells, all the kit's logic cells: 84 flip-flops (81 dfrtp_1, 3 dfrtn_1),
+2 integrated clock gates (dlclkp_1), 13 clkbuf_4 and 4 clkbuf_1, 169 dlygate4sd3_1, 41 and2 (30
+of them clear the search operands at power-down entry) and 41 other gates and buffers. It has no
+assign, no tie cell and no constant; the flow leaves tap, fill, decap and antenna diode cells out
+of it, and the cells have no supply pins.
+The clk port is loaded by about 12 fF (a clkbuf_4, an antenna diode and wire), less than the 50 fF
 clk_buf's output stage was sized for, so the latency figures above are, if anything, high.
 
 ### Clock gates and the word select
@@ -408,6 +408,14 @@ header flops could sit behind a third gate (about 0.2 pJ), and the hold cells fo
 hold at the pin; taking clk_buf's 0.191 ns rather than 0.371 ns for hold at fast would remove,
 by estimate, about a fifth of them.
 
+Both of those were then taken, with the port buffers left out (the estimate above is of the
+502-cell netlist before that). The energy bench on the final 354-cell netlist,
+`signoff sim signoff/buscam.toml energy --corner tt`, schematic with the extracted ml_slice4 and
+the sequencer on the kit's cells, gives 10.03 pJ a search (row 5, at most 12 pJ), of which the
+sequencer draws 2.21 pJ and the analog core 7.82 pJ. The sequencer's aim of 0.8 pJ is missed by
+1.4 pJ and is out of reach with operand registers clocked on every search: the kit's Liberty puts
+the 32 key and kcare flops alone at 1.48 pJ.
+
 ### Failures met
 
 - set_clock_latency took -min and -max in one command and stopped the flow (STA-0567): one command each.
@@ -419,6 +427,7 @@ by estimate, about a fifth of them.
 - wl_req decoded from a 3-bit address register missed its budget by 0.11 ns at slow: the address is registered decoded.
 - Detailed placement failed at 30 % utilisation once the hold cells were in (DPL-0036), and at 20 % the power stripes' met3 landed beside the edge pins (34 met3 spacing violations that the router could not clear): a fixed 140 um die with the core inset 10 um.
 - The resizer made the port buffers clkdlybuf4s15 cells, at over three times the energy per ns of dlygate4sd3: the clkdlybuf4s and dlymetal6s cells are dont_use.
+- With a min and a max source latency in one session, hold at fast was timed with the slow corner's 0.371 ns (209 delay cells). With the fast figure alone and a 0.05 ns margin, the sign-off STA at slow, with its own 0.371 ns, found sleep into wake1 short by 0.018 ns, a path with no delay cell: the flow takes the fast figure with a 0.1 ns hold margin, and the sign-off STA keeps each corner's own figure.
 
 ## Sense-path model
 
@@ -480,7 +489,9 @@ Failures met while building it:
   the smallest droop the bisection saw then includes that dip, which comes after the decision. The
   droop is now read until the latch closes. Read the old way the transistors' figure is 253.25 mV at
   tt, 261.73 at ff, 255.25 at sf and 224.62 at fs; at ss both readings give 264.20 mV. The threshold
-  bench reads the same window, so its droop_mv holds the same dip at tt, ff, sf and fs.
+  bench read the same window, so its droop_mv held the same dip at tt, ff, sf and fs; its window
+  now ends where eval starts to fall, before the latch closes at every corner (nominal tt sample,
+  `signoff sim signoff/buscam.toml threshold --corner tt --samples 0`: 251.35 mV).
 - The decision level was first read from a held ramp of the input, averaging the match output's
   turns on the way down and up. The two turns lag differently, and the level came out 1.1 mV above
   that of a DC sweep with the latch transparent at tt, which replaced it.
@@ -588,7 +599,10 @@ ones of key_q (the last key, a5c3) and all 16 of kcare_q, 24 in all, 106.7 uA. v
 be off, sat at 1.40 V. Each search-line driver takes key and kcare through a transmission gate on
 vddp, whose PMOS is on while sl_en is low and whose n-well is vddp, so a high operand from the
 sequencer on vdd drives the collapsed vddp through every such gate. Under d_cosim the same current
-came from the ideal dac bridges, outside Vsupply, which is why the core alone read 7.42 uA. Fix
-(in the sequencer or the search-line driver, neither of which this step changes): clear key_q and
-kcare_q when sleep is sampled, or take them into the search-line drivers on gates. The row stays
-missed until then.
+came from the ideal dac bridges, outside Vsupply, which is why the core alone read 7.42 uA. Fix: the
+sequencer clears key_q and kcare_q at the edge that first samples sleep (the search clock gate
+opens for it and the flops take 0), so every operand into a vddp block is low in power-down. The
+search-line drivers keep their transmission gates, whose timing the miss delay rests on. The
+sequencer's bench checks the clear. With it, `signoff sim signoff/buscam.toml sleep --corner ff`
+on the flow's netlist read 8.67 uA (row 6, at most 25 uA), of which the sequencer draws about
+0.2 uA.
