@@ -317,7 +317,7 @@ ss after the eval source's edge (warm-up search), and the latch-close edge over 
 
 ## Sequencer on standard cells
 
-The energy, sleep and wake benches, and the new search_cells bench, run the sequencer as its
+The energy, sleep and wake benches, and the search_cells bench, run the sequencer as its
 gate-level netlist on the kit's standard cells, so its clock, its leakage and its output drivers
 are simulated. `make seq-cells` turns the flow's netlist `build/flow/buscam_seq.v` into the
 subcircuit `buscam_seq_cells` (`build/flow/buscam_seq_cells.sp`, never committed) with the port
@@ -325,64 +325,67 @@ order of buscam_seq_cosim. Each instance takes its pin order from the cell's `.s
 kit's SPICE; VPWR and VPB go to vdd, VGND and VNB to vss; constants go to the rails, and an assign
 that joins a port to another port or a rail becomes a 0 V source. The subcircuit holds no copy of
 the kit cells: signoff finds the kit cells that a deck instantiates and supplies their subcircuits
-from the kit's SPICE, as it would drop a deck's own copies. The kit's cell netlists carry no
-junction areas, so the sequencer's drain junctions are not simulated; they are the kit's netlists,
-not ours. The sequencer's vdd comes through its own 0 V source, Vseq, so the benches print its
-share. These benches ask for KLU by name: without d_cosim, ngspice here took Sparse 1.3.
+from the kit's SPICE, as it drops a deck's own copies. The kit's cell netlists carry no junction
+areas, so the sequencer's drain junctions are not simulated; they are the kit's netlists, not ours.
+The sequencer's vdd comes through its own 0 V source, Vseq, so the benches print its share. These
+benches ask for KLU by name: without d_cosim, ngspice here took Sparse 1.3.
 
 Inputs of these benches change 0.2 ns after each rising clk pin edge, the datasheet's new input
 hold. search and search150 keep d_cosim and the 1.0 ns hold, since d_cosim samples its inputs with
 no delay behind clk_buf.
 
-The flow's final netlist had not been built when these runs were made. Every figure below comes
-from a development netlist of the same RTL, made by Yosys alone (synth, dfflibmap and abc on the
-tt Liberty, 124 cells, no clock tree, no hold repair), on the schematic with the extracted
-ml_slice4, three runs at a time on this machine.
+The runs below simulate the flow's final netlist (502 cells: 215 hold-repair delay cells, 154
+buffers, 13 clock buffers, two integrated clock gates and 84 flip-flops), built
+by `make flow` from the sequencer with integrated clock gates on its operand registers (flow commit
+016ec06), with the schematic blocks and the extracted ml_slice4, three runs at a time on this
+machine (8 cores, shared).
 
-| run | corner | figures | time, memory |
-|---|---|---|---|
-| `signoff sim signoff/buscam.toml energy --corner tt --out build/cells_energy_tt` | tt | search_pj 8.96 (limit 12), seq_pj 1.35, core_pj 7.61, bit_errors 0 | 10.8 min, 4.4 GB |
-| `signoff sim signoff/buscam.toml sleep --corner ff --out build/cells_sleep_ff` | ff | idd_ua 111.5 (limit 25), sequencer's share 106.8; clock running 69.4, of it 62.3 sequencer; nonzero_matches 0 | 16.2 min, 4.6 GB |
-| `signoff sim signoff/buscam.toml wake --corner ss --out build/cells_wake_ss` | ss | no wake_ns: the first search after wake-up was wrong (wake_errors 2) | 5.0 min, 4.4 GB |
-| `signoff sim signoff/buscam.toml search_cells --corner ss --out build/cells_search_cells_ss` | ss | bit_errors 31 (limit 0) | 7.9 min, 4.7 GB |
-| `signoff sim signoff/buscam.toml search_cells --corner ff --out build/cells_search_cells_ff` | ff | bit_errors 13 (limit 0) | 7.5 min, 4.7 GB |
+| run | figures | time, memory |
+|---|---|---|
+| `signoff sim signoff/buscam.toml energy --corner tt --out build/cells_energy_tt` | search_pj 10.14 (limit 12), of it seq_pj 2.33 and core_pj 7.81; bit_errors 0 | 16.6 min, 5.9 GB |
+| `signoff sim signoff/buscam.toml sleep --corner ff --out build/cells_sleep_ff` | idd_ua 110.7 (limit 25, missed), of it 105.9 the sequencer's (clock stopped); clock running 68.2, of it 61.0; nonzero_matches 0 | 22.4 min, 5.9 GB |
+| `signoff sim signoff/buscam.toml wake --corner ss --out build/cells_wake_ss` | wake_ns 38.34 (limit 50), inrush 3.17 mA, bit_errors 0 | 15.6 min, 5.9 GB |
+| `signoff sim signoff/buscam.toml search_cells --corner ss --out build/cells_search_cells_ss` | bit_errors 0 (limit 0) | 10.7 min, 5.9 GB |
+| `signoff sim signoff/buscam.toml search_cells --corner ff --out build/cells_search_cells_ff` | bit_errors 0 (limit 0) | 10.6 min, 5.9 GB |
 
-The operating point of the energy and sleep benches, with the cell contents forced, took about
-seven minutes of dynamic gmin stepping on its own.
+The sequencer's share of the search energy is 2.33 pJ, over its 2 pJ budget, and the whole search
+stays 1.86 pJ inside the 12 pJ limit. The operating point of these benches takes several minutes
+of dynamic gmin stepping on its own.
 
 ### Operands taken one cycle early
 
-search_cells and wake fail on the development netlist because every operand register takes the
-next cycle's inputs. A scratch deck of the sequencer and clk_buf alone, run at ss and ff outside
-the configuration, read the registers in each cycle and the clock edges after the clk pin's
-rising edge:
+Before the flow's netlist was built, the same benches ran on a development netlist of this
+branch's sequencer, made by Yosys alone (synth, dfflibmap and abc on the tt Liberty, 124 cells, no
+clock tree, no hold repair), with the deck that the table's runs used but for its save line. There
+search_cells gave 31 wrong bits at ss and 13 at ff, the first search after wake-up was wrong at ss,
+so wake printed no wake_ns, the energy bench read 8.96 pJ at tt (1.35 pJ the sequencer's) and the
+sleep bench 111.5 uA at ff (106.8 uA the sequencer's). A scratch deck of the sequencer
+and clk_buf alone, outside the configuration, read the registers in each cycle and the clock edges
+after the clk pin's rising edge:
 
 | corner | clk_buf output | write_clk, search_clk | word_clk |
 |---|---|---|---|
 | ss | 297 ps | 1217 ps | 606 ps |
 | ff | 164 ps | 604 ps | 301 ps |
 
-Each operand clock comes from one and2_0 driving 32 flip-flops, so it lands well after the inputs
-change at 0.2 ns. At ss data_q, care_q, key_q and wl_req all took the next cycle's values: only the
-odd words were written, each with its own data one cycle early, and every key was the next one. At
-ff wl_req was right but data_q was a cycle ahead, so each word took its neighbour's data. Cause: the
-development netlist has no clock tree and no hold repair. Fix: the flow's netlist, whose
-constraints put clk_buf's delay in as source latency and repair hold on the inputs for 0.2 ns at
-the pin (the design review's input-hold finding). The same race shifts the energy bench's keys by
-a cycle; its keys alternate between two all-miss values, so each search still flips every search
-line, and the figure stands as an estimate until the flow's netlist is run.
+Each operand clock came from one and2_0 driving 32 flip-flops, so it landed well after the inputs
+changed at 0.2 ns, and every operand register took the next cycle's inputs: at ss only the odd
+words were written, and every key was the next one. Cause: no clock tree and no hold repair. Fix:
+the flow's netlist, whose constraints put clk_buf's delay in as source latency and repair hold on
+the inputs for 0.2 ns at the pin; on it search_cells and wake are right (table above).
 
 ### Sequencer outputs feed vddp in power-down
 
-The sleep current at ff is 111.5 uA against the 25 uA limit, and 106.8 uA of it leaves the
-sequencer. The sequencer and clk_buf alone draw under 0.1 uA at ff with the clock stopped (scratch
-deck above). A scratch copy of the sleep deck with a 0 V source on every sequencer output, run at
-ff, found 4.45 uA flowing out of each output that is high in power-down, and of no other: the 8
-ones of key_q (the last key, a5c3) and all 16 of kcare_q, 24 in all, 106.7 uA. vddp, which should
-be off, sat at 1.40 V. Each search-line driver takes key and kcare through a transmission gate on
-vddp, whose PMOS is on while sl_en is low and whose n-well is vddp, so a high operand from the
-sequencer on vdd drives the collapsed vddp through every such gate. Under d_cosim the same current
-came from the ideal dac bridges, outside Vsupply, which is why the core alone read 7.42 uA. Fix
-(in the sequencer or the search-line driver, neither of which this step changes): clear key_q and
-kcare_q when sleep is sampled, or take them into the search-line drivers on gates. The row stays
-missed until then.
+The sleep current at ff misses its limit more than four times, and almost all of it leaves the
+sequencer, whose own leakage is small: the development netlist with clk_buf alone drew under 0.1 uA
+at ff with the clock stopped. A scratch copy of the sleep deck with a 0 V source on every sequencer
+output, run at ff on the development netlist, found 4.45 uA flowing out of each output that is high
+in power-down, and of no other: the 8 ones of key_q (the last key, a5c3) and all 16 of kcare_q, 24
+in all, 106.7 uA of its 106.8 uA. vddp, which should be off, sat at 1.40 V. Each search-line driver
+takes key and kcare through a transmission gate on vddp, whose PMOS is on while sl_en is low and
+whose n-well is vddp, so a high operand from the sequencer on vdd drives the collapsed vddp through
+every such gate. Under d_cosim the same current came from the ideal dac bridges, outside Vsupply,
+which is why the core alone read 7.42 uA. The flow's netlist keeps the same operand registers and
+gives the same share (105.9 uA). Fix, in the sequencer or the search-line driver, which this step
+does not change: clear key_q and kcare_q when sleep is sampled, or take them into the search-line
+drivers on gates. The row stays missed until then.
