@@ -22,7 +22,6 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd
 KIT_SPICE = sorted((KIT / "spice").glob("*.spice"))
 KIT_LIBERTY = KIT / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 SUBCIRCUIT = "buscam_seq_cells"
-PORTS = INPUTS + OUTPUTS + ["vdd", "vss"]
 SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "KAPWR": "vdd", "VGND": "vss", "VNB": "vss"}
 CONSTANT = {"0": "vss", "1": "vdd"}
 
@@ -380,11 +379,11 @@ def convert(module, ports, kit, outputs_of=kit_outputs):
             raise NetlistError(f"line {line}: {cell_type} has no pin {', '.join(unknown)}")
         nodes = []
         for pin in order_of_pins:
-            if pin in pins and pins[pin] is not None:
+            if pin in SUPPLY:
+                nodes.append(SUPPLY[pin])
+            elif pins.get(pin) is not None:
                 nodes.append(net(pins[pin]))
                 touched.add(nodes[-1])
-            elif pin in SUPPLY and pin not in pins:
-                nodes.append(SUPPLY[pin])
             elif pin in outputs_of(cell_type):
                 nodes.append(local((f"{name}_{pin}_open", None)))
             else:
