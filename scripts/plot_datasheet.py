@@ -23,6 +23,7 @@ from buscam.waveform import read_wrdata  # noqa: E402
 
 MISS_WINDOW_NS = (34.0, 40.5)
 PROBE_WINDOW_NS = (10.0, 17.5)
+STEP_WINDOW_NS = (18.0, 72.0)
 
 
 def miss_plot(folder, out):
@@ -88,13 +89,15 @@ def threshold_histogram(folder, out, corner="ss"):
 def step_plot(folder, out, corner="ss"):
     wave = read_wrdata(folder / f"spec/step/{corner}/step_wave.txt")
     time = wave.time * 1e9
+    keep = (time >= STEP_WINDOW_NS[0]) & (time <= STEP_WINDOW_NS[1])
     names = ["vdd", "ml", "sense", "lat", "match"]
     figure, axes = plt.subplots(len(names), 1, sharex=True, figsize=(6.4, 5.2))
     for axis, name in zip(axes, names):
-        axis.plot(time, wave[name], linewidth=0.8)
+        axis.plot(time[keep], wave[name][keep], linewidth=0.8)
         axis.set_ylabel(name, rotation=0, ha="right", va="center", fontsize=8)
     axes[-1].set_xlabel("time (ns)")
-    axes[0].set_title(f"100 mV supply steps with 0.5 ns edges, {corner}, extracted slice", fontsize=9)
+    axes[0].set_title(f"100 mV supply steps ending as AZ opens, match then miss, {corner}, extracted slice",
+                      fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
