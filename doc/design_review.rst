@@ -57,14 +57,14 @@ sign-off run named in the README's results table.
      - Latch clock gate in clk_buf with enable run OR NOT sleep; run falls once power-down is
        complete.
      - sleep_current at ff, clock running and then stopped, with the flow's netlist of the
-       sequencer on the kit's cells. Met: SLEEP_UA uA at ff; the sequencer draws SEQ_UA uA of it.
+       sequencer on the kit's cells. Met: 8.62 uA at ff with the clock running (6.23 uA stopped); the sequencer draws 0.14 uA of it.
    * - R7
      - All-miss search near 14 pJ with 60 uA sense inverters and an ungated sequencer.
      - serious
      - Trip-current ceiling, operand registers clocked only for their op, sequencer netlist in
        the energy bench.
      - search_energy at tt with the flow's netlist of the sequencer on the kit's cells. Met:
-       ENERGY_PJ pJ, of which the sequencer SEQ_PJ pJ (case 27).
+       10.03 pJ, of which the sequencer 2.21 pJ (case 27).
    * - R8
      - ready a cycle after awake puts the first result at about 48 ns of 50 ns.
      - serious
@@ -196,7 +196,7 @@ sign-off run named in the README's results table.
      - moderate
      - clk_buf's delay as the clock's source latency, inputs timed from the clk pin and held
        0.2 ns, hold repaired on the inputs by the flow (case 28).
-     - flow_hold and search_hold. Met: hold slack HOLD_NS ns, input hold at the pin at most
+     - flow_hold and search_hold. Met: hold slack 0.067 ns, input hold at the pin at most
        0.072 ns against the datasheet's 0.2 ns; search_hold 0 wrong bits at ss and ff.
    * - 21
      - Sense input capacitance 53 fF at ss on the schematic against the 50 fF budget.
@@ -220,7 +220,7 @@ sign-off run named in the README's results table.
      - Threshold margins on the extraction against the 180 to 320 mV design target.
      - moderate
      - As case 23.
-     - threshold row at tt and ss. Met: tt 247 to 266 mV, ss 242 to 282 mV.
+     - threshold row at tt and ss. Met: tt 239 to 259 mV, ss 242 to 282 mV.
    * - 25
      - In power-down the operands that the last search left high on key_q and kcare_q drive the
        collapsed vddp through the search-line drivers' input transmission gates: 111 uA at ff.

@@ -59,35 +59,36 @@ The sense input is on the top plates, and a metal-4 vss shield runs between slic
 ## Results
 
 Figures from `signoff run signoff/ml_slice4.toml` and `signoff run signoff/buscam.toml` as
-`.ci/run` runs them on a clean clone (all five corners; the macro benches with the sequencer in
-d_cosim). The first ends SIGNOFF PASS (DRC 0 in the KLayout and Magic decks, LVS matched, the
-planted layout fault caught); the second ends SIGNOFF OPEN, with the rows still open listed in
-`signoff/pending`. Words 0 to 3, and the slice under test in every line bench, are the extracted
-ml_slice4; everything else is schematic with estimated wire loads, and the model is not built.
-"Worst" is the worst corner's figure, and the margin is its distance to the limit in percent of
-the limit (for a count with a limit of 0 there is no percentage). The threshold row is judged on
-mean ± 3 sigma of 30 fixed-seed mismatch samples.
+`.ci/run` runs them on a clean clone (all five corners). Both end SIGNOFF PASS: DRC 0 in the
+KLayout and Magic decks, LVS matched, every row met and every planted fault caught, and
+`signoff/pending` is empty. Words 0 to 3, and the slice under test in every line bench, are the
+extracted ml_slice4; the rest of the analog macro is schematic with estimated wire loads. The
+energy, sleep, wake and search_hold rows run the sequencer as the flow's netlist on the kit's
+standard cells, the other macro benches as its RTL through d_cosim. "Worst" is the worst
+corner's figure, and the margin is its distance to the limit in percent of the limit (for a count
+with a limit of 0 there is no percentage). The threshold row is judged on mean ± 3 sigma of 30
+fixed-seed mismatch samples.
 
-| row | limit | figure (worst) | margin | corners | source | bench | state |
-|---|---|---|---|---|---|---|---|
-| search_tt | 0 wrong bits | 0 | | tt | extracted slices | search | met |
-| search | 0 wrong bits, extracted slices | 0 at every corner | | tt ss ff sf fs | extracted slices | search | met |
-| miss_delay | ≤ 3 ns, extracted | 2.39 ns (ss); tt 1.54, ff 1.16, sf 2.01, fs 1.96 | 20 % | all five | extracted slice | miss | met |
-| supply_step | 0 wrong searches | 0 | | all five | extracted slice | step | met |
-| threshold | 150 to 350 mV | tt 247 to 266 mV, ss 242 to 282 mV | 20 % (ss, to 350) | tt ss, 30 samples | extracted slice | threshold | met |
-| search_energy | ≤ 12 pJ | not printed; core alone 7.79 pJ | | tt | extracted slices, core only | energy | pending: the sequencer draws no current in d_cosim |
-| sleep_current | ≤ 25 uA | not printed; core alone 7.42 uA | | ff | extracted slices, core only | sleep | pending: the sequencer draws no current in d_cosim |
-| wake_time | ≤ 50 ns | 37.5 ns (ss); tt 36.6, ff 36.2, sf 37.3, fs 37.1 | 25 % | all five | extracted slices | wake | met |
-| az_stability | ≥ 45 deg | 80.4 deg (ss) | 79 % | all five | extracted slice | azloop | met |
-| sa_startup | ≤ 5 mV | 0.074 mV (ss) | 99 % | all five | extracted slice | startup | met |
-| model_agreement | ≤ 15 % | none | | | | model | pending: the model is not built |
-| seq_bench | 0 failures | 0 of 16,523 checks | | logic | Icarus | seq | met |
-| seq_reset | 0 unknown outputs | 0 | | logic | Icarus | seq | met |
-| flow_setup | ≥ 0 ns | none | | | | flow | pending: the flow is not built |
-| flow_hold | ≥ 0 ns | none | | | | flow | pending: the flow is not built |
-| flow_route | 0 violations | none | | | | flow | pending: the flow is not built |
-| search_150mhz (stretch) | 0 wrong bits | 0 | | all five | extracted slices | search150 | met |
-| step_150mv (stretch) | 0 wrong searches | 0 | | all five | extracted slice | step | met |
+| row | limit | figure (worst) | margin | corners | source | bench |
+|---|---|---|---|---|---|---|
+| search_tt | 0 wrong bits | 0 | | tt | extracted slices | search |
+| search | 0 wrong bits, extracted slices | 0 at every corner | | all five | extracted slices | search |
+| miss_delay | ≤ 3 ns, extracted | 2.39 ns (ss); tt 1.54, ff 1.16, sf 2.01, fs 1.96 | 20 % | all five | extracted slice | miss |
+| supply_step | 0 wrong searches | 0 | | all five | extracted slice | step |
+| threshold | 150 to 350 mV | tt 239 to 259 mV, ss 242 to 282 mV | 20 % (ss, to 350) | tt ss, 30 samples | extracted slice | threshold |
+| search_energy | ≤ 12 pJ | 10.03 pJ, of it the sequencer 2.21 and the core 7.82 | 16 % | tt | flow's netlist, extracted slices | energy |
+| sleep_current | ≤ 25 uA | 8.62 uA with the clock running (6.23 stopped), of it the sequencer 0.14 | 66 % | ff | flow's netlist, extracted slices | sleep |
+| wake_time | ≤ 50 ns | 38.2 ns (ss); tt 36.9, ff 36.4, sf 37.9, fs 37.6 | 24 % | all five | flow's netlist, extracted slices | wake |
+| az_stability | ≥ 45 deg | 80.4 deg (ss) | 79 % | all five | extracted slice | azloop |
+| sa_startup | ≤ 5 mV | 0.074 mV (ss) | 99 % | all five | extracted slice | startup |
+| model_agreement | ≤ 15 % | 2.26 % (sf); tt 0.69, ss 2.07, ff 1.35, fs 0.79 | 85 % | all five | model against the extracted slice | model |
+| seq_bench | 0 failures | 0 of 16,523 checks | | logic | Icarus | seq |
+| seq_reset | 0 unknown outputs | 0 | | logic | Icarus | seq |
+| flow_setup | ≥ 0 ns | 0.554 ns (slow); fast 1.515 | | slow and fast Liberty | flow's database, OpenSTA | flow |
+| flow_hold | ≥ 0 ns | 0.067 ns (fast); slow 0.128 | | slow and fast Liberty | flow's database, OpenSTA | flow |
+| flow_route | 0 violations | 0 | | | flow's routed database | flow |
+| search_150mhz (stretch) | 0 wrong bits | 0 | | all five | extracted slices | search150 |
+| step_150mv (stretch) | 0 wrong searches | 0 | | all five | extracted slice | step |
 
 The drawn block's own rows, from `signoff/ml_slice4.toml` at tt, ss and ff:
 
@@ -97,24 +98,34 @@ The drawn block's own rows, from `signoff/ml_slice4.toml` at tt, ss and ff:
 | slice_startup | ≤ 5 mV | 0.074 mV (ss) | 99 % | startup on slice 0, all four sense inputs from the same rail |
 | slice_area (recorded) | none | 691.2 um² | | ml_slice4.area_um2 |
 
-The project's own rows, from the reviews of the plan:
+The project's own rows, from the reviews of the plan and the model:
 
 | row | limit | figure | corners | bench |
 |---|---|---|---|---|
 | sleep_pulse | 0 errors | 0 | all five | gate: clk_buf and the sequencer through a one-cycle low on sleep and a clean wake |
 | held_match | 0 lost matches | 0 | all five | miss: a latched match holds while the next key arrives |
 | threshold_probe_mismatch | ≤ 0.1 mV | 0 in every sample | tt ss, 30 samples | threshold: the mismatch of a sample is the same at every probe |
+| model_threshold | 150 to 350 mV | 223 mV (fs) to 259 mV (ss) | all five | model: the model's own threshold |
+| search_hold | 0 wrong bits | 0 | ss ff | search_cells: the search on the flow's netlist, inputs changing 0.2 ns after each clk pin edge |
 
 The planted faults: fault_layout (a missing via between the sense inputs and the MIM top plates,
-applied to the layout script) is caught by ml_slice4's LVS, and fault_circuit (clk_buf's enable
-without its run inversion) by sleep_pulse.
+applied to the layout script) is caught by ml_slice4's LVS, fault_circuit (clk_buf's enable
+without its run inversion) by sleep_pulse, fault_circuit_model (the kick unit drawn at half its
+side, applied to the layout script) by model_threshold, and fault_logic (wl_req taken from the word
+register without write_go) by seq_bench.
 
 Other figures printed by the same run: sense trip current 19.6 uA at tt and 6.3 uA at ss (startup),
-peak inrush 3.0 mA at ss and 8.4 mA at ff (wake), clk pin to sequencer clock 251 ps at tt and
-371 ps at ss (gate), smallest gap of the edge train 64.7 ps at tt and 41.4 ps at ff (miss). The
-crossings of the ranges and the step bench under mismatch were run outside CI (`make crossings`,
-`make step-mismatch`); every row their benches carry was met, and the results are in the design
-notes.
+peak inrush 3.4 mA at ss and 8.4 mA at ff (wake), clk pin to sequencer clock 251 ps at tt, 371 ps
+at ss and 191 ps at ff (gate), smallest gap of the edge train 64.7 ps at tt and 41.4 ps at ff
+(miss), and at the clk pin an input setup of 2.48 ns and a hold of at most 0.072 ns against the
+datasheet's 0.2 ns (flow). The sequencer's share of an all-miss search is 2.21 pJ, above the
+0.8 pJ it was aimed at: its 32 key and kcare flops, clocked on every search, take 1.48 pJ by the
+kit's Liberty alone. The search error
+rate of the model (`make error-rate`, outside CI, model only) is 0 in 3.1e9 searches at tt and at
+ss, a bound of 9.7e-10 at 95 % at each. The crossings of the ranges and the step bench under
+mismatch were run outside CI on the slices as drawn, before the threshold's droop window was
+moved (`make crossings`, `make step-mismatch`); every row their benches carry was met, and the
+results are in the design notes.
 
 ## Building and testing
 
@@ -151,8 +162,12 @@ The design review and what covers each finding are in `doc/design_review.rst`, a
 met while building, with their causes and fixes, in `doc/design-notes.md`.
 
 `.ci/run` installs what the project uses (make, rsync, numpy, scipy, pytest), checks for the
-layout tools and KLayout's Python module, and calls `make test`. One such run on a clean clone took
-26 minutes on 8 cores, and its simulations add up to about 190 core-minutes (search 46, threshold
-38, search150 32, step 27, wake 21, miss 9, sleep 7, energy 6, the rest 4, from the run folders'
-times). For the first 19 minutes of it another run held three of the cores, so these figures read
-high. A 2-core machine needs about an hour and a half.
+layout tools, OpenROAD, Yosys, the kit and the flow, and KLayout's Python module, and calls
+`make test`. The run named above, on a clean clone with an empty HOME on 2026-12-25 (commit
+5ff6368), took 81 minutes on 8 cores and 290 CPU-minutes, of which the simulations add up to about
+285 core-minutes (wake 95, search 36, threshold 28, search150 28, sleep 23, step 22, search_cells
+18, energy 15, miss 7, model 6, the faults 6, the rest 2, from the run folders' times). That is
+over the 45 minutes aimed at. A macro bench with the sequencer's standard cells takes about 5.5 GB
+and up to 34 minutes of one core (wake at sf), so `make test` runs no more simulations at once
+than the memory holds at 5.5 GB each: 4 on this 23 GB machine. A 2-core machine would need about
+2.5 hours, over CI's 2 hours.

@@ -97,10 +97,10 @@ judged at all five.
 | search (8 keys after 8 writes), wrong match bits | 100 MHz, every corner | 0 | 0 | 0 | 0 | extracted slices, d_cosim sequencer |
 | single-bit miss, evaluate edge to latched output | every corner | 1.16 ns (ff) | 1.54 ns | 2.39 ns (ss) | 3 ns | extracted slice |
 | searches through 100 mV supply steps, wrong | 0.5 ns edges, every corner | 0 | 0 | 0 | 0 | extracted slice |
-| miss threshold, mean ± 3 sigma of 30 samples | tt and ss | 242 mV (ss) | 247 to 266 mV | 282 mV (ss) | 150 to 350 mV | extracted slice |
+| miss threshold, mean ± 3 sigma of 30 samples | tt and ss | 239 mV (tt) | 239 to 259 mV | 282 mV (ss) | 150 to 350 mV | extracted slice |
 | search energy, every word missing | tt, 100 MHz | | 10.03 pJ | | 12 pJ | flow's netlist, extracted slices |
-| power-down current, contents kept | ff, 1.98 V, 100 C | | | 8.7 uA | 25 uA | flow's netlist, extracted slices |
-| wake, sleep falling to first correct search | every corner | 36.2 ns (ff) | 36.6 ns | 38.3 ns (ss) | 50 ns | flow's netlist, extracted slices |
+| power-down current, contents kept | ff, 1.98 V, 100 C | | | 8.6 uA | 25 uA | flow's netlist, extracted slices |
+| wake, sleep falling to first correct search | every corner | 36.4 ns (ff) | 36.9 ns | 38.2 ns (ss) | 50 ns | flow's netlist, extracted slices |
 | AZ loop phase margin | every corner | 80.4 deg (ss) | 90.2 deg | 92.7 deg (sf) | at least 45 deg | extracted slice |
 | sense start-up residual | every corner | | 0.0001 mV | 0.074 mV (ss) | 5 mV | extracted slice |
 | model against transistors, miss threshold | every corner | 0.69 % (tt) | 0.69 % | 2.26 % (sf) | 15 % | model, extracted slice |
@@ -113,10 +113,10 @@ Other figures of the same run:
 |---|---|---|---|---|---|
 | sense trip current per slice (uA) | 19.6 | 6.3 | 36.7 | 8.1 | 16.9 |
 | smallest gap of the search edge train (ps) | 64.7 | 86.9 | 41.4 | 91.6 | 79.3 |
-| peak inrush at wake (mA) | 5.5 | 3.0 | 8.4 | 3.0 | 4.9 |
+| peak inrush at wake (mA) | 5.5 | 3.4 | 8.4 | 3.3 | 4.9 |
 | clk pin to sequencer clock (ps) | 251 | 371 | 191 | 317 | 308 |
 
-The sequencer's share of the search energy is 2.21 pJ and of the power-down current 0.19 uA.
+The sequencer's share of the search energy is 2.21 pJ and of the power-down current 0.14 uA (clock running).
 
 ## Sense-path model
 

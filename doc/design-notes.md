@@ -106,6 +106,14 @@ its simulations add up to 127 core-minutes (search 35, search150 30, threshold 2
 With the extracted ml_slice4, the added step landings and the slices' own configuration, the
 clean-clone run took 26 minutes on 8 cores and about 190 core-minutes (README), read high because
 another run held three cores for most of it.
+With the sequencer's standard cells in the energy, sleep, wake and search_cells benches, the
+clean-clone run took 81 minutes on 8 cores and about 285 core-minutes, 95 of them in the five wake
+runs. Each of those decks takes about 5.5 GB, and the sequencer alone (354 cells, about 4,600 kit
+devices) took 3.8 GB and 6.8 minutes of ngspice setup before its first operating point in a
+scratch deck, so the sign-off runs four at a time on this machine (`make test`, by memory) and
+the cores are idle for much of the run. The time is over the 45 minutes aimed at. What would
+bring it down is fewer kit devices in the sequencer: its 169 hold-repair delay cells and 81 reset
+flip-flops hold most of them.
 
 ## Edge train at ff
 
@@ -607,5 +615,5 @@ gives the same share (105.9 uA). Fix: the sequencer clears key_q and kcare_q at 
 clock gate opens for it and the flops take 0), so every operand into a vddp block is low in
 power-down. The search-line drivers keep their transmission gates, whose timing the miss delay
 rests on. The sequencer's bench checks the clear. With it, `signoff sim signoff/buscam.toml sleep
---corner ff` on the flow's netlist read 8.67 uA (row 6, at most 25 uA), of which the sequencer
-draws 0.19 uA.
+--corner ff` on the final 354-cell netlist read 8.62 uA (row 6, at most 25 uA), of which the sequencer
+draws 0.14 uA.
