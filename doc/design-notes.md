@@ -559,11 +559,13 @@ Inputs of these benches change 0.2 ns after each rising clk pin edge, the datash
 hold. search and search150 keep d_cosim and the 1.0 ns hold, since d_cosim samples its inputs with
 no delay behind clk_buf.
 
-The runs below simulate the flow's final netlist (502 cells: 215 hold-repair delay cells, 154
-buffers, 13 clock buffers, two integrated clock gates and 84 flip-flops), built
-by `make flow` from the sequencer with integrated clock gates on its operand registers (flow commit
-016ec06), with the schematic blocks and the extracted ml_slice4, three runs at a time on this
-machine (8 cores, shared).
+The runs below simulate the flow's first netlist (502 cells: 215 hold-repair delay cells, 154
+buffers, 13 clock buffers, two integrated clock gates and 84 flip-flops), built by `make flow`
+from the sequencer with integrated clock gates on its operand registers, before the search
+operands were cleared at power-down entry and the port buffers left out, with the schematic blocks
+and the extracted ml_slice4, three runs at a time on this machine (8 cores, shared). The figures
+of the final 354-cell netlist are those of the clean-clone run in the README: 10.03 pJ (2.21 pJ
+the sequencer's), 8.62 uA at ff (0.14 uA), wake 38.2 ns at ss, search_hold 0 wrong bits.
 
 | run | figures | time, memory |
 |---|---|---|
@@ -579,8 +581,8 @@ of dynamic gmin stepping on its own.
 
 ### Operands taken one cycle early
 
-Before the flow's netlist was built, the same benches ran on a development netlist of this
-branch's sequencer, made by Yosys alone (synth, dfflibmap and abc on the tt Liberty, 124 cells, no
+Before the flow's netlist was built, the same benches ran on a development netlist of the
+sequencer with its first latch-and-AND clock gates, made by Yosys alone (synth, dfflibmap and abc on the tt Liberty, 124 cells, no
 clock tree, no hold repair), with the deck that the table's runs used but for its save line. There
 search_cells gave 31 wrong bits at ss and 13 at ff, the first search after wake-up was wrong at ss,
 so wake printed no wake_ns, the energy bench read 8.96 pJ at tt (1.35 pJ the sequencer's) and the
