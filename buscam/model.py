@@ -21,7 +21,7 @@ from pathlib import Path
 import numpy as np
 from scipy import integrate
 
-from buscam.droop import threshold as bisection_threshold
+from buscam.droop import probe_result, threshold as bisection_threshold
 from buscam.waveform import WaveformError, first_crossing, read_wrdata, value_at
 
 BOLTZMANN = 1.380649e-23
@@ -276,18 +276,15 @@ def line_deck(sense, supply, hold="0 0", hold_on="0 0"):
 
 
 def probe_droop(wave, end):
-    """(droop in V, latched a miss) of one bisection probe, the droop read until the latch closes.
+    """(droop in V, latched a miss) of one bisection probe, the droop read until end, where the latch closes.
 
     After the latch closes the kick plate falls before precharge returns, and the line dips with it;
     that dip comes after the decision, so the window ends at the latch's closing.
     """
-    time, ml = wave.time, wave["ml"]
-    before = (time >= STEP_S - 0.3e-9) & (time <= STEP_S - 0.05e-9)
-    after = (time >= STEP_S) & (time <= end)
-    if not before.any() or not after.any():
-        raise ModelError("a probe's waveform does not cover the bench step and the latch's closing")
-    droop = float(ml[before].mean() - ml[after].min())
-    miss = value_at(time, wave["match"], SAMPLE_S) < value_at(time, wave["vdd"], SAMPLE_S) / 2
+    try:
+        droop, miss, _ = probe_result(wave, STEP_S, SAMPLE_S, STEP_S, end)
+    except WaveformError as error:
+        raise ModelError(f"bisection probe: {error}") from None
     return droop, miss
 
 
