@@ -159,34 +159,34 @@ set wr_vecnames
 option numdgt=7
 save vdd ml match xdrawn.x1.sense
 
-* end points first, then bisection on the step
+* bisection on the step from 0.6 to 1.53 V, 139 to 376 mV of droop at 0.231 to 0.246 V/V over the
+* corners, so the row's whole 150 to 350 mV window; eight halvings leave 3.6 mV of step, under
+* 0.9 mV of droop. No probe at the ends: a range that misses the threshold leaves every probe on
+* one side, which the post script refuses
 let lo = 0.6
-let hi = 2.2
+let hi = 1.53
 let probe = 0
 while probe lt 8
   let mid = (lo + hi) / 2
-  if probe = 0
-    let mid = hi
-  end
-  if probe = 1
-    let mid = lo
-  end
   alterparam vstep = $&mid
   reset
   tran 20p 17.5n 0 50p
+  let latched = -1000
   meas tran latched find v(match) at=17n
+  if latched < -100
+    echo "threshold bench: the latched level of probe $&probe was not measured"
+    quit 1
+  end
   let vdd = v(vdd)
   let ml = v(ml)
   let match = v(match)
   let sense = v(xdrawn.x1.sense)
   set index = "$&probe"
   wrdata probe_$index vdd ml match sense
-  if probe gt 1
-    if latched lt vhalf
-      let hi = mid
-    else
-      let lo = mid
-    end
+  if latched lt vhalf
+    let hi = mid
+  else
+    let lo = mid
   end
   let probe = probe + 1
 end

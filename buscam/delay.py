@@ -63,16 +63,18 @@ def main(argv=None):
                         help="window of one whole cycle in which to measure the edge train")
     args = parser.parse_args(argv)
 
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("miss delay: $SIGNOFF_DIR is not set: run as the miss bench's post script", file=sys.stderr)
+        return 1
     try:
-        wave = read_wrdata(folder / args.file)
+        wave = read_wrdata(Path(folder) / args.file)
         windows = [tuple(float(x) * 1e-9 for x in item.split(",")) for item in args.miss]
         if any(len(window) != 2 for window in windows):
             raise WaveformError("a window needs a start and an end")
-        delays = [miss_delay(wave, window) for window in windows]
-        for index, delay in enumerate(delays):
-            print(f"delay_{index}_ns = {delay * 1e9:.4f}")
-        print(f"delay_ns = {max(delays) * 1e9:.4f}")
+        for index, window in enumerate(windows):
+            print(f"delay_{index}_ns = {miss_delay(wave, window) * 1e9:.4f}")
+        print(f"delay_ns = {worst_miss_delay(wave, windows) * 1e9:.4f}")
 
         if args.train:
             start, end = (float(x) * 1e-9 for x in args.train.split(","))

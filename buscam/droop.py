@@ -2,7 +2,8 @@
 
 Run as the threshold bench's post script: reads every probe_* file in $SIGNOFF_DIR. Each probe is one
 evaluate phase in which a bench capacitor stepped the floating match line down by a set amount. The
-droop of a probe is read from its ML waveform; the threshold is the smallest droop that latched a miss.
+droop of a probe is read from its ML waveform. The threshold is the middle of the last bracket: the
+largest droop that held a match and the smallest that latched a miss.
 """
 
 import argparse
@@ -58,10 +59,16 @@ def main(argv=None):
                         help="end of the droop window, where eval starts to fall, before the latch closes")
     parser.add_argument("--sample-ns", type=float, required=True, help="time, after the latch closed, when match is read")
     parser.add_argument("--az-end-ns", type=float, required=True, help="time just before auto-zero opens")
+    parser.add_argument("--max-bracket-mv", type=float,
+                        help="widest last bracket, in droop, that the bisection may leave")
     parser.add_argument("--pattern", default="probe_*")
     args = parser.parse_args(argv)
 
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("threshold droop: $SIGNOFF_DIR is not set: run as the threshold bench's post script", file=sys.stderr)
+        return 1
+    folder = Path(folder)
     try:
         files = sorted(folder.glob(args.pattern))
         if not files:
@@ -70,6 +77,10 @@ def main(argv=None):
                                 args.decide_ns * 1e-9)
                    for path in files]
         miss, hit = threshold(results)
+        bracket = miss - hit
+        if args.max_bracket_mv is not None and bracket * 1e3 > args.max_bracket_mv:
+            raise WaveformError(f"the last bracket, {hit * 1e3:.2f} to {miss * 1e3:.2f} mV, is wider than "
+                                f"{args.max_bracket_mv} mV")
         senses = np.array([sense for _, _, sense in results])
     except (WaveformError, ValueError) as error:
         print(f"threshold droop: {error}", file=sys.stderr)
@@ -77,7 +88,9 @@ def main(argv=None):
 
     print(f"probes = {len(results)}")
     print(f"droop_hit_mv = {hit * 1e3:.2f}")
-    print(f"droop_mv = {miss * 1e3:.2f}")
+    print(f"droop_miss_mv = {miss * 1e3:.2f}")
+    print(f"droop_bracket_mv = {bracket * 1e3:.3f}")
+    print(f"droop_mv = {(miss + hit) / 2 * 1e3:.2f}")
     print(f"vm_spread_mv = {(senses.max() - senses.min()) * 1e3:.3f}")
     return 0
 

@@ -361,12 +361,19 @@ def run_close(folder, header, netlist, nodes, vm, v_static):
     text = fill("close.sp", header=header, netlist=netlist, line=line, sense=nodes["sense"], probes=CLOSE_PROBES,
                 low=f"{low:.6f}", high=f"{high:.6f}")
     run_deck(folder, "close", text, "model bench: close deck done")
-    results = []
-    for index in range(CLOSE_PROBES):
-        wave = read_wrdata(folder / f"close_{index}")
-        level = value_at(wave.time, wave["sense"], CLOSE_RELEASE_S - 0.1e-9)
-        miss = value_at(wave.time, wave["match"], SAMPLE_S) < value_at(wave.time, wave["vdd"], SAMPLE_S) / 2
-        results.append((level, miss))
+    results = [close_probe(read_wrdata(folder / f"close_{index}")) for index in range(CLOSE_PROBES)]
+    return close_level(results, low, high)
+
+
+def close_probe(wave):
+    """(held input level just before it is let go, latched a miss) of one decision probe."""
+    level = value_at(wave.time, wave["sense"], CLOSE_RELEASE_S - 0.1e-9)
+    miss = value_at(wave.time, wave["match"], SAMPLE_S) < value_at(wave.time, wave["vdd"], SAMPLE_S) / 2
+    return level, miss
+
+
+def close_level(results, low, high):
+    """Decision level between the highest input that missed and the lowest that held a match."""
     misses = [level for level, miss in results if miss]
     hits = [level for level, miss in results if not miss]
     if not misses or not hits:

@@ -62,12 +62,23 @@ def test_no_latch_inside_evaluate_fails(tmp_path):
         delay.miss_delay(wave, windows(1)[0])
 
 
-def test_main_prints_figure(tmp_path, monkeypatch, capsys):
-    miss_wave(tmp_path / "miss.txt", [1.2e-9, 0.8e-9])
+@pytest.mark.parametrize("order", [[1.2e-9, 0.8e-9], [0.8e-9, 1.2e-9]])
+def test_main_prints_the_worst_in_both_orders(tmp_path, monkeypatch, capsys, order):
+    miss_wave(tmp_path / "miss.txt", order)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert delay.main(["--miss", "5,19", "--miss", "25,39"]) == 0
-    out = capsys.readouterr().out
-    assert "delay_ns = 1.2000" in out
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert out == {"delay_0_ns": f"{order[0] * 1e9:.4f}", "delay_1_ns": f"{order[1] * 1e9:.4f}",
+                   "delay_ns": "1.2000"}
+
+
+def test_main_fails_without_signoff_dir(tmp_path, monkeypatch, capsys):
+    # a miss.txt in the current folder is not a run's
+    miss_wave(tmp_path / "miss.txt", [1.2e-9])
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert delay.main(["--miss", "5,19"]) == 1
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
 
 
 def test_main_fails_on_missing_file(tmp_path, monkeypatch):

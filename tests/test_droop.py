@@ -70,23 +70,74 @@ def test_no_miss_fails(tmp_path):
         droop.threshold(results(paths))
 
 
-def test_main_prints_threshold_and_spread(tmp_path, monkeypatch, capsys):
-    for i, (size, sense) in enumerate([(0.2, 0.80), (0.3, 0.803)]):
+ARGS = ["--step-ns", "10", "--decide-ns", "15", "--sample-ns", "16", "--az-end-ns", "8"]
+
+
+def figures(text):
+    return dict(line.split(" = ") for line in text.splitlines())
+
+
+def test_main_prints_the_middle_of_the_last_bracket(tmp_path, monkeypatch, capsys):
+    for i, size in enumerate([0.2, 0.3, 0.25, 0.22, 0.2409, 0.2418]):
+        probe(tmp_path / f"probe_{i}.txt", size, threshold=0.2412)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert droop.main(ARGS + ["--max-bracket-mv", "1"]) == 0
+    out = figures(capsys.readouterr().out)
+    assert out["probes"] == "6"
+    assert out["droop_hit_mv"] == "240.90"
+    assert out["droop_miss_mv"] == "241.80"
+    assert out["droop_bracket_mv"] == "0.900"
+    assert out["droop_mv"] == "241.35"
+
+
+def test_main_fails_on_a_wide_last_bracket(tmp_path, monkeypatch, capsys):
+    for i, size in enumerate([0.2, 0.3, 0.239, 0.2411]):
+        probe(tmp_path / f"probe_{i}.txt", size)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert droop.main(ARGS + ["--max-bracket-mv", "1"]) == 1
+    assert "wider than 1.0 mV" in capsys.readouterr().err
+    # without a limit the same probes give their figure
+    assert droop.main(ARGS) == 0
+    assert figures(capsys.readouterr().out)["droop_bracket_mv"] == "2.100"
+
+
+@pytest.mark.parametrize("senses", [[0.803, 0.800, 0.8012], [0.800, 0.803, 0.8012], [0.8012, 0.800, 0.803],
+                                    [0.8012, 0.803, 0.800]])
+def test_main_spread_in_any_order(tmp_path, monkeypatch, capsys, senses):
+    # largest less smallest, wherever they fall among the probes
+    for i, (size, sense) in enumerate(zip([0.2, 0.3, 0.25], senses)):
         probe(tmp_path / f"probe_{i}.txt", size, sense=sense)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert droop.main(["--step-ns", "10", "--decide-ns", "15", "--sample-ns", "16", "--az-end-ns", "8"]) == 0
-    out = capsys.readouterr().out
-    assert "droop_mv = 300.00" in out
-    assert "vm_spread_mv = 3.000" in out
+    assert droop.main(ARGS) == 0
+    assert figures(capsys.readouterr().out)["vm_spread_mv"] == "3.000"
+
+
+@pytest.mark.parametrize("sizes", [[0.1, 0.15, 0.2], [0.3, 0.35, 0.4]])
+def test_main_fails_on_a_range_that_does_not_bracket(tmp_path, monkeypatch, capsys, sizes):
+    for i, size in enumerate(sizes):
+        probe(tmp_path / f"probe_{i}.txt", size)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert droop.main(ARGS) == 1
+    assert "latched a miss" in capsys.readouterr().err
+
+
+def test_main_fails_without_signoff_dir(tmp_path, monkeypatch, capsys):
+    # probes in the current folder are not a run's
+    for i, size in enumerate([0.2, 0.3]):
+        probe(tmp_path / f"probe_{i}.txt", size)
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert droop.main(ARGS) == 1
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
 
 
 def test_main_fails_without_probes(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert droop.main(["--step-ns", "10", "--decide-ns", "15", "--sample-ns", "16", "--az-end-ns", "8"]) == 1
+    assert droop.main(ARGS) == 1
 
 
 def test_main_fails_on_garbled_probe(tmp_path, monkeypatch, cases):
     probe(tmp_path / "probe_0.txt", 0.1)
     (tmp_path / "probe_1.txt").write_text((cases / "not_a_number.txt").read_text())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert droop.main(["--step-ns", "10", "--decide-ns", "15", "--sample-ns", "16", "--az-end-ns", "8"]) == 1
+    assert droop.main(ARGS) == 1

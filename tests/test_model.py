@@ -191,6 +191,22 @@ def test_fit_fails_clearly_outside_signoff(monkeypatch, capsys):
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
 
 
+def test_fit_fails_without_signoff_dir_alone(tmp_path, monkeypatch, capsys):
+    # every other input is there; the run folder must not fall back to the current one
+    for name in ("header.spice", "ml_slice4.spice"):
+        (tmp_path / name).write_text("* typed-in netlist\n")
+    settings = {"SIGNOFF_HEADER": tmp_path / "header.spice", "SIGNOFF_NETLIST": tmp_path / "ml_slice4.spice",
+                "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}
+    for name, value in settings.items():
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(model, "fit", lambda *args: pytest.fail("the fit ran without a run folder"))
+    assert model.main(["fit"]) == 1
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["header.spice", "ml_slice4.spice"]
+
+
 def test_fit_fails_on_a_missing_header(tmp_path, capsys):
     assert model.main(["fit", "--folder", str(tmp_path), "--header", str(tmp_path / "none.spice"),
                        "--netlist", str(tmp_path / "none.spice"), "--corner", "tt", "--vdd", "1.8",
