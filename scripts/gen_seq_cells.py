@@ -6,6 +6,11 @@ The subcircuit keeps buscam_seq_cosim's port order. Each instance lists its pins
 the kit cell's .subckt line in the kit's SPICE (sky130_fd_sc_hd.spice, and the sky130_ef_sc_hd
 decap and fill cells beside it); VPWR and VPB go to vdd, VGND and VNB to vss.
 The kit's cell subcircuits are not copied in: signoff supplies them from the kit's SPICE.
+
+With --cards the netlist carries its own copy of every kit cell it uses, renamed cards__CELL, with
+each 1.8 V FET on a model card of its size (scripts/fet_cards.py) and nothing else changed. A macro
+bench then needs one model set for each device size instead of one for each of the sequencer's
+transistors (5.5 GB and 15 minutes for the energy bench at tt on the kit's own devices).
 """
 
 import argparse
@@ -15,6 +20,7 @@ import re
 import sys
 from pathlib import Path
 
+import fet_cards
 from gen_seq_cosim import INPUTS, OUTPUTS
 from spice_text import wrap
 
@@ -22,6 +28,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd
 KIT_SPICE = sorted((KIT / "spice").glob("*.spice"))
 KIT_LIBERTY = KIT / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 SUBCIRCUIT = "buscam_seq_cells"
+CARD_CELL = "cards__{}"
 SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "KAPWR": "vdd", "VGND": "vss", "VNB": "vss"}
 CONSTANT = {"0": "vss", "1": "vdd"}
 
@@ -49,6 +56,60 @@ def kit_ports(paths=KIT_SPICE):
     if not ports:
         raise NetlistError(f"no .subckt lines in {', '.join(map(str, paths)) or 'the kit (no SPICE files)'}")
     return ports
+
+
+def kit_cells(paths=KIT_SPICE):
+    """Each kit cell's lines, from its .subckt line to its .ends."""
+    cells = {}
+    for path in paths:
+        lines = Path(path).read_text(errors="replace").splitlines()
+        start = None
+        for number, line in enumerate(lines):
+            if re.match(r"(?i)\.subckt\s", line):
+                start = number
+            elif re.match(r"(?i)\.ends\b", line) and start is not None:
+                cells.setdefault(lines[start].split()[1], lines[start:number + 1])
+                start = None
+    return cells
+
+
+def carded_cell(name, lines):
+    """A kit cell renamed, its 1.8 V FETs on cards; returns the lines and the cards' sizes."""
+    out, sizes = [], []
+    for line in lines:
+        words = line.split()
+        if re.match(r"(?i)\.subckt\s", line):
+            line = " ".join([words[0], CARD_CELL.format(name)] + words[2:])
+        elif re.match(r"(?i)\.ends\b", line):
+            line = f".ends {CARD_CELL.format(name)}"
+        elif words and words[0][0] in "xX":
+            device = next((word for word in words[1:] if word in fet_cards.DEVICES), None)
+            if device:
+                values = dict(word.split("=", 1) for word in words if "=" in word)
+                if "w" not in values or "l" not in values:
+                    raise NetlistError(f"{name}: {words[0]} has no w or l")
+                size = (device, fet_cards.spice_number(values["w"]), fet_cards.spice_number(values["l"]),
+                        fet_cards.spice_number(values.get("nf", "1")))
+                sizes.append(size)
+                line = line.replace(f" {device} ", f" {fet_cards.card_name(*size)} ", 1)
+        out.append(line)
+    return out, sizes
+
+
+def carded_cells(types, paths=KIT_SPICE):
+    """Copies of the kit cells in types on cards, and the cards themselves."""
+    bodies = kit_cells(paths)
+    cells, sizes = [], []
+    for cell_type in types:
+        if cell_type not in bodies:
+            raise NetlistError(f"{cell_type} has no .subckt in the kit's SPICE")
+        lines, used = carded_cell(cell_type, bodies[cell_type])
+        cells += lines + [""]
+        sizes += used
+    try:
+        return fet_cards.cards(sizes) + cells
+    except (fet_cards.CardError, ValueError) as error:
+        raise NetlistError(str(error)) from error
 
 
 @functools.lru_cache(maxsize=None)
@@ -313,7 +374,7 @@ def port_name(module, bit):
     return name if index is None else f"{name}{index}"
 
 
-def convert(module, ports, kit, outputs_of=kit_outputs):
+def convert(module, ports, kit, outputs_of=kit_outputs, cell_name=str):
     """Lines of the subcircuit; ports is the subcircuit's port order less vdd and vss."""
     port_bits = {}
     for name in module.ports:
@@ -392,7 +453,7 @@ def convert(module, ports, kit, outputs_of=kit_outputs):
         while label.lower() in used:
             label += "_"
         used.add(label.lower())
-        out += wrap(f"{label} {' '.join(nodes)} {cell_type}")
+        out += wrap(f"{label} {' '.join(nodes)} {cell_name(cell_type)}")
     for port, head in links:
         touched.update((port, head))
     if sorted(port_bits.values()) != sorted(ports):
@@ -406,11 +467,12 @@ def convert(module, ports, kit, outputs_of=kit_outputs):
     return out
 
 
-def text_for(path, ports=INPUTS + OUTPUTS, subcircuit=SUBCIRCUIT, kit_spice=KIT_SPICE, outputs_of=kit_outputs):
+def text_for(path, ports=INPUTS + OUTPUTS, subcircuit=SUBCIRCUIT, kit_spice=KIT_SPICE, outputs_of=kit_outputs,
+             cards=False):
     source = Path(path).read_text(errors="replace")
     module = parse(source)
     kit = kit_ports(kit_spice)
-    body = convert(module, ports, kit, outputs_of)
+    body = convert(module, ports, kit, outputs_of, CARD_CELL.format if cards else str)
     made = re.search(r"/\*\s*(Generated by [^*]*?)\s*\*/", source)
     types = sorted({cell_type for cell_type, *_ in module.instances})
     out = [f"* {subcircuit}: module {module.name} of {path} on the kit's standard cells",
@@ -419,7 +481,13 @@ def text_for(path, ports=INPUTS + OUTPUTS, subcircuit=SUBCIRCUIT, kit_spice=KIT_
         out.append(f"* {path}: {made[1].strip()}")
     out += [f"* {len(module.instances)} instances of {len(types)} kit cells; pin order from the kit's SPICE in "
             f"{Path(kit_spice[0]).parent}",
-            "* The kit's cell subcircuits are not copied here: signoff supplies them from the kit's SPICE.", ""]
+            ]
+    if cards:
+        out += ["* The kit's cells are copied here as cards__CELL, every 1.8 V FET on a model card of its size",
+                "* (scripts/fet_cards.py), for runs without mismatch samples.", ""]
+        out += carded_cells(types, kit_spice)
+    else:
+        out += ["* The kit's cell subcircuits are not copied here: signoff supplies them from the kit's SPICE.", ""]
     out += wrap(f".subckt {subcircuit} " + " ".join(list(ports) + ["vdd", "vss"]))
     out += body + [f".ends {subcircuit}"]
     return "\n".join(out) + "\n"
@@ -429,9 +497,10 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("netlist")
     parser.add_argument("--kit-spice", nargs="+", default=KIT_SPICE)
+    parser.add_argument("--cards", action="store_true", help="copy the kit's cells in, each FET on a model card")
     args = parser.parse_args()
     try:
-        sys.stdout.write(text_for(args.netlist, kit_spice=args.kit_spice))
+        sys.stdout.write(text_for(args.netlist, kit_spice=args.kit_spice, cards=args.cards))
     except (NetlistError, OSError) as error:
         print(f"{args.netlist}: {error}", file=sys.stderr)
         return 1
