@@ -27,11 +27,13 @@ spice/buscam_seq_cosim.sp: scripts/gen_seq_cosim.py scripts/spice_text.py
 $(MACRO_BENCHES) &: scripts/gen_macro_benches.py scripts/spice_text.py
 	$(PYTHON) $< benches
 
-# the sequencer's gate-level netlist from the flow on the kit's standard-cell SPICE, never committed
+# the sequencer's gate-level netlist from the flow on copies of the kit's standard cells, each FET on a
+# model card of its size made from the kit under PDK_ROOT; never committed
 seq-cells: build/flow/buscam_seq_cells.sp
 
-build/flow/buscam_seq_cells.sp: build/flow/buscam_seq.v scripts/gen_seq_cells.py scripts/gen_seq_cosim.py scripts/spice_text.py
-	$(PYTHON) scripts/gen_seq_cells.py $< > $@.part
+build/flow/buscam_seq_cells.sp: build/flow/buscam_seq.v scripts/gen_seq_cells.py scripts/fet_cards.py scripts/gen_seq_cosim.py \
+		scripts/spice_text.py
+	$(PYTHON) scripts/gen_seq_cells.py --cards $< > $@.part
 	mv $@.part $@
 
 # drawn ml_slice4, never committed; Python with the klayout module
@@ -98,11 +100,11 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Runs at once: one a core, but no more than the memory holds. A macro bench with the
-# sequencer's standard cells takes about 5.5 GB in ngspice, and the sign-off starts the
-# energy, sleep and wake runs together.
-MEMORY_GB := $(shell awk '/^MemTotal:/ {print int($$2 / 1048576)}' /proc/meminfo)
-SIGNOFF_JOBS ?= $(shell jobs=$$(( $(MEMORY_GB) * 10 / 55 )); cores=$$(nproc); \
+# Runs at once: one a core, but no more than the free memory holds with 4 GB to spare. A macro
+# bench takes up to 3.5 GB in ngspice (the analog macro on the kit's devices, about 2.8 GB, with the
+# sequencer's cells on model cards or its d_cosim image), and the sign-off starts several together.
+MEMORY_GB := $(shell awk '/^MemAvailable:/ {print int($$2 / 1048576)}' /proc/meminfo)
+SIGNOFF_JOBS ?= $(shell jobs=$$(( ($(MEMORY_GB) - 4) * 10 / 35 )); cores=$$(nproc); \
 	[ $$jobs -gt $$cores ] && jobs=$$cores; [ $$jobs -lt 1 ] && jobs=1; echo $$jobs)
 
 # the drawn block first, so a failed LVS stops before any bench simulates its extraction
@@ -116,7 +118,7 @@ pending:
 
 # outside CI: the block benches at the crossings of the ranges, three runs at a time
 CROSSINGS_CONFIG := signoff/crossings/buscam_crossings.toml
-CROSSING_CORNERS := ss_high_hot ff_low_cold tt_low_cold tt_high_hot sf_high_hot fs_high_cold \
+CROSSING_CORNERS := ss_high_hot ff_low_cold tt_low_cold tt_high_hot sf_high_hot fs_high_cold ff_low_hot ss_low_hot \
 	fs_low_cold_low_rc ss_low_cold_low_rc ff_high_hot_high_rc
 CROSSING_BENCHES := step miss threshold azloop startup gate
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(corner).$(bench).out))

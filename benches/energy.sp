@@ -213,7 +213,7 @@ Cmatch5 match5 0 10f
 Cmatch6 match6 0 10f
 Cmatch7 match7 0 10f
 
-* contents forced in the operating point; the search benches write them for real
+* contents forced at the start; the search benches write them for real
 .ic v(xcore.xword0.x0.d0)={vdd} v(xcore.xword0.x0.d0b)=0 v(xcore.xword0.x0.d1)=0
 + v(xcore.xword0.x0.d1b)={vdd} v(xcore.xword0.x1.d0)={vdd} v(xcore.xword0.x1.d0b)=0
 + v(xcore.xword0.x1.d1)=0 v(xcore.xword0.x1.d1b)={vdd} v(xcore.xword0.x2.d0)=0
@@ -390,11 +390,32 @@ Cmatch7 match7 0 10f
 + v(xcore.xword7.x14.d0b)=0 v(xcore.xword7.x14.d1)=0 v(xcore.xword7.x14.d1b)={vdd}
 + v(xcore.xword7.x15.d0)=0 v(xcore.xword7.x15.d0b)={vdd} v(xcore.xword7.x15.d1)={vdd}
 + v(xcore.xword7.x15.d1b)=0
+* rails at their level and the header off from the start, as the reset leaves it; at 0 V
+* the header's gates would charge vddp before the gate drivers settle
+.ic v(vdd)={vdd} v(vdd_seq)={vdd} v(xcore.xheader.g1)={vdd} v(xcore.xheader.g2)={vdd}
 
 .control
 set num_threads=1
-save match0 match1 match2 match3 match4 match5 match6 match7 xcore.lat xcore.vddp vsupply#branch vseq#branch
-tran 20p 95.000n 0 100p
+save match0 match1 match2 match3 match4 match5 match6 match7 xcore.lat xcore.vddp vsupply#branch vseq#branch xcore.xword0.x0.d0 xcore.xword1.x0.d0 xcore.xword2.x0.d0 xcore.xword3.x0.d0 xcore.xword4.x0.d0 xcore.xword5.x0.d0 xcore.xword6.x0.d0 xcore.xword7.x0.d0
+tran 20p 95.000n 0 100p uic
+let forced_errors = 0
+meas tran forced0 find v(xcore.xword0.x0.d0) at=0.05n
+let forced_errors = forced_errors + (forced0 lt vhalf)
+meas tran forced1 find v(xcore.xword1.x0.d0) at=0.05n
+let forced_errors = forced_errors + (forced1 gt vhalf)
+meas tran forced2 find v(xcore.xword2.x0.d0) at=0.05n
+let forced_errors = forced_errors + (forced2 gt vhalf)
+meas tran forced3 find v(xcore.xword3.x0.d0) at=0.05n
+let forced_errors = forced_errors + (forced3 lt vhalf)
+meas tran forced4 find v(xcore.xword4.x0.d0) at=0.05n
+let forced_errors = forced_errors + (forced4 gt vhalf)
+meas tran forced5 find v(xcore.xword5.x0.d0) at=0.05n
+let forced_errors = forced_errors + (forced5 gt vhalf)
+meas tran forced6 find v(xcore.xword6.x0.d0) at=0.05n
+let forced_errors = forced_errors + (forced6 lt vhalf)
+meas tran forced7 find v(xcore.xword7.x0.d0) at=0.05n
+let forced_errors = forced_errors + (forced7 gt vhalf)
+echo "forced_errors = $&forced_errors"
 let bit_errors = 0
 meas tran lat0 max v(xcore.lat) from=45.000n to=50.000n
 let open0 = lat0 gt vhalf
@@ -542,7 +563,9 @@ let search_pj = -charge * vsupply / 2 * 1e12
 let seq_pj = charge_seq * vsupply / 2 * 1e12
 let core_pj = search_pj - seq_pj
 echo "bit_errors = $&bit_errors"
-echo "search_pj = $&search_pj"
+if forced_errors = 0
+  echo "search_pj = $&search_pj"
+end
 echo "seq_pj = $&seq_pj"
 echo "core_pj = $&core_pj"
 .endc

@@ -1,4 +1,4 @@
-* Buscam miss delay: single-bit miss at columns 0 and 15 (typed out by scripts/gen_macro_benches.py; edit the script, not this file)
+* Buscam miss delay: single-bit miss at columns 0 and 15, eval from the clk pin (typed out by scripts/gen_macro_benches.py; edit the script, not this file)
 
 .include $ROOT/spice/tcam_word.sp
 
@@ -19,11 +19,6 @@ Vwl_req wl_req_src 0 0
 Rwl_req wl_req_src wl_req 2k
 
 * sequencer outputs as sources, 2 kOhm and 150 ps edges like its dac bridges
-Veval eval_src 0 pwl(0.000n {0} 25.000n {0} 25.150n {vdd} 30.000n {vdd} 30.150n {0} 35.000n {0}
-+ 35.150n {vdd} 40.000n {vdd} 40.150n {0} 45.000n {0} 45.150n {vdd} 50.000n {vdd} 50.150n {0}
-+ 55.000n {0} 55.150n {vdd} 60.000n {vdd} 60.150n {0} 65.000n {0} 65.150n {vdd} 70.000n {vdd}
-+ 70.150n {0} 75.000n {0} 75.150n {vdd} 80.000n {vdd} 80.150n {0})
-Reval eval_src eval 2k
 Vwen wen_src 0 pwl(0.000n {0})
 Rwen wen_src wen 2k
 Vkey_q0 key_q0_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd} 30.000n {vdd} 30.150n {0} 40.000n {0}
@@ -64,7 +59,7 @@ Rkey_q13 key_q13_src key_q13 2k
 Vkey_q14 key_q14_src 0 pwl(0.000n {0} 50.000n {0} 50.150n {vdd} 60.000n {vdd} 60.150n {0})
 Rkey_q14 key_q14_src key_q14 2k
 Vkey_q15 key_q15_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd} 50.000n {vdd} 50.150n {0} 60.000n
-+ {0} 60.150n {vdd} 70.000n {vdd} 70.150n {0})
++ {0} 60.150n {vdd} 80.000n {vdd} 80.150n {0})
 Rkey_q15 key_q15_src key_q15 2k
 Vkcare_q0 kcare_q0_src 0 pwl(0.000n {0} 20.000n {0} 20.150n {vdd})
 Rkcare_q0 kcare_q0_src kcare_q0 2k
@@ -181,7 +176,7 @@ Cload_lat_n lat_n 0 26.3f
 Cload_wl_en wl_en 0 41.0f
 Cw_sl_en sl_en 0 20f
 
-* contents forced in the operating point; the search benches write them for real
+* contents forced at the start; the search benches write them for real
 .ic v(xword.x0.d0)={vdd} v(xword.x0.d0b)=0 v(xword.x0.d1)=0 v(xword.x0.d1b)={vdd}
 + v(xword.x1.d0)={vdd} v(xword.x1.d0b)=0 v(xword.x1.d1)=0 v(xword.x1.d1b)={vdd} v(xword.x2.d0)=0
 + v(xword.x2.d0b)={vdd} v(xword.x2.d1)={vdd} v(xword.x2.d1b)=0 v(xword.x3.d0)=0
@@ -199,13 +194,39 @@ Cw_sl_en sl_en 0 20f
 + v(xword.x14.d1b)=0 v(xword.x15.d0)={vdd} v(xword.x15.d0b)=0 v(xword.x15.d1)=0
 + v(xword.x15.d1b)={vdd}
 
+* eval from the clk pin through clk_buf and the flow's netlist cells
+Vclk clk_src 0 pulse(0 {vdd} 9.9000n 0.2n 0.2n 4.8000n 10.0000n)
+Rclk clk_src clk_pin 50
+Xclk_buf clk_pin 0 vdd clk vdd 0 clk_buf
+Vrst_n rst_n 0 pwl(0 0 3.000n 0 3.200n {vdd})
+Vgo_n go_n_src 0 pwl(0.000n {vdd} 21.000n {vdd} 21.150n {0} 91.000n {0} 91.150n {vdd})
+Rgo_n go_n_src go_n 2k
+Xclkbuf_0_clk clk 0 0 vdd vdd clknet_0_clk sky130_fd_sc_hd__clkbuf_4
+Xclkbuf_1_1__f_clk clknet_0_clk 0 0 vdd vdd clknet_1_1__leaf_clk sky130_fd_sc_hd__clkbuf_4
+Xeval_fall clknet_1_1__leaf_clk eval_next rst_n 0 0 vdd vdd eval_fall sky130_fd_sc_hd__dfrtn_1
+Xeval_rise clknet_1_1__leaf_clk eval_fall rst_n 0 0 vdd vdd eval_rise sky130_fd_sc_hd__dfrtp_1
+Xeval_next eval_rise go_n 0 0 vdd vdd eval_next sky130_fd_sc_hd__xnor2_1
+Xeval_xor eval_rise eval_fall 0 0 vdd vdd eval_xor sky130_fd_sc_hd__xor2_2
+Xeval_buf eval_xor 0 0 vdd vdd eval_port sky130_fd_sc_hd__buf_8
+Cw_clk clk 0 9.6f
+Cw_clknet_0_clk clknet_0_clk 0 5.3f
+Cw_clknet_1_1__leaf_clk clknet_1_1__leaf_clk 0 25.3f
+Cw_eval_fall eval_fall 0 0.7f
+Cw_eval_rise eval_rise 0 2.2f
+Cw_eval_next eval_next 0 1.5f
+Cw_eval_xor eval_xor 0 1.4f
+Cw_eval_port eval_port 0 9.5f
+Croute_eval_port eval_port 0 28f
+Rroute_eval eval_port eval 250
+Croute_eval eval 0 28f
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save az eval kick lat match pre_n sl_en vdd
-tran 10p 85.0n 0 25p
+save az clk_pin eval eval_port kick lat match pre_n sl_en vdd
+tran 10p 97.0n 0 25p
 let vdd = v(vdd)
 let eval = v(eval)
 let match = v(match)
@@ -216,12 +237,44 @@ let sl_en = v(sl_en)
 let lat = v(lat)
 wrdata miss.txt vdd eval match az kick pre_n sl_en lat
 let held_errors = 0
-meas tran held0 find v(match) at=33.000n
+meas tran held0 find v(match) at=34.000n
 let held_errors = held_errors + (held0 lt vhalf)
-meas tran held1 find v(match) at=53.000n
+meas tran held1 find v(match) at=54.000n
 let held_errors = held_errors + (held1 lt vhalf)
-meas tran held2 find v(match) at=73.000n
+meas tran held2 find v(match) at=84.000n
 let held_errors = held_errors + (held2 lt vhalf)
 echo "held_errors = $&held_errors"
+let vlow = 0.4 * vhalf
+let vhigh = 1.6 * vhalf
+let clk_to_eval = 0
+let clk_to_miss = 0
+let eval_slew = 0
+meas tran eval0 trig v(clk_pin) val=vhalf fall=1 td=34.000n targ v(eval) val=vhalf rise=1 td=34.000n
+meas tran miss0 trig v(clk_pin) val=vhalf fall=1 td=34.000n targ v(match) val=vhalf fall=1 td=34.000n
+meas tran slew0 trig v(eval_port) val=$&vlow rise=1 td=34.000n targ v(eval_port) val=$&vhigh rise=1 td=34.000n
+if eval0 * 1e9 gt clk_to_eval
+  let clk_to_eval = eval0 * 1e9
+end
+if miss0 * 1e9 gt clk_to_miss
+  let clk_to_miss = miss0 * 1e9
+end
+if slew0 * 1e12 gt eval_slew
+  let eval_slew = slew0 * 1e12
+end
+meas tran eval1 trig v(clk_pin) val=vhalf fall=1 td=84.000n targ v(eval) val=vhalf rise=1 td=84.000n
+meas tran miss1 trig v(clk_pin) val=vhalf fall=1 td=84.000n targ v(match) val=vhalf fall=1 td=84.000n
+meas tran slew1 trig v(eval_port) val=$&vlow rise=1 td=84.000n targ v(eval_port) val=$&vhigh rise=1 td=84.000n
+if eval1 * 1e9 gt clk_to_eval
+  let clk_to_eval = eval1 * 1e9
+end
+if miss1 * 1e9 gt clk_to_miss
+  let clk_to_miss = miss1 * 1e9
+end
+if slew1 * 1e12 gt eval_slew
+  let eval_slew = slew1 * 1e12
+end
+echo "clk_to_eval_ns = $&clk_to_eval"
+echo "clk_to_miss_ns = $&clk_to_miss"
+echo "eval_slew_ps = $&eval_slew"
 .endc
 .end

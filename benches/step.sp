@@ -204,7 +204,7 @@ Cload_lat_n lat_n 0 26.3f
 Cload_wl_en wl_en 0 41.0f
 Cw_sl_en sl_en 0 20f
 
-* contents forced in the operating point; the search benches write them for real
+* contents forced at the start; the search benches write them for real
 .ic v(xword.x0.d0)={vdd} v(xword.x0.d0b)=0 v(xword.x0.d1)=0 v(xword.x0.d1b)={vdd}
 + v(xword.x1.d0)={vdd} v(xword.x1.d0b)=0 v(xword.x1.d1)=0 v(xword.x1.d1b)={vdd} v(xword.x2.d0)=0
 + v(xword.x2.d0b)={vdd} v(xword.x2.d1)={vdd} v(xword.x2.d1b)=0 v(xword.x3.d0)=0

@@ -67,5 +67,14 @@ set_output_delay -clock clk_pin -min 0.0 [get_ports {ready run}]
 set_load 0.010 [all_outputs]
 set_load 0.030 [get_ports awake]
 
+# eval and wen: phase_gen's inputs (1.6 and 6.4 fF of switched gate charge over 1.8 V, kit
+# models at tt) and 280 um of wire at 0.2 fF/um (56 fF). The flow places the pins on any edge
+# of the 140 um die, so a route to phase_gen at the array's edge is taken as two die sides.
+set_load 0.058 [get_ports eval]
+set_load 0.062 [get_ports wen]
+# eval's edge starts the miss path at phase_gen's first inverter; the post-tree hook sizes
+# the port buffers for at most 0.25 ns at slow (an xor2_1 gives 0.7 ns into 10 fF there)
+set_max_transition 0.25 [get_ports {eval wen}]
+
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

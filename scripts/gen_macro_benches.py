@@ -168,7 +168,7 @@ def header(title, program):
     out = [f"* {title} (typed out by scripts/gen_macro_benches.py; edit the script, not this file)", ""]
     out += [".include $ROOT/spice/tcam_word.sp", ".include $ROOT/spice/ml_slice.sp", ".include $ROOT/spice/buscam_core.sp"]
     if program.cells:
-        # signoff supplies the kit cells' subcircuits from the kit's SPICE
+        # the flow's netlist on copies of the kit's cells, their FETs on model cards (scripts/fet_cards.py)
         out += [f".include $ROOT/{CELLS_NETLIST}", ""]
         out += [".csparam vhalf={vdd/2}", ".csparam vsupply={vdd}", "",
                 "* ngspice takes Sparse 1.3 here unless KLU is asked for by name", ".options klu", ""]
@@ -193,6 +193,9 @@ def header(title, program):
            + ["eval", "wen"] + [f"key_q{i}" for i in range(COLUMNS)] + [f"kcare_q{i}" for i in range(COLUMNS)]
            + [f"data_q{i}" for i in range(COLUMNS)] + [f"care_q{i}" for i in range(COLUMNS)]
            + [f"wl_req{i}" for i in range(WORDS)] + ["wake1", "wake2", "awake", "ready", "run"]
+           # The supply is node 152 of this line. ngspice drops, without a message, a node at position
+           # 100 or later whose name is also a .param, so the cells' supply is vdd_seq, never vdd. The
+           # d_cosim wrapper connects nothing to its vdd port.
            + (["vdd_seq", "0"] if program.cells else ["vdd", "0"]))
     core = (["clk_pin", "sleep", "run", "clk", "eval", "wen"] + [f"key_q{i}" for i in range(COLUMNS)]
             + [f"kcare_q{i}" for i in range(COLUMNS)] + [f"data_q{i}" for i in range(COLUMNS)]
@@ -217,14 +220,40 @@ def cell_levels(data, care):
 
 
 def contents(prefix, words):
-    """Cell contents forced in the operating point, for benches whose subject is not the write."""
-    out = ["* contents forced in the operating point; the search benches write them for real"]
+    """Cell contents forced at the start, for benches whose subject is not the write."""
+    out = ["* contents forced at the start; the search benches write them for real"]
     for word, (data, care) in enumerate(words):
         points = []
         for column, levels in cell_levels(data, care):
             points += [f"v({prefix(word)}.x{column}.{node})={'{vdd}' if level else '0'}" for node, level in levels.items()]
         out += wrap(".ic " + " ".join(points))
     return out
+
+
+def forced_start(words):
+    """Contents, rails and the header's gates forced for a transient with uic, from power-down."""
+    return contents(core_word, words) + [
+        "* rails at their level and the header off from the start, as the reset leaves it; at 0 V",
+        "* the header's gates would charge vddp before the gate drivers settle",
+        ".ic v(vdd)={vdd} v(vdd_seq)={vdd} v(xcore.xheader.g1)={vdd} v(xcore.xheader.g2)={vdd}"]
+
+
+# One forced node a word, read back just after the start. ngspice drops an .ic on a node that does
+# not exist without a message, so a lost name voids the run instead of leaving a word in any state.
+FORCED_NODE = "x0.d0"
+
+
+def forced_save():
+    return " ".join(f"xcore.xword{word}.{FORCED_NODE}" for word in range(WORDS))
+
+
+def forced_check(words):
+    out = ["let forced_errors = 0"]
+    for word, (data, care) in enumerate(words):
+        level = next(levels for column, levels in cell_levels(data, care) if column == 0)["d0"]
+        out += [f"meas tran forced{word} find v(xcore.xword{word}.{FORCED_NODE}) at=0.05n",
+                f"let forced_errors = forced_errors + (forced{word} {'lt' if level else 'gt'} vhalf)"]
+    return out + ['echo "forced_errors = $&forced_errors"']
 
 
 def core_word(word):
@@ -244,10 +273,23 @@ def save_line(program):
     return CELLS_SAVE if program.cells else COSIM_SAVE
 
 
-def control_start(program, extra_cycles=1.5, extra_save=""):
+def forced_tran(stop_ns):
+    # The operating point with 512 forced cell nodes took about 330 s of a 500 s run: in every Newton
+    # iteration ngspice zeroes each forced node's row by a walk over all of the circuit's nodes, the
+    # kit devices' inner ones included. With uic the run starts from the forced cells and rails and
+    # every other node at 0 V, and the periphery settles within the reset and power-down cycles that
+    # open every such bench.
+    return f"tran 20p {stop_ns:.3f}n 0 100p uic"
+
+
+def control_start(program, extra_cycles=1.5, extra_save="", forced=False):
     save = save_line(program) + (f" {extra_save}" if extra_save and program.cells else "")
-    return [".control", "set num_threads=1", save,
-            f"tran 20p {program.stop_ns(extra_cycles):.3f}n 0 100p"]
+    if forced:
+        save += " " + forced_save()
+        tran = forced_tran(program.stop_ns(extra_cycles))
+    else:
+        tran = f"tran 20p {program.stop_ns(extra_cycles):.3f}n 0 100p"
+    return [".control", "set num_threads=1", save, tran]
 
 
 def search_checks(program, label="key"):
@@ -298,15 +340,15 @@ def energy_bench():
     first = program.searches[-2][0]
     start, end = program.edge(first), program.edge(first + 2)
     out = header("Buscam search energy, every word missing, 100 MHz", program)
-    out += contents(core_word, WORD_SET) + [""] + control_start(program)
-    out += search_checks(program)
+    out += forced_start(WORD_SET) + [""] + control_start(program, forced=True)
+    out += forced_check(WORD_SET) + search_checks(program)
     out += [f"meas tran charge integ i(Vsupply) from={start:.3f}n to={end:.3f}n",
             f"meas tran charge_seq integ i(Vseq) from={start:.3f}n to={end:.3f}n",
             "let search_pj = -charge * vsupply / 2 * 1e12",
             "let seq_pj = charge_seq * vsupply / 2 * 1e12",
             "let core_pj = search_pj - seq_pj",
-            'echo "bit_errors = $&bit_errors"',
-            'echo "search_pj = $&search_pj"', 'echo "seq_pj = $&seq_pj"', 'echo "core_pj = $&core_pj"', ".endc", ".end"]
+            'echo "bit_errors = $&bit_errors"', "if forced_errors = 0", '  echo "search_pj = $&search_pj"', "end",
+            'echo "seq_pj = $&seq_pj"', 'echo "core_pj = $&core_pj"', ".endc", ".end"]
     return out
 
 
@@ -330,8 +372,9 @@ def sleep_bench():
     stopped = (program.clock_stop_ns + 20.0, program.clock_stop_ns + 50.0)
     end = stopped[1] + 2.0
     out = header("Buscam power-down current with contents kept, clock running then stopped", program)
-    out += contents(core_word, WORD_SET) + [""]
-    out += [".control", "set num_threads=1", save_line(program), f"tran 20p {end:.3f}n 0 100p"]
+    out += forced_start(WORD_SET) + [""]
+    out += [".control", "set num_threads=1", save_line(program) + " " + forced_save(), forced_tran(end)]
+    out += forced_check(WORD_SET)
     out += [f"meas tran q_run integ i(Vsupply) from={running[0]:.3f}n to={running[1]:.3f}n",
             f"meas tran q_stop integ i(Vsupply) from={stopped[0]:.3f}n to={stopped[1]:.3f}n",
             f"let idd_run_ua = -q_run / {(running[1] - running[0]) * 1e-9:.4e} * 1e6",
@@ -350,7 +393,7 @@ def sleep_bench():
     out += ['echo "idd_run_ua = $&idd_run_ua"', 'echo "idd_stop_ua = $&idd_stop_ua"',
             'echo "seq_run_ua = $&seq_run_ua"', 'echo "seq_stop_ua = $&seq_stop_ua"',
             "* the whole macro and the sequencer's share of it, in the window with the higher current",
-            'echo "idd_ua = $&idd_ua"', 'echo "idd_seq_ua = $&idd_seq_ua"',
+            "if forced_errors = 0", '  echo "idd_ua = $&idd_ua"', "end", 'echo "idd_seq_ua = $&idd_seq_ua"',
             'echo "nonzero_matches = $&nonzero_matches"', ".endc", ".end"]
     return out
 
@@ -370,8 +413,8 @@ def wake_bench():
     sample = program.edge(first + 1) + program.period * 0.3
 
     out = header("Buscam wake-up: power-down release to the first correct search", program)
-    out += contents(core_word, WORD_SET) + [".ic v(xcore.vddp)=0", ""]
-    out += control_start(program, extra_save="clk_pin sleep ready")
+    out += forced_start(WORD_SET) + [".ic v(xcore.vddp)=0", ""]
+    out += control_start(program, extra_save="clk_pin sleep ready", forced=True) + forced_check(WORD_SET)
     out += [f"meas tran vddp_low find v(xcore.vddp) at={sleep_fall:.3f}n",
             f"meas tran inrush min i(Vsupply) from={sleep_fall:.3f}n to={sleep_fall + 30:.3f}n",
             "let inrush_ma = -inrush * 1e3", "let wake_errors = 0",
@@ -392,7 +435,7 @@ def wake_bench():
     out += [f"let wake_ns = (last - {sleep_fall * 1e-9:.6e}) * 1e9",
             "let vddp_low_mv = vddp_low * 1e3", 'echo "vddp_before_wake_mv = $&vddp_low_mv"',
             'echo "inrush_ma = $&inrush_ma"', 'echo "wake_errors = $&wake_errors"', 'echo "bit_errors = $&bit_errors"',
-            "if wake_errors = 0", '  echo "wake_ns = $&wake_ns"', "else",
+            "if wake_errors + forced_errors = 0", '  echo "wake_ns = $&wake_ns"', "else",
             '  echo "wake: the first search after wake-up is wrong"', "end",
             "* waveforms for the datasheet", "set wr_singlescale", "set wr_vecnames",
             "let vddp_rail = v(xcore.vddp)",
@@ -519,28 +562,125 @@ def core_search(pins, cycle, key, kcare=MASK):
     pins.evaluate(cycle)
 
 
+# eval from the clk pin as the flow's netlist drives it (build/flow/buscam_seq.v, sky130hd): clk_buf,
+# the tree's root and leaf clkbuf_4, the falling-edge flop eval_fall and the rising-edge flop
+# eval_rise, the xnor2_1 that gives eval_fall its next state, their xor2_2 and the buf_8 that drives
+# the port. Wire capacitance of each net from the flow's SPEF, and pin capacitance at tt of the loads
+# that the deck leaves out, as OpenSTA's report_net gives them.
+EVAL_PATH_CELLS = [
+    ("Xclkbuf_0_clk", ["clk"], "clknet_0_clk", "clkbuf_4"),
+    ("Xclkbuf_1_1__f_clk", ["clknet_0_clk"], "clknet_1_1__leaf_clk", "clkbuf_4"),
+    ("Xeval_fall", ["clknet_1_1__leaf_clk", "eval_next", "rst_n"], "eval_fall", "dfrtn_1"),
+    ("Xeval_rise", ["clknet_1_1__leaf_clk", "eval_fall", "rst_n"], "eval_rise", "dfrtp_1"),
+    ("Xeval_next", ["eval_rise", "go_n"], "eval_next", "xnor2_1"),
+    ("Xeval_xor", ["eval_rise", "eval_fall"], "eval_xor", "xor2_2"),
+    ("Xeval_buf", ["eval_xor"], "eval_port", "buf_8"),
+]
+EVAL_PATH_LOAD_FF = {
+    "clk": 9.6,                           # wire from the pin to the root
+    "clknet_0_clk": 3.2 + 2.1,            # wire and the other leaf's input
+    "clknet_1_1__leaf_clk": 13.9 + 11.4,  # wire, two clock gates and two flops
+    "eval_fall": 0.7,
+    "eval_rise": 2.2,
+    "eval_next": 1.5,
+    "eval_xor": 1.4,
+    "eval_port": 9.5,                     # wire to the sequencer's eval pin
+}
+# From the sequencer's pin to phase_gen: 280 um (two sides of its 140 um die, as in the SDC's load)
+# at 0.2 fF/um, metal 2 at 0.125 Ohm/sq and 0.14 um, as a pi section
+EVAL_ROUTE_UM = 280
+EVAL_ROUTE_OHM = round(EVAL_ROUTE_UM * 0.125 / 0.14)
+EVAL_ROUTE_FF = EVAL_ROUTE_UM * 0.2
+RESET_UNTIL_NS = 3.0
+# search_go's NOR (go_n) settles about 1 ns after the rising edge that registers the search
+GO_SETTLE_NS = 1.0
+
+
+def eval_path(period, search_cycles):
+    """The clk pin through 50 Ohm with 200 ps edges, clk_buf, and the netlist's cells up to eval."""
+    start = FIRST_EDGE_NS - EDGE_NS / 2
+    high = period / 2 - EDGE_NS
+    out = ["* eval from the clk pin through clk_buf and the flow's netlist cells",
+           f"Vclk clk_src 0 pulse(0 {{vdd}} {start:.4f}n {EDGE_NS}n {EDGE_NS}n {high:.4f}n {period:.4f}n)",
+           "Rclk clk_src clk_pin 50",
+           "Xclk_buf clk_pin 0 vdd clk vdd 0 clk_buf",
+           f"Vrst_n rst_n 0 pwl(0 0 {RESET_UNTIL_NS:.3f}n 0 {RESET_UNTIL_NS + EDGE_NS:.3f}n {{vdd}})"]
+    points = [(0.0, 1)]
+    for cycle in range(min(search_cycles), max(search_cycles) + 2):
+        level = 0 if cycle in search_cycles else 1
+        if level != points[-1][1]:
+            at = cycle * period + GO_SETTLE_NS
+            points += [(at, points[-1][1]), (at + CorePins.BRIDGE_NS, level)]
+    text = " ".join(f"{t:.3f}n {{{'vdd' if v else '0'}}}" for t, v in points)
+    out += wrap(f"Vgo_n go_n_src 0 pwl({text})") + ["Rgo_n go_n_src go_n 2k"]
+    for name, inputs, output, cell in EVAL_PATH_CELLS:
+        out.append(f"{name} {' '.join(inputs)} 0 0 vdd vdd {output} sky130_fd_sc_hd__{cell}")
+    out += [f"Cw_{net} {net} 0 {load:g}f" for net, load in EVAL_PATH_LOAD_FF.items()]
+    out += [f"Croute_eval_port eval_port 0 {EVAL_ROUTE_FF / 2:g}f",
+            f"Rroute_eval eval_port eval {EVAL_ROUTE_OHM}",
+            f"Croute_eval eval 0 {EVAL_ROUTE_FF / 2:g}f"]
+    return out
+
+
+def without_eval_source(lines):
+    """The line header's eval source, left at 0 V since no cycle evaluates, gives way to the real path."""
+    source = [line for line in lines if line.split()[:1] in (["Veval"], ["Reval"])]
+    if source != ["Veval eval_src 0 pwl(0.000n {0})", "Reval eval_src eval 2k"]:
+        raise ValueError(f"unexpected eval source in the line header: {source}")
+    return [line for line in lines if line not in source]
+
+
+def clk_pin_measures(windows):
+    """Worst time from the clk pin's falling edge to eval at phase_gen and to the latched miss, and eval's slew at the pin."""
+    out = ["let vlow = 0.4 * vhalf", "let vhigh = 1.6 * vhalf"]
+    for name in ("clk_to_eval", "clk_to_miss", "eval_slew"):
+        out.append(f"let {name} = 0")
+    for number, fall in enumerate(windows):
+        after = f"td={fall - 1.0:.3f}n"
+        out += [f"meas tran eval{number} trig v(clk_pin) val=vhalf fall=1 {after} targ v(eval) val=vhalf rise=1 {after}",
+                f"meas tran miss{number} trig v(clk_pin) val=vhalf fall=1 {after} targ v(match) val=vhalf fall=1 {after}",
+                f"meas tran slew{number} trig v(eval_port) val=$&vlow rise=1 {after} targ v(eval_port) val=$&vhigh rise=1 {after}"]
+        for name, value in (("clk_to_eval", f"eval{number} * 1e9"), ("clk_to_miss", f"miss{number} * 1e9"),
+                            ("eval_slew", f"slew{number} * 1e12")):
+            out += [f"if {value} gt {name}", f"  let {name} = {value}", "end"]
+    out += ['echo "clk_to_eval_ns = $&clk_to_eval"', 'echo "clk_to_miss_ns = $&clk_to_miss"',
+            'echo "eval_slew_ps = $&eval_slew"']
+    return out
+
+
 def miss_bench():
     period = 10.0
     pins = CorePins(period)
     data, care = MISS_WORD
-    # a match, a miss at column 0, a match, every bit missing, a match, a miss at column 15;
-    # after each match the next key arrives as eval falls and the latched match must hold
-    schedule = [(2, data), (3, data ^ 0x0001), (4, data), (5, data ^ MASK), (6, data), (7, data ^ 0x8000)]
+    # a match, a miss at column 0, a match, every bit missing, two matches, a miss at column 15;
+    # after each match the next key arrives as eval falls and the latched match must hold. Each
+    # search toggles eval_fall, so the miss at column 0 (second search) takes the flop's falling
+    # output and the miss at column 15 (seventh) its rising output.
+    schedule = [(2, data), (3, data ^ 0x0001), (4, data), (5, data ^ MASK), (6, data), (7, data), (8, data ^ 0x8000)]
     for cycle, key in schedule:
-        core_search(pins, cycle, key)
-    held = [(cycle + 1) * period + 3.0 for cycle, key in schedule if key == data]
-    stop = 8.5 * period
+        pins.bus("key_q", COLUMNS, cycle * period, key)
+        pins.bus("kcare_q", COLUMNS, cycle * period, MASK)
+    # read 4 ns after the rising edge: the latch has closed at ss and not yet opened at ff
+    held = [(cycle + 1) * period + 4.0 for (cycle, key), (_, after) in zip(schedule, schedule[1:])
+            if key == data and after != data]
+    misses = [cycle * period + period / 2 for cycle, key in schedule if bin(key ^ data).count("1") == 1]
+    stop = (schedule[-1][0] + 1) * period + 7.0
     supply = ["Vsupply vdd_src 0 {vdd}"]
-    out = line_header("Buscam miss delay: single-bit miss at columns 0 and 15", pins, supply, data, care)
+    out = line_header("Buscam miss delay: single-bit miss at columns 0 and 15, eval from the clk pin", pins,
+                      supply, data, care)
+    out = without_eval_source(out)
+    out += eval_path(period, [cycle for cycle, _ in schedule]) + [""]
     names = ["vdd", "eval", "match", "az", "kick", "pre_n", "sl_en", "lat"]
     out += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-            "save " + " ".join(sorted(names)), f"tran 10p {stop:.1f}n 0 25p"]
+            "save " + " ".join(sorted(names + ["clk_pin", "eval_port"])), f"tran 10p {stop:.1f}n 0 25p"]
     out += [f"let {name} = v({name})" for name in names]
     out += ["wrdata miss.txt " + " ".join(names), "let held_errors = 0"]
     for number, at in enumerate(held):
         out += [f"meas tran held{number} find v(match) at={at:.3f}n",
                 f"let held_errors = held_errors + (held{number} lt vhalf)"]
-    out += ['echo "held_errors = $&held_errors"', ".endc", ".end"]
+    out += ['echo "held_errors = $&held_errors"']
+    out += clk_pin_measures(misses)
+    out += [".endc", ".end"]
     return out
 
 

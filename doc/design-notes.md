@@ -619,3 +619,105 @@ power-down. The search-line drivers keep their transmission gates, whose timing 
 rests on. The sequencer's bench checks the clear. With it, `signoff sim signoff/buscam.toml sleep
 --corner ff` on the final 354-cell netlist read 8.62 uA (row 6, at most 25 uA), of which the sequencer
 draws 0.14 uA.
+
+## Threshold resolution
+
+The threshold bench spent its eight probes on two end points of a 0.6 to 2.2 V bench step and six
+halvings, and printed the smallest droop that latched a miss. The last step was 25 mV of step, about
+6 mV of droop, so the figure read high by up to that much, and mismatch samples could only read
+values about 6 mV apart. The end points only showed that the range held the threshold, which the bisection shows by
+itself: a range that misses it leaves every probe on one side, and the post script refuses that.
+Fix: all eight probes are halvings of 0.6 to 1.53 V, which at the measured 0.231 (ss) to 0.246 V/V
+(ff, sf) of droop per volt of step is 139 to 376 mV and holds the row's whole window. droop_mv is now
+the middle of the last bracket; droop_hit_mv and droop_miss_mv are its ends and droop_bracket_mv its
+width, and the post script fails on a bracket wider than 1 mV. The run time is unchanged. Runs of
+`signoff sim signoff/buscam.toml threshold --corner C --samples 0`:
+
+| corner | droop per volt of step | before: droop_mv (bracket) | now: droop_mv (bracket) | run |
+|---|---|---|---|---|
+| tt | 0.239 | 251.35 (245.35 to 251.35) | 245.79 (245.36 to 246.23, 0.87 mV) | 26 s |
+| ss | 0.233 | 262.38 (256.47 to 262.38) | 260.64 (260.22 to 261.07, 0.86 mV) | 21 s |
+
+With `--samples 3` at tt the samples read 245.89, 244.04 and 244.00 mV, each bracket 0.87 mV.
+
+The model bench's own bisection (two end points of 0.2 to 2.2 V and seven halvings) left 3.75 mV of
+droop at tt (246.10 to 249.85 mV). It now takes its nine probes as halvings of 0.2 to 1.6 V, which
+still holds the planted fault's threshold of about 60 to 90 mV, and leaves 0.66 mV (247.51 to
+248.17 mV, `signoff sim signoff/buscam.toml model --corner tt`). Probe 0, the first halving, is still
+the reference waveform: the run is the same up to the step, and every figure read from it before
+the step came out unchanged. threshold_error_pct moved from 0.69 to 0.63 % at tt, and the run took
+66 s against 68 s before.
+
+Writing the model's measurement tests, femtofarad and femtocoulomb comparisons first passed with any
+value: pytest.approx keeps an absolute tolerance of 1e-12 beside a relative one. Those tests set
+abs=0.
+
+## Precharge timing and the model threshold
+
+A circuit fault for the model row was tried in phase_gen: precharge ending earlier against the
+kick, so that the kick lands on a floating match line. No such tap takes the model threshold out
+of its 150 to 350 mV window, so the configuration has no circuit fault that moves a figure of the
+model; the kick unit drawn small (fault_layout_kick_unit) is a layout fault. Runs of `signoff sim
+signoff/buscam.toml model --corner C` on a copy of the tree with the tap of pre_n's buffer changed
+in phase_gen, extracted ml_slice4, model bench before the bisection change above (which leaves
+threshold_mv as it was), 64 to 84 s a run on one core:
+
+| pre_n from | stages after the kick | threshold_mv (lift_mv) |
+|---|---|---|
+| d5, the design | 3 | tt 246.27 (-5.74) |
+| d4 | 2 | tt 263.08 (11.05) |
+| d3 | 1 | tt 291.83 (39.75) |
+| d2, the kick's own tap | 0 | tt 319.55 (67.42), ss 328.22 (90.81), ff 302.29 (32.38), sf 306.68 (77.03), fs 284.92 (50.45) |
+| d1 | -1 | tt: no figure; pre_n rises before the kick and the fit refuses the edge order |
+
+Cause: the model's kick term is the ratio of the drawn capacitors, fitted with the sense input
+held, so phase_gen moves the model threshold only through the line's lift and a few millivolts of
+edge charge. On the kick's own tap pre_n crosses its midpoint 95 ps after the kick line at tt,
+while the plate lags the kick line by most of a stage, so the line is not yet floating for the
+whole of the plate's rise, and the lift stays under 91 mV at every corner. Only the kick's own tap
+was run at ss, ff, sf and fs.
+
+## eval from the clk pin
+
+eval and wen now carry their real load in the SDC: phase_gen's inputs (1.6 and 6.4 fF, the charge
+each draws over a 0 to 1.8 V step with the kit's models at tt) and 280 um of wire at 0.2 fF/um,
+56 fF. The flow places the sequencer's pins on any edge of its 140 um die (eval on the west edge,
+wen on the south edge in the last run), so the route to phase_gen at the array's edge is taken as
+two die sides. On the earlier netlist that load gave eval a 2.68 ns edge from an xor2_1 at slow,
+4.33 ns after the clk pin's falling edge, and -0.46 ns of setup slack.
+
+Failure: with `set_max_transition 0.25` on the two ports, repair_design put a buf_4 behind each
+xor (for the xor's own slew limit), then reported the ports at 0.41 ns and resized nothing. Fix:
+the post-tree hook takes each port's buffer up the kit's sizes until the port meets its limit,
+and stops the flow if the driver is not a single buffer. It chose buf_8.
+
+OpenSTA with 5 % derate, delay from the clk pin's edge and 20 to 80 % slew at the port (eval
+rises from the falling edge, falls from the rising edge); before is the earlier run with 10 fF:
+
+| port | slow, before | slow, now | fast, before | fast, now |
+|---|---|---|---|---|
+| eval rise | 2.781 ns, 0.724 ns | 2.906 ns, 0.246 ns | 0.938 ns, 0.227 ns | 0.988 ns, 0.083 ns |
+| eval fall | 2.442 ns, 0.182 ns | 2.766 ns, 0.089 ns | 0.887 ns, 0.101 ns | 1.003 ns, 0.051 ns |
+| wen rise | 2.763 ns, 0.678 ns | 2.868 ns, 0.235 ns | 0.929 ns, 0.214 ns | 0.971 ns, 0.079 ns |
+| wen fall | 2.430 ns, 0.171 ns | 2.701 ns, 0.086 ns | 0.880 ns, 0.095 ns | 0.982 ns, 0.049 ns |
+
+The miss bench now drives eval as the netlist does: the clk pin through 50 Ohm with 200 ps edges,
+clk_buf, the tree's root and leaf clkbuf_4, eval_fall (dfrtn_1), eval_rise (dfrtp_1), the xor2_2
+and the buf_8, with the SPEF's wire on each net and the route as a pi section. A seventh search
+puts the second measured miss on the flop's rising output, the slower one. The deck's cells are
+typed from the netlist, so a flow run that picks other cells for eval needs them retyped.
+`signoff sim signoff/buscam.toml miss --corner C`, one run at a time, 73 to 85 s each:
+
+| corner | clk pin to eval (ns) | eval slew at the pin (ps) | eval to latched miss, row 2 (ns) | clk pin to latched miss (ns) | held errors | smallest gap (ps) |
+|---|---|---|---|---|---|---|
+| tt | 1.061 | 99 | 1.540 | 2.599 | 0 | 65.2 |
+| ss | 1.754 | 168 | 2.432 | 4.183 | 0 | 87.0 |
+| ff | 0.826 | 85 | 1.160 | 1.985 | 0 | 41.6 |
+| sf | 1.553 | 178 | 2.037 | 3.582 | 0 | 91.7 |
+| fs | 1.240 | 96 | 1.972 | 3.211 | 0 | 79.2 |
+
+The kit's ss Liberty is much slower than its SPICE at the ss corner on this path: in a deck of the
+path alone at ss, 1.62 V, -40 C, the flop takes 0.51 ns from its clock to Q against 1.00 ns in
+OpenSTA (slow Liberty at 1.60 V, 5 % derate), the xor 0.25 against 0.33 and the buf_8 0.25
+against 0.53, so the STA's 2.91 ns to eval is 1.75 ns in SPICE. The flow's slack is taken from the Liberty, and the datasheet's times from
+the benches.
