@@ -5,7 +5,8 @@ The plan was reviewed once before any circuit existed, against the specification
 concrete cases through it at the worst corner. A second reading of the plan and the
 specification added cases 15 to 19. The review of the layout step added L1 to L5, and the review
 of the first landing F1 to F5 with cases 20 to 24 from the same reading. Cases 25 to 29 were met
-while building the sense-path model, the sequencer's flow and the benches on its standard cells. Each finding below has
+while building the sense-path model, the sequencer's flow and the benches on its standard cells.
+The review of the landed macro added G1 to G7 and case 30. Each finding below has
 its fix, or the reason for none, and
 the bench, row or test that covers it. "State" is the state of the covering check in the last
 sign-off run named in the README's results table.
@@ -251,6 +252,76 @@ sign-off run named in the README's results table.
      - A macro bench with the sequencer's cells takes about 5.5 GB in ngspice, and the sign-off
        starts the energy, sleep and five wake runs together: 38 GB on a 23 GB machine.
      - serious
-     - make test runs the sign-off with as many runs at once as the memory holds (one per 5.5 GB,
-       at most one per core).
+     - make test runs the sign-off with as many runs at once as the free memory holds with 4 GB to
+       spare (one per 3.5 GB, at most one per core), and the sequencer's cells sit on model cards
+       (2.8 GB a run, G7).
      - the clean-clone CI run in the README.
+   * - G1
+     - The only planted fault that moves a model figure patches the layout script, so it is a
+       second layout fault, and the configuration has one circuit fault.
+     - moderate
+     - The kick-unit patch is named fault_layout_kick_unit. A phase_gen slip for the model row
+       was tried: precharge ending one, two and three stages earlier against the kick gave 263,
+       292 and 320 mV at tt, inside the window, because the model's kick is the drawn Ck over Cc
+       and a wrong edge order stops the fit (design notes, "Precharge timing and the model
+       threshold").
+     - Not built: fault_circuit_model stands in signoff/pending. fault_layout_kick_unit is caught
+       by model_threshold at every corner.
+   * - G2
+     - The model's measurement functions have no tests: cc as the sum of two steps, the plate
+       coupling's sign, the lift's sign and the transistor threshold from the miss edge alone all
+       pass the tests.
+     - moderate
+     - Typed-in waveforms with known Cc, Ck, input capacitance, lift and time constant, each
+       figure within 1 % with its sign, a whole fit with the simulator replaced, and truncated
+       runs that must fail.
+     - tests/test_model_measure.py; each of the four slips, applied to a copy, fails at least one
+       test. Met.
+   * - G3
+     - delay.py's main prints its own maximum while the tests cover a function main never calls;
+       droop.py's spread passes as last minus first; flow_bench.py's parser has no tests; an unset
+       SIGNOFF_DIR falls back to the current folder.
+     - moderate
+     - main takes worst_miss_delay; the parsers take text; an unset SIGNOFF_DIR fails.
+     - tests through main with the larger value first and second, typed-in STA and route logs in
+       tests/cases (a missing count and a disagreeing report fail). Met.
+   * - G4
+     - Fast and hot at low supply (ff, 1.62 V, 100 C) and slow and hot at low supply are not among
+       the crossings, and the last crossings run predates the threshold's droop window.
+     - moderate
+     - Both crossings added (ff_low_hot, ss_low_hot) and make crossings rerun on the landed
+       design.
+     - make crossings, outside CI; results in the design notes, "Crossings of the ranges".
+   * - G5
+     - The threshold bisection's last step is 6.1 mV of droop, so 30 samples fall on three values.
+     - moderate
+     - Eight halvings of 0.6 to 1.53 V of bench step, 139 to 376 mV of droop; the figure is the
+       last bracket's middle, and the post script fails a bracket over 1 mV.
+     - threshold row at tt and ss, brackets of 0.86 to 0.87 mV. Met: see the README.
+   * - G6
+     - eval reaches phase_gen 2.78 ns after the clk pin's falling edge at ss with a 0.72 ns edge in
+       the flow's netlist, while the miss bench drives it with 150 ps edges.
+     - serious
+     - eval and wen carry their load in the SDC (58 and 62 fF), and a post-tree hook sizes their
+       buffers (buf_8). The miss bench drives eval from the clk pin through clk_buf and the
+       netlist's cells, and prints the clk pin to latched miss time.
+     - miss bench at every corner: delay_ns (row 2) and clk_to_miss_ns, 4.18 ns at ss. Met.
+   * - G7
+     - 290 CPU-minutes and 5.5 GB for each standard-cell macro run: about 2.5 hours on a 2-core
+       machine against CI's 2, and four runs killed for memory with other work beside them.
+     - serious
+     - The benches with forced contents start by uic (their operating point took two thirds of
+       each run), the sequencer's FETs sit on model cards (2.8 GB a run), and the job count keeps
+       4 GB free.
+     - the clean-clone CI run in the README; tests/test_fet_cards.py holds every card to the
+       kit's device within 0.1 % at all five corners.
+   * - 30
+     - Documents from several runs: stale wake and inrush figures in this table, CI aimed at
+       45 minutes where the specification says 30, a threshold range in the datasheet that matches
+       no run, a power-down table with no source, a layout section without the word's area, and
+       rsync installed by CI with nothing using it.
+     - minor
+     - The README, the datasheet and this table take their figures from one sign-off run at
+       HEAD; rsync is no longer installed. The sequencer's supply on the bench's X line stays
+       vdd_seq, since ngspice drops a node at position 100 or later that is also a .param name.
+     - the README's results table and its run.

@@ -721,3 +721,58 @@ path alone at ss, 1.62 V, -40 C, the flop takes 0.51 ns from its clock to Q agai
 OpenSTA (slow Liberty at 1.60 V, 5 % derate), the xor 0.25 against 0.33 and the buf_8 0.25
 against 0.53, so the STA's 2.91 ns to eval is 1.75 ns in SPICE. The flow's slack is taken from the Liberty, and the datasheet's times from
 the benches.
+
+## Run time of the macro benches
+
+The sign-off took 81 minutes on 8 cores and about 290 CPU-minutes, which a 2-core machine cannot
+finish inside CI's 2 hours. Two causes were found, one in the decks and one in the kit's models.
+
+The energy bench at tt, with `rusage` after its transient, took 504 s, of which 360 s went to the
+transient's operating point and only 144 s to the 95 ns of transient. The same deck without its
+512 `.ic` lines found its operating point in 7.7 s. With half of them (d0 and d1 of each cell) it
+took 260 s, and with `.nodeset` in place of `.ic` 198 s. Cause: in every Newton iteration of the
+operating point ngspice zeroes the matrix row of each forced node by walking the circuit's whole
+node list, the kit devices' inner nodes included, and the operating point needs about 190
+iterations (direct Newton fails, dynamic gmin stepping follows). A profile of the running process
+showed 92 % of the time in that walk. Fix: the energy, sleep and wake benches, whose contents are
+forced, start their transient with `uic` from the forced cells, the rails and the header's gates,
+every other node at 0 V. The periphery settles in the reset and power-down cycles that open those
+benches, and the sequencer comes out of its asynchronous reset. Each deck reads one forced node a
+word back at 0.05 ns and prints its main figure only when all eight held. Same figures, each run
+with two to five other runs beside it on 8 cores (schematic, extracted slices, the sequencer on the
+flow's netlist, `signoff sim signoff/buscam.toml BENCH --corner C` or its deck by hand):
+
+| run | before (operating point) | with uic |
+|---|---|---|
+| energy, tt | 10.033 pJ, 504 s | 10.033 pJ, 166 s |
+| sleep, ff | 8.62 uA | 8.6207 uA, 234 s |
+| wake, ss | 38.2 ns, inrush 3.4 mA | 38.285 ns, inrush 3.39 mA, 191 s |
+| wake, ff | 36.4 ns, inrush 8.4 mA | 36.395 ns, inrush 8.36 mA, 178 s |
+| wake, sf | 37.91 ns, 1170 s (three other runs beside it) | 37.70 ns, 192 s |
+
+Failure on the way: the first uic decks left the header's gates at 0 V, so the header conducted
+until its drivers settled and vddp stood at 1.52 V when the wake began at ss, a wake from a
+charged rail. Fix: the gates start at vdd, off, as reset leaves them; vddp then reads 11 mV at ss
+when sleep falls.
+
+Every kit FET is a subcircuit whose binned models read rsh from the instance's nf and w, so
+ngspice builds a model set for every transistor: 5.5 GB for a bench with the sequencer's cells.
+`scripts/fet_cards.py` writes a card for each size, the kit's subcircuit with the one bin that the
+size takes moved to the top level and rsh worked out; the corner's parameters stay symbolic and
+delvto, with its mismatch term, stays an instance parameter. `scripts/gen_seq_cells.py --cards`
+copies the kit cells that the sequencer uses onto 11 such cards. The flops' special_nfet_01v8 and
+special_pfet_01v8_hvt devices stay the kit's, since their models come from per-corner files with
+no symbolic parameters. A bench with the sequencer's cells now takes 2.8 GB, and the energy bench
+at tt ran in 6.0 minutes against 7.0 (both with the operating point above).
+
+Failure on the way: the first cards held all of a device's bins, shared by every length. At
+l = 0.18 um, the edge between two bins, the kit's own device took the upper bin and the shared
+family the lower one. The two bins agree at tt, but not once the corner moves lint: at ss the
+card's current was 3.6 % low at full gate drive and three times off in subthreshold. Fix: one bin
+a card, chosen as lmin <= l < lmax as the kit's device takes it. `tests/test_fet_cards.py` runs all
+50 sizes of 1.8 V FET in the kit's standard cells against the kit's devices at all five corners
+(drain current at 0.05 V and at full drain bias over seven gate voltages, and gate charge over a
+0 to vdd gate ramp) and holds every one within 0.1 %.
+
+`make test` starts as many sign-off runs at once as the free memory holds at 3.5 GB a run with
+4 GB to spare, at most one a core: five on this machine when it is idle, two on a 2-core 24 GB one.
