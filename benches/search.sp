@@ -9,8 +9,10 @@
 .csparam vsupply={vdd}
 
 * with d_cosim in the circuit ngspice falls back to Sparse 1.3, which takes 1.7 times as long
-* here as KLU, so KLU is asked for by name
-.options klu
+* here as KLU, so KLU is asked for by name. It also lowers trtol from 7 to 1 for any XSPICE
+* device, which nearly doubled the time points; the bridges' edges are breakpoints either way,
+* and the analog macro keeps the truncation tolerance of every other bench
+.options klu xtrtol=7
 
 * supply through 1 Ohm
 Vsupply vdd_src 0 {vdd}

@@ -6,7 +6,7 @@ concrete cases through it at the worst corner. A second reading of the plan and 
 specification added cases 15 to 19. The review of the layout step added L1 to L5, and the review
 of the first landing F1 to F5 with cases 20 to 24 from the same reading. Cases 25 to 29 were met
 while building the sense-path model, the sequencer's flow and the benches on its standard cells.
-The review of the landed macro added G1 to G7 and case 30. Each finding below has
+The review of the landed macro added G1 to G7 and cases 30 and 31. Each finding below has
 its fix, or the reason for none, and
 the bench, row or test that covers it. "State" is the state of the covering check in the last
 sign-off run named in the README's results table.
@@ -325,3 +325,12 @@ sign-off run named in the README's results table.
        HEAD; rsync is no longer installed. The sequencer's supply on the bench's X line stays
        vdd_seq, since ngspice drops a node at position 100 or later that is also a .param name.
      - the README's results table and its run.
+   * - 31
+     - At 150 MHz the search150 bench's d_cosim sequencer gives wen at the clock's edge, while the
+       flow's netlist gives it about 1.7 ns later at ss, so the word-line pulse may end after the
+       next rising edge. A one-off run of that deck on the sequencer's cells at ss gave 2 wrong
+       match bits of 64 (words 2 and 6).
+     - moderate
+     - None yet: writes are specified at 100 MHz only; 150 MHz is a stretch figure.
+     - Open. search_hold covers writes on the cells at 100 MHz (ss and ff, met); the one-off run
+       is in the design notes, "Writes at 150 MHz on the sequencer's cells".

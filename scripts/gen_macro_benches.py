@@ -176,8 +176,10 @@ def header(title, program):
         out += [".include $ROOT/spice/buscam_seq_cosim.sp", ""]
         out += [".csparam vhalf={vdd/2}", ".csparam vsupply={vdd}", "",
                 "* with d_cosim in the circuit ngspice falls back to Sparse 1.3, which takes 1.7 times as long",
-                "* here as KLU, so KLU is asked for by name",
-                ".options klu", ""]
+                "* here as KLU, so KLU is asked for by name. It also lowers trtol from 7 to 1 for any XSPICE",
+                "* device, which nearly doubled the time points; the bridges' edges are breakpoints either way,",
+                "* and the analog macro keeps the truncation tolerance of every other bench",
+                ".options klu xtrtol=7", ""]
     out += ["* supply through 1 Ohm", "Vsupply vdd_src 0 {vdd}", "Rsupply vdd_src vdd 1"]
     if program.cells:
         out += ["* the sequencer's share", "Vseq vdd vdd_seq 0"]

@@ -13,15 +13,18 @@ set wr_vecnames
 option numdgt=7
 save vdd ml match {{sense}} az kick pre_n sl_en lat
 
-* bisection on the step from 0.2 to 1.6 V, 48 to 390 mV of droop at 0.24 V/V, which holds the row's
-* window and the weak kick of the planted fault; nine halvings leave 2.7 mV of step, about 0.7 mV of
-* droop. No probe at the ends: a range that misses the threshold leaves every probe on one side,
-* which the fit refuses. Probe 0 is also the reference waveform, read only before the step
+* end points first, then bisection on the step; probe 0 is also the reference waveform
 let lo = 0.2
-let hi = 1.6
+let hi = 2.2
 let probe = 0
 while probe lt {{probes}}
   let mid = (lo + hi) / 2
+  if probe = 0
+    let mid = lo
+  end
+  if probe = 1
+    let mid = hi
+  end
   alterparam vstep = $&mid
   reset
   tran 20p 17.5n 0 50p
@@ -42,10 +45,12 @@ while probe lt {{probes}}
   let lat = v(lat)
   set index = "$&probe"
   wrdata probe_$index vdd ml match sense az kick pre_n sl_en lat
-  if latched lt vhalf
-    let hi = mid
-  else
-    let lo = mid
+  if probe gt 1
+    if latched lt vhalf
+      let hi = mid
+    else
+      let lo = mid
+    end
   end
   let probe = probe + 1
 end

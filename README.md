@@ -44,9 +44,10 @@ simulates its extraction (Magic, capacitance only), and `spice/ml_slice.sp` carr
 capacitances of slice 1 of that extraction. The array's wire loads are estimated at 0.2 fF/um, from
 the extract section of the sky130A Magic technology file (metal1 area 25.78 aF/um², sidewall
 44 aF/um), on a cell of 7.5 by 6 um. The sequencer is `rtl/buscam_seq.sv`. It goes through the kit's stock
-OpenROAD flow on sky130hd (`flow/`), and its final netlist, on the kit's standard-cell SPICE, runs
-in the energy, sleep, wake and search_cells benches. The other macro benches run the RTL in ngspice
-through d_cosim under Icarus. The sense-path model is `buscam/model.py`. Its timing and pins are in
+OpenROAD flow on sky130hd (`flow/`), and its final netlist, on copies of the kit's standard cells
+with each FET on a model card of its size, runs in the energy, sleep, wake and search_cells
+benches. The other macro benches run the RTL in ngspice through d_cosim under Icarus, and the miss
+bench drives eval from the clk pin through clk_buf and the netlist's own cells for eval. The sense-path model is `buscam/model.py`. Its timing and pins are in
 the datasheet (`doc/datasheet.md`).
 
 The drawn block is 28.8 by 24 um (691.2 um², `ml_slice4.area_um2`). Each slice's Cc and Ck are one
@@ -143,7 +144,8 @@ listed in `signoff/pending`.
 
 `make` alone regenerates the typed-out netlists and benches, draws `build/gds/ml_slice4.gds` (never
 committed), builds the sequencer's Icarus image, and takes the sequencer through the OpenROAD flow
-(`make flow`, into `build/flow/`) and its netlist onto the kit's cells (`make seq-cells`). The flow's
+(`make flow`, into `build/flow/`) and its netlist onto the kit's cells on model cards
+(`make seq-cells`). The flow's
 `make lvs` fails as installed, so the flow's LVS is not run. `make layout-png` draws `doc/ml_slice4.png` from
 the GDS. The drawn block's own configuration, `signoff/ml_slice4.toml`, runs first, so a failed DRC
 or LVS stops the run before any macro bench simulates an unmatched extraction.
@@ -161,13 +163,15 @@ built, with its reason, and `make test` prints it.
 The design review and what covers each finding are in `doc/design_review.rst`, and the failures
 met while building, with their causes and fixes, in `doc/design-notes.md`.
 
-`.ci/run` installs what the project uses (make, rsync, numpy, scipy, pytest), checks for the
+`.ci/run` installs what the project uses (make, numpy, scipy, pytest), checks for the
 layout tools, OpenROAD, Yosys, the kit and the flow, and KLayout's Python module, and calls
-`make test`. The run named above, on a clean clone with an empty HOME on 2026-12-25 (commit
-5ff6368), took 81 minutes on 8 cores and 290 CPU-minutes, of which the simulations add up to about
-285 core-minutes (wake 95, search 36, threshold 28, search150 28, sleep 23, step 22, search_cells
-18, energy 15, miss 7, model 6, the faults 6, the rest 2, from the run folders' times). That is
-over the 45 minutes aimed at. A macro bench with the sequencer's standard cells takes about 5.5 GB
-and up to 34 minutes of one core (wake at sf), so `make test` runs no more simulations at once
-than the memory holds at 5.5 GB each: 4 on this 23 GB machine. A 2-core machine would need about
-2.5 hours, over CI's 2 hours.
+`make test`. The specification aims CI at 30 minutes, and CI stops at 2 hours on a machine that may
+have only 2 cores and 24 GB. Two things keep the sign-off within that. The macro benches whose
+cell contents are forced (energy, sleep, wake) start their transient with `uic` from the forced
+cells, rails and header gates, because ngspice's operating point with 512 forced nodes took two
+thirds of each run. The sequencer's netlist puts every 1.8 V FET of its kit cells on a model card
+of its size (`scripts/fet_cards.py`, made at build time from the kit under `$PDK_ROOT`), which takes
+a macro bench from 5.5 to 2.8 GB; `tests/test_fet_cards.py` holds every card to the kit's own device
+within 0.1 % at all five corners. `make test` starts as many runs at once as the free memory holds
+at 3.5 GB a run with 4 GB to spare, at most one a core.
+

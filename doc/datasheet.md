@@ -152,9 +152,19 @@ threshold row covers that on the transistors.
 
 The four match-line slices of words 0 to 3 are drawn as one block, ml_slice4, 28.8 by 24 um
 (691.2 um²), at the 6 um pitch of the array's word rows. Each slice's Cc and Ck are one row of
-identical MIM units with the kick unit among them and a dummy at each end. The slices of words
-4 to 7 and the rest of the macro are not drawn; the sequencer has been placed and routed by the
-flow (140 by 140 um die), whose LVS is not run because the flow's `make lvs` fails as installed.
+identical MIM units with the kick unit among them and a dummy at each end. The word rows are not
+drawn yet. Their wire loads are estimated on a cell of 7.5 by 6 um, so a word row would take about
+120 by 6 um (720 um²) and the eight words about 5,760 um², beside two slice blocks of 691.2 um²
+each. The slices of words 4 to 7 and the periphery are not drawn either. The sequencer has been
+placed and routed by the flow (140 by 140 um die), whose LVS is not run because the flow's
+`make lvs` fails as installed.
+
+| block | size | area | source |
+|---|---|---|---|
+| ml_slice4, words 0 to 3 | 28.8 by 24 um | 691.2 um² | drawn, ml_slice4.area_um2 of the sign-off |
+| word row, 16 cells | about 120 by 6 um | about 720 um² | estimate, 7.5 by 6 um a cell |
+| array, 8 words | about 120 by 48 um | about 5,760 um² | estimate |
+| sequencer | 140 by 140 um | 19,600 um² | the flow's die |
 
 ![ml_slice4](ml_slice4.png)
 

@@ -298,6 +298,33 @@ Again every row these benches carry was met at every crossing. The smallest edge
 41.4 ps, at ff with high passives, and the AZ margin is lowest at fs, -40 C with low passives, at
 70.6 degrees.
 
+The specification's fast and hot at low supply (ff, 1.62 V, 100 C, low passives) and slow and hot at
+low supply (ss, 1.62 V, 100 C, high passives) were added as ff_low_hot and ss_low_hot, and every
+crossing was run again on the design as it now stands: eval from the clk pin through the flow's
+cells in the miss bench, the threshold read as the middle of a bracket under 1 mV, and the extracted
+ml_slice4 under the tested word (`make crossings`, the same signoff sim commands, 66 runs):
+
+| crossing | az margin (deg) | start-up residual (mV) | trip (uA) | miss delay (ns) | clk pin to latched miss (ns) | held errors | smallest edge gap (ps) | step errors, 100 / 150 mV | threshold, no mismatch (mV) | gate errors | clk delay (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_high_hot | 91.4 | 0.016 | 21.6 | 1.63 | 2.74 | 0 | 65.9 | 0 / 0 | 268.6 | 0 | 262 |
+| ff_low_cold | 88.3 | 0.0003 | 16.5 | 1.57 | 2.71 | 0 | 51.4 | 0 / 0 | 226.9 | 0 | 256 |
+| tt_low_cold | 85.9 | 0.001 | 10.8 | 1.94 | 3.32 | 0 | 76.6 | 0 / 0 | 242.7 | 0 | 309 |
+| tt_high_hot | 91.8 | 0.0001 | 28.6 | 1.36 | 2.28 | 0 | 51.2 | 0 / 0 | 258.4 | 0 | 223 |
+| sf_high_hot | 92.9 | 0.0006 | 25.8 | 1.34 | 2.26 | 0 | 44.1 | 0 / 0 | 258.7 | 0 | 214 |
+| fs_high_cold | 87.5 | 0.0005 | 29.5 | 1.27 | 2.15 | 0 | 44.5 | 0 / 0 | 270.8 | 0 | 220 |
+| ff_low_hot | 89.6 | 0.0004 | 20.6 | 1.57 | 2.63 | 0 | 66.0 | 0 / 0 | 212.6 | 0 | 247 |
+| ss_low_hot | 85.7 | 0.316 | 10.7 | 2.32 | 3.88 | 0 | 101.8 | 0 / 0 | 234.7 | 0 | 351 |
+| fs_low_cold_low_rc | 70.6 | 0.001 | 13.2 | 1.93 | 3.21 | 0 | 71.2 | 0 / 0 | 232.7 | 0 | 311 |
+| ss_low_cold_low_rc | 75.4 | 0.005 | 6.3 | 2.42 | 4.17 | 0 | 86.4 | 0 / 0 | 241.6 | 0 | 371 |
+| ff_high_hot_high_rc | 94.0 | 0.0006 | 36.7 | 1.16 | 1.99 | 0 | 41.6 | 0 / 0 | 261.1 | 0 | 191 |
+
+Every row these benches carry (az_stability, sa_startup, miss_delay, held_match, supply_step,
+step_150mv, sleep_pulse), 77 rows in all, was met at every crossing. The lowest threshold without
+mismatch is 212.6 mV at ff_low_hot, at 1.62 V where the kick, vddp · Ck / Cc, is smallest; the
+highest is 270.8 mV at fs_high_cold. The start-up residual is largest at ss_low_hot, 0.32 mV, far
+under 5 mV; its cause was not looked into. The clk pin reaches the latched miss in
+4.17 ns at the slowest crossing (ss, -40 C, low passives), as at the ss corner.
+
 ## Mismatch against the supply steps
 
 The 20 searches of the step bench through 100 mV steps were run with 30 fixed-seed mismatch
@@ -640,13 +667,14 @@ width, and the post script fails on a bracket wider than 1 mV. The run time is u
 
 With `--samples 3` at tt the samples read 245.89, 244.04 and 244.00 mV, each bracket 0.87 mV.
 
-The model bench's own bisection (two end points of 0.2 to 2.2 V and seven halvings) left 3.75 mV of
-droop at tt (246.10 to 249.85 mV). It now takes its nine probes as halvings of 0.2 to 1.6 V, which
-still holds the planted fault's threshold of about 60 to 90 mV, and leaves 0.66 mV (247.51 to
-248.17 mV, `signoff sim signoff/buscam.toml model --corner tt`). Probe 0, the first halving, is still
-the reference waveform: the run is the same up to the step, and every figure read from it before
-the step came out unchanged. threshold_error_pct moved from 0.69 to 0.63 % at tt, and the run took
-66 s against 68 s before.
+The model bench's own bisection (two end points of 0.2 to 2.2 V and seven halvings) leaves 3.75 mV
+of droop at tt (246.10 to 249.85 mV). Nine halvings of 0.2 to 1.6 V left 0.66 mV and changed
+threshold_error_pct from 0.69 to 0.63 % at tt, but the planted kick-unit fault then stopped the fit
+at tt and fs: with the kick drawn small the threshold sits near 70 mV, where two probes 0.7 mV of
+droop apart latched out of order ("a droop of 70.6 mV held a match while 69.9 mV missed"), and a
+fit that stops gives the faults check no figure. The model bench keeps its coarser bisection: its
+figure is an agreement within 15 %, where 3.75 mV is 1.5 % of the threshold, and with it the fault
+reads 60 to 88 mV at every corner.
 
 Writing the model's measurement tests, femtofarad and femtocoulomb comparisons first passed with any
 value: pytest.approx keeps an absolute tolerance of 1e-12 beside a relative one. Those tests set
@@ -776,3 +804,20 @@ a card, chosen as lmin <= l < lmax as the kit's device takes it. `tests/test_fet
 
 `make test` starts as many sign-off runs at once as the free memory holds at 3.5 GB a run with
 4 GB to spare, at most one a core: five on this machine when it is idle, two on a 2-core 24 GB one.
+
+## Writes at 150 MHz on the sequencer's cells
+
+The search150 bench, which carries the stretch row, runs the sequencer's RTL through d_cosim, so
+wen reaches phase_gen at the clock's falling edge with a 150 ps bridge edge. On the flow's netlist
+wen comes later: OpenSTA puts it 2.87 ns after the clk pin's edge at slow, and eval, from the same
+kind of path, reaches phase_gen 1.75 ns after the clk pin's falling edge in the miss bench at ss.
+With about 1.7 ns of that and a word-line pulse of about 2 ns, the pulse would end after the next
+rising edge at 150 MHz, where the low half is 3.33 ns. A one-off run outside CI of the search150 deck on the sequencer's
+standard cells, every input 0.2 ns after the clk pin's edges (`search_bench(20 / 3, cells=True)`
+of scripts/gen_macro_benches.py, as a scratch bench of a copy of signoff/buscam.toml, `signoff sim
+... --corner ss`), gave 2 wrong match bits of 64: words 2 and 6 missed the keys that match them, so at least one
+bit of each was written wrong. The cells were not read out, and the word-line timing of that run
+was not measured, so the cause above is the likely one, not a shown one. At 100 MHz the same netlist writes
+correctly at ss and ff (search_hold). Not fixed: 150 MHz is a stretch figure, and the stretch row
+itself, on d_cosim, reads 0. Writes at 150 MHz need the word-line pulse to start from an earlier
+wen or to be shorter at ss; until then the datasheet limits writes to 100 MHz.
