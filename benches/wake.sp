@@ -14,8 +14,8 @@
 * supply through 1 Ohm
 Vsupply vdd_src 0 {vdd}
 Rsupply vdd_src vdd 1
-* the sequencer's share
-Vseq vdd vdd_seq 0
+* the sequencer's share, its supply ramped up with reset held
+Vseq vdd vdd_seq pwl(0 {vdd} 1n 0)
 
 * clock through 50 Ohm, 200 ps edges; inputs change 0.2 ns after each rising edge
 Vclk clk_src 0 pulse(0 {vdd} 9.9000n 0.2n 0.2n 4.8000n 10.0000n)
@@ -374,9 +374,9 @@ Cmatch7 match7 0 10f
 + v(xcore.xword7.x14.d0b)=0 v(xcore.xword7.x14.d1)=0 v(xcore.xword7.x14.d1b)={vdd}
 + v(xcore.xword7.x15.d0)=0 v(xcore.xword7.x15.d0b)={vdd} v(xcore.xword7.x15.d1)={vdd}
 + v(xcore.xword7.x15.d1b)=0
-* rails at their level and the header off from the start, as the reset leaves it; at 0 V
+* vdd at its level and the header off from the start, as the reset leaves it; at 0 V
 * the header's gates would charge vddp before the gate drivers settle
-.ic v(vdd)={vdd} v(vdd_seq)={vdd} v(xcore.xheader.g1)={vdd} v(xcore.xheader.g2)={vdd}
+.ic v(vdd)={vdd} v(xcore.xheader.g1)={vdd} v(xcore.xheader.g2)={vdd}
 .ic v(xcore.vddp)=0
 
 .control

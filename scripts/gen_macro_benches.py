@@ -164,7 +164,7 @@ class Program:
         return self.edge(len(self.cycles) - 1) + extra_cycles * self.period
 
 
-def header(title, program):
+def header(title, program, forced=False):
     out = [f"* {title} (typed out by scripts/gen_macro_benches.py; edit the script, not this file)", ""]
     out += [".include $ROOT/spice/tcam_word.sp", ".include $ROOT/spice/ml_slice.sp", ".include $ROOT/spice/buscam_core.sp"]
     if program.cells:
@@ -181,7 +181,15 @@ def header(title, program):
                 "* and the analog macro keeps the truncation tolerance of every other bench",
                 ".options klu xtrtol=7", ""]
     out += ["* supply through 1 Ohm", "Vsupply vdd_src 0 {vdd}", "Rsupply vdd_src vdd 1"]
-    if program.cells:
+    if program.cells and forced:
+        # The run starts with uic, every sequencer node at 0 V. With its supply up from the start,
+        # vddp stood at 0.6 to 1.4 V when the wake began, charged by the header while the
+        # sequencer's nodes settled. The supply ramps up over 1 ns instead, with reset held (vddp
+        # then 0.1 to 0.9 mV before the wake), and the source measures the sequencer's share once it
+        # is up.
+        out += ["* the sequencer's share, its supply ramped up with reset held",
+                "Vseq vdd vdd_seq pwl(0 {vdd} 1n 0)"]
+    elif program.cells:
         out += ["* the sequencer's share", "Vseq vdd vdd_seq 0"]
     out += ["", f"* clock through 50 Ohm, 200 ps edges; inputs change {program.hold} ns after each rising edge"]
     out += program.clock()
@@ -235,9 +243,9 @@ def contents(prefix, words):
 def forced_start(words):
     """Contents, rails and the header's gates forced for a transient with uic, from power-down."""
     return contents(core_word, words) + [
-        "* rails at their level and the header off from the start, as the reset leaves it; at 0 V",
+        "* vdd at its level and the header off from the start, as the reset leaves it; at 0 V",
         "* the header's gates would charge vddp before the gate drivers settle",
-        ".ic v(vdd)={vdd} v(vdd_seq)={vdd} v(xcore.xheader.g1)={vdd} v(xcore.xheader.g2)={vdd}"]
+        ".ic v(vdd)={vdd} v(xcore.xheader.g1)={vdd} v(xcore.xheader.g2)={vdd}"]
 
 
 # One forced node a word, read back just after the start. ngspice drops an .ic on a node that does
@@ -341,7 +349,7 @@ def energy_bench():
     # steady state: the last two all-miss searches, from the first one's edge to the edge after the second
     first = program.searches[-2][0]
     start, end = program.edge(first), program.edge(first + 2)
-    out = header("Buscam search energy, every word missing, 100 MHz", program)
+    out = header("Buscam search energy, every word missing, 100 MHz", program, forced=True)
     out += forced_start(WORD_SET) + [""] + control_start(program, forced=True)
     out += forced_check(WORD_SET) + search_checks(program)
     out += [f"meas tran charge integ i(Vsupply) from={start:.3f}n to={end:.3f}n",
@@ -373,7 +381,7 @@ def sleep_bench():
     program.clock_stop_ns = entry_done + 40.0
     stopped = (program.clock_stop_ns + 20.0, program.clock_stop_ns + 50.0)
     end = stopped[1] + 2.0
-    out = header("Buscam power-down current with contents kept, clock running then stopped", program)
+    out = header("Buscam power-down current with contents kept, clock running then stopped", program, forced=True)
     out += forced_start(WORD_SET) + [""]
     out += [".control", "set num_threads=1", save_line(program) + " " + forced_save(), forced_tran(end)]
     out += forced_check(WORD_SET)
@@ -414,7 +422,7 @@ def wake_bench():
     expected = hits(*first_key)
     sample = program.edge(first + 1) + program.period * 0.3
 
-    out = header("Buscam wake-up: power-down release to the first correct search", program)
+    out = header("Buscam wake-up: power-down release to the first correct search", program, forced=True)
     out += forced_start(WORD_SET) + [".ic v(xcore.vddp)=0", ""]
     out += control_start(program, extra_save="clk_pin sleep ready", forced=True) + forced_check(WORD_SET)
     out += [f"meas tran vddp_low find v(xcore.vddp) at={sleep_fall:.3f}n",

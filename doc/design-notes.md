@@ -778,10 +778,16 @@ flow's netlist, `signoff sim signoff/buscam.toml BENCH --corner C` or its deck b
 | wake, ff | 36.4 ns, inrush 8.4 mA | 36.395 ns, inrush 8.36 mA, 178 s |
 | wake, sf | 37.91 ns, 1170 s (three other runs beside it) | 37.70 ns, 192 s |
 
-Failure on the way: the first uic decks left the header's gates at 0 V, so the header conducted
+Failures on the way: the first uic decks left the header's gates at 0 V, so the header conducted
 until its drivers settled and vddp stood at 1.52 V when the wake began at ss, a wake from a
-charged rail. Fix: the gates start at vdd, off, as reset leaves them; vddp then reads 11 mV at ss
-when sleep falls.
+charged rail. Fix: the gates start at vdd, off, as reset leaves them; vddp then read 11 mV at ss
+when sleep fell. On the flow's later netlist (eval and wen on buf_8) the clean-clone run still
+found vddp at 576 mV (ss) to 1.42 V (sf) before the wake, with inrush 2.7 mA at ss against 3.4,
+charged while the sequencer's nodes settled from 0 V with their supply already up; the wake time
+moved by under 0.2 ns, but the wake was no longer from an empty rail. Fix: in these three decks the
+sequencer's supply ramps from 0 V over the first nanosecond with reset held. vddp then reads 0.07
+to 0.9 mV before the wake and the inrush 3.40 mA at ss and 8.42 mA at ff, as with the operating
+point (`signoff sim signoff/buscam.toml wake --corner ss`, ff and sf).
 
 Every kit FET is a subcircuit whose binned models read rsh from the instance's nf and w, so
 ngspice builds a model set for every transistor: 5.5 GB for a bench with the sequencer's cells.
