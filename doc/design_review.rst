@@ -26,7 +26,7 @@ sign-off run named in the README's results table.
      - serious
      - Non-inverting plate driver in ml_slice_core; the plate is low in P and rises with kick.
      - search_tt (any wrong match bit fails) and the threshold row, whose droop must be
-       positive. Met: search_tt 0 wrong bits; threshold 242 to 282 mV at ss, positive.
+       positive. Met: search_tt 0 wrong bits; threshold 239.4 to 278.4 mV at ss, positive.
    * - R2
      - Kick lands on a floating match line, lifts it and moves the threshold to about 440 mV.
      - serious
@@ -34,7 +34,7 @@ sign-off run named in the README's results table.
        rise, latch opens. The first cut still lifted the line (design notes, threshold), so
        precharge now ends three stages after the kick.
      - threshold row at tt and ss; the miss bench prints the gaps of the train
-       (gap_*_ps). Met: threshold within 150 to 350 mV at tt and ss; kick to end of precharge 293 ps at ff.
+       (gap_*_ps). Met: threshold within 150 to 350 mV at tt and ss.
    * - R3
      - Word line falls after the next write's bitlines change at ss and sf, so a word takes the
        next word's data.
@@ -58,26 +58,26 @@ sign-off run named in the README's results table.
      - Latch clock gate in clk_buf with enable run OR NOT sleep; run falls once power-down is
        complete.
      - sleep_current at ff, clock running and then stopped, with the flow's netlist of the
-       sequencer on the kit's cells. Met: 8.62 uA at ff with the clock running (6.23 uA stopped); the sequencer draws 0.14 uA of it.
+       sequencer on the kit's cells. Met: 8.64 uA at ff with the clock running (6.25 uA stopped); the sequencer draws 0.17 uA of it.
    * - R7
      - All-miss search near 14 pJ with 60 uA sense inverters and an ungated sequencer.
      - serious
      - Trip-current ceiling, operand registers clocked only for their op, sequencer netlist in
        the energy bench.
      - search_energy at tt with the flow's netlist of the sequencer on the kit's cells. Met:
-       10.03 pJ, of which the sequencer 2.21 pJ (case 27).
+       10.21 pJ, of which the sequencer 2.44 pJ (case 27).
    * - R8
      - ready a cycle after awake puts the first result at about 48 ns of 50 ns.
      - serious
      - ready rises with wake2, first search sampled at edge 3, AZ closed from vddp up.
-     - wake_time at every corner; sequencer testbench checks the edges. Met: 37.5 ns at ss, the worst corner; sequencer bench 0 failures.
+     - wake_time at every corner; sequencer testbench checks the edges. Met: 38.5 ns at ss, the worst corner; sequencer bench 0 failures.
    * - R9
      - Header leakage at ff and a trickle device that is too weak at ss or gives 20 mA at ff.
      - moderate
      - Header at L = 0.18 (the 0.15 bin leaks about 200 times more at ff and 100 C), trickle
        of 40 um.
      - wake bench prints inrush_ma at every corner; sleep bench prints idd_core_ua at ff.
-       Inrush 3.0 mA at ss and 8.4 mA at ff, inside 3 to 15 mA.
+       Inrush 3.4 mA at ss and 8.4 mA at ff, inside 3 to 15 mA.
    * - R10
      - Clock stopped right after sleep rises leaves eight biased sense inverters on (0.8 mA).
      - serious
@@ -103,7 +103,7 @@ sign-off run named in the README's results table.
      - An asynchronous release needs a synchronizer and puts the first result at about 47 ns.
      - moderate
      - sleep is synchronous, stated in the datasheet; trickle sized for 6.7 ns at 150 MHz.
-     - wake_time at every corner; search150 also wakes the macro. Met: wake within 37.5 ns at every corner; search150 0 wrong bits.
+     - wake_time at every corner; search150 also wakes the macro. Met: wake within 38.5 ns at every corner; search150 0 wrong bits (d_cosim sequencer; see case 31).
    * - 15
      - Threshold bisection draws new mismatch at every probe, so the spread is understated.
      - serious
@@ -128,7 +128,7 @@ sign-off run named in the README's results table.
      - serious
      - The drawn ml_slice4 replaces words 0 to 3 in every macro bench, and the tested word sits
        on its slice 1 in the miss, step and threshold benches.
-     - miss_delay on the extraction at every corner. Met: 2.39 ns at ss.
+     - miss_delay on the extraction at every corner. Met: 2.43 ns at ss, eval from the clk pin.
    * - 19
      - Inputs bypass the clock buffer, so the macro needs a hold time that nothing covers.
      - moderate
@@ -175,7 +175,7 @@ sign-off run named in the README's results table.
      - moderate
      - Wider latch input and isolation NAND, wider search-line drivers, a fast first chain stage,
        wider precharge.
-     - miss_delay on the extracted slice at every corner. Met: 2.39 ns at ss.
+     - miss_delay on the extracted slice at every corner. Met: 2.43 ns at ss, eval from the clk pin.
    * - F2
      - No supply step ends as AZ opens or just before the latch closes.
      - serious
@@ -197,8 +197,8 @@ sign-off run named in the README's results table.
      - moderate
      - clk_buf's delay as the clock's source latency, inputs timed from the clk pin and held
        0.2 ns, hold repaired on the inputs by the flow (case 28).
-     - flow_hold and search_hold. Met: hold slack 0.067 ns, input hold at the pin at most
-       0.072 ns against the datasheet's 0.2 ns; search_hold 0 wrong bits at ss and ff.
+     - flow_hold and search_hold. Met: hold slack 0.152 ns, input hold at the pin at most
+       0.048 ns against the datasheet's 0.2 ns; search_hold 0 wrong bits at ss and ff.
    * - 21
      - Sense input capacitance 53 fF at ss on the schematic against the 50 fF budget.
      - minor
@@ -210,18 +210,18 @@ sign-off run named in the README's results table.
      - Gap from sl_en to lat at ff 38 to 40 ps on the schematic against the 40 ps budget.
      - minor
      - None needed on the extraction; the latch only has to open after the search lines rise.
-     - the miss bench's gap_min_ps at ff. 41.4 ps on the extraction.
+     - the miss bench's gap_min_ps at ff. 41.6 ps on the extraction.
    * - 23
      - The kick lifts the ML by 69 mV at ss on the extraction, because precharge at ss and
        -40 C cannot pull it back before it turns off; threshold 290 mV without mismatch.
      - moderate
      - Precharge 4.5 um with a 2.25 um dummy; the plate driver was tried and left as it was.
-     - threshold row at ss. Met: 242 to 282 mV, mean and 3 sigma of 30 samples.
+     - threshold row at ss. Met: 239.4 to 278.4 mV, mean and 3 sigma of 30 samples.
    * - 24
      - Threshold margins on the extraction against the 180 to 320 mV design target.
      - moderate
      - As case 23.
-     - threshold row at tt and ss. Met: tt 239 to 259 mV, ss 242 to 282 mV.
+     - threshold row at tt and ss. Met: tt 239.0 to 253.0 mV, ss 239.4 to 278.4 mV.
    * - 25
      - In power-down the operands that the last search left high on key_q and kcare_q drive the
        collapsed vddp through the search-line drivers' input transmission gates: 111 uA at ff.
@@ -297,7 +297,8 @@ sign-off run named in the README's results table.
      - moderate
      - Eight halvings of 0.6 to 1.53 V of bench step, 139 to 376 mV of droop; the figure is the
        last bracket's middle, and the post script fails a bracket over 1 mV.
-     - threshold row at tt and ss, brackets of 0.86 to 0.87 mV. Met: see the README.
+     - threshold row at tt and ss, brackets under 1 mV. Met: tt 239.0 to 253.0 mV, ss 239.4 to
+       278.4 mV, 30 samples each, no longer on a grid.
    * - G6
      - eval reaches phase_gen 2.78 ns after the clk pin's falling edge at ss with a 0.72 ns edge in
        the flow's netlist, while the miss bench drives it with 150 ps edges.

@@ -60,35 +60,39 @@ The sense input is on the top plates, and a metal-4 vss shield runs between slic
 ## Results
 
 Figures from `signoff run signoff/ml_slice4.toml` and `signoff run signoff/buscam.toml` as
-`.ci/run` runs them on a clean clone (all five corners). Both end SIGNOFF PASS: DRC 0 in the
-KLayout and Magic decks, LVS matched, every row met and every planted fault caught, and
-`signoff/pending` is empty. Words 0 to 3, and the slice under test in every line bench, are the
-extracted ml_slice4; the rest of the analog macro is schematic with estimated wire loads. The
-energy, sleep, wake and search_hold rows run the sequencer as the flow's netlist on the kit's
-standard cells, the other macro benches as its RTL through d_cosim. "Worst" is the worst
-corner's figure, and the margin is its distance to the limit in percent of the limit (for a count
-with a limit of 0 there is no percentage). The threshold row is judged on mean ± 3 sigma of 30
-fixed-seed mismatch samples.
+`.ci/run` runs them on a clean clone (commit 47eb12c, all five corners). Both end SIGNOFF PASS: DRC 0
+in the KLayout and Magic decks, LVS matched, every row met and every planted fault caught.
+`signoff/pending` holds two items of the project's own, printed by every run: the second circuit
+fault, which is not built, and writes at 150 MHz on the sequencer's cells, which failed in a run
+outside CI. Words 0 to 3, and the slice under test in every line bench, are the extracted
+ml_slice4; the rest of the analog macro (the word rows, the slices of words 4 to 7, the drivers,
+phase_gen, the header and clk_buf) is schematic with estimated wire loads. The energy, sleep,
+wake and search_hold rows run the sequencer as the flow's netlist on the kit's cells, the miss
+bench runs the netlist's own cells from the clk pin to eval, and the other macro benches run the
+sequencer's RTL through d_cosim. "Worst" is the worst corner's figure, and the margin is its
+distance to the limit in percent of the limit (for a count with a limit of 0 there is no
+percentage). The threshold row is judged on mean ± 3 sigma of 30 fixed-seed mismatch samples, each
+read as the middle of a bisection bracket under 1 mV.
 
 | row | limit | figure (worst) | margin | corners | source | bench |
 |---|---|---|---|---|---|---|
 | search_tt | 0 wrong bits | 0 | | tt | extracted slices | search |
 | search | 0 wrong bits, extracted slices | 0 at every corner | | all five | extracted slices | search |
-| miss_delay | ≤ 3 ns, extracted | 2.39 ns (ss); tt 1.54, ff 1.16, sf 2.01, fs 1.96 | 20 % | all five | extracted slice | miss |
+| miss_delay | ≤ 3 ns, extracted | 2.43 ns (ss); tt 1.54, ff 1.16, sf 2.04, fs 1.97 | 19 % | all five | extracted slice | miss |
 | supply_step | 0 wrong searches | 0 | | all five | extracted slice | step |
-| threshold | 150 to 350 mV | tt 239 to 259 mV, ss 242 to 282 mV | 20 % (ss, to 350) | tt ss, 30 samples | extracted slice | threshold |
-| search_energy | ≤ 12 pJ | 10.03 pJ, of it the sequencer 2.21 and the core 7.82 | 16 % | tt | flow's netlist, extracted slices | energy |
-| sleep_current | ≤ 25 uA | 8.62 uA with the clock running (6.23 stopped), of it the sequencer 0.14 | 66 % | ff | flow's netlist, extracted slices | sleep |
-| wake_time | ≤ 50 ns | 38.2 ns (ss); tt 36.9, ff 36.4, sf 37.9, fs 37.6 | 24 % | all five | flow's netlist, extracted slices | wake |
+| threshold | 150 to 350 mV | tt 239.0 to 253.0 mV, ss 239.4 to 278.4 mV | 20 % (ss, to 350) | tt ss, 30 samples | extracted slice | threshold |
+| search_energy | ≤ 12 pJ | 10.21 pJ, of it the sequencer 2.44 and the core 7.77 | 15 % | tt | flow's netlist, extracted slices | energy |
+| sleep_current | ≤ 25 uA | 8.64 uA with the clock running (6.25 stopped), of it the sequencer 0.17 | 65 % | ff | flow's netlist, extracted slices | sleep |
+| wake_time | ≤ 50 ns | 38.5 ns (ss); tt 37.1, ff 36.4, sf 38.1, fs 37.7 | 23 % | all five | flow's netlist, extracted slices | wake |
 | az_stability | ≥ 45 deg | 80.4 deg (ss) | 79 % | all five | extracted slice | azloop |
 | sa_startup | ≤ 5 mV | 0.074 mV (ss) | 99 % | all five | extracted slice | startup |
 | model_agreement | ≤ 15 % | 2.26 % (sf); tt 0.69, ss 2.07, ff 1.35, fs 0.79 | 85 % | all five | model against the extracted slice | model |
 | seq_bench | 0 failures | 0 of 16,523 checks | | logic | Icarus | seq |
 | seq_reset | 0 unknown outputs | 0 | | logic | Icarus | seq |
-| flow_setup | ≥ 0 ns | 0.554 ns (slow); fast 1.515 | | slow and fast Liberty | flow's database, OpenSTA | flow |
-| flow_hold | ≥ 0 ns | 0.067 ns (fast); slow 0.128 | | slow and fast Liberty | flow's database, OpenSTA | flow |
+| flow_setup | ≥ 0 ns | 0.566 ns (slow); fast 1.342 | | slow and fast Liberty | flow's database, OpenSTA | flow |
+| flow_hold | ≥ 0 ns | 0.152 ns (fast); slow 0.163 | | slow and fast Liberty | flow's database, OpenSTA | flow |
 | flow_route | 0 violations | 0 | | | flow's routed database | flow |
-| search_150mhz (stretch) | 0 wrong bits | 0 | | all five | extracted slices | search150 |
+| search_150mhz (stretch) | 0 wrong bits | 0 | | all five | extracted slices, d_cosim sequencer | search150 |
 | step_150mv (stretch) | 0 wrong searches | 0 | | all five | extracted slice | step |
 
 The drawn block's own rows, from `signoff/ml_slice4.toml` at tt, ss and ff:
@@ -111,22 +115,31 @@ The project's own rows, from the reviews of the plan and the model:
 
 The planted faults: fault_layout (a missing via between the sense inputs and the MIM top plates,
 applied to the layout script) is caught by ml_slice4's LVS, fault_circuit (clk_buf's enable
-without its run inversion) by sleep_pulse, fault_circuit_model (the kick unit drawn at half its
-side, applied to the layout script) by model_threshold, and fault_logic (wl_req taken from the word
-register without write_go) by seq_bench.
+without its run inversion) by sleep_pulse, fault_layout_kick_unit (the kick unit drawn at half its
+side, applied to the layout script) by model_threshold at every corner, where it reads 60 to
+88 mV, and fault_logic (wl_req taken from the word register without write_go) by seq_bench. A
+second circuit fault, one that moves a figure of the model, is not built and stands in
+`signoff/pending`: no slip of phase_gen, the block whose schematic the model's decks simulate,
+takes the model's threshold out of 150 to 350 mV (design notes, "Precharge timing and the model
+threshold").
 
-Other figures printed by the same run: sense trip current 19.6 uA at tt and 6.3 uA at ss (startup),
-peak inrush 3.4 mA at ss and 8.4 mA at ff (wake), clk pin to sequencer clock 251 ps at tt, 371 ps
-at ss and 191 ps at ff (gate), smallest gap of the edge train 64.7 ps at tt and 41.4 ps at ff
-(miss), and at the clk pin an input setup of 2.48 ns and a hold of at most 0.072 ns against the
-datasheet's 0.2 ns (flow). The sequencer's share of an all-miss search is 2.21 pJ, above the
-0.8 pJ it was aimed at: its 32 key and kcare flops, clocked on every search, take 1.48 pJ by the
-kit's Liberty alone. The search error
-rate of the model (`make error-rate`, outside CI, model only) is 0 in 3.1e9 searches at tt and at
-ss, a bound of 9.7e-10 at 95 % at each. The crossings of the ranges and the step bench under
-mismatch were run outside CI on the slices as drawn, before the threshold's droop window was
-moved (`make crossings`, `make step-mismatch`); every row their benches carry was met, and the
-results are in the design notes.
+Other figures printed by the same run: the clk pin's falling edge to the latched miss 4.18 ns at ss (tt 2.60, ff 1.99, sf 3.58, fs 3.21)
+(miss, eval driven through clk_buf and the netlist's cells), sense trip current 19.6 uA at tt and
+6.3 uA at ss (startup), peak inrush 3.40 mA at ss and 8.42 mA at ff (wake), clk pin to sequencer clock 251 ps at tt, 371 ps
+at ss and 191 ps at ff (gate), smallest gap of the edge train 65.2 ps at tt and 41.6 ps at ff
+(miss), and at the clk pin an input setup of 2.58 ns and a hold of at most 0.048 ns against the
+datasheet's 0.2 ns (flow). The sequencer's share of an all-miss search is 2.44 pJ, above the 0.8 pJ
+it was aimed at: its 32 key and kcare flops, clocked on every search, take 1.48 pJ by the kit's
+Liberty alone, and the buf_8 drivers of eval and wen and their 58 and 62 fF of load add to it. The
+search error rate of the model (`make error-rate`, outside CI, model only) is 0 in 3.1e9 searches
+at tt and at ss, a bound of 9.7e-10 at 95 % at each; it was run before this change set and not
+since. The crossings of the ranges, ff and ss at 1.62 V and 100 C among them, were run outside CI
+on this design (`make crossings`): every row their benches carry was met, and the results are in
+the design notes. The step bench under mismatch (`make step-mismatch`) was last run before the
+threshold's droop window moved, and its result is in the design notes. A search at 150 MHz on the
+sequencer's cells at ss, outside CI, gave 2 wrong match bits of 64: words 2 and 6 were written
+wrong, so writes are specified at 100 MHz only (design notes, "Writes at 150 MHz on the
+sequencer's cells").
 
 ## Building and testing
 
@@ -175,3 +188,12 @@ a macro bench from 5.5 to 2.8 GB; `tests/test_fet_cards.py` holds every card to 
 within 0.1 % at all five corners. `make test` starts as many runs at once as the free memory holds
 at 3.5 GB a run with 4 GB to spare, at most one a core.
 
+The run named above, `.ci/run` on a clean clone with an empty HOME on 2026-12-26, took 32 minutes
+on 8 cores (five sign-off runs at once) and 116 CPU-minutes. Its simulations add up to about
+119 core-minutes, from the run folders' times: threshold 22, search 16, search_cells 13, step 13,
+wake 13, search150 12, the faults 11, model 6, miss 5, sleep 3, energy 3, the rest 2. The longest
+single run is a search_cells run at 6.6 minutes, and no run took more than 3.1 GB. The 32 minutes are
+over the 30 the specification aims at: the memory holds five runs at once here, and the faults
+check reruns the model bench at each corner one after another (5.4 minutes). On a 2-core machine the
+same run would take about 60 minutes of simulation on its two cores plus the flow and the tests, an
+estimate that has not been run.

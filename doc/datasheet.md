@@ -8,8 +8,9 @@ rail switched off, and the macro wakes up in under 50 ns.
 
 Each match line is sensed by an auto-zeroed CMOS inverter coupled to the line through a MIM
 capacitor of seven unit cells. A kick capacitor of one unit, switched at the start of evaluate,
-sets the miss threshold at about vddp · Ck / Cc, 230 to 275 mV of match-line droop over the
-corners.
+sets the miss threshold at about vddp · Ck / Cc: 222 to 264 mV of match-line droop over the five
+corners without mismatch (the model bench's transistor bisection on the extracted slice), and
+213 mV at the lowest crossing of the ranges (ff, 1.62 V, 100 C).
 
 Every figure below names the run that made it and its source: the extracted layout of the drawn
 slices (words 0 to 3, and the slice under test in every line bench), the schematic with estimated
@@ -41,12 +42,17 @@ clk_buf sized for under 12 fF of switched capacitance.
 |---|---|---|---|
 | supply vdd | 1.62 V | 1.8 V | 1.98 V |
 | temperature | -40 C | 27 C | 100 C |
-| clock frequency | | 100 MHz | 100 MHz (150 MHz stretch) |
+| clock frequency | | 100 MHz | 100 MHz (150 MHz stretch, searches only) |
 | clock duty cycle | | 50 % | |
 | clock and input edges at the pins | | 200 ps | |
 
 The sign-off corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high resistors and capacitors),
 ff (1.98 V, 100 C, low), sf (1.62 V, -40 C) and fs (1.62 V, 100 C).
+
+Writes are specified at 100 MHz only. At 150 MHz a search on the sequencer's standard-cell
+netlist at ss wrote two of eight words wrong (one run outside the sign-off, design notes); the
+150 MHz stretch figures below come from the sequencer's RTL, whose outputs change at the clock
+edge.
 
 ## Operation
 
@@ -64,12 +70,18 @@ cycle.
 
 Setup and hold are given at the clk pin, so they include clk_buf's delay to the sequencer's clock
 (251 ps at tt, 371 ps at ss, 191 ps at ff, gate bench, schematic) and the sequencer's clock tree.
+The match outputs are timed from the clk pin's falling edge, which starts the search's evaluate
+phase through the sequencer's eval flops, its buf_8 driver and 280 um of route to phase_gen.
 
 | parameter | value | source |
 |---|---|---|
-| input setup before clk rising | 2.48 ns | flow bench, OpenSTA at the slow corner with 5 % derate, constrained at 150 MHz |
-| input hold after clk rising | 0.2 ns | datasheet figure; the flow repairs hold for an input changing 0.2 ns after the edge, and its STA shows at most 0.072 ns needed (slow) |
-| search to match valid | 0.3 cycle after edge n + 1 | search benches, every corner |
+| input setup before clk rising | 2.58 ns | flow bench, OpenSTA at the slow corner with 5 % derate, constrained at 150 MHz |
+| input hold after clk rising | 0.2 ns | datasheet figure; the flow repairs hold for an input changing 0.2 ns after the edge, and its STA shows at most 0.048 ns needed (fast) |
+| clk falling to eval at phase_gen | 1.75 ns (ss), 1.06 ns (tt), 0.83 ns (ff) | miss bench, the netlist's cells on the kit's SPICE, schematic |
+| clk falling to a latched single-bit miss | 4.18 ns (ss), 2.60 ns (tt), 1.99 ns (ff), 3.58 ns (sf), 3.21 ns (fs) | miss bench, extracted slice |
+| match valid after the rising edge that samples the search, 100 MHz | 9.18 ns, 0.82 ns before edge n + 1 (ss) | half period plus the row above |
+| match valid after the rising edge that samples the search, 150 MHz | 7.52 ns, 0.85 ns after edge n + 1 (ss) | half period plus the row above |
+| search to match read | 0.3 cycle after edge n + 1 | search benches, every corner |
 
 The search_hold row runs the whole-macro search on the flow's netlist at ss and ff with every
 input changing exactly 0.2 ns after each clk pin edge, including back-to-back keys that differ in
@@ -87,20 +99,30 @@ on, edge 2 the main header and raises ready, and the first op is sampled at edge
 restarts by itself at edge 1 through the clock buffer's gate. If sleep rises again during wake-up
 the macro returns to power-down, and a low on sleep that no rising edge samples has no effect.
 
+| figure | value | source |
+|---|---|---|
+| clock cycles after sleep rises, before the clock may stop | 3 | sequencer's bench (Icarus) and the sleep bench |
+| power-down current, clock running, ff, 1.98 V, 100 C | 8.64 uA, of it the sequencer 0.17 uA | sleep bench, flow's netlist, extracted slices |
+| power-down current, clock stopped, ff, 1.98 V, 100 C | 6.25 uA, of it the sequencer 0.15 uA | sleep bench, flow's netlist, extracted slices |
+| match outputs in power-down | 0 at every read | sleep bench (nonzero_matches = 0) |
+| sleep falling to the first correct search | 36.4 ns (ff) to 38.5 ns (ss) | wake bench, flow's netlist, extracted slices |
+| peak supply current during wake | 3.4 mA (ss) to 8.4 mA (ff) | wake bench, flow's netlist, extracted slices |
+| vddp when the wake starts | under 1 mV | wake bench |
+
 ## Specification
 
-From the sign-off run. Min, typical (tt) and max are over the five corners where the row is
-judged at all five.
+From the sign-off run named in the README (`.ci/run` on a clean clone, commit 47eb12c). Min,
+typical (tt) and max are over the five corners where the row is judged at all five.
 
 | row | condition | min | typ | max | limit | source |
 |---|---|---|---|---|---|---|
 | search (8 keys after 8 writes), wrong match bits | 100 MHz, every corner | 0 | 0 | 0 | 0 | extracted slices, d_cosim sequencer |
-| single-bit miss, evaluate edge to latched output | every corner | 1.16 ns (ff) | 1.54 ns | 2.39 ns (ss) | 3 ns | extracted slice |
+| single-bit miss, evaluate edge to latched output | every corner | 1.16 ns (ff) | 1.54 ns | 2.43 ns (ss) | 3 ns | extracted slice |
 | searches through 100 mV supply steps, wrong | 0.5 ns edges, every corner | 0 | 0 | 0 | 0 | extracted slice |
-| miss threshold, mean ± 3 sigma of 30 samples | tt and ss | 239 mV (tt) | 239 to 259 mV | 282 mV (ss) | 150 to 350 mV | extracted slice |
-| search energy, every word missing | tt, 100 MHz | | 10.03 pJ | | 12 pJ | flow's netlist, extracted slices |
-| power-down current, contents kept | ff, 1.98 V, 100 C | | | 8.6 uA | 25 uA | flow's netlist, extracted slices |
-| wake, sleep falling to first correct search | every corner | 36.4 ns (ff) | 36.9 ns | 38.2 ns (ss) | 50 ns | flow's netlist, extracted slices |
+| miss threshold, mean ± 3 sigma of 30 samples | tt and ss | 239.0 mV (tt) | 239.0 to 253.0 mV | 278.4 mV (ss) | 150 to 350 mV | extracted slice |
+| search energy, every word missing | tt, 100 MHz | | 10.21 pJ | | 12 pJ | flow's netlist, extracted slices |
+| power-down current, contents kept | ff, 1.98 V, 100 C | | | 8.64 uA | 25 uA | flow's netlist, extracted slices |
+| wake, sleep falling to first correct search | every corner | 36.4 ns (ff) | 37.1 ns | 38.5 ns (ss) | 50 ns | flow's netlist, extracted slices |
 | AZ loop phase margin | every corner | 80.4 deg (ss) | 90.2 deg | 92.7 deg (sf) | at least 45 deg | extracted slice |
 | sense start-up residual | every corner | | 0.0001 mV | 0.074 mV (ss) | 5 mV | extracted slice |
 | model against transistors, miss threshold | every corner | 0.69 % (tt) | 0.69 % | 2.26 % (sf) | 15 % | model, extracted slice |
@@ -112,11 +134,14 @@ Other figures of the same run:
 | figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | sense trip current per slice (uA) | 19.6 | 6.3 | 36.7 | 8.1 | 16.9 |
-| smallest gap of the search edge train (ps) | 64.7 | 86.9 | 41.4 | 91.6 | 79.3 |
-| peak inrush at wake (mA) | 5.5 | 3.4 | 8.4 | 3.3 | 4.9 |
+| smallest gap of the search edge train (ps) | 65.2 | 87.0 | 41.6 | 91.7 | 79.2 |
+| peak inrush at wake (mA) | 5.5 | 3.4 | 8.4 | 3.4 | 4.9 |
 | clk pin to sequencer clock (ps) | 251 | 371 | 191 | 317 | 308 |
+| clk pin falling to eval at phase_gen (ns) | 1.06 | 1.75 | 0.83 | 1.55 | 1.24 |
+| eval's edge at the sequencer's pin, 20 to 80 % (ps) | 99 | 168 | 85 | 178 | 96 |
+| clk pin falling to latched miss (ns) | 2.60 | 4.18 | 1.99 | 3.58 | 3.21 |
 
-The sequencer's share of the search energy is 2.21 pJ and of the power-down current 0.14 uA (clock running).
+The sequencer's share of the search energy is 2.44 pJ and of the power-down current 0.17 uA (clock running).
 
 ## Sense-path model
 
@@ -169,6 +194,9 @@ placed and routed by the flow (140 by 140 um die), whose LVS is not run because 
 ![ml_slice4](ml_slice4.png)
 
 ## Curves
+
+Drawn by `scripts/plot_datasheet.py` from the waveforms of the sign-off run named in the README
+(extracted slice; the wake plot with the sequencer on the flow's netlist).
 
 ![Single-bit miss at tt](miss_tt.png)
 

@@ -811,6 +811,14 @@ a card, chosen as lmin <= l < lmax as the kit's device takes it. `tests/test_fet
 `make test` starts as many sign-off runs at once as the free memory holds at 3.5 GB a run with
 4 GB to spare, at most one a core: five on this machine when it is idle, two on a 2-core 24 GB one.
 
+The d_cosim decks (search, search150) took about twice the time points of the decks on the
+sequencer's cells for the same simulated time: ngspice lowers trtol from 7 to 1 whenever an XSPICE
+device is in the circuit. With `.options xtrtol=7` they keep the truncation tolerance of every other
+bench; the bridges' edges are breakpoints either way. The search deck at ss took 194 s against 359 s
+and still read 0 wrong bits, with 3,010 time points against 5,594 (by hand, `rusage` after the
+transient, three other runs beside it). A larger tmax (200 ps against 100 ps) saved only 7 % and
+was not taken.
+
 ## Writes at 150 MHz on the sequencer's cells
 
 The search150 bench, which carries the stretch row, runs the sequencer's RTL through d_cosim, so
