@@ -10,7 +10,7 @@ The kit's cell subcircuits are not copied in: signoff supplies them from the kit
 With --cards the netlist carries its own copy of every kit cell it uses, renamed cards__CELL, with
 each 1.8 V FET on a model card of its size (scripts/fet_cards.py) and nothing else changed. A macro
 bench then needs one model set for each device size instead of one for each of the sequencer's
-transistors (5.5 GB and 15 minutes for the energy bench at tt on the kit's own devices).
+transistors: the energy bench takes 2.8 GB instead of 5.5 GB.
 """
 
 import argparse

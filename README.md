@@ -179,20 +179,22 @@ met while building, with their causes and fixes, in `doc/design-notes.md`.
 `.ci/run` installs what the project uses (make, numpy, scipy, pytest), checks for the
 layout tools, OpenROAD, Yosys, the kit and the flow, and KLayout's Python module, and calls
 `make test`. The specification aims CI at 30 minutes, and CI stops at 2 hours on a machine that may
-have only 2 cores and 24 GB. Two things keep the sign-off within that. The macro benches whose
+have only 2 cores and 24 GB. Three things keep the sign-off within that. The macro benches whose
 cell contents are forced (energy, sleep, wake) start their transient with `uic` from the forced
 cells, rails and header gates, because ngspice's operating point with 512 forced nodes took two
 thirds of each run. The sequencer's netlist puts every 1.8 V FET of its kit cells on a model card
 of its size (`scripts/fet_cards.py`, made at build time from the kit under `$PDK_ROOT`), which takes
 a macro bench from 5.5 to 2.8 GB; `tests/test_fet_cards.py` holds every card to the kit's own device
-within 0.1 % at all five corners. `make test` starts as many runs at once as the free memory holds
+within 0.1 % at all five corners. The d_cosim decks keep ngspice's truncation tolerance at 7
+(`.options xtrtol=7`), where ngspice would lower it to 1 for any XSPICE device and take about twice
+the time points. `make test` starts as many runs at once as the free memory holds
 at 3.5 GB a run with 4 GB to spare, at most one a core.
 
 The run named above, `.ci/run` on a clean clone with an empty HOME on 2026-12-26, took 32 minutes
 on 8 cores (five sign-off runs at once) and 116 CPU-minutes. Its simulations add up to about
 119 core-minutes, from the run folders' times: threshold 22, search 16, search_cells 13, step 13,
 wake 13, search150 12, the faults 11, model 6, miss 5, sleep 3, energy 3, the rest 2. The longest
-single run is a search_cells run at 6.6 minutes, and no run took more than 3.1 GB. The 32 minutes are
+single run is a search_cells run at 6.6 minutes, and no run took more than 3.0 GB. The 32 minutes are
 over the 30 the specification aims at: the memory holds five runs at once here, and the faults
 check reruns the model bench at each corner one after another (5.4 minutes). On a 2-core machine the
 same run would take about 60 minutes of simulation on its two cores plus the flow and the tests, an
