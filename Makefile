@@ -32,8 +32,9 @@ $(MACRO_BENCHES) &: scripts/gen_macro_benches.py scripts/spice_text.py
 seq-cells: build/flow/buscam_seq_cells.sp
 
 build/flow/buscam_seq_cells.sp: build/flow/buscam_seq.v scripts/gen_seq_cells.py scripts/fet_cards.py scripts/gen_seq_cosim.py \
-		scripts/spice_text.py
+		scripts/gen_macro_benches.py scripts/spice_text.py
 	$(PYTHON) scripts/gen_seq_cells.py --cards $< > $@.part
+	$(PYTHON) scripts/gen_macro_benches.py --check-eval-path $<
 	mv $@.part $@
 
 # drawn ml_slice4, never committed; Python with the klayout module

@@ -606,6 +606,40 @@ RESET_UNTIL_NS = 3.0
 GO_SETTLE_NS = 1.0
 
 
+def netlist_eval_path(module):
+    """Cell types of the eval path in the flow's netlist, in the order of EVAL_PATH_CELLS."""
+    drivers = {}
+    for cell_type, name, pins, _ in module.instances:
+        for pin in ("X", "Y", "Q"):
+            if pins.get(pin):
+                drivers[pins[pin][0]] = (cell_type.replace("sky130_fd_sc_hd__", ""), pins)
+
+    def driver(net):
+        if net not in drivers:
+            raise ValueError(f"nothing in the netlist drives {net}")
+        return drivers[net]
+
+    buffer, buffer_pins = driver("eval")
+    xor, xor_pins = driver(buffer_pins["A"][0])
+    fall, fall_pins = driver("eval_fall")
+    rise, rise_pins = driver("eval_rise")
+    following, _ = driver(fall_pins["D"][0])
+    leaf, leaf_pins = driver(fall_pins["CLK_N"][0])
+    root, _ = driver(leaf_pins["A"][0])
+    if {xor_pins["A"][0], xor_pins["B"][0]} != {"eval_rise", "eval_fall"} or rise_pins["D"][0] != "eval_fall":
+        raise ValueError("eval is not the xor of eval_rise and eval_fall behind one buffer")
+    return [root, leaf, fall, rise, following, xor, buffer]
+
+
+def check_eval_path(path):
+    """The miss bench types the eval path in by hand; a flow run that picks other cells must stop here."""
+    from gen_seq_cells import parse
+    found = netlist_eval_path(parse(Path(path).read_text(errors="replace")))
+    typed = [cell for *_, cell in EVAL_PATH_CELLS]
+    if found != typed:
+        raise ValueError(f"{path}: the eval path is {found}, the miss bench has {typed}; retype EVAL_PATH_CELLS")
+
+
 def eval_path(period, search_cycles):
     """The clk pin through 50 Ohm with 200 ps edges, clk_buf, and the netlist's cells up to eval."""
     start = FIRST_EDGE_NS - EDGE_NS / 2
@@ -838,4 +872,10 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "benches")
+    if len(sys.argv) == 3 and sys.argv[1] == "--check-eval-path":
+        try:
+            check_eval_path(sys.argv[2])
+        except (ValueError, KeyError, OSError) as error:
+            sys.exit(f"miss bench: {error}")
+    else:
+        main(sys.argv[1] if len(sys.argv) > 1 else "benches")

@@ -733,7 +733,8 @@ The miss bench now drives eval as the netlist does: the clk pin through 50 Ohm w
 clk_buf, the tree's root and leaf clkbuf_4, eval_fall (dfrtn_1), eval_rise (dfrtp_1), the xor2_2
 and the buf_8, with the SPEF's wire on each net and the route as a pi section. A seventh search
 puts the second measured miss on the flop's rising output, the slower one. The deck's cells are
-typed from the netlist, so a flow run that picks other cells for eval needs them retyped.
+typed from the netlist. `make` checks them against each new netlist (`gen_macro_benches.py
+--check-eval-path`, after the flow) and stops if the flow picked other cells or wiring for eval.
 `signoff sim signoff/buscam.toml miss --corner C`, one run at a time, 73 to 85 s each:
 
 | corner | clk pin to eval (ns) | eval slew at the pin (ps) | eval to latched miss, row 2 (ns) | clk pin to latched miss (ns) | held errors | smallest gap (ps) |
