@@ -1,4 +1,4 @@
-* Buscam miss threshold: bisection of a bench step on one loaded match line after a full-miss cycle
+* Buscam miss threshold: a bench step on one loaded match line after a full-miss cycle, searched to a bracket under 1 mV
 
 .include $ROOT/spice/tcam_word.sp
 
@@ -157,38 +157,126 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save vdd ml match xdrawn.x1.sense
+save vdd ml match xdrawn.x1.sense xword.x0.d0 xword.x15.d1
 
-* bisection on the step from 0.6 to 1.53 V, 139 to 376 mV of droop at 0.231 to 0.246 V/V over the
-* corners, so the row's whole 150 to 350 mV window; eight halvings leave 3.6 mV of step, under
-* 0.9 mV of droop. No probe at the ends: a range that misses the threshold leaves every probe on
-* one side, which the post script refuses
+* The first probe sits in the middle of 0.6 to 1.53 V of step, 139 to 376 mV of droop at 0.231 to
+* 0.246 V/V over the corners, so the row's whole 150 to 350 mV window. Its sense input 0.3 ns after
+* the step is linear in droop (0.69 mV a mV at tt, 0.72 at ss, within 0.1 mV over the range), and a
+* miss is latched where that level lies 12 mV below (ss) to 1 mV above (tt) the auto-zero level.
+* So the first probe places a window of 21 mV of droop, 3.5 below and 17.5 above the droop that
+* takes the sense input to its auto-zero level, and the next five probes halve it to under 0.9 mV.
+* A window that misses the threshold is found when its unprobed end is probed, and the halving then
+* goes on over the rest of 0.6 to 1.53 V. Both ends of the last bracket are probes.
 let lo = 0.6
 let hi = 1.53
+let lo_probed = 0
+let hi_probed = 0
+let next = (lo + hi) / 2
 let probe = 0
-while probe lt 8
-  let mid = (lo + hi) / 2
-  alterparam vstep = $&mid
+let searching = 1
+let forced_errors = 0
+while searching gt 0
+  alterparam vstep = $&next
   reset
   tran 20p 17.5n 0 50p
   let latched = -1000
+  let sense_az = -1000
+  let sense_step = -1000
+  let ml_before = -1000
+  let ml_low = -1000
+  let held_high = -1000
+  let held_low = -1000
   meas tran latched find v(match) at=17n
+  meas tran sense_az find v(xdrawn.x1.sense) at=10.9n
+  meas tran sense_step find v(xdrawn.x1.sense) at=13.3n
+  meas tran ml_before avg v(ml) from=12.7n to=12.95n
+  meas tran ml_low min v(ml) from=13n to=16n
+  meas tran held_high find v(xword.x0.d0) at=11n
+  meas tran held_low find v(xword.x15.d1) at=11n
   if latched < -100
     echo "threshold bench: the latched level of probe $&probe was not measured"
     quit 1
   end
+  if sense_step < -100
+    echo "threshold bench: the sense level of probe $&probe was not measured"
+    quit 1
+  end
+  if ml_low < -100
+    echo "threshold bench: the match line of probe $&probe was not measured"
+    quit 1
+  end
+  if held_low < -100
+    echo "threshold bench: the stored bits of probe $&probe were not measured"
+    quit 1
+  end
+
+  * stored ones forced in the operating point, still held as the probe's evaluate phase begins
+  if held_high lt vhalf
+    let forced_errors = forced_errors + 1
+  end
+  if held_low gt vhalf
+    let forced_errors = forced_errors + 1
+  end
+
   let vdd = v(vdd)
   let ml = v(ml)
   let match = v(match)
   let sense = v(xdrawn.x1.sense)
   set index = "$&probe"
   wrdata probe_$index vdd ml match sense
+
   if latched lt vhalf
-    let hi = mid
+    let hi = next
+    let hi_probed = 1
+    if next le lo
+      let lo = 0.6
+      let lo_probed = 0
+    end
   else
-    let lo = mid
+    let lo = next
+    let lo_probed = 1
+    if next ge hi
+      let hi = 1.53
+      let hi_probed = 0
+    end
+  end
+
+  if probe eq 0
+    let droop = ml_before - ml_low
+    let centre = droop + (sense_step - sense_az) / 0.70
+    let window_lo = (centre - 3.5m) / droop * next
+    let window_hi = (centre + 17.5m) / droop * next
+    if window_lo gt lo
+      let lo = window_lo
+      let lo_probed = 0
+    end
+    if window_hi lt hi
+      let hi = window_hi
+      let hi_probed = 0
+    end
   end
   let probe = probe + 1
+
+  let next = (lo + hi) / 2
+  if hi - lo lt 3.6m
+    if lo_probed eq 0
+      let next = lo
+    else
+      if hi_probed eq 0
+        let next = hi
+      else
+        let searching = 0
+      end
+    end
+  end
+  if probe ge 16
+    let searching = 0
+  end
+end
+echo "forced_errors = $&forced_errors"
+if forced_errors gt 0
+  echo "threshold bench: a stored bit forced at the start did not hold"
+  quit 1
 end
 .endc
 .end

@@ -106,3 +106,34 @@ def test_edge_train_order(tmp_path):
     assert gaps == pytest.approx([50e-12, 50e-12, 100e-12, 50e-12], abs=2e-12)
     _, gaps = delay.edge_train(wave, 12e-9, 19e-9, "fall")
     assert gaps == pytest.approx([50e-12, 50e-12, 100e-12, 100e-12], abs=2e-12)
+
+
+def train_wave(path, rise_at, fall_at):
+    """One miss cycle of miss_wave with the phase lines crossing at the given times in ns."""
+    time = np.arange(0, 20e-9, STEP)
+    lines = {"vdd": np.full_like(time, VDD)}
+    lines["eval"] = ramp(time, 10e-9, 0.2e-9, 0, VDD) - ramp(time, 15e-9, 0.2e-9, 0, VDD)
+    lines["match"] = VDD - ramp(time, 11.25e-9, 0.1e-9, 0, VDD) + ramp(time, 16e-9, 0.1e-9, 0, VDD)
+    for name in rise_at:
+        edge = ramp(time, rise_at[name] * 1e-9, 0.02e-9, 0, VDD) - ramp(time, fall_at[name] * 1e-9, 0.02e-9, 0, VDD)
+        lines[name] = VDD - edge if name == "az" else edge
+    return write_wave(path, time, lines)
+
+
+# smallest gap on the falling train (lat to sl_en, 30 ps), then on the rising one (kick to pre_n, 35 ps)
+TRAINS = [
+    ({"az": 10.2, "kick": 10.3, "pre_n": 10.4, "sl_en": 10.5, "lat": 10.6},
+     {"lat": 15.2, "sl_en": 15.23, "pre_n": 15.33, "kick": 15.43, "az": 15.53}, "30.0"),
+    ({"az": 10.2, "kick": 10.3, "pre_n": 10.335, "sl_en": 10.5, "lat": 10.6},
+     {"lat": 15.2, "sl_en": 15.3, "pre_n": 15.4, "kick": 15.5, "az": 15.6}, "35.0"),
+]
+
+
+@pytest.mark.parametrize("rise_at, fall_at, smallest", TRAINS)
+def test_main_prints_the_smallest_gap_of_either_train(tmp_path, monkeypatch, capsys, rise_at, fall_at, smallest):
+    train_wave(tmp_path / "miss.txt", rise_at, fall_at)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert delay.main(["--miss", "5,19", "--train", "5,19"]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert out["gap_min_ps"] == smallest
+    assert out["delay_ns"] == "1.2000"
