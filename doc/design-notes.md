@@ -836,3 +836,42 @@ was not measured, so the cause above is the likely one, not a shown one. At 100 
 correctly at ss and ff (search_hold). Not fixed: 150 MHz is a stretch figure, and the stretch row
 itself, on d_cosim, reads 0. Writes at 150 MHz need the word-line pulse to start from an earlier
 wen or to be shorter at ss; until then the datasheet limits writes to 100 MHz.
+
+## Threshold search from the first probe's sense level
+
+The threshold row took the largest share of CI, 60 runs of eight probes each, all eight being
+halvings of 0.6 to 1.53 V of bench step. Each probe is a whole 17.5 ns transient with its own
+operating point, about 3.5 s at tt, and the first 13 ns of every probe are the same.
+
+The probes themselves showed a shorter way. The sense input 0.3 ns after the bench step (13.3 ns)
+is linear in the probe's droop, 0.686 mV a mV at tt and 0.72 at ss, within 0.06 mV over the whole
+0.6 to 1.53 V range, whether the probe goes on to latch a miss or not. The miss is latched where
+that level lies a fixed distance from the auto-zero level, 0.2 to 0.6 mV above it at tt and 9.3 to
+11 mV below it at ss (four mismatch samples at each corner, fitted from the old bench's probes).
+So the first probe, still in the middle of the range, gives the droop at which the sense input
+would reach its auto-zero level, and a window from 3.5 mV below to 17.5 mV above that droop holds
+the threshold at both corners with over 2 mV to spare. Halving the 21 mV window five times leaves
+under 0.9 mV. If the threshold lies outside the window, the window's unprobed end is probed once
+the bracket has closed on it, that probe comes out on the wrong side, and the halving goes on over
+the rest of 0.6 to 1.53 V, so a wrong window costs probes but never gives a wrong bracket. The
+post script is unchanged: it still takes the largest droop that held a match and the smallest
+that latched a miss, and fails a bracket over 1 mV.
+
+`signoff sim signoff/buscam.toml threshold --corner C --samples 4`, four samples at each corner,
+schematic word with the extracted ml_slice4 of the last landing:
+
+| corner | sample | eight halvings: droop_mv | window: droop_mv (probes) | run time, 4 samples |
+|---|---|---|---|---|
+| tt | 1 to 4 | 245.89, 244.04, 244.00, 245.80 | 245.69 (5), 244.59 (5), 243.87 (6), 246.47 (5) | 98 s, now 60 s |
+| ss | 1 to 4 | 259.30, 251.39, 255.17, 253.38 | 258.85 (6), 251.36 (5), 255.10 (5), 253.80 (5) | 93 s, now 57 s |
+
+Each pair differs by under 0.7 mV, as two brackets of under 0.9 mV that hold the same threshold
+must. A larger time step (tmax 100 or 200 ps against 50 ps) was tried on one tt run first and
+moved droop_mv by 1.7 and 0.9 mV while saving only 13 %, so the time step stays.
+
+Every probe also reads one stored bit forced high (column 0's d0) and one forced low (column 15's
+d1) as its evaluate phase begins, prints forced_errors, and the deck stops with an error, leaving
+no figure, if any of them did not hold. Shown once outside CI on a copy of the deck without the
+`.ic` of column 0 (a renamed node is refused by ngspice here as an `.ic` syntax error, which also
+stops the run): column 0 came up storing 0, forced_errors read 5 (once a probe) and the run ended
+with exit code 1 and no droop_mv.
