@@ -8,7 +8,7 @@ RTL := rtl/buscam_seq.sv rtl/buscam_seq_cosim.sv
 MACRO_BENCHES := benches/search.sp benches/search150.sp benches/search_cells.sp benches/energy.sp benches/sleep.sp \
 	benches/wake.sp benches/miss.sp benches/step.sp
 
-.PHONY: all netlists seq-cells rtl layout layout-png flow seq search test pytest signoff pending clean crossings step-mismatch
+.PHONY: all netlists seq-cells rtl layout layout-png capm10 flow seq search test pytest signoff pending clean crossings step-mismatch
 
 all: netlists rtl layout flow seq-cells
 
@@ -45,6 +45,12 @@ build/gds/ml_slice4.gds: layout/ml_slice4.py
 	$(PYTHON_EXE) $< $@
 
 layout-png: doc/ml_slice4.png
+
+# capm.10, which neither sign-off deck codes, on every drawn block
+DRAWN := build/gds/ml_slice4.gds
+
+capm10: $(DRAWN)
+	$(PYTHON_EXE) layout/capm10.py $(DRAWN)
 
 doc/ml_slice4.png: layout/plot_ml_slice4.py build/gds/ml_slice4.gds
 	$(PYTHON_EXE) $< build/gds/ml_slice4.gds $@
@@ -96,7 +102,7 @@ search: all
 	@signoff sim $(CONFIG) search --corner tt --out build/search; status=$$?; \
 	grep -E '^key [0-9]+:' build/search/spec/search/tt/run.log; exit $$status
 
-test: pytest signoff pending
+test: pytest capm10 signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

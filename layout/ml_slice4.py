@@ -2,11 +2,13 @@
 # all in one orientation, ML entering on the left and match leaving on the right.
 #
 # Layers: li for device wiring, metal 1 across a slice, metal 2 along the column (phase
-# lines and rails), metal 3 the MIM bottom plates, metal 4 the top plates on the sense input.
-# The MIM array of a slice (dummy, 3 Cc, Ck, 4 Cc, dummy) lies over its devices. Every unit,
-# dummies too, has its own metal-3 plate at a 2.88 um pitch, so separate plates keep 1.2 um
-# (capm.2b on the plate grown by 0.14 um). The ML plates drop through metal-2 pads to an ML
-# bus in metal 1, since metal 2 carries the column lines.
+# lines and rails), metal 3 a vss plane over the devices, metal 4 the MIM bottom plates and
+# metal 5 the top plates on the sense input.
+# The MIM array of a slice (dummy, 3 Cc, Ck, 4 Cc, dummy) is cap_mim_m3_2 over the vss plane,
+# so no capm edge crosses a device layer (capm.10), and the plane keeps the devices off the
+# plates. Every unit, dummies too, has its own metal-4 plate, 1.2 um from the next (cap2m.2b).
+# The ML plates drop through holes in the plane and metal-2 pads to an ML bus in metal 1,
+# since metal 2 carries the column lines.
 import math
 import sys
 import klayout.db as db
@@ -20,7 +22,8 @@ layout.dbu = 0.001
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
+    "met5": (72, 20), "capm2": (97, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
     "met1_label": (68, 5), "met2_label": (69, 5),
 }
@@ -99,6 +102,11 @@ def via3(x, y):
     square("via3", x, y, 0.2)
     box("met3", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
     box("met4", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
+def via4(x, y):
+    square("via4", x, y, 0.8)
+    box("met4", x - 0.59, y - 0.59, x + 0.59, y + 0.59)
 
 
 class Chain:
@@ -206,11 +214,14 @@ def m1_lane(y, x0, x1):
 
 # ---------------------------------------------------------------- MIM array
 UNIT = 1.4
-UNIT_PITCH = 2.88   # 1.48 um between capm edges: plates 1.2 um apart
+# 1.53 um between capm2 edges: plates 1.25 um apart, and the dummies' metal 5 1.61 um from
+# the sense input's (met5.2), which 2.88 um missed by 0.04 um
+UNIT_PITCH = 2.93
 ARRAY_X = 0.5
 CAPM_Y = (1.2, 2.6)
 PLATE_Y = (0.70, 2.74)
-PAD_Y = 0.89        # via2 row in the plate extension
+PAD_Y = 0.89        # via2 and via3 row in the plate extension
+TOP_Y = (1.1, 2.7)  # sense input's metal 5, 1.6 um wide (met5.1)
 ROLE = ["dummy", "cc", "cc", "cc", "ck", "cc", "cc", "cc", "cc", "dummy"]
 
 
@@ -432,7 +443,7 @@ for well in (VDDP_WELL, VDD_WELL):
         square("mcon", x, sum(TAP_TOP) / 2, 0.17)
         x += 0.6
 
-# ---------------------------------------------------------------- MIM row over the devices
+# ---------------------------------------------------------------- MIM row over the vss plane
 lines = [(x, 0.13) for x in COLUMN.values()] + [(x, 0.25) for xs in RAIL.values() for x in xs]
 
 
@@ -440,48 +451,62 @@ def clear(x):
     return all(abs(x - c) >= 0.185 + 0.14 + half for c, half in lines)
 
 
+holes = []
+
+
+# metal-3 island in a hole of the plane: via2 from below at x, via3 to the plate 0.5 um aside
+def landing(x, y, x_min, x_max):
+    vx = x + 0.5 if x + 0.5 <= x_max else x - 0.5
+    via2(x, y)
+    via3(vx, y)
+    island = (min(x, vx) - 0.19, y - 0.19, max(x, vx) + 0.19, y + 0.19)
+    box("met3", *island)
+    holes.append(island)
+
+
 pads = []
 for i, role in enumerate(ROLE):
     x0 = capm_x(i)
-    box("capm", x0, CAPM_Y[0], x0 + UNIT, CAPM_Y[1])
-    box("met3", x0 - 0.14, PLATE_Y[0], x0 + UNIT + 0.14, PLATE_Y[1])
-    box("met4", x0, CAPM_Y[0], x0 + UNIT, CAPM_Y[1])
-    for vx in (0.3, 0.7, 1.1):
-        for vy in (0.3, 0.7, 1.1):
-            square("via3", x0 + vx, CAPM_Y[0] + vy, 0.2)
+    box("capm2", x0, CAPM_Y[0], x0 + UNIT, CAPM_Y[1])
+    box("met4", x0 - 0.14, PLATE_Y[0], x0 + UNIT + 0.14, PLATE_Y[1])
+    middle = sum(CAPM_Y) / 2
+    if role == "dummy":
+        # top plate shorted to its own plate, which extends up for the second via4 and is
+        # tied to the plane; both vias on the row's outer side keep its metal 5 off the sense
+        # input's
+        outer = -1 if i == 0 else 1
+        vx = x0 + UNIT / 2 + outer * 0.1
+        square("via4", vx, middle, 0.8)
+        short_y = middle + 0.4 + 0.8 + 0.4
+        square("via4", vx, short_y, 0.8)
+        box("met4", x0 - 0.14, PLATE_Y[0], x0 + UNIT + 0.14, short_y + 0.59)
+        inner = vx - outer * 0.71
+        box("met5", inner, TOP_Y[0], inner + outer * 1.6, short_y + 0.71)
+        via3(x0 + UNIT / 2, PAD_Y)
+        pads.append(None)
+        continue
+    square("via4", x0 + UNIT / 2, middle, 0.8)
     if role == "ck":
         px = CK_X
-    elif role == "dummy":
-        px = min(RAIL["vss"], key=lambda r: abs(r - (x0 + UNIT / 2)))
     else:
         # the plate's via nearest its middle that keeps clear of the column lines
         px = min((x0 + 0.2 + 0.05 * j for j in range(21) if clear(x0 + 0.2 + 0.05 * j)),
                  key=lambda x: abs(x - x0 - UNIT / 2))
-    pads.append(px)
-    via2(px, PAD_Y)
-    if role == "cc":
         via1(px, PAD_Y)
-    if role == "dummy":
-        # top plate shorted to its own bottom plate
-        vx = px + 0.5 if px + 0.5 < x0 + UNIT else px - 0.5
-        via3(vx, PAD_Y)
-        box("met4", vx - 0.165, PAD_Y - 0.165, vx + 0.165, CAPM_Y[0] + 0.2)
+    pads.append(px)
+    landing(px, PAD_Y, x0, x0 + UNIT - 0.1)
 
 # ML bus under the Cc plates, from the slice's left edge
 ml_end = max(p for p, r in zip(pads, ROLE) if r == "cc")
 box("met1", 0.0, ML_BUS[0], ml_end + 0.16, ML_BUS[1])
-# sense input: top plates of Cc and Ck joined in metal 4, one branch down to the island
-box("met4", capm_x(1), 1.7, capm_x(8) + UNIT, 2.1)
-box("met4", SENSE_BRANCH - 0.2, 2.1, SENSE_BRANCH + 0.2, ISLAND_Y + 0.2)
-
-# vss shield in metal 4 between this slice's sense input and the next slice's
-# (the next slice's plates keep 1.2 um from its metal-3 landings)
-SHIELD_Y = 5.28
-box("met4", RAIL["vss"][0] - 0.3, SHIELD_Y - 0.2, RAIL["vss"][1] + 0.3, SHIELD_Y + 0.2)
-for x in RAIL["vss"]:
-    via3(x, SHIELD_Y)
-    via2(x, SHIELD_Y)
-    box("met3", x - 0.3, SHIELD_Y - 0.225, x + 0.3, SHIELD_Y + 0.2)
+# sense input: top plates of Cc and Ck joined in metal 5, one branch down through a metal-4
+# island, 1.34 um clear of the capm2 (cap2m.11), to the metal-3 island
+box("met5", capm_x(1) + UNIT / 2 - 0.71, TOP_Y[0], capm_x(8) + UNIT / 2 + 0.71, TOP_Y[1])
+SENSE_VIA4 = (SENSE_BRANCH + 0.65, 4.6)
+via4(*SENSE_VIA4)
+box("met4", SENSE_BRANCH - 0.165, SENSE_VIA4[1] - 0.59, SENSE_VIA4[0], SENSE_VIA4[1] + 0.59)
+box("met5", SENSE_VIA4[0] - 0.8, TOP_Y[1] - 0.1, SENSE_VIA4[0] + 0.8, SENSE_VIA4[1] + 0.71)
+holes.append((inv + 0.2, ISLAND_Y - 0.3, inv + 1.1, ISLAND_Y + 0.3))
 
 # ---------------------------------------------------------------- the block
 HEIGHT = SLICES * PITCH
@@ -504,6 +529,34 @@ for name, xs in RAIL.items():
             y = k * PITCH + sum(rail) / 2
             top.shapes(layer["via1"]).insert(db.DBox(x - 0.075, y - 0.075, x + 0.075, y + 0.075))
     label("met2_label", name, xs[0], HEIGHT - 0.3)
+# vss plane in metal 3 over the four slices, 0.45 um clear of the islands in its holes, and
+# tied to both vss rails in every slice
+# Holes less than 3 um apart, one above the other, become one: Magic's met3.3c flagged the
+# corners of two such holes, with the narrow plane between them. The sense input's hole and
+# the ML landing below it so make one slot up the block.
+holes = [(x0, y0 + k * PITCH, x1, y1 + k * PITCH) for k in range(SLICES) for x0, y0, x1, y1 in holes]
+merged = True
+while merged:
+    merged = False
+    for a in range(len(holes)):
+        for b in range(len(holes)):
+            upper, lower = holes[a], holes[b]
+            if a != b and upper[0] < lower[2] and lower[0] < upper[2] and 0 < upper[1] - lower[3] < 3.0 + 0.9:
+                holes[a] = (min(upper[0], lower[0]), lower[1], max(upper[2], lower[2]), upper[3])
+                del holes[b]
+                merged = True
+                break
+        if merged:
+            break
+plane = db.Region(db.DBox(0.15, 0.3, WIDTH - 0.15, HEIGHT - 0.3).to_itype(layout.dbu))
+for x0, y0, x1, y1 in holes:
+    hole = db.DBox(x0 - 0.45, y0 - 0.45, x1 + 0.45, y1 + 0.45)
+    plane -= db.Region(hole.to_itype(layout.dbu))
+top.shapes(layer["met3"]).insert(plane)
+for x in RAIL["vss"]:
+    for k in range(SLICES):
+        for y in (3.0, 5.0):
+            top.shapes(layer["via2"]).insert(db.DBox(x - 0.1, k * PITCH + y - 0.1, x + 0.1, k * PITCH + y + 0.1))
 for k in range(SLICES):
     label("met1_label", f"ml{k}", 0.15, k * PITCH + sum(ML_BUS) / 2)
     label("met1_label", f"match{k}", WIDTH - 0.15, k * PITCH + LANE_LOW)

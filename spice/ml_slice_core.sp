@@ -13,16 +13,16 @@ XMPDN pre_d pre_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 XMDUM ml pre_d ml vddp sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
 
 * coupling capacitor Cc, seven units, top plates on the sense input
-XCC1 sense ml sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XCC2 sense ml sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XCC3 sense ml sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XCC4 sense ml sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XCC5 sense ml sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XCC6 sense ml sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XCC7 sense ml sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+XCC1 sense ml sky130_fd_pr__cap_mim_m3_2 w=1.4 l=1.4
+XCC2 sense ml sky130_fd_pr__cap_mim_m3_2 w=1.4 l=1.4
+XCC3 sense ml sky130_fd_pr__cap_mim_m3_2 w=1.4 l=1.4
+XCC4 sense ml sky130_fd_pr__cap_mim_m3_2 w=1.4 l=1.4
+XCC5 sense ml sky130_fd_pr__cap_mim_m3_2 w=1.4 l=1.4
+XCC6 sense ml sky130_fd_pr__cap_mim_m3_2 w=1.4 l=1.4
+XCC7 sense ml sky130_fd_pr__cap_mim_m3_2 w=1.4 l=1.4
 
 * kick capacitor Ck, one unit
-XCK sense plate sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+XCK sense plate sky130_fd_pr__cap_mim_m3_2 w=1.4 l=1.4
 
 * non-inverting plate driver, plate rises with kick
 XMKN1 kick_b kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
