@@ -161,10 +161,11 @@ save vdd ml match xdrawn.x1.sense xword.x0.d0 xword.x15.d1
 
 * The first probe sits in the middle of 0.6 to 1.53 V of step, 139 to 376 mV of droop at 0.231 to
 * 0.246 V/V over the corners, so the row's whole 150 to 350 mV window. Its sense input 0.3 ns after
-* the step is linear in droop (0.69 mV a mV at tt, 0.72 at ss, within 0.1 mV over the range), and a
-* miss is latched where that level lies 12 mV below (ss) to 1 mV above (tt) the auto-zero level.
-* So the first probe places a window of 21 mV of droop, 3.5 below and 17.5 above the droop that
-* takes the sense input to its auto-zero level, and the next five probes halve it to under 0.9 mV.
+* the step is linear in droop (0.66 mV a mV at tt, 0.70 at ss), and with 0.70 the droop that takes
+* the sense input to its auto-zero level lies 3.7 mV above to 2.1 mV below the latched threshold at
+* tt and 8.9 to 14.3 mV below it at ss (four mismatch samples each, on the slice with Cc and Ck over
+* the metal-3 plane). So the first probe places a window of 26 mV of droop, 7 below and 19 above
+* that droop, and the next five probes halve it to under 3.8 mV of step, 0.94 mV of droop.
 * A window that misses the threshold is found when its unprobed end is probed, and the halving then
 * goes on over the rest of 0.6 to 1.53 V. Both ends of the last bracket are probes.
 let lo = 0.6
@@ -244,8 +245,8 @@ while searching gt 0
   if probe eq 0
     let droop = ml_before - ml_low
     let centre = droop + (sense_step - sense_az) / 0.70
-    let window_lo = (centre - 3.5m) / droop * next
-    let window_hi = (centre + 17.5m) / droop * next
+    let window_lo = (centre - 7m) / droop * next
+    let window_hi = (centre + 19m) / droop * next
     if window_lo gt lo
       let lo = window_lo
       let lo_probed = 0
@@ -258,7 +259,7 @@ while searching gt 0
   let probe = probe + 1
 
   let next = (lo + hi) / 2
-  if hi - lo lt 3.6m
+  if hi - lo lt 3.8m
     if lo_probed eq 0
       let next = lo
     else

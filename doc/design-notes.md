@@ -875,3 +875,19 @@ no figure, if any of them did not hold. Shown once outside CI on a copy of the d
 `.ic` of column 0 (a renamed node is refused by ngspice here as an `.ic` syntax error, which also
 stops the run): column 0 came up storing 0, forced_errors read 5 (once a probe) and the run ended
 with exit code 1 and no droop_mv.
+
+### The window refitted on the slice over the metal-3 plane
+
+With Cc and Ck redrawn as cap_mim_m3_2 over a metal-3 vss plane the match line carries more wire
+(14.2 fF against 10.0 fF of slice wiring) and the window's constants moved. The first run of the
+window above on the new extraction (`signoff sim signoff/buscam.toml threshold --corner tt
+--samples 4 -j 2`) took 6, 15, 6 and 6 probes: tt sample 2's threshold lay 3.7 mV of droop below
+the window's centre, 0.2 mV past the window's lower end, and the search fell back to halving the
+rest of the range. The probes of that run give the sense level's slope as 0.66 mV a mV at tt and
+0.70 at ss, and the threshold lying 3.7 mV below to 2.1 mV above the centre at tt and 8.2 to
+14.9 mV above it at ss (four samples each). The window is now 7 mV below to 19 mV above the centre,
+26 mV of droop. Five halvings of it left 3.61 mV of step at tt (0.225 V of droop a volt of step
+there), just over the old stop at 3.6 mV, and every sample took 7 probes; the stop is now 3.8 mV
+of step, 0.94 mV of droop at the largest ratio over the corners (0.246), still under the row's
+1 mV bracket. Four samples at tt and ss then took 6 probes each: droop_mv 253.90, 244.99, 247.24,
+250.96 at tt and 266.22, 251.03, 259.13, 260.74 mV at ss (26 s for four tt samples on two cores).
