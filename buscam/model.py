@@ -21,7 +21,7 @@ from pathlib import Path
 import numpy as np
 from scipy import integrate
 
-from buscam.droop import probe_result, threshold as bisection_threshold
+from buscam.droop import probe_result
 from buscam.waveform import WaveformError, first_crossing, read_wrdata, value_at
 
 BOLTZMANN = 1.380649e-23
@@ -31,7 +31,10 @@ DECKS = ROOT / "benches" / "model"
 # threshold bench timing (benches/model/threshold.sp), as in the threshold row's bench
 STEP_S = 13.0e-9
 SAMPLE_S = 17.0e-9
-PROBES = 9
+PROBES = 10
+
+# the design's order of the probe cycle's edges
+ORDER = ("az_open", "kick", "pre_end", "sl_en", "lat_open", "lat_close")
 
 # held deck timing (benches/model/charge.sp)
 ML_STEP_S = 15.0e-9
@@ -166,7 +169,7 @@ def edge(wave, name, direction, after, fraction=0.5):
 
 
 def timing(wave):
-    """Edge times of the probe cycle from the reference waveform."""
+    """Edge times of the probe cycle from the reference waveform, in whatever order they come."""
     start = 10.5e-9
     times = {
         "az_close": edge(wave, "az", "rise", 5.5e-9),
@@ -179,13 +182,22 @@ def timing(wave):
         "lat_open": edge(wave, "lat", "rise", start),
     }
     times["lat_close"] = edge(wave, "lat", "fall", times["lat_open"])
-    order = ["az_open", "kick", "pre_end", "sl_en", "lat_open", "lat_close"]
-    for first, second in zip(order, order[1:]):
-        if not times[first] < times[second]:
-            raise ModelError(f"edge {first} at {times[first]:.4g} s does not come before {second}")
     if not times["lat_open"] + 0.3e-9 < STEP_S < times["lat_close"]:
         raise ModelError("the bench step does not land between the latch opening and closing")
     return times
+
+
+def edge_order(times):
+    """The probe cycle's edges in the order they came, and whether that is the design's order."""
+    found = tuple(sorted(ORDER, key=lambda name: times[name]))
+    return found, found == ORDER
+
+
+def order_line(times):
+    found, designed = edge_order(times)
+    if designed:
+        return "edges in the design's order: " + " ".join(found)
+    return "edges out of the design's order: " + " ".join(found) + " (designed: " + " ".join(ORDER) + ")"
 
 
 def reference_terms(wave, times):
@@ -288,24 +300,61 @@ def probe_droop(wave, end):
     return droop, miss
 
 
+class Bracket:
+    """The bisection's last bracket: the smallest droop that latched a miss and the largest that held a
+    match, with the probes (numbered as run) that gave them. A bracket whose ends cross, or that has only
+    one end because the threshold lies beyond the probe range, has a problem and no middle."""
+
+    def __init__(self, results):
+        misses = [(droop, index) for index, (droop, miss) in enumerate(results) if miss]
+        hits = [(droop, index) for index, (droop, miss) in enumerate(results) if not miss]
+        self.miss, self.miss_probe = min(misses) if misses else (None, None)
+        self.hit, self.hit_probe = max(hits) if hits else (None, None)
+        self.problem = ""
+        if not results:
+            raise ModelError("the bisection has no probes")
+        if self.miss is None:
+            self.problem = (f"every probe held a match: the threshold lies above the probe range, whose largest "
+                            f"droop is {self.hit * 1e3:.2f} mV (probe {self.hit_probe})")
+        elif self.hit is None:
+            self.problem = (f"every probe latched a miss: the threshold lies below the probe range, whose smallest "
+                            f"droop is {self.miss * 1e3:.2f} mV (probe {self.miss_probe})")
+        elif self.miss <= 0:
+            self.problem = (f"probe {self.miss_probe} latched a miss with the line not drooping "
+                            f"({self.miss * 1e3:.2f} mV)")
+        elif self.hit >= self.miss:
+            self.problem = (f"the probes latched out of order: probe {self.hit_probe} held a match at a droop of "
+                            f"{self.hit * 1e3:.2f} mV while probe {self.miss_probe} latched a miss at "
+                            f"{self.miss * 1e3:.2f} mV")
+
+    @property
+    def middle(self):
+        return None if self.problem else (self.miss + self.hit) / 2
+
+    @property
+    def width(self):
+        return None if self.problem else self.miss - self.hit
+
+
 def bracket(results):
-    """Smallest droop that latched a miss and largest that held a match."""
-    try:
-        return bisection_threshold([(droop, miss, None) for droop, miss in results])
-    except WaveformError as error:
-        raise ModelError(f"threshold bisection: {error}") from None
+    """Bracket of (droop, latched a miss) probe results, in the order the probes ran."""
+    return Bracket(results)
 
 
 def run_threshold(folder, header, netlist, sense):
     line = line_deck(sense, "0 {vdd} {tsup} {vdd} {tsup+0.5n} {vdd+dvsup}")
     text = fill("threshold.sp", header=header, netlist=netlist, line=line, sense=sense, probes=PROBES)
     run_deck(folder, "threshold", text, "model bench: threshold deck done")
-    waves = [read_wrdata(folder / f"probe_{index}") for index in range(PROBES)]
-    times = timing(waves[0])
+    return read_wrdata(folder / "probe_0"), read_wrdata(folder / "supply_step")
+
+
+def read_probes(folder, times):
+    """The transistors' brackets from the bisection probes: the droop read until the latch closes, and as
+    the threshold bench reads it, until the sample after the latch closed."""
+    waves = [read_wrdata(Path(folder) / f"probe_{index}") for index in range(PROBES)]
     decided = bracket([probe_droop(wave, times["lat_close"]) for wave in waves])
-    # as the threshold bench reads it, until the sample after the latch closed
     sampled = bracket([probe_droop(wave, SAMPLE_S) for wave in waves])
-    return waves[0], times, read_wrdata(folder / "supply_step"), decided, sampled
+    return decided, sampled
 
 
 def hold_pattern(vm):
@@ -383,21 +432,43 @@ def close_level(results, low, high):
     return (max(misses) + min(hits)) / 2
 
 
+def edge_windows(az_open, kick_start, kick_end, end):
+    """{term: [(start, end), ...]} of the held run's phase edges. The kick's window runs from the kick's
+    start until its plate settles. Every other piece, from the first start to end, goes to whichever of
+    the injection (from 0.3 ns before AZ opens) and the edges (from the plate's settling) started last
+    before it. In the design's order that is one window a term: injection to the kick's start, kick, then
+    edges; in another order the kick's window stays whole and the sum of the terms is unchanged."""
+    injection_start = az_open - 0.3e-9
+    bounds = sorted({injection_start, kick_start, kick_end, end})
+    if not max(injection_start, kick_end) < end:
+        raise ModelError("the held run's windows end before their last edge")
+    windows = {"injection": [], "kick": [], "edges": []}
+    for low, high in zip(bounds, bounds[1:]):
+        if kick_start <= low < kick_end:
+            owner = "kick"
+        else:
+            owner = max((start, name) for name, start in (("injection", injection_start), ("edges", kick_end))
+                        if start <= low)[1]
+        windows[owner].append((low, high))
+    return windows
+
+
 def held_terms(wave, times, vm, v_decision):
     """Charges and capacitances of the sense input held at VM."""
     time = wave.time
     q = charge(time, wave["charge_current"])
     vdd = wave["vdd"][0]
-    b0 = times["az_open"] - 0.3e-9
-    b1 = times["kick_start"]
     # the plate lags the kick line by most of a stage, so its edge ends the kick's window
-    b2 = first_crossing(time, wave["plate"], 0.98 * vdd, "rise", after=b1, what="plate")
-    b3 = times["lat_open"] + 1.0e-9
-    if not b2 < b3:
-        raise ModelError("the kick plate settles after the latch opens")
-    q_injection = charge_between(time, q, b0, b1)
-    q_kick = charge_between(time, q, b1, b2)
-    q_edges = charge_between(time, q, b2, b3)
+    kick_end = first_crossing(time, wave["plate"], 0.98 * vdd, "rise", after=times["kick_start"], what="plate")
+    end = times["lat_open"] + 1.0e-9
+    last = max(times["az_open"] - 0.3e-9, kick_end)
+    if last >= end:
+        end = last + 1.0e-9
+    if end > ML_STEP_S - 0.2e-9:
+        raise ModelError("the phase edges are not over before the line's step in the held run")
+    windows = edge_windows(times["az_open"], times["kick_start"], kick_end, end)
+    q_injection, q_kick, q_edges = (sum(charge_between(time, q, *piece) for piece in windows[name])
+                                    for name in ("injection", "kick", "edges"))
 
     # coupling to the line, from its step down and back
     down = charge_between(time, q, ML_STEP_S - 0.2e-9, ML_STEP_S + 1.2e-9) / -ML_STEP_V
@@ -484,7 +555,8 @@ def fit(folder, header, netlist, corner, vdd, temp):
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     started = clock.monotonic()
 
-    reference, times, supply_wave, (miss, hit), sampled = run_threshold(folder, header, netlist, nodes["sense"])
+    reference, supply_wave = run_threshold(folder, header, netlist, nodes["sense"])
+    times = timing(reference)
     base = reference_terms(reference, times)
     tau = settling(reference, times, base["vm"])
 
@@ -503,7 +575,6 @@ def fit(folder, header, netlist, corner, vdd, temp):
         "decision": decision_term(held["q_decision"], cc),
     }
     model = threshold(terms)
-    transistors = (miss + hit) / 2
 
     frequency, onoise, inoise = run_noise(folder, header, netlist, nodes, v_static)
     gain = onoise / np.where(inoise > 0, inoise, np.inf)
@@ -516,8 +587,7 @@ def fit(folder, header, netlist, corner, vdd, temp):
     rate_16 = droop_rate(reference, model)
     params = {
         "corner": corner, "vdd": vdd, "temp": temp, "folder": str(folder),
-        "terms_v": terms, "threshold_v": model, "transistors_v": transistors,
-        "transistors_miss_v": miss, "transistors_hit_v": hit, "transistors_to_sample_v": sum(sampled) / 2,
+        "terms_v": terms, "threshold_v": model,
         "cc_f": cc, "ck_f": held["ck"], "c_in_f": c_in, "vk_v": kick_voltage(vdd, held["ck"], c_in),
         "vm_v": base["vm"], "v_decision_v": v_decision, "v_static_v": v_static, "residual_v": base["residual_v"],
         "residual_shortest_v": base["residual_shortest_v"], "tau_az_s": tau,
@@ -528,23 +598,61 @@ def fit(folder, header, netlist, corner, vdd, temp):
                                        ml_per_volt),
         "noise_band_v": sigma_band, "noise_sampling_v": sigma_sampling,
         "noise_v": math.hypot(sigma_band, sigma_sampling), "noise_band_hz": [f_low, float(frequency[-1])],
-        "times_s": times, "droop_rate_16_v_per_s": rate_16,
+        "times_s": times, "edge_order": list(edge_order(times)[0]), "droop_rate_16_v_per_s": rate_16,
         "leak_rate_v_per_s": leak_rate(supply_wave, times),
         "seconds": clock.monotonic() - started,
     }
     return params
 
 
-def figures(params):
-    terms = params["terms_v"]
+def compare(params, decided, sampled):
+    """The transistors' threshold as the bisection measured it, and the model's error against it. A bracket
+    with a problem gives its ends as measured and no error."""
+    model = params["threshold_v"]
+    found = {
+        "transistors_v": decided.middle, "transistors_miss_v": decided.miss, "transistors_hit_v": decided.hit,
+        "transistors_bracket_v": decided.width, "transistors_problem": decided.problem,
+        "transistors_to_sample_v": sampled.middle, "transistors_to_sample_problem": sampled.problem,
+        "threshold_error_pct": None, "least_error_pct": None,
+    }
+    if decided.middle is not None:
+        found["threshold_error_pct"] = error_pct(model, decided.middle)
+    elif decided.hit is None and model > decided.miss > 0:
+        found["least_error_pct"] = error_pct(model, decided.miss)
+    elif decided.miss is None and decided.hit > model:
+        found["least_error_pct"] = error_pct(model, decided.hit)
+    return found
+
+
+def transistor_notes(params):
+    """Lines that say why a bracket gives no figure."""
+    lines = []
+    if params["transistors_problem"]:
+        line = f"transistors: {params['transistors_problem']}, so threshold_error_pct has no value"
+        if params["least_error_pct"] is not None:
+            line += f"; the model's error is at least {params['least_error_pct']:.2f} %"
+        lines.append(line)
+    if params["transistors_to_sample_problem"]:
+        lines.append(f"transistors, droop read to the sample: {params['transistors_to_sample_problem']}")
+    return lines
+
+
+def transistor_figures(params):
     lines = [
-        ("threshold_mv", params["threshold_v"] * 1e3, 2),
-        ("transistors_mv", params["transistors_v"] * 1e3, 2),
-        ("transistors_miss_mv", params["transistors_miss_v"] * 1e3, 2),
-        ("transistors_hit_mv", params["transistors_hit_v"] * 1e3, 2),
-        ("transistors_to_sample_mv", params["transistors_to_sample_v"] * 1e3, 2),
-        ("threshold_error_pct", error_pct(params["threshold_v"], params["transistors_v"]), 2),
+        ("transistors_mv", params["transistors_v"], 1e3, 2),
+        ("transistors_miss_mv", params["transistors_miss_v"], 1e3, 2),
+        ("transistors_hit_mv", params["transistors_hit_v"], 1e3, 2),
+        ("transistors_bracket_mv", params["transistors_bracket_v"], 1e3, 3),
+        ("transistors_to_sample_mv", params["transistors_to_sample_v"], 1e3, 2),
+        ("threshold_error_pct", params["threshold_error_pct"], 1, 2),
     ]
+    return [f"{name} = {value * scale:.{digits}f}" for name, value, scale, digits in lines if value is not None]
+
+
+def figures(params):
+    """The model's own figures, from its terms alone."""
+    terms = params["terms_v"]
+    lines = [("threshold_mv", params["threshold_v"] * 1e3, 2)]
     lines += [(f"{name}_mv", value * 1e3, 2) for name, value in terms.items()]
     lines += [
         ("vk_mv", params["vk_v"] * 1e3, 1),
@@ -588,7 +696,13 @@ def fit_main(args):
             raise ModelError(f"{path}: no such file")
     params = fit(folder, header, netlist, corner, vdd, temp)
     (folder / "model.json").write_text(json.dumps(params, indent=1))
+    print(order_line(params["times_s"]))
     for line in figures(params):
+        print(line)
+    sys.stdout.flush()
+    params.update(compare(params, *read_probes(folder, params["times_s"])))
+    (folder / "model.json").write_text(json.dumps(params, indent=1))
+    for line in transistor_notes(params) + transistor_figures(params):
         print(line)
     return 0
 

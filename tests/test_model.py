@@ -240,9 +240,88 @@ def test_probe_droop_ends_at_the_latch(tmp_path):
 
 
 def test_bracket_in_either_order():
-    assert model.bracket([(0.26, True), (0.24, False), (0.25, True)]) == (0.25, 0.24)
-    assert model.bracket([(0.25, True), (0.24, False), (0.26, True)]) == (0.25, 0.24)
-    with pytest.raises(ModelError, match="every probe latched a miss"):
-        model.bracket([(0.25, True), (0.26, True)])
-    with pytest.raises(ModelError, match="held a match"):
-        model.bracket([(0.25, True), (0.26, False)])
+    for results, miss_probe, hit_probe in (([(0.26, True), (0.24, False), (0.25, True)], 2, 1),
+                                           ([(0.25, True), (0.24, False), (0.26, True)], 0, 1)):
+        found = model.bracket(results)
+        assert (found.miss, found.hit) == (0.25, 0.24)
+        assert (found.miss_probe, found.hit_probe) == (miss_probe, hit_probe)
+        assert found.middle == pytest.approx(0.245) and found.width == pytest.approx(0.01)
+        assert found.problem == ""
+
+
+def test_crossed_bracket_names_its_probes():
+    found = model.bracket([(0.25, True), (0.24, False), (0.26, False), (0.255, True)])
+    assert found.middle is None and found.width is None
+    assert (found.miss, found.hit) == (0.25, 0.26)
+    assert found.problem == ("the probes latched out of order: probe 2 held a match at a droop of 260.00 mV "
+                             "while probe 0 latched a miss at 250.00 mV")
+
+
+def test_bracket_at_either_end_of_the_probe_range():
+    below = model.bracket([(0.25, True), (0.26, True), (0.055, True)])
+    assert below.middle is None and below.hit is None and below.miss == 0.055
+    assert "below the probe range, whose smallest droop is 55.00 mV (probe 2)" in below.problem
+    above = model.bracket([(0.25, False), (0.52, False), (0.26, False)])
+    assert above.middle is None and above.miss is None and above.hit == 0.52
+    assert "above the probe range, whose largest droop is 520.00 mV (probe 1)" in above.problem
+
+
+def test_bracket_refuses_a_miss_without_droop():
+    found = model.bracket([(-0.001, True), (0.24, False)])
+    assert found.middle is None and "probe 0 latched a miss with the line not drooping" in found.problem
+
+
+CLOSED = model.bracket([(0.26, True), (0.24, False)])
+
+
+def test_compare_on_a_closed_bracket():
+    found = model.compare({"threshold_v": 0.240}, CLOSED, CLOSED)
+    assert found["transistors_v"] == pytest.approx(0.250)
+    assert found["threshold_error_pct"] == pytest.approx(4.0)
+    assert found["least_error_pct"] is None and found["transistors_problem"] == ""
+
+
+def test_compare_gives_no_error_on_a_crossed_bracket():
+    crossed = model.bracket([(0.25, True), (0.26, False)])
+    found = model.compare({"threshold_v": 0.240}, crossed, CLOSED)
+    assert found["threshold_error_pct"] is None and found["least_error_pct"] is None
+    assert (found["transistors_miss_v"], found["transistors_hit_v"]) == (0.25, 0.26)
+    assert found["transistors_v"] is None
+
+
+def test_compare_bounds_the_error_beyond_the_probe_range():
+    below = model.bracket([(0.10, True), (0.20, True)])
+    # the transistors' threshold lies below 100 mV: a model at 250 mV is at least 150 % off
+    found = model.compare({"threshold_v": 0.250}, below, below)
+    assert found["threshold_error_pct"] is None
+    assert found["least_error_pct"] == pytest.approx(150.0)
+    # a model below the range's end may be right, so nothing bounds its error
+    assert model.compare({"threshold_v": 0.050}, below, below)["least_error_pct"] is None
+    above = model.bracket([(0.40, False), (0.30, False)])
+    # above 400 mV: a model at 250 mV is at least 37.5 % off
+    assert model.compare({"threshold_v": 0.250}, above, above)["least_error_pct"] == pytest.approx(37.5)
+    assert model.compare({"threshold_v": 0.450}, above, above)["least_error_pct"] is None
+
+
+def test_edge_order_line():
+    times = {"az_open": 1.0, "kick": 2.0, "pre_end": 3.0, "sl_en": 4.0, "lat_open": 5.0, "lat_close": 6.0}
+    assert model.edge_order(times) == (model.ORDER, True)
+    assert model.order_line(times) == "edges in the design's order: az_open kick pre_end sl_en lat_open lat_close"
+    late = dict(times, az_open=3.5)
+    assert model.edge_order(late) == (("kick", "pre_end", "az_open", "sl_en", "lat_open", "lat_close"), False)
+    assert model.order_line(late).startswith("edges out of the design's order: kick pre_end az_open sl_en")
+
+
+def test_edge_windows_in_either_order():
+    # AZ opens at 1.3: injection from 1.0 to the kick's start at 2.0, the kick until its plate settles at 3.0
+    designed = model.edge_windows(1.3e-9, 2.0e-9, 3.0e-9, 5.0e-9)
+    assert designed == {"injection": [(pytest.approx(1.0e-9), 2.0e-9)], "kick": [(2.0e-9, 3.0e-9)],
+                        "edges": [(3.0e-9, 5.0e-9)]}
+    # AZ opens inside the kick's window: the kick stays whole and takes the injection
+    inside = model.edge_windows(2.5e-9, 2.0e-9, 3.0e-9, 5.0e-9)
+    assert inside["kick"] == [(2.0e-9, pytest.approx(2.2e-9)), (pytest.approx(2.2e-9), 3.0e-9)]
+    assert inside["injection"] == [] and inside["edges"] == [(3.0e-9, 5.0e-9)]
+    # AZ opens after the plate settles: edges until 0.3 ns before it, then the injection to the end
+    late = model.edge_windows(4.0e-9, 2.0e-9, 3.0e-9, 5.0e-9)
+    assert late == {"kick": [(2.0e-9, 3.0e-9)], "edges": [(3.0e-9, pytest.approx(3.7e-9))],
+                    "injection": [(pytest.approx(3.7e-9), 5.0e-9)]}

@@ -1,6 +1,9 @@
 """The model bench's measurements on typed-in waveforms with known capacitances, charges, lift and
 time constant, laid out as the decks write them and read as fit() reads them."""
 
+import contextlib
+import io
+import json
 import math
 
 import numpy as np
@@ -64,13 +67,13 @@ def phase_line(time, rise_ns, fall_ns, inverted=False):
     return VDD - line if inverted else line
 
 
-def phase_lines(time):
+def phase_lines(time, edges=EDGES):
     return {
-        "az": phase_line(time, EDGES["az_open"], FALLS["az"], inverted=True),
-        "kick": phase_line(time, EDGES["kick"], FALLS["kick"]),
-        "pre_n": phase_line(time, EDGES["pre_end"], FALLS["pre_n"]),
-        "sl_en": phase_line(time, EDGES["sl_en"], FALLS["sl_en"]),
-        "lat": phase_line(time, EDGES["lat_open"], FALLS["lat"]),
+        "az": phase_line(time, edges["az_open"], FALLS["az"], inverted=True),
+        "kick": phase_line(time, edges["kick"], FALLS["kick"]),
+        "pre_n": phase_line(time, edges["pre_end"], FALLS["pre_n"]),
+        "sl_en": phase_line(time, edges["sl_en"], FALLS["sl_en"]),
+        "lat": phase_line(time, edges["lat_open"], FALLS["lat"]),
     }
 
 
@@ -92,7 +95,7 @@ def reference_sense(time):
     return sense + 0.17 * smooth(time, EDGES["kick"] * NS, 0.1 * NS)
 
 
-def probe(path, droop, missed, end=17.5 * NS):
+def probe(path, droop, missed, end=17.5 * NS, edges=EDGES):
     """One bisection probe as benches/model/threshold.sp writes it: the bench step of `droop` at 13 ns,
     the latch's result, and the dip that follows the latch's closing."""
     time = np.arange(0, end + STEP / 2, STEP)
@@ -103,7 +106,7 @@ def probe(path, droop, missed, end=17.5 * NS):
     if missed:
         match -= ramp(time, 14.0 * NS, 0.1 * NS, 0, VDD)
     columns = {"vdd": np.full_like(time, VDD), "ml": ml, "match": match, "sense": reference_sense(time)}
-    columns.update(phase_lines(time))
+    columns.update(phase_lines(time, edges))
     return write_wave(path, time, columns)
 
 
@@ -119,9 +122,10 @@ def supply_step(path, end=17.5 * NS):
     return write_wave(path, time, columns)
 
 
-def held(path, end=37.0 * NS, plate_at=EDGES["kick"]):
+def held(path, end=37.0 * NS, plate_at=EDGES["kick"], injection_at=11.30):
     """The charge deck's run: the sense input held at VM, the branch charge of the hold source built from
-    the known capacitances, and its current written as ngspice's vhold#branch."""
+    the known capacitances, and its current written as ngspice's vhold#branch. The injection's charge
+    comes over 0.1 ns from injection_at (ns)."""
     time = np.arange(0, end + STEP / 2, STEP)
     step = model.SUPPLY_STEP_V
     (rise, fall), (down, up) = model.SUPPLY_STEP_S, model.RAMP_S
@@ -145,7 +149,7 @@ def held(path, end=37.0 * NS, plate_at=EDGES["kick"]):
 
     # charge into the held input: positive as the plate pushes it in, negative as the source lifts the input
     current = (CK * plate_rate
-               + Q_INJECTION * smooth_rate(time, 11.30 * NS, 0.1 * NS)
+               + Q_INJECTION * smooth_rate(time, injection_at * NS, 0.1 * NS)
                + Q_EDGES * smooth_rate(time, 12.0 * NS, 0.1 * NS)
                - model.ML_STEP_V * CC_DOWN * smooth_rate(time, model.ML_STEP_S, 0.2 * NS)
                + model.ML_STEP_V * CC_UP * smooth_rate(time, model.ML_STEP_S + 1.5 * NS, 0.2 * NS)
@@ -216,14 +220,15 @@ def test_timing_reads_the_probe_cycle(times):
         assert times[name] == pytest.approx(value * NS, abs=1e-12), name
 
 
-def test_timing_refuses_edges_out_of_order(folder):
+def test_timing_reads_edges_out_of_order(folder):
     time = np.arange(0, 17.5 * NS, STEP)
     lines = phase_lines(time)
     # precharge ending before the kick
     lines["pre_n"] = phase_line(time, 11.43, FALLS["pre_n"])
     wave = read_wrdata(write_wave(folder / "out_of_order", time, dict(lines, vdd=np.full_like(time, VDD))))
-    with pytest.raises(ModelError, match="does not come before"):
-        model.timing(wave)
+    times = model.timing(wave)
+    assert times["pre_end"] == pytest.approx(11.43 * NS, abs=1e-12)
+    assert model.edge_order(times) == (("az_open", "pre_end", "kick", "sl_en", "lat_open", "lat_close"), False)
 
 
 def test_timing_refuses_a_step_outside_the_latch_window(folder):
@@ -295,10 +300,28 @@ def test_held_terms(held_wave, times):
     assert terms["q_injection"] < 0
 
 
-def test_held_terms_refuse_a_late_plate(folder, times):
+def test_held_terms_split_a_late_plate_by_time(folder, times, held_wave):
+    # the plate rises 1.1 ns after the latch opens: its whole charge still lands in the kick's window,
+    # which now ends after the latch's 1 ns, and the edges take the rest
     wave = read_wrdata(held(folder / "late_plate", plate_at=EDGES["lat_open"] + 1.1))
-    with pytest.raises(ModelError, match="kick plate settles after the latch opens"):
-        model.held_terms(wave, times, VM, V_DECISION)
+    late = model.held_terms(wave, times, VM, V_DECISION)
+    designed = model.held_terms(held_wave, times, VM, V_DECISION)
+    assert late["ck"] == pytest.approx(0.98 * CK + Q_EDGES / VDD, rel=0.01, abs=0)
+    assert late["q_injection"] == pytest.approx(Q_INJECTION, rel=0.01, abs=0)
+    assert late["q_edges"] == pytest.approx(0.02 * CK * VDD, rel=0.02, abs=0)
+    assert late["q_injection"] + late["q_kick"] + late["q_edges"] == pytest.approx(
+        designed["q_injection"] + designed["q_kick"] + designed["q_edges"], rel=1e-3, abs=0)
+
+
+def test_held_terms_after_a_late_auto_zero(folder):
+    # AZ opens after the kick and after precharge ends; its injection comes with it, inside the kick's
+    # window, so the kick takes it and the sum of the terms is unchanged
+    edges = dict(EDGES, az_open=11.60)
+    times = model.timing(read_wrdata(probe(folder / "late_az_reference", 0.24, False, edges=edges)))
+    terms = model.held_terms(read_wrdata(held(folder / "late_az_held", injection_at=11.50)), times, VM, V_DECISION)
+    assert terms["q_kick"] == pytest.approx(0.98 * CK * VDD + Q_INJECTION, rel=0.01, abs=0)
+    assert terms["q_injection"] == pytest.approx(0.0, abs=1e-19)
+    assert terms["q_edges"] == pytest.approx(Q_EDGES + 0.02 * CK * VDD, rel=0.01, abs=0)
 
 
 def test_held_terms_refuse_a_decision_level_off_the_ramp(held_wave, times):
@@ -361,9 +384,10 @@ MISSES = np.linspace(0.260, 0.300, model.PROBES - 4)
 PLATE_PER_VOLT = (PLATE_RISE + PLATE_FALL) / 2
 
 
-@pytest.fixture(scope="module")
-def fitted(tmp_path_factory, held_wave):
-    folder = tmp_path_factory.mktemp("fit")
+def run_fit(folder, held_wave, probes, edges=EDGES):
+    """model.main(["fit"]) on typed-in runs: probes are (droop, latched a miss) in the order they ran.
+    Returns the exit code, the printed lines and the written model.json."""
+    folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "ml_slice4.spice"
     netlist.write_text(".subckt ml_slice4 ml0 ml1 vss\nx1 ml1 vss sense_amp\n.ends\n")
     header = folder / "header.spice"
@@ -371,21 +395,61 @@ def fitted(tmp_path_factory, held_wave):
 
     def run_deck(where, name, text, done):
         assert name == "threshold" and f"while probe lt {model.PROBES}" in text
-        droops = [HITS[0], MISSES[-1]] + list(HITS[1:]) + list(MISSES[:-1])
-        for index, droop in enumerate(droops):
-            probe(where / f"probe_{index}", droop, droop > 0.25)
+        for index, (droop, missed) in enumerate(probes):
+            probe(where / f"probe_{index}", droop, missed, edges=edges)
         supply_step(where / "supply_step")
         return done
 
     spectrum = np.logspace(6, 11, 201)
-    with pytest.MonkeyPatch.context() as patch:
+    printed = io.StringIO()
+    with pytest.MonkeyPatch.context() as patch, contextlib.redirect_stdout(printed):
         patch.setattr(model, "run_deck", run_deck)
         patch.setattr(model, "run_decision", lambda *args: (V_STATIC, TRIP_SHIFT))
         patch.setattr(model, "run_close", lambda *args: V_DECISION)
         patch.setattr(model, "run_charge", lambda *args: held_wave)
         patch.setattr(model, "run_noise", lambda *args: (spectrum, np.full_like(spectrum, 1e-9),
                                                          np.full_like(spectrum, 1e-10)))
-        return model.fit(folder, header, netlist, "tt", VDD, 27.0)
+        code = model.main(["fit", "--folder", str(folder), "--header", str(header), "--netlist", str(netlist),
+                           "--corner", "tt", "--vdd", str(VDD), "--temp", "27"])
+    params = json.loads((folder / "model.json").read_text()) if (folder / "model.json").is_file() else None
+    return code, printed.getvalue().splitlines(), params
+
+
+def printed_figures(lines):
+    """{name: value} of the printed 'name = number' lines; every other line must be a sentence."""
+    values = {}
+    for line in lines:
+        if " = " in line:
+            name, value = line.split(" = ")
+            assert name not in values
+            values[name] = float(value)
+        else:
+            assert ":" in line and "=" not in line, line
+    return values
+
+
+DESIGNED_PROBES = [(droop, droop > 0.25) for droop in [HITS[0], MISSES[-1]] + list(HITS[1:]) + list(MISSES[:-1])]
+
+
+@pytest.fixture(scope="module")
+def fitted_run(tmp_path_factory, held_wave):
+    return run_fit(tmp_path_factory.mktemp("fit"), held_wave, DESIGNED_PROBES)
+
+
+@pytest.fixture(scope="module")
+def fitted(fitted_run):
+    code, _, params = fitted_run
+    assert code == 0
+    return params
+
+
+def test_fit_prints_the_order_the_model_and_then_the_transistors(fitted_run):
+    code, lines, _ = fitted_run
+    assert code == 0
+    assert lines[0] == "edges in the design's order: az_open kick pre_end sl_en lat_open lat_close"
+    names = [line.split(" = ")[0] for line in lines[1:]]
+    assert names.index("threshold_mv") < names.index("transistors_mv") < names.index("threshold_error_pct")
+    assert names.index("fit_s") < names.index("transistors_mv")
 
 
 def test_fit_compares_with_the_middle_of_the_last_bracket(fitted):
@@ -434,7 +498,7 @@ def test_fit_droop_rate_at_its_own_threshold(fitted):
 
 def figure_values(params):
     values = {}
-    for line in model.figures(params):
+    for line in model.figures(params) + model.transistor_figures(params):
         name, value = line.split(" = ")
         assert name not in values
         values[name] = float(value)
@@ -468,7 +532,7 @@ def test_figures_by_hand():
     # every figure from a parameter set worked by hand
     params = {
         "threshold_v": 0.2475, "transistors_v": 0.250, "transistors_miss_v": 0.2505, "transistors_hit_v": 0.2495,
-        "transistors_to_sample_v": 0.256,
+        "transistors_bracket_v": 0.0010, "transistors_to_sample_v": 0.256, "threshold_error_pct": 1.0,
         "terms_v": {"kick": 0.2520, "lift": -0.0060, "injection": -0.0070, "edges": 0.0080, "residual": 0.0005,
                     "decision": 0.0000},
         "vk_v": 0.1765, "cc_f": 35.9e-15, "ck_f": 5.04e-15, "c_in_f": 51.4e-15, "residual_shortest_v": 2.2e-5,
@@ -480,7 +544,8 @@ def test_figures_by_hand():
     values = figure_values(params)
     assert values == {
         "threshold_mv": 247.50, "transistors_mv": 250.00, "transistors_miss_mv": 250.50,
-        "transistors_hit_mv": 249.50, "transistors_to_sample_mv": 256.00, "threshold_error_pct": 1.00,
+        "transistors_hit_mv": 249.50, "transistors_bracket_mv": 1.000, "transistors_to_sample_mv": 256.00,
+        "threshold_error_pct": 1.00,
         "kick_mv": 252.00, "lift_mv": -6.00, "injection_mv": -7.00, "edges_mv": 8.00, "residual_mv": 0.50,
         "decision_mv": 0.00, "vk_mv": 176.5, "cc_ff": 35.90, "ck_ff": 5.040, "c_in_ff": 51.40,
         "residual_shortest_mv": 0.0220, "decision_offset_mv": -2.50, "latch_offset_mv": -1.50,
@@ -489,3 +554,62 @@ def test_figures_by_hand():
         "noise_band_rms_mv": 0.700, "noise_sampling_rms_mv": 0.340, "noise_band_low_mhz": 102.0,
         "noise_band_high_ghz": 100.0, "fit_s": 92.0,
     }
+
+
+# the whole fit where the transistors or the edge train are not as designed
+
+def test_fit_with_crossed_probes_prints_the_threshold_but_no_agreement(tmp_path, held_wave, fitted):
+    # probe 3 held a match at 245 mV while probe 1 latched a miss at 243 mV
+    probes = [(0.250, True), (0.243, True), (0.230, False), (0.245, False), (0.260, True)]
+    probes += [(0.300, True)] * (model.PROBES - len(probes))
+    code, lines, params = run_fit(tmp_path, held_wave, probes)
+    assert code == 0
+    values = printed_figures(lines)
+    assert values["threshold_mv"] == pytest.approx(fitted["threshold_v"] * 1e3, abs=0.01)
+    assert "threshold_error_pct" not in values and "transistors_mv" not in values
+    assert values["transistors_miss_mv"] == pytest.approx(243.0, abs=0.01)
+    assert values["transistors_hit_mv"] == pytest.approx(245.0, abs=0.01)
+    assert ("transistors: the probes latched out of order: probe 3 held a match at a droop of 245.00 mV while "
+            "probe 1 latched a miss at 243.00 mV, so threshold_error_pct has no value") in lines
+    assert params["threshold_error_pct"] is None
+
+
+def test_fit_beyond_the_probe_range_prints_the_range_end(tmp_path, held_wave, fitted):
+    # every probe latched a miss, the smallest at 100 mV: the threshold lies below it
+    probes = [(0.100 + 0.01 * index, True) for index in range(model.PROBES)]
+    code, lines, params = run_fit(tmp_path, held_wave, probes)
+    assert code == 0
+    values = printed_figures(lines)
+    model_mv = fitted["threshold_v"] * 1e3
+    assert values["threshold_mv"] == pytest.approx(model_mv, abs=0.01)
+    assert values["transistors_miss_mv"] == pytest.approx(100.0, abs=0.01)
+    assert "transistors_hit_mv" not in values and "threshold_error_pct" not in values
+    least = (model_mv - 100.0) / 100.0 * 100
+    assert least > 100
+    assert (f"transistors: every probe latched a miss: the threshold lies below the probe range, whose smallest "
+            f"droop is 100.00 mV (probe 0), so threshold_error_pct has no value; the model's error is at least "
+            f"{least:.2f} %") in lines
+
+
+def test_fit_with_the_edges_out_of_order_prints_both_figures(tmp_path, folder, fitted):
+    # AZ opens 0.14 ns after the kick and after precharge ends, its injection with it; the kick's window
+    # takes the injection, so the terms' sum, and the threshold, are as in the designed order but for
+    # the residual, read 0.2 ns later
+    edges = dict(EDGES, az_open=11.60)
+    held_late = read_wrdata(held(folder / "late_az_fit_held", injection_at=11.50))
+    code, lines, params = run_fit(tmp_path, held_late, DESIGNED_PROBES, edges=edges)
+    assert code == 0
+    assert lines[0] == ("edges out of the design's order: kick pre_end az_open sl_en lat_open lat_close "
+                        "(designed: az_open kick pre_end sl_en lat_open lat_close)")
+    values = printed_figures(lines)
+    cc = (CC_DOWN + CC_UP) / 2
+    az_close = (FALLS["az"] - 10.0) * NS
+    residual = -SETTLE_FROM * math.exp(-(11.60 * NS - 0.15 * NS - az_close) / TAU_AZ) * C_IN / cc
+    designed_residual = fitted["terms_v"]["residual"]
+    assert values["threshold_mv"] == pytest.approx((fitted["threshold_v"] - designed_residual + residual) * 1e3,
+                                                   abs=0.01)
+    assert values["injection_mv"] == pytest.approx(0.0, abs=0.01)
+    assert values["kick_mv"] == pytest.approx((0.98 * CK * VDD + Q_INJECTION) / cc * 1e3, rel=0.01, abs=0)
+    assert values["transistors_mv"] == pytest.approx(250.0, abs=0.01)
+    assert values["threshold_error_pct"] == pytest.approx(abs(values["threshold_mv"] - 250.0) / 2.5, abs=0.01)
+    assert params["edge_order"] == ["kick", "pre_end", "az_open", "sl_en", "lat_open", "lat_close"]

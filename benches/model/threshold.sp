@@ -13,18 +13,13 @@ set wr_vecnames
 option numdgt=7
 save vdd ml match {{sense}} az kick pre_n sl_en lat
 
-* end points first, then bisection on the step; probe 0 is also the reference waveform
+* halvings of a 0.2 to 2.2 V step, about 48 to 530 mV of droop, the last bracket under 0.5 mV;
+* probe 0 is also the reference waveform
 let lo = 0.2
 let hi = 2.2
 let probe = 0
 while probe lt {{probes}}
   let mid = (lo + hi) / 2
-  if probe = 0
-    let mid = lo
-  end
-  if probe = 1
-    let mid = hi
-  end
   alterparam vstep = $&mid
   reset
   tran 20p 17.5n 0 50p
@@ -45,12 +40,10 @@ while probe lt {{probes}}
   let lat = v(lat)
   set index = "$&probe"
   wrdata probe_$index vdd ml match sense az kick pre_n sl_en lat
-  if probe gt 1
-    if latched lt vhalf
-      let hi = mid
-    else
-      let lo = mid
-    end
+  if latched lt vhalf
+    let hi = mid
+  else
+    let lo = mid
   end
   let probe = probe + 1
 end
