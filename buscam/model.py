@@ -6,6 +6,11 @@ q_res is the charge left on the sense input besides the kick: switch injection a
 the other phase edges, the auto-zero residual and the charge that takes the input from its
 auto-zero level to the level where the latch decides. A supply step after auto-zero moves the
 threshold by its plate coupling, the trip point's shift and the line's own coupling.
+
+The terms describe the design's order of edges (AZ opens, then the kick, the end of precharge, the
+search lines and the latch), and are read as defined here whatever order the edges come in. The fit
+prints the order it found and its own figures first, then the transistors' threshold from the
+bisection and the model's error against it.
 """
 
 import argparse
@@ -32,6 +37,12 @@ DECKS = ROOT / "benches" / "model"
 STEP_S = 13.0e-9
 SAMPLE_S = 17.0e-9
 PROBES = 10
+
+# the search lines' rise that starts the full miss (benches/model/line.sp)
+FULL_MISS_S = 2.6e-9
+
+# widest last bracket of the bisection, in droop, as in the threshold row
+BRACKET_MAX_V = 1.0e-3
 
 # the design's order of the probe cycle's edges
 ORDER = ("az_open", "kick", "pre_end", "sl_en", "lat_open", "lat_close")
@@ -228,11 +239,15 @@ def settling(wave, times, vm):
 
 
 def droop_rate(wave, thr):
-    """Droop rate of a line with all 16 stacks on, over the first threshold's worth of the full miss."""
-    vdd = wave["vdd"][0]
+    """Droop rate of a line with all 16 stacks on, over the first threshold's worth of the full miss,
+    from 20 mV below the level that the line holds before the search lines rise."""
     time, ml = wave.time, wave["ml"]
-    t_start = first_crossing(time, ml, vdd - 0.02, "fall", after=2.0e-9, before=6.0e-9, what="ml")
-    t_threshold = first_crossing(time, ml, vdd - 0.02 - thr, "fall", after=t_start, before=6.0e-9, what="ml")
+    window = (time >= FULL_MISS_S - 0.3e-9) & (time <= FULL_MISS_S - 0.05e-9)
+    if not window.any():
+        raise ModelError("the reference waveform does not cover the line before the full miss")
+    start = float(ml[window].mean()) - 0.02
+    t_start = first_crossing(time, ml, start, "fall", after=FULL_MISS_S - 0.05e-9, before=6.0e-9, what="ml")
+    t_threshold = first_crossing(time, ml, start - thr, "fall", after=t_start, before=6.0e-9, what="ml")
     return thr / (t_threshold - t_start)
 
 
@@ -302,10 +317,11 @@ def probe_droop(wave, end):
 
 class Bracket:
     """The bisection's last bracket: the smallest droop that latched a miss and the largest that held a
-    match, with the probes (numbered as run) that gave them. A bracket whose ends cross, or that has only
-    one end because the threshold lies beyond the probe range, has a problem and no middle."""
+    match, with the probes (numbered as run) that gave them. A bracket whose ends cross, that is wider than
+    widest, or that has only one end because the threshold lies beyond the probe range, has a problem
+    and no middle."""
 
-    def __init__(self, results):
+    def __init__(self, results, widest=BRACKET_MAX_V):
         misses = [(droop, index) for index, (droop, miss) in enumerate(results) if miss]
         hits = [(droop, index) for index, (droop, miss) in enumerate(results) if not miss]
         self.miss, self.miss_probe = min(misses) if misses else (None, None)
@@ -326,19 +342,38 @@ class Bracket:
             self.problem = (f"the probes latched out of order: probe {self.hit_probe} held a match at a droop of "
                             f"{self.hit * 1e3:.2f} mV while probe {self.miss_probe} latched a miss at "
                             f"{self.miss * 1e3:.2f} mV")
+        elif widest is not None and self.miss - self.hit > widest:
+            self.problem = (f"the last bracket, from probe {self.hit_probe} at {self.hit * 1e3:.2f} mV to probe "
+                            f"{self.miss_probe} at {self.miss * 1e3:.2f} mV, is wider than {widest * 1e3:.1f} mV")
+
+    @property
+    def closed(self):
+        """Both ends, in order, and no wider than the widest allowed."""
+        return not self.problem
+
+    @property
+    def beyond(self):
+        """The end of the probe range past which the threshold lies, or None."""
+        if self.miss is None:
+            return self.hit
+        if self.hit is None:
+            return self.miss
+        return None
 
     @property
     def middle(self):
-        return None if self.problem else (self.miss + self.hit) / 2
+        return (self.miss + self.hit) / 2 if self.closed else None
 
     @property
     def width(self):
-        return None if self.problem else self.miss - self.hit
+        if self.miss is None or self.hit is None or self.hit >= self.miss:
+            return None
+        return self.miss - self.hit
 
 
-def bracket(results):
+def bracket(results, widest=BRACKET_MAX_V):
     """Bracket of (droop, latched a miss) probe results, in the order the probes ran."""
-    return Bracket(results)
+    return Bracket(results, widest)
 
 
 def run_threshold(folder, header, netlist, sense):
@@ -350,10 +385,12 @@ def run_threshold(folder, header, netlist, sense):
 
 def read_probes(folder, times):
     """The transistors' brackets from the bisection probes: the droop read until the latch closes, and as
-    the threshold bench reads it, until the sample after the latch closed."""
+    the threshold bench once read it, until the sample after the latch closed. The second reading holds
+    the line's dip after the latch closed, which differs from probe to probe by more than the decided
+    bracket's width, so it is held to no width."""
     waves = [read_wrdata(Path(folder) / f"probe_{index}") for index in range(PROBES)]
     decided = bracket([probe_droop(wave, times["lat_close"]) for wave in waves])
-    sampled = bracket([probe_droop(wave, SAMPLE_S) for wave in waves])
+    sampled = bracket([probe_droop(wave, SAMPLE_S) for wave in waves], widest=None)
     return decided, sampled
 
 
@@ -606,31 +643,40 @@ def fit(folder, header, netlist, corner, vdd, temp):
 
 
 def compare(params, decided, sampled):
-    """The transistors' threshold as the bisection measured it, and the model's error against it. A bracket
-    with a problem gives its ends as measured and no error."""
+    """The transistors' threshold as the bisection measured it, and the model's error against it.
+
+    A closed bracket gives its middle and the error against it. Where the threshold lies beyond the probe
+    range and the model lies on the range's side of that end, the error against the end is the least the
+    model's error can be, and is given as the error, marked as a bound. The probe range (48 to 530 mV)
+    holds the model_threshold window with room to spare, so a bound that meets the agreement limit comes
+    only with a model threshold outside that window. A bracket whose probes latched out of order, or one
+    wider than BRACKET_MAX_V, gives its ends as measured and no error."""
     model = params["threshold_v"]
     found = {
         "transistors_v": decided.middle, "transistors_miss_v": decided.miss, "transistors_hit_v": decided.hit,
         "transistors_bracket_v": decided.width, "transistors_problem": decided.problem,
         "transistors_to_sample_v": sampled.middle, "transistors_to_sample_problem": sampled.problem,
-        "threshold_error_pct": None, "least_error_pct": None,
+        "threshold_error_pct": None, "threshold_error_is_bound": False,
     }
-    if decided.middle is not None:
+    end = decided.beyond
+    if decided.closed:
         found["threshold_error_pct"] = error_pct(model, decided.middle)
-    elif decided.hit is None and model > decided.miss > 0:
-        found["least_error_pct"] = error_pct(model, decided.miss)
-    elif decided.miss is None and decided.hit > model:
-        found["least_error_pct"] = error_pct(model, decided.hit)
+    elif end is not None and end > 0 and (model > end if decided.hit is None else model < end):
+        found["threshold_error_pct"] = error_pct(model, end)
+        found["threshold_error_is_bound"] = True
     return found
 
 
 def transistor_notes(params):
-    """Lines that say why a bracket gives no figure."""
+    """Lines that say why a bracket gives no figure, or only a bound."""
     lines = []
     if params["transistors_problem"]:
-        line = f"transistors: {params['transistors_problem']}, so threshold_error_pct has no value"
-        if params["least_error_pct"] is not None:
-            line += f"; the model's error is at least {params['least_error_pct']:.2f} %"
+        line = f"transistors: {params['transistors_problem']}"
+        if params["threshold_error_is_bound"]:
+            line += (", so threshold_error_pct is the model's error against that end, the least its error can "
+                     "be")
+        else:
+            line += ", so threshold_error_pct has no value"
         lines.append(line)
     if params["transistors_to_sample_problem"]:
         lines.append(f"transistors, droop read to the sample: {params['transistors_to_sample_problem']}")

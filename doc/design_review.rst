@@ -6,7 +6,8 @@ concrete cases through it at the worst corner. A second reading of the plan and 
 specification added cases 15 to 19. The review of the layout step added L1 to L5, and the review
 of the first landing F1 to F5 with cases 20 to 24 from the same reading. Cases 25 to 29 were met
 while building the sense-path model, the sequencer's flow and the benches on its standard cells.
-The review of the landed macro added G1 to G7 and cases 30 and 31. Each finding below has
+The review of the landed macro added G1 to G7 and cases 30 and 31; its second round's H findings
+are listed as their fixes land (H4, H7). Each finding below has
 its fix, or the reason for none, and
 the bench, row or test that covers it. "State" is the state of the covering check in the last
 sign-off run named in the README's results table.
@@ -260,13 +261,14 @@ sign-off run named in the README's results table.
      - The only planted fault that moves a model figure patches the layout script, so it is a
        second layout fault, and the configuration has one circuit fault.
      - moderate
-     - The kick-unit patch is named fault_layout_kick_unit. A phase_gen slip for the model row
-       was tried: precharge ending one, two and three stages earlier against the kick gave 263,
-       292 and 320 mV at tt, inside the window, because the model's kick is the drawn Ck over Cc
-       and a wrong edge order stops the fit (design notes, "Precharge timing and the model
-       threshold").
-     - Not built: fault_circuit_model stands in signoff/pending. fault_layout_kick_unit is caught
-       by model_threshold at every corner.
+     - The kick-unit patch is named fault_layout_kick_unit. Precharge ending one, two and three
+       stages earlier against the kick gave 263, 292 and 320 mV at tt, inside the window, because
+       the model's kick is the drawn Ck over Cc. The model now prints its figures whatever the
+       order of the edges (H7), and fault_circuit_model releases phase_gen's AZ gate from d5 in
+       place of d1, so AZ opens after the kick (design notes, "Circuit fault for the model row").
+     - fault_circuit_model, aimed at model_agreement: single model-bench runs with the patch read
+       106 to 278 % at the five corners; the faults check itself has not been run on it.
+       fault_layout_kick_unit is caught by model_threshold at every corner (62 to 92 mV).
    * - G2
      - The model's measurement functions have no tests: cc as the sum of two steps, the plate
        coupling's sign, the lift's sign and the transistor threshold from the miss edge alone all
@@ -335,3 +337,25 @@ sign-off run named in the README's results table.
      - None yet: writes are specified at 100 MHz only; 150 MHz is a stretch figure.
      - Open. search_hold covers writes on the cells at 100 MHz (ss and ff, met); the one-off run
        is in the design notes, "Writes at 150 MHz on the sequencer's cells".
+   * - H4
+     - The kick-unit fault is caught only through a coarse bisection: with a bisection under 1 mV
+       two probes 0.7 mV apart latched out of order, the model stopped before printing
+       threshold_mv, and a run that stops is no catch.
+     - moderate
+     - The model prints threshold_mv from its own terms before it reads the probes; a bracket
+       whose probes latched out of order names them and gives no threshold_error_pct; the
+       bisection is ten halvings, its last bracket under 0.5 mV and never over 1 mV.
+     - tests/test_model.py and tests/test_model_measure.py (typed-in probes, crossed, one-sided
+       and wide brackets). The kick-unit fault, single model-bench runs: 62 to 92 mV at the five
+       corners, with a crossed pair at tt (design notes, "Model figures whatever the probes and
+       the edge order").
+   * - H7
+     - The model stops where it should fail: with both halves of the AZ gate released after the
+       kick it stopped on the edge order and printed nothing, so no phase_gen slip could be a
+       caught fault.
+     - moderate
+     - The model prints the order of edges it found and both figures in any order, its terms read
+       as it defines them; a threshold beyond the probe range gives the error against the range's
+       end as a bound.
+     - tests/test_model_measure.py (AZ opening inside and after the kick's window, edge order
+       lines); fault_circuit_model (G1).

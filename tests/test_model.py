@@ -240,12 +240,12 @@ def test_probe_droop_ends_at_the_latch(tmp_path):
 
 
 def test_bracket_in_either_order():
-    for results, miss_probe, hit_probe in (([(0.26, True), (0.24, False), (0.25, True)], 2, 1),
-                                           ([(0.25, True), (0.24, False), (0.26, True)], 0, 1)):
+    for results, miss_probe, hit_probe in (([(0.26, True), (0.2496, False), (0.2504, True)], 2, 1),
+                                           ([(0.2504, True), (0.2496, False), (0.26, True)], 0, 1)):
         found = model.bracket(results)
-        assert (found.miss, found.hit) == (0.25, 0.24)
+        assert (found.miss, found.hit) == (0.2504, 0.2496)
         assert (found.miss_probe, found.hit_probe) == (miss_probe, hit_probe)
-        assert found.middle == pytest.approx(0.245) and found.width == pytest.approx(0.01)
+        assert found.middle == pytest.approx(0.25) and found.width == pytest.approx(0.0008)
         assert found.problem == ""
 
 
@@ -271,36 +271,75 @@ def test_bracket_refuses_a_miss_without_droop():
     assert found.middle is None and "probe 0 latched a miss with the line not drooping" in found.problem
 
 
-CLOSED = model.bracket([(0.26, True), (0.24, False)])
+def test_bracket_wider_than_a_millivolt_has_no_middle():
+    found = model.bracket([(0.2512, True), (0.2500, False)])
+    assert found.middle is None and found.width == pytest.approx(0.0012)
+    assert found.problem == ("the last bracket, from probe 1 at 250.00 mV to probe 0 at 251.20 mV, is wider "
+                             "than 1.0 mV")
+    assert model.bracket([(0.2509, True), (0.2500, False)]).middle == pytest.approx(0.25045)
+
+
+CLOSED = model.bracket([(0.2504, True), (0.2496, False)])
 
 
 def test_compare_on_a_closed_bracket():
     found = model.compare({"threshold_v": 0.240}, CLOSED, CLOSED)
     assert found["transistors_v"] == pytest.approx(0.250)
     assert found["threshold_error_pct"] == pytest.approx(4.0)
-    assert found["least_error_pct"] is None and found["transistors_problem"] == ""
+    assert not found["threshold_error_is_bound"] and found["transistors_problem"] == ""
 
 
 def test_compare_gives_no_error_on_a_crossed_bracket():
     crossed = model.bracket([(0.25, True), (0.26, False)])
     found = model.compare({"threshold_v": 0.240}, crossed, CLOSED)
-    assert found["threshold_error_pct"] is None and found["least_error_pct"] is None
+    assert found["threshold_error_pct"] is None and not found["threshold_error_is_bound"]
     assert (found["transistors_miss_v"], found["transistors_hit_v"]) == (0.25, 0.26)
-    assert found["transistors_v"] is None
+    assert found["transistors_v"] is None and found["transistors_bracket_v"] is None
+    # the bracket read to the sample closed: its middle is still given
+    assert found["transistors_to_sample_v"] == pytest.approx(0.250)
+
+
+def test_compare_gives_no_error_on_a_wide_bracket():
+    wide = model.bracket([(0.2530, True), (0.2500, False)])
+    found = model.compare({"threshold_v": 0.240}, wide, wide)
+    assert found["threshold_error_pct"] is None and found["transistors_v"] is None
+    assert found["transistors_bracket_v"] == pytest.approx(0.003)
 
 
 def test_compare_bounds_the_error_beyond_the_probe_range():
     below = model.bracket([(0.10, True), (0.20, True)])
     # the transistors' threshold lies below 100 mV: a model at 250 mV is at least 150 % off
     found = model.compare({"threshold_v": 0.250}, below, below)
-    assert found["threshold_error_pct"] is None
-    assert found["least_error_pct"] == pytest.approx(150.0)
+    assert found["threshold_error_pct"] == pytest.approx(150.0) and found["threshold_error_is_bound"]
+    assert found["transistors_v"] is None and found["transistors_miss_v"] == 0.10
     # a model below the range's end may be right, so nothing bounds its error
-    assert model.compare({"threshold_v": 0.050}, below, below)["least_error_pct"] is None
+    low = model.compare({"threshold_v": 0.050}, below, below)
+    assert low["threshold_error_pct"] is None and not low["threshold_error_is_bound"]
     above = model.bracket([(0.40, False), (0.30, False)])
     # above 400 mV: a model at 250 mV is at least 37.5 % off
-    assert model.compare({"threshold_v": 0.250}, above, above)["least_error_pct"] == pytest.approx(37.5)
-    assert model.compare({"threshold_v": 0.450}, above, above)["least_error_pct"] is None
+    assert model.compare({"threshold_v": 0.250}, above, above)["threshold_error_pct"] == pytest.approx(37.5)
+    assert model.compare({"threshold_v": 0.450}, above, above)["threshold_error_pct"] is None
+
+
+def test_transistor_notes_say_what_the_error_is():
+    below = model.bracket([(0.10, True), (0.20, True)])
+    params = {"threshold_v": 0.250}
+    params.update(model.compare(params, below, CLOSED))
+    assert model.transistor_notes(params) == [
+        "transistors: every probe latched a miss: the threshold lies below the probe range, whose smallest droop "
+        "is 100.00 mV (probe 0), so threshold_error_pct is the model's error against that end, the least its "
+        "error can be"]
+    assert "threshold_error_pct = 150.00" in model.transistor_figures(params)
+    crossed = model.bracket([(0.25, True), (0.26, False)])
+    params = {"threshold_v": 0.250}
+    params.update(model.compare(params, crossed, crossed))
+    assert model.transistor_notes(params) == [
+        "transistors: the probes latched out of order: probe 1 held a match at a droop of 260.00 mV while probe 0 "
+        "latched a miss at 250.00 mV, so threshold_error_pct has no value",
+        "transistors, droop read to the sample: the probes latched out of order: probe 1 held a match at a droop "
+        "of 260.00 mV while probe 0 latched a miss at 250.00 mV"]
+    assert not any(line.startswith(("threshold_error_pct", "transistors_mv", "transistors_bracket_mv"))
+                   for line in model.transistor_figures(params))
 
 
 def test_edge_order_line():
@@ -325,3 +364,8 @@ def test_edge_windows_in_either_order():
     late = model.edge_windows(4.0e-9, 2.0e-9, 3.0e-9, 5.0e-9)
     assert late == {"kick": [(2.0e-9, 3.0e-9)], "edges": [(3.0e-9, pytest.approx(3.7e-9))],
                     "injection": [(pytest.approx(3.7e-9), 5.0e-9)]}
+
+
+def test_bracket_without_a_width_limit():
+    wide = model.bracket([(0.2530, True), (0.2500, False)], widest=None)
+    assert wide.problem == "" and wide.middle == pytest.approx(0.2515)

@@ -379,8 +379,9 @@ def test_close_level_refuses_a_one_sided_or_crossed_result():
 
 # the whole fit, on typed-in runs
 
-HITS = np.linspace(0.200, 0.240, 4)
-MISSES = np.linspace(0.260, 0.300, model.PROBES - 4)
+# the last bracket 0.4 mV wide about 250 mV, under the 1 mV that a closed bracket may be
+HITS = np.linspace(0.200, 0.2498, 4)
+MISSES = np.linspace(0.2502, 0.300, model.PROBES - 4)
 PLATE_PER_VOLT = (PLATE_RISE + PLATE_FALL) / 2
 
 
@@ -453,10 +454,11 @@ def test_fit_prints_the_order_the_model_and_then_the_transistors(fitted_run):
 
 
 def test_fit_compares_with_the_middle_of_the_last_bracket(fitted):
-    # the droop is read until the latch closes: the hit at 240 mV and the miss at 260 mV
-    assert fitted["transistors_hit_v"] == pytest.approx(0.240, rel=1e-3, abs=0)
-    assert fitted["transistors_miss_v"] == pytest.approx(0.260, rel=1e-3, abs=0)
-    assert fitted["transistors_v"] == pytest.approx(0.250, rel=1e-3, abs=0)
+    # the droop is read until the latch closes: the hit at 249.8 mV and the miss at 250.2 mV
+    assert fitted["transistors_hit_v"] == pytest.approx(0.2498, rel=1e-4, abs=0)
+    assert fitted["transistors_miss_v"] == pytest.approx(0.2502, rel=1e-4, abs=0)
+    assert fitted["transistors_v"] == pytest.approx(0.250, rel=1e-4, abs=0)
+    assert fitted["transistors_bracket_v"] == pytest.approx(0.0004, rel=1e-3, abs=0)
     # read until the sample, every probe holds the 14 mV dip after the latch closed
     assert fitted["transistors_to_sample_v"] == pytest.approx(0.250 + LATE_DIP, rel=1e-3, abs=0)
 
@@ -509,8 +511,9 @@ def test_figures(fitted):
     values = figure_values(fitted)
     cc = (CC_DOWN + CC_UP) / 2
     assert values["transistors_mv"] == pytest.approx(250.0, abs=0.01)
-    assert values["transistors_miss_mv"] == pytest.approx(260.0, abs=0.01)
-    assert values["transistors_hit_mv"] == pytest.approx(240.0, abs=0.01)
+    assert values["transistors_miss_mv"] == pytest.approx(250.2, abs=0.01)
+    assert values["transistors_hit_mv"] == pytest.approx(249.8, abs=0.01)
+    assert values["transistors_bracket_mv"] == pytest.approx(0.4, abs=0.001)
     assert values["threshold_mv"] == pytest.approx(fitted["threshold_v"] * 1e3, abs=0.01)
     assert values["threshold_error_pct"] == pytest.approx(
         abs(fitted["threshold_v"] - 0.250) / 0.250 * 100, abs=0.01)
@@ -583,12 +586,15 @@ def test_fit_beyond_the_probe_range_prints_the_range_end(tmp_path, held_wave, fi
     model_mv = fitted["threshold_v"] * 1e3
     assert values["threshold_mv"] == pytest.approx(model_mv, abs=0.01)
     assert values["transistors_miss_mv"] == pytest.approx(100.0, abs=0.01)
-    assert "transistors_hit_mv" not in values and "threshold_error_pct" not in values
+    assert "transistors_hit_mv" not in values and "transistors_mv" not in values
+    # the error against the range's end, the least it can be
     least = (model_mv - 100.0) / 100.0 * 100
     assert least > 100
-    assert (f"transistors: every probe latched a miss: the threshold lies below the probe range, whose smallest "
-            f"droop is 100.00 mV (probe 0), so threshold_error_pct has no value; the model's error is at least "
-            f"{least:.2f} %") in lines
+    assert values["threshold_error_pct"] == pytest.approx(least, abs=0.01)
+    assert params["threshold_error_is_bound"]
+    assert ("transistors: every probe latched a miss: the threshold lies below the probe range, whose smallest "
+            "droop is 100.00 mV (probe 0), so threshold_error_pct is the model's error against that end, the "
+            "least its error can be") in lines
 
 
 def test_fit_with_the_edges_out_of_order_prints_both_figures(tmp_path, folder, fitted):
@@ -613,3 +619,44 @@ def test_fit_with_the_edges_out_of_order_prints_both_figures(tmp_path, folder, f
     assert values["transistors_mv"] == pytest.approx(250.0, abs=0.01)
     assert values["threshold_error_pct"] == pytest.approx(abs(values["threshold_mv"] - 250.0) / 2.5, abs=0.01)
     assert params["edge_order"] == ["kick", "pre_end", "az_open", "sl_en", "lat_open", "lat_close"]
+
+
+def test_fit_with_auto_zero_open_after_the_plate_settles(tmp_path, folder, fitted):
+    # AZ opens 0.34 ns after the kick, after every other opening edge and after the plate settles: its
+    # residual, read as AZ opens, holds the kick, which the kick term holds as well, so the model reads
+    # one kick high. The typed-in transistors keep their 250 mV, and the error is printed, large.
+    edges = dict(EDGES, az_open=11.80)
+    held_late = read_wrdata(held(folder / "later_az_fit_held", injection_at=11.70))
+    code, lines, params = run_fit(tmp_path, held_late, DESIGNED_PROBES, edges=edges)
+    assert code == 0
+    assert lines[0] == ("edges out of the design's order: kick pre_end sl_en lat_open az_open lat_close "
+                        "(designed: az_open kick pre_end sl_en lat_open lat_close)")
+    values = printed_figures(lines)
+    cc = (CC_DOWN + CC_UP) / 2
+    az_close = (FALLS["az"] - 10.0) * NS
+    residual = (0.17 - SETTLE_FROM * math.exp(-(11.80 * NS - 0.15 * NS - az_close) / TAU_AZ)) * C_IN / cc
+    assert values["residual_mv"] == pytest.approx(residual * 1e3, rel=0.01, abs=0)
+    assert values["residual_mv"] > 200
+    # the line's lift is read from AZ's opening too, by then mostly done
+    lift = LIFT * (1 - float(smooth(np.array([11.65 * NS]), 11.50 * NS, 0.2 * NS)[0]))
+    assert values["lift_mv"] == pytest.approx(lift * 1e3, abs=0.05)
+    # injection, kick and edges hold the same charge in all, split by time
+    designed = fitted["terms_v"]
+    assert values["threshold_mv"] == pytest.approx(
+        (fitted["threshold_v"] - designed["residual"] + residual - designed["lift"] + lift) * 1e3, abs=0.05)
+    assert values["transistors_mv"] == pytest.approx(250.0, abs=0.01)
+    assert values["threshold_error_pct"] == pytest.approx(abs(values["threshold_mv"] - 250.0) / 2.5, abs=0.01)
+    assert values["threshold_error_pct"] > 80
+    assert params["times_s"]["az_open"] == pytest.approx(11.80 * NS, abs=1e-12)
+
+
+def test_droop_rate_from_the_level_before_the_full_miss(folder):
+    # the line sits 25 mV below vdd before the search lines rise, as when the kick leaves it low;
+    # the rate is read from 20 mV below that level
+    time = np.arange(0, 8.0 * NS, STEP)
+    low = VDD - 0.025
+    ml = np.where(time < MISS_START, low, low * np.exp(-np.clip(time - MISS_START, 0.0, None) / TAU_MISS))
+    columns = {"vdd": np.full_like(time, VDD), "ml": ml}
+    wave = read_wrdata(write_wave(folder / "low_before_miss", time, columns))
+    expected = 0.25 / (TAU_MISS * math.log((low - 0.02) / (low - 0.02 - 0.25)))
+    assert model.droop_rate(wave, 0.25) == pytest.approx(expected, rel=0.01, abs=0)

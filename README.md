@@ -117,11 +117,11 @@ The planted faults: fault_layout (a missing via between the sense inputs and the
 applied to the layout script) is caught by ml_slice4's LVS, fault_circuit (clk_buf's enable
 without its run inversion) by sleep_pulse, fault_layout_kick_unit (the kick unit drawn at half its
 side, applied to the layout script) by model_threshold at every corner, where it reads 60 to
-88 mV, and fault_logic (wl_req taken from the word register without write_go) by seq_bench. A
-second circuit fault, one that moves a figure of the model, is not built and stands in
-`signoff/pending`: no slip of phase_gen, the block whose schematic the model's decks simulate,
-takes the model's threshold out of 150 to 350 mV (design notes, "Precharge timing and the model
-threshold").
+88 mV, and fault_logic (wl_req taken from the word register without write_go) by seq_bench. The
+second circuit fault, fault_circuit_model (phase_gen's AZ gate released from the precharge tap d5
+in place of d1, so that AZ opens after the kick), is aimed at model_agreement. It is newer than the
+sign-off run above; single model-bench runs with the patch applied read a threshold_error_pct of
+106 to 278 % at the five corners (design notes, "Circuit fault for the model row").
 
 Other figures printed by the same run: the clk pin's falling edge to the latched miss 4.18 ns at ss (tt 2.60, ff 1.99, sf 3.58, fs 3.21)
 (miss, eval driven through clk_buf and the netlist's cells), sense trip current 19.6 uA at tt and

@@ -875,3 +875,93 @@ no figure, if any of them did not hold. Shown once outside CI on a copy of the d
 `.ic` of column 0 (a renamed node is refused by ngspice here as an `.ic` syntax error, which also
 stops the run): column 0 came up storing 0, forced_errors read 5 (once a probe) and the run ended
 with exit code 1 and no droop_mv.
+
+## Model figures whatever the probes and the edge order
+
+The model bench stopped before printing any figure in two cases: when two bisection probes latched
+out of order (the kick-unit fault at tt and fs with a bisection finer than 1 mV, "Threshold
+resolution" above), and when the probe cycle's edges came in another order than the design's
+("Precharge timing and the model threshold" above; AZ released after the kick, below). A run that
+stops gives no figure, so neither the row nor a planted fault could be judged on it. Now:
+
+- The bisection is ten halvings of 0.2 to 2.2 V of bench step (about 48 to 530 mV of droop), with
+  no end-point probes; the last bracket is 0.12 to 0.45 mV wide in the runs below. A bracket wider
+  than 1 mV, as in the threshold row, gives no threshold_error_pct.
+- The model prints the order of the edges it found, then threshold_mv and its terms, and only then
+  reads the probes. A bracket whose probes latched out of order prints both ends, a line naming
+  the two probes, and no threshold_error_pct, so only model_agreement fails.
+- Where every probe lands on one side, the threshold lies beyond the probe range. If the model lies
+  on the range's side of that end, threshold_error_pct is the error against the end, which is the
+  least the error can be, and a line says so. The probe range holds the 150 to 350 mV window with
+  room to spare, so a bound within 15 % comes only with a model_threshold outside its window.
+- The terms are fitted in whatever order the edges come: the kick's window runs from the kick's
+  start until the plate settles, and the rest goes to the injection from 0.3 ns before AZ opens or
+  to the edges from the plate's settling, whichever began last. The terms' sum does not depend on
+  that split. The residual and the lift are read as AZ opens, as the model defines them.
+- The full-miss droop rate (used by the error-rate record only) is read from 20 mV below the line's
+  own level before the search lines rise, not from 20 mV below vdd: with AZ released late
+  (attempt 2 below) the line sat 25 mV low at ff before the full miss and the fit stopped on "ml
+  never falls through 1.96".
+
+Runs of `signoff sim signoff/buscam.toml model --corner C --out build/...` at each corner, extracted
+ml_slice4 (Cc and Ck on cap_mim_m3_2), one run a corner, no mismatch, 47 to 61 s of fit each:
+
+| corner | threshold_mv | transistors_mv (bracket) | threshold_error_pct |
+|---|---|---|---|
+| tt | 252.16 | 253.94 (253.72 to 254.16) | 0.70 |
+| ss | 266.73 | 270.38 (270.16 to 270.59) | 1.35 |
+| ff | 260.50 | 262.10 (261.88 to 262.33) | 0.61 |
+| sf | 250.57 | 254.13 (253.90 to 254.35) | 1.40 |
+| fs | 229.07 | 229.21 (228.99 to 229.42) | 0.06 |
+
+The kick-unit fault (tests/faults/ml_slice4_kick_unit_size.patch) was applied to a copy of the tree,
+`make layout` run there, and the model bench run at each corner (extracted layout of the faulty
+block). model_threshold misses its 150 mV floor with a figure at every corner:
+
+| corner | threshold_mv | transistors (bracket) | threshold_error_pct |
+|---|---|---|---|
+| tt | 71.83 | probes crossed: probe 6 held a match at 71.82 mV, probe 9 latched a miss at 71.79 mV | none printed |
+| ss | 91.75 | 90.78 (90.67 to 90.89) | 1.07 |
+| ff | 62.14 | 61.98 (61.82 to 62.14) | 0.26 |
+| sf | 78.46 | 78.10 (77.87 to 78.32) | 0.47 |
+| fs | 67.04 | 64.72 (64.66 to 64.78) | 3.58 |
+
+At tt the crossed pair is 0.03 mV of droop apart; its cause was not looked into. Before, such a
+pair stopped the fit.
+
+## Circuit fault for the model row
+
+The specification wants one of the two planted circuit faults to move a figure of the model. The
+model's kick term is the drawn Ck over Cc, so phase_gen moves the model's own threshold only through
+the lift and a few millivolts of edge charge ("Precharge timing and the model threshold"). What a
+phase_gen slip can do is break the order of edges that the model's terms assume; the model then
+reads its terms as it defines them, and model_agreement compares them with the transistors.
+Attempts, each a patch of spice/phase_gen.sp on a copy of the tree, model bench by `signoff sim
+signoff/buscam.toml model --corner C` on the extracted ml_slice4:
+
+1. The AZ NOR's first input from d3 in place of d1 (both halves of the AZ gate): AZ opens 137 ps
+   after the kick line's midpoint at tt (11.668 against 11.531 ns), while the plate still rises.
+   tt: threshold_mv 250.80, transistors 252.19 mV, threshold_error_pct 0.55, order kick az_open
+   pre_end sl_en lat_open lat_close. Nothing caught: the switch drains little of the kick in the
+   part of a stage it stays closed (AZ settling 327 ps at tt). Only tt was run.
+2. The AZ NOR's first input from d5, the precharge tap, in place of d1: AZ opens three stages late,
+   just before precharge ends, and the switch is closed through the whole kick. The transistors'
+   threshold falls by 70 to 150 mV, as the switch drains much of the kick before the input floats.
+   The model's kick term is the plate's whole charge into the held input, and its residual, read as
+   AZ opens, holds the part of the kick that AZ has not yet drained, so the model reads high:
+
+| corner | threshold_mv | kick | residual | lift | transistors_mv (bracket) | threshold_error_pct |
+|---|---|---|---|---|---|---|
+| tt | 423.56 | 259.62 | 214.77 | -45.19 | 141.62 (141.40 to 141.84) | 199.09 |
+| ss | 413.03 | 228.54 | 203.51 | -30.67 | 200.88 (200.66 to 201.09) | 105.61 |
+| ff | 424.90 | 291.91 | 199.83 | -46.72 | 112.28 (112.13 to 112.43) | 278.43 |
+| sf | 379.43 | 226.50 | 174.59 | -26.75 | 146.99 (146.76 to 147.21) | 158.14 |
+| fs | 417.57 | 238.97 | 227.08 | -42.91 | 153.35 (153.13 to 153.56) | 172.30 |
+
+Every run printed "edges out of the design's order: kick az_open pre_end sl_en lat_open lat_close".
+model_agreement misses its 15 % with a figure at every corner (model_threshold also misses its
+350 mV ceiling), so attempt 2 is the planted fault fault_circuit_model,
+tests/faults/phase_gen_az_tap.patch, aimed at model_agreement. Its first ff run stopped on the full
+miss's droop rate, since fixed (previous section); the ff figures above are from the rerun. Not run:
+the sign-off's faults check itself, which applies the patch and reruns model_agreement at every
+corner.
