@@ -28,13 +28,20 @@ $(MACRO_BENCHES) &: scripts/gen_macro_benches.py scripts/spice_text.py
 	$(PYTHON) $< benches
 
 # the sequencer's gate-level netlist from the flow on copies of the kit's standard cells, each FET on a
-# model card of its size made from the kit under PDK_ROOT; never committed
+# model card of its size made from the kit under PDK_ROOT, each net loaded by its total from the flow's
+# SPEF; never committed
+SEQ_SPEF := build/flow/results/sky130hd/buscam_seq/base/6_final.spef
+
 seq-cells: build/flow/buscam_seq_cells.sp
 
-build/flow/buscam_seq_cells.sp: build/flow/buscam_seq.v scripts/gen_seq_cells.py scripts/fet_cards.py scripts/gen_seq_cosim.py \
-		scripts/gen_macro_benches.py scripts/spice_text.py
-	$(PYTHON) scripts/gen_seq_cells.py --cards $< > $@.part
+# the flow writes the SPEF beside its netlist (and before it); the generator fails if it is missing
+$(SEQ_SPEF): ;
+
+build/flow/buscam_seq_cells.sp: build/flow/buscam_seq.v $(SEQ_SPEF) scripts/gen_seq_cells.py scripts/fet_cards.py \
+		scripts/gen_seq_cosim.py scripts/gen_macro_benches.py scripts/spice_text.py
+	$(PYTHON) scripts/gen_seq_cells.py --cards $< --spef $(SEQ_SPEF) > $@.part
 	$(PYTHON) scripts/gen_macro_benches.py --check-eval-path $<
+	$(PYTHON) scripts/gen_macro_benches.py --check-pin-loads flow/buscam_seq.sdc
 	mv $@.part $@
 
 # drawn ml_slice4, never committed; Python with the klayout module

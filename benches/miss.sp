@@ -197,7 +197,10 @@ Cw_sl_en sl_en 0 20f
 * eval from the clk pin through clk_buf and the flow's netlist cells
 Vclk clk_src 0 pulse(0 {vdd} 9.9000n 0.2n 0.2n 4.8000n 10.0000n)
 Rclk clk_src clk_pin 50
-Xclk_buf clk_pin 0 vdd clk vdd 0 clk_buf
+Xclk_buf clk_pin 0 vdd clk_buf_out vdd 0 clk_buf
+Croute_clk_buf_out clk_buf_out 0 28f
+Rroute_clk clk_buf_out clk 250
+Croute_clk clk 0 28f
 Vrst_n rst_n 0 pwl(0 0 3.000n 0 3.200n {vdd})
 Vgo_n go_n_src 0 pwl(0.000n {vdd} 21.000n {vdd} 21.150n {0} 91.000n {0} 91.150n {vdd})
 Rgo_n go_n_src go_n 2k
@@ -225,8 +228,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save az clk_pin eval eval_port kick lat match pre_n sl_en vdd
+save az clk_pin eval eval_port kick lat match pre_n sl_en vdd xword.x0.d0 xword.x0.d1
 tran 10p 97.0n 0 25p
+let forced_errors = 0
+let forced_errors_0 = 0
+meas tran forced_errors_0 find v(xword.x0.d0) at=20.000n
+let forced_errors = forced_errors + (forced_errors_0 lt vhalf)
+let forced_errors_1 = 2 * vhalf
+meas tran forced_errors_1 find v(xword.x0.d1) at=20.000n
+let forced_errors = forced_errors + (forced_errors_1 gt vhalf)
+echo "forced_errors = $&forced_errors"
+if forced_errors = 0
 let vdd = v(vdd)
 let eval = v(eval)
 let match = v(match)
@@ -276,5 +288,6 @@ end
 echo "clk_to_eval_ns = $&clk_to_eval"
 echo "clk_to_miss_ns = $&clk_to_miss"
 echo "eval_slew_ps = $&eval_slew"
+end
 .endc
 .end

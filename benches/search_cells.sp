@@ -235,8 +235,8 @@ Xseq clk rst_n sleep op0 op1 addr0 addr1 addr2 data0 data1 data2 data3 data4 dat
 + care_q1 care_q2 care_q3 care_q4 care_q5 care_q6 care_q7 care_q8 care_q9 care_q10 care_q11 care_q12
 + care_q13 care_q14 care_q15 wl_req0 wl_req1 wl_req2 wl_req3 wl_req4 wl_req5 wl_req6 wl_req7 wake1
 + wake2 awake ready run vdd_seq 0 buscam_seq_cells
-Xcore clk_pin sleep run clk eval wen key_q0 key_q1 key_q2 key_q3 key_q4 key_q5 key_q6 key_q7 key_q8
-+ key_q9 key_q10 key_q11 key_q12 key_q13 key_q14 key_q15 kcare_q0 kcare_q1 kcare_q2 kcare_q3
+Xcore clk_pin sleep run clk_buf_out eval wen key_q0 key_q1 key_q2 key_q3 key_q4 key_q5 key_q6 key_q7
++ key_q8 key_q9 key_q10 key_q11 key_q12 key_q13 key_q14 key_q15 kcare_q0 kcare_q1 kcare_q2 kcare_q3
 + kcare_q4 kcare_q5 kcare_q6 kcare_q7 kcare_q8 kcare_q9 kcare_q10 kcare_q11 kcare_q12 kcare_q13
 + kcare_q14 kcare_q15 data_q0 data_q1 data_q2 data_q3 data_q4 data_q5 data_q6 data_q7 data_q8
 + data_q9 data_q10 data_q11 data_q12 data_q13 data_q14 data_q15 care_q0 care_q1 care_q2 care_q3
@@ -253,6 +253,91 @@ Cmatch4 match4 0 10f
 Cmatch5 match5 0 10f
 Cmatch6 match6 0 10f
 Cmatch7 match7 0 10f
+
+* the sequencer's output pins: the route loads of its SDC, until the top level is drawn
+Cpin_eval eval 0 58f
+Cpin_wen wen 0 62f
+Cpin_key_q0 key_q0 0 10f
+Cpin_key_q1 key_q1 0 10f
+Cpin_key_q2 key_q2 0 10f
+Cpin_key_q3 key_q3 0 10f
+Cpin_key_q4 key_q4 0 10f
+Cpin_key_q5 key_q5 0 10f
+Cpin_key_q6 key_q6 0 10f
+Cpin_key_q7 key_q7 0 10f
+Cpin_key_q8 key_q8 0 10f
+Cpin_key_q9 key_q9 0 10f
+Cpin_key_q10 key_q10 0 10f
+Cpin_key_q11 key_q11 0 10f
+Cpin_key_q12 key_q12 0 10f
+Cpin_key_q13 key_q13 0 10f
+Cpin_key_q14 key_q14 0 10f
+Cpin_key_q15 key_q15 0 10f
+Cpin_kcare_q0 kcare_q0 0 10f
+Cpin_kcare_q1 kcare_q1 0 10f
+Cpin_kcare_q2 kcare_q2 0 10f
+Cpin_kcare_q3 kcare_q3 0 10f
+Cpin_kcare_q4 kcare_q4 0 10f
+Cpin_kcare_q5 kcare_q5 0 10f
+Cpin_kcare_q6 kcare_q6 0 10f
+Cpin_kcare_q7 kcare_q7 0 10f
+Cpin_kcare_q8 kcare_q8 0 10f
+Cpin_kcare_q9 kcare_q9 0 10f
+Cpin_kcare_q10 kcare_q10 0 10f
+Cpin_kcare_q11 kcare_q11 0 10f
+Cpin_kcare_q12 kcare_q12 0 10f
+Cpin_kcare_q13 kcare_q13 0 10f
+Cpin_kcare_q14 kcare_q14 0 10f
+Cpin_kcare_q15 kcare_q15 0 10f
+Cpin_data_q0 data_q0 0 10f
+Cpin_data_q1 data_q1 0 10f
+Cpin_data_q2 data_q2 0 10f
+Cpin_data_q3 data_q3 0 10f
+Cpin_data_q4 data_q4 0 10f
+Cpin_data_q5 data_q5 0 10f
+Cpin_data_q6 data_q6 0 10f
+Cpin_data_q7 data_q7 0 10f
+Cpin_data_q8 data_q8 0 10f
+Cpin_data_q9 data_q9 0 10f
+Cpin_data_q10 data_q10 0 10f
+Cpin_data_q11 data_q11 0 10f
+Cpin_data_q12 data_q12 0 10f
+Cpin_data_q13 data_q13 0 10f
+Cpin_data_q14 data_q14 0 10f
+Cpin_data_q15 data_q15 0 10f
+Cpin_care_q0 care_q0 0 10f
+Cpin_care_q1 care_q1 0 10f
+Cpin_care_q2 care_q2 0 10f
+Cpin_care_q3 care_q3 0 10f
+Cpin_care_q4 care_q4 0 10f
+Cpin_care_q5 care_q5 0 10f
+Cpin_care_q6 care_q6 0 10f
+Cpin_care_q7 care_q7 0 10f
+Cpin_care_q8 care_q8 0 10f
+Cpin_care_q9 care_q9 0 10f
+Cpin_care_q10 care_q10 0 10f
+Cpin_care_q11 care_q11 0 10f
+Cpin_care_q12 care_q12 0 10f
+Cpin_care_q13 care_q13 0 10f
+Cpin_care_q14 care_q14 0 10f
+Cpin_care_q15 care_q15 0 10f
+Cpin_wl_req0 wl_req0 0 10f
+Cpin_wl_req1 wl_req1 0 10f
+Cpin_wl_req2 wl_req2 0 10f
+Cpin_wl_req3 wl_req3 0 10f
+Cpin_wl_req4 wl_req4 0 10f
+Cpin_wl_req5 wl_req5 0 10f
+Cpin_wl_req6 wl_req6 0 10f
+Cpin_wl_req7 wl_req7 0 10f
+Cpin_wake1 wake1 0 10f
+Cpin_wake2 wake2 0 10f
+Cpin_awake awake 0 30f
+Cpin_ready ready 0 10f
+Cpin_run run 0 10f
+* clk_buf's output to the sequencer's clk pin: eval's route, as a pi section
+Croute_clk_buf_out clk_buf_out 0 28f
+Rroute_clk clk_buf_out clk 250
+Croute_clk clk 0 28f
 
 .control
 set num_threads=1

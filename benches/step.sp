@@ -224,7 +224,7 @@ Cw_sl_en sl_en 0 20f
 
 .control
 set num_threads=1
-save match lat az vdd ml xdrawn.x1.sense
+save match lat az vdd ml xdrawn.x1.sense xword.x0.d0 xword.x0.d1
 * edges of the warm-up search at the nominal supply
 tran 20p 21.5n 0 50p
 meas tran az_fall when v(az)=vhalf fall=1 from=15.0n to=16.5n
@@ -265,6 +265,14 @@ alterparam latch_up_ns=$latch_up
 alterparam latch_down_ns=$latch_down
 reset
 tran 20p 224.0n 0 50p
+let forced_errors = 0
+let forced_errors_0 = 0
+meas tran forced_errors_0 find v(xword.x0.d0) at=20.000n
+let forced_errors = forced_errors + (forced_errors_0 lt vhalf)
+let forced_errors_1 = 2 * vhalf
+meas tran forced_errors_1 find v(xword.x0.d1) at=20.000n
+let forced_errors = forced_errors + (forced_errors_1 gt vhalf)
+echo "forced_errors = $&forced_errors"
 let errors = 0
 meas tran r0c0 find v(match) at=33.000n
 let got = r0c0 gt vhalf
@@ -362,7 +370,9 @@ meas tran r0c19 find v(match) at=223.000n
 let got = r0c19 gt vhalf
 let errors = errors + abs(got - 0)
 echo "step -100 mV in evaluate on a miss: latched $&got"
-echo "errors = $&errors"
+if forced_errors = 0
+  echo "errors = $&errors"
+end
 * waveforms for the datasheet
 set wr_singlescale
 set wr_vecnames
@@ -395,6 +405,14 @@ alterparam latch_up_ns=$latch_up
 alterparam latch_down_ns=$latch_down
 reset
 tran 20p 224.0n 0 50p
+let forced_errors_150mv = 0
+let forced_errors_150mv_0 = 0
+meas tran forced_errors_150mv_0 find v(xword.x0.d0) at=20.000n
+let forced_errors_150mv = forced_errors_150mv + (forced_errors_150mv_0 lt vhalf)
+let forced_errors_150mv_1 = 2 * vhalf
+meas tran forced_errors_150mv_1 find v(xword.x0.d1) at=20.000n
+let forced_errors_150mv = forced_errors_150mv + (forced_errors_150mv_1 gt vhalf)
+echo "forced_errors_150mv = $&forced_errors_150mv"
 let errors_150mv = 0
 meas tran r1c0 find v(match) at=33.000n
 let got = r1c0 gt vhalf
@@ -492,7 +510,9 @@ meas tran r1c19 find v(match) at=223.000n
 let got = r1c19 gt vhalf
 let errors_150mv = errors_150mv + abs(got - 0)
 echo "step -150 mV in evaluate on a miss: latched $&got"
-echo "errors_150mv = $&errors_150mv"
+if forced_errors_150mv = 0
+  echo "errors_150mv = $&errors_150mv"
+end
 end
 .endc
 .end

@@ -178,8 +178,8 @@ Xseq clk rst_n sleep op0 op1 addr0 addr1 addr2 data0 data1 data2 data3 data4 dat
 + care_q1 care_q2 care_q3 care_q4 care_q5 care_q6 care_q7 care_q8 care_q9 care_q10 care_q11 care_q12
 + care_q13 care_q14 care_q15 wl_req0 wl_req1 wl_req2 wl_req3 wl_req4 wl_req5 wl_req6 wl_req7 wake1
 + wake2 awake ready run vdd_seq 0 buscam_seq_cells
-Xcore clk_pin sleep run clk eval wen key_q0 key_q1 key_q2 key_q3 key_q4 key_q5 key_q6 key_q7 key_q8
-+ key_q9 key_q10 key_q11 key_q12 key_q13 key_q14 key_q15 kcare_q0 kcare_q1 kcare_q2 kcare_q3
+Xcore clk_pin sleep run clk_buf_out eval wen key_q0 key_q1 key_q2 key_q3 key_q4 key_q5 key_q6 key_q7
++ key_q8 key_q9 key_q10 key_q11 key_q12 key_q13 key_q14 key_q15 kcare_q0 kcare_q1 kcare_q2 kcare_q3
 + kcare_q4 kcare_q5 kcare_q6 kcare_q7 kcare_q8 kcare_q9 kcare_q10 kcare_q11 kcare_q12 kcare_q13
 + kcare_q14 kcare_q15 data_q0 data_q1 data_q2 data_q3 data_q4 data_q5 data_q6 data_q7 data_q8
 + data_q9 data_q10 data_q11 data_q12 data_q13 data_q14 data_q15 care_q0 care_q1 care_q2 care_q3
@@ -196,6 +196,91 @@ Cmatch4 match4 0 10f
 Cmatch5 match5 0 10f
 Cmatch6 match6 0 10f
 Cmatch7 match7 0 10f
+
+* the sequencer's output pins: the route loads of its SDC, until the top level is drawn
+Cpin_eval eval 0 58f
+Cpin_wen wen 0 62f
+Cpin_key_q0 key_q0 0 10f
+Cpin_key_q1 key_q1 0 10f
+Cpin_key_q2 key_q2 0 10f
+Cpin_key_q3 key_q3 0 10f
+Cpin_key_q4 key_q4 0 10f
+Cpin_key_q5 key_q5 0 10f
+Cpin_key_q6 key_q6 0 10f
+Cpin_key_q7 key_q7 0 10f
+Cpin_key_q8 key_q8 0 10f
+Cpin_key_q9 key_q9 0 10f
+Cpin_key_q10 key_q10 0 10f
+Cpin_key_q11 key_q11 0 10f
+Cpin_key_q12 key_q12 0 10f
+Cpin_key_q13 key_q13 0 10f
+Cpin_key_q14 key_q14 0 10f
+Cpin_key_q15 key_q15 0 10f
+Cpin_kcare_q0 kcare_q0 0 10f
+Cpin_kcare_q1 kcare_q1 0 10f
+Cpin_kcare_q2 kcare_q2 0 10f
+Cpin_kcare_q3 kcare_q3 0 10f
+Cpin_kcare_q4 kcare_q4 0 10f
+Cpin_kcare_q5 kcare_q5 0 10f
+Cpin_kcare_q6 kcare_q6 0 10f
+Cpin_kcare_q7 kcare_q7 0 10f
+Cpin_kcare_q8 kcare_q8 0 10f
+Cpin_kcare_q9 kcare_q9 0 10f
+Cpin_kcare_q10 kcare_q10 0 10f
+Cpin_kcare_q11 kcare_q11 0 10f
+Cpin_kcare_q12 kcare_q12 0 10f
+Cpin_kcare_q13 kcare_q13 0 10f
+Cpin_kcare_q14 kcare_q14 0 10f
+Cpin_kcare_q15 kcare_q15 0 10f
+Cpin_data_q0 data_q0 0 10f
+Cpin_data_q1 data_q1 0 10f
+Cpin_data_q2 data_q2 0 10f
+Cpin_data_q3 data_q3 0 10f
+Cpin_data_q4 data_q4 0 10f
+Cpin_data_q5 data_q5 0 10f
+Cpin_data_q6 data_q6 0 10f
+Cpin_data_q7 data_q7 0 10f
+Cpin_data_q8 data_q8 0 10f
+Cpin_data_q9 data_q9 0 10f
+Cpin_data_q10 data_q10 0 10f
+Cpin_data_q11 data_q11 0 10f
+Cpin_data_q12 data_q12 0 10f
+Cpin_data_q13 data_q13 0 10f
+Cpin_data_q14 data_q14 0 10f
+Cpin_data_q15 data_q15 0 10f
+Cpin_care_q0 care_q0 0 10f
+Cpin_care_q1 care_q1 0 10f
+Cpin_care_q2 care_q2 0 10f
+Cpin_care_q3 care_q3 0 10f
+Cpin_care_q4 care_q4 0 10f
+Cpin_care_q5 care_q5 0 10f
+Cpin_care_q6 care_q6 0 10f
+Cpin_care_q7 care_q7 0 10f
+Cpin_care_q8 care_q8 0 10f
+Cpin_care_q9 care_q9 0 10f
+Cpin_care_q10 care_q10 0 10f
+Cpin_care_q11 care_q11 0 10f
+Cpin_care_q12 care_q12 0 10f
+Cpin_care_q13 care_q13 0 10f
+Cpin_care_q14 care_q14 0 10f
+Cpin_care_q15 care_q15 0 10f
+Cpin_wl_req0 wl_req0 0 10f
+Cpin_wl_req1 wl_req1 0 10f
+Cpin_wl_req2 wl_req2 0 10f
+Cpin_wl_req3 wl_req3 0 10f
+Cpin_wl_req4 wl_req4 0 10f
+Cpin_wl_req5 wl_req5 0 10f
+Cpin_wl_req6 wl_req6 0 10f
+Cpin_wl_req7 wl_req7 0 10f
+Cpin_wake1 wake1 0 10f
+Cpin_wake2 wake2 0 10f
+Cpin_awake awake 0 30f
+Cpin_ready ready 0 10f
+Cpin_run run 0 10f
+* clk_buf's output to the sequencer's clk pin: eval's route, as a pi section
+Croute_clk_buf_out clk_buf_out 0 28f
+Rroute_clk clk_buf_out clk 250
+Croute_clk clk 0 28f
 
 * contents forced at the start; the search benches write them for real
 .ic v(xcore.xword0.x0.d0)={vdd} v(xcore.xword0.x0.d0b)=0 v(xcore.xword0.x0.d1)=0
@@ -381,26 +466,59 @@ Cmatch7 match7 0 10f
 
 .control
 set num_threads=1
-save match0 match1 match2 match3 match4 match5 match6 match7 xcore.lat xcore.vddp vsupply#branch vseq#branch clk_pin sleep ready xcore.xword0.x0.d0 xcore.xword1.x0.d0 xcore.xword2.x0.d0 xcore.xword3.x0.d0 xcore.xword4.x0.d0 xcore.xword5.x0.d0 xcore.xword6.x0.d0 xcore.xword7.x0.d0
+save match0 match1 match2 match3 match4 match5 match6 match7 xcore.lat xcore.vddp vsupply#branch vseq#branch clk_pin sleep ready xcore.xword0.x0.d0 xcore.xword0.x0.d1 xcore.xword1.x0.d1 xcore.xword1.x0.d0 xcore.xword2.x0.d1 xcore.xword2.x0.d0 xcore.xword3.x0.d0 xcore.xword3.x0.d1 xcore.xword4.x4.d0 xcore.xword4.x4.d1 xcore.xword5.x4.d1 xcore.xword5.x4.d0 xcore.xword6.x0.d0 xcore.xword6.x0.d1 xcore.xword7.x0.d1 xcore.xword7.x0.d0
 tran 20p 95.000n 0 100p uic
 let forced_errors = 0
-meas tran forced0 find v(xcore.xword0.x0.d0) at=0.05n
-let forced_errors = forced_errors + (forced0 lt vhalf)
-meas tran forced1 find v(xcore.xword1.x0.d0) at=0.05n
-let forced_errors = forced_errors + (forced1 gt vhalf)
-meas tran forced2 find v(xcore.xword2.x0.d0) at=0.05n
-let forced_errors = forced_errors + (forced2 gt vhalf)
-meas tran forced3 find v(xcore.xword3.x0.d0) at=0.05n
-let forced_errors = forced_errors + (forced3 lt vhalf)
-meas tran forced4 find v(xcore.xword4.x0.d0) at=0.05n
-let forced_errors = forced_errors + (forced4 gt vhalf)
-meas tran forced5 find v(xcore.xword5.x0.d0) at=0.05n
-let forced_errors = forced_errors + (forced5 gt vhalf)
-meas tran forced6 find v(xcore.xword6.x0.d0) at=0.05n
-let forced_errors = forced_errors + (forced6 lt vhalf)
-meas tran forced7 find v(xcore.xword7.x0.d0) at=0.05n
-let forced_errors = forced_errors + (forced7 gt vhalf)
+let forced_errors_0 = 0
+meas tran forced_errors_0 find v(xcore.xword0.x0.d0) at=30.300n
+let forced_errors = forced_errors + (forced_errors_0 lt vhalf)
+let forced_errors_1 = 2 * vhalf
+meas tran forced_errors_1 find v(xcore.xword0.x0.d1) at=30.300n
+let forced_errors = forced_errors + (forced_errors_1 gt vhalf)
+let forced_errors_2 = 0
+meas tran forced_errors_2 find v(xcore.xword1.x0.d1) at=30.300n
+let forced_errors = forced_errors + (forced_errors_2 lt vhalf)
+let forced_errors_3 = 2 * vhalf
+meas tran forced_errors_3 find v(xcore.xword1.x0.d0) at=30.300n
+let forced_errors = forced_errors + (forced_errors_3 gt vhalf)
+let forced_errors_4 = 0
+meas tran forced_errors_4 find v(xcore.xword2.x0.d1) at=30.300n
+let forced_errors = forced_errors + (forced_errors_4 lt vhalf)
+let forced_errors_5 = 2 * vhalf
+meas tran forced_errors_5 find v(xcore.xword2.x0.d0) at=30.300n
+let forced_errors = forced_errors + (forced_errors_5 gt vhalf)
+let forced_errors_6 = 0
+meas tran forced_errors_6 find v(xcore.xword3.x0.d0) at=30.300n
+let forced_errors = forced_errors + (forced_errors_6 lt vhalf)
+let forced_errors_7 = 2 * vhalf
+meas tran forced_errors_7 find v(xcore.xword3.x0.d1) at=30.300n
+let forced_errors = forced_errors + (forced_errors_7 gt vhalf)
+let forced_errors_8 = 0
+meas tran forced_errors_8 find v(xcore.xword4.x4.d0) at=30.300n
+let forced_errors = forced_errors + (forced_errors_8 lt vhalf)
+let forced_errors_9 = 2 * vhalf
+meas tran forced_errors_9 find v(xcore.xword4.x4.d1) at=30.300n
+let forced_errors = forced_errors + (forced_errors_9 gt vhalf)
+let forced_errors_10 = 0
+meas tran forced_errors_10 find v(xcore.xword5.x4.d1) at=30.300n
+let forced_errors = forced_errors + (forced_errors_10 lt vhalf)
+let forced_errors_11 = 2 * vhalf
+meas tran forced_errors_11 find v(xcore.xword5.x4.d0) at=30.300n
+let forced_errors = forced_errors + (forced_errors_11 gt vhalf)
+let forced_errors_12 = 0
+meas tran forced_errors_12 find v(xcore.xword6.x0.d0) at=30.300n
+let forced_errors = forced_errors + (forced_errors_12 lt vhalf)
+let forced_errors_13 = 2 * vhalf
+meas tran forced_errors_13 find v(xcore.xword6.x0.d1) at=30.300n
+let forced_errors = forced_errors + (forced_errors_13 gt vhalf)
+let forced_errors_14 = 0
+meas tran forced_errors_14 find v(xcore.xword7.x0.d1) at=30.300n
+let forced_errors = forced_errors + (forced_errors_14 lt vhalf)
+let forced_errors_15 = 2 * vhalf
+meas tran forced_errors_15 find v(xcore.xword7.x0.d0) at=30.300n
+let forced_errors = forced_errors + (forced_errors_15 gt vhalf)
 echo "forced_errors = $&forced_errors"
+let vddp_low = 2 * vhalf
 meas tran vddp_low find v(xcore.vddp) at=30.300n
 meas tran inrush min i(Vsupply) from=30.300n to=60.300n
 let inrush_ma = -inrush * 1e3
@@ -543,10 +661,14 @@ echo "vddp_before_wake_mv = $&vddp_low_mv"
 echo "inrush_ma = $&inrush_ma"
 echo "wake_errors = $&wake_errors"
 echo "bit_errors = $&bit_errors"
-if wake_errors + forced_errors = 0
-  echo "wake_ns = $&wake_ns"
+if vddp_low_mv ge 10
+  echo "wake: vddp at $&vddp_low_mv mV as sleep falls, not a wake from an empty rail"
 else
-  echo "wake: the first search after wake-up is wrong"
+  if wake_errors + forced_errors = 0
+    echo "wake_ns = $&wake_ns"
+  else
+    echo "wake: the first search after wake-up is wrong, or a forced cell did not hold"
+  end
 end
 * waveforms for the datasheet
 set wr_singlescale

@@ -11,6 +11,7 @@ the sequencer's outputs as sources through 2 kOhm with 150 ps edges, and the oth
 loads.
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -164,6 +165,72 @@ class Program:
         return self.edge(len(self.cycles) - 1) + extra_cycles * self.period
 
 
+# The sequencer's outputs, and the route loads that its SDC (flow/buscam_seq.sdc) puts on them, in
+# fF: one gate input and its wire on every output, eight isolation NAND2s on awake, phase_gen's input
+# and 280 um of wire on eval and wen. They stand in for the top level's routes until it is drawn;
+# make checks them against the SDC (--check-pin-loads).
+SEQ_OUTPUTS = (["eval", "wen"] + [f"{bus}{index}" for bus in ("key_q", "kcare_q", "data_q", "care_q")
+                                  for index in range(COLUMNS)]
+               + [f"wl_req{index}" for index in range(WORDS)] + ["wake1", "wake2", "awake", "ready", "run"])
+PIN_LOAD_FF = dict.fromkeys(SEQ_OUTPUTS, 10) | {"eval": 58, "wen": 62, "awake": 30}
+# clk_buf's output inside buscam_core, joined to the sequencer's clk pin through eval's route
+CLK_BUF_OUTPUT = "clk_buf_out"
+# the wake starts from an empty vddp only below this level as sleep falls
+WAKE_VDDP_MAX_MV = 10
+
+
+def sequencer_routes():
+    """The SDC's loads on the sequencer's outputs, and eval's route from clk_buf to its clk pin."""
+    out = ["* the sequencer's output pins: the route loads of its SDC, until the top level is drawn"]
+    out += [f"Cpin_{pin} {pin} 0 {load:g}f" for pin, load in PIN_LOAD_FF.items()]
+    out += ["* clk_buf's output to the sequencer's clk pin: eval's route, as a pi section"]
+    return out + clk_route()
+
+
+def clk_route():
+    return [f"Croute_{CLK_BUF_OUTPUT} {CLK_BUF_OUTPUT} 0 {EVAL_ROUTE_FF / 2:g}f",
+            f"Rroute_clk {CLK_BUF_OUTPUT} clk {EVAL_ROUTE_OHM}",
+            f"Croute_clk clk 0 {EVAL_ROUTE_FF / 2:g}f"]
+
+
+def sdc_pin_loads(path, outputs=SEQ_OUTPUTS):
+    """Load on each output in fF from the SDC's set_load lines, the last one naming a port winning."""
+    loads = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        line = line.strip()
+        if not line.startswith("set_load"):
+            continue
+        match = re.fullmatch(r"set_load\s+(\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s+"
+                             r"\[(all_outputs|get_ports\s+(?:\{([^}]*)\}|(\S+)))\]", line)
+        if not match:
+            raise ValueError(f"{path}:{number}: cannot read {line!r}")
+        load = float(match[1]) * 1000
+        if match[2] == "all_outputs":
+            ports = list(outputs)
+        else:
+            ports = []
+            for name in (match[3] or match[4]).split():
+                bus = re.fullmatch(r"(\w+)\[(\*|\d+)\]", name)
+                found = ([pin for pin in outputs if re.fullmatch(rf"{bus[1]}\d+", pin)
+                          and (bus[2] == "*" or pin == f"{bus[1]}{bus[2]}")] if bus
+                         else [pin for pin in outputs if pin == name])
+                if not found:
+                    raise ValueError(f"{path}:{number}: {name} is not an output of the sequencer")
+                ports += found
+        loads.update(dict.fromkeys(ports, load))
+    return loads
+
+
+def check_pin_loads(path):
+    """The loads typed into the benches must be the SDC's."""
+    loads = sdc_pin_loads(path)
+    wrong = [f"{pin} {PIN_LOAD_FF[pin]:g} fF against {loads[pin]:g}" if pin in loads else f"{pin} has no set_load"
+             for pin in SEQ_OUTPUTS if pin not in loads or abs(loads[pin] - PIN_LOAD_FF[pin]) > 1e-6]
+    if wrong:
+        raise ValueError(f"{path}: the benches' pin loads differ from the SDC's: {'; '.join(wrong[:4])}; "
+                         "retype PIN_LOAD_FF")
+
+
 def header(title, program, forced=False):
     out = [f"* {title} (typed out by scripts/gen_macro_benches.py; edit the script, not this file)", ""]
     out += [".include $ROOT/spice/tcam_word.sp", ".include $ROOT/spice/ml_slice.sp", ".include $ROOT/spice/buscam_core.sp"]
@@ -207,7 +274,7 @@ def header(title, program, forced=False):
            # 100 or later whose name is also a .param, so the cells' supply is vdd_seq, never vdd. The
            # d_cosim wrapper connects nothing to its vdd port.
            + (["vdd_seq", "0"] if program.cells else ["vdd", "0"]))
-    core = (["clk_pin", "sleep", "run", "clk", "eval", "wen"] + [f"key_q{i}" for i in range(COLUMNS)]
+    core = (["clk_pin", "sleep", "run", CLK_BUF_OUTPUT, "eval", "wen"] + [f"key_q{i}" for i in range(COLUMNS)]
             + [f"kcare_q{i}" for i in range(COLUMNS)] + [f"data_q{i}" for i in range(COLUMNS)]
             + [f"care_q{i}" for i in range(COLUMNS)] + [f"wl_req{i}" for i in range(WORDS)]
             + ["wake1", "wake2", "awake"] + [f"match{i}" for i in range(WORDS)] + ["vdd", "0"])
@@ -217,7 +284,7 @@ def header(title, program, forced=False):
     out.append("")
     out.append("* output pin loads")
     out += [f"Cmatch{i} match{i} 0 10f" for i in range(WORDS)]
-    out.append("")
+    out += [""] + sequencer_routes() + [""]
     return out
 
 
@@ -248,22 +315,39 @@ def forced_start(words):
         ".ic v(vdd)={vdd} v(xcore.xheader.g1)={vdd} v(xcore.xheader.g2)={vdd}"]
 
 
-# One forced node a word, read back just after the start. ngspice drops an .ic on a node that does
-# not exist without a message, so a lost name voids the run instead of leaving a word in any state.
-FORCED_NODE = "x0.d0"
-
-
-def forced_save():
-    return " ".join(f"xcore.xword{word}.{FORCED_NODE}" for word in range(WORDS))
-
-
-def forced_check(words):
-    out = ["let forced_errors = 0"]
+def forced_nodes(prefix, words):
+    """A node forced high and one forced low in every word: d0 and d1 of its first cell that stores 0 or 1."""
+    out = []
     for word, (data, care) in enumerate(words):
-        level = next(levels for column, levels in cell_levels(data, care) if column == 0)["d0"]
-        out += [f"meas tran forced{word} find v(xcore.xword{word}.{FORCED_NODE}) at=0.05n",
-                f"let forced_errors = forced_errors + (forced{word} {'lt' if level else 'gt'} vhalf)"]
-    return out + ['echo "forced_errors = $&forced_errors"']
+        levels = dict(cell_levels(data, care))
+        column = next((column for column in range(COLUMNS) if care >> column & 1), None)
+        if column is None:
+            column, high, low = 0, "d0b", "d0"
+        else:
+            high, low = ("d0", "d1") if levels[column]["d0"] else ("d1", "d0")
+        assert levels[column][high] == 1 and levels[column][low] == 0
+        out += [(f"{prefix(word)}.x{column}.{high}", 1), (f"{prefix(word)}.x{column}.{low}", 0)]
+    return out
+
+
+def forced_save(prefix=None, words=None):
+    return " ".join(node for node, _ in forced_nodes(prefix or core_word, words or WORD_SET))
+
+
+def forced_check(at_ns, prefix=None, words=None, label="forced_errors"):
+    """Forced nodes against their forced levels at the start of the measured window.
+
+    ngspice drops an .ic on a node that does not exist without a message, and uic leaves such a
+    node at 0 V; a node forced high then reads low. Each reading starts at the wrong level, so a
+    measure that finds nothing counts as a node that did not hold.
+    """
+    out = [f"let {label} = 0"]
+    for number, (node, level) in enumerate(forced_nodes(prefix or core_word, words or WORD_SET)):
+        name = f"{label}_{number}"
+        out += [f"let {name} = {'0' if level else '2 * vhalf'}",
+                f"meas tran {name} find v({node}) at={at_ns:.3f}n",
+                f"let {label} = {label} + ({name} {'lt' if level else 'gt'} vhalf)"]
+    return out + [f'echo "{label} = ${"&"}{label}"']
 
 
 def core_word(word):
@@ -351,7 +435,7 @@ def energy_bench():
     start, end = program.edge(first), program.edge(first + 2)
     out = header("Buscam search energy, every word missing, 100 MHz", program, forced=True)
     out += forced_start(WORD_SET) + [""] + control_start(program, forced=True)
-    out += forced_check(WORD_SET) + search_checks(program)
+    out += forced_check(start) + search_checks(program)
     out += [f"meas tran charge integ i(Vsupply) from={start:.3f}n to={end:.3f}n",
             f"meas tran charge_seq integ i(Vseq) from={start:.3f}n to={end:.3f}n",
             "let search_pj = -charge * vsupply / 2 * 1e12",
@@ -384,7 +468,7 @@ def sleep_bench():
     out = header("Buscam power-down current with contents kept, clock running then stopped", program, forced=True)
     out += forced_start(WORD_SET) + [""]
     out += [".control", "set num_threads=1", save_line(program) + " " + forced_save(), forced_tran(end)]
-    out += forced_check(WORD_SET)
+    out += forced_check(running[0])
     out += [f"meas tran q_run integ i(Vsupply) from={running[0]:.3f}n to={running[1]:.3f}n",
             f"meas tran q_stop integ i(Vsupply) from={stopped[0]:.3f}n to={stopped[1]:.3f}n",
             f"let idd_run_ua = -q_run / {(running[1] - running[0]) * 1e-9:.4e} * 1e6",
@@ -424,8 +508,8 @@ def wake_bench():
 
     out = header("Buscam wake-up: power-down release to the first correct search", program, forced=True)
     out += forced_start(WORD_SET) + [".ic v(xcore.vddp)=0", ""]
-    out += control_start(program, extra_save="clk_pin sleep ready", forced=True) + forced_check(WORD_SET)
-    out += [f"meas tran vddp_low find v(xcore.vddp) at={sleep_fall:.3f}n",
+    out += control_start(program, extra_save="clk_pin sleep ready", forced=True) + forced_check(sleep_fall)
+    out += ["let vddp_low = 2 * vhalf", f"meas tran vddp_low find v(xcore.vddp) at={sleep_fall:.3f}n",
             f"meas tran inrush min i(Vsupply) from={sleep_fall:.3f}n to={sleep_fall + 30:.3f}n",
             "let inrush_ma = -inrush * 1e3", "let wake_errors = 0",
             f"let tfall = {sleep_fall * 1e-9:.6e}", f"let tsample = {sample * 1e-9:.6e}",
@@ -445,8 +529,11 @@ def wake_bench():
     out += [f"let wake_ns = (last - {sleep_fall * 1e-9:.6e}) * 1e9",
             "let vddp_low_mv = vddp_low * 1e3", 'echo "vddp_before_wake_mv = $&vddp_low_mv"',
             'echo "inrush_ma = $&inrush_ma"', 'echo "wake_errors = $&wake_errors"', 'echo "bit_errors = $&bit_errors"',
-            "if wake_errors + forced_errors = 0", '  echo "wake_ns = $&wake_ns"', "else",
-            '  echo "wake: the first search after wake-up is wrong"', "end",
+            f"if vddp_low_mv ge {WAKE_VDDP_MAX_MV}",
+            f'  echo "wake: vddp at $&vddp_low_mv mV as sleep falls, not a wake from an empty rail"',
+            "else", "  if wake_errors + forced_errors = 0", '    echo "wake_ns = $&wake_ns"', "  else",
+            '    echo "wake: the first search after wake-up is wrong, or a forced cell did not hold"', "  end",
+            "end",
             "* waveforms for the datasheet", "set wr_singlescale", "set wr_vecnames",
             "let vddp_rail = v(xcore.vddp)",
             f"wrdata wake.txt clk_pin sleep vddp_rail ready match{expected.index(1)} match{expected.index(0)}",
@@ -647,7 +734,7 @@ def eval_path(period, search_cycles):
     out = ["* eval from the clk pin through clk_buf and the flow's netlist cells",
            f"Vclk clk_src 0 pulse(0 {{vdd}} {start:.4f}n {EDGE_NS}n {EDGE_NS}n {high:.4f}n {period:.4f}n)",
            "Rclk clk_src clk_pin 50",
-           "Xclk_buf clk_pin 0 vdd clk vdd 0 clk_buf",
+           f"Xclk_buf clk_pin 0 vdd {CLK_BUF_OUTPUT} vdd 0 clk_buf", *clk_route(),
            f"Vrst_n rst_n 0 pwl(0 0 {RESET_UNTIL_NS:.3f}n 0 {RESET_UNTIL_NS + EDGE_NS:.3f}n {{vdd}})"]
     points = [(0.0, 1)]
     for cycle in range(min(search_cycles), max(search_cycles) + 2):
@@ -716,7 +803,12 @@ def miss_bench():
     out += eval_path(period, [cycle for cycle, _ in schedule]) + [""]
     names = ["vdd", "eval", "match", "az", "kick", "pre_n", "sl_en", "lat"]
     out += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-            "save " + " ".join(sorted(names + ["clk_pin", "eval_port"])), f"tran 10p {stop:.1f}n 0 25p"]
+            "save " + " ".join(sorted(names + ["clk_pin", "eval_port"])) + " " + forced_save(line_word, [MISS_WORD]),
+            f"tran 10p {stop:.1f}n 0 25p"]
+    # the word's contents against their forced levels as the first search starts; without them the
+    # waveforms that give the miss delay are not written, and the post script finds no miss.txt
+    out += forced_check(schedule[0][0] * period, line_word, [MISS_WORD])
+    out += ["if forced_errors = 0"]
     out += [f"let {name} = v({name})" for name in names]
     out += ["wrdata miss.txt " + " ".join(names), "let held_errors = 0"]
     for number, at in enumerate(held):
@@ -724,7 +816,7 @@ def miss_bench():
                 f"let held_errors = held_errors + (held{number} lt vhalf)"]
     out += ['echo "held_errors = $&held_errors"']
     out += clk_pin_measures(misses)
-    out += [".endc", ".end"]
+    out += ["end", ".endc", ".end"]
     return out
 
 
@@ -801,7 +893,8 @@ def step_bench():
     warm_rise = STEP_WARMUP_CYCLE * period + rise
     warm_fall = STEP_WARMUP_CYCLE * period + fall
     # vectors end with their plot, so the delays go on from run to run as variables
-    out += [".control", "set num_threads=1", "save match lat az vdd ml xdrawn.x1.sense",
+    out += [".control", "set num_threads=1",
+            "save match lat az vdd ml xdrawn.x1.sense " + forced_save(line_word, [MISS_WORD]),
             "* edges of the warm-up search at the nominal supply",
             f"tran 20p {warm_fall + STEP_WINDOW_NS:.1f}n 0 50p",
             f"meas tran az_fall when v(az)=vhalf fall=1 from={warm_rise:.1f}n to={warm_rise + STEP_WINDOW_NS:.1f}n",
@@ -822,7 +915,10 @@ def step_bench():
             way = "up" if direction > 0 else "down"
             meas, at = crossing(f"s{run}{name}{way}", phase, cycle_at)
             out += [meas, f"let {name}_ns = (s{run}{name}{way} - {at}) * 1e9", f'set {name}_{way} = "$&{name}_ns"']
-        out += alter + ["reset", f"tran 20p {stop:.1f}n 0 50p", f"let {label} = 0"]
+        out += alter + ["reset", f"tran 20p {stop:.1f}n 0 50p"]
+        forced_label = "forced_errors" + label[len("errors"):]
+        out += forced_check(STEP_FIRST_CYCLE * period, line_word, [MISS_WORD], forced_label)
+        out += [f"let {label} = 0"]
         for number, (cycle_at, phase, direction, kind, _) in enumerate(cases):
             sample = (cycle_at + 1) * period + 3.0
             expected = 1 if kind == "match" else 0
@@ -844,7 +940,7 @@ def step_bench():
                     out += [meas, f"let lead{name} = (e{name} - {at} - {target} + {STEP_BEFORE_LATCH_NS * 1e-9:.1e}) * 1e12"]
                     text += f", ends $&lead{name} ps before the latch closes"
             out.append(f'echo "{text}"')
-        out.append(f'echo "{label} = ${"&"}{label}"')
+        out += [f"if {forced_label} = 0", f'  echo "{label} = ${"&"}{label}"', "end"]
         if not run:
             out += ["* waveforms for the datasheet", "set wr_singlescale", "set wr_vecnames",
                     "let sense = v(xdrawn.x1.sense)", "wrdata step_wave.txt vdd ml sense lat match"]
@@ -877,5 +973,10 @@ if __name__ == "__main__":
             check_eval_path(sys.argv[2])
         except (ValueError, KeyError, OSError) as error:
             sys.exit(f"miss bench: {error}")
+    elif len(sys.argv) == 3 and sys.argv[1] == "--check-pin-loads":
+        try:
+            check_pin_loads(sys.argv[2])
+        except (ValueError, OSError) as error:
+            sys.exit(f"macro benches: {error}")
     else:
         main(sys.argv[1] if len(sys.argv) > 1 else "benches")

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 """Types out buscam_seq_cells, the sequencer's gate-level netlist as a SPICE subcircuit of kit cells.
 
-Usage: python3 scripts/gen_seq_cells.py build/flow/buscam_seq.v > build/flow/buscam_seq_cells.sp
+Usage: python3 scripts/gen_seq_cells.py build/flow/buscam_seq.v --spef 6_final.spef > build/flow/buscam_seq_cells.sp
 The subcircuit keeps buscam_seq_cosim's port order. Each instance lists its pins in the order of
 the kit cell's .subckt line in the kit's SPICE (sky130_fd_sc_hd.spice, and the sky130_ef_sc_hd
 decap and fill cells beside it); VPWR and VPB go to vdd, VGND and VNB to vss.
 The kit's cell subcircuits are not copied in: signoff supplies them from the kit's SPICE.
+Each net of the netlist gets one capacitor to vss, the total that the flow's SPEF gives it on its
+*D_NET line (wire to ground and coupling to other nets alike, no pin capacitance).
 
 With --cards the netlist carries its own copy of every kit cell it uses, renamed cards__CELL, with
 each 1.8 V FET on a model card of its size (scripts/fet_cards.py) and nothing else changed. A macro
@@ -110,6 +112,94 @@ def carded_cells(types, paths=KIT_SPICE):
         return fet_cards.cards(sizes) + cells
     except (fet_cards.CardError, ValueError) as error:
         raise NetlistError(str(error)) from error
+
+
+# SPEF header keywords read past; *C_UNIT and *BUS_DELIMITER are checked
+SPEF_HEADER = {"*SPEF", "*DESIGN", "*DATE", "*VENDOR", "*PROGRAM", "*VERSION", "*DESIGN_FLOW", "*DIVIDER",
+               "*DELIMITER", "*BUS_DELIMITER", "*T_UNIT", "*C_UNIT", "*R_UNIT", "*L_UNIT"}
+# A net's *CAP lines must add up to its total within the SPEF's printed digits
+SPEF_SUM_TOLERANCE = 1e-4
+
+
+def spef_number(text, number):
+    try:
+        value = float(text)
+    except ValueError:
+        raise NetlistError(f"SPEF line {number}: {text!r} is not a number") from None
+    if value < 0:
+        raise NetlistError(f"SPEF line {number}: negative capacitance {text}")
+    return value
+
+
+def spef_totals(path):
+    """Each net's total capacitance in farads from its *D_NET line, by its name in the SPEF."""
+    scale, names, totals = None, {}, {}
+    section, net, summed = None, None, 0.0
+    for number, line in enumerate(Path(path).read_text(errors="replace").splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("//"):
+            continue
+        key = words[0]
+        if key == "*D_NET":
+            if net is not None:
+                raise NetlistError(f"SPEF line {number}: *D_NET inside net {net}, whose *END is missing")
+            if len(words) != 3:
+                raise NetlistError(f"SPEF line {number}: a *D_NET line needs a net and a total: {line.strip()!r}")
+            if scale is None:
+                raise NetlistError(f"SPEF line {number}: *D_NET before any *C_UNIT")
+            net = names.get(words[1], words[1]) if words[1].startswith("*") else words[1]
+            if net.startswith("*"):
+                raise NetlistError(f"SPEF line {number}: {words[1]} is not in the *NAME_MAP")
+            if net in totals:
+                raise NetlistError(f"SPEF line {number}: net {net} has a second *D_NET")
+            totals[net] = spef_number(words[2], number) * scale
+            section, summed = "net", 0.0
+        elif net is not None:
+            if key == "*END":
+                if abs(summed * scale - totals[net]) > SPEF_SUM_TOLERANCE * totals[net] + 1e-21:
+                    raise NetlistError(f"SPEF line {number}: the *CAP lines of {net} add up to {summed:g}, "
+                                       f"not its total {totals[net] / scale:g}")
+                net = None
+            elif key in ("*CONN", "*CAP", "*RES"):
+                section = key
+            elif section == "*CONN" and key in ("*P", "*I") and len(words) >= 3:
+                pass
+            elif section == "*CAP" and len(words) in (3, 4) and words[0].isdigit():
+                summed += spef_number(words[-1], number)
+            elif section == "*RES" and len(words) == 4 and words[0].isdigit():
+                spef_number(words[-1], number)
+            else:
+                raise NetlistError(f"SPEF line {number}: cannot read {line.strip()!r} in net {net}")
+        elif key == "*C_UNIT":
+            if len(words) != 3 or words[2] != "PF":
+                raise NetlistError(f"SPEF line {number}: capacitance unit {' '.join(words[1:])!r}, not PF")
+            scale = spef_number(words[1], number) * 1e-12
+        elif key == "*BUS_DELIMITER" and words[1:] not in (["[]"], ["[", "]"]):
+            raise NetlistError(f"SPEF line {number}: bus delimiter {' '.join(words[1:])!r}, not []")
+        elif key in SPEF_HEADER:
+            section = None
+        elif key in ("*NAME_MAP", "*PORTS"):
+            section = key
+        elif section == "*NAME_MAP" and re.fullmatch(r"\*\d+", key) and len(words) == 2:
+            names[key] = words[1]
+        elif section == "*PORTS" and len(words) >= 2 and words[1] in ("I", "O", "B"):
+            pass
+        else:
+            raise NetlistError(f"SPEF line {number}: cannot read {line.strip()!r}")
+    if net is not None:
+        raise NetlistError(f"SPEF: net {net} has no *END")
+    if scale is None:
+        raise NetlistError("SPEF: no *C_UNIT")
+    if not totals:
+        raise NetlistError("SPEF: no *D_NET")
+    return totals
+
+
+def spef_bit(name):
+    """A SPEF net name as a netlist bit: key_q[3] is bit 3 of key_q, word_q\\[3\\] the escaped name word_q[3]."""
+    match = re.fullmatch(r"((?:[^\\\[]|\\.)+)\[(\d+)\]", name)
+    base, index = (match[1], int(match[2])) if match else (name, None)
+    return re.sub(r"\\(.)", r"\1", base), index
 
 
 @functools.lru_cache(maxsize=None)
@@ -374,8 +464,11 @@ def port_name(module, bit):
     return name if index is None else f"{name}{index}"
 
 
-def convert(module, ports, kit, outputs_of=kit_outputs, cell_name=str):
-    """Lines of the subcircuit; ports is the subcircuit's port order less vdd and vss."""
+def convert(module, ports, kit, outputs_of=kit_outputs, cell_name=str, wires=None):
+    """Lines of the subcircuit; ports is the subcircuit's port order less vdd and vss.
+
+    wires, each SPEF net's total capacitance by its name, gives every net one capacitor to vss.
+    """
     port_bits = {}
     for name in module.ports:
         if name not in module.directions:
@@ -464,15 +557,35 @@ def convert(module, ports, kit, outputs_of=kit_outputs, cell_name=str):
         raise NetlistError(f"port {', '.join(unconnected)} connected to nothing")
     for number, (port, head) in enumerate(links):
         out.append(f"Vassign{number} {port} {head} 0")
+    if wires is not None:
+        out += wire_capacitors(module, wires, names, port_bits, touched)
     return out
 
 
+def wire_capacitors(module, wires, names, port_bits, touched):
+    """One capacitor to vss a net, its SPEF total; nets joined by an assign share one."""
+    loads = {}
+    for name, farads in wires.items():
+        bit = spef_bit(name)
+        node = port_bits.get(bit) or names.get(bit)
+        if node is None:
+            raise NetlistError(f"SPEF net {name} is not a net of module {module.name}")
+        loads[node] = loads.get(node, 0.0) + farads
+    nets = {node for node in touched if node not in ("vdd", "vss")}
+    if missing := sorted(nets - set(loads)):
+        raise NetlistError(f"no *D_NET in the SPEF for {len(missing)} nets of {module.name}: "
+                           f"{', '.join(missing[:5])}")
+    return [f"Cw_{node} {node} vss {farads * 1e15:.6g}f" for node, farads in loads.items()
+            if node not in ("vdd", "vss")]
+
+
 def text_for(path, ports=INPUTS + OUTPUTS, subcircuit=SUBCIRCUIT, kit_spice=KIT_SPICE, outputs_of=kit_outputs,
-             cards=False):
+             cards=False, spef=None):
     source = Path(path).read_text(errors="replace")
     module = parse(source)
     kit = kit_ports(kit_spice)
-    body = convert(module, ports, kit, outputs_of, CARD_CELL.format if cards else str)
+    wires = spef_totals(spef) if spef is not None else None
+    body = convert(module, ports, kit, outputs_of, CARD_CELL.format if cards else str, wires)
     made = re.search(r"/\*\s*(Generated by [^*]*?)\s*\*/", source)
     types = sorted({cell_type for cell_type, *_ in module.instances})
     out = [f"* {subcircuit}: module {module.name} of {path} on the kit's standard cells",
@@ -482,6 +595,9 @@ def text_for(path, ports=INPUTS + OUTPUTS, subcircuit=SUBCIRCUIT, kit_spice=KIT_
     out += [f"* {len(module.instances)} instances of {len(types)} kit cells; pin order from the kit's SPICE in "
             f"{Path(kit_spice[0]).parent}",
             ]
+    if wires is not None:
+        out.append(f"* wire: {len(wires)} nets of {spef}, {sum(wires.values()) * 1e12:.4f} pF in all, each net's "
+                   f"total to vss")
     if cards:
         out += ["* The kit's cells are copied here as cards__CELL, every 1.8 V FET on a model card of its size",
                 "* (scripts/fet_cards.py), for runs without mismatch samples.", ""]
@@ -496,11 +612,12 @@ def text_for(path, ports=INPUTS + OUTPUTS, subcircuit=SUBCIRCUIT, kit_spice=KIT_
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("netlist")
+    parser.add_argument("--spef", required=True, help="the flow's SPEF, whose net totals load the netlist")
     parser.add_argument("--kit-spice", nargs="+", default=KIT_SPICE)
     parser.add_argument("--cards", action="store_true", help="copy the kit's cells in, each FET on a model card")
     args = parser.parse_args()
     try:
-        sys.stdout.write(text_for(args.netlist, kit_spice=args.kit_spice, cards=args.cards))
+        sys.stdout.write(text_for(args.netlist, kit_spice=args.kit_spice, cards=args.cards, spef=args.spef))
     except (NetlistError, OSError) as error:
         print(f"{args.netlist}: {error}", file=sys.stderr)
         return 1

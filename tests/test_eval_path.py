@@ -34,3 +34,40 @@ def test_other_cells_or_wiring_fail(old, new, tmp_path):
 
 def test_missing_netlist_fails(tmp_path):
     assert check(tmp_path / "none.v").returncode != 0
+
+
+SDC = ROOT / "flow" / "buscam_seq.sdc"
+
+
+def check_loads(path):
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "gen_macro_benches.py"), "--check-pin-loads",
+                           str(path)], capture_output=True, text=True)
+
+
+def test_typed_pin_loads_match_sdc():
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import gen_macro_benches
+    loads = gen_macro_benches.sdc_pin_loads(SDC)
+    assert (loads["eval"], loads["wen"], loads["awake"], loads["key_q15"], loads["run"]) == (58, 62, 30, 10, 10)
+    assert len(loads) == 79
+    assert check_loads(SDC).returncode == 0
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("set_load 0.058 [get_ports eval]", "set_load 0.029 [get_ports eval]", "eval 58 fF against 29"),
+    ("set_load 0.062 [get_ports wen]", "set_load 0.058 [get_ports wen]", "wen 62 fF against 58"),
+    ("set_load 0.010 [all_outputs]", "set_load 0.010 [get_ports {eval wen awake}]", "key_q0 has no set_load"),
+    ("set_load 0.030 [get_ports awake]", "set_load 0.030 [get_ports asleep]", "asleep is not an output"),
+    ("set_load 0.030 [get_ports awake]", "set_load 30fF [get_ports awake]", "cannot read"),
+])
+def test_pin_loads_other_than_sdc_fail(old, new, words, tmp_path):
+    text = SDC.read_text()
+    assert old in text
+    changed = tmp_path / "changed.sdc"
+    changed.write_text(text.replace(old, new))
+    run = check_loads(changed)
+    assert run.returncode != 0 and "macro benches:" in run.stderr and words in run.stderr
+
+
+def test_missing_sdc_fails(tmp_path):
+    assert check_loads(tmp_path / "none.sdc").returncode != 0
