@@ -6,7 +6,8 @@ concrete cases through it at the worst corner. A second reading of the plan and 
 specification added cases 15 to 19. The review of the layout step added L1 to L5, and the review
 of the first landing F1 to F5 with cases 20 to 24 from the same reading. Cases 25 to 29 were met
 while building the sense-path model, the sequencer's flow and the benches on its standard cells.
-The review of the landed macro added G1 to G7 and cases 30 and 31. Each finding below has
+The review of the landed macro added G1 to G7 and cases 30 and 31, and the review of the
+CI-budget landing H1 and H2. Each finding below has
 its fix, or the reason for none, and
 the bench, row or test that covers it. "State" is the state of the covering check in the last
 sign-off run named in the README's results table.
@@ -335,3 +336,26 @@ sign-off run named in the README's results table.
      - None yet: writes are specified at 100 MHz only; 150 MHz is a stretch figure.
      - Open. search_hold covers writes on the cells at 100 MHz (ss and ff, met); the one-off run
        is in the design notes, "Writes at 150 MHz on the sequencer's cells".
+   * - H1
+     - The macro benches join the sequencer's netlist straight to the core: none of its 1.32 pF
+       of SPEF wire (424 nets) and none of the route loads that its SDC sets on its outputs is
+       simulated, so the energy row reads low.
+     - serious
+     - One capacitor a net, its SPEF total, in the sequencer's netlist; the SDC's loads on the
+       sequencer's pins and eval's route between clk_buf and its clk pin in every macro bench
+       and in the miss bench; make stops when the typed loads differ from the SDC.
+     - search_energy (row 5). Not yet in a sign-off run: one run at tt gave 11.47 pJ against
+       12 (design notes, "The sequencer's wires in the macro benches"); tests/test_seq_cells.py
+       and tests/test_macro_benches.py hold the generators to it.
+   * - H2
+     - The forced-contents check reads one node a word 0.05 ns into a uic run, a node that five
+       words force to 0 V, the level a lost .ic also leaves; vddp before the wake is judged by
+       nothing.
+     - serious
+     - A node forced high and one forced low in every forced word, read at the start of the
+       measured window, and no main figure unless all hold; wake_ns only with vddp under 10 mV
+       as sleep falls.
+     - energy, sleep, wake, miss and step print forced_errors and withhold their figure.
+       Not yet in a sign-off run: forced_errors 0 in every one of them at tt; a scratch copy
+       with one forced node's .ic left out printed no search_pj (design notes, "Forced starts
+       that can fail").

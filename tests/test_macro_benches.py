@@ -1,0 +1,117 @@
+"""The macro and line benches as scripts/gen_macro_benches.py types them: forced starts, pin loads, clk route."""
+
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import gen_macro_benches as gen  # noqa: E402
+
+# bench: (its main figure, the words it forces, the prefix of a forced word's nodes)
+FORCED = {
+    "energy": ("search_pj", gen.WORD_SET, gen.core_word),
+    "sleep": ("idd_ua", gen.WORD_SET, gen.core_word),
+    "wake": ("wake_ns", gen.WORD_SET, gen.core_word),
+    "miss": ("held_errors", [gen.MISS_WORD], gen.line_word),
+    "step": ("errors", [gen.MISS_WORD], gen.line_word),
+}
+BENCHES = {
+    "energy": gen.energy_bench, "sleep": gen.sleep_bench, "wake": gen.wake_bench, "miss": gen.miss_bench,
+    "step": gen.step_bench,
+    "search": lambda: gen.search_bench(10.0, "search"),
+    "search_cells": lambda: gen.search_bench(10.0, "search", cells=True),
+}
+
+
+def bench(name):
+    return BENCHES[name]()
+
+
+def forced_ic(lines):
+    """Every node that an .ic line forces, with its level."""
+    forced = {}
+    for line in lines:
+        if line.startswith((".ic", "+")):
+            for node, value in re.findall(r"v\(([^)]+)\)=(\S+)", line):
+                forced[node] = value
+    return forced
+
+
+@pytest.mark.parametrize("name", FORCED)
+def test_forced_nodes_checked_high_and_low_in_every_word(name):
+    figure, words, prefix = FORCED[name]
+    lines = bench(name)
+    forced = forced_ic(lines)
+    checked = {}
+    for line in lines:
+        match = re.fullmatch(r"meas tran (forced_errors\w*) find v\((\S+)\) at=\S+", line)
+        if match:
+            checked[match[2]] = match[1]
+    for word in range(len(words)):
+        mine = {node: forced[node] for node in checked if node.startswith(prefix(word) + ".")}
+        # one node forced high and one forced low, each compared with the level it was forced to
+        assert sorted(mine.values()) == ["0", "{vdd}"], (name, word, mine)
+    # a reading starts at the wrong level, so a measure that finds nothing counts as an error
+    for node, label in checked.items():
+        start = f"let {label} = {'0' if forced[node] == '{vdd}' else '2 * vhalf'}"
+        assert start in lines
+
+
+@pytest.mark.parametrize("name", FORCED)
+def test_main_figure_only_when_forced_nodes_hold(name):
+    figure, _, _ = FORCED[name]
+    lines = bench(name)
+    echoes = [number for number, line in enumerate(lines) if re.search(rf'echo "{figure} = ', line)]
+    assert echoes
+    for number in echoes:
+        # the nearest open if above the echo tests the forced errors
+        depth, guard = 0, None
+        for line in reversed(lines[:number]):
+            word = line.split()[:1]
+            if word == ["end"]:
+                depth += 1
+            elif word == ["if"]:
+                if depth == 0:
+                    guard = line
+                    if "forced_errors" in line:
+                        break
+                else:
+                    depth -= 1
+        assert guard is not None and "forced_errors" in guard, (name, guard)
+
+
+def test_wake_figure_only_from_an_empty_rail():
+    lines = bench("wake")
+    text = "\n".join(lines)
+    assert "let vddp_low = 2 * vhalf" in lines
+    head, tail = text.split(f"if vddp_low_mv ge {gen.WAKE_VDDP_MAX_MV}\n", 1)
+    assert 'echo "wake_ns' not in head
+    assert tail.index("else") < tail.index('echo "wake_ns')
+    assert gen.WAKE_VDDP_MAX_MV == 10
+
+
+@pytest.mark.parametrize("name", ["energy", "sleep", "wake", "search", "search_cells"])
+def test_sequencer_pins_carry_route_loads(name):
+    lines = bench(name)
+    loads = {line.split()[1]: line.split()[3] for line in lines if line.startswith("Cpin_")}
+    assert len(loads) == 79
+    assert (loads["eval"], loads["wen"], loads["awake"], loads["key_q0"], loads["run"]) == ("58f", "62f", "30f", "10f", "10f")
+    core = next(line for line in lines if line.startswith("Xcore"))
+    assert core.split()[4] == gen.CLK_BUF_OUTPUT
+
+
+@pytest.mark.parametrize("name", ["energy", "miss", "search"])
+def test_clk_route_is_evals(name):
+    lines = bench(name)
+    assert f"Rroute_clk {gen.CLK_BUF_OUTPUT} clk {gen.EVAL_ROUTE_OHM}" in lines
+    assert f"Croute_clk clk 0 {gen.EVAL_ROUTE_FF / 2:g}f" in lines
+    assert f"Croute_{gen.CLK_BUF_OUTPUT} {gen.CLK_BUF_OUTPUT} 0 {gen.EVAL_ROUTE_FF / 2:g}f" in lines
+
+
+def test_committed_benches_are_the_scripts(tmp_path):
+    gen.main(tmp_path)
+    for typed in tmp_path.iterdir():
+        assert typed.read_text() == (ROOT / "benches" / typed.name).read_text(), typed.name

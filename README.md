@@ -45,8 +45,10 @@ capacitances of slice 1 of that extraction. The array's wire loads are estimated
 the extract section of the sky130A Magic technology file (metal1 area 25.78 aF/um², sidewall
 44 aF/um), on a cell of 7.5 by 6 um. The sequencer is `rtl/buscam_seq.sv`. It goes through the kit's stock
 OpenROAD flow on sky130hd (`flow/`), and its final netlist, on copies of the kit's standard cells
-with each FET on a model card of its size, runs in the energy, sleep, wake and search_cells
-benches. The other macro benches run the RTL in ngspice through d_cosim under Icarus, and the miss
+with each FET on a model card of its size and each net loaded by its total from the flow's SPEF,
+runs in the energy, sleep, wake and search_cells benches. Every macro bench puts the route loads of
+the sequencer's SDC on its output pins, and eval's 280 um route between clk_buf and the sequencer's
+clk pin, until the top level is drawn. The other macro benches run the RTL in ngspice through d_cosim under Icarus, and the miss
 bench drives eval from the clk pin through clk_buf and the netlist's own cells for eval. The sense-path model is `buscam/model.py`. Its timing and pins are in
 the datasheet (`doc/datasheet.md`).
 
@@ -94,6 +96,13 @@ read as the middle of a bisection bracket under 1 mV.
 | flow_route | 0 violations | 0 | | | flow's routed database | flow |
 | search_150mhz (stretch) | 0 wrong bits | 0 | | all five | extracted slices, d_cosim sequencer | search150 |
 | step_150mv (stretch) | 0 wrong searches | 0 | | all five | extracted slice | step |
+
+The sequencer's SPEF wire (424 nets, 1.32 pF), the SDC's route loads on its pins and the clk
+route were added to the benches after that run, and only single runs at tt have been made since
+(design notes, "The sequencer's wires in the macro benches"): search energy 11.47 pJ, of it the
+sequencer 3.31 and the core 8.16; wake 37.37 ns; miss 1.56 ns; sleep 2.52 uA; 0 wrong bits in
+search, search150 and search_cells, and 0 wrong searches in step. The other corners have not been
+rerun on them.
 
 The drawn block's own rows, from `signoff/ml_slice4.toml` at tt, ss and ff:
 
@@ -182,7 +191,10 @@ layout tools, OpenROAD, Yosys, the kit and the flow, and KLayout's Python module
 have only 2 cores and 24 GB. Three things keep the sign-off within that. The macro benches whose
 cell contents are forced (energy, sleep, wake) start their transient with `uic` from the forced
 cells, rails and header gates, because ngspice's operating point with 512 forced nodes took two
-thirds of each run. The sequencer's netlist puts every 1.8 V FET of its kit cells on a model card
+thirds of each run. Each of them, and the miss and step benches, reads a node forced high and
+one forced low in every word it forces at the start of its measured window, and prints its main
+figure only when all of them held; the wake bench prints wake_ns only with vddp under 10 mV as
+sleep falls. The sequencer's netlist puts every 1.8 V FET of its kit cells on a model card
 of its size (`scripts/fet_cards.py`, made at build time from the kit under `$PDK_ROOT`), which takes
 a macro bench from 5.5 to 2.8 GB; `tests/test_fet_cards.py` holds every card to the kit's own device
 within 0.1 % at all five corners. The d_cosim decks keep ngspice's truncation tolerance at 7

@@ -143,6 +143,13 @@ Other figures of the same run:
 
 The sequencer's share of the search energy is 2.44 pJ and of the power-down current 0.17 uA (clock running).
 
+The figures above predate the sequencer's SPEF wire (1.32 pF), the route loads of its SDC on its
+pins and eval's route on its clock in the benches. Single runs at tt with them (schematic blocks,
+extracted slices, the flow's netlist; design notes, "The sequencer's wires in the macro benches")
+gave a search energy of 11.47 pJ, of it 3.31 pJ the sequencer's, a wake of 37.37 ns, a miss of
+1.56 ns, the clk pin to eval 1.16 ns and to the latched miss 2.73 ns, and the smallest gap of
+the edge train 60.4 ps. The other corners have not been rerun.
+
 ## Sense-path model
 
 The model writes the miss threshold in match-line droop as

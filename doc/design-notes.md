@@ -875,3 +875,70 @@ no figure, if any of them did not hold. Shown once outside CI on a copy of the d
 `.ic` of column 0 (a renamed node is refused by ngspice here as an `.ic` syntax error, which also
 stops the run): column 0 came up storing 0, forced_errors read 5 (once a probe) and the run ended
 with exit code 1 and no droop_mv.
+
+## The sequencer's wires in the macro benches
+
+The macro benches joined the sequencer's netlist straight to the analog core: none of the flow's
+wire and none of the route loads that the sequencer's own SDC sets on its outputs was simulated,
+so the energy row read low. Fix: `scripts/gen_seq_cells.py --spef` puts one capacitor to vss on
+every net of `buscam_seq_cells`, the net's total from the flow's SPEF (`6_final.spef`, the total on
+each `*D_NET` line, names through `*NAME_MAP`, wire to ground and coupling to other nets alike).
+The last flow run gave 424 nets and 1.3204 pF. The generator stops on a SPEF net that the netlist
+lacks, on a netlist net that the SPEF lacks, and on a SPEF it cannot read (a unit other than PF,
+a `*CAP` sum that differs from its total, an unmapped name, a missing `*END`), tested on a typed-in
+SPEF of the small netlist in `tests/cases/`. Every macro bench puts the SDC's loads on the
+sequencer's pins (eval 58 fF, wen 62 fF, awake 30 fF, 10 fF on each other output), and the pi
+section of eval's route (280 um, 250 Ohm, 28 fF at each end) between clk_buf's output and the
+sequencer's clk pin; the miss bench has the same clk route before the netlist's clock tree. make
+checks the typed pin loads against the SDC's `set_load` lines and stops if they differ. These
+loads stand in for the top level's routes until it is drawn.
+
+Single runs at tt, schematic blocks with the extracted ml_slice4, the sequencer as the flow's
+352-cell netlist on the kit's cells (energy, sleep, wake, search_cells) or through d_cosim (search,
+search150), at most two at once on this machine,
+`signoff sim signoff/buscam.toml BENCH --corner tt --out build/BENCH_tt`:
+
+| bench | figures at tt now | the clean-clone run before (README) | run time |
+|---|---|---|---|
+| energy | search_pj 11.47 (limit 12), seq_pj 3.31, core_pj 8.16; bit_errors 0, forced_errors 0 | 10.21, seq 2.44, core 7.77 | 3.4 min |
+| sleep | idd_ua 2.52 (clock running; 0.98 stopped), of it the sequencer 0.023; nonzero_matches 0, forced_errors 0 | not printed at tt (8.64 at ff) | 4.0 min |
+| wake | wake_ns 37.37, vddp as sleep falls 0.097 mV, inrush 5.52 mA; wake_errors 0, bit_errors 0, forced_errors 0 | 37.1 | 2.9 min |
+| miss | delay_ns 1.564, held_errors 0, clk pin to eval 1.165 ns, to the latched miss 2.728 ns, eval slew 99 ps, gap_min 60.4 ps; forced_errors 0 | 1.54, 1.06, 2.60, 99, 65.2 | 1.6 min |
+| search | bit_errors 0 | 0 | 3.1 min |
+| search150 | bit_errors 0 | 0 | 2.9 min |
+| step | errors 0, errors_150mv 0, AZ opens 399 ps and the latch closes 385 ps after their edges; forced_errors 0 and 0 | 0, 0 | 2.4 min |
+
+The search energy rose by 1.26 pJ and stays inside row 5's 12 pJ, now with 0.53 pJ (4.4 %) to spare,
+so nothing was changed in the design for it. The sequencer's share rose by 0.87 pJ (its SPEF wire,
+and the loads on eval and the 16 key_q pins that flip at every all-miss search), the core's by
+0.39 pJ (clk_buf now drives the clk route's 56 fF each cycle). The clk route also delays the
+sequencer's clock by about 0.1 ns at tt (clk pin to eval 1.06 to 1.16 ns); the SDC still takes
+clk_buf's output delay alone as the clock's source latency. The other corners were not rerun.
+
+## Forced starts that can fail
+
+The energy, sleep and wake benches force every cell of every word with `.ic` and start with `uic`,
+and the miss and step benches force the tested word. The check read one node a word (column 0's d0)
+0.05 ns into the run. Five of the eight words force that node to 0 V, which is also where `uic`
+leaves a node whose `.ic` was lost, and nothing had had time to move any node, so the check could
+not fail; vddp before the wake was printed and judged by nothing. Fix: each such bench reads, in
+every word it forces, the first cell that stores a 0 or a 1: the node of that cell forced high and
+the one forced low, at the start of its measured window (the first measured search for energy,
+miss and step, the clock-running window for sleep, sleep's fall for wake). Each reading starts at
+the wrong level, so a measure that finds nothing counts as a node that did not hold. The bench
+prints forced_errors and its main figure (search_pj, idd_ua, wake_ns, the miss waveforms with
+held_errors and the clk pin figures, errors and errors_150mv) only when all hold. wake_ns is
+printed only with vddp under 10 mV as sleep falls (0.097 mV at tt above). `tests/test_macro_benches.py`
+holds the typed benches to this.
+
+Shown once outside CI, on scratch copies of the project with the sequencer's netlist and the GDS
+copied in, `signoff sim signoff/buscam.toml energy --corner tt --out build/energy_tt` from each copy:
+
+- word 0's column 0 d0 (forced high, and read by the check) renamed in its `.ic` to `dz0`: ngspice
+  refuses the line as an `.ic syntax error` and stops before any analysis. signoff reported
+  "row search_energy, not measured", exit code 1, no search_pj. A renamed node thus never reaches
+  the check here; ngspice stops the run first.
+- the same node's `.ic` left out, the rest of the line kept: the run went through, the node read
+  -1.2 uV against its forced 1.8 V at 60 ns, forced_errors read 1, no search_pj was printed, and
+  signoff reported "row search_energy, not measured ... no line 'search_pj = number' was printed",
+  exit code 1.
