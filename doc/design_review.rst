@@ -360,6 +360,15 @@ sign-off run named in the README's results table.
        Not yet in a sign-off run: forced_errors 0 in every one of them at tt; a scratch copy
        with one forced node's .ic left out printed no search_pj (design notes, "Forced starts
        that can fail").
+   * - H3
+     - The stretch row runs an ideal sequencer: search150 runs the RTL by d_cosim, where wen
+       comes at the falling edge with a 150 ps edge; on the sequencer's netlist wen comes about
+       1.7 ns later at ss and the same search wrote 2 bits wrong.
+     - moderate
+     - Not fixed here. The plan for operands and phases at the array gates eval and wen at the
+       array from clk_buf's branch, and puts search150 on the sequencer's netlist at every
+       corner, with search_hold also at sf.
+     - Open: the pending row writes_150mhz, and case 31 above.
    * - H4
      - The kick-unit fault is caught only through a coarse bisection: with a bisection under 1 mV
        two probes 0.7 mV apart latched out of order, the model stopped before printing
@@ -372,6 +381,23 @@ sign-off run named in the README's results table.
        and wide brackets). The kick-unit fault, single model-bench runs: 62 to 92 mV at the five
        corners, with a crossed pair at tt (design notes, "Model figures whatever the probes and
        the edge order").
+   * - H5
+     - The worst pick of the edge train is untested on a falling gap: gap_min_ps passes every
+       test as the smallest rising gap alone.
+     - minor
+     - A typed-in edge train whose smallest gap is a falling one.
+     - tests/test_delay.py, through the post script's main with --train (falling 30.0 ps against
+       a rising 35.0 ps).
+   * - H6
+     - capm.10 (capm must not straddle nwell, diff, tap, poly, li1 or met1) is in neither of the
+       sign-off's DRC decks, and ml_slice4's MIM rows sat over the slices' devices.
+     - serious
+     - layout/capm10.py, the rule alone as the kit's older KLayout deck codes it, runs on every
+       drawn block in make test before the sign-off and fails on any edge; ml_slice4 redrawn with
+       Cc and Ck as cap_mim_m3_2 over a metal-3 vss plane, in the same unit row with dummies.
+     - make capm10 in the CI run: 0 edges on ml_slice4, against 512 flattened (128 a slice cell
+       placed four times: li 51, poly 43, met1 19, diff 15) before; tests/test_capm10.py; the
+       pending row capm10_decks for the decks' gap.
    * - H7
      - The model stops where it should fail: with both halves of the AZ gate released after the
        kick it stopped on the edge order and printed nothing, so no phase_gen slip could be a
@@ -382,3 +408,47 @@ sign-off run named in the README's results table.
        end as a bound.
      - tests/test_model_measure.py (AZ opening inside and after the kick's window, edge order
        lines); fault_circuit_model (G1).
+   * - P1
+     - A cap_mim_m3_1 decap over 6 um word rows has a match line, a word line, rails and gates
+       under each edge, against capm.10.
+     - serious
+     - The decap as cap_mim_m3_2 over a metal-3 vss plane drawn in each block below it, as
+       ml_slice4 now draws its own Cc and Ck.
+     - ml_slice4 in this landing (H6); the word row's plane and the decap come with the drawn
+       array and the periphery, whose plans carry them.
+   * - P2
+     - The decap belongs to no leaf block: header.sp holds its seven units, so a drawn header
+       fails LVS, and without them no bench has the decap.
+     - moderate
+     - The decap as its own drawn leaf with its own schematic; the metal-3 planes belong to the
+       blocks below.
+     - Later part of the plan: the periphery drawn. Until then header.sp keeps its units and the
+       benches that hold the header simulate them.
+   * - P3
+     - Once clk_buf or phase_gen is drawn, a circuit fault that patches its schematic fails LVS
+       but moves no row.
+     - moderate
+     - A circuit fault in a drawn block patches the schematic and the drawing script alike
+       (build = "make layout").
+     - Later part of the plan: the periphery drawn. fault_circuit and fault_circuit_model patch
+       schematic blocks, which the benches still simulate as schematics.
+   * - P4
+     - A Liberty from the flow's STA disagrees with the transistors (the kit's ss Liberty about
+       twice as slow as SPICE on these cells).
+     - moderate
+     - Setup and hold characterised on the macro at the top level, or the difference listed with
+       its reason.
+     - Later part of the plan: the top level and its views.
+   * - P5
+     - Straight straps need pin sides: the flow puts the sequencer's pins on any edge.
+     - moderate
+     - Pin-side and pin-order constraints before the top-level script.
+     - Later part of the plan: operands and phases at the array, a sequencer of control only
+       with its pins on the edge that faces the array.
+   * - P6
+     - The area budget left out the sequencer: its 140 by 140 um die would make the macro about
+       34,600 um2, 1.6 times the standard-cell core it replaces.
+     - serious
+     - Operands registered at the columns, a sequencer of control only, an area budget of
+       17,000 um2.
+     - Later part of the plan: operands and phases at the array.
