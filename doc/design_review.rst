@@ -346,7 +346,9 @@ sign-off run named in the README's results table.
        and in the miss bench; make stops when the typed loads differ from the SDC.
      - search_energy (row 5). Not yet in a sign-off run: one run at tt gave 11.47 pJ against
        12 (design notes, "The sequencer's wires in the macro benches"); tests/test_seq_cells.py
-       and tests/test_macro_benches.py hold the generators to it.
+       and tests/test_macro_benches.py hold the generators to it. With the wires, search_hold
+       fails at ss (12 wrong bits; met at tt and ff) and stands in signoff/pending (design notes,
+       "Input hold at ss with the sequencer's wires"). Open.
    * - H2
      - The forced-contents check reads one node a word 0.05 ns into a uic run, a node that five
        words force to 0 V, the level a lost .ic also leaves; vddp before the wake is judged by

@@ -101,8 +101,10 @@ The sequencer's SPEF wire (424 nets, 1.32 pF), the SDC's route loads on its pins
 route were added to the benches after that run, and only single runs at tt have been made since
 (design notes, "The sequencer's wires in the macro benches"): search energy 11.47 pJ, of it the
 sequencer 3.31 and the core 8.16; wake 37.37 ns; miss 1.56 ns; sleep 2.52 uA; 0 wrong bits in
-search, search150 and search_cells, and 0 wrong searches in step. The other corners have not been
-rerun on them.
+search and search150, and 0 wrong searches in step. search_cells, the search_hold row's bench, gave
+0 wrong bits at tt and ff but 12 of 64 at ss, where the sequencer's operand flops now take the next
+cycle's inputs; the row stands in `signoff/pending` (design notes, "Input hold at ss with the
+sequencer's wires"). The other corners have not been rerun on them.
 
 The drawn block's own rows, from `signoff/ml_slice4.toml` at tt, ss and ff:
 

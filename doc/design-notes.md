@@ -942,3 +942,41 @@ copied in, `signoff sim signoff/buscam.toml energy --corner tt --out build/energ
   -1.2 uV against its forced 1.8 V at 60 ns, forced_errors read 1, no search_pj was printed, and
   signoff reported "row search_energy, not measured ... no line 'search_pj = number' was printed",
   exit code 1.
+
+## Input hold at ss with the sequencer's wires
+
+With the sequencer's SPEF wire, the SDC's pin loads and the clk route in the benches, search_cells
+(the search_hold row, inputs changing 0.2 ns after each clk pin edge) gave 0 wrong bits at tt and
+ff but 12 of 64 at ss (`signoff sim signoff/buscam.toml search_cells --corner C --out
+build/search_cells_C`, 8.4, 9.0 and 8.3 minutes). Key 6 (6dcb/ffff) hit every word: its kcare
+flops took key 7's kcare of 0000, and the other wrong bits are hits that did not come.
+
+Which part does it, on scratch copies at ss, the same netlist and deck with one part taken out:
+
+| variant | wrong bits at ss |
+|---|---|
+| all three (the committed benches) | 12 |
+| no clk route (0.001 Ohm, no capacitors), wire and pin loads kept | 5 |
+| no SPEF wire, route and pin loads kept | 4 |
+| pin loads alone (no wire, no route) | 0 |
+| the benches before this change (none of them) | 0 |
+
+A scratch copy of the full deck that saved the sequencer's inner nodes showed the cause at ss
+(1.62 V, -40 C): clk_buf's output crosses half supply 0.41 ns after the clk pin's edge and the
+sequencer's clk pin 0.42 ns, but the search clock's leaves (behind its clock gate and the tree)
+1.45 to 1.49 ns after it. kcare0 changes 0.29 to 0.31 ns after the edge, and the D input of its
+flop 1.16 ns (falling) to 1.30 ns (rising) after it, 0.17 to 0.31 ns before the leaf clock: a
+hold failure of the operand flops at the clk pin. The SPEF wire on the clock tree's nets and the
+route on clk both push the leaf clock later, and the flow's own timing (hold met at slow, input
+hold at the pin 0.048 ns against 0.2) does not see it: its slow corner, the kit's
+ss_n40C_1v60 Liberty with the SPEF, puts this path well away from the transistors' ss.
+
+One attempt, on a scratch copy: the SDC's minimum input delay on the data inputs lowered by
+0.4 ns (`set_input_delay -min [expr {$input_hold - 0.4}]`), the flow rerun. The netlist grew
+from 352 to 433 cells (505 nets, 1.63 pF). energy at tt read 11.73 pJ (the sequencer 3.58), but
+search_cells at ss still gave 4 wrong bits, now hits of words 0, 1, 2 and 6 that did not come
+while key 6 was right, and the flow's STA put hold at -0.099 ns against the tighter constraint and
+setup at slow at 0.079 ns. A first try with HOLD_SLACK_MARGIN at 0.5 ns put hold cells into eval's
+path, and make stopped on the typed eval path of the miss bench. Neither was taken. The search_hold
+row stands in `signoff/pending`; a fix has to move the operand flops' clock earlier against the
+inputs or time hold on the transistors' ss, not the Liberty's, and keep the energy under 12 pJ.
