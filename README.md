@@ -52,10 +52,17 @@ clk pin, until the top level is drawn. The other macro benches run the RTL in ng
 bench drives eval from the clk pin through clk_buf and the netlist's own cells for eval. The sense-path model is `buscam/model.py`. Its timing and pins are in
 the datasheet (`doc/datasheet.md`).
 
-The drawn block is 28.8 by 24 um (691.2 um², `ml_slice4.area_um2`). Each slice's Cc and Ck are one
-row of identical MIM units over its devices, with the kick unit among them and a dummy unit at each
-end, every unit on its own metal-3 plate so that plates of different nets keep the kit's spacing.
-The sense input is on the top plates, and a metal-4 vss shield runs between slices.
+The drawn block is 28.8 by 24 um (691.2 um², `ml_slice4.area_um2`, the same as before its MIM
+rows were redrawn). Each slice's Cc and Ck are one row of identical cap_mim_m3_2 units (metal 4
+and 5), with the kick unit among them and a dummy unit at each end, over a metal-3 vss plane that
+covers the four slices. So no MIM edge crosses nwell, diff, tap, poly, li1 or metal 1 (the kit's
+capm.10 rule), and the plane keeps the devices' wiring off the plates. Every unit, the dummies
+too, has its own metal-4 bottom plate, 1.2 um from the next; the sense input is on the metal-5 top
+plates, and the match-line plates drop through holes in the plane to a metal-1 bus. The
+sign-off's two DRC decks do not code capm.10, so `layout/capm10.py` checks that rule alone on
+every drawn block in `make test`, before the sign-off: it finds 0 edges in ml_slice4, where the
+earlier drawing, with cap_mim_m3_1 rows over the devices, had 512 (128 in the slice cell, placed
+four times: li 51, poly 43, metal 1 19, diff 15 a slice).
 
 ![ml_slice4](doc/ml_slice4.png)
 

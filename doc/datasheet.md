@@ -184,7 +184,10 @@ threshold row covers that on the transistors.
 
 The four match-line slices of words 0 to 3 are drawn as one block, ml_slice4, 28.8 by 24 um
 (691.2 um²), at the 6 um pitch of the array's word rows. Each slice's Cc and Ck are one row of
-identical MIM units with the kick unit among them and a dummy at each end. The word rows are not
+identical cap_mim_m3_2 units (metal 4 and 5) with the kick unit among them and a dummy at each
+end, over a metal-3 vss plane across the four slices, so that no MIM edge crosses a device layer
+(the kit's capm.10 rule, checked by `layout/capm10.py` since the sign-off's decks leave it out).
+The redrawing kept the block's size. The word rows are not
 drawn yet. Their wire loads are estimated on a cell of 7.5 by 6 um, so a word row would take about
 120 by 6 um (720 um²) and the eight words about 5,760 um², beside two slice blocks of 691.2 um²
 each. The slices of words 4 to 7 and the periphery are not drawn either. The sequencer has been
