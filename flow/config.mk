@@ -39,12 +39,15 @@ export TNS_END_PERCENT = 100
 export CTS_ARGS = -sink_clustering_enable -sink_clustering_size 40 -sink_clustering_max_diameter 150 \
 	-repair_clock_nets -no_insertion_delay -dont_use_dummy_load -buf_list {sky130_fd_sc_hd__clkbuf_4}
 
-# Hold repair on the inputs takes dlygate4sd3, the kit's delay cell with the least
-# energy for its delay at tt; the clkdlybuf and dlymetal cells take 1.6 to 5.5 times more
-export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s15_2 \
+# Hold repair on the inputs takes clkdlybuf4s50_1. The kit's ss_n40C_1v60 Liberty gives
+# dlygate4sd3_1 3.2 times its delay on the kit's transistors at ss (1.04 ns against 0.32 ns), the
+# clock tree's clkbuf_4 and dlclkp_1 1.5 to 1.7 times, so a hold met on that Liberty was short by
+# 0.4 ns on the transistors; clkdlybuf4s50_1 is 1.3 to 1.4 times (0.90 ns against 0.68 ns), so
+# its delay holds up against the tree's. The dlygate4sd cells and the other delay cells are left out.
+export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate4sd1_1 sky130_fd_sc_hd__dlygate4sd2_1 sky130_fd_sc_hd__dlygate4sd3_1 \
+	sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s15_2 \
 	sky130_fd_sc_hd__clkdlybuf4s18_1 sky130_fd_sc_hd__clkdlybuf4s18_2 \
-	sky130_fd_sc_hd__clkdlybuf4s25_1 sky130_fd_sc_hd__clkdlybuf4s25_2 \
-	sky130_fd_sc_hd__clkdlybuf4s50_1 sky130_fd_sc_hd__clkdlybuf4s50_2 \
+	sky130_fd_sc_hd__clkdlybuf4s25_1 sky130_fd_sc_hd__clkdlybuf4s25_2 sky130_fd_sc_hd__clkdlybuf4s50_2 \
 	sky130_fd_sc_hd__dlymetal6s2s_1 sky130_fd_sc_hd__dlymetal6s4s_1 sky130_fd_sc_hd__dlymetal6s6s_1
 
 # Timing repair after the tree with the SDC read again, as in the sign-off's closing notes

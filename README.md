@@ -102,9 +102,13 @@ route were added to the benches after that run, and only single runs at tt have 
 (design notes, "The sequencer's wires in the macro benches"): search energy 11.47 pJ, of it the
 sequencer 3.31 and the core 8.16; wake 37.37 ns; miss 1.56 ns; sleep 2.52 uA; 0 wrong bits in
 search and search150, and 0 wrong searches in step. search_cells, the search_hold row's bench, gave
-0 wrong bits at tt and ff but 12 of 64 at ss, where the sequencer's operand flops now take the next
-cycle's inputs; the row stands in `signoff/pending` (design notes, "Input hold at ss with the
-sequencer's wires"). The other corners have not been rerun on them.
+0 wrong bits at tt and ff but 12 of 64 at ss, where the sequencer's operand flops took the next
+cycle's inputs. The flow's hold cells are now clkdlybuf4s50 in place of dlygate4sd3, whose delay
+the slow Liberty overstates 3.2 times (design notes, "Input hold at ss with the sequencer's
+wires"). On that 409-cell netlist single runs gave 0 wrong bits in search_cells at ss and ff, a
+search energy of 11.91 pJ at tt (the sequencer 3.75, the core 8.16), and in the flow bench slack of
+0.361 ns (setup, slow) and 0.223 ns (hold, fast) with 0 routing violations; sleep at ff 8.67 uA
+and wake at ss 38.89 ns. The other corners and benches have not been rerun on them.
 
 The drawn block's own rows, from `signoff/ml_slice4.toml` at tt, ss and ff:
 

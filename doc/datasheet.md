@@ -75,8 +75,8 @@ phase through the sequencer's eval flops, its buf_8 driver and 280 um of route t
 
 | parameter | value | source |
 |---|---|---|
-| input setup before clk rising | 2.58 ns | flow bench, OpenSTA at the slow corner with 5 % derate, constrained at 150 MHz |
-| input hold after clk rising | 0.2 ns | datasheet figure; the flow repairs hold for an input changing 0.2 ns after the edge, and its STA shows at most 0.048 ns needed (fast) |
+| input setup before clk rising | 2.97 ns | flow bench, OpenSTA at the slow corner with 5 % derate, constrained at 150 MHz |
+| input hold after clk rising | 0.2 ns | datasheet figure; the flow repairs hold for an input changing 0.2 ns after the edge with hold cells whose slow Liberty does not overstate them against the clock tree; search_cells, single runs at ss and ff (the flow's netlist on the kit's SPICE with its SPEF wire, schematic blocks, extracted slices), gives 0 wrong bits with inputs changing 0.2 ns after the edge |
 | clk falling to eval at phase_gen | 1.75 ns (ss), 1.06 ns (tt), 0.83 ns (ff) | miss bench, the netlist's cells on the kit's SPICE, schematic |
 | clk falling to a latched single-bit miss | 4.18 ns (ss), 2.60 ns (tt), 1.99 ns (ff), 3.58 ns (sf), 3.21 ns (fs) | miss bench, extracted slice |
 | match valid after the rising edge that samples the search, 100 MHz | 9.18 ns, 0.82 ns before edge n + 1 (ss) | half period plus the row above |

@@ -373,7 +373,7 @@ cores.
 | HOLD_SLACK_MARGIN | 0.1 ns | covers hold at slow, which the flow times with the fast corner's latency |
 | port buffers | none (DONT_BUFFER_PORTS) | every input drives one or two gates and every output a few fF; port buffers only added energy to each toggling key bit |
 | CTS | clkbuf_4 only, no dummy loads, no delay buffers between the gated trees | see the failures below |
-| hold cells | dlygate4sd3 only (clkdlybuf4s and dlymetal6s set dont_use) | the kit's delay cell with the least energy for its delay, about 110 fJ per ns at tt against 180 to 590 |
+| hold cells | clkdlybuf4s50_1 only (the dlygate4sd cells, the other clkdlybuf4s and the dlymetal6s cells set dont_use) | the slow Liberty overstates it 1.3 to 1.4 times, less than the tree's cells, so a hold met there holds on the transistors at ss; dlygate4sd3, taken first for the least energy for its delay (about 110 fJ per ns at tt against 180 to 590), is overstated 3.2 times ("Input hold at ss with the sequencer's wires") |
 | floorplan | 140 um die, core inset 10 um | see the failures below |
 | after the tree | SDC read again, repair_timing (hold buffers up to 100 % of the cells), detailed placement | the sign-off's closing notes |
 
@@ -1086,3 +1086,64 @@ setup at slow at 0.079 ns. A first try with HOLD_SLACK_MARGIN at 0.5 ns put hold
 path, and make stopped on the typed eval path of the miss bench. Neither was taken. The search_hold
 row stands in `signoff/pending`; a fix has to move the operand flops' clock earlier against the
 inputs or time hold on the transistors' ss, not the Liberty's, and keep the energy under 12 pJ.
+
+Attempt 1, taken: hold cells that the slow Liberty does not overstate. The kit's delay cells and
+the tree's cells were timed one by one, each driving a copy of itself and 3 fF from a copy of
+itself after a 0.1 ns input edge, on the kit's SPICE (the kit's cell netlists with no wire, ss at
+1.62 V and -40 C, ff at 1.98 V and 100 C) and in OpenSTA on the flow's Liberty (ss_n40C_1v60,
+ff_100C_1v95, `report_dcalc` on the same chain), rise and fall; one-off decks outside the project:
+
+| cell | Liberty ss (ns) | SPICE ss (ns) | ratio ss | ratio ff |
+|---|---|---|---|---|
+| dlygate4sd3_1 | 1.040, 1.122 | 0.321, 0.353 | 3.2 | 1.3 |
+| dlygate4sd1_1 | 0.404, 0.498 | 0.221, 0.255 | 1.8 to 2.0 | 1.35 |
+| clkdlybuf4s50_1 | 0.899, 0.771 | 0.680, 0.542 | 1.3 to 1.4 | 1.2 |
+| clkbuf_4 | 0.206, 0.265 | 0.128, 0.174 | 1.5 to 1.6 | 1.0 to 1.25 |
+| dlclkp_1 | 0.303, 0.275 | 0.187, 0.159 | 1.6 to 1.7 | 1.2 to 1.3 |
+| and2_4 | 0.242, 0.285 | 0.154, 0.191 | 1.5 to 1.6 | 0.9 to 1.0 |
+
+The slow Liberty puts dlygate4sd3 at 3.2 times its delay on the transistors and the clock tree's
+cells at 1.5 to 1.7 times, so a hold met there by dlygate4sd3 cells against the tree is short on
+the transistors: that is the 0.17 to 0.31 ns above, not the Liberty being slow as a whole. The
+flow now takes clkdlybuf4s50_1 for hold (dlygate4sd1, sd2 and sd3 and the other delay cells
+dont_use), whose Liberty overstates it less than the tree's cells. The netlist grew from 352 to
+409 cells: 217 clkdlybuf4s50_1 in place of 152 dlygate4sd3_1, 481 nets, 1.5475 pF of wire.
+
+A scratch deck, the search_cells run deck with the analog core replaced by clk_buf alone, saved the
+32 search operand flops' D and clock pins (not part of the project; about 4 minutes a run). The
+smallest time from a leaf clock's rising edge to the next change of that flop's D over the seven
+searches (a D that changes before its clock is a hold failure):
+
+| netlist | ss | ff |
+|---|---|---|
+| 352 cells, dlygate4sd3 (before) | -0.401 ns (leaf 1.43 to 1.46 ns after the clk pin, D from 1.06 ns) | not run |
+| 409 cells, clkdlybuf4s50 | +0.618 ns (leaf 1.43 to 1.47 ns, D from 2.09 ns) | +0.434 ns (leaf 0.73 to 0.75 ns, D from 1.19 ns) |
+
+Figures of the 409-cell netlist, single runs, schematic blocks with the extracted ml_slice4, the
+sequencer on the kit's cells with its SPEF wire, the SDC's pin loads and the clk route:
+
+- search_cells, `signoff sim signoff/buscam.toml search_cells --corner ss --out build/sc_ss`: 0 wrong
+  bits of 64 at ss (row search_hold met); `--corner ff`: 0 at ff. tt was not rerun.
+- energy, `signoff sim signoff/buscam.toml energy --corner tt`: search_pj 11.91 (limit 12, was 11.47),
+  seq_pj 3.75 (was 3.31), core_pj 8.16; bit_errors 0, forced_errors 0. 0.09 pJ is left under
+  row 5's limit: the next change that adds energy to a search has to take some out.
+- flow, `signoff sim signoff/buscam.toml flow`: slow setup 0.361 ns, hold 0.363 ns; fast setup
+  1.352 ns, hold 0.223 ns; 0 DRC and 0 antenna violations. The data inputs' setup at the clk pin
+  at slow is now 2.97 ns (2.58 before) against the half cycle of 3.33 ns at 150 MHz, and their
+  hold at the pin -0.163 ns at slow and -0.055 ns at fast.
+- `make flow seq-cells` passes its eval-path and pin-load checks (eval's path is unchanged, so the
+  miss bench's typed path stands); `make seq`: failures 0, unknown_outputs 0.
+
+With these figures every condition that row search_hold was held open for is met, and the row has
+left `signoff/pending`. The other macro benches were not rerun on the 409-cell netlist except
+as listed below.
+
+- miss, `signoff sim signoff/buscam.toml miss --corner ss --out build/miss_ss`: delay_ns 2.466 (limit
+  3), held_errors 0, clk pin to eval 1.894 ns, to the latched miss 4.359 ns, eval slew 168 ps;
+  forced_errors 0. The miss deck types eval's path with its own loads and does not read the new
+  netlist, so these are the committed benches' figures at ss with the clk route and the pin loads
+  (the datasheet's 4.18 ns predates them).
+- sleep, `--corner ff`: idd_ua 8.67 with the clock running (6.27 stopped), of it the sequencer 0.19
+  (0.17 before the wires); nonzero_matches 0, forced_errors 0.
+- wake, `--corner ss`: wake_ns 38.89 (limit 50), vddp as sleep falls 0.071 mV, inrush 3.44 mA,
+  wake_errors 0, bit_errors 0, forced_errors 0.
