@@ -27,7 +27,7 @@ sign-off run named in the README's results table.
      - serious
      - Non-inverting plate driver in ml_slice_core; the plate is low in P and rises with kick.
      - search_tt (any wrong match bit fails) and the threshold row, whose droop must be
-       positive. Met: search_tt 0 wrong bits; threshold 239.4 to 278.4 mV at ss, positive.
+       positive. Met: search_tt 0 wrong bits; threshold 244.7 to 286.1 mV at ss, positive.
    * - R2
      - Kick lands on a floating match line, lifts it and moves the threshold to about 440 mV.
      - serious
@@ -47,7 +47,7 @@ sign-off run named in the README's results table.
      - Sense inverter too weak at ss and -40 C; auto-zero leaves about 29 mV after P.
      - serious
      - Low-threshold sense devices, trip current at least 2 uA at ss and at most 30 uA at tt.
-     - sa_startup at every corner; startup prints trip_ua at every corner. Met: residual at most 0.074 mV (ss); trip current 6.3 uA at ss, 19.6 uA at tt.
+     - sa_startup at every corner; startup prints trip_ua at every corner. Met: residual at most 0.090 mV (ss); trip current 6.3 uA at ss, 19.6 uA at tt.
    * - R5
      - Threshold measured from a fresh operating point ignores the residual a miss leaves.
      - moderate
@@ -59,19 +59,19 @@ sign-off run named in the README's results table.
      - Latch clock gate in clk_buf with enable run OR NOT sleep; run falls once power-down is
        complete.
      - sleep_current at ff, clock running and then stopped, with the flow's netlist of the
-       sequencer on the kit's cells. Met: 8.64 uA at ff with the clock running (6.25 uA stopped); the sequencer draws 0.17 uA of it.
+       sequencer on the kit's cells. Met: 8.67 uA at ff with the clock running (6.27 uA stopped); the sequencer draws 0.19 uA of it.
    * - R7
      - All-miss search near 14 pJ with 60 uA sense inverters and an ungated sequencer.
      - serious
      - Trip-current ceiling, operand registers clocked only for their op, sequencer netlist in
        the energy bench.
      - search_energy at tt with the flow's netlist of the sequencer on the kit's cells. Met:
-       10.21 pJ, of which the sequencer 2.44 pJ (case 27).
+       11.91 pJ with the sequencer's wires, of which the sequencer 3.75 pJ (case 27, H1).
    * - R8
      - ready a cycle after awake puts the first result at about 48 ns of 50 ns.
      - serious
      - ready rises with wake2, first search sampled at edge 3, AZ closed from vddp up.
-     - wake_time at every corner; sequencer testbench checks the edges. Met: 38.5 ns at ss, the worst corner; sequencer bench 0 failures.
+     - wake_time at every corner; sequencer testbench checks the edges. Met: 38.9 ns at ss, the worst corner; sequencer bench 0 failures.
    * - R9
      - Header leakage at ff and a trickle device that is too weak at ss or gives 20 mA at ff.
      - moderate
@@ -104,7 +104,7 @@ sign-off run named in the README's results table.
      - An asynchronous release needs a synchronizer and puts the first result at about 47 ns.
      - moderate
      - sleep is synchronous, stated in the datasheet; trickle sized for 6.7 ns at 150 MHz.
-     - wake_time at every corner; search150 also wakes the macro. Met: wake within 38.5 ns at every corner; search150 0 wrong bits (d_cosim sequencer; see case 31).
+     - wake_time at every corner; search150 also wakes the macro. Met: wake within 38.9 ns at every corner; search150 0 wrong bits (d_cosim sequencer; see case 31).
    * - 15
      - Threshold bisection draws new mismatch at every probe, so the spread is understated.
      - serious
@@ -129,7 +129,7 @@ sign-off run named in the README's results table.
      - serious
      - The drawn ml_slice4 replaces words 0 to 3 in every macro bench, and the tested word sits
        on its slice 1 in the miss, step and threshold benches.
-     - miss_delay on the extraction at every corner. Met: 2.43 ns at ss, eval from the clk pin.
+     - miss_delay on the extraction at every corner. Met: 2.47 ns at ss, eval from the clk pin.
    * - 19
      - Inputs bypass the clock buffer, so the macro needs a hold time that nothing covers.
      - moderate
@@ -176,7 +176,7 @@ sign-off run named in the README's results table.
      - moderate
      - Wider latch input and isolation NAND, wider search-line drivers, a fast first chain stage,
        wider precharge.
-     - miss_delay on the extracted slice at every corner. Met: 2.43 ns at ss, eval from the clk pin.
+     - miss_delay on the extracted slice at every corner. Met: 2.47 ns at ss, eval from the clk pin.
    * - F2
      - No supply step ends as AZ opens or just before the latch closes.
      - serious
@@ -198,31 +198,32 @@ sign-off run named in the README's results table.
      - moderate
      - clk_buf's delay as the clock's source latency, inputs timed from the clk pin and held
        0.2 ns, hold repaired on the inputs by the flow (case 28).
-     - flow_hold and search_hold. Met: hold slack 0.152 ns, input hold at the pin at most
-       0.048 ns against the datasheet's 0.2 ns; search_hold 0 wrong bits at ss and ff.
+     - flow_hold and search_hold. Met: hold slack 0.223 ns, the flow's input hold at the pin at
+       most -0.055 ns against the datasheet's 0.2 ns; search_hold 0 wrong bits at ss and ff,
+       with the sequencer's wires and hold cells that the slow Liberty does not overstate (H1).
    * - 21
      - Sense input capacitance 53 fF at ss on the schematic against the 50 fF budget.
      - minor
      - None: the extraction adds about 11 fF at tt, so the budget stays missed, but it only sets
        settling and the kick. The start-up residual and the AZ margin on the extraction and the
        steps show that neither binds.
-     - sa_startup, az_stability, supply_step. Met: residual 0.074 mV and margin 80 deg at ss.
+     - sa_startup, az_stability, supply_step. Met: residual 0.090 mV and margin 81 deg at ss.
    * - 22
      - Gap from sl_en to lat at ff 38 to 40 ps on the schematic against the 40 ps budget.
      - minor
      - None needed on the extraction; the latch only has to open after the search lines rise.
-     - the miss bench's gap_min_ps at ff. 41.6 ps on the extraction.
+     - the miss bench's gap_min_ps at ff. 38.0 ps on the extraction.
    * - 23
      - The kick lifts the ML by 69 mV at ss on the extraction, because precharge at ss and
        -40 C cannot pull it back before it turns off; threshold 290 mV without mismatch.
      - moderate
      - Precharge 4.5 um with a 2.25 um dummy; the plate driver was tried and left as it was.
-     - threshold row at ss. Met: 239.4 to 278.4 mV, mean and 3 sigma of 30 samples.
+     - threshold row at ss. Met: 244.7 to 286.1 mV, mean and 3 sigma of 30 samples.
    * - 24
      - Threshold margins on the extraction against the 180 to 320 mV design target.
      - moderate
      - As case 23.
-     - threshold row at tt and ss. Met: tt 239.0 to 253.0 mV, ss 239.4 to 278.4 mV.
+     - threshold row at tt and ss. Met: tt 242.5 to 259.5 mV, ss 244.7 to 286.1 mV.
    * - 25
      - In power-down the operands that the last search left high on key_q and kcare_q drive the
        collapsed vddp through the search-line drivers' input transmission gates: 111 uA at ff.
@@ -267,7 +268,7 @@ sign-off run named in the README's results table.
        order of the edges (H7), and fault_circuit_model releases phase_gen's AZ gate from d5 in
        place of d1, so AZ opens after the kick (design notes, "Circuit fault for the model row").
      - fault_circuit_model, aimed at model_agreement: single model-bench runs with the patch read
-       106 to 278 % at the five corners; the faults check itself has not been run on it.
+       105.6 to 278.4 % at the five corners in the faults check, caught.
        fault_layout_kick_unit is caught by model_threshold at every corner (62 to 92 mV).
    * - G2
      - The model's measurement functions have no tests: cc as the sum of two steps, the plate
@@ -297,10 +298,11 @@ sign-off run named in the README's results table.
    * - G5
      - The threshold bisection's last step is 6.1 mV of droop, so 30 samples fall on three values.
      - moderate
-     - Eight halvings of 0.6 to 1.53 V of bench step, 139 to 376 mV of droop; the figure is the
-       last bracket's middle, and the post script fails a bracket over 1 mV.
-     - threshold row at tt and ss, brackets under 1 mV. Met: tt 239.0 to 253.0 mV, ss 239.4 to
-       278.4 mV, 30 samples each, no longer on a grid.
+     - A search of 0.6 to 1.53 V of bench step, 139 to 376 mV of droop, to a bracket under
+       1 mV; the figure is the last bracket's middle, and the post script fails a bracket over
+       1 mV. The first probe's sense level now places a 26 mV window that five halvings close.
+     - threshold row at tt and ss, brackets 0.80 to 0.82 mV, 6 probes a sample. Met: tt 242.5 to
+       259.5 mV, ss 244.7 to 286.1 mV, 30 samples each, no longer on a grid.
    * - G6
      - eval reaches phase_gen 2.78 ns after the clk pin's falling edge at ss with a 0.72 ns edge in
        the flow's netlist, while the miss bench drives it with 150 ps edges.
@@ -308,7 +310,8 @@ sign-off run named in the README's results table.
      - eval and wen carry their load in the SDC (58 and 62 fF), and a post-tree hook sizes their
        buffers (buf_8). The miss bench drives eval from the clk pin through clk_buf and the
        netlist's cells, and prints the clk pin to latched miss time.
-     - miss bench at every corner: delay_ns (row 2) and clk_to_miss_ns, 4.18 ns at ss. Met.
+     - miss bench at every corner: delay_ns (row 2) and clk_to_miss_ns, 4.36 ns at ss with the
+       clk route. Met.
    * - G7
      - 290 CPU-minutes and 5.5 GB for each standard-cell macro run: about 2.5 hours on a 2-core
        machine against CI's 2, and four runs killed for memory with other work beside them.
@@ -345,11 +348,12 @@ sign-off run named in the README's results table.
      - One capacitor a net, its SPEF total, in the sequencer's netlist; the SDC's loads on the
        sequencer's pins and eval's route between clk_buf and its clk pin in every macro bench
        and in the miss bench; make stops when the typed loads differ from the SDC.
-     - search_energy (row 5). Not yet in a sign-off run: one run at tt gave 11.47 pJ against
-       12 (design notes, "The sequencer's wires in the macro benches"); tests/test_seq_cells.py
-       and tests/test_macro_benches.py hold the generators to it. With the wires, search_hold
-       fails at ss (12 wrong bits; met at tt and ff) and stands in signoff/pending (design notes,
-       "Input hold at ss with the sequencer's wires"). Open.
+     - search_energy (row 5). Met: 11.91 pJ against 12, of it the sequencer 3.75 and the
+       core 8.16 (design notes, "The sequencer's wires in the macro benches");
+       tests/test_seq_cells.py and tests/test_macro_benches.py hold the generators to it. With
+       the wires search_hold first failed at ss (12 wrong bits) and wake_time at ss (the first
+       search wrong); the flow's hold cells are now clkdlybuf4s50, and both are met (design
+       notes, "Input hold at ss with the sequencer's wires").
    * - H2
      - The forced-contents check reads one node a word 0.05 ns into a uic run, a node that five
        words force to 0 V, the level a lost .ic also leaves; vddp before the wake is judged by
@@ -358,8 +362,8 @@ sign-off run named in the README's results table.
      - A node forced high and one forced low in every forced word, read at the start of the
        measured window, and no main figure unless all hold; wake_ns only with vddp under 10 mV
        as sleep falls.
-     - energy, sleep, wake, miss and step print forced_errors and withhold their figure.
-       Not yet in a sign-off run: forced_errors 0 in every one of them at tt; a scratch copy
+     - energy, sleep, wake, miss, step and threshold print forced_errors and withhold their
+       figure; tests/test_macro_benches.py. Met: forced_errors 0 in every run; a scratch copy
        with one forced node's .ic left out printed no search_pj (design notes, "Forced starts
        that can fail").
    * - H3

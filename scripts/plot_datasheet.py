@@ -3,7 +3,7 @@
 
 Usage: python3 scripts/plot_datasheet.py [RUN_FOLDER]   (default build/signoff/buscam)
 Writes doc/miss_tt.png (edge train and a single-bit miss at tt), doc/threshold_tt.png (the
-bisection probes of the first threshold sample at tt), doc/threshold_ss.png (the 30 threshold
+search probes of the first threshold sample at tt), doc/threshold_ss.png (the 30 threshold
 samples at ss), doc/step_ss.png (supply steps at ss) and doc/wake_ss.png (wake-up at ss).
 Needs matplotlib, which the sign-off does not.
 """

@@ -69,60 +69,61 @@ four times: li 51, poly 43, metal 1 19, diff 15 a slice).
 ## Results
 
 Figures from `signoff run signoff/ml_slice4.toml` and `signoff run signoff/buscam.toml` as
-`.ci/run` runs them on a clean clone (commit 47eb12c, all five corners). Both end SIGNOFF PASS: DRC 0
-in the KLayout and Magic decks, LVS matched, every row met and every planted fault caught.
-`signoff/pending` holds two items of the project's own, printed by every run: the second circuit
-fault, which is not built, and writes at 150 MHz on the sequencer's cells, which failed in a run
-outside CI. Words 0 to 3, and the slice under test in every line bench, are the extracted
-ml_slice4; the rest of the analog macro (the word rows, the slices of words 4 to 7, the drivers,
-phase_gen, the header and clk_buf) is schematic with estimated wire loads. The energy, sleep,
-wake and search_hold rows run the sequencer as the flow's netlist on the kit's cells, the miss
-bench runs the netlist's own cells from the clk pin to eval, and the other macro benches run the
-sequencer's RTL through d_cosim. "Worst" is the worst corner's figure, and the margin is its
+`.ci/run` runs them on a clean clone with an empty HOME (commit 6a8bfe3, 2026-12-26, 8 cores, all
+five corners). Both end SIGNOFF PASS: DRC 0 in the KLayout and Magic decks, LVS matched, every row
+met and every planted fault caught. `signoff/pending` holds two items of the project's own,
+printed by every run: writes at 150 MHz on the sequencer's cells, which failed in a run outside
+CI, and capm.10, which the sign-off's DRC decks do not code (`layout/capm10.py` stands in and finds
+0 edges). Words 0 to 3, and the slice under test in every line bench, are the extracted ml_slice4
+(cap_mim_m3_2 over a metal-3 vss plane); the rest of the analog macro (the word rows, the slices of
+words 4 to 7, the drivers, phase_gen, the header and clk_buf) is schematic with estimated wire
+loads. The energy, sleep, wake and search_hold rows run the sequencer as the flow's 409-cell
+netlist on the kit's cells, each net loaded by its total from the flow's SPEF (1.55 pF); the miss
+bench runs the netlist's own cells from the clk pin to eval; the other macro benches run the
+sequencer's RTL through d_cosim. Every macro bench and the miss bench load the sequencer's pins
+with its SDC's route loads and put eval's route between clk_buf and its clk pin; the top level's
+real routes are not drawn yet. "Worst" is the worst corner's figure, and the margin is its
 distance to the limit in percent of the limit (for a count with a limit of 0 there is no
 percentage). The threshold row is judged on mean ± 3 sigma of 30 fixed-seed mismatch samples, each
-read as the middle of a bisection bracket under 1 mV.
+read as the middle of a bracket under 1 mV (0.80 to 0.82 mV in this run). The column "before"
+gives the clean-clone run at 47eb12c, on the earlier ml_slice4 with cap_mim_m3_1 rows over the
+devices and without the sequencer's wires.
 
-| row | limit | figure (worst) | margin | corners | source | bench |
-|---|---|---|---|---|---|---|
-| search_tt | 0 wrong bits | 0 | | tt | extracted slices | search |
-| search | 0 wrong bits, extracted slices | 0 at every corner | | all five | extracted slices | search |
-| miss_delay | ≤ 3 ns, extracted | 2.43 ns (ss); tt 1.54, ff 1.16, sf 2.04, fs 1.97 | 19 % | all five | extracted slice | miss |
-| supply_step | 0 wrong searches | 0 | | all five | extracted slice | step |
-| threshold | 150 to 350 mV | tt 239.0 to 253.0 mV, ss 239.4 to 278.4 mV | 20 % (ss, to 350) | tt ss, 30 samples | extracted slice | threshold |
-| search_energy | ≤ 12 pJ | 10.21 pJ, of it the sequencer 2.44 and the core 7.77 | 15 % | tt | flow's netlist, extracted slices | energy |
-| sleep_current | ≤ 25 uA | 8.64 uA with the clock running (6.25 stopped), of it the sequencer 0.17 | 65 % | ff | flow's netlist, extracted slices | sleep |
-| wake_time | ≤ 50 ns | 38.5 ns (ss); tt 37.1, ff 36.4, sf 38.1, fs 37.7 | 23 % | all five | flow's netlist, extracted slices | wake |
-| az_stability | ≥ 45 deg | 80.4 deg (ss) | 79 % | all five | extracted slice | azloop |
-| sa_startup | ≤ 5 mV | 0.074 mV (ss) | 99 % | all five | extracted slice | startup |
-| model_agreement | ≤ 15 % | 2.26 % (sf); tt 0.69, ss 2.07, ff 1.35, fs 0.79 | 85 % | all five | model against the extracted slice | model |
-| seq_bench | 0 failures | 0 of 16,523 checks | | logic | Icarus | seq |
-| seq_reset | 0 unknown outputs | 0 | | logic | Icarus | seq |
-| flow_setup | ≥ 0 ns | 0.566 ns (slow); fast 1.342 | | slow and fast Liberty | flow's database, OpenSTA | flow |
-| flow_hold | ≥ 0 ns | 0.152 ns (fast); slow 0.163 | | slow and fast Liberty | flow's database, OpenSTA | flow |
-| flow_route | 0 violations | 0 | | | flow's routed database | flow |
-| search_150mhz (stretch) | 0 wrong bits | 0 | | all five | extracted slices, d_cosim sequencer | search150 |
-| step_150mv (stretch) | 0 wrong searches | 0 | | all five | extracted slice | step |
+| row | limit | figure (worst) | margin | corners | source | bench | before |
+|---|---|---|---|---|---|---|---|
+| search_tt | 0 wrong bits | 0 | | tt | extracted slices | search | 0 |
+| search | 0 wrong bits, extracted slices | 0 at every corner | | all five | extracted slices | search | 0 |
+| miss_delay | ≤ 3 ns, extracted | 2.47 ns (ss); tt 1.56, ff 1.18, sf 2.06, fs 2.01 | 18 % | all five | extracted slice | miss | 2.43 ns (ss) |
+| supply_step | 0 wrong searches | 0 | | all five | extracted slice | step | 0 |
+| threshold | 150 to 350 mV | tt 242.5 to 259.5 mV, ss 244.7 to 286.1 mV | 18 % (ss, to 350) | tt ss, 30 samples | extracted slice | threshold | tt 239.0 to 253.0, ss 239.4 to 278.4 |
+| search_energy | ≤ 12 pJ | 11.91 pJ, of it the sequencer 3.75 and the core 8.16 | 0.8 % | tt | flow's netlist with its wire, extracted slices | energy | 10.21 (2.44 and 7.77) |
+| sleep_current | ≤ 25 uA | 8.67 uA with the clock running (6.27 stopped), of it the sequencer 0.19 | 65 % | ff | flow's netlist, extracted slices | sleep | 8.64 |
+| wake_time | ≤ 50 ns | 38.9 ns (ss); tt 37.3, ff 36.7, sf 38.5, fs 38.1 | 22 % | all five | flow's netlist, extracted slices | wake | 38.5 (ss) |
+| az_stability | ≥ 45 deg | 80.6 deg (ss) | 79 % | all five | extracted slice | azloop | 80.4 |
+| sa_startup | ≤ 5 mV | 0.090 mV (ss) | 98 % | all five | extracted slice | startup | 0.074 |
+| model_agreement | ≤ 15 % | 1.40 % (sf); tt 0.70, ss 1.35, ff 0.61, fs 0.06 | 91 % | all five | model against the extracted slice | model | 2.26 (sf) |
+| seq_bench | 0 failures | 0 | | logic | Icarus | seq | 0 |
+| seq_reset | 0 unknown outputs | 0 | | logic | Icarus | seq | 0 |
+| flow_setup | ≥ 0 ns | 0.361 ns (slow and fast, the worse) | | slow and fast Liberty | flow's database, OpenSTA | flow | 0.566 |
+| flow_hold | ≥ 0 ns | 0.223 ns (slow and fast, the worse) | | slow and fast Liberty | flow's database, OpenSTA | flow | 0.152 |
+| flow_route | 0 violations | 0 | | | flow's routed database | flow | 0 |
+| search_150mhz (stretch) | 0 wrong bits | 0 | | all five | extracted slices, d_cosim sequencer | search150 | 0 |
+| step_150mv (stretch) | 0 wrong searches | 0 | | all five | extracted slice | step | 0 |
 
-The sequencer's SPEF wire (424 nets, 1.32 pF), the SDC's route loads on its pins and the clk
-route were added to the benches after that run, and only single runs at tt have been made since
-(design notes, "The sequencer's wires in the macro benches"): search energy 11.47 pJ, of it the
-sequencer 3.31 and the core 8.16; wake 37.37 ns; miss 1.56 ns; sleep 2.52 uA; 0 wrong bits in
-search and search150, and 0 wrong searches in step. search_cells, the search_hold row's bench, gave
-0 wrong bits at tt and ff but 12 of 64 at ss, where the sequencer's operand flops took the next
-cycle's inputs. The flow's hold cells are now clkdlybuf4s50 in place of dlygate4sd3, whose delay
-the slow Liberty overstates 3.2 times (design notes, "Input hold at ss with the sequencer's
-wires"). On that 409-cell netlist single runs gave 0 wrong bits in search_cells at ss and ff, a
-search energy of 11.91 pJ at tt (the sequencer 3.75, the core 8.16), and in the flow bench slack of
-0.361 ns (setup, slow) and 0.223 ns (hold, fast) with 0 routing violations; sleep at ff 8.67 uA
-and wake at ss 38.89 ns. The other corners and benches have not been rerun on them.
+The search energy rose by 1.70 pJ with the sequencer's wires: 0.87 pJ from its SPEF wire and the
+SDC's pin loads (the single tt run of the design notes, "The sequencer's wires in the macro
+benches"), 0.39 pJ in the core, where clk_buf now drives the clk route's 56 fF every cycle, and
+0.44 pJ from the hold cells, clkdlybuf4s50 in place of dlygate4sd3 (design notes, "Input hold at
+ss with the sequencer's wires"). It is met with 0.09 pJ to spare. The operands registered at the
+columns and a sequencer of control only, the next part of the plan, take the operand flops, their
+clock gate and tree and the hold cells out of the sequencer.
 
-The drawn block's own rows, from `signoff/ml_slice4.toml` at tt, ss and ff:
+The drawn block's own rows, from `signoff/ml_slice4.toml` at tt, ss and ff in the same run:
 
 | row | limit | figure (worst) | margin | bench |
 |---|---|---|---|---|
-| slice_az_margin | ≥ 45 deg | 80.4 deg (ss) | 79 % | azloop on slice 0, the other three slices in auto-zero |
-| slice_startup | ≤ 5 mV | 0.074 mV (ss) | 99 % | startup on slice 0, all four sense inputs from the same rail |
+| slice_az_margin | ≥ 45 deg | 80.6 deg (ss) | 79 % | azloop on slice 0, the other three slices in auto-zero |
+| slice_startup | ≤ 5 mV | 0.090 mV (ss) | 98 % | startup on slice 0, all four sense inputs from the same rail |
 | slice_area (recorded) | none | 691.2 um² | | ml_slice4.area_um2 |
 
 The project's own rows, from the reviews of the plan and the model:
@@ -132,34 +133,33 @@ The project's own rows, from the reviews of the plan and the model:
 | sleep_pulse | 0 errors | 0 | all five | gate: clk_buf and the sequencer through a one-cycle low on sleep and a clean wake |
 | held_match | 0 lost matches | 0 | all five | miss: a latched match holds while the next key arrives |
 | threshold_probe_mismatch | ≤ 0.1 mV | 0 in every sample | tt ss, 30 samples | threshold: the mismatch of a sample is the same at every probe |
-| model_threshold | 150 to 350 mV | 223 mV (fs) to 259 mV (ss) | all five | model: the model's own threshold |
+| model_threshold | 150 to 350 mV | 229.1 mV (fs) to 266.7 mV (ss); before 223 to 259 | all five | model: the model's own threshold |
 | search_hold | 0 wrong bits | 0 | ss ff | search_cells: the search on the flow's netlist, inputs changing 0.2 ns after each clk pin edge |
 
-The planted faults: fault_layout (a missing via between the sense inputs and the MIM top plates,
-applied to the layout script) is caught by ml_slice4's LVS, fault_circuit (clk_buf's enable
-without its run inversion) by sleep_pulse, fault_layout_kick_unit (the kick unit drawn at half its
-side, applied to the layout script) by model_threshold at every corner, where it reads 60 to
-88 mV, and fault_logic (wl_req taken from the word register without write_go) by seq_bench. The
-second circuit fault, fault_circuit_model (phase_gen's AZ gate released from the precharge tap d5
-in place of d1, so that AZ opens after the kick), is aimed at model_agreement. It is newer than the
-sign-off run above; single model-bench runs with the patch applied read a threshold_error_pct of
-106 to 278 % at the five corners (design notes, "Circuit fault for the model row").
+The planted faults, each caught in this run: fault_layout (a missing via between the sense
+inputs' metal-3 island and the metal-4 island under the top plates, applied to the layout script)
+by ml_slice4's LVS; fault_circuit (clk_buf's enable without its run inversion) by sleep_pulse, 8
+errors at every corner; fault_layout_kick_unit (the kick unit drawn at half its side, applied to
+the layout script) by model_threshold at every corner, where it reads 62.1 to 91.8 mV;
+fault_circuit_model (phase_gen's AZ gate released from the precharge tap d5 in place of d1, so
+that AZ opens after the kick) by model_agreement at every corner, 105.6 to 278.4 %, with the model
+still printing both figures (design notes, "Circuit fault for the model row"); and fault_logic
+(wl_req taken from the word register without write_go) by seq_bench, 1,208 failed checks.
 
-Other figures printed by the same run: the clk pin's falling edge to the latched miss 4.18 ns at ss (tt 2.60, ff 1.99, sf 3.58, fs 3.21)
-(miss, eval driven through clk_buf and the netlist's cells), sense trip current 19.6 uA at tt and
-6.3 uA at ss (startup), peak inrush 3.40 mA at ss and 8.42 mA at ff (wake), clk pin to sequencer clock 251 ps at tt, 371 ps
-at ss and 191 ps at ff (gate), smallest gap of the edge train 65.2 ps at tt and 41.6 ps at ff
-(miss), and at the clk pin an input setup of 2.58 ns and a hold of at most 0.048 ns against the
-datasheet's 0.2 ns (flow). The sequencer's share of an all-miss search is 2.44 pJ, above the 0.8 pJ
-it was aimed at: its 32 key and kcare flops, clocked on every search, take 1.48 pJ by the kit's
-Liberty alone, and the buf_8 drivers of eval and wen and their 58 and 62 fF of load add to it. The
-search error rate of the model (`make error-rate`, outside CI, model only) is 0 in 3.1e9 searches
-at tt and at ss, a bound of 9.7e-10 at 95 % at each; it was run before this change set and not
-since. The crossings of the ranges, ff and ss at 1.62 V and 100 C among them, were run outside CI
-on this design (`make crossings`): every row their benches carry was met, and the results are in
-the design notes. The step bench under mismatch (`make step-mismatch`) was last run before the
-threshold's droop window moved, and its result is in the design notes. A search at 150 MHz on the
-sequencer's cells at ss, outside CI, gave 2 wrong match bits of 64: words 2 and 6 were written
+Other figures printed by the same run: the clk pin's falling edge to the latched miss 4.36 ns at
+ss (tt 2.73, ff 2.09, sf 3.73, fs 3.38; before 4.18 at ss), of it clk pin to eval at phase_gen
+1.89 ns at ss (miss, eval driven through clk_buf, eval's route and the netlist's cells); sense
+trip current 19.6 uA at tt and 6.3 uA at ss (startup); peak inrush 3.44 mA at ss and 8.42 mA at ff,
+vddp at most 0.88 mV as sleep falls (wake); clk pin to the sequencer's clk pin 251 ps at tt,
+371 ps at ss and 191 ps at ff (gate, which has no clk route yet); smallest gap of the edge train
+60.4 ps at tt and 38.0 ps at ff (miss); and at the clk pin an input setup of 2.97 ns at the slow
+corner (flow; 2.58 ns before the hold cells changed). The threshold row took 6 probes in each of
+its 60 samples. The search error rate of the model (`make error-rate`, outside CI, model only) is
+0 in 3.1e9 searches at tt and at ss, a bound of 9.7e-10 at 95 % at each; it was run on the earlier
+slice and not since. The crossings of the ranges (`make crossings`) and the step bench under
+mismatch (`make step-mismatch`) were last run on the earlier slice, without the sequencer's wires;
+their results are in the design notes. A search at 150 MHz on the sequencer's cells at ss, outside
+CI and before the sequencer's wires, gave 2 wrong match bits of 64: words 2 and 6 were written
 wrong, so writes are specified at 100 MHz only (design notes, "Writes at 150 MHz on the
 sequencer's cells").
 

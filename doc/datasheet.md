@@ -8,9 +8,10 @@ rail switched off, and the macro wakes up in under 50 ns.
 
 Each match line is sensed by an auto-zeroed CMOS inverter coupled to the line through a MIM
 capacitor of seven unit cells. A kick capacitor of one unit, switched at the start of evaluate,
-sets the miss threshold at about vddp · Ck / Cc: 222 to 264 mV of match-line droop over the five
+sets the miss threshold at about vddp · Ck / Cc: 229 to 270 mV of match-line droop over the five
 corners without mismatch (the model bench's transistor bisection on the extracted slice), and
-213 mV at the lowest crossing of the ranges (ff, 1.62 V, 100 C).
+213 mV at the lowest crossing of the ranges (ff, 1.62 V, 100 C; a run on the earlier slice, before
+its MIM rows moved over the metal-3 plane).
 
 Every figure below names the run that made it and its source: the extracted layout of the drawn
 slices (words 0 to 3, and the slice under test in every line bench), the schematic with estimated
@@ -69,7 +70,8 @@ cycle.
 ## Timing at the clk pin
 
 Setup and hold are given at the clk pin, so they include clk_buf's delay to the sequencer's clock
-(251 ps at tt, 371 ps at ss, 191 ps at ff, gate bench, schematic) and the sequencer's clock tree.
+(251 ps at tt, 371 ps at ss, 191 ps at ff, gate bench, schematic, without the clk route that the
+macro benches put after it) and the sequencer's clock tree.
 The match outputs are timed from the clk pin's falling edge, which starts the search's evaluate
 phase through the sequencer's eval flops, its buf_8 driver and 280 um of route to phase_gen.
 
@@ -77,10 +79,10 @@ phase through the sequencer's eval flops, its buf_8 driver and 280 um of route t
 |---|---|---|
 | input setup before clk rising | 2.97 ns | flow bench, OpenSTA at the slow corner with 5 % derate, constrained at 150 MHz |
 | input hold after clk rising | 0.2 ns | datasheet figure; the flow repairs hold for an input changing 0.2 ns after the edge with hold cells whose slow Liberty does not overstate them against the clock tree; search_cells, single runs at ss and ff (the flow's netlist on the kit's SPICE with its SPEF wire, schematic blocks, extracted slices), gives 0 wrong bits with inputs changing 0.2 ns after the edge |
-| clk falling to eval at phase_gen | 1.75 ns (ss), 1.06 ns (tt), 0.83 ns (ff) | miss bench, the netlist's cells on the kit's SPICE, schematic |
-| clk falling to a latched single-bit miss | 4.18 ns (ss), 2.60 ns (tt), 1.99 ns (ff), 3.58 ns (sf), 3.21 ns (fs) | miss bench, extracted slice |
-| match valid after the rising edge that samples the search, 100 MHz | 9.18 ns, 0.82 ns before edge n + 1 (ss) | half period plus the row above |
-| match valid after the rising edge that samples the search, 150 MHz | 7.52 ns, 0.85 ns after edge n + 1 (ss) | half period plus the row above |
+| clk falling to eval at phase_gen | 1.89 ns (ss), 1.16 ns (tt), 0.91 ns (ff) | miss bench, clk_buf, eval's route to the sequencer's clk pin and the netlist's cells on the kit's SPICE, schematic |
+| clk falling to a latched single-bit miss | 4.36 ns (ss), 2.73 ns (tt), 2.09 ns (ff), 3.73 ns (sf), 3.38 ns (fs) | miss bench, extracted slice |
+| match valid after the rising edge that samples the search, 100 MHz | 9.36 ns, 0.64 ns before edge n + 1 (ss) | half period plus the row above |
+| match valid after the rising edge that samples the search, 150 MHz | 7.69 ns, 1.03 ns after edge n + 1 (ss) | half period plus the row above |
 | search to match read | 0.3 cycle after edge n + 1 | search benches, every corner |
 
 The search_hold row runs the whole-macro search on the flow's netlist at ss and ff with every
@@ -102,30 +104,30 @@ the macro returns to power-down, and a low on sleep that no rising edge samples 
 | figure | value | source |
 |---|---|---|
 | clock cycles after sleep rises, before the clock may stop | 3 | sequencer's bench (Icarus) and the sleep bench |
-| power-down current, clock running, ff, 1.98 V, 100 C | 8.64 uA, of it the sequencer 0.17 uA | sleep bench, flow's netlist, extracted slices |
-| power-down current, clock stopped, ff, 1.98 V, 100 C | 6.25 uA, of it the sequencer 0.15 uA | sleep bench, flow's netlist, extracted slices |
+| power-down current, clock running, ff, 1.98 V, 100 C | 8.67 uA, of it the sequencer 0.19 uA | sleep bench, flow's netlist, extracted slices |
+| power-down current, clock stopped, ff, 1.98 V, 100 C | 6.27 uA | sleep bench, flow's netlist, extracted slices |
 | match outputs in power-down | 0 at every read | sleep bench (nonzero_matches = 0) |
-| sleep falling to the first correct search | 36.4 ns (ff) to 38.5 ns (ss) | wake bench, flow's netlist, extracted slices |
+| sleep falling to the first correct search | 36.7 ns (ff) to 38.9 ns (ss) | wake bench, flow's netlist, extracted slices |
 | peak supply current during wake | 3.4 mA (ss) to 8.4 mA (ff) | wake bench, flow's netlist, extracted slices |
 | vddp when the wake starts | under 1 mV | wake bench |
 
 ## Specification
 
-From the sign-off run named in the README (`.ci/run` on a clean clone, commit 47eb12c). Min,
+From the sign-off run named in the README (`.ci/run` on a clean clone, commit 6a8bfe3). Min,
 typical (tt) and max are over the five corners where the row is judged at all five.
 
 | row | condition | min | typ | max | limit | source |
 |---|---|---|---|---|---|---|
 | search (8 keys after 8 writes), wrong match bits | 100 MHz, every corner | 0 | 0 | 0 | 0 | extracted slices, d_cosim sequencer |
-| single-bit miss, evaluate edge to latched output | every corner | 1.16 ns (ff) | 1.54 ns | 2.43 ns (ss) | 3 ns | extracted slice |
+| single-bit miss, evaluate edge to latched output | every corner | 1.18 ns (ff) | 1.56 ns | 2.47 ns (ss) | 3 ns | extracted slice |
 | searches through 100 mV supply steps, wrong | 0.5 ns edges, every corner | 0 | 0 | 0 | 0 | extracted slice |
-| miss threshold, mean ± 3 sigma of 30 samples | tt and ss | 239.0 mV (tt) | 239.0 to 253.0 mV | 278.4 mV (ss) | 150 to 350 mV | extracted slice |
-| search energy, every word missing | tt, 100 MHz | | 10.21 pJ | | 12 pJ | flow's netlist, extracted slices |
-| power-down current, contents kept | ff, 1.98 V, 100 C | | | 8.64 uA | 25 uA | flow's netlist, extracted slices |
-| wake, sleep falling to first correct search | every corner | 36.4 ns (ff) | 37.1 ns | 38.5 ns (ss) | 50 ns | flow's netlist, extracted slices |
-| AZ loop phase margin | every corner | 80.4 deg (ss) | 90.2 deg | 92.7 deg (sf) | at least 45 deg | extracted slice |
-| sense start-up residual | every corner | | 0.0001 mV | 0.074 mV (ss) | 5 mV | extracted slice |
-| model against transistors, miss threshold | every corner | 0.69 % (tt) | 0.69 % | 2.26 % (sf) | 15 % | model, extracted slice |
+| miss threshold, mean ± 3 sigma of 30 samples | tt and ss | 242.5 mV (tt) | 242.5 to 259.5 mV | 286.1 mV (ss) | 150 to 350 mV | extracted slice |
+| search energy, every word missing | tt, 100 MHz | | 11.91 pJ | | 12 pJ | flow's netlist with its SPEF wire, extracted slices |
+| power-down current, contents kept | ff, 1.98 V, 100 C | | | 8.67 uA | 25 uA | flow's netlist, extracted slices |
+| wake, sleep falling to first correct search | every corner | 36.7 ns (ff) | 37.3 ns | 38.9 ns (ss) | 50 ns | flow's netlist, extracted slices |
+| AZ loop phase margin | every corner | 80.6 deg (ss) | 90.2 deg | 92.6 deg (sf) | at least 45 deg | extracted slice |
+| sense start-up residual | every corner | | 0.0001 mV | 0.090 mV (ss) | 5 mV | extracted slice |
+| model against transistors, miss threshold | every corner | 0.06 % (fs) | 0.70 % | 1.40 % (sf) | 15 % | model, extracted slice |
 | search at 150 MHz, wrong match bits (stretch) | every corner | 0 | 0 | 0 | 0 | extracted slices, d_cosim sequencer |
 | searches through 150 mV steps (stretch) | every corner | 0 | 0 | 0 | 0 | extracted slice |
 
@@ -134,21 +136,18 @@ Other figures of the same run:
 | figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | sense trip current per slice (uA) | 19.6 | 6.3 | 36.7 | 8.1 | 16.9 |
-| smallest gap of the search edge train (ps) | 65.2 | 87.0 | 41.6 | 91.7 | 79.2 |
-| peak inrush at wake (mA) | 5.5 | 3.4 | 8.4 | 3.4 | 4.9 |
-| clk pin to sequencer clock (ps) | 251 | 371 | 191 | 317 | 308 |
-| clk pin falling to eval at phase_gen (ns) | 1.06 | 1.75 | 0.83 | 1.55 | 1.24 |
+| smallest gap of the search edge train (ps) | 60.4 | 80.1 | 38.0 | 81.0 | 78.9 |
+| peak inrush at wake (mA) | 5.5 | 3.4 | 8.4 | 3.9 | 4.9 |
+| clk pin to the sequencer's clk pin, no clk route (ps) | 251 | 371 | 191 | 317 | 308 |
+| clk pin falling to eval at phase_gen (ns) | 1.16 | 1.89 | 0.91 | 1.67 | 1.37 |
 | eval's edge at the sequencer's pin, 20 to 80 % (ps) | 99 | 168 | 85 | 178 | 96 |
-| clk pin falling to latched miss (ns) | 2.60 | 4.18 | 1.99 | 3.58 | 3.21 |
+| clk pin falling to latched miss (ns) | 2.73 | 4.36 | 2.09 | 3.73 | 3.38 |
 
-The sequencer's share of the search energy is 2.44 pJ and of the power-down current 0.17 uA (clock running).
-
-The figures above predate the sequencer's SPEF wire (1.32 pF), the route loads of its SDC on its
-pins and eval's route on its clock in the benches. Single runs at tt with them (schematic blocks,
-extracted slices, the flow's netlist; design notes, "The sequencer's wires in the macro benches")
-gave a search energy of 11.47 pJ, of it 3.31 pJ the sequencer's, a wake of 37.37 ns, a miss of
-1.56 ns, the clk pin to eval 1.16 ns and to the latched miss 2.73 ns, and the smallest gap of
-the edge train 60.4 ps. The other corners have not been rerun.
+The sequencer's share of the search energy is 3.75 pJ, the core's 8.16 pJ, and the sequencer's
+share of the power-down current 0.19 uA (clock running). Every macro bench of this run carries the
+sequencer's SPEF wire (one capacitor a net, 1.55 pF in all), the route loads of its SDC on its
+pins and eval's route between clk_buf and its clk pin; the gate bench, which gives the clk pin to
+the sequencer's clk pin above, has no such route yet.
 
 ## Sense-path model
 
@@ -164,11 +163,11 @@ Terms are in mV of line droop.
 
 | corner | model | transistors | error | kick | lift | injection | edges | residual | decision | noise rms (estimate) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 246.3 | 248.0 | 0.69 % | 252.7 | -5.7 | -6.8 | 7.8 | 0.4 | -2.2 | 0.78 |
-| ss | 258.7 | 264.2 | 2.07 % | 228.7 | 21.3 | -7.1 | 6.3 | 1.8 | 7.7 | 0.44 |
-| ff | 254.2 | 257.7 | 1.35 % | 275.4 | -15.7 | -5.6 | 9.6 | -0.4 | -9.2 | 0.84 |
-| sf | 244.5 | 250.2 | 2.26 % | 230.9 | 14.9 | -11.7 | 7.0 | 0.7 | 2.7 | 0.51 |
-| fs | 223.4 | 221.6 | 0.79 % | 224.9 | -11.0 | -0.9 | 7.0 | 3.7 | -0.3 | 0.77 |
+| tt | 252.2 | 253.9 | 0.70 % | 260.4 | -5.5 | -6.9 | 6.0 | 0.4 | -2.2 | 0.58 |
+| ss | 266.7 | 270.4 | 1.35 % | 235.7 | 23.1 | -7.2 | 5.5 | 1.7 | 8.0 | 0.45 |
+| ff | 260.5 | 262.1 | 0.61 % | 285.6 | -15.8 | -5.9 | 6.8 | -0.3 | -9.8 | 0.76 |
+| sf | 250.6 | 254.1 | 1.40 % | 238.1 | 15.0 | -11.9 | 5.9 | 0.7 | 2.8 | 0.50 |
+| fs | 229.1 | 229.2 | 0.06 % | 232.1 | -10.1 | -1.1 | 5.0 | 3.5 | -0.3 | 0.68 |
 
 The noise is an estimate, because ngspice's devices are silent in transient: it comes from a
 `.noise` run at the decision level, integrated from about 100 MHz to 100 GHz and referred to the
@@ -177,8 +176,9 @@ line, with the AZ switch's sampled kT/C added.
 Error-rate record (`make error-rate`, model only): random keys and contents with a fixed seed,
 one 100 mV supply step with 0.5 ns edges at a random phase of every search, and Gaussian noise of
 the fitted rms. No search of 3.1e9 was wrong at tt or at ss, which bounds the model's search
-error rate by 9.7e-10 at 95 % confidence at each corner. The record holds no mismatch; the
-threshold row covers that on the transistors.
+error rate by 9.7e-10 at 95 % confidence at each corner. The record was run on the model fitted
+to the earlier slice, before its MIM rows moved over the metal-3 plane, and not since. It holds no
+mismatch; the threshold row covers that on the transistors.
 
 ## Layout
 

@@ -1147,3 +1147,21 @@ as listed below.
   (0.17 before the wires); nonzero_matches 0, forced_errors 0.
 - wake, `--corner ss`: wake_ns 38.89 (limit 50), vddp as sleep falls 0.071 mV, inrush 3.44 mA,
   wake_errors 0, bit_errors 0, forced_errors 0.
+
+## Clean-clone runs of this change set
+
+`.ci/run` on a clean clone at 942f285 (the sequencer's wires and forced starts merged, the hold
+cells not yet changed), 8 cores, four sign-off runs at once: SIGNOFF FAIL on two rows.
+search_hold read 12 wrong bits at ss, as in the single run above, and wake_time gave no value at
+ss: the first search after the wake was wrong (wake_errors 2, bit_errors 2, forced_errors 0, vddp
+0.07 mV as sleep fell), so wake_ns was withheld as the bench intends. The wake bench changes its
+inputs 0.2 ns after each clk pin edge, as search_cells does, and the hold cells changed above made
+both pass: the clean-clone run at 6a8bfe3 read wake 38.89 ns at ss and search_hold 0 at ss and
+ff, with every row met and every fault caught.
+
+The same run at 6a8bfe3 took 35 minutes on 8 cores with five sign-off runs at once. The sign-off
+starts the benches in the order of the rows that first name them, the locked rows first, so
+search_cells, named only by the project's last row, search_hold, starts last: its ss and ff runs
+(9.0 and 7.9 minutes) ran alone for the last 8 minutes of the rows, with three of the five places
+idle. The simulations' 117 core-minutes (from the run folders' times) would fill five places in
+about 23 minutes.
