@@ -175,7 +175,7 @@ sign-off command `signoff`.
 listed in `signoff/pending`.
 
     make search     # the whole-macro search at the typical corner: each key, the expected and the latched match bits
-    make test       # the unit tests, signoff run on signoff/ml_slice4.toml and then signoff/buscam.toml, the pending list
+    make test       # the unit tests, the capm.10 check on every drawn block (make capm10), signoff run on signoff/ml_slice4.toml and then signoff/buscam.toml, the pending list
 
 `make` alone regenerates the typed-out netlists and benches, draws `build/gds/ml_slice4.gds` (never
 committed), builds the sequencer's Icarus image, and takes the sequencer through the OpenROAD flow
@@ -215,12 +215,22 @@ within 0.1 % at all five corners. The d_cosim decks keep ngspice's truncation to
 the time points. `make test` starts as many runs at once as the free memory holds
 at 3.5 GB a run with 4 GB to spare, at most one a core.
 
-The run named above, `.ci/run` on a clean clone with an empty HOME on 2026-12-26, took 32 minutes
-on 8 cores (five sign-off runs at once) and 116 CPU-minutes. Its simulations add up to about
-119 core-minutes, from the run folders' times: threshold 22, search 16, search_cells 13, step 13,
-wake 13, search150 12, the faults 11, model 6, miss 5, sleep 3, energy 3, the rest 2. The longest
-single run is a search_cells run at 6.6 minutes, and no run took more than 3.0 GB. The 32 minutes are
-over the 30 the specification aims at: the memory holds five runs at once here, and the faults
-check reruns the model bench at each corner one after another (5.4 minutes). On a 2-core machine the
-same run would take about 60 minutes of simulation on its two cores plus the flow and the tests, an
-estimate that has not been run.
+The run named above, `.ci/run` on a clean clone with an empty HOME on 2026-12-26, took 35 minutes
+on 8 cores (five sign-off runs at once) and 130 CPU-minutes. Its simulations add up to about
+117 core-minutes for the rows, from the run folders' times: search 18.5, search_cells 16.8, step
+16.3, wake 15.9, search150 14.1, threshold 12.6, miss 9.0, model 4.7, sleep 4.3, energy 3.6, the
+rest 1.5; the faults check reran the model bench at five corners for each of its two model faults
+and the gate bench for fault_circuit, 4.4 minutes of wall time. The longest single run is
+search_cells at ss, 9.0 minutes, and no run took more than 3.0 GB. The 35 minutes are over the 30
+the specification aims at. The sign-off starts the benches in the order of the rows that first
+name them, the locked rows first, so search_cells, named only by the project's last row, starts
+last and its ss and ff runs ran alone for the last 8 minutes of the rows. The sequencer's net
+capacitors and its hold cells (409 cells against 352) also made each cell bench longer
+(search_cells 16.8 core-minutes against 13, wake 15.9 against 13).
+The threshold row takes 6 probes a sample where it took 8 (12.6 core-minutes against 22).
+The same commit's `.ci/run` on another clean clone, with an empty HOME, under `taskset -c 0,1` on
+this machine with its other cores idle, passed in 61 minutes of CI's 120 (two sign-off runs at
+once; the rows 54.5 minutes, the faults 4.8) and 119 CPU-minutes; its longest run was search_cells
+at ss, 9.8 minutes. It is under the 80 minutes set for a 2-core machine. A 2-core machine whose
+neighbours load its memory will be slower: the run before this change set, on a machine whose
+other six cores were busy, took 109 minutes.
