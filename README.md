@@ -231,6 +231,7 @@ The threshold row takes 6 probes a sample where it took 8 (12.6 core-minutes aga
 The same commit's `.ci/run` on another clean clone, with an empty HOME, under `taskset -c 0,1` on
 this machine with its other cores idle, passed in 61 minutes of CI's 120 (two sign-off runs at
 once; the rows 54.5 minutes, the faults 4.8) and 119 CPU-minutes; its longest run was search_cells
-at ss, 9.8 minutes. It is under the 80 minutes set for a 2-core machine. A 2-core machine whose
-neighbours load its memory will be slower: the run before this change set, on a machine whose
-other six cores were busy, took 109 minutes.
+at ss, 9.8 minutes. That leaves CI's 120 minutes room for the benches still to come. A 2-core
+machine whose neighbours load its memory is slower: the run before this change set, under the
+same taskset on a machine whose other six cores were busy with other runs, took 109 minutes
+(Design review of the Buscam plan, "Review of the CI-budget landing").
