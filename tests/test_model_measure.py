@@ -597,17 +597,24 @@ def test_fit_beyond_the_probe_range_prints_the_range_end(tmp_path, held_wave, fi
             "least its error can be") in lines
 
 
+def fit_with_late_auto_zero(tmp_path, folder, name, az_open_ns, order):
+    """The whole fit with AZ opening at az_open_ns and its injection 0.1 ns before; the order line must
+    name the edges as given. Returns the printed figures and the fit's parameters."""
+    edges = dict(EDGES, az_open=az_open_ns)
+    held_late = read_wrdata(held(folder / name, injection_at=az_open_ns - 0.10))
+    code, lines, params = run_fit(tmp_path, held_late, DESIGNED_PROBES, edges=edges)
+    assert code == 0
+    assert lines[0] == (f"edges out of the design's order: {order} "
+                        "(designed: az_open kick pre_end sl_en lat_open lat_close)")
+    return printed_figures(lines), params
+
+
 def test_fit_with_the_edges_out_of_order_prints_both_figures(tmp_path, folder, fitted):
     # AZ opens 0.14 ns after the kick and after precharge ends, its injection with it; the kick's window
     # takes the injection, so the terms' sum, and the threshold, are as in the designed order but for
     # the residual, read 0.2 ns later
-    edges = dict(EDGES, az_open=11.60)
-    held_late = read_wrdata(held(folder / "late_az_fit_held", injection_at=11.50))
-    code, lines, params = run_fit(tmp_path, held_late, DESIGNED_PROBES, edges=edges)
-    assert code == 0
-    assert lines[0] == ("edges out of the design's order: kick pre_end az_open sl_en lat_open lat_close "
-                        "(designed: az_open kick pre_end sl_en lat_open lat_close)")
-    values = printed_figures(lines)
+    values, params = fit_with_late_auto_zero(tmp_path, folder, "late_az_fit_held", 11.60,
+                                             "kick pre_end az_open sl_en lat_open lat_close")
     cc = (CC_DOWN + CC_UP) / 2
     az_close = (FALLS["az"] - 10.0) * NS
     residual = -SETTLE_FROM * math.exp(-(11.60 * NS - 0.15 * NS - az_close) / TAU_AZ) * C_IN / cc
@@ -625,13 +632,8 @@ def test_fit_with_auto_zero_open_after_the_plate_settles(tmp_path, folder, fitte
     # AZ opens 0.34 ns after the kick, after every other opening edge and after the plate settles: its
     # residual, read as AZ opens, holds the kick, which the kick term holds as well, so the model reads
     # one kick high. The typed-in transistors keep their 250 mV, and the error is printed, large.
-    edges = dict(EDGES, az_open=11.80)
-    held_late = read_wrdata(held(folder / "later_az_fit_held", injection_at=11.70))
-    code, lines, params = run_fit(tmp_path, held_late, DESIGNED_PROBES, edges=edges)
-    assert code == 0
-    assert lines[0] == ("edges out of the design's order: kick pre_end sl_en lat_open az_open lat_close "
-                        "(designed: az_open kick pre_end sl_en lat_open lat_close)")
-    values = printed_figures(lines)
+    values, params = fit_with_late_auto_zero(tmp_path, folder, "later_az_fit_held", 11.80,
+                                             "kick pre_end sl_en lat_open az_open lat_close")
     cc = (CC_DOWN + CC_UP) / 2
     az_close = (FALLS["az"] - 10.0) * NS
     residual = (0.17 - SETTLE_FROM * math.exp(-(11.80 * NS - 0.15 * NS - az_close) / TAU_AZ)) * C_IN / cc
