@@ -8,6 +8,7 @@ largest droop that held a match and the smallest that latched a miss.
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -37,19 +38,78 @@ def probe_result(wave, step, sample, az_end, decide):
     return droop, miss, sense
 
 
-def threshold(results):
-    """Smallest droop that latched a miss, checked against the largest droop that did not."""
-    misses = [droop for droop, miss, _ in results if miss]
-    hits = [droop for droop, miss, _ in results if not miss]
-    if not misses:
-        raise WaveformError("no probe latched a miss")
-    if not hits:
-        raise WaveformError("every probe latched a miss")
-    if min(misses) <= 0:
-        raise WaveformError(f"a probe latched a miss with the match line not drooping ({min(misses) * 1e3:.1f} mV)")
-    if max(hits) >= min(misses):
-        raise WaveformError(f"a droop of {max(hits) * 1e3:.1f} mV held a match while {min(misses) * 1e3:.1f} mV missed")
-    return min(misses), max(hits)
+class Bracket:
+    """The last bracket of a threshold search: the smallest droop that latched a miss and the largest that
+    held a match, with the probes (numbered as run) that gave them. A bracket whose ends cross, that is
+    wider than widest, or that has only one end because the threshold lies beyond the probe range, has a
+    problem and no middle."""
+
+    def __init__(self, results, widest=None):
+        """results: (droop in V, latched a miss) a probe, in the order the probes ran; widest in V or None."""
+        if not results:
+            raise WaveformError("the search has no probes")
+        misses = [(droop, index) for index, (droop, miss) in enumerate(results) if miss]
+        hits = [(droop, index) for index, (droop, miss) in enumerate(results) if not miss]
+        self.miss, self.miss_probe = min(misses) if misses else (None, None)
+        self.hit, self.hit_probe = max(hits) if hits else (None, None)
+        self.problem = ""
+        if self.miss is None:
+            self.problem = (f"no probe latched a miss: the threshold lies above the probe range, whose largest "
+                            f"droop is {self.hit * 1e3:.2f} mV (probe {self.hit_probe})")
+        elif self.hit is None:
+            self.problem = (f"every probe latched a miss: the threshold lies below the probe range, whose smallest "
+                            f"droop is {self.miss * 1e3:.2f} mV (probe {self.miss_probe})")
+        elif self.miss <= 0:
+            self.problem = (f"probe {self.miss_probe} latched a miss with the line not drooping "
+                            f"({self.miss * 1e3:.2f} mV)")
+        elif self.hit >= self.miss:
+            self.problem = (f"the probes latched out of order: probe {self.hit_probe} held a match at a droop of "
+                            f"{self.hit * 1e3:.2f} mV while probe {self.miss_probe} latched a miss at "
+                            f"{self.miss * 1e3:.2f} mV")
+        elif widest is not None and self.miss - self.hit > widest:
+            self.problem = (f"the last bracket, from probe {self.hit_probe} at {self.hit * 1e3:.2f} mV to probe "
+                            f"{self.miss_probe} at {self.miss * 1e3:.2f} mV, is wider than {widest * 1e3:.1f} mV")
+
+    @property
+    def closed(self):
+        """Both ends, in order, and no wider than the widest allowed."""
+        return not self.problem
+
+    @property
+    def beyond(self):
+        """The end of the probe range past which the threshold lies, or None."""
+        if self.miss is None:
+            return self.hit
+        if self.hit is None:
+            return self.miss
+        return None
+
+    @property
+    def middle(self):
+        return (self.miss + self.hit) / 2 if self.closed else None
+
+    @property
+    def width(self):
+        if self.miss is None or self.hit is None or self.hit >= self.miss:
+            return None
+        return self.miss - self.hit
+
+
+def threshold(results, widest=None):
+    """Smallest droop that latched a miss and largest that did not, from (droop, miss, sense) a probe in
+    the order the probes ran; a bracket with a problem fails."""
+    found = Bracket([(droop, miss) for droop, miss, _ in results], widest)
+    if found.problem:
+        raise WaveformError(found.problem)
+    return found.miss, found.hit
+
+
+def probe_number(path):
+    """The run order of a probe file, from the number in its name (probe_10 runs after probe_9)."""
+    found = re.search(r"(\d+)\D*$", path.name)
+    if not found:
+        raise WaveformError(f"{path.name}: no probe number in the name")
+    return int(found[1])
 
 
 def main(argv=None):
@@ -70,17 +130,15 @@ def main(argv=None):
         return 1
     folder = Path(folder)
     try:
-        files = sorted(folder.glob(args.pattern))
+        files = sorted(folder.glob(args.pattern), key=probe_number)
         if not files:
             raise WaveformError(f"no probe files {args.pattern} in {folder}")
         results = [probe_result(read_wrdata(path), args.step_ns * 1e-9, args.sample_ns * 1e-9, args.az_end_ns * 1e-9,
                                 args.decide_ns * 1e-9)
                    for path in files]
-        miss, hit = threshold(results)
+        widest = None if args.max_bracket_mv is None else args.max_bracket_mv * 1e-3
+        miss, hit = threshold(results, widest)
         bracket = miss - hit
-        if args.max_bracket_mv is not None and bracket * 1e3 > args.max_bracket_mv:
-            raise WaveformError(f"the last bracket, {hit * 1e3:.2f} to {miss * 1e3:.2f} mV, is wider than "
-                                f"{args.max_bracket_mv} mV")
         senses = np.array([sense for _, _, sense in results])
     except (WaveformError, ValueError) as error:
         print(f"threshold droop: {error}", file=sys.stderr)

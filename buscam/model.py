@@ -26,7 +26,7 @@ from pathlib import Path
 import numpy as np
 from scipy import integrate
 
-from buscam.droop import probe_result
+from buscam.droop import Bracket, probe_result
 from buscam.waveform import WaveformError, first_crossing, read_wrdata, value_at
 
 BOLTZMANN = 1.380649e-23
@@ -313,62 +313,6 @@ def probe_droop(wave, end):
     except WaveformError as error:
         raise ModelError(f"bisection probe: {error}") from None
     return droop, miss
-
-
-class Bracket:
-    """The bisection's last bracket: the smallest droop that latched a miss and the largest that held a
-    match, with the probes (numbered as run) that gave them. A bracket whose ends cross, that is wider than
-    widest, or that has only one end because the threshold lies beyond the probe range, has a problem
-    and no middle."""
-
-    def __init__(self, results, widest=BRACKET_MAX_V):
-        misses = [(droop, index) for index, (droop, miss) in enumerate(results) if miss]
-        hits = [(droop, index) for index, (droop, miss) in enumerate(results) if not miss]
-        self.miss, self.miss_probe = min(misses) if misses else (None, None)
-        self.hit, self.hit_probe = max(hits) if hits else (None, None)
-        self.problem = ""
-        if not results:
-            raise ModelError("the bisection has no probes")
-        if self.miss is None:
-            self.problem = (f"every probe held a match: the threshold lies above the probe range, whose largest "
-                            f"droop is {self.hit * 1e3:.2f} mV (probe {self.hit_probe})")
-        elif self.hit is None:
-            self.problem = (f"every probe latched a miss: the threshold lies below the probe range, whose smallest "
-                            f"droop is {self.miss * 1e3:.2f} mV (probe {self.miss_probe})")
-        elif self.miss <= 0:
-            self.problem = (f"probe {self.miss_probe} latched a miss with the line not drooping "
-                            f"({self.miss * 1e3:.2f} mV)")
-        elif self.hit >= self.miss:
-            self.problem = (f"the probes latched out of order: probe {self.hit_probe} held a match at a droop of "
-                            f"{self.hit * 1e3:.2f} mV while probe {self.miss_probe} latched a miss at "
-                            f"{self.miss * 1e3:.2f} mV")
-        elif widest is not None and self.miss - self.hit > widest:
-            self.problem = (f"the last bracket, from probe {self.hit_probe} at {self.hit * 1e3:.2f} mV to probe "
-                            f"{self.miss_probe} at {self.miss * 1e3:.2f} mV, is wider than {widest * 1e3:.1f} mV")
-
-    @property
-    def closed(self):
-        """Both ends, in order, and no wider than the widest allowed."""
-        return not self.problem
-
-    @property
-    def beyond(self):
-        """The end of the probe range past which the threshold lies, or None."""
-        if self.miss is None:
-            return self.hit
-        if self.hit is None:
-            return self.miss
-        return None
-
-    @property
-    def middle(self):
-        return (self.miss + self.hit) / 2 if self.closed else None
-
-    @property
-    def width(self):
-        if self.miss is None or self.hit is None or self.hit >= self.miss:
-            return None
-        return self.miss - self.hit
 
 
 def bracket(results, widest=BRACKET_MAX_V):
