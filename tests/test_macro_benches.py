@@ -54,10 +54,14 @@ def test_forced_nodes_checked_high_and_low_in_every_word(name):
         mine = {node: forced[node] for node in checked if node.startswith(prefix(word) + ".")}
         # one node forced high and one forced low, each compared with the level it was forced to
         assert sorted(mine.values()) == ["0", "{vdd}"], (name, word, mine)
-    # a reading starts at the wrong level, so a measure that finds nothing counts as an error
+    # a reading starts at the wrong level, so a measure that finds nothing counts as an error, and a node
+    # forced high counts when it reads low, one forced low when it reads high
     for node, label in checked.items():
-        start = f"let {label} = {'0' if forced[node] == '{vdd}' else '2 * vhalf'}"
+        high = forced[node] == "{vdd}"
+        start = f"let {label} = {'0' if high else '2 * vhalf'}"
         assert start in lines
+        count = re.compile(rf"let (forced_errors\w*) = \1 \+ \({label} {'lt' if high else 'gt'} vhalf\)")
+        assert any(count.fullmatch(line) for line in lines), (name, node)
 
 
 @pytest.mark.parametrize("name", FORCED)
