@@ -1165,3 +1165,16 @@ search_cells, named only by the project's last row, search_hold, starts last: it
 (9.0 and 7.9 minutes) ran alone for the last 8 minutes of the rows, with three of the five places
 idle. The simulations' 117 core-minutes (from the run folders' times) would fill five places in
 about 23 minutes.
+
+### 150 MHz on the sequencer's cells, again with the wires
+
+The same one-off run as above, repeated at ss on today's netlist (409 cells, hold cells
+clkdlybuf4s50, its SPEF wire, the SDC's pin loads and the clk route): `search_bench(20 / 3,
+cells=True)` typed into a scratch copy as a bench search150_cells of a copy of
+signoff/buscam.toml, `signoff sim signoff/buscam.toml search150_cells --corner ss`. Every key's
+match bits, read 0.3 of a cycle after the next rising edge, were the expected ones, but the bench
+counted all 64 bits wrong: its check that the latch opened in each search's window failed for
+every key, with lat peaking at 0.08 to 0.76 V there (eval reaches phase_gen 1.89 ns after the clk
+pin's falling edge at ss, 57 % of the 3.33 ns low half). So at 150 MHz on the netlist the search's
+phases run late at ss as well as its writes; gating eval and wen at the array, the next part of
+the plan, is what addresses it. Writes and the datasheet stay at 100 MHz.
