@@ -160,8 +160,9 @@ slice and not since. The crossings of the ranges (`make crossings`) and the step
 mismatch (`make step-mismatch`) were last run on the earlier slice, without the sequencer's wires;
 their results are in the design notes. A search at 150 MHz on the sequencer's cells at ss, outside
 CI and before the sequencer's wires, gave 2 wrong match bits of 64: words 2 and 6 were written
-wrong, so writes are specified at 100 MHz only (design notes, "Writes at 150 MHz on the
-sequencer's cells").
+wrong. Repeated once on today's netlist with its wires, every bit read after the edge was right,
+but the latch never opened in its window, so the bench counted all 64 wrong. Writes are specified
+at 100 MHz only (design notes, "Writes at 150 MHz on the sequencer's cells").
 
 ## Building and testing
 

@@ -51,7 +51,8 @@ The sign-off corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high resistors and
 ff (1.98 V, 100 C, low), sf (1.62 V, -40 C) and fs (1.62 V, 100 C).
 
 Writes are specified at 100 MHz only. At 150 MHz a search on the sequencer's standard-cell
-netlist at ss wrote two of eight words wrong (one run outside the sign-off, design notes); the
+netlist at ss wrote two of eight words wrong (one run outside the sign-off, design notes), and a
+rerun with the sequencer's wires found the latch opening late in every search; the
 150 MHz stretch figures below come from the sequencer's RTL, whose outputs change at the clock
 edge.
 
