@@ -26,7 +26,7 @@ Vrst_n rst_n_src 0 pwl(0.000n {0} 3.000n {0} 3.200n {vdd})
 Rrst_n rst_n_src rst_n 50
 Vsleep sleep_src 0 pwl(0.000n {vdd} 10.200n {vdd} 10.400n {0})
 Rsleep sleep_src sleep 50
-Vop0 op0_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd} 70.200n {vdd} 70.400n {0})
+Vop0 op0_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd} 80.200n {vdd} 80.400n {0})
 Rop0 op0_src op0 50
 Vop1 op1_src 0 pwl(0.000n {0})
 Rop1 op1_src op1 50
@@ -101,52 +101,52 @@ Rcare14 care14_src care14 50
 Vcare15 care15_src 0 pwl(0.000n {0})
 Rcare15 care15_src care15 50
 Vkey0 key0_src 0 pwl(0.000n {0} 40.200n {0} 40.400n {vdd} 50.200n {vdd} 50.400n {0} 60.200n {0}
-+ 60.400n {vdd})
++ 60.400n {vdd} 70.200n {vdd} 70.400n {0})
 Rkey0 key0_src key0 50
 Vkey1 key1_src 0 pwl(0.000n {0} 40.200n {0} 40.400n {vdd} 50.200n {vdd} 50.400n {0} 60.200n {0}
-+ 60.400n {vdd})
++ 60.400n {vdd} 70.200n {vdd} 70.400n {0})
 Rkey1 key1_src key1 50
 Vkey2 key2_src 0 pwl(0.000n {0} 40.200n {0} 40.400n {vdd} 50.200n {vdd} 50.400n {0} 60.200n {0}
-+ 60.400n {vdd})
++ 60.400n {vdd} 70.200n {vdd} 70.400n {0})
 Rkey2 key2_src key2 50
 Vkey3 key3_src 0 pwl(0.000n {0} 40.200n {0} 40.400n {vdd} 50.200n {vdd} 50.400n {0} 60.200n {0}
-+ 60.400n {vdd})
++ 60.400n {vdd} 70.200n {vdd} 70.400n {0})
 Rkey3 key3_src key3 50
 Vkey4 key4_src 0 pwl(0.000n {0} 40.200n {0} 40.400n {vdd} 50.200n {vdd} 50.400n {0} 60.200n {0}
-+ 60.400n {vdd})
++ 60.400n {vdd} 70.200n {vdd} 70.400n {0})
 Rkey4 key4_src key4 50
 Vkey5 key5_src 0 pwl(0.000n {0} 40.200n {0} 40.400n {vdd} 50.200n {vdd} 50.400n {0} 60.200n {0}
-+ 60.400n {vdd})
++ 60.400n {vdd} 70.200n {vdd} 70.400n {0})
 Rkey5 key5_src key5 50
 Vkey6 key6_src 0 pwl(0.000n {0} 40.200n {0} 40.400n {vdd} 50.200n {vdd} 50.400n {0} 60.200n {0}
-+ 60.400n {vdd})
++ 60.400n {vdd} 70.200n {vdd} 70.400n {0})
 Rkey6 key6_src key6 50
 Vkey7 key7_src 0 pwl(0.000n {0} 40.200n {0} 40.400n {vdd} 50.200n {vdd} 50.400n {0} 60.200n {0}
-+ 60.400n {vdd})
++ 60.400n {vdd} 70.200n {vdd} 70.400n {0})
 Rkey7 key7_src key7 50
 Vkey8 key8_src 0 pwl(0.000n {0} 40.200n {0} 40.400n {vdd} 50.200n {vdd} 50.400n {0} 60.200n {0}
-+ 60.400n {vdd})
++ 60.400n {vdd} 70.200n {vdd} 70.400n {0})
 Rkey8 key8_src key8 50
 Vkey9 key9_src 0 pwl(0.000n {0} 40.200n {0} 40.400n {vdd} 50.200n {vdd} 50.400n {0} 60.200n {0}
-+ 60.400n {vdd})
++ 60.400n {vdd} 70.200n {vdd} 70.400n {0})
 Rkey9 key9_src key9 50
 Vkey10 key10_src 0 pwl(0.000n {0} 40.200n {0} 40.400n {vdd} 50.200n {vdd} 50.400n {0} 60.200n {0}
-+ 60.400n {vdd})
++ 60.400n {vdd} 70.200n {vdd} 70.400n {0})
 Rkey10 key10_src key10 50
 Vkey11 key11_src 0 pwl(0.000n {0} 40.200n {0} 40.400n {vdd} 50.200n {vdd} 50.400n {0} 60.200n {0}
-+ 60.400n {vdd})
++ 60.400n {vdd} 70.200n {vdd} 70.400n {0})
 Rkey11 key11_src key11 50
 Vkey12 key12_src 0 pwl(0.000n {0} 40.200n {0} 40.400n {vdd} 50.200n {vdd} 50.400n {0} 60.200n {0}
-+ 60.400n {vdd})
++ 60.400n {vdd} 70.200n {vdd} 70.400n {0})
 Rkey12 key12_src key12 50
 Vkey13 key13_src 0 pwl(0.000n {0} 40.200n {0} 40.400n {vdd} 50.200n {vdd} 50.400n {0} 60.200n {0}
-+ 60.400n {vdd})
++ 60.400n {vdd} 70.200n {vdd} 70.400n {0})
 Rkey13 key13_src key13 50
 Vkey14 key14_src 0 pwl(0.000n {0} 40.200n {0} 40.400n {vdd} 50.200n {vdd} 50.400n {0} 60.200n {0}
-+ 60.400n {vdd})
++ 60.400n {vdd} 70.200n {vdd} 70.400n {0})
 Rkey14 key14_src key14 50
 Vkey15 key15_src 0 pwl(0.000n {0} 40.200n {0} 40.400n {vdd} 50.200n {vdd} 50.400n {0} 60.200n {0}
-+ 60.400n {vdd})
++ 60.400n {vdd} 70.200n {vdd} 70.400n {0})
 Rkey15 key15_src key15 50
 Vkcare0 kcare0_src 0 pwl(0.000n {0} 30.200n {0} 30.400n {vdd})
 Rkcare0 kcare0_src kcare0 50
@@ -482,7 +482,7 @@ Croute_clk clk 0 28f
 .control
 set num_threads=1
 save match0 match1 match2 match3 match4 match5 match6 match7 xcore.lat xcore.vddp vsupply#branch vseq#branch xcore.xword0.x0.d0 xcore.xword0.x0.d1 xcore.xword1.x0.d1 xcore.xword1.x0.d0 xcore.xword2.x0.d1 xcore.xword2.x0.d0 xcore.xword3.x0.d0 xcore.xword3.x0.d1 xcore.xword4.x4.d0 xcore.xword4.x4.d1 xcore.xword5.x4.d1 xcore.xword5.x4.d0 xcore.xword6.x0.d0 xcore.xword6.x0.d1 xcore.xword7.x0.d1 xcore.xword7.x0.d0
-tran 20p 95.000n 0 100p uic
+tran 20p 105.000n 0 100p uic
 let forced_errors = 0
 let forced_errors_0 = 0
 meas tran forced_errors_0 find v(xcore.xword0.x0.d0) at=60.000n
@@ -674,6 +674,41 @@ let g3w7 = k3w7 gt vhalf
 let wrong = abs(g3w7 - 0)
 let bit_errors = bit_errors + 1 - (1 - wrong) * open3
 echo "key 3: ffff/ffff expected 00000000 latched $&g3w0 $&g3w1 $&g3w2 $&g3w3 $&g3w4 $&g3w5 $&g3w6 $&g3w7"
+meas tran lat4 max v(xcore.lat) from=85.000n to=90.000n
+let open4 = lat4 gt vhalf
+meas tran k4w0 find v(match0) at=93.000n
+let g4w0 = k4w0 gt vhalf
+let wrong = abs(g4w0 - 0)
+let bit_errors = bit_errors + 1 - (1 - wrong) * open4
+meas tran k4w1 find v(match1) at=93.000n
+let g4w1 = k4w1 gt vhalf
+let wrong = abs(g4w1 - 0)
+let bit_errors = bit_errors + 1 - (1 - wrong) * open4
+meas tran k4w2 find v(match2) at=93.000n
+let g4w2 = k4w2 gt vhalf
+let wrong = abs(g4w2 - 0)
+let bit_errors = bit_errors + 1 - (1 - wrong) * open4
+meas tran k4w3 find v(match3) at=93.000n
+let g4w3 = k4w3 gt vhalf
+let wrong = abs(g4w3 - 0)
+let bit_errors = bit_errors + 1 - (1 - wrong) * open4
+meas tran k4w4 find v(match4) at=93.000n
+let g4w4 = k4w4 gt vhalf
+let wrong = abs(g4w4 - 0)
+let bit_errors = bit_errors + 1 - (1 - wrong) * open4
+meas tran k4w5 find v(match5) at=93.000n
+let g4w5 = k4w5 gt vhalf
+let wrong = abs(g4w5 - 0)
+let bit_errors = bit_errors + 1 - (1 - wrong) * open4
+meas tran k4w6 find v(match6) at=93.000n
+let g4w6 = k4w6 gt vhalf
+let wrong = abs(g4w6 - 0)
+let bit_errors = bit_errors + 1 - (1 - wrong) * open4
+meas tran k4w7 find v(match7) at=93.000n
+let g4w7 = k4w7 gt vhalf
+let wrong = abs(g4w7 - 0)
+let bit_errors = bit_errors + 1 - (1 - wrong) * open4
+echo "key 4: 0000/ffff expected 00000000 latched $&g4w0 $&g4w1 $&g4w2 $&g4w3 $&g4w4 $&g4w5 $&g4w6 $&g4w7"
 meas tran charge integ i(Vsupply) from=60.000n to=80.000n
 meas tran charge_seq integ i(Vseq) from=60.000n to=80.000n
 let search_pj = -charge * vsupply / 2 * 1e12

@@ -423,23 +423,30 @@ def search_bench(period_ns, title, cells=False):
     return out
 
 
+# Back-to-back all-miss searches for the energy bench, and the whole cycles that it integrates
+ENERGY_SEARCHES = 5
+ENERGY_WINDOW = (2, 4)
+
+
 def energy_bench():
     program = Program(10.0, cells=True)
     program.wake()
-    for _ in range(2):
-        for key, kcare in ALL_MISS_KEYS:
-            program.search(key, kcare)
+    for number in range(ENERGY_SEARCHES):
+        program.search(*ALL_MISS_KEYS[number % len(ALL_MISS_KEYS)])
     program.idle(1)
-    # steady state: the last two all-miss searches, from the first one's edge to the edge after the second
-    first = program.searches[-2][0]
-    start, end = program.edge(first), program.edge(first + 2)
+    # Steady state: the window starts at one search's edge and ends at the edge of a later search, so
+    # it holds whole cycles, each with one search and the 16 key pins' change for the next. A search
+    # goes before the window and one after, so every search in it has its own key change inside.
+    first, last = (program.searches[number][0] for number in ENERGY_WINDOW)
+    start, end = program.edge(first), program.edge(last)
+    cycles = last - first
     out = header("Buscam search energy, every word missing, 100 MHz", program, forced=True)
     out += forced_start(WORD_SET) + [""] + control_start(program, forced=True)
     out += forced_check(start) + search_checks(program)
     out += [f"meas tran charge integ i(Vsupply) from={start:.3f}n to={end:.3f}n",
             f"meas tran charge_seq integ i(Vseq) from={start:.3f}n to={end:.3f}n",
-            "let search_pj = -charge * vsupply / 2 * 1e12",
-            "let seq_pj = charge_seq * vsupply / 2 * 1e12",
+            f"let search_pj = -charge * vsupply / {cycles} * 1e12",
+            f"let seq_pj = charge_seq * vsupply / {cycles} * 1e12",
             "let core_pj = search_pj - seq_pj",
             'echo "bit_errors = $&bit_errors"', "if forced_errors = 0", '  echo "search_pj = $&search_pj"', "end",
             'echo "seq_pj = $&seq_pj"', 'echo "core_pj = $&core_pj"', ".endc", ".end"]

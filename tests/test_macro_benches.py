@@ -119,3 +119,44 @@ def test_committed_benches_are_the_scripts(tmp_path):
     gen.main(tmp_path)
     for typed in tmp_path.iterdir():
         assert typed.read_text() == (ROOT / "benches" / typed.name).read_text(), typed.name
+
+
+def pwl_changes(lines, pin):
+    """Times in ns at which a pin's source starts a change, from its typed PWL."""
+    text = " ".join(line.lstrip("+ ") if line.startswith("+") else line
+                    for line in joined_source(lines, f"V{pin} "))
+    points = re.findall(r"(\d+\.\d+)n \{(0|vdd)\}", text)
+    return [float(t) for (t, level), (_, after) in zip(points, points[1:]) if level != after]
+
+
+def joined_source(lines, prefix):
+    start = next(number for number, line in enumerate(lines) if line.startswith(prefix))
+    out = [lines[start]]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        out.append(line)
+    return out
+
+
+def test_energy_window_holds_each_searchs_own_key_change():
+    lines = bench("energy")
+    window = [re.fullmatch(r"meas tran charge integ i\(Vsupply\) from=(\S+)n to=(\S+)n", line) for line in lines]
+    start, end = next((float(m[1]), float(m[2])) for m in window if m)
+    period = 10.0
+    cycles = round((end - start) / period)
+    assert cycles >= 2 and abs(end - start - cycles * period) < 1e-9
+    assert f"let search_pj = -charge * vsupply / {cycles} * 1e12" in lines
+    # a search at every edge of the window and at the edge that ends it
+    edges = [gen.FIRST_EDGE_NS + number * period for number in range(20)]
+    searched = {edge for edge in edges for line in lines if f"at={edge + period + 0.3 * period:.3f}n" in line}
+    assert all(start + number * period in searched for number in range(cycles + 1))
+    # every key pin changes once a cycle inside the window, and op stays
+    for column in range(gen.COLUMNS):
+        inside = [t for t in pwl_changes(lines, f"key{column}") if start < t < end]
+        assert len(inside) == cycles, (column, inside)
+    for pin in ("op0", "op1", "sleep"):
+        assert not [t for t in pwl_changes(lines, pin) if start < t < end], pin
+    # both keys invert every key bit against the other
+    (first, _), (second, _) = gen.ALL_MISS_KEYS
+    assert first ^ second == gen.MASK
