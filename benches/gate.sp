@@ -113,7 +113,7 @@ Xseq clk rst_n sleep op0 op1 addr0 addr1 addr2 data0 data1 data2 data3 data4 dat
 + care_q13 care_q14 care_q15 wl_req0 wl_req1 wl_req2 wl_req3 wl_req4 wl_req5 wl_req6 wl_req7 wake1
 + wake2 awake ready run vdd 0 buscam_seq_cosim
 
-* loads: the sequencer's clock tree, and the next stages of the checked outputs
+* loads: the sequencer's clk net, and the next stages of the checked outputs
 Cclk clk 0 50f
 * header gate drivers, trickle and main stage
 Cwake1 wake1 0 3f

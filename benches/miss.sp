@@ -204,21 +204,17 @@ Croute_clk clk 0 28f
 Vrst_n rst_n 0 pwl(0 0 3.000n 0 3.200n {vdd})
 Vgo_n go_n_src 0 pwl(0.000n {vdd} 21.000n {vdd} 21.150n {0} 91.000n {0} 91.150n {vdd})
 Rgo_n go_n_src go_n 2k
-Xclkbuf_0_clk clk 0 0 vdd vdd clknet_0_clk sky130_fd_sc_hd__clkbuf_4
-Xclkbuf_1_1__f_clk clknet_0_clk 0 0 vdd vdd clknet_1_1__leaf_clk sky130_fd_sc_hd__clkbuf_4
-Xeval_fall clknet_1_1__leaf_clk eval_next rst_n 0 0 vdd vdd eval_fall sky130_fd_sc_hd__dfrtn_1
-Xeval_rise clknet_1_1__leaf_clk eval_fall rst_n 0 0 vdd vdd eval_rise sky130_fd_sc_hd__dfrtp_1
+Xeval_fall clk eval_next rst_n 0 0 vdd vdd eval_fall sky130_fd_sc_hd__dfrtn_1
+Xeval_rise clk eval_fall rst_n 0 0 vdd vdd eval_rise sky130_fd_sc_hd__dfrtp_1
 Xeval_next eval_rise go_n 0 0 vdd vdd eval_next sky130_fd_sc_hd__xnor2_1
 Xeval_xor eval_rise eval_fall 0 0 vdd vdd eval_xor sky130_fd_sc_hd__xor2_2
 Xeval_buf eval_xor 0 0 vdd vdd eval_port sky130_fd_sc_hd__buf_8
-Cw_clk clk 0 9.6f
-Cw_clknet_0_clk clknet_0_clk 0 5.3f
-Cw_clknet_1_1__leaf_clk clknet_1_1__leaf_clk 0 25.3f
-Cw_eval_fall eval_fall 0 0.7f
-Cw_eval_rise eval_rise 0 2.2f
-Cw_eval_next eval_next 0 1.5f
-Cw_eval_xor eval_xor 0 1.4f
-Cw_eval_port eval_port 0 9.5f
+Cw_clk clk 0 44f
+Cw_eval_fall eval_fall 0 1.8f
+Cw_eval_rise eval_rise 0 1.5f
+Cw_eval_next eval_next 0 1.1f
+Cw_eval_xor eval_xor 0 3.7f
+Cw_eval_port eval_port 0 2.5f
 Croute_eval_port eval_port 0 28f
 Rroute_eval eval_port eval 250
 Croute_eval eval 0 28f

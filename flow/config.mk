@@ -33,11 +33,16 @@ export HOLD_SLACK_MARGIN = 0.1
 export DONT_BUFFER_PORTS = 1
 export TNS_END_PERCENT = 100
 
-# The stock arguments with clkbuf_4 alone (the tree's energy counts in every search), no
-# dummy loads, and no delay buffers to balance the free tree against the gated ones,
-# which added a nanosecond of input hold at slow
+# The stock arguments with clkbuf_4 alone, no dummy loads, and no delay buffers to balance
+# the free tree against the gated ones, which added a nanosecond of input hold at slow.
+# The tree is built on write_clk alone. clk drives the control flops and both gates, and the
+# search gate (dlclkp_4, in the RTL) the search flops, each with no buffer between: the two
+# levels on clk and the two under the search gate put the search flops' clock 0.6 ns later
+# at slow, which cost one clkdlybuf4s50_1 on every key and kcare input, and their energy
+# counts in every search.
 export CTS_ARGS = -sink_clustering_enable -sink_clustering_size 40 -sink_clustering_max_diameter 150 \
-	-repair_clock_nets -no_insertion_delay -dont_use_dummy_load -buf_list {sky130_fd_sc_hd__clkbuf_4}
+	-repair_clock_nets -no_insertion_delay -dont_use_dummy_load -buf_list {sky130_fd_sc_hd__clkbuf_4} \
+	-clk_nets {write_clk}
 
 # Hold repair on the inputs takes clkdlybuf4s50_1. The kit's ss_n40C_1v60 Liberty gives
 # dlygate4sd3_1 3.2 times its delay on the kit's transistors at ss (1.04 ns against 0.32 ns), the

@@ -125,24 +125,29 @@ module buscam_seq (
 
     // Operand clock gates
     // One for each op, so that a search clocks only key and kcare and a write
-    // only data, care and addr. The search gate also opens at the edge that
-    // first samples sleep, which clears key_q and kcare_q: the search-line
-    // drivers take them through transmission gates on vddp, and a high
-    // operand would feed the collapsed rail through them in power-down.
-    logic search_clear;
+    // only data, care and addr. In the flow the search gate is the kit's
+    // dlclkp_4, which drives the 32 search flops with no tree behind it: each
+    // buffer level on their clock would cost a hold cell on every key and
+    // kcare input, switching at every search.
     logic search_clk, write_clk;
 
-    assign search_clear = ready && sleep;
-
-    OPENROAD_CLKGATE search_gate (.CK(clk), .E(search_load || search_clear), .GCK(search_clk));
+`ifdef OPENROAD_CLKGATE
+    sky130_fd_sc_hd__dlclkp_4 search_gate (.CLK(clk), .GATE(search_load), .GCLK(search_clk));
+`else
+    OPENROAD_CLKGATE search_gate (.CK(clk), .E(search_load), .GCK(search_clk));
+`endif
     OPENROAD_CLKGATE write_gate  (.CK(clk), .E(write_load),  .GCK(write_clk));
 
     // Search operands
-    always_ff @(posedge search_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            key_q   <= 16'd0;
-            kcare_q <= 16'd0;
-        end else if (search_clear) begin
+    // Held clear while ready is low, which covers reset, power-down and wake:
+    // the search-line drivers take them through transmission gates on vddp,
+    // and a high operand would feed the collapsed rail through them in
+    // power-down. The clear goes to the flops' reset rather than through D,
+    // so that no gate behind each key pin's hold cells switches with the key.
+    // ready changes only in reset and at edges where the search gate is
+    // closed, since a search is taken only with ready high and sleep low.
+    always_ff @(posedge search_clk or negedge ready) begin
+        if (!ready) begin
             key_q   <= 16'd0;
             kcare_q <= 16'd0;
         end else begin

@@ -667,28 +667,24 @@ def core_search(pins, cycle, key, kcare=MASK):
 
 
 # eval from the clk pin as the flow's netlist drives it (build/flow/buscam_seq.v, sky130hd): clk_buf,
-# the tree's root and leaf clkbuf_4, the falling-edge flop eval_fall and the rising-edge flop
-# eval_rise, the xnor2_1 that gives eval_fall its next state, their xor2_2 and the buf_8 that drives
-# the port. Wire capacitance of each net from the flow's SPEF, and pin capacitance at tt of the loads
-# that the deck leaves out, as OpenSTA's report_net gives them.
+# the falling-edge flop eval_fall and the rising-edge flop eval_rise on the sequencer's clk pin with
+# no clock buffer between, the xnor2_1 that gives eval_fall its next state, their xor2_2 and the
+# buf_8 that drives the port. Wire capacitance of each net from the flow's SPEF, and pin capacitance
+# at tt of the loads that the deck leaves out, as OpenSTA's report_net gives them.
 EVAL_PATH_CELLS = [
-    ("Xclkbuf_0_clk", ["clk"], "clknet_0_clk", "clkbuf_4"),
-    ("Xclkbuf_1_1__f_clk", ["clknet_0_clk"], "clknet_1_1__leaf_clk", "clkbuf_4"),
-    ("Xeval_fall", ["clknet_1_1__leaf_clk", "eval_next", "rst_n"], "eval_fall", "dfrtn_1"),
-    ("Xeval_rise", ["clknet_1_1__leaf_clk", "eval_fall", "rst_n"], "eval_rise", "dfrtp_1"),
+    ("Xeval_fall", ["clk", "eval_next", "rst_n"], "eval_fall", "dfrtn_1"),
+    ("Xeval_rise", ["clk", "eval_fall", "rst_n"], "eval_rise", "dfrtp_1"),
     ("Xeval_next", ["eval_rise", "go_n"], "eval_next", "xnor2_1"),
     ("Xeval_xor", ["eval_rise", "eval_fall"], "eval_xor", "xor2_2"),
     ("Xeval_buf", ["eval_xor"], "eval_port", "buf_8"),
 ]
 EVAL_PATH_LOAD_FF = {
-    "clk": 9.6,                           # wire from the pin to the root
-    "clknet_0_clk": 3.2 + 2.1,            # wire and the other leaf's input
-    "clknet_1_1__leaf_clk": 13.9 + 11.4,  # wire, two clock gates and two flops
-    "eval_fall": 0.7,
-    "eval_rise": 2.2,
-    "eval_next": 1.5,
-    "eval_xor": 1.4,
-    "eval_port": 9.5,                     # wire to the sequencer's eval pin
+    "clk": 16.9 + 27.1,                   # wire, ten flops and two clock gates
+    "eval_fall": 1.8,
+    "eval_rise": 1.5,
+    "eval_next": 1.1,
+    "eval_xor": 3.7,
+    "eval_port": 2.5,                     # wire to the sequencer's eval pin
 }
 # From the sequencer's pin to phase_gen: 280 um (two sides of its 140 um die, as in the SDC's load)
 # at 0.2 fF/um, metal 2 at 0.125 Ohm/sq and 0.14 um, as a pi section
@@ -718,11 +714,19 @@ def netlist_eval_path(module):
     fall, fall_pins = driver("eval_fall")
     rise, rise_pins = driver("eval_rise")
     following, _ = driver(fall_pins["D"][0])
-    leaf, leaf_pins = driver(fall_pins["CLK_N"][0])
-    root, _ = driver(leaf_pins["A"][0])
     if {xor_pins["A"][0], xor_pins["B"][0]} != {"eval_rise", "eval_fall"} or rise_pins["D"][0] != "eval_fall":
         raise ValueError("eval is not the xor of eval_rise and eval_fall behind one buffer")
-    return [root, leaf, fall, rise, following, xor, buffer]
+    if rise_pins["CLK"][0] != fall_pins["CLK_N"][0]:
+        raise ValueError("eval_rise and eval_fall are on different clock nets")
+    # clock buffers between the clk pin and the two flops, from the pin on
+    clock, net = [], fall_pins["CLK_N"][0]
+    while net != "clk":
+        cell, pins = driver(net)
+        if "A" not in pins or len(clock) == 4:
+            raise ValueError(f"eval's flops are clocked from {net}, not through buffers from the clk pin")
+        clock.insert(0, cell)
+        net = pins["A"][0]
+    return clock + [fall, rise, following, xor, buffer]
 
 
 def check_eval_path(path):

@@ -17,17 +17,28 @@ def test_typed_path_matches():
     assert check(CASE).returncode == 0
 
 
+# a clock buffer that the flow puts in front of both flops: each old text and its new one
+BUFFERED = ((".CLK_N(clk));", ".CLK(clk));", " wire net2;\n"),
+            (".CLK_N(clknet_0_clk));", ".CLK(clknet_0_clk));",
+             " wire net2;\n wire clknet_0_clk;\n sky130_fd_sc_hd__clkbuf_4 clkbuf_0_clk (.A(clk),\n"
+             "    .X(clknet_0_clk));\n"))
+
+
 @pytest.mark.parametrize("old, new", [
-    ("sky130_fd_sc_hd__buf_8 place6", "sky130_fd_sc_hd__buf_4 place6"),
-    ("sky130_fd_sc_hd__xor2_2 _124_", "sky130_fd_sc_hd__xor2_1 _124_"),
+    ("sky130_fd_sc_hd__buf_8 place5", "sky130_fd_sc_hd__buf_4 place5"),
+    ("sky130_fd_sc_hd__xor2_2 _45_", "sky130_fd_sc_hd__xor2_1 _45_"),
     ("sky130_fd_sc_hd__dfrtn_1 \\eval_fall", "sky130_fd_sc_hd__dfrbn_1 \\eval_fall"),
     (".B(eval_fall),\n    .X(net2)", ".B(go_n),\n    .X(net2)"),
+    (".CLK(clk));", ".CLK(go_n));"),
+    BUFFERED,
 ])
 def test_other_cells_or_wiring_fail(old, new, tmp_path):
     text = CASE.read_text()
-    assert old in text
+    for before, after in (zip(old, new) if isinstance(old, tuple) else [(old, new)]):
+        assert before in text
+        text = text.replace(before, after)
     changed = tmp_path / "changed.v"
-    changed.write_text(text.replace(old, new))
+    changed.write_text(text)
     run = check(changed)
     assert run.returncode != 0 and "miss bench:" in run.stderr
 
