@@ -1178,3 +1178,87 @@ every key, with lat peaking at 0.08 to 0.76 V there (eval reaches phase_gen 1.89
 pin's falling edge at ss, 57 % of the 3.33 ns low half). So at 150 MHz on the netlist the search's
 phases run late at ss as well as its writes; gating eval and wen at the array, the next part of
 the plan, is what addresses it. Writes and the datasheet stay at 100 MHz.
+
+## Search energy with the key inverting every bit
+
+The energy bench integrated from 60 to 80 ns over the searches sampled at 60 and 70 ns, whose key
+pins change at 50.2 and 60.2 ns. Only the change at 60.2 ns fell inside the window, and op went
+idle at 70.2 ns, so each search was charged for 8 key pin changes instead of its own 16. A search
+stream in which the key inverts every bit (0x07DF and 0xF820 against other contents) drew 12.63 to
+12.74 pJ a cycle in steady state, while the bench read 11.91 pJ. Fix: the bench runs five all-miss
+searches back to back (edges 40 to 80 ns) and integrates the two whole cycles from 60 to 80 ns,
+each of which holds one search and the 16-pin key change for the next (60.2 and 70.2 ns), with op
+high throughout. `tests/test_macro_benches.py` checks that every key pin changes once a cycle
+inside the window and op and sleep not at all. On the 409-cell netlist it reads 12.78 pJ, of it
+the sequencer 4.63 and the core 8.15 (`signoff sim signoff/buscam.toml energy --corner tt`,
+schematic with the extracted slices and the flow's netlist on the kit's cells), against row 5's
+12 pJ.
+
+Cause: each key pin change switches that input's two clkdlybuf4s50_1 hold cells and the and2_4
+that cleared key_q at power-down entry through D. One-off deck outside the project, each kit cell
+driven by a buf_1 and loaded by a copy of itself and 2 fF, energy from its own supply per input
+transition at tt:
+
+| cell | fJ |
+|---|---|
+| clkdlybuf4s50_1 | 31 |
+| and2_4 | 27 |
+| dlygate4sd3_1 | 22.5 |
+| dlygate4sd1_1 | 16 |
+| and2_1 | 11 |
+| dfrtp_1, D input with the clock high | 1.1 |
+
+That is 89 fJ a key pin change, 1.4 pJ a search with every key bit changing. The hold cells are
+set by the search flops' clock: at slow in the sign-off STA (0.371 ns source latency) it reached
+the flops at 1.97 ns, through two clkbuf_4 levels on clk, the dlclkp_1 gate and two levels under
+it, and a key input's path must last as long.
+
+Attempt 1: the search operands cleared through their reset, driven by ready, so that no gate sits
+in D (ready changes only in reset and at edges where the search gate is closed). The flow's hold
+repair then put a third clkdlybuf4s50_1 on every operand input, since the and2_4's delay had been
+in the hold budget (378 cells, 222 hold cells): 93 fJ a key pin change against 89. Not simulated
+on the energy bench, and not taken alone.
+
+The clock was then varied in scratch copies of the flow, each with attempt 1's RTL, counting the
+hold cells that the repair left on each key input:
+
+| flow variant | hold cells | on each key input |
+|---|---|---|
+| attempt 1 (tree on clk and under both gates) | 222 | 3 |
+| search gate dlclkp_4, tree kept | 220 | 3 |
+| tree on clk alone, the gates drive their flops (dlclkp_1) | 363 | 5 |
+| tree on clk alone, search gate dlclkp_4 | 220 | 3 |
+| clk unbuffered, trees under both gates (dlclkp_1) | 202 | 3 on 12, 2 on 4 |
+| clk and the search gate unbuffered, search gate dlclkp_4 | 159 | 2 |
+
+Attempt 2, taken: attempt 1 with the last variant. CTS builds the tree on write_clk alone
+(`-clk_nets {write_clk}`), so the sequencer's clk pin drives its 12 control flops and both gates
+directly, and the search gate, the kit's dlclkp_4 (instantiated in the RTL for the flow), drives
+the 32 search flops with no buffer. At slow the search flops' clock now comes at 1.38 ns, and
+each key and kcare input keeps two clkdlybuf4s50_1 with 0.302 ns of hold slack. The netlist has
+303 cells (159 hold cells), 375 nets and 1.2006 pF of SPEF wire. With dlygate4sd3_1 allowed as
+well, the repair put two of them on every input and no clkdlybuf4s50_1; that was not taken, since
+dlygate4sd3 is the cell whose slow Liberty overstates it 3.2 times and which left hold short at ss
+("Input hold at ss with the sequencer's wires"). The miss bench's typed eval path lost its two
+clock buffers; its clk node now carries the clk net's 16.9 fF of wire and the other twelve sinks'
+27.1 fF, and the path check walks any clock buffers from the clk pin.
+
+Single runs on the 303-cell netlist, schematic with the extracted slices,
+`signoff sim signoff/buscam.toml BENCH --corner C`, five at once on 8 cores:
+
+| bench, corner | figures | on the 409-cell netlist |
+|---|---|---|
+| energy, tt | search_pj 11.49, seq_pj 3.22, core_pj 8.28; bit_errors 0, forced_errors 0 | 12.78, 4.63, 8.15 |
+| search_cells, ss and ff | 0 wrong bits at each (row search_hold) | 0, 0 |
+| wake, ss | wake_ns 38.65, vddp 0.071 mV as sleep falls, inrush 3.17 mA; wake_errors 0 | 38.89, 3.44 mA |
+| miss, ss | delay_ns 2.465, held_errors 0, clk pin to eval 1.573 ns, to the latched miss 4.033 ns, eval slew 152 ps | 2.466, 1.894, 4.359, 168 |
+| sleep, ff | idd_ua 8.61 | 8.67 |
+
+The core's share rose by 0.13 pJ. The one change in the core's load is clk_buf's, which now
+drives the clk net's 44 fF of wire and pins where it drove one clkbuf_4 and 10 fF; that is under
+the 50 fF that clk_buf's output stage and the gate bench's load were sized for. The flow bench's
+command, `python3 flow/flow_bench.py`, run by hand on the new database: slow
+setup 0.332 ns and hold 0.076 ns, fast setup 1.184 ns and hold 0.111 ns, 0 DRC and 0 antenna
+violations; the data inputs' setup at the clk pin 2.855 ns at slow, their hold at the pin 0.124 ns
+at slow and 0.089 ns at fast against the datasheet's 0.2 ns. `make seq`: failures 0,
+unknown_outputs 0.
