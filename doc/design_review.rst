@@ -7,7 +7,8 @@ specification added cases 15 to 19. The review of the layout step added L1 to L5
 of the first landing F1 to F5 with cases 20 to 24 from the same reading. Cases 25 to 29 were met
 while building the sense-path model, the sequencer's flow and the benches on its standard cells.
 The review of the landed macro added G1 to G7 and cases 30 and 31, the review of the
-CI-budget landing H1 to H7, and the review of the plan for the periphery P1 to P6. Each finding below has
+CI-budget landing H1 to H7, the review of the plan for the periphery P1 to P6, and a reading of
+the energy bench E1. Each finding below has
 its fix, or the reason for none, and
 the bench, row or test that covers it. "State" is the state of the covering check in the last
 sign-off run named in the README's results table.
@@ -59,19 +60,20 @@ sign-off run named in the README's results table.
      - Latch clock gate in clk_buf with enable run OR NOT sleep; run falls once power-down is
        complete.
      - sleep_current at ff, clock running and then stopped, with the flow's netlist of the
-       sequencer on the kit's cells. Met: 8.67 uA at ff with the clock running (6.27 uA stopped); the sequencer draws 0.19 uA of it.
+       sequencer on the kit's cells. Met: 8.61 uA at ff with the clock running (6.22 uA stopped); the sequencer draws 0.14 uA of it.
    * - R7
      - All-miss search near 14 pJ with 60 uA sense inverters and an ungated sequencer.
      - serious
      - Trip-current ceiling, operand registers clocked only for their op, sequencer netlist in
        the energy bench.
      - search_energy at tt with the flow's netlist of the sequencer on the kit's cells. Met:
-       11.91 pJ with the sequencer's wires, of which the sequencer 3.75 pJ (case 27, H1).
+       11.49 pJ with the sequencer's wires and the key inverting every bit, of which the
+       sequencer 3.22 pJ (case 27, H1, E1).
    * - R8
      - ready a cycle after awake puts the first result at about 48 ns of 50 ns.
      - serious
      - ready rises with wake2, first search sampled at edge 3, AZ closed from vddp up.
-     - wake_time at every corner; sequencer testbench checks the edges. Met: 38.9 ns at ss, the worst corner; sequencer bench 0 failures.
+     - wake_time at every corner; sequencer testbench checks the edges. Met: 38.6 ns at ss, the worst corner; sequencer bench 0 failures.
    * - R9
      - Header leakage at ff and a trickle device that is too weak at ss or gives 20 mA at ff.
      - moderate
@@ -104,7 +106,7 @@ sign-off run named in the README's results table.
      - An asynchronous release needs a synchronizer and puts the first result at about 47 ns.
      - moderate
      - sleep is synchronous, stated in the datasheet; trickle sized for 6.7 ns at 150 MHz.
-     - wake_time at every corner; search150 also wakes the macro. Met: wake within 38.9 ns at every corner; search150 0 wrong bits (d_cosim sequencer; see case 31).
+     - wake_time at every corner; search150 also wakes the macro. Met: wake within 38.6 ns at every corner; search150 0 wrong bits (d_cosim sequencer; see case 31).
    * - 15
      - Threshold bisection draws new mismatch at every probe, so the spread is understated.
      - serious
@@ -198,8 +200,8 @@ sign-off run named in the README's results table.
      - moderate
      - clk_buf's delay as the clock's source latency, inputs timed from the clk pin and held
        0.2 ns, hold repaired on the inputs by the flow (case 28).
-     - flow_hold and search_hold. Met: hold slack 0.223 ns, the flow's input hold at the pin at
-       most -0.055 ns against the datasheet's 0.2 ns; search_hold 0 wrong bits at ss and ff,
+     - flow_hold and search_hold. Met: hold slack 0.076 ns, the flow's input hold at the pin at
+       most 0.124 ns against the datasheet's 0.2 ns; search_hold 0 wrong bits at ss and ff,
        with the sequencer's wires and hold cells that the slow Liberty does not overstate (H1).
    * - 21
      - Sense input capacitance 53 fF at ss on the schematic against the 50 fF budget.
@@ -310,7 +312,7 @@ sign-off run named in the README's results table.
      - eval and wen carry their load in the SDC (58 and 62 fF), and a post-tree hook sizes their
        buffers (buf_8). The miss bench drives eval from the clk pin through clk_buf and the
        netlist's cells, and prints the clk pin to latched miss time.
-     - miss bench at every corner: delay_ns (row 2) and clk_to_miss_ns, 4.36 ns at ss with the
+     - miss bench at every corner: delay_ns (row 2) and clk_to_miss_ns, 4.03 ns at ss with the
        clk route. Met.
    * - G7
      - 290 CPU-minutes and 5.5 GB for each standard-cell macro run: about 2.5 hours on a 2-core
@@ -348,8 +350,9 @@ sign-off run named in the README's results table.
      - One capacitor a net, its SPEF total, in the sequencer's netlist; the SDC's loads on the
        sequencer's pins and eval's route between clk_buf and its clk pin in every macro bench
        and in the miss bench; make stops when the typed loads differ from the SDC.
-     - search_energy (row 5). Met: 11.91 pJ against 12, of it the sequencer 3.75 and the
-       core 8.16 (design notes, "The sequencer's wires in the macro benches");
+     - search_energy (row 5). Met: 11.49 pJ against 12, of it the sequencer 3.22 and the
+       core 8.28, with the key inverting every bit (design notes, "The sequencer's wires in the
+       macro benches", and E1);
        tests/test_seq_cells.py and tests/test_macro_benches.py hold the generators to it. With
        the wires search_hold first failed at ss (12 wrong bits) and wake_time at ss (the first
        search wrong); the flow's hold cells are now clkdlybuf4s50, and both are met (design
@@ -458,3 +461,8 @@ sign-off run named in the README's results table.
      - Operands registered at the columns, a sequencer of control only, an area budget of
        17,000 um2.
      - Later part of the plan: operands and phases at the array.
+   * - E1
+     - The energy bench counts 8 of each search's 16 key pin changes: 11.91 pJ read, 12.78 pJ drawn.
+     - moderate
+     - Whole steady-state cycles; operands cleared through reset; no clock buffer before the search flops.
+     - search_energy: 11.49 pJ at tt. Met.

@@ -69,54 +69,57 @@ four times: li 51, poly 43, metal 1 19, diff 15 a slice).
 ## Results
 
 Figures from `signoff run signoff/ml_slice4.toml` and `signoff run signoff/buscam.toml` as
-`.ci/run` runs them on a clean clone with an empty HOME (commit 6a8bfe3, 2026-12-26, 8 cores, all
-five corners). Both end SIGNOFF PASS: DRC 0 in the KLayout and Magic decks, LVS matched, every row
-met and every planted fault caught. `signoff/pending` holds two items of the project's own,
-printed by every run: writes at 150 MHz on the sequencer's cells, which failed in a run outside
-CI, and capm.10, which the sign-off's DRC decks do not code (`layout/capm10.py` stands in and finds
-0 edges). Words 0 to 3, and the slice under test in every line bench, are the extracted ml_slice4
+`.ci/run` runs them on a clean clone with an empty HOME (commit 882ec63, 2026-12-26, two cores
+under `taskset -c 0,1`, all five corners). Both end SIGNOFF PASS: DRC 0 in the KLayout and Magic
+decks, LVS matched, every row met and every planted fault caught. `signoff/pending` holds two
+items of the project's own, printed by every run: writes at 150 MHz on the sequencer's cells,
+shown in CI only on its RTL and outside CI only at ss, and capm.10, which the sign-off's DRC decks
+do not code (`layout/capm10.py` stands in and finds 0 edges). Words 0 to 3, and the slice under test in every line bench, are the extracted ml_slice4
 (cap_mim_m3_2 over a metal-3 vss plane); the rest of the analog macro (the word rows, the slices of
 words 4 to 7, the drivers, phase_gen, the header and clk_buf) is schematic with estimated wire
-loads. The energy, sleep, wake and search_hold rows run the sequencer as the flow's 409-cell
-netlist on the kit's cells, each net loaded by its total from the flow's SPEF (1.55 pF); the miss
+loads. The energy, sleep, wake and search_hold rows run the sequencer as the flow's 303-cell
+netlist on the kit's cells, each net loaded by its total from the flow's SPEF (1.20 pF); the miss
 bench runs the netlist's own cells from the clk pin to eval; the other macro benches run the
 sequencer's RTL through d_cosim. Every macro bench and the miss bench load the sequencer's pins
 with its SDC's route loads and put eval's route between clk_buf and its clk pin; the top level's
 real routes are not drawn yet. "Worst" is the worst corner's figure, and the margin is its
 distance to the limit in percent of the limit (for a count with a limit of 0 there is no
 percentage). The threshold row is judged on mean ± 3 sigma of 30 fixed-seed mismatch samples, each
-read as the middle of a bracket under 1 mV (0.80 to 0.82 mV in this run). The column "before"
-gives the clean-clone run at 47eb12c, on the earlier ml_slice4 with cap_mim_m3_1 rows over the
-devices and without the sequencer's wires.
+read as the middle of a bracket under 1 mV. The search energy is that of back-to-back searches in
+which the key inverts all 16 bits at every search. The column "before" gives the clean-clone run
+at 6a8bfe3, on the 409-cell netlist with its search flops behind a clock tree; its energy bench
+charged each search for only 8 of its 16 key pin changes.
 
 | row | limit | figure (worst) | margin | corners | source | bench | before |
 |---|---|---|---|---|---|---|---|
 | search_tt | 0 wrong bits | 0 | | tt | extracted slices | search | 0 |
 | search | 0 wrong bits, extracted slices | 0 at every corner | | all five | extracted slices | search | 0 |
-| miss_delay | ≤ 3 ns, extracted | 2.47 ns (ss); tt 1.56, ff 1.18, sf 2.06, fs 2.01 | 18 % | all five | extracted slice | miss | 2.43 ns (ss) |
+| miss_delay | ≤ 3 ns, extracted | 2.46 ns (ss); tt 1.56, ff 1.18, sf 2.05, fs 2.01 | 18 % | all five | extracted slice | miss | 2.47 ns (ss) |
 | supply_step | 0 wrong searches | 0 | | all five | extracted slice | step | 0 |
-| threshold | 150 to 350 mV | tt 242.5 to 259.5 mV, ss 244.7 to 286.1 mV | 18 % (ss, to 350) | tt ss, 30 samples | extracted slice | threshold | tt 239.0 to 253.0, ss 239.4 to 278.4 |
-| search_energy | ≤ 12 pJ | 11.91 pJ, of it the sequencer 3.75 and the core 8.16 | 0.8 % | tt | flow's netlist with its wire, extracted slices | energy | 10.21 (2.44 and 7.77) |
-| sleep_current | ≤ 25 uA | 8.67 uA with the clock running (6.27 stopped), of it the sequencer 0.19 | 65 % | ff | flow's netlist, extracted slices | sleep | 8.64 |
-| wake_time | ≤ 50 ns | 38.9 ns (ss); tt 37.3, ff 36.7, sf 38.5, fs 38.1 | 22 % | all five | flow's netlist, extracted slices | wake | 38.5 (ss) |
-| az_stability | ≥ 45 deg | 80.6 deg (ss) | 79 % | all five | extracted slice | azloop | 80.4 |
-| sa_startup | ≤ 5 mV | 0.090 mV (ss) | 98 % | all five | extracted slice | startup | 0.074 |
-| model_agreement | ≤ 15 % | 1.40 % (sf); tt 0.70, ss 1.35, ff 0.61, fs 0.06 | 91 % | all five | model against the extracted slice | model | 2.26 (sf) |
+| threshold | 150 to 350 mV | tt 242.5 to 259.5 mV, ss 244.7 to 286.1 mV | 18 % (ss, to 350) | tt ss, 30 samples | extracted slice | threshold | the same |
+| search_energy | ≤ 12 pJ, key inverting all 16 bits at every search | 11.49 pJ, of it the sequencer 3.22 and the core 8.28 | 4.2 % | tt | flow's netlist with its wire, extracted slices | energy | 11.91 (3.75 and 8.16), 8 key pin changes a search |
+| sleep_current | ≤ 25 uA | 8.61 uA with the clock running (6.22 stopped), of it the sequencer 0.14 | 66 % | ff | flow's netlist, extracted slices | sleep | 8.67 |
+| wake_time | ≤ 50 ns | 38.6 ns (ss); tt 37.1, ff 36.5, sf 38.2, fs 37.9 | 23 % | all five | flow's netlist, extracted slices | wake | 38.9 (ss) |
+| az_stability | ≥ 45 deg | 80.6 deg (ss) | 79 % | all five | extracted slice | azloop | 80.6 |
+| sa_startup | ≤ 5 mV | 0.090 mV (ss) | 98 % | all five | extracted slice | startup | 0.090 |
+| model_agreement | ≤ 15 % | 1.40 % (sf); tt 0.70, ss 1.35, ff 0.61, fs 0.06 | 91 % | all five | model against the extracted slice | model | 1.40 (sf) |
 | seq_bench | 0 failures | 0 | | logic | Icarus | seq | 0 |
 | seq_reset | 0 unknown outputs | 0 | | logic | Icarus | seq | 0 |
-| flow_setup | ≥ 0 ns | 0.361 ns (slow and fast, the worse) | | slow and fast Liberty | flow's database, OpenSTA | flow | 0.566 |
-| flow_hold | ≥ 0 ns | 0.223 ns (slow and fast, the worse) | | slow and fast Liberty | flow's database, OpenSTA | flow | 0.152 |
+| flow_setup | ≥ 0 ns | 0.332 ns (slow; fast 1.184) | | slow and fast Liberty | flow's database, OpenSTA | flow | 0.361 |
+| flow_hold | ≥ 0 ns | 0.076 ns (slow; fast 0.111) | | slow and fast Liberty | flow's database, OpenSTA | flow | 0.223 |
 | flow_route | 0 violations | 0 | | | flow's routed database | flow | 0 |
 | search_150mhz (stretch) | 0 wrong bits | 0 | | all five | extracted slices, d_cosim sequencer | search150 | 0 |
 | step_150mv (stretch) | 0 wrong searches | 0 | | all five | extracted slice | step | 0 |
 
-The search energy rose by 1.70 pJ with the sequencer's wires: 0.87 pJ from its SPEF wire and the
-SDC's pin loads (the single tt run of the design notes, "The sequencer's wires in the macro
-benches"), 0.39 pJ in the core, where clk_buf now drives the clk route's 56 fF every cycle, and
-0.44 pJ from the hold cells, clkdlybuf4s50 in place of dlygate4sd3 (design notes, "Input hold at
-ss with the sequencer's wires"). It is met with 0.09 pJ to spare. The operands registered at the
-columns and a sequencer of control only, the next part of the plan, take the operand flops, their
-clock gate and tree and the hold cells out of the sequencer.
+The search energy is met with 0.51 pJ to spare. Each key pin change switches that input's two
+clkdlybuf4s50_1 hold cells, 62 fJ at tt by the kit's cell netlists (design notes, "Search energy
+with the key inverting every bit"), which the input hold of 0.2 ns at the clk pin needs against
+the search flops' clock. That clock has no buffer after the sequencer's clk pin: clk drives the
+control flops and both clock gates, and the search gate, the kit's dlclkp_4, drives the 32 search
+flops. The search operands are cleared through their reset while ready is low, so no gate sits
+behind the hold cells. With the clock tree of the run before and a clear through D, the same
+searches took 12.78 pJ. The operands registered at the columns and a sequencer of control only,
+the next part of the plan, take the operand flops and their hold cells out of the sequencer.
 
 The drawn block's own rows, from `signoff/ml_slice4.toml` at tt, ss and ff in the same run:
 
@@ -133,7 +136,7 @@ The project's own rows, from the reviews of the plan and the model:
 | sleep_pulse | 0 errors | 0 | all five | gate: clk_buf and the sequencer through a one-cycle low on sleep and a clean wake |
 | held_match | 0 lost matches | 0 | all five | miss: a latched match holds while the next key arrives |
 | threshold_probe_mismatch | ≤ 0.1 mV | 0 in every sample | tt ss, 30 samples | threshold: the mismatch of a sample is the same at every probe |
-| model_threshold | 150 to 350 mV | 229.1 mV (fs) to 266.7 mV (ss); before 223 to 259 | all five | model: the model's own threshold |
+| model_threshold | 150 to 350 mV | 229.1 mV (fs) to 266.7 mV (ss), the same before | all five | model: the model's own threshold |
 | search_hold | 0 wrong bits | 0 | ss ff | search_cells: the search on the flow's netlist, inputs changing 0.2 ns after each clk pin edge |
 
 The planted faults, each caught in this run: fault_layout (a missing via between the sense
@@ -146,23 +149,23 @@ that AZ opens after the kick) by model_agreement at every corner, 105.6 to 278.4
 still printing both figures (design notes, "Circuit fault for the model row"); and fault_logic
 (wl_req taken from the word register without write_go) by seq_bench, 1,208 failed checks.
 
-Other figures printed by the same run: the clk pin's falling edge to the latched miss 4.36 ns at
-ss (tt 2.73, ff 2.09, sf 3.73, fs 3.38; before 4.18 at ss), of it clk pin to eval at phase_gen
-1.89 ns at ss (miss, eval driven through clk_buf, eval's route and the netlist's cells); sense
-trip current 19.6 uA at tt and 6.3 uA at ss (startup); peak inrush 3.44 mA at ss and 8.42 mA at ff,
-vddp at most 0.88 mV as sleep falls (wake); clk pin to the sequencer's clk pin 251 ps at tt,
-371 ps at ss and 191 ps at ff (gate, which has no clk route yet); smallest gap of the edge train
-60.4 ps at tt and 38.0 ps at ff (miss); and at the clk pin an input setup of 2.97 ns at the slow
-corner (flow; 2.58 ns before the hold cells changed). The threshold row took 6 probes in each of
+Other figures printed by the same run: the clk pin's falling edge to the latched miss 4.03 ns at
+ss (tt 2.53, ff 1.92, sf 3.46, fs 3.13; before 4.36 at ss), of it clk pin to eval at phase_gen
+1.57 ns at ss (miss, eval driven through clk_buf, eval's route and the netlist's cells, with no
+clock buffer before eval's flops; before 1.89); sense trip current 19.6 uA at tt and 6.3 uA at ss
+(startup); peak inrush 3.17 mA at ss and 8.40 mA at ff, vddp at most 0.88 mV as sleep falls
+(wake); clk pin to the sequencer's clk pin 251 ps at tt, 371 ps at ss and 191 ps at ff (gate,
+which has no clk route yet); smallest gap of the edge train 60.9 ps at tt and 39.2 ps at ff
+(miss); and at the clk pin an input setup of 2.86 ns at the slow corner (flow; 2.97 ns before). The threshold row took 6 probes in each of
 its 60 samples. The search error rate of the model (`make error-rate`, outside CI, model only) is
 0 in 3.1e9 searches at tt and at ss, a bound of 9.7e-10 at 95 % at each; it was run on the earlier
 slice and not since. The crossings of the ranges (`make crossings`) and the step bench under
 mismatch (`make step-mismatch`) were last run on the earlier slice, without the sequencer's wires;
-their results are in the design notes. A search at 150 MHz on the sequencer's cells at ss, outside
-CI and before the sequencer's wires, gave 2 wrong match bits of 64: words 2 and 6 were written
-wrong. Repeated once on today's netlist with its wires, every bit read after the edge was right,
-but the latch never opened in its window, so the bench counted all 64 wrong. Writes are specified
-at 100 MHz only (design notes, "Writes at 150 MHz on the sequencer's cells").
+their results are in the design notes. A search at 150 MHz on today's 303-cell netlist with its
+wires, run once at ss outside CI, gave 0 wrong match bits of 64, writes included; on the earlier
+409-cell netlist the latch never opened in its window and all 64 counted wrong. The other corners
+were not run on the netlist, and writes are specified at 100 MHz only (design notes, "Writes at
+150 MHz on the sequencer's cells" and "Search energy with the key inverting every bit").
 
 ## Building and testing
 
@@ -216,23 +219,20 @@ within 0.1 % at all five corners. The d_cosim decks keep ngspice's truncation to
 the time points. `make test` starts as many runs at once as the free memory holds
 at 3.5 GB a run with 4 GB to spare, at most one a core.
 
-The run named above, `.ci/run` on a clean clone with an empty HOME on 2026-12-26, took 35 minutes
-on 8 cores (five sign-off runs at once) and 130 CPU-minutes. Its simulations add up to about
-117 core-minutes for the rows, from the run folders' times: search 18.5, search_cells 16.8, step
-16.3, wake 15.9, search150 14.1, threshold 12.6, miss 9.0, model 4.7, sleep 4.3, energy 3.6, the
-rest 1.5; the faults check reran the model bench at five corners for each of its two model faults
-and the gate bench for fault_circuit, 4.4 minutes of wall time. The longest single run is
-search_cells at ss, 9.0 minutes, and no run took more than 3.0 GB. The 35 minutes are over the 30
-the specification aims at. The sign-off starts the benches in the order of the rows that first
-name them, the locked rows first, so search_cells, named only by the project's last row, starts
-last and its ss and ff runs ran alone for the last 8 minutes of the rows. The sequencer's net
-capacitors and its hold cells (409 cells against 352) also made each cell bench longer
-(search_cells 16.8 core-minutes against 13, wake 15.9 against 13).
-The threshold row takes 6 probes a sample where it took 8 (12.6 core-minutes against 22).
-The same commit's `.ci/run` on another clean clone, with an empty HOME, under `taskset -c 0,1` on
-this machine with its other cores idle, passed in 61 minutes of CI's 120 (two sign-off runs at
-once; the rows 54.5 minutes, the faults 4.8) and 119 CPU-minutes; its longest run was search_cells
-at ss, 9.8 minutes. That leaves CI's 120 minutes room for the benches still to come. A 2-core
-machine whose neighbours load its memory is slower: the run before this change set, under the
-same taskset on a machine whose other six cores were busy with other runs, took 109 minutes
-(Design review of the Buscam plan, "Review of the CI-budget landing").
+The run named above, `.ci/run` on a clean clone with an empty HOME on 2026-12-26, under
+`taskset -c 0,1` with the machine's other cores idle, passed in 88 minutes of CI's 120 (two
+sign-off runs at once; the rows 77 minutes, the faults 9.1). That is over the 80 minutes aimed at
+for two cores, and over the specification's 30. Its run folders' times add up to about 153
+core-minutes for the rows, over the 150 aimed at: threshold 22.1, search_cells 21.8, step 21.5,
+search 21.2, search150 20.5, wake 16.3, miss 9.2, model 8.7, sleep 4.9, energy 4.6, the rest 1.7.
+On two cores each of those times also holds what the run yielded to the sign-off's own
+processes, and CPU time was not measured. The longest single run was search_cells at ss, 11.8
+minutes; memory was not measured in this run (3.0 GB at most in the run before). The machine ran
+slower that day than for the run before: the model bench at tt alone on the idle machine, a bench
+this change does not touch, took 99 s of one core, against about 56 s a corner (4.7 core-minutes
+for five) in the run at 6a8bfe3, and the faults check, which reruns only the model and gate
+benches, took 9.1 minutes against 4.8 in the two-core run at 6a8bfe3, which passed in 61 minutes
+in all. The change itself takes devices out of the cell benches (303 cells against 409), and the
+energy bench now simulates 105 ns against 95. A 2-core machine whose neighbours load its memory is
+slower still: a run under the same taskset with the other six cores busy took 109 minutes (Design
+review of the Buscam plan, "Review of the CI-budget landing").

@@ -50,9 +50,9 @@ clk_buf sized for under 12 fF of switched capacitance.
 The sign-off corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high resistors and capacitors),
 ff (1.98 V, 100 C, low), sf (1.62 V, -40 C) and fs (1.62 V, 100 C).
 
-Writes are specified at 100 MHz only. At 150 MHz a search on the sequencer's standard-cell
-netlist at ss wrote two of eight words wrong (one run outside the sign-off, design notes), and a
-rerun with the sequencer's wires found the latch opening late in every search; the
+Writes are specified at 100 MHz only. At 150 MHz the search bench on the sequencer's
+standard-cell netlist with its wires, eight writes and eight keys, gave 0 wrong match bits at ss
+(one run outside the sign-off, design notes); the other corners were not run on the netlist. The
 150 MHz stretch figures below come from the sequencer's RTL, whose outputs change at the clock
 edge.
 
@@ -72,18 +72,19 @@ cycle.
 
 Setup and hold are given at the clk pin, so they include clk_buf's delay to the sequencer's clock
 (251 ps at tt, 371 ps at ss, 191 ps at ff, gate bench, schematic, without the clk route that the
-macro benches put after it) and the sequencer's clock tree.
+macro benches put after it) and the sequencer's clock gates. The search flops take their clock from
+the search gate with no buffer between, and the other flops from the clk pin.
 The match outputs are timed from the clk pin's falling edge, which starts the search's evaluate
 phase through the sequencer's eval flops, its buf_8 driver and 280 um of route to phase_gen.
 
 | parameter | value | source |
 |---|---|---|
-| input setup before clk rising | 2.97 ns | flow bench, OpenSTA at the slow corner with 5 % derate, constrained at 150 MHz |
-| input hold after clk rising | 0.2 ns | datasheet figure; the flow repairs hold for an input changing 0.2 ns after the edge with hold cells whose slow Liberty does not overstate them against the clock tree; search_cells, single runs at ss and ff (the flow's netlist on the kit's SPICE with its SPEF wire, schematic blocks, extracted slices), gives 0 wrong bits with inputs changing 0.2 ns after the edge |
-| clk falling to eval at phase_gen | 1.89 ns (ss), 1.16 ns (tt), 0.91 ns (ff) | miss bench, clk_buf, eval's route to the sequencer's clk pin and the netlist's cells on the kit's SPICE, schematic |
-| clk falling to a latched single-bit miss | 4.36 ns (ss), 2.73 ns (tt), 2.09 ns (ff), 3.73 ns (sf), 3.38 ns (fs) | miss bench, extracted slice |
-| match valid after the rising edge that samples the search, 100 MHz | 9.36 ns, 0.64 ns before edge n + 1 (ss) | half period plus the row above |
-| match valid after the rising edge that samples the search, 150 MHz | 7.69 ns, 1.03 ns after edge n + 1 (ss) | half period plus the row above |
+| input setup before clk rising | 2.86 ns | flow bench, OpenSTA at the slow corner with 5 % derate, constrained at 150 MHz |
+| input hold after clk rising | 0.2 ns | datasheet figure; the flow repairs hold for an input changing 0.2 ns after the edge with clkdlybuf4s50_1 hold cells, two on each key and kcare input; search_cells, single runs at ss and ff (the flow's netlist on the kit's SPICE with its SPEF wire, schematic blocks, extracted slices), gives 0 wrong bits with inputs changing 0.2 ns after the edge |
+| clk falling to eval at phase_gen | 1.57 ns (ss), 0.97 ns (tt), 0.74 ns (ff) | miss bench, clk_buf, eval's route to the sequencer's clk pin and the netlist's cells on the kit's SPICE, schematic |
+| clk falling to a latched single-bit miss | 4.03 ns (ss), 2.53 ns (tt), 1.92 ns (ff), 3.46 ns (sf), 3.13 ns (fs) | miss bench, extracted slice |
+| match valid after the rising edge that samples the search, 100 MHz | 9.03 ns, 0.97 ns before edge n + 1 (ss) | half period plus the row above |
+| match valid after the rising edge that samples the search, 150 MHz | 7.37 ns, 0.70 ns after edge n + 1 (ss) | half period plus the row above |
 | search to match read | 0.3 cycle after edge n + 1 | search benches, every corner |
 
 The search_hold row runs the whole-macro search on the flow's netlist at ss and ff with every
@@ -105,27 +106,27 @@ the macro returns to power-down, and a low on sleep that no rising edge samples 
 | figure | value | source |
 |---|---|---|
 | clock cycles after sleep rises, before the clock may stop | 3 | sequencer's bench (Icarus) and the sleep bench |
-| power-down current, clock running, ff, 1.98 V, 100 C | 8.67 uA, of it the sequencer 0.19 uA | sleep bench, flow's netlist, extracted slices |
-| power-down current, clock stopped, ff, 1.98 V, 100 C | 6.27 uA | sleep bench, flow's netlist, extracted slices |
+| power-down current, clock running, ff, 1.98 V, 100 C | 8.61 uA, of it the sequencer 0.14 uA | sleep bench, flow's netlist, extracted slices |
+| power-down current, clock stopped, ff, 1.98 V, 100 C | 6.22 uA | sleep bench, flow's netlist, extracted slices |
 | match outputs in power-down | 0 at every read | sleep bench (nonzero_matches = 0) |
-| sleep falling to the first correct search | 36.7 ns (ff) to 38.9 ns (ss) | wake bench, flow's netlist, extracted slices |
-| peak supply current during wake | 3.4 mA (ss) to 8.4 mA (ff) | wake bench, flow's netlist, extracted slices |
+| sleep falling to the first correct search | 36.5 ns (ff) to 38.6 ns (ss) | wake bench, flow's netlist, extracted slices |
+| peak supply current during wake | 3.0 mA (sf) to 8.4 mA (ff) | wake bench, flow's netlist, extracted slices |
 | vddp when the wake starts | under 1 mV | wake bench |
 
 ## Specification
 
-From the sign-off run named in the README (`.ci/run` on a clean clone, commit 6a8bfe3). Min,
+From the sign-off run named in the README (`.ci/run` on a clean clone, commit 882ec63). Min,
 typical (tt) and max are over the five corners where the row is judged at all five.
 
 | row | condition | min | typ | max | limit | source |
 |---|---|---|---|---|---|---|
 | search (8 keys after 8 writes), wrong match bits | 100 MHz, every corner | 0 | 0 | 0 | 0 | extracted slices, d_cosim sequencer |
-| single-bit miss, evaluate edge to latched output | every corner | 1.18 ns (ff) | 1.56 ns | 2.47 ns (ss) | 3 ns | extracted slice |
+| single-bit miss, evaluate edge to latched output | every corner | 1.18 ns (ff) | 1.56 ns | 2.46 ns (ss) | 3 ns | extracted slice |
 | searches through 100 mV supply steps, wrong | 0.5 ns edges, every corner | 0 | 0 | 0 | 0 | extracted slice |
 | miss threshold, mean ± 3 sigma of 30 samples | tt and ss | 242.5 mV (tt) | 242.5 to 259.5 mV | 286.1 mV (ss) | 150 to 350 mV | extracted slice |
-| search energy, every word missing | tt, 100 MHz | | 11.91 pJ | | 12 pJ | flow's netlist with its SPEF wire, extracted slices |
-| power-down current, contents kept | ff, 1.98 V, 100 C | | | 8.67 uA | 25 uA | flow's netlist, extracted slices |
-| wake, sleep falling to first correct search | every corner | 36.7 ns (ff) | 37.3 ns | 38.9 ns (ss) | 50 ns | flow's netlist, extracted slices |
+| search energy, every word missing, the key inverting all 16 bits at every search | tt, 100 MHz, back-to-back searches | | 11.49 pJ | | 12 pJ | flow's netlist with its SPEF wire, extracted slices |
+| power-down current, contents kept | ff, 1.98 V, 100 C | | | 8.61 uA | 25 uA | flow's netlist, extracted slices |
+| wake, sleep falling to first correct search | every corner | 36.5 ns (ff) | 37.1 ns | 38.6 ns (ss) | 50 ns | flow's netlist, extracted slices |
 | AZ loop phase margin | every corner | 80.6 deg (ss) | 90.2 deg | 92.6 deg (sf) | at least 45 deg | extracted slice |
 | sense start-up residual | every corner | | 0.0001 mV | 0.090 mV (ss) | 5 mV | extracted slice |
 | model against transistors, miss threshold | every corner | 0.06 % (fs) | 0.70 % | 1.40 % (sf) | 15 % | model, extracted slice |
@@ -137,16 +138,18 @@ Other figures of the same run:
 | figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | sense trip current per slice (uA) | 19.6 | 6.3 | 36.7 | 8.1 | 16.9 |
-| smallest gap of the search edge train (ps) | 60.4 | 80.1 | 38.0 | 81.0 | 78.9 |
-| peak inrush at wake (mA) | 5.5 | 3.4 | 8.4 | 3.9 | 4.9 |
+| smallest gap of the search edge train (ps) | 60.9 | 79.2 | 39.2 | 84.3 | 78.8 |
+| peak inrush at wake (mA) | 5.5 | 3.2 | 8.4 | 3.0 | 4.9 |
 | clk pin to the sequencer's clk pin, no clk route (ps) | 251 | 371 | 191 | 317 | 308 |
-| clk pin falling to eval at phase_gen (ns) | 1.16 | 1.89 | 0.91 | 1.67 | 1.37 |
-| eval's edge at the sequencer's pin, 20 to 80 % (ps) | 99 | 168 | 85 | 178 | 96 |
-| clk pin falling to latched miss (ns) | 2.73 | 4.36 | 2.09 | 3.73 | 3.38 |
+| clk pin falling to eval at phase_gen (ns) | 0.97 | 1.57 | 0.74 | 1.40 | 1.13 |
+| eval's edge at the sequencer's pin, 20 to 80 % (ps) | 91 | 152 | 79 | 161 | 89 |
+| clk pin falling to latched miss (ns) | 2.53 | 4.03 | 1.92 | 3.46 | 3.13 |
 
-The sequencer's share of the search energy is 3.75 pJ, the core's 8.16 pJ, and the sequencer's
-share of the power-down current 0.19 uA (clock running). Every macro bench of this run carries the
-sequencer's SPEF wire (one capacitor a net, 1.55 pF in all), the route loads of its SDC on its
+The search energy is measured over two whole cycles of back-to-back all-miss searches in which
+the key inverts all 16 bits at every search, so each search is charged for its own 16 key pin
+changes. The sequencer's share is 3.22 pJ, the core's 8.28 pJ, and the sequencer's share of the
+power-down current 0.14 uA (clock running). Every macro bench of this run carries the
+sequencer's SPEF wire (one capacitor a net, 1.20 pF in all), the route loads of its SDC on its
 pins and eval's route between clk_buf and its clk pin; the gate bench, which gives the clk pin to
 the sequencer's clk pin above, has no such route yet.
 

@@ -1262,3 +1262,26 @@ setup 0.332 ns and hold 0.076 ns, fast setup 1.184 ns and hold 0.111 ns, 0 DRC a
 violations; the data inputs' setup at the clk pin 2.855 ns at slow, their hold at the pin 0.124 ns
 at slow and 0.089 ns at fast against the datasheet's 0.2 ns. `make seq`: failures 0,
 unknown_outputs 0.
+
+### 150 MHz on the 303-cell netlist
+
+The one-off run of "150 MHz on the sequencer's cells, again with the wires" was repeated at ss on
+the 303-cell netlist, the same way (`search_bench(20 / 3, cells=True)` as a bench
+search150_cells in a scratch copy of signoff/buscam.toml, `signoff sim signoff/buscam.toml
+search150_cells --corner ss`): 0 wrong match bits of 64, every word written right, and lat peaking
+at 1.17 to 1.51 V in each search's window, where it had stayed under 0.76 V. eval now reaches
+phase_gen 1.57 ns after the clk pin's falling edge at ss, against 1.89 ns, since eval's flops have
+no clock buffer before them. tt, ff, sf and fs were not run on the netlist, so the pending row
+writes_150mhz stays, with this figure.
+
+### Clean-clone run
+
+`.ci/run` on a clean clone at 882ec63 with an empty HOME, under `taskset -c 0,1`: SIGNOFF PASS
+for ml_slice4 and buscam, every row met and every fault caught, search_energy 11.49 pJ. It took
+88 minutes (the rows 77, the faults 9.1), over the 80 aimed at for two cores, and its run folders'
+times add up to about 153 core-minutes for the rows, over the 150 aimed at (README). The same
+benches that this change does not touch ran slower than in the run before: the faults check,
+which reruns only the model and gate benches, took 9.1 minutes against 4.8 in the two-core run at
+6a8bfe3, and the model bench at tt alone on the idle machine afterwards took 99 s against about
+56 s a corner in the run at 6a8bfe3. The machine's speed that day is the likely cause; no second
+run was made to show it.
