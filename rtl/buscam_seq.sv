@@ -126,9 +126,9 @@ module buscam_seq (
     // Operand clock gates
     // One for each op, so that a search clocks only key and kcare and a write
     // only data, care and addr. In the flow the search gate is the kit's
-    // dlclkp_4, which drives the 32 search flops with no tree behind it: each
-    // buffer level on their clock would cost a hold cell on every key and
-    // kcare input, switching at every search.
+    // dlclkp_4, which drives the 32 search flops with no tree behind it: buffer
+    // levels on their clock would add hold cells on every key and kcare input,
+    // which switch at every search.
     logic search_clk, write_clk;
 
 `ifdef OPENROAD_CLKGATE

@@ -718,7 +718,8 @@ def netlist_eval_path(module):
         raise ValueError("eval is not the xor of eval_rise and eval_fall behind one buffer")
     if rise_pins["CLK"][0] != fall_pins["CLK_N"][0]:
         raise ValueError("eval_rise and eval_fall are on different clock nets")
-    # clock buffers between the clk pin and the two flops, from the pin on
+    # clock buffers between the clk pin and the two flops, from the pin on; more than four would be a
+    # loop in the netlist rather than a tree
     clock, net = [], fall_pins["CLK_N"][0]
     while net != "clk":
         cell, pins = driver(net)

@@ -121,22 +121,19 @@ def test_committed_benches_are_the_scripts(tmp_path):
         assert typed.read_text() == (ROOT / "benches" / typed.name).read_text(), typed.name
 
 
-def pwl_changes(lines, pin):
-    """Times in ns at which a pin's source starts a change, from its typed PWL."""
-    text = " ".join(line.lstrip("+ ") if line.startswith("+") else line
-                    for line in joined_source(lines, f"V{pin} "))
-    points = re.findall(r"(\d+\.\d+)n \{(0|vdd)\}", text)
-    return [float(t) for (t, level), (_, after) in zip(points, points[1:]) if level != after]
-
-
-def joined_source(lines, prefix):
-    start = next(number for number, line in enumerate(lines) if line.startswith(prefix))
-    out = [lines[start]]
+def pwl_points(lines, pin):
+    """(time in ns, level) of a pin's typed PWL source, its continuation lines included."""
+    start = next(number for number, line in enumerate(lines) if line.startswith(f"V{pin} "))
+    text = lines[start]
     for line in lines[start + 1:]:
         if not line.startswith("+"):
             break
-        out.append(line)
-    return out
+        text += " " + line[1:]
+    return [(float(t), level == "vdd") for t, level in re.findall(r"(\d+\.\d+)n \{(0|vdd)\}", text)]
+
+
+def level_at(points, at_ns):
+    return [level for t, level in points if t <= at_ns][-1]
 
 
 def test_energy_window_holds_each_searchs_own_key_change():
@@ -147,16 +144,16 @@ def test_energy_window_holds_each_searchs_own_key_change():
     cycles = round((end - start) / period)
     assert cycles >= 2 and abs(end - start - cycles * period) < 1e-9
     assert f"let search_pj = -charge * vsupply / {cycles} * 1e12" in lines
-    # a search at every edge of the window and at the edge that ends it
-    edges = [gen.FIRST_EDGE_NS + number * period for number in range(20)]
-    searched = {edge for edge in edges for line in lines if f"at={edge + period + 0.3 * period:.3f}n" in line}
-    assert all(start + number * period in searched for number in range(cycles + 1))
-    # every key pin changes once a cycle inside the window, and op stays
-    for column in range(gen.COLUMNS):
-        inside = [t for t in pwl_changes(lines, f"key{column}") if start < t < end]
-        assert len(inside) == cycles, (column, inside)
-    for pin in ("op0", "op1", "sleep"):
-        assert not [t for t in pwl_changes(lines, pin) if start < t < end], pin
+    # op is search (1) at every edge from the one before the window to the one that ends it
+    op0, op1 = pwl_points(lines, "op0"), pwl_points(lines, "op1")
+    for number in range(-1, cycles + 1):
+        edge = start + number * period
+        assert level_at(op0, edge) and not level_at(op1, edge), edge
+    # every key pin changes once a cycle inside the window, and op and sleep stay
+    for pin in [f"key{column}" for column in range(gen.COLUMNS)] + ["op0", "op1", "sleep"]:
+        points = pwl_points(lines, pin)
+        inside = [t for (t, level), (_, after) in zip(points, points[1:]) if level != after and start < t < end]
+        assert len(inside) == (cycles if pin.startswith("key") else 0), (pin, inside)
     # both keys invert every key bit against the other
     (first, _), (second, _) = gen.ALL_MISS_KEYS
     assert first ^ second == gen.MASK
