@@ -340,8 +340,9 @@ sign-off run named in the README's results table.
        match bits of 64 (words 2 and 6).
      - moderate
      - None yet: writes are specified at 100 MHz only; 150 MHz is a stretch figure.
-     - Open. search_hold covers writes on the cells at 100 MHz (ss and ff, met); the one-off run
-       is in the design notes, "Writes at 150 MHz on the sequencer's cells".
+     - search_hold covers writes on the cells at 100 MHz (ss and ff, met). Outside CI, the deck
+       on the 303-cell netlist gave 0 wrong bits at all five corners (design notes, "150 MHz on
+       the 303-cell netlist").
    * - H1
      - The macro benches join the sequencer's netlist straight to the core: none of its 1.32 pF
        of SPEF wire (424 nets) and none of the route loads that its SDC sets on its outputs is
@@ -377,7 +378,8 @@ sign-off run named in the README's results table.
      - Not fixed here. The plan for operands and phases at the array gates eval and wen at the
        array from clk_buf's branch, and puts search150 on the sequencer's netlist at every
        corner, with search_hold also at sf.
-     - Open: the pending row writes_150mhz, and case 31 above.
+     - Open in CI, where search150 still runs the RTL. Outside CI, the deck on the 303-cell
+       netlist gave 0 wrong bits at all five corners (case 31).
    * - H4
      - The kick-unit fault is caught only through a coarse bisection: with a bisection under 1 mV
        two probes 0.7 mV apart latched out of order, the model stopped before printing

@@ -71,10 +71,12 @@ four times: li 51, poly 43, metal 1 19, diff 15 a slice).
 Figures from `signoff run signoff/ml_slice4.toml` and `signoff run signoff/buscam.toml` as
 `.ci/run` runs them on a clean clone with an empty HOME (commit 882ec63, 2026-12-26, two cores
 under `taskset -c 0,1`, all five corners). Both end SIGNOFF PASS: DRC 0 in the KLayout and Magic
-decks, LVS matched, every row met and every planted fault caught. `signoff/pending` holds two
-items of the project's own, printed by every run: writes at 150 MHz on the sequencer's cells,
-shown in CI only on its RTL and outside CI only at ss, and capm.10, which the sign-off's DRC decks
-do not code (`layout/capm10.py` stands in and finds 0 edges). Words 0 to 3, and the slice under test in every line bench, are the extracted ml_slice4
+decks, LVS matched, every row met and every planted fault caught. `signoff/pending` then held
+two items of the project's own, printed by every run: writes at 150 MHz on the sequencer's cells,
+shown in CI only on its RTL, and capm.10, which the sign-off's DRC decks do not code
+(`layout/capm10.py` stands in and finds 0 edges). After the run, one-off runs at the other four
+corners met the first, so it left the list, and the 64-word macro with its priority encoder,
+not built yet, joined it. Words 0 to 3, and the slice under test in every line bench, are the extracted ml_slice4
 (cap_mim_m3_2 over a metal-3 vss plane); the rest of the analog macro (the word rows, the slices of
 words 4 to 7, the drivers, phase_gen, the header and clk_buf) is schematic with estimated wire
 loads. The energy, sleep, wake and search_hold rows run the sequencer as the flow's 303-cell
@@ -161,11 +163,11 @@ its 60 samples. The search error rate of the model (`make error-rate`, outside C
 0 in 3.1e9 searches at tt and at ss, a bound of 9.7e-10 at 95 % at each; it was run on the earlier
 slice and not since. The crossings of the ranges (`make crossings`) and the step bench under
 mismatch (`make step-mismatch`) were last run on the earlier slice, without the sequencer's wires;
-their results are in the design notes. A search at 150 MHz on today's 303-cell netlist with its
-wires, run once at ss outside CI, gave 0 wrong match bits of 64, writes included; on the earlier
-409-cell netlist the latch never opened in its window and all 64 counted wrong. The other corners
-were not run on the netlist, and writes are specified at 100 MHz only (design notes, "Writes at
-150 MHz on the sequencer's cells" and "Search energy with the key inverting every bit").
+their results are in the design notes. The search bench at 150 MHz on today's 303-cell netlist
+with its wires, eight writes and eight keys, run once at each of the five corners outside CI, gave
+0 wrong match bits of 64 at every corner; on the earlier 409-cell netlist the latch never opened
+in its window at ss and all 64 counted wrong. Writes are still specified at 100 MHz only, and CI's
+search150 row runs the sequencer's RTL (design notes, "150 MHz on the 303-cell netlist").
 
 ## Building and testing
 

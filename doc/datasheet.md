@@ -51,9 +51,9 @@ The sign-off corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high resistors and
 ff (1.98 V, 100 C, low), sf (1.62 V, -40 C) and fs (1.62 V, 100 C).
 
 Writes are specified at 100 MHz only. At 150 MHz the search bench on the sequencer's
-standard-cell netlist with its wires, eight writes and eight keys, gave 0 wrong match bits at ss
-(one run outside the sign-off, design notes); the other corners were not run on the netlist. The
-150 MHz stretch figures below come from the sequencer's RTL, whose outputs change at the clock
+standard-cell netlist with its wires, eight writes and eight keys, gave 0 wrong match bits at
+every corner (one run a corner outside the sign-off, design notes). The 150 MHz stretch figures
+below come from the sequencer's RTL, whose outputs change at the clock
 edge.
 
 ## Operation

@@ -1265,14 +1265,15 @@ unknown_outputs 0.
 
 ### 150 MHz on the 303-cell netlist
 
-The one-off run of "150 MHz on the sequencer's cells, again with the wires" was repeated at ss on
-the 303-cell netlist, the same way (`search_bench(20 / 3, cells=True)` as a bench
-search150_cells in a scratch copy of signoff/buscam.toml, `signoff sim signoff/buscam.toml
-search150_cells --corner ss`): 0 wrong match bits of 64, every word written right, and lat peaking
-at 1.17 to 1.51 V in each search's window, where it had stayed under 0.76 V. eval now reaches
+The one-off run of "150 MHz on the sequencer's cells, again with the wires" was repeated on the
+303-cell netlist, the same way (`search_bench(20 / 3, cells=True)` as a bench search150_cells in a
+scratch copy of signoff/buscam.toml, `signoff sim signoff/buscam.toml search150_cells --corner C`),
+first at ss and, after the clean-clone run below, at tt, ff, sf and fs: 0 wrong match bits of 64 at
+every corner, every word written right. At ss lat peaks at 1.17 to 1.51 V in each search's window,
+where it had stayed under 0.76 V, and at the other corners at 1.57 V or more. eval now reaches
 phase_gen 1.57 ns after the clk pin's falling edge at ss, against 1.89 ns, since eval's flops have
-no clock buffer before them. tt, ff, sf and fs were not run on the netlist, so the pending row
-writes_150mhz stays, with this figure.
+no clock buffer before them. The pending row writes_150mhz, which had held this case open, was
+removed. CI's search150 row still runs the sequencer's RTL, and writes stay specified at 100 MHz.
 
 ### Clean-clone run
 
